@@ -1,0 +1,222 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=======================
+uxel5v design review
+=======================
+
+uxel-sizer generates uxel5v, a DCVSL standard-cell library on the SKY130 5 V
+thick-oxide devices, and its plan was read for cases in which the row template,
+the rule table, the flow, the benches or the budgets would fail. Each case keeps
+one row below with its fix and the test or run that covers it, and a row stays
+open until that cover runs in CI.
+
+The first cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1`` and
+``uxel5v__and2_1``) are built through layout, LEF, CDL and functional Verilog.
+In CI, ``signoff run signoff/uxel5v.toml`` runs the checks lock, drc,
+abutment, lvs, pex, lef, original, rebuilt and goals on these four cells.
+Lengths are in um.
+
+
+1 Findings on the plan
+======================
+
+The table below gives every finding on the plan, with the state of its cover
+after the first cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every cell on its own. The N-well reached y = 4.60 but hvi only 4.55,
+       so nwell.9 fired on the strip between them.
+     - high
+     - hvi covers the N-well everywhere (y from -0.48 to 4.70 against 1.97
+       to 4.65). As built, hvi reaches 0.39 and the N-well 0.36 past each
+       side edge.
+     - Exists now. signoff drc and abutment on the four cells, and
+       ``tests/test_template.py``.
+   * - R2
+     - A tap at a row end, and signoff's tap, cell, tap row. With the N-well
+       stopping at the outline, a 0.75 wide N+ tap in the 0.96 tap cell kept
+       0.105 of N-well against 0.33 for difftap.19, and a PMOS at a row end
+       broke difftap.17 the same way.
+     - high
+     - The N-well reaches 0.36 and hvi 0.39 past each side edge, so a
+       full-width N+ tap keeps 0.33 plus margin. The taps run the full cell
+       width with their psdm and nsdm strips 0.155 past each side edge, which
+       lets two licons sit side by side within the licon.7 enclosure.
+     - Exists now for ``uxel5v__tap_1`` (signoff drc and abutment, and
+       ``tests/test_template.py``). The first and last cells of the block's
+       rows come with the routed block.
+   * - R3
+     - The write-margin corner. In section sf the kit's combined models make
+       the 5 V NMOS faster and the PMOS slower, so sf was the easiest corner
+       to flip and no locked corner set a slow NMOS against a fast PMOS.
+     - high
+     - fs_025C_4v50 joins the locked corners and the flip rows apply at every
+       corner. sf stays because the specification names it, and the sizing
+       loop screens the margin at fs.
+     - With the benches. The NAME_flip rows at fs_025C_4v50 and the
+       pulldown_shrunk fault tuned at fs.
+   * - R4
+     - Reference extraction of a cell without taps. The floating N-well and
+       the substrate become two more ports (10 against the CDL's 8 for
+       and2_1), so a clean cell fails the port check and the port_order fault
+       can never turn a pass into a fail.
+     - high
+     - ``magic/extract.tcl`` places the cell between two taps and extracts
+       it flattened under the cell's own name.
+     - With the reference flow. The port check on every clean cell and the
+       port_order fault.
+   * - R5
+     - The pulldown_shrunk fault on and2_1. At the narrowest legal tree (0.42)
+       the latch still flipped with 27 to 50 percent margin at sf, and a
+       narrower tree has no model, so ngspice stops instead of failing the
+       row. A cell that never flips also left the margin with no value.
+     - high
+     - The flip bench prints -100 when nothing flips up to vdd, with its
+       measures in may_fail. The patch keeps W at 0.42 or more and lengthens
+       L instead, at fs, and if no legal size fails the row the miss is
+       listed.
+     - With the benches. The flip bench and the pulldown_shrunk fault, run
+       in CI.
+   * - R6
+     - The benches named their figures with the library prefix
+       (uxel5v__and2_1_swing_pct) while the locked rows read
+       dc.and2_1_swing_pct, so none of the 25 rows found its figure.
+     - medium
+     - Benches print the cell name without the library prefix, as the locked
+       rows spell it.
+     - With the benches. Every spec row finds its figure at every corner.
+   * - R7
+     - The routed block needed the fill and a tie that arrived one release
+       step too late. A one-site gap in the N-well, hvi and hvntm bands breaks
+       nwell.2a, hvi.2a and hvntm.2, and the plan also put more cells ahead of
+       the flip-flop than the specification's order allows.
+     - medium
+     - fill_1 moves to release step 1 and tie_1 to step 4. The flip-flop
+       comes before or2, xor2 and mux2.
+     - Half exists now, since ``uxel5v__fill_1`` is built and checked by
+       signoff drc and abutment. tie_1 comes with a later part and signoff
+       routed with the routed block.
+   * - R8
+     - The Liberty grid was meant to cover the routed block's slews and
+       loads, but the block is built from that Liberty.
+     - low
+     - The grid is fixed at 7 slews from 0.05 to 5 ns and 7 loads from 1 to
+       200 fF, and is compared with the block once the block exists.
+     - With the routed block. A check of its slews and loads against the
+       grid.
+   * - R9
+     - Each ngspice start spends about 10 s loading the combined models. A
+       sizing candidate cost about 29 s and a CI rebuild of the Pareto tables
+       about 31 minutes on 2 cores, which with characterisation, OpenROAD and
+       signoff passes the 60-minute CI budget.
+     - high
+     - Pareto tables are committed results that name their run. CI sweeps
+       four candidates and re-simulates every chosen point, and each worker
+       loads the models once per corner.
+     - With characterisation, the CI stage times printed by ``.ci/run``.
+       With the sizing loop, the four-candidate sizing test.
+   * - R10
+     - The faults patch Python sources, but with no build step the copy keeps
+       its old GDS and nothing fails. With ``make library`` as the build,
+       every fault would re-characterise the whole library.
+     - high
+     - ``make cell CELL=NAME`` builds the CDL, GDS and LEF of one cell and is
+       the build of every fault.
+     - ``make cell`` exists now. The pulldown_shrunk and port_order faults
+       that use it come with the benches and the reference flow.
+   * - R11
+     - With every side state, characterisation runs 22 arc states, 2 edges
+       and 49 points, about 2,156 transients or 13 core-minutes a corner
+       against 10 budgeted. With one side state only, the ao21 B1 arc would be
+       tabled at its fast state and fail the arcs check.
+     - medium
+     - Every side state is simulated and the slowest is tabled. One job per
+       cell and corner loads the models once, and the budget is 15
+       core-minutes a corner.
+     - With characterisation. signoff arcs and the CI stage times.
+   * - R12
+     - The gate channel. A poly contact must keep 0.19 from NMOS diffusion
+       (licon.14) and 0.235 from PMOS diffusion, which left 0.285 for a 0.17
+       contact and no room for margin. Rail mcon pairs every 0.48 needed
+       0.53, and several template values sat at the exact minimum.
+     - medium
+     - The NMOS band is 0.60 to 1.45, the N-well edge 1.97 and the PMOS band
+       2.33 to 3.47, with one rail mcon at each site centre and 0.03 margin on
+       every rule. As built, the poly contact window is 1.67 to 2.035 with
+       pads at 1.67 to 1.84, and li1 tracks lie on the site edges (offset 0)
+       so the device columns at multiples of 0.48 fall on them.
+     - Exists now. signoff drc on the four cells, and
+       ``tests/test_template.py`` for every template value and rule at or
+       above the kit minimum plus 0.03, with a case just past a limit.
+   * - R13
+     - Generators wrote straight into the committed views, so the CI rebuild
+       overwrote them and signoff's rebuilt check compared each file with
+       itself.
+     - medium
+     - Every generator writes into ``build/``, [[rebuilt]] compares the
+       committed glob with ``build/``, and ``make views`` refreshes the
+       committed copies.
+     - Exists now. signoff rebuilt in CI.
+   * - R14
+     - The tie's swing, taken as VOH minus VOL of one rail, is 0 for an
+       output that never changes.
+     - low
+     - The tie's swing is V(Y) minus V(Y_N).
+     - With the benches. The tie_1_swing row, once tie_1 is built in a later
+       part.
+
+
+2 Cases from a second review of the plan
+========================================
+
+A second reading of the plan found two more cases. Both were found by reading,
+and nothing was simulated.
+
+The table below gives the two cases in the same columns as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 1
+     - Complement pins without timing arcs hide an edge that only the
+       complement rail causes. With U1 driving U2 through 5 fF on Y and
+       200 fF on Y_N, OpenSTA times the edge from A and misses the slow Y_N
+       net.
+     - high
+     - Every complement pin gets its own arcs to each output, with the
+       opposite timing sense. A check requires OpenSTA to report the later
+       rail when only the complement net is heavily loaded.
+     - Not built yet. It is a rule in the characterisation section of
+       ``doc/datasheet.rst`` and a row of ``signoff/pending`` under the key
+       release:arcs:complement_pins.
+   * - Case 2
+     - The implant bands break licon.9 (poly licon to psdm 0.11), with
+       contacts up to 2.065 against a psdm edge at 1.97. They also break
+       hvntm.6a (hvntm 0.185 from P+ tap), with the tap top at 0.21 and hvntm
+       at 0.385, and Magic's DRC does not check drawn implants for either.
+     - high
+     - The PMOS psdm band starts at 2.175 and poly licons stay at or below
+       2.035, which keeps 0.14 (licon.9 plus margin). The P+ tap runs from
+       -0.17 to 0.17, so hvntm at 0.385 keeps 0.215 from it (hvntm.6a plus
+       margin) and 0.215 from the NMOS diffusion (hvntm.4 plus margin). The
+       generator measures the drawn psdm and hvntm of every cell against both
+       rules (``uxel_sizer.implants``).
+     - Exists now. ``tests/test_template.py`` and ``tests/test_implants.py``,
+       and the generator check on every build.

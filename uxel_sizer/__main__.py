@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# __main__.py    Library build command line
+# ----------------------------------------------------------------------------
+"""python -m uxel_sizer build [CELL ...] | views | list"""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import catalogue, implants, layout, lef, schematic, template, verilog
+from .rules import check_table
+
+
+def _write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def contacts_report(built):
+    lines = [f"# Single-contact nodes of {built.name}, written by uxel_sizer.layout",
+             "# net        place             reason"]
+    for net, place, reason in built.single_contacts:
+        lines.append(f"{net:<12} {place:<17} {reason}")
+    if not built.single_contacts:
+        lines.append("# every node holds two or more licons")
+    return "\n".join(lines) + "\n"
+
+
+def build(names, out):
+    faults = template.check() + check_table()
+    if faults:
+        raise SystemExit("template check failed:\n  " + "\n  ".join(faults))
+    entries = [catalogue.get(name) for name in names] if names else catalogue.CELLS
+    rows = []
+    for entry in entries:
+        built = layout.build(entry)
+        implant_faults = implants.check(built.shapes.rects, entry.name)
+        if implant_faults:
+            raise SystemExit("implant check failed:\n  " + "\n  ".join(implant_faults))
+        layout.to_gds(built, out / "gds" / f"{entry.name}.gds")
+        _write(out / "gds" / f"{entry.name}.contacts.txt", contacts_report(built))
+        _write(out / "cells" / f"{entry.name}.cdl", schematic.cdl(entry))
+        _write(out / "lef" / f"{entry.name}.lef", lef.macro(built))
+        _write(out / "verilog" / f"{entry.name}.v", verilog.model(entry))
+        sites = round(built.width / template.TEMPLATE.site_width)
+        rows.append((entry.name, sites, entry.budget_sites, built.area, len(built.single_contacts)))
+    _write(out / "lef" / f"{template.TEMPLATE.site_name}_site.lef", lef.site())
+
+    print(f"{'cell':<18} {'sites':>5} {'budget':>6} {'area um2':>9} {'1-licon nodes':>13}")
+    for name, sites, budget, area, single in rows:
+        print(f"{name:<18} {sites:>5} {budget:>6} {area:>9.4f} {single:>13}")
+
+
+VIEWS = [("cells", "*.cdl", "cells"), ("lef", "*.lef", "lef"), ("verilog", "*.v", "verilog")]
+
+
+def views(out, root):
+    for folder, pattern, target in VIEWS:
+        sources = sorted((out / folder).glob(pattern))
+        if not sources:
+            raise SystemExit(f"no {pattern} in {out / folder}: run make library first")
+        for source in sources:
+            shutil.copyfile(source, root / target / source.name)
+            print(f"{target}/{source.name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uxel_sizer")
+    sub = parser.add_subparsers(dest="command", required=True)
+    build_parser = sub.add_parser("build", help="build cells into build/")
+    build_parser.add_argument("cells", nargs="*")
+    build_parser.add_argument("--out", default="build")
+    views_parser = sub.add_parser("views", help="refresh committed views from build/")
+    views_parser.add_argument("--out", default="build")
+    sub.add_parser("list", help="list the catalogue")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "build":
+            build(args.cells, Path(args.out))
+        elif args.command == "views":
+            views(Path(args.out), Path("."))
+        else:
+            for entry in catalogue.CELLS:
+                print(entry.name)
+    except (KeyError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,316 @@
+# ----------------------------------------------------------------------------
+# topology.py    DCVSL stage built from a Boolean function
+# ----------------------------------------------------------------------------
+"""Pull-down trees, cross-coupled load and output inverters of one cell.
+
+The true tree conducts when f is 1 and pulls X_N low. The complement tree is
+its series-parallel dual on the complement inputs and pulls X low when f is 0.
+P1 (drain X_N, gate X) and P2 (drain X, gate X_N) form the load. Y is the
+inverter of X_N and Y_N the inverter of X.
+"""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIN_LENGTH = 0.5
+MIN_WIDTH = 0.42
+
+
+class ExpressionError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Expression parser
+# ----------------------------------------------------------------------------
+# Grammar:  expr := term ('|' term)*   term := factor ('&' factor)*
+#           factor := '!' factor | '(' expr ')' | NAME
+# A tree node is ('lit', NET), ('ser', [nodes]) or ('par', [nodes]); the net of
+# a complemented input is NAME_N.
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z][A-Za-z0-9]*)|(.))")
+
+
+def _tokens(text):
+    if not isinstance(text, str) or not text.strip():
+        raise ExpressionError("empty expression")
+    out = []
+    for match in _TOKEN.finditer(text):
+        name, symbol = match.groups()
+        if name:
+            if name.endswith("_N") or name in ("VDD", "VSS", "X", "X_N", "Y", "Y_N"):
+                raise ExpressionError(f"{name!r} cannot be an input of a function")
+            out.append(("name", name))
+        elif symbol is not None and not symbol.isspace():
+            if symbol not in "&|!()":
+                raise ExpressionError(f"unexpected character {symbol!r} in {text!r}")
+            out.append(("op", symbol))
+    return out
+
+
+class _Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = _tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def take(self, expected=None):
+        token = self.peek()
+        if token is None:
+            raise ExpressionError(f"expression {self.text!r} ends too early")
+        if expected is not None and token != ("op", expected):
+            raise ExpressionError(f"expected {expected!r} in {self.text!r}")
+        self.position += 1
+        return token
+
+    def parse(self):
+        node = self.expr()
+        if self.peek() is not None:
+            raise ExpressionError(f"unexpected {self.peek()[1]!r} in {self.text!r}")
+        return node
+
+    def expr(self):
+        parts = [self.term()]
+        while self.peek() == ("op", "|"):
+            self.take()
+            parts.append(self.term())
+        return _join("par", parts)
+
+    def term(self):
+        parts = [self.factor()]
+        while self.peek() == ("op", "&"):
+            self.take()
+            parts.append(self.factor())
+        return _join("ser", parts)
+
+    def factor(self):
+        token = self.take()
+        if token == ("op", "!"):
+            return complement(self.factor())
+        if token == ("op", "("):
+            node = self.expr()
+            self.take(")")
+            return node
+        if token[0] == "name":
+            return ("lit", token[1])
+        raise ExpressionError(f"unexpected {token[1]!r} in {self.text!r}")
+
+
+def _join(kind, parts):
+    if len(parts) == 1:
+        return parts[0]
+    flat = []
+    for part in parts:
+        flat.extend(part[1] if part[0] == kind else [part])
+    return (kind, flat)
+
+
+def parse(text):
+    """Series-parallel tree of the true pull-down network of f."""
+    return _Parser(text).parse()
+
+
+def complement_net(net):
+    return net[:-2] if net.endswith("_N") else net + "_N"
+
+
+def complement(node):
+    """Series-parallel dual on the complement inputs (De Morgan)."""
+    kind = node[0]
+    if kind == "lit":
+        return ("lit", complement_net(node[1]))
+    return ("par" if kind == "ser" else "ser", [complement(child) for child in node[1]])
+
+
+def inputs_of(node):
+    """True input names in order of first appearance."""
+    if node[0] == "lit":
+        net = node[1]
+        return [net[:-2] if net.endswith("_N") else net]
+    names = []
+    for child in node[1]:
+        for name in inputs_of(child):
+            if name not in names:
+                names.append(name)
+    return names
+
+
+def evaluate(node, levels):
+    """Conduction of a tree for input levels {NAME: 0 or 1}."""
+    kind = node[0]
+    if kind == "lit":
+        net = node[1]
+        if net.endswith("_N"):
+            return not levels[net[:-2]]
+        return bool(levels[net])
+    results = [evaluate(child, levels) for child in node[1]]
+    return all(results) if kind == "ser" else any(results)
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: float
+    l: float = MIN_LENGTH
+    role: str = ""
+
+    @property
+    def is_nmos(self):
+        return self.model == NFET
+
+
+@dataclass
+class Sizes:
+    wn: float              # tree unit width
+    wp: float              # load width
+    wn_out: float          # output inverter NMOS
+    wp_out: float          # output inverter PMOS
+    l: float = MIN_LENGTH
+
+
+@dataclass
+class Topology:
+    cell: str
+    function: str
+    inputs: list
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def nets(self):
+        names = []
+        for device in self.devices:
+            for net in (device.drain, device.gate, device.source, device.body):
+                if net not in names:
+                    names.append(net)
+        return names
+
+
+def _network(node, top, bottom, prefix, counter, edges):
+    """Append (gate, upper, lower) edges of a tree between two nets."""
+    kind = node[0]
+    if kind == "lit":
+        edges.append((node[1], top, bottom))
+    elif kind == "par":
+        for child in node[1]:
+            _network(child, top, bottom, prefix, counter, edges)
+    else:
+        upper = top
+        for index, child in enumerate(node[1]):
+            if index == len(node[1]) - 1:
+                lower = bottom
+            else:
+                counter[0] += 1
+                lower = f"n{counter[0]}"
+            _network(child, upper, lower, prefix, counter, edges)
+            upper = lower
+
+
+def _stack_depths(edges, top, bottom):
+    """Longest top-to-bottom series path through each edge."""
+    order = [top]
+    for _, upper, lower in edges:
+        for net in (upper, lower):
+            if net not in order:
+                order.append(net)
+    from_top = {top: 0}
+    changed = True
+    while changed:
+        changed = False
+        for _, upper, lower in edges:
+            if upper in from_top and from_top.get(lower, -1) < from_top[upper] + 1:
+                from_top[lower] = from_top[upper] + 1
+                changed = True
+    to_bottom = {bottom: 0}
+    changed = True
+    while changed:
+        changed = False
+        for _, upper, lower in edges:
+            if lower in to_bottom and to_bottom.get(upper, -1) < to_bottom[lower] + 1:
+                to_bottom[upper] = to_bottom[lower] + 1
+                changed = True
+    return [from_top[upper] + 1 + to_bottom[lower] for _, upper, lower in edges]
+
+
+def build(cell, function, sizes, inputs=None):
+    """Topology of a DCVSL stage: trees, load and output inverters."""
+    tree = parse(function)
+    found = inputs_of(tree)
+    inputs = list(inputs) if inputs is not None else found
+    if sorted(found) != sorted(inputs):
+        raise ExpressionError(f"{cell}: function uses {found}, the catalogue lists {inputs}")
+    for width in (sizes.wn, sizes.wp, sizes.wn_out, sizes.wp_out):
+        if width < MIN_WIDTH - 1e-9:
+            raise ValueError(f"{cell}: width {width} um is under {MIN_WIDTH} um")
+    if sizes.l < MIN_LENGTH - 1e-9:
+        raise ValueError(f"{cell}: length {sizes.l} um is under {MIN_LENGTH} um")
+
+    ports = [net for name in inputs for net in (name, name + "_N")] + ["Y", "Y_N", "VDD", "VSS"]
+    topology = Topology(cell, function, inputs, ports)
+    counter = [0]
+
+    for label, root, top in (("t", tree, "X_N"), ("c", complement(tree), "X")):
+        edges = []
+        _network(root, top, "VSS", label, counter, edges)
+        for index, ((gate, upper, lower), depth) in enumerate(
+                zip(edges, _stack_depths(edges, top, "VSS")), start=1):
+            topology.devices.append(Device(
+                f"mn{label}{index}", NFET, upper, gate, lower, "VSS",
+                round(sizes.wn * depth, 3), sizes.l, "true" if label == "t" else "complement"))
+
+    devices = topology.devices
+    devices.append(Device("mp1", PFET, "X_N", "X", "VDD", "VDD", sizes.wp, sizes.l, "load"))
+    devices.append(Device("mp2", PFET, "X", "X_N", "VDD", "VDD", sizes.wp, sizes.l, "load"))
+    devices.append(Device("mny", NFET, "Y", "X_N", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
+    devices.append(Device("mpy", PFET, "Y", "X_N", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+    devices.append(Device("mnyn", NFET, "Y_N", "X", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
+    devices.append(Device("mpyn", PFET, "Y_N", "X", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+    return topology
+
+
+# ----------------------------------------------------------------------------
+# Switch-level evaluation
+# ----------------------------------------------------------------------------
+
+def conducts(devices, top, bottom, on_nets):
+    """True when NMOS devices whose gate net is in on_nets join top to bottom."""
+    reach = {top}
+    changed = True
+    while changed:
+        changed = False
+        for device in devices:
+            if not device.is_nmos or device.gate not in on_nets:
+                continue
+            ends = {device.drain, device.source}
+            if ends & reach and not ends <= reach:
+                reach |= ends
+                changed = True
+    return bottom in reach
+
+
+def input_levels(inputs):
+    """Every assignment of the true inputs, as dicts of 0 and 1."""
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        yield dict(zip(inputs, bits))
+
+
+def on_nets(levels):
+    """Input nets that are high for one assignment, complements included."""
+    nets = set()
+    for name, level in levels.items():
+        nets.add(name if level else name + "_N")
+    return nets
