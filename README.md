@@ -1,0 +1,67 @@
+<!-- ------------------------------------------------------------------------
+     README.md    uxel-sizer and the uxel5v library
+     ------------------------------------------------------------------------ -->
+# uxel-sizer
+
+uxel-sizer generates uxel5v, a differential cascode voltage switch logic (DCVSL)
+standard-cell library for the SKY130 5 V thick-oxide devices
+(sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5, L of 0.5 um or
+more, 5.0 V supply). Every logic cell is one DCVSL stage that gives both output
+rails with matched timing. The cells are drawn with gdstk from the project's own
+device primitives and in-cell router, on a 4.07 um row with a 0.48 um site.
+The datasheet is doc/datasheet.rst and the design review doc/design_review.rst.
+
+## Commands
+
+The library is built with
+
+    make library
+
+which installs the Python dependencies into .venv and writes every cell's GDS,
+CDL, LEF and Verilog into build/, then prints a summary table. The tests pass
+with
+
+    make check
+
+which builds the library, runs the pytest suite and then runs the sign-off,
+`signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
+it needs, calls `make check`, times each stage and prints signoff/pending.
+
+Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
+`make views` refreshes the committed views in cells/, lef/ and verilog/ from
+build/.
+
+## Sign-off
+
+The project needs the command `signoff`, installed on the machine, as its
+sign-off. It is configured in signoff/uxel5v.toml, which includes the locked
+specification signoff/uxel5v.limits.toml. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in signoff/pending with its reason, and no release is cut while that list holds
+a row.
+
+## Tools
+
+The tools below are used where they are installed.
+
+| Tool          | Used for                                                |
+|---------------|---------------------------------------------------------|
+| signoff       | DRC, LVS, extraction, LEF, logic and goals of the cells |
+| Magic, Netgen | called by signoff                                       |
+| KLayout       | called by signoff                                       |
+| ngspice       | called by signoff                                       |
+| Python 3.11   | the generator, with gdstk and numpy (pinned in pyproject.toml) |
+
+The PDK is read from $PDK_ROOT (sky130A).
+
+## Repository
+
+The folders below hold the sources, the committed views and the checks.
+
+| Path                      | Holds                                          |
+|---------------------------|------------------------------------------------|
+| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, verilog, implants |
+| cells/, lef/, verilog/    | committed views, refreshed from build/ by make views |
+| signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
+| tests/                    | pytest suite; tests/cases/ holds the project's own inputs |
+| doc/                      | datasheet.rst, design_review.rst               |
