@@ -25,26 +25,26 @@ def distance(a, b):
     return math.hypot(dx, dy)
 
 
-def _boxes(rects, layer):
-    found = []
+def _validate(rects):
     for entry in rects:
-        if len(entry) < 2:
+        if not isinstance(entry, (tuple, list)) or len(entry) < 2:
             raise ValueError(f"garbled shape {entry!r}")
-        name, box = entry[0], entry[1]
-        if name != layer:
-            continue
+        layer, box = entry[0], entry[1]
         if len(box) != 4 or not all(isinstance(v, (int, float)) for v in box):
             raise ValueError(f"garbled {layer} rectangle {box!r}")
         if box[0] >= box[2] or box[1] >= box[3]:
             raise ValueError(f"empty {layer} rectangle {box!r}")
-        found.append(tuple(float(v) for v in box))
-    return found
+
+
+def _boxes(rects, layer):
+    return [tuple(float(v) for v in entry[1]) for entry in rects if entry[0] == layer]
 
 
 def check(rects, cell="cell"):
     """Violations of licon.9 and hvntm.6a among (layer, box, ...) entries."""
     if not rects:
         raise ValueError(f"{cell}: no shapes to check")
+    _validate(rects)
     licons = _boxes(rects, "licon")
     polys = _boxes(rects, "poly")
     diffs = _boxes(rects, "diff") + _boxes(rects, "tap")

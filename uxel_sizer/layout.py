@@ -16,6 +16,9 @@ from .template import TEMPLATE
 from .topology import NFET, PFET
 
 
+PAD_REASON = "pad holds one licon; two need a 0.76 um li1 landing across the pad row"
+
+
 class LayoutError(RuntimeError):
     pass
 
@@ -232,7 +235,7 @@ def dcvsl_cell(entry):
                 contact_row(shapes, t.column_x(column), ys, net)
                 if len(ys) < 2:
                     single.append((net, f"{row}mos column {column}",
-                                   f"diffusion {min(neighbour_widths):.2f} um holds one licon"))
+                                   f"diffusion {min(neighbour_widths):.3f} um holds one licon"))
                 rindex = [t.li1_rows.index(y) for y in ys]
                 terminals.setdefault(net, []).append({(grid_router.LI1, column, r) for r in rindex})
 
@@ -248,7 +251,7 @@ def dcvsl_cell(entry):
             pad_net = pfinger.gate
         _pad(shapes, t.column_x(column), pad_net, length, t)
         terminals.setdefault(pad_net, []).append({(grid_router.LI1, column, pad_row)})
-        single.append((pad_net, f"gate column {column}", "gate poly holds one licon"))
+        single.append((pad_net, f"gate column {column}", PAD_REASON))
         if pfinger and not shared and nfinger:
             strapped.append(pfinger)
 

@@ -31,7 +31,7 @@ class ExpressionError(ValueError):
 # A tree node is ('lit', NET), ('ser', [nodes]) or ('par', [nodes]); the net of
 # a complemented input is NAME_N.
 
-_TOKEN = re.compile(r"\s*(?:([A-Za-z][A-Za-z0-9]*)|(.))")
+_TOKEN = re.compile(r"\s*(?:([A-Za-z][A-Za-z0-9_]*)|(.))")
 
 
 def _tokens(text):

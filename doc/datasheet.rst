@@ -1,0 +1,364 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    uxel5v library datasheet
+.. ---------------------------------------------------------------------------
+
+=================
+uxel5v datasheet
+=================
+
+1 Design
+========
+
+uxel5v is a differential cascode voltage switch logic (DCVSL) library for the
+SKY130 5 V thick-oxide devices. Every logic cell is one DCVSL stage. Two
+complementary NMOS trees discharge the internal nodes X_N and X, the
+cross-coupled PMOS pair P1 and P2 restores the other node to VDD, and one
+inverter on each internal node drives the output rails Y and Y_N. The only
+devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 with
+L = 0.5 um, and the supply is 5.0 V.
+
+Every input arrives as a true and a complement pin, which must be driven with
+opposite levels (the logic check of the sign-off runs with that condition).
+The true tree conducts when the function f is 1 and the complement tree, its
+series-parallel dual on the complement pins, when f is 0. A device in a series
+stack of depth k is drawn k times the tree unit width Wn.
+
+2 Row template
+==============
+
+Every cell, the tap and the fill are drawn on the template below. Values are
+in um, with y measured from the cell's lower edge and x from its left edge
+(W is the cell width).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Row height, site
+     - 4.07, site uxelhv 0.48 by 4.07, CLASS CORE, SYMMETRY Y
+   * - VSS rail
+     - met1 y -0.24 to 0.24, li1 -0.17 to 0.17, one mcon at the centre of every site
+   * - VDD rail
+     - met1 y 3.83 to 4.31, li1 3.90 to 4.24, one mcon at the centre of every site
+   * - met1 tracks
+     - horizontal, pitch 0.37, offset 0.185, 11 per row (the first and last under the rails)
+   * - li1 tracks
+     - vertical, pitch 0.48, offset 0 (on the site edges)
+   * - met2 tracks
+     - vertical, pitch 0.48, offset 0.24
+   * - N-well
+     - y 1.97 to 4.65, x -0.36 to W + 0.36
+   * - hvi
+     - y -0.48 to 4.70, x -0.39 to W + 0.39
+   * - psdm, tap strip
+     - y -0.345 to 0.345
+   * - nsdm, NMOS band
+     - y 0.345 to 2.175
+   * - hvntm
+     - y 0.385 to 1.665
+   * - psdm, PMOS band
+     - y 2.175 to 3.725
+   * - nsdm, tap strip
+     - y 3.725 to 4.415
+   * - NMOS diffusion
+     - top edge at 1.45, widths up to 0.85
+   * - PMOS diffusion
+     - top edge at 3.47, widths up to 1.14
+   * - Device columns
+     - x = 0.48 (k + 1), source, drain and gate columns alternating
+   * - Gate pads
+     - licon y 1.67 to 1.84 (window 1.67 to 2.035), npc 0.13 around the licon
+   * - PMOS gate straps
+     - poly y 3.58 to 3.76
+   * - Boundary
+     - areaid.standardc (81/4) over the outline
+
+Every implant and hvntm band spans the full width of every cell, so abutted
+cells merge them. Logic cells carry no taps. The tap cell uxel5v__tap_1 is two
+sites wide and holds a P+ tap under VSS (y -0.17 to 0.17) and an N+ tap under
+VDD (y 3.90 to 4.24), each over the full cell width with two licons side by
+side. Its implant strips reach 0.155 beyond each side edge, so a tap at the end
+of a row keeps its implant enclosure, and two taps side by side merge. Tap
+columns must be placed at most 28 um apart.
+
+The template differs from the starting values of the plan in the places below.
+Each change was made because the first drawn cell or the second reading of the
+plan showed the starting value to be wrong, and none falls below the kit's
+minimum plus 0.03 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - Item
+     - Plan
+     - Built
+     - Reason
+   * - psdm PMOS band start
+     - 1.97
+     - 2.175
+     - licon.9: 0.14 from the highest poly licon
+   * - nsdm NMOS band end
+     - 1.97
+     - 2.175
+     - meets the psdm band
+   * - Poly licon window top
+     - 2.065
+     - 2.035
+     - licon.9 against the psdm band
+   * - P+ tap
+     - y -0.21 to 0.21, 0.155 in from the sides
+     - y -0.17 to 0.17, full width
+     - hvntm.6a (0.215 to hvntm) and licon.7 (two licons side by side)
+   * - N+ tap
+     - y 3.86 to 4.28, 0.155 in from the sides
+     - y 3.90 to 4.24, full width
+     - matches the P+ tap
+   * - N-well, hvi past the side edges
+     - 0.33, 0.33
+     - 0.36, 0.39
+     - difftap.19 with margin for a full-width N+ tap, hvi covering the N-well
+   * - li1 track offset
+     - 0.24
+     - 0
+     - device columns sit on multiples of 0.48
+
+3 Rule table
+============
+
+The generator reads one rule table (uxel_sizer.rules). Each entry holds the
+rule name as the kit's decks spell it, the kit's minimum for MV devices and the
+drawn value, which is the minimum plus 0.03 um. The cuts (licon.1, ct.1) are
+drawn at exactly their one legal size. A test checks every entry and every
+template distance against the drawn values, and the build stops when one falls
+short. The entries that set the cell pitch are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Rule
+     - Meaning
+     - Kit minimum
+     - Drawn
+   * - poly.13
+     - MV gate length
+     - 0.50
+     - 0.50 (device L)
+   * - licon.11
+     - diffusion licon to gate
+     - 0.055
+     - 0.085 (0.145 at the 0.48 column pitch)
+   * - poly.7
+     - diffusion beyond gate
+     - 0.25
+     - 0.28 (0.40 drawn)
+   * - poly.2
+     - poly spacing
+     - 0.21
+     - 0.24
+   * - licon.14
+     - poly licon to diffusion
+     - 0.19
+     - 0.22
+   * - licon.9
+     - poly licon to psdm
+     - 0.11
+     - 0.14
+   * - hvntm.6a
+     - hvntm to P+ diffusion or tap
+     - 0.185
+     - 0.215
+   * - li.3
+     - li1 spacing
+     - 0.17
+     - 0.20
+   * - m1.2
+     - met1 spacing
+     - 0.14
+     - 0.17
+
+Magic reads the implants back from the diffusion, so its rules never meet the
+drawn psdm and hvntm. The generator therefore measures licon.9 and hvntm.6a on
+the drawn shapes of every cell (uxel_sizer.implants) and stops the build on a
+violation.
+
+4 Cells
+=======
+
+4.1 Catalogue
+-------------
+
+The first release holds the cells below. Areas are those that signoff measured
+in the run named in section 6. The budget is the locked area goal, in sites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 10 14 26
+
+   * - Cell
+     - Y
+     - Sites
+     - Budget
+     - Area (um2)
+     - Single-licon nodes
+   * - uxel5v__dbuf_1
+     - A
+     - 12
+     - 12
+     - 23.4432
+     - 4 diffusion, 4 pads
+   * - uxel5v__and2_1
+     - A & B
+     - 16
+     - 16
+     - 31.2576
+     - 7 diffusion, 7 pads
+   * - uxel5v__tap_1
+     - well taps
+     - 2
+     - 2
+     - 3.9072
+     - none
+   * - uxel5v__fill_1
+     - filler
+     - 1
+     - exactly 1
+     - 1.9536
+     - none
+
+The sizes below are the starting sizes of the first release. The sizing loop
+will replace them with points chosen from its Pareto tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Cell
+     - Wn
+     - Wp (load)
+     - Output N
+     - Output P
+     - Tree widths
+   * - uxel5v__dbuf_1
+     - 0.68
+     - 0.48
+     - 0.68
+     - 0.85
+     - A, A_N: 0.68
+   * - uxel5v__and2_1
+     - 0.42
+     - 0.48
+     - 0.68
+     - 0.85
+     - A, B: 0.84 (stack of 2), A_N, B_N: 0.42
+
+A node whose diffusion is narrower than 0.68 um holds one licon, and every gate
+pad holds one. The build lists each such node in build/gds/CELL.contacts.txt.
+
+4.2 Ports
+---------
+
+Every DCVSL cell has its ports in one order in the CDL, the Verilog and the LEF:
+the inputs in catalogue order, each true pin before its complement, then Y,
+Y_N, VDD and VSS. Signal pins are on li1 and the rails on met1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 50
+
+   * - Pin
+     - Direction
+     - Layer
+     - Function
+   * - A, B
+     - input
+     - li1
+     - true inputs
+   * - A_N, B_N
+     - input
+     - li1
+     - complement inputs, driven opposite to A, B
+   * - Y
+     - output
+     - li1
+     - f of the true inputs
+   * - Y_N
+     - output
+     - li1
+     - complement of Y
+   * - VDD
+     - inout
+     - met1
+     - 5.0 V supply, N-well through the tap cell
+   * - VSS
+     - inout
+     - met1
+     - ground, substrate through the tap cell
+
+Every signal pin covers at least two crossings of an li1 track with a met1 track
+that is free in the cell.
+
+5 Characterisation
+==================
+
+Characterisation is not built yet. When it is, every complement pin gets timing
+arcs of its own to each output, with the timing sense opposite to that of its
+true pin. A pin with capacitance only would let OpenSTA time an edge from the
+true rail alone, so a heavily loaded complement net (5 fF on Y and 200 fF on
+Y_N of the driving cell, say) would give a path too short by the difference
+between the two rails. The characterisation part will carry a check that
+OpenSTA reports the later rail when only the complement net is heavily loaded.
+The item stands in signoff/pending as release:arcs:complement_pins.
+
+6 Sign-off status
+=================
+
+The figures in this datasheet come from the run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Command
+     - ``signoff run signoff/uxel5v.toml``
+   * - Commit
+     - COMMIT
+   * - Verdict
+     - SIGNOFF OPEN
+
+The checks below passed on the four cells in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Result
+   * - lock
+     - the limits file equals the locked copy
+   * - drc
+     - zero errors in the kit's KLayout deck and Magic's full rules, each cell between taps
+   * - abutment
+     - every pair of cells in every flip, rows sharing rails
+   * - lvs
+     - layout against the CDL, ports in order
+   * - pex
+     - extracted netlists written
+   * - lef
+     - size, site, rails, pins and cover true to the layout
+   * - original
+     - no cell equals a kit cell
+   * - logic
+     - extracted netlists of dbuf_1 and and2_1 follow the Verilog at every corner, with complementary inputs
+   * - rebuilt
+     - committed CDL, LEF and Verilog equal the rebuilt ones
+   * - goals
+     - the four cells meet their area goals
+
+The items still open (Liberty, arcs, the dc and flip benches, the routed block
+and the cells not drawn yet) stand in signoff/pending with their reasons.
