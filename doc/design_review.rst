@@ -15,7 +15,8 @@ open until that cover runs in CI.
 The first cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1`` and
 ``uxel5v__and2_1``) are built through layout, LEF, CDL and functional Verilog.
 In CI, ``signoff run signoff/uxel5v.toml`` runs the checks lock, drc,
-abutment, lvs, pex, lef, original, rebuilt and goals on these four cells.
+abutment, lvs, pex, lef, original, logic, rebuilt and goals on these four
+cells.
 Lengths are in um.
 
 
