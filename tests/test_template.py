@@ -101,3 +101,22 @@ def test_oversized_cut_is_reported():
 def test_unknown_rule_name_raises():
     with pytest.raises(KeyError, match="nokit.1"):
         rules.drawn("nokit.1")
+
+
+# ----------------------------------------------------------------------------
+# Starting values of the plan
+# ----------------------------------------------------------------------------
+# The plan's starting implant bands put a poly licon (up to 2.065) inside the
+# psdm band (from 1.97) and hvntm 0.175 from a P+ tap that reached 0.21.
+
+def test_plan_implant_bands_break_licon9_and_hvntm6a():
+    plan = dataclasses.replace(
+        TEMPLATE,
+        psdm_pmos=(1.97, 3.725),
+        nsdm_nmos=(0.345, 1.97),
+        poly_licon_window=(1.67, 2.065),
+        ptap_y=(-0.21, 0.21),
+    )
+    faults = template.check(plan)
+    assert any("licon.9" in fault for fault in faults), faults
+    assert any("hvntm.6a" in fault for fault in faults), faults

@@ -244,6 +244,9 @@ class Router:
         Nets left out of order keep their terminals, which no other net may use.
         """
         order = list(order)
+        if not order:
+            self._reset()
+            return self
         failures = []
         for attempt, permutation in enumerate(_orders(order)):
             if attempt >= MAX_ORDERS:
@@ -257,7 +260,7 @@ class Router:
             if failed is None:
                 return self
             failures.append(failed)
-        worst = max(set(failures), key=failures.count) if failures else order[0]
+        worst = max(sorted(set(failures)), key=failures.count)
         raise RoutingError(f"net {worst} cannot be routed in {MAX_ORDERS} net orders")
 
     # ------------------------------------------------------------------
