@@ -83,17 +83,17 @@ side. Its implant strips reach 0.155 beyond each side edge, so a tap at the end
 of a row keeps its implant enclosure, and two taps side by side merge. Tap
 columns must be placed at most 28 um apart.
 
-The template differs from the starting values of the plan in the places below.
-Each change was made because the first drawn cell or the second reading of the
-plan showed the starting value to be wrong, and none falls below the kit's
-minimum plus 0.03 um.
+The template differs from its starting values in the places below. Each value
+was changed because the first drawn cells or the second design review showed
+the starting value to be wrong, and none falls below the kit's minimum plus
+0.03 um.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 20 20 35
 
    * - Item
-     - Plan
+     - Start
      - Built
      - Reason
    * - psdm PMOS band start

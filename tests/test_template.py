@@ -104,19 +104,19 @@ def test_unknown_rule_name_raises():
 
 
 # ----------------------------------------------------------------------------
-# Starting values of the plan
+# Starting values of the template
 # ----------------------------------------------------------------------------
-# The plan's starting implant bands put a poly licon (up to 2.065) inside the
+# The starting implant bands put a poly licon (up to 2.065) inside the
 # psdm band (from 1.97) and hvntm 0.175 from a P+ tap that reached 0.21.
 
-def test_plan_implant_bands_break_licon9_and_hvntm6a():
-    plan = dataclasses.replace(
+def test_starting_implant_bands_break_licon9_and_hvntm6a():
+    start = dataclasses.replace(
         TEMPLATE,
         psdm_pmos=(1.97, 3.725),
         nsdm_nmos=(0.345, 1.97),
         poly_licon_window=(1.67, 2.065),
         ptap_y=(-0.21, 0.21),
     )
-    faults = template.check(plan)
+    faults = template.check(start)
     assert any("licon.9" in fault for fault in faults), faults
     assert any("hvntm.6a" in fault for fault in faults), faults
