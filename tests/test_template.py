@@ -52,7 +52,7 @@ LIMITS = [
     ("poly_licon_window",  (1.67, 2.035),   (1.665, 2.035),  "licon.14"),
     ("pmos_strap_y",       (3.575, 3.76),   (3.57, 3.76),    "poly.4"),
     ("pmos_strap_y",       (3.58, 3.76),    (3.58, 3.755),   "poly.1a"),
-    ("tap_implant_overhang", 0.155,         0.15,            "psdm.5a"),
+    ("tap_implant_overhang", 0.155,         0.15,            "psd.5a"),
     ("met1_rows",          TEMPLATE.met1_rows,
                            (0.55,) + TEMPLATE.met1_rows[1:], "m1.2"),
 ]
