@@ -191,42 +191,48 @@ violation.
 4.1 Catalogue
 -------------
 
-The first release holds the cells below. Areas are those that signoff measured
-in the run named in section 6. The budget is the locked area goal, in sites.
+The first release holds the cells below. Areas and wiring capacitance are those
+that signoff measured in the run named in section 6 (figures CELL.area_um2 and
+CELL.wiring_fF). The budget is the locked area goal, in sites.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 10 10 14 26
+   :widths: 20 14 8 10 12 12 24
 
    * - Cell
      - Y
      - Sites
      - Budget
      - Area (um2)
+     - Wiring (fF)
      - Single-licon nodes
    * - uxel5v__dbuf_1
      - A
      - 12
      - 12
      - 23.4432
+     - 6.29
      - 4 diffusion, 4 pads
    * - uxel5v__and2_1
      - A & B
      - 16
      - 16
      - 31.2576
+     - 7.82
      - 7 diffusion, 7 pads
    * - uxel5v__tap_1
      - well taps
      - 2
      - 2
      - 3.9072
+     - 0.71
      - none
    * - uxel5v__fill_1
      - filler
      - 1
      - exactly 1
      - 1.9536
+     - 0.68
      - none
 
 The sizes below are the starting sizes of the first release. The sizing loop
@@ -327,7 +333,7 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - COMMIT
+     - 86425c3
    * - Verdict
      - SIGNOFF OPEN
 
