@@ -249,7 +249,7 @@ def dcvsl_cell(entry):
             pad_net = nfinger.gate
         else:
             pad_net = pfinger.gate
-        _pad(shapes, t.column_x(column), pad_net, length, t)
+        _pad(shapes, t.column_x(column), pad_net, t)
         terminals.setdefault(pad_net, []).append({(grid_router.LI1, column, pad_row)})
         single.append((pad_net, f"gate column {column}", PAD_REASON))
         if pfinger and not shared and nfinger:
@@ -326,7 +326,7 @@ def _gate_span(row, finger, gates, t):
     return pad_bottom, top
 
 
-def _pad(shapes, x, net, length, t):
+def _pad(shapes, x, net, t):
     half = drawn("licon.1") / 2
     y0, y1 = t.pad_licon_y
     shapes.add("licon", x - half, y0, x + half, y1)
