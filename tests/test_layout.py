@@ -18,27 +18,18 @@ def entry_with(name, **changes):
 # Bad placements
 # ----------------------------------------------------------------------------
 
-def test_short_placement_row_is_refused():
-    entry = entry_with("dbuf_1", pmos="Y_N X VDD X X_N . X X_N VDD X_N")
-    with pytest.raises(layout.LayoutError, match="columns"):
-        layout.build(entry)
+BAD_PLACEMENTS = [
+    ("pmos", "Y_N X VDD X X_N . X X_N VDD X_N",   "columns"),
+    ("nmos", ". Y_N X VSS A_N X X_N A VSS X_N Y", "even"),
+    ("nmos", "Y_N X VSS A X . X_N A VSS X_N Y",   "schematic lacks"),
+    ("nmos", "Y_N X VSS A_N X . . . . . .",       "not placed"),
+]
 
 
-def test_run_on_an_odd_column_is_refused():
-    entry = entry_with("dbuf_1", nmos=". Y_N X VSS A_N X X_N A VSS X_N Y")
-    with pytest.raises(layout.LayoutError, match="even"):
-        layout.build(entry)
-
-
-def test_device_missing_from_the_schematic_is_refused():
-    entry = entry_with("dbuf_1", nmos="Y_N X VSS A X . X_N A VSS X_N Y")
-    with pytest.raises(layout.LayoutError, match="schematic lacks"):
-        layout.build(entry)
-
-
-def test_unplaced_device_is_refused():
-    entry = entry_with("dbuf_1", nmos="Y_N X VSS A_N X . . . . . .")
-    with pytest.raises(layout.LayoutError, match="not placed"):
+@pytest.mark.parametrize("row, placement, message", BAD_PLACEMENTS)
+def test_bad_placement_is_refused(row, placement, message):
+    entry = entry_with("dbuf_1", **{row: placement})
+    with pytest.raises(layout.LayoutError, match=message):
         layout.build(entry)
 
 

@@ -96,8 +96,8 @@ def tap_cell(name, sites):
     licon_x = [centre - pitch / 2, centre + pitch / 2]
     if licon_x[0] - half < drawn("licon.7") - 1e-9:
         raise LayoutError(f"{name}: taps are too narrow for two licons")
-    primitives.tap(shapes, 0, width, t.ptap_y, "VSS", licon_x)
-    primitives.tap(shapes, 0, width, t.ntap_y, "VDD", licon_x)
+    primitives.tap(shapes, 0, width, t.ptap_y, licon_x)
+    primitives.tap(shapes, 0, width, t.ntap_y, licon_x)
     return CellLayout(name, width, shapes, ["VDD", "VSS"])
 
 
@@ -329,11 +329,9 @@ def _gate_span(row, finger, gates, t):
 def _pad(shapes, x, net, t):
     half = drawn("licon.1") / 2
     y0, y1 = t.pad_licon_y
-    shapes.add("licon", x - half, y0, x + half, y1)
+    contact_row(shapes, x, [(y0 + y1) / 2], net)
     enclosure = drawn("licon.15")
     shapes.add("npc", x - half - enclosure, y0 - enclosure, x + half + enclosure, y1 + enclosure)
-    reach = half + drawn("li.5")
-    shapes.add("li1", x - reach, y0, x + reach, y1, net)
 
 
 def _strap_partner(finger, gates, tokens, cell):

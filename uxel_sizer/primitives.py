@@ -122,8 +122,11 @@ def fingered_fet(shapes, x_gates, widths, top, poly_spans, length, pitch):
 # Tap
 # ----------------------------------------------------------------------------
 
-def tap(shapes, x0, x1, y_span, net, licon_x):
-    """Tap diffusion under a rail, with licons side by side and li1 over them."""
+def tap(shapes, x0, x1, y_span, licon_x):
+    """Tap diffusion under a rail, with licons side by side.
+
+    The rail's li1 covers the licons, so the tap draws none of its own.
+    """
     half = drawn("licon.1") / 2
     y_mid = (y_span[0] + y_span[1]) / 2
     shapes.add("tap", x0, y_span[0], x1, y_span[1])

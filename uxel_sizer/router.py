@@ -216,11 +216,10 @@ class Router:
         walk = node
         while walk in previous:
             parent = previous[walk]
-            for a, b in ((walk, parent),):
-                if {a[0], b[0]} == {LI1, MET1}:
-                    other = a if a[0] == MET1 else b
-                    if other[1] == met1[1] and abs(other[2] - met1[2]) == 1:
-                        return True
+            if {walk[0], parent[0]} == {LI1, MET1}:
+                other = walk if walk[0] == MET1 else parent
+                if other[1] == met1[1] and abs(other[2] - met1[2]) == 1:
+                    return True
             walk = parent
         return False
 
