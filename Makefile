@@ -24,8 +24,15 @@ $(VENV)/.installed: pyproject.toml
 # Library
 # ----------------------------------------------------------------------------
 
+# Characterisation reruns only the cells and corners whose extracted netlist
+# changed since their last result (JOBS=N sets the number of ngspice workers).
+
 library: $(VENV)/.installed
 	$(PY) -m uxel_sizer build --out $(BUILD)
+	signoff extract $(CONFIG)
+	$(PY) -m uxel_sizer characterise --out $(BUILD)
+	$(PY) -m uxel_sizer liberty --out $(BUILD)
+	$(PY) -m uxel_sizer verilog --out $(BUILD)
 
 cell: $(VENV)/.installed
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }

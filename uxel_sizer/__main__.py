@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
-"""python -m uxel_sizer build [CELL ...] | views | list"""
+"""python -m uxel_sizer build | characterise | liberty | verilog | views | list"""
 
 import argparse
 import shutil
 import sys
+import time
 from pathlib import Path
 
-from . import catalogue, implants, layout, lef, schematic, template, verilog
+from . import catalogue, characterise, implants, layout, lef, liberty, schematic, spice, template, verilog
 from .rules import check_table
+
+EXTRACTED = Path("build/extracted")
 
 
 def _write(path, text):
@@ -42,7 +45,6 @@ def build(names, out):
         _write(out / "gds" / f"{entry.name}.contacts.txt", contacts_report(built))
         _write(out / "cells" / f"{entry.name}.cdl", schematic.cdl(entry))
         _write(out / "lef" / f"{entry.name}.lef", lef.macro(built))
-        _write(out / "verilog" / f"{entry.name}.v", verilog.model(entry))
         sites = round(built.width / template.TEMPLATE.site_width)
         rows.append((entry.name, sites, entry.budget_sites, built.area, len(built.single_contacts)))
     _write(out / "lef" / f"{template.TEMPLATE.site_name}_site.lef", lef.site())
@@ -52,7 +54,52 @@ def build(names, out):
         print(f"{name:<18} {sites:>5} {budget:>6} {area:>9.4f} {single:>13}")
 
 
-VIEWS = [("cells", "*.cdl", "cells"), ("lef", "*.lef", "lef"), ("verilog", "*.v", "verilog")]
+def _logic_cells(names):
+    entries = [catalogue.get(name) for name in names] if names else catalogue.CELLS
+    return [entry for entry in entries if entry.kind == "dcvsl"]
+
+
+def _corners(text):
+    names = text.split(",") if text else liberty.CORNERS
+    return [spice.corner(name) for name in names]
+
+
+def run_characterise(names, out, corners, force):
+    started = time.monotonic()
+    chosen = _corners(corners)
+    _, jobs = characterise.characterise(_logic_cells(names), chosen, EXTRACTED, out / "char", force=force)
+    print("\n".join(characterise.cost_table(chosen, jobs, time.monotonic() - started)))
+
+
+def write_liberty(out):
+    areas = {entry.name: liberty.cell_area(out / "lef" / f"{entry.name}.lef") for entry in _logic_cells([])}
+    for corner in _corners(""):
+        results = {}
+        for entry in _logic_cells([]):
+            netlist = EXTRACTED / f"{entry.name}.spice"
+            folder = out / "char" / corner.name / entry.name
+            if not netlist.is_file():
+                raise spice.SimulationError(f"no extracted netlist {netlist}: run signoff extract first")
+            stored = characterise.current(folder, netlist, corner)
+            if stored is None:
+                raise spice.SimulationError(f"{folder}/result.json is missing or older than {netlist}: "
+                                            f"run characterise first")
+            results[entry.name] = stored
+        path = out / "lib" / f"{catalogue.LIBRARY}__{corner.name}.lib"
+        _write(path, liberty.library(corner, results, areas))
+        print(path)
+
+
+def write_verilog(out):
+    typical = liberty.read(out / "lib" / f"{catalogue.LIBRARY}__{verilog.SPECIFY_CORNER}.lib")
+    for entry in catalogue.CELLS:
+        path = out / "verilog" / f"{entry.name}.v"
+        _write(path, verilog.model(entry, typical if entry.kind == "dcvsl" else None))
+        print(path)
+
+
+VIEWS = [("cells", "*.cdl", "cells"), ("lef", "*.lef", "lef"), ("verilog", "*.v", "verilog"),
+         ("lib", "*.lib", "lib")]
 
 
 def views(out, root):
@@ -71,14 +118,27 @@ def main(argv=None):
     build_parser = sub.add_parser("build", help="build cells into build/")
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--out", default="build")
-    views_parser = sub.add_parser("views", help="refresh committed views from build/")
-    views_parser.add_argument("--out", default="build")
+    char_parser = sub.add_parser("characterise", help="characterise extracted cells with ngspice")
+    char_parser.add_argument("cells", nargs="*")
+    char_parser.add_argument("--out", default="build")
+    char_parser.add_argument("--corners", default="", help="comma-separated corner names")
+    char_parser.add_argument("--force", action="store_true", help="rerun results that are current")
+    for name, text in (("liberty", "write Liberty from the characterisation results"),
+                       ("verilog", "write Verilog models with specify delays"),
+                       ("views", "refresh committed views from build/")):
+        sub.add_parser(name, help=text).add_argument("--out", default="build")
     sub.add_parser("list", help="list the catalogue")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "build":
             build(args.cells, Path(args.out))
+        elif args.command == "characterise":
+            run_characterise(args.cells, Path(args.out), args.corners, args.force)
+        elif args.command == "liberty":
+            write_liberty(Path(args.out))
+        elif args.command == "verilog":
+            write_verilog(Path(args.out))
         elif args.command == "views":
             views(Path(args.out), Path("."))
         else:

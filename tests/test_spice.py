@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# test_spice.py    Corner table, job runner and ngspice output reader
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from conftest import ROOT
+from uxel_sizer import spice
+from uxel_sizer.spice import SimulationError
+
+NAMES = ["time", "v(a)", "i(vvdd)"]
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def test_the_locked_corners():
+    corners = spice.corners(ROOT / spice.LIMITS)
+    assert [corner.name for corner in corners] == [
+        "tt_025C_5v00", "ss_125C_4v50", "ff_n40C_5v50", "sf_025C_4v50", "fs_025C_4v50"]
+    fs = spice.corner("fs_025C_4v50", ROOT / spice.LIMITS)
+    assert (fs.process, fs.vdd, fs.temp) == ("fs", 4.5, 25.0)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no \\[\\[corner\\]\\]"),
+    ("[[corner]]\nname = 'x'\nprocess = 'tt'\nvdd = 5.0\n", "lacks temp"),
+    ("[[corner]]\nname = 'x'\nprocess = 'nokit'\nvdd = 5.0\ntemp = 25\n", "not one of"),
+    ("[[corner]\nname = 'x'\n", "limits.toml"),
+])
+def test_a_garbled_limits_file_fails(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SimulationError, match=words):
+        spice.corners(path)
+
+
+def test_a_missing_limits_file_or_corner_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no limits file"):
+        spice.corners(tmp_path / "absent.toml")
+    with pytest.raises(SimulationError, match="no corner"):
+        spice.corner("nokit_corner", ROOT / spice.LIMITS)
+
+
+def test_models_need_the_pdk(monkeypatch, tmp_path):
+    corner = spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        spice.model_lines(corner)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="no model library"):
+        spice.model_lines(corner)
+
+
+# ----------------------------------------------------------------------------
+# Output files
+# ----------------------------------------------------------------------------
+
+def _write(tmp_path, text):
+    path = tmp_path / "run0.txt"
+    path.write_text(text)
+    return path
+
+
+def test_a_good_output_is_read(tmp_path):
+    path = _write(tmp_path, " time v(a) i(vvdd)\n 0 0 -1e-12\n 1e-9 5 -2e-12\n")
+    columns = spice.read_columns(path, NAMES)
+    assert columns["v(a)"] == [0.0, 5.0]
+    assert columns["i(vvdd)"] == [-1e-12, -2e-12]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    (" time v(a)\n 0 0\n 1 1\n", "header"),
+    (" time v(a) i(vvdd)\n 0 0 -1e-12\n 1e-9 5\n", "2 values where 3"),
+    (" time v(a) i(vvdd)\n 0 0 -1e-12\n 1e-9 five -2e-12\n", "not a number"),
+    (" time v(a) i(vvdd)\n 0 0 -1e-12\n 1e-9 nan -2e-12\n", "not a finite"),
+    (" time v(a) i(vvdd)\n 0 0 -1e-12\n", "fewer than two rows"),
+])
+def test_a_truncated_or_garbled_output_fails(tmp_path, text, words):
+    with pytest.raises(SimulationError, match=words):
+        spice.read_columns(_write(tmp_path, text), NAMES)
+
+
+def test_a_missing_output_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no ngspice output"):
+        spice.read_columns(tmp_path / "run9.txt", NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+GOOD = "* good\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nwrdata out.txt v(1)\nquit\n.endc\n.end\n"
+
+
+def test_a_job_runs_and_writes_its_output(tmp_path):
+    job = spice.run(spice.Job("good", tmp_path / "good", GOOD, ("out.txt",)))
+    assert (job.folder / "out.txt").is_file()
+    assert job.seconds > 0
+    assert "num_threads=1" in (job.folder / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("deck, words", [
+    ("* bad\nv1 1 0 1\nxbad 1 0 nosuch\n.control\nop\nquit\n.endc\n.end\n", "unknown subckt|failed"),
+    ("* bad\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nfoo\nquit\n.endc\n.end\n", "no such command"),
+    (GOOD.replace("wrdata out.txt v(1)\n", ""), "no output out.txt"),
+])
+def test_a_failed_job_names_its_deck(tmp_path, deck, words):
+    job = spice.Job("bad", tmp_path / "bad", deck, ("out.txt",))
+    with pytest.raises(SimulationError, match=words) as caught:
+        spice.run(job)
+    assert str(job.deck_path) in str(caught.value)
+
+
+def test_a_pool_reports_every_failure(tmp_path):
+    jobs = [spice.Job("good", tmp_path / "good", GOOD, ("out.txt",)),
+            spice.Job("bad1", tmp_path / "bad1", GOOD, ("other.txt",)),
+            spice.Job("bad2", tmp_path / "bad2", GOOD, ("third.txt",))]
+    with pytest.raises(SimulationError) as caught:
+        spice.run_all(jobs, count=2)
+    assert "bad1" in str(caught.value) and "bad2" in str(caught.value)
+
+
+def test_fatal_lines_are_found():
+    log = "Note: No compatibility mode selected!\nError: unknown subckt: x1\nWarning: fine\n"
+    assert spice.fatal_lines(log) == ["Error"]
+    assert spice.fatal_lines("doAnalyses: TRAN:  Timestep too small; time = 1e-9") == ["Timestep too small"]
+    assert spice.fatal_lines("No. of Data Rows : 1\nngspice-45 done\n") == []
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1"])
+def test_a_garbled_worker_count_fails(monkeypatch, text):
+    monkeypatch.setenv("JOBS", text)
+    with pytest.raises(SimulationError, match="JOBS"):
+        spice.workers()
+
+
+def test_the_worker_count_can_be_set(monkeypatch):
+    monkeypatch.setenv("JOBS", "3")
+    assert spice.workers() == 3
+    assert spice.workers(5) == 5

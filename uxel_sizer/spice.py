@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice job runner and corner table
+# ----------------------------------------------------------------------------
+"""One job is one cell at one corner, run in one ngspice process.
+
+The kit's combined models take about 10 s to load, which is longer than most
+transients, so a job loads them once and runs every analysis of its cell from
+one .control block. Jobs run side by side in a pool of worker threads, each
+waiting on its own ngspice process.
+"""
+
+import os
+import re
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+LIMITS = Path("signoff/uxel5v.limits.toml")
+MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Lines of an ngspice log that make a run worthless. A measure that fails is
+# caught where its output file is read.
+_FATAL = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open|could not find a valid modelname|singular matrix|"
+    r"too (few|many) parameters for subcircuit|undefined parameter|is not a valid .* line",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """Every [[corner]] of the locked limits file, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no limits file {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SimulationError(f"{path}: corner {entry.get('name', '?')} lacks {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise SimulationError(f"{path}: corner {entry['name']} has process {entry['process']!r}, "
+                                  f"not one of {', '.join(PROCESSES)}")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+    if not found:
+        raise SimulationError(f"{path} holds no [[corner]]")
+    return found
+
+
+def corner(name, path=LIMITS):
+    for each in corners(path):
+        if each.name == name:
+            return each
+    known = ", ".join(each.name for each in corners(path))
+    raise SimulationError(f"no corner {name!r} in {path} (known: {known})")
+
+
+def model_lines(corner):
+    """Models, temperature and supply of one corner, as deck lines."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be found")
+    models = Path(root) / MODELS
+    if not models.is_file():
+        raise SimulationError(f"no model library {models}")
+    return [f".lib {models} {corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    name: str
+    folder: Path
+    deck: str
+    outputs: tuple = ()
+    seconds: float = 0.0
+
+    @property
+    def deck_path(self):
+        return self.folder / "deck.sp"
+
+    @property
+    def log_path(self):
+        return self.folder / "deck.log"
+
+
+def fatal_lines(text):
+    return [match.group(0).strip() for match in _FATAL.finditer(text)]
+
+
+def run(job):
+    """Runs one deck in its own folder; stops on any error, naming the deck."""
+    job.folder.mkdir(parents=True, exist_ok=True)
+    for name in job.outputs:
+        (job.folder / name).unlink(missing_ok=True)
+    job.deck_path.write_text(job.deck)
+    (job.folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(job.folder.resolve()))
+    started = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", job.deck_path.name], cwd=job.folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    job.seconds = time.monotonic() - started
+    job.log_path.write_text(done.stdout)
+    problems = fatal_lines(done.stdout)
+    if done.returncode != 0:
+        problems.insert(0, f"ngspice exited with {done.returncode}")
+    missing = [name for name in job.outputs if not (job.folder / name).is_file()]
+    if missing:
+        problems.append(f"no output {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else ""))
+    if problems:
+        raise SimulationError(f"{job.name}: deck {job.deck_path} failed: {'; '.join(problems[:4])} "
+                              f"(log {job.log_path})")
+    return job
+
+
+def workers(count=None):
+    """JOBS=N overrides the number of cores."""
+    if count:
+        return count
+    text = os.environ.get("JOBS", "")
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise SimulationError(f"JOBS={text!r} is not a positive whole number")
+        return int(text)
+    return len(os.sched_getaffinity(0))
+
+
+def run_all(jobs, count=None, after=None):
+    """Runs every job in a pool; after(job) reads each one's results.
+
+    Every job is let finish, so each failure is named, and then the first
+    failure stops the build.
+    """
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=workers(count)) as pool:
+        futures = [(job, pool.submit(_run_and_read, job, after)) for job in jobs]
+        for job, future in futures:
+            try:
+                results[job.name] = future.result()
+            except (SimulationError, ValueError) as error:
+                failures.append(str(error))
+    if failures:
+        raise SimulationError("\n".join(failures))
+    return results
+
+
+def _run_and_read(job, after):
+    run(job)
+    return after(job) if after else None
+
+
+# ----------------------------------------------------------------------------
+# Output files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must name exactly the expected vectors, and every row must hold
+    one number for each. Returns {name: list of floats}.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no ngspice output {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    header = [word.lower() for word in lines[0].split()]
+    wanted = [name.lower() for name in names]
+    if header != wanted:
+        raise SimulationError(f"{path}: header {' '.join(header)} is not {' '.join(wanted)}")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(words)} values where {len(names)} are expected")
+        for column, word in zip(columns, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise SimulationError(f"{path}:{number}: {word!r} is not a number") from None
+            if value != value or value in (float("inf"), float("-inf")):
+                raise SimulationError(f"{path}:{number}: {word!r} is not a finite number")
+            column.append(value)
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds fewer than two rows")
+    return dict(zip(names, columns))
