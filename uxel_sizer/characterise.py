@@ -38,7 +38,7 @@ SETTLE_NS = 5.0
 SETTLE_NS_PER_FF = 0.15
 POINTS_PER_HALF = 200
 OPTIONS = "noinit klu method=gear reltol=1e-4 chgtol=1e-16"
-LEAKAGE_GMIN = 1e-15
+LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15"
 
 VERSION = 1
 BUDGET_CORE_MINUTES = 15
@@ -58,7 +58,7 @@ def settings():
     return {"version": VERSION, "slews_ns": SLEWS_NS, "loads_ff": LOADS_FF,
             "thresholds_pct": [INPUT_PCT, OUTPUT_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT],
             "slew_derate": SLEW_DERATE, "settle": [SETTLE_NS, SETTLE_NS_PER_FF, POINTS_PER_HALF],
-            "options": OPTIONS, "leakage_gmin": LEAKAGE_GMIN}
+            "options": OPTIONS, "leakage_options": LEAKAGE_OPTIONS}
 
 
 # ----------------------------------------------------------------------------
@@ -209,7 +209,7 @@ def deck(view, corner, netlist, runs):
     for index, levels in enumerate(static_states(view)):
         lines += [f"* leakage state {index}: {levels}"]
         lines += [f"alterparam {key}_{name.lower()}={levels[name]}" for name in view.inputs for key in "se"]
-        lines += ["reset", f"option gmin={LEAKAGE_GMIN}", "op"]
+        lines += ["reset", f"option {LEAKAGE_OPTIONS}", "op"]
         sources = ["VDD"] + view.input_ports()
         lines += [f"let p{k} = i({_source(port)})" for k, port in enumerate(sources)]
         values = " ".join(f"$&p{k}" for k in range(len(sources)))
