@@ -310,14 +310,179 @@ that is free in the cell.
 5 Characterisation
 ==================
 
-Characterisation is not built yet. When it is, every complement pin gets timing
-arcs of its own to each output, with the timing sense opposite to that of its
-true pin. A pin with capacitance only would let OpenSTA time an edge from the
-true rail alone, so a heavily loaded complement net (5 fF on Y and 200 fF on
-Y_N of the driving cell, say) would give a path too short by the difference
-between the two rails. The characterisation part will carry a check that
-OpenSTA reports the later rail when only the complement net is heavily loaded.
-The item stands in signoff/pending as release:arcs:complement_pins.
+5.1 Conditions
+--------------
+
+Every logic cell is characterised with ngspice on the netlist that
+``signoff extract signoff/uxel5v.toml`` writes to build/extracted/, with the
+kit's combined models (sky130.lib.spice). The Liberty corners are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Liberty file
+   * - tt_025C_5v00
+     - tt
+     - 5.0
+     - 25
+     - lib/uxel5v__tt_025C_5v00.lib
+   * - ss_125C_4v50
+     - ss
+     - 4.5
+     - 125
+     - lib/uxel5v__ss_125C_4v50.lib
+   * - ff_n40C_5v50
+     - ff
+     - 5.5
+     - -40
+     - lib/uxel5v__ff_n40C_5v50.lib
+
+The corners sf_025C_4v50 and fs_025C_4v50 carry no Liberty. They serve the
+write margin, whose bench is not built yet.
+
+A true input and its complement pin switch together, driven by straight ramps
+of equal length that cross 50 percent at the same instant. The ramp runs from
+0 to 100 percent in the table slew divided by 0.6, so the slew between the
+20 and 80 percent thresholds equals the index value. Both outputs carry the
+index load. The measurement conditions are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Input slew index
+     - 0.05, 0.1, 0.2, 0.5, 1, 2, 5 ns
+   * - Load index
+     - 1, 3, 8, 20, 50, 100, 200 fF
+   * - Delay threshold
+     - 50 percent of VDD at input and output
+   * - Slew thresholds
+     - 20 and 80 percent of VDD, slew derate 1.0
+   * - Side states
+     - every state of the other inputs under which the switching pair controls
+       the outputs, each over the whole grid, the slowest delay and slew tabled
+   * - Output limit
+     - max_capacitance 0.2 pF on Y and Y_N, max_transition 5 ns on inputs
+   * - Transient
+     - gear integration, reltol 1e-4, a step of at most 1/200 of each half period
+
+Every complement pin has timing arcs of its own to both outputs, with the
+tables of its true pin and the opposite timing sense. A pin with capacitance
+only would let OpenSTA time an edge from the true rail alone, and a heavily
+loaded complement net would give a path too short by the difference between
+the two rails. tests/test_sta.py times uxel5v__dbuf_1 driving
+uxel5v__and2_1 with 5 fF on Y and 200 fF on Y_N, and requires the reported
+path to pass through the Y_N net and to be longer than the one with 5 fF on
+both by at least the dbuf_1 table difference between the two loads. The same
+test shows that a copy of the library without the complement arcs misses that
+net.
+
+Internal energy is the energy from the supplies over one input edge, less
+leakage over the same time and less CV2 of every output that the edge charges.
+It is split equally between Y and Y_N, so an OpenSTA power report counts it
+once. The rise_power and fall_power tables of an output give its share for the
+output edge, from either pin of the pair. Pin capacitance is charge over swing
+at 0.05 ns and 1 fF, with the outputs switching. Leakage is the power from all
+sources at the DC operating point of each legal input state, solved at gmin and
+abstol of 1e-15, and cell_leakage_power is the mean of the states.
+
+One ngspice job runs one cell at one corner and loads the models once. Jobs run
+side by side on every core (JOBS=N sets the count). The build prints the
+core-minutes of each corner, for a budget of 15 core-minutes a corner.
+
+5.2 Typical figures
+-------------------
+
+The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
+input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
+complement pin of each input has the same figures. They come from
+``make library`` at commit f69d92b. Each Verilog model in verilog/ carries one
+specify path for every arc, with the rise and fall delays of this table
+rounded to 1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 14 14 15 15
+
+   * - Cell
+     - Input
+     - Output
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Rise slew (ps)
+     - Fall slew (ps)
+   * - uxel5v__dbuf_1
+     - A
+     - Y
+     - 284
+     - 392
+     - 173
+     - 113
+   * - uxel5v__dbuf_1
+     - A
+     - Y_N
+     - 281
+     - 390
+     - 173
+     - 112
+   * - uxel5v__and2_1
+     - A
+     - Y
+     - 328
+     - 502
+     - 180
+     - 115
+   * - uxel5v__and2_1
+     - A
+     - Y_N
+     - 423
+     - 414
+     - 176
+     - 114
+   * - uxel5v__and2_1
+     - B
+     - Y
+     - 277
+     - 543
+     - 182
+     - 123
+   * - uxel5v__and2_1
+     - B
+     - Y_N
+     - 427
+     - 377
+     - 180
+     - 114
+
+The output that rises follows the internal node that a pull-down tree
+discharges. The output that falls waits for the cross-coupled PMOS to restore
+the other internal node, so its delay is the longer of the two in dbuf_1.
+
+The pin capacitance and mean leakage of the same run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cell
+     - Pin capacitance (fF)
+     - Leakage, tt (pW)
+     - Leakage, ss (pW)
+   * - uxel5v__dbuf_1
+     - A 1.77, A_N 1.85
+     - 61.3
+     - 1863
+   * - uxel5v__and2_1
+     - A 1.98, A_N 1.29, B 1.94, B_N 1.30
+     - 61.3
+     - 1834
 
 6 Sign-off status
 =================
@@ -333,7 +498,7 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - 86425c3
+     - f69d92b
    * - Verdict
      - SIGNOFF OPEN
 
@@ -361,10 +526,14 @@ The checks below passed on the four cells in that run.
      - no cell equals a kit cell
    * - logic
      - extracted netlists of dbuf_1 and and2_1 follow the Verilog at every corner, with complementary inputs
+   * - liberty
+     - OpenSTA and Yosys read the three Liberty files, pins, area and senses agree, every specify delay lies in its tables
+   * - arcs
+     - delays and slews within 5 percent or 2 ps of fresh ngspice runs, capacitance, energy and leakage within a factor of 1.35, at tt, ss and ff
    * - rebuilt
-     - committed CDL, LEF and Verilog equal the rebuilt ones
+     - committed CDL, LEF, Verilog and Liberty equal the rebuilt ones
    * - goals
      - the four cells meet their area goals
 
-The items still open (Liberty, arcs, the dc and flip benches, the routed block
-and the cells not drawn yet) stand in signoff/pending with their reasons.
+The items still open (the dc and flip benches, the routed block and the cells
+not drawn yet) stand in signoff/pending with their reasons.

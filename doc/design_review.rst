@@ -13,9 +13,10 @@ one row below with its fix and the test or run that covers it, and a row stays
 open until that cover runs in CI.
 
 The first cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1`` and
-``uxel5v__and2_1``) are built through layout, LEF, CDL and functional Verilog.
-In CI, ``signoff run signoff/uxel5v.toml`` runs the checks lock, drc,
-abutment, lvs, pex, lef, original, logic, rebuilt and goals on these four
+``uxel5v__and2_1``) are built through layout, LEF, CDL, characterisation,
+Liberty at tt, ss and ff, and Verilog with specify delays. In CI,
+``signoff run signoff/uxel5v.toml`` runs the checks lock, drc, abutment, lvs,
+pex, lef, original, logic, liberty, arcs, rebuilt and goals on these four
 cells.
 Lengths are in um.
 
@@ -114,8 +115,9 @@ after the first cells.
      - low
      - The grid is fixed at 7 slews from 0.05 to 5 ns and 7 loads from 1 to
        200 fF, and is compared with the block once the block exists.
-     - With the routed block. A check of its slews and loads against the
-       grid.
+     - The grid is built into every Liberty file (``uxel_sizer.characterise``).
+       The check of the block's slews and loads against it comes with the
+       routed block.
    * - R9
      - Each ngspice start spends about 10 s loading the combined models. A
        sizing candidate cost about 29 s and a CI rebuild of the Pareto tables
@@ -125,8 +127,9 @@ after the first cells.
      - Pareto tables are committed results that name their run. CI sweeps
        four candidates and re-simulates every chosen point, and each worker
        loads the models once per corner.
-     - With characterisation, the CI stage times printed by ``.ci/run``.
-       With the sizing loop, the four-candidate sizing test.
+     - Characterisation loads the models once per cell and corner, and its
+       core-minutes per corner are printed in CI by ``make library``. The
+       four-candidate sizing test comes with the sizing loop.
    * - R10
      - The faults patch Python sources, but with no build step the copy keeps
        its old GDS and nothing fails. With ``make library`` as the build,
@@ -145,7 +148,12 @@ after the first cells.
      - Every side state is simulated and the slowest is tabled. One job per
        cell and corner loads the models once, and the budget is 15
        core-minutes a corner.
-     - With characterisation. signoff arcs and the CI stage times.
+     - Exists now for dbuf_1 and and2_1. Every side state is run over the
+       whole grid and the slowest is tabled (``tests/test_characterise.py``
+       checks the pick with unequal delays in both orders), signoff arcs
+       passes at tt, ss and ff, and CI prints the core-minutes of each
+       corner. The ao21 B1 arc, whose three side states this case names,
+       comes with ao21_1.
    * - R12
      - The gate channel. A poly contact must keep 0.19 from NMOS diffusion
        (licon.14) and 0.235 from PMOS diffusion, which left 0.285 for a 0.17
@@ -204,9 +212,12 @@ The table below gives the two cases in the same columns as section 1.
      - Every complement pin gets its own arcs to each output, with the
        opposite timing sense. A check requires OpenSTA to report the later
        rail when only the complement net is heavily loaded.
-     - Not built yet. It is a rule in the characterisation section of
-       ``doc/datasheet.rst`` and a row of ``signoff/pending`` under the key
-       release:arcs:complement_pins.
+     - Exists now. Every complement pin of dbuf_1 and and2_1 has its own
+       arcs (signoff liberty and arcs), and ``tests/test_sta.py`` times
+       dbuf_1 into and2_1 with 200 fF on Y_N only. The reported path passes
+       through the Y_N net and exceeds the light-load arrival by at least the
+       dbuf_1 table difference, while a copy of the library without the
+       complement arcs misses that net.
    * - Case 2
      - The implant bands break licon.9 (poly licon to psdm 0.11), with
        contacts up to 2.065 against a psdm edge at 1.97. They also break

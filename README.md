@@ -17,9 +17,12 @@ The library is built with
 
     make library
 
-which installs the Python dependencies into .venv and writes every cell's GDS,
-CDL, LEF and Verilog into build/, then prints a summary table. The tests pass
-with
+which installs the Python dependencies into .venv, writes every cell's GDS,
+CDL and LEF into build/, extracts the cells with `signoff extract`,
+characterises them with ngspice at tt, ss and ff, and writes the Liberty files
+and the Verilog models with their specify delays. It prints a summary table of
+the cells and the core-minutes that each corner took (`JOBS=N` sets the number
+of ngspice workers; the default is one for each core). The tests pass with
 
     make check
 
@@ -28,8 +31,8 @@ which builds the library, runs the pytest suite and then runs the sign-off,
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
 Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
-`make views` refreshes the committed views in cells/, lef/ and verilog/ from
-build/.
+`make views` refreshes the committed views in cells/, lef/, lib/ and verilog/
+from build/.
 
 ## Sign-off
 
@@ -46,10 +49,11 @@ The tools below are used where they are installed.
 
 | Tool          | Used for                                                |
 |---------------|---------------------------------------------------------|
-| signoff       | DRC, LVS, extraction, LEF, logic and goals of the cells |
+| signoff       | DRC, LVS, extraction, LEF, logic, Liberty, arcs and goals of the cells |
 | Magic, Netgen | called by signoff                                       |
 | KLayout       | called by signoff                                       |
-| ngspice       | called by signoff                                       |
+| ngspice       | characterisation, and called by signoff                 |
+| OpenSTA (sta) | the complement-rail timing test                         |
 | Python 3.11   | the generator, with gdstk and numpy (pinned in pyproject.toml) |
 
 The PDK is read from $PDK_ROOT (sky130A).
@@ -60,8 +64,8 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, verilog, implants |
-| cells/, lef/, verilog/    | committed views, refreshed from build/ by make views |
+| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, implants, spice, measure, characterise, liberty, verilog |
+| cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
 | tests/                    | pytest suite; tests/cases/ holds the project's own inputs |
 | doc/                      | datasheet.rst, design_review.rst               |
