@@ -119,13 +119,12 @@ def _wave(points, times):
     return np.interp(times, xs, ys)
 
 
-def _waves(y_settles=True, stop=None):
+def _waves(y_top=VDD, stop=None):
     stop = T1 + 2 * HALF if stop is None else stop
     breaks = [T1, T1 + RAMP, T1 + HALF, T1 + HALF + RAMP, 0.7e-9, 0.8e-9, 1.5e-9, 1.8e-9, 1e-9, 2e-9]
     times = np.unique(np.concatenate([np.linspace(0, stop, 4001), [b for b in breaks if b < stop], [stop]]))
     second = T1 + HALF
     a = _wave([(0, 0), (T1, 0), (T1 + RAMP, VDD), (second, VDD), (second + RAMP, 0), (1, 0)], times)
-    y_top = VDD if y_settles else 0.9 * VDD
     y = _wave([(0, 0), (0.8e-9, 0), (1.8e-9, y_top), (second + 0.3e-9, y_top), (second + 1.3e-9, 0), (1, 0)], times)
     yn = _wave([(0, VDD), (0.7e-9, VDD), (1.5e-9, 0), (second, 0), (second + 0.5e-9, VDD), (1, VDD)], times)
     supply = _wave([(0, 0), (1e-9, 0), (1e-9 + 1e-15, -1e-3), (2e-9, -1e-3), (2e-9 + 1e-15, 0), (1, 0)], times)
@@ -154,7 +153,24 @@ def test_measures_of_a_run_by_hand():
 
 def test_an_output_that_does_not_settle_fails():
     with pytest.raises(MeasureError, match="stands at"):
-        characterise.measure_run(DBUF, RUN, _waves(y_settles=False), VDD, LEAKAGE)
+        characterise.measure_run(DBUF, RUN, _waves(y_top=0.9 * VDD), VDD, LEAKAGE)
+
+
+def test_settling_limit_just_inside_and_just_past():
+    limit = characterise.SETTLED_PCT / 100
+    characterise.measure_run(DBUF, RUN, _waves(y_top=VDD * (1 - 0.95 * limit)), VDD, LEAKAGE)
+    with pytest.raises(MeasureError, match="stands at"):
+        characterise.measure_run(DBUF, RUN, _waves(y_top=VDD * (1 - 1.05 * limit)), VDD, LEAKAGE)
+
+
+def test_an_output_that_crosses_twice_fails():
+    waves = _waves()
+    times = waves["time"]
+    # Y_N dips through 2.5 V for 50 ps at 0.6 ns and recovers before its real edge
+    dip = (times > 0.55e-9) & (times < 0.65e-9)
+    waves["v(y_n)"] = np.where(dip, 0.0, waves["v(y_n)"])
+    with pytest.raises(MeasureError, match="more than once"):
+        characterise.measure_run(DBUF, RUN, waves, VDD, LEAKAGE)
 
 
 def test_a_truncated_transient_fails():
