@@ -76,7 +76,7 @@ def test_tables_hold_the_slowest_side_state(order):
     runs = characterise.plan(AO21)
     states = sorted({run.state for run in runs if run.pin == "B1"})
     measured = _measured(AO21, runs, {("B1", state): delay for state, delay in zip(states, order)})
-    arcs = characterise.tables(AO21, runs, measured, VDD)
+    arcs = characterise.tables(AO21, runs, measured)
     b1_y = next(arc for arc in arcs if arc["pin"] == "B1" and arc["output"] == "Y")
     assert np.allclose(b1_y["rise_delay"], 3e-10)
     assert np.allclose(b1_y["fall_transition"], 1.5e-10)
@@ -90,7 +90,7 @@ def test_tables_hold_the_slowest_side_state(order):
 def test_a_complement_arc_has_the_opposite_sense():
     runs = characterise.plan(AO21)
     measured = _measured(AO21, runs, {})
-    arcs = {(arc["pin"], arc["output"]): arc for arc in characterise.tables(AO21, runs, measured, VDD)
+    arcs = {(arc["pin"], arc["output"]): arc for arc in characterise.tables(AO21, runs, measured)
             if arc["pin"].startswith("B1")}
     assert arcs[("B1", "Y")]["sense"] == "positive_unate"
     assert arcs[("B1_N", "Y")]["sense"] == "negative_unate"

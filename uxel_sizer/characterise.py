@@ -309,7 +309,7 @@ def measure_run(view, run, waves, vdd, leakage):
 # Tables
 # ----------------------------------------------------------------------------
 
-def tables(view, runs, measured, vdd):
+def tables(view, runs, measured):
     """Arcs of every input port to every output, with the slowest side state tabled."""
     shape = (len(SLEWS_NS), len(LOADS_FF))
     grid = {(slew, load): (i, j) for i, slew in enumerate(SLEWS_NS) for j, load in enumerate(LOADS_FF)}
@@ -410,7 +410,7 @@ def read_job(entry, corner, netlist, folder):
         "digest": digest(netlist, corner), "function": view.function, "inputs": view.inputs,
         "ports": view.ports, "outputs": view.outputs,
         "slews_ns": list(SLEWS_NS), "loads_ff": list(LOADS_FF),
-        "arcs": tables(view, runs, measured, corner.vdd),
+        "arcs": tables(view, runs, measured),
         "capacitance": capacitances(view, runs, measured, corner.vdd),
         "leakage": [{"levels": levels, "watts": watts} for levels, watts in leak_rows],
         "runs": len(runs),
