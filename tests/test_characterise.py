@@ -243,3 +243,13 @@ def test_a_result_is_reused_only_for_the_same_netlist_and_corner(tmp_path):
     assert characterise.current(tmp_path, netlist, typical) is None
     (tmp_path / "result.json").write_text('{"digest": ')
     assert characterise.current(tmp_path, netlist, typical) is None
+
+
+def test_a_missing_netlist_or_result_stops_the_liberty_step(tmp_path):
+    typical = spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
+    entry = catalogue.get("dbuf_1")
+    with pytest.raises(spice.SimulationError, match="no extracted netlist"):
+        characterise.stored(entry, typical, tmp_path, tmp_path / "char")
+    (tmp_path / "uxel5v__dbuf_1.spice").write_text(".subckt uxel5v__dbuf_1 A Y\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="missing or older"):
+        characterise.stored(entry, typical, tmp_path, tmp_path / "char")

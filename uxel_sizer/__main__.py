@@ -72,19 +72,10 @@ def run_characterise(names, out, corners, force):
 
 
 def write_liberty(out):
-    areas = {entry.name: liberty.cell_area(out / "lef" / f"{entry.name}.lef") for entry in _logic_cells([])}
+    cells = _logic_cells([])
+    areas = {entry.name: liberty.cell_area(out / "lef" / f"{entry.name}.lef") for entry in cells}
     for corner in _corners(""):
-        results = {}
-        for entry in _logic_cells([]):
-            netlist = EXTRACTED / f"{entry.name}.spice"
-            folder = out / "char" / corner.name / entry.name
-            if not netlist.is_file():
-                raise spice.SimulationError(f"no extracted netlist {netlist}: run signoff extract first")
-            stored = characterise.current(folder, netlist, corner)
-            if stored is None:
-                raise spice.SimulationError(f"{folder}/result.json is missing or older than {netlist}: "
-                                            f"run characterise first")
-            results[entry.name] = stored
+        results = {entry.name: characterise.stored(entry, corner, EXTRACTED, out / "char") for entry in cells}
         path = out / "lib" / f"{catalogue.LIBRARY}__{corner.name}.lib"
         _write(path, liberty.library(corner, results, areas))
         print(path)

@@ -431,14 +431,30 @@ def current(folder, netlist, corner):
     return stored if stored.get("digest") == digest(netlist, corner) else None
 
 
+def netlist_of(entry, extracted):
+    netlist = Path(extracted) / f"{entry.name}.spice"
+    if not netlist.is_file():
+        raise spice.SimulationError(f"no extracted netlist {netlist}: run signoff extract first")
+    return netlist
+
+
+def stored(entry, corner, extracted, out):
+    """The current result of one cell and corner; stops when it is missing or stale."""
+    netlist = netlist_of(entry, extracted)
+    folder = Path(out) / corner.name / entry.name
+    result = current(folder, netlist, corner)
+    if result is None:
+        raise spice.SimulationError(f"{folder}/result.json is missing or older than {netlist}: "
+                                    f"run characterise first")
+    return result
+
+
 def characterise(entries, corners, extracted, out, count=None, force=False):
     """Runs every cell at every corner; returns {(cell, corner): result}."""
     jobs, readers, results = [], {}, {}
     for corner in corners:
         for entry in entries:
-            netlist = Path(extracted) / f"{entry.name}.spice"
-            if not netlist.is_file():
-                raise spice.SimulationError(f"no extracted netlist {netlist}: run signoff extract first")
+            netlist = netlist_of(entry, extracted)
             folder = Path(out) / corner.name / entry.name
             stored = None if force else current(folder, netlist, corner)
             if stored:
