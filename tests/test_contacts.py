@@ -10,13 +10,15 @@ from uxel_sizer import catalogue, layout
 from uxel_sizer.__main__ import contacts_report
 from uxel_sizer.primitives import Shapes, contact_rows_in, fingered_fet
 from uxel_sizer.template import TEMPLATE
+from uxel_sizer.topology import Tree
 
 ROWS = (0.925, 1.295)
 
 
 def with_tree_width(name, wn):
     entry = catalogue.get(name)
-    return dataclasses.replace(entry, sizes=dataclasses.replace(entry.sizes, wn=wn))
+    sizes = dataclasses.replace(entry.sizes, true=Tree(wn), complement=Tree(wn))
+    return dataclasses.replace(entry, sizes=sizes)
 
 
 def mirrored(entry):
@@ -141,11 +143,10 @@ def test_mirrored_placement_lists_the_same_nodes(and2, and2_mirrored):
 
 @pytest.mark.parametrize("widths", [(0.84, 0.42), (0.42, 0.84)])
 def test_wider_finger_stops_at_the_shared_licon(widths):
-    pitch = TEMPLATE.column_pitch
-    gates = [TEMPLATE.column_x(1), TEMPLATE.column_x(3)]
+    columns = [TEMPLATE.column_x(column) for column in range(5)]
     shared = TEMPLATE.column_x(2)
     shapes = Shapes()
-    fingered_fet(shapes, gates, list(widths), 1.45, [(0.5, 2.0), (0.5, 2.0)], 0.5, pitch)
+    fingered_fet(shapes, columns, list(widths), [0.5, 0.5], 1.45, [(0.5, 2.0), (0.5, 2.0)])
     diffs = [box for box, _ in shapes.on("diff")]
     wide = diffs[widths.index(0.84)]
     narrow = diffs[widths.index(0.42)]

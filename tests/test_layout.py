@@ -1,13 +1,17 @@
 # ----------------------------------------------------------------------------
-# test_layout.py    Placement errors, pin access and cell area
+# test_layout.py    Placement, pin access, cell area and long gates
 # ----------------------------------------------------------------------------
 
 import dataclasses
 
+import gdstk
 import pytest
 
-from uxel_sizer import __main__ as command, catalogue, layout, router
+from uxel_sizer import __main__ as command, catalogue, implants, layout, router
+from uxel_sizer.primitives import Shapes, fingered_fet, gate_pitch
+from uxel_sizer.rules import drawn
 from uxel_sizer.template import TEMPLATE
+from uxel_sizer.topology import Tree
 
 
 def entry_with(name, **changes):
@@ -84,3 +88,89 @@ def test_unroutable_net_is_a_clear_error():
     terminals = {"P": [{(router.LI1, 0, 0)}, {(router.LI1, 0, 7)}], "Q": [{(router.LI1, 0, 3)}]}
     with pytest.raises(router.RoutingError, match="net P"):
         router.Router(grid, terminals, blocked=met1).route(["P"])
+
+
+# ----------------------------------------------------------------------------
+# Long gates
+# ----------------------------------------------------------------------------
+# The true tree of and2_1 at L = 1.5 um: every channel is drawn at its
+# schematic W and L, licons keep licon.11 from each gate, and the diffusion
+# reaches poly.7 beyond each gate.
+
+def and2_true_tree_at(length):
+    entry = catalogue.get("and2_1")
+    return dataclasses.replace(entry, sizes=dataclasses.replace(entry.sizes, true=Tree(0.42, length)))
+
+
+def channels(built):
+    """(x0, y0, x1, y1) of every poly over diffusion."""
+    found = []
+    for poly, _ in built.shapes.on("poly"):
+        for diff, _ in built.shapes.on("diff"):
+            x0, y0 = max(poly[0], diff[0]), max(poly[1], diff[1])
+            x1, y1 = min(poly[2], diff[2]), min(poly[3], diff[3])
+            if x1 > x0 + 1e-9 and y1 > y0 + 1e-9:
+                found.append((x0, y0, x1, y1))
+    return sorted(set(found))
+
+
+@pytest.fixture(scope="module")
+def long_and2():
+    entry = and2_true_tree_at(1.5)
+    return entry, layout.build(entry)
+
+
+def test_long_tree_channels_match_the_schematic(long_and2):
+    entry, built = long_and2
+    drawn_sizes = sorted((round(c[3] - c[1], 3), round(c[2] - c[0], 3)) for c in channels(built))
+    schematic = sorted((device.w, device.l) for device in entry.topology().devices)
+    assert drawn_sizes == schematic
+    assert (0.84, 1.5) in drawn_sizes
+
+
+def test_long_tree_keeps_licons_off_the_gates(long_and2):
+    _, built = long_and2
+    least = drawn("licon.11")
+    for x0, y0, x1, y1 in channels(built):
+        for box, _ in built.shapes.on("licon"):
+            if box[3] <= y0 or box[1] >= y1:
+                continue
+            gap = max(box[0] - x1, x0 - box[2])
+            assert gap >= least - 1e-9, ((x0, y0, x1, y1), box)
+
+
+def test_long_tree_diffusion_reaches_past_each_gate(long_and2):
+    _, built = long_and2
+    reach = drawn("poly.7")
+    diffusion = [gdstk.rectangle(box[:2], box[2:]) for box, _ in built.shapes.on("diff")]
+    for x0, y0, x1, y1 in channels(built):
+        wanted = gdstk.rectangle((x0 - reach, y0), (x1 + reach, y1))
+        assert not gdstk.boolean(wanted, diffusion, "not", precision=1e-4), (x0, y0, x1, y1)
+
+
+def test_long_tree_passes_the_implant_check(long_and2):
+    entry, built = long_and2
+    assert implants.check(built.shapes.rects, entry.name) == []
+
+
+def test_long_tree_widens_only_its_own_columns(long_and2):
+    entry, built = long_and2
+    gaps = [round(b - a, 3) for a, b in zip(built.columns, built.columns[1:])]
+    long_pitch = gate_pitch(1.5)
+    assert long_pitch == pytest.approx(0.945)
+    assert sorted(set(gaps)) == [TEMPLATE.column_pitch, long_pitch]
+    assert gaps.count(long_pitch) == 4
+    assert built.area > layout.build(catalogue.get("and2_1")).area
+
+
+@pytest.mark.parametrize("short", [0.005, 0.0])
+def test_pitch_too_small_for_the_gate_is_refused(short):
+    least = gate_pitch(1.5)
+    columns = [0.0, least, 2 * least - short]
+    shapes = Shapes()
+    if short:
+        with pytest.raises(ValueError, match="needs"):
+            fingered_fet(shapes, columns, [0.84], [1.5], 1.45, [(0.4, 1.6)])
+    else:
+        fingered_fet(shapes, columns, [0.84], [1.5], 1.45, [(0.4, 1.6)])
+        assert len(shapes.on("poly")) == 1

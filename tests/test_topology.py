@@ -7,9 +7,9 @@ import dataclasses
 import pytest
 
 from uxel_sizer import catalogue, topology
-from uxel_sizer.topology import ExpressionError, Sizes
+from uxel_sizer.topology import ExpressionError, Sizes, Tree
 
-SIZES = Sizes(wn=0.42, wp=0.48, wn_out=0.68, wp_out=0.85)
+SIZES = Sizes(true=Tree(0.42), complement=Tree(0.42), wp=0.48, wn_out=0.68, wp_out=0.85)
 
 
 def reference(function, levels):
@@ -107,19 +107,31 @@ def test_garbled_expression_raises(text):
         topology.build("nokit", text, SIZES)
 
 
-@pytest.mark.parametrize("field", ["wn", "wp", "wn_out", "wp_out"])
-def test_narrow_device_raises(field):
-    sizes = dataclasses.replace(SIZES, **{field: 0.415})
+NARROW = [{"true": Tree(0.415)}, {"complement": Tree(0.415)}, {"wp": 0.415}, {"wn_out": 0.415},
+          {"wp_out": 0.415}]
+SHORT = [{"true": Tree(0.42, 0.495)}, {"complement": Tree(0.42, 0.495)}, {"l": 0.495}]
+
+
+@pytest.mark.parametrize("change", NARROW)
+def test_narrow_device_raises(change):
     with pytest.raises(ValueError, match="width"):
-        topology.build("and2", "A & B", sizes)
+        topology.build("and2", "A & B", dataclasses.replace(SIZES, **change))
 
 
-def test_short_device_raises():
-    sizes = dataclasses.replace(SIZES, l=0.495)
+@pytest.mark.parametrize("change", SHORT)
+def test_short_device_raises(change):
     with pytest.raises(ValueError, match="length"):
-        topology.build("and2", "A & B", sizes)
+        topology.build("and2", "A & B", dataclasses.replace(SIZES, **change))
 
 
 def test_minimum_device_builds():
-    sizes = Sizes(wn=0.42, wp=0.42, wn_out=0.42, wp_out=0.42, l=0.5)
+    sizes = Sizes(true=Tree(0.42), complement=Tree(0.42), wp=0.42, wn_out=0.42, wp_out=0.42, l=0.5)
     assert topology.build("and2", "A & B", sizes).devices
+
+
+def test_each_tree_takes_its_own_size():
+    sizes = dataclasses.replace(SIZES, true=Tree(0.5, 1.5), complement=Tree(0.45, 0.8))
+    built = topology.build("and2", "A & B", sizes)
+    assert {(device.w, device.l) for device in tree(built, "true")} == {(1.0, 1.5)}
+    assert {(device.w, device.l) for device in tree(built, "complement")} == {(0.45, 0.8)}
+    assert {device.l for device in built.devices if device.role in ("load", "output")} == {0.5}

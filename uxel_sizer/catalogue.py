@@ -12,7 +12,7 @@ starts on an even column.
 from dataclasses import dataclass
 
 from . import topology
-from .topology import Sizes
+from .topology import Sizes, Tree
 
 LIBRARY = "uxel5v"
 
@@ -49,14 +49,16 @@ CELLS = [
     Entry(
         "uxel5v__dbuf_1", "dcvsl", 12, "central",
         function="A", inputs=("A",),
-        sizes=Sizes(wn=0.68, wp=0.48, wn_out=0.68, wp_out=0.85),
+        sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
+                    wp=0.48, wn_out=0.68, wp_out=0.85),
         nmos="Y_N X   VSS A_N X  . X_N A    VSS X_N Y",
         pmos="Y_N X   VDD X   X_N . X  X_N  VDD X_N Y",
     ),
     Entry(
         "uxel5v__and2_1", "dcvsl", 16, "central",
         function="A & B", inputs=("A", "B"),
-        sizes=Sizes(wn=0.42, wp=0.48, wn_out=0.68, wp_out=0.85),
+        sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
+                    wp=0.48, wn_out=0.68, wp_out=0.85),
         nmos="Y_N X VSS A_N X   B_N VSS B n1 A X_N . VSS X_N Y",
         pmos="Y_N X VDD X   X_N .   .   . .  . X   X_N VDD X_N Y",
     ),

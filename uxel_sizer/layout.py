@@ -4,13 +4,14 @@
 """Places devices in one NMOS and one PMOS row, routes the cell and writes GDS."""
 
 import datetime
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from . import primitives, router as grid_router
-from .primitives import LAYERS, Shapes, contact_row, contact_rows_in, fingered_fet
+from .primitives import LAYERS, Shapes, contact_row, contact_rows_in, fingered_fet, gate_pitch
 from .rules import LI1_MIN_AREA, MET1_MIN_AREA, drawn
 from .template import TEMPLATE
 from .topology import NFET, PFET
@@ -31,6 +32,7 @@ class CellLayout:
     ports: list
     single_contacts: list = field(default_factory=list)
     routed: object = None
+    columns: list = field(default_factory=list)   # x of each device column
 
     @property
     def height(self):
@@ -161,6 +163,24 @@ def _match(fingers, devices, cell):
         raise LayoutError(f"{cell}: devices {names} are not placed")
 
 
+def column_positions(fingers, count, t=TEMPLATE):
+    """x of every device column, the first one site in.
+
+    Columns sit one template pitch apart, and further on either side of a gate
+    whose length needs more (gate_pitch).
+    """
+    gaps = [t.column_pitch] * (count - 1)
+    for finger in fingers:
+        least = gate_pitch(finger.device.l)
+        for gap in (finger.column - 1, finger.column):
+            if 0 <= gap < len(gaps):
+                gaps[gap] = max(gaps[gap], least)
+    xs = [t.column_pitch]
+    for gap in gaps:
+        xs.append(round(xs[-1] + gap, 3))
+    return xs
+
+
 # ----------------------------------------------------------------------------
 # DCVSL cell
 # ----------------------------------------------------------------------------
@@ -168,12 +188,7 @@ def _match(fingers, devices, cell):
 def dcvsl_cell(entry):
     t = TEMPLATE
     topology = entry.topology()
-    nmos_tokens = entry.nmos.split()
-    columns = len(nmos_tokens)
-    width = round((columns + 1) * t.column_pitch, 3)
-    sites = round(width / t.site_width)
-    if abs(sites * t.site_width - width) > 1e-6:
-        raise LayoutError(f"{entry.name}: width {width} is not a whole number of sites")
+    columns = len(entry.nmos.split())
 
     rows = {}
     for row, text in (("n", entry.nmos), ("p", entry.pmos)):
@@ -185,6 +200,9 @@ def dcvsl_cell(entry):
             for column in range(first + 1, last, 2):
                 fingers.append(Finger(row, column, tokens[column], tokens[column - 1], tokens[column + 1]))
     _match(fingers, topology.devices, entry.name)
+    xs = column_positions(fingers, columns, t)
+    sites = math.ceil(round((xs[-1] + t.column_pitch) / t.site_width, 6))
+    width = round(sites * t.site_width, 3)
 
     shapes = Shapes()
     _template_layers(shapes, width)
@@ -203,7 +221,6 @@ def dcvsl_cell(entry):
     gates = {(finger.row, finger.column): finger for finger in fingers}
     terminals = {}
     single = []
-    length = topology.devices[0].l
 
     # device rows
     for row, (tokens, runs) in rows.items():
@@ -218,8 +235,7 @@ def dcvsl_cell(entry):
                     raise LayoutError(f"{entry.name}: {finger.device.name} W={finger.device.w} "
                                       "exceeds the device band")
             spans = [_gate_span(row, finger, gates, t) for finger in run]
-            fingered_fet(shapes, [t.column_x(f.column) for f in run], widths, top, spans,
-                         length, t.column_pitch)
+            fingered_fet(shapes, xs[first:last + 1], widths, [f.device.l for f in run], top, spans)
 
             for column in range(first, last + 1, 2):
                 net = tokens[column]
@@ -232,7 +248,7 @@ def dcvsl_cell(entry):
                 if not ys:
                     raise LayoutError(f"{entry.name}: {net} at {row} column {column} has no room "
                                       "for a licon")
-                contact_row(shapes, t.column_x(column), ys, net)
+                contact_row(shapes, xs[column], ys, net)
                 if len(ys) < 2:
                     single.append((net, f"{row}mos column {column}",
                                    f"diffusion {min(neighbour_widths):.3f} um holds one licon"))
@@ -249,7 +265,7 @@ def dcvsl_cell(entry):
             pad_net = nfinger.gate
         else:
             pad_net = pfinger.gate
-        _pad(shapes, t.column_x(column), pad_net, t)
+        _pad(shapes, xs[column], pad_net, t)
         terminals.setdefault(pad_net, []).append({(grid_router.LI1, column, pad_row)})
         single.append((pad_net, f"gate column {column}", PAD_REASON))
         if pfinger and not shared and nfinger:
@@ -257,8 +273,9 @@ def dcvsl_cell(entry):
 
     for finger in strapped:
         partner = _strap_partner(finger, gates, rows["p"][0], entry.name)
-        x0, x1 = sorted((t.column_x(finger.column), t.column_x(partner.column)))
-        shapes.add("poly", x0 - length / 2, t.pmos_strap_y[0], x1 + length / 2, t.pmos_strap_y[1])
+        ends = sorted([(xs[finger.column], finger.device.l), (xs[partner.column], partner.device.l)])
+        shapes.add("poly", ends[0][0] - ends[0][1] / 2, t.pmos_strap_y[0],
+                   ends[1][0] + ends[1][1] / 2, t.pmos_strap_y[1])
 
     # routing
     grid = grid_router.Grid(columns, t.li1_rows, t.met1_rows)
@@ -273,9 +290,9 @@ def dcvsl_cell(entry):
         if port not in ("VDD", "VSS"):
             routing.grow_pin(port)
 
-    _draw_routing(shapes, routing, grid, t)
-    _label_ports(shapes, routing, topology.ports, t)
-    layout = CellLayout(entry.name, width, shapes, topology.ports, single, routing)
+    _draw_routing(shapes, routing, grid, xs, t)
+    _label_ports(shapes, routing, topology.ports, xs)
+    layout = CellLayout(entry.name, width, shapes, topology.ports, single, routing, xs)
     _check_areas(layout)
     return layout
 
@@ -354,17 +371,17 @@ def _strap_partner(finger, gates, tokens, cell):
 # Routing to shapes
 # ----------------------------------------------------------------------------
 
-def _node_xy(node, grid, t):
+def _node_xy(node, grid, xs):
     layer, column, row = node
     y = grid.li1_rows[row] if layer == grid_router.LI1 else grid.met1_rows[row]
-    return t.column_x(column), y
+    return xs[column], y
 
 
-def _draw_routing(shapes, routing, grid, t):
+def _draw_routing(shapes, routing, grid, xs, t):
     half = drawn("licon.1") / 2
     wire = drawn("m1.1") / 2
     for node, net in sorted(routing.owner.items()):
-        x, y = _node_xy(node, grid, t)
+        x, y = _node_xy(node, grid, xs)
         if node[0] == grid_router.LI1:
             shapes.add("li1", x - half, y - half, x + half, y + half, net)
         elif node in routing.vias:
@@ -378,19 +395,19 @@ def _draw_routing(shapes, routing, grid, t):
         rails = [node for node in (a, b) if node[0] in (grid_router.VSS_RAIL, grid_router.VDD_RAIL)]
         if rails:
             inner = a if a[0] == grid_router.LI1 else b
-            x, y = _node_xy(inner, grid, t)
+            x, y = _node_xy(inner, grid, xs)
             rail_y = t.vss_li1[1] if rails[0][0] == "VSS" else t.vdd_li1[0]
             shapes.add("li1", x - half, min(y, rail_y), x + half, max(y, rail_y), net)
             continue
         if a[0] != b[0]:
             continue
-        xa, ya = _node_xy(a, grid, t)
-        xb, yb = _node_xy(b, grid, t)
+        xa, ya = _node_xy(a, grid, xs)
+        xb, yb = _node_xy(b, grid, xs)
         w = half if a[0] == grid_router.LI1 else wire
         shapes.add(a[0], min(xa, xb) - w, min(ya, yb) - w, max(xa, xb) + w, max(ya, yb) + w, net)
 
 
-def _label_ports(shapes, routing, ports, t):
+def _label_ports(shapes, routing, ports, xs):
     half = drawn("licon.1") / 2
     for port in ports:
         if port in ("VDD", "VSS"):
@@ -400,7 +417,7 @@ def _label_ports(shapes, routing, ports, t):
             raise LayoutError(f"port {port} has no li1")
         access = [node for node in nodes if routing.free_met1(node[1], node[2])]
         node = (access or nodes)[0]
-        x, y = _node_xy(node, routing.grid, t)
+        x, y = _node_xy(node, routing.grid, xs)
         shapes.add("li1.pin", x - half, y - half, x + half, y + half, port)
         shapes.label("li1.label", x, y, port)
 

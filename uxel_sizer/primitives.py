@@ -8,6 +8,7 @@ Coordinates are in um and snapped to the 5 nm grid. A Shapes list holds
 signal (wells, implants, poly).
 """
 
+import math
 from dataclasses import dataclass, field
 
 from .rules import drawn
@@ -94,24 +95,43 @@ def contact_rows_in(low, high, candidates):
 # Fingered FET
 # ----------------------------------------------------------------------------
 
-def fingered_fet(shapes, x_gates, widths, top, poly_spans, length, pitch):
+def gate_pitch(length):
+    """Least distance from a gate column of length L to its diffusion columns.
+
+    The licon of a shared column must keep licon.11 from the gate, and where
+    the wider of two fingers stops at that licon's edge its diffusion must
+    still reach poly.7 beyond the gate.
+    """
+    half_licon = drawn("licon.1") / 2
+    reach = max(half_licon + drawn("licon.11"), drawn("poly.7") - half_licon)
+    return round(math.ceil(round((length / 2 + reach) / GRID, 6)) * GRID, 3)
+
+
+def fingered_fet(shapes, x_columns, widths, lengths, top, poly_spans):
     """Diffusion and gate poly of fingers in one run, sharing source and drain.
 
-    Each finger has its source and drain columns pitch to either side, and
-    neighbouring fingers share one. Fingers sit two columns apart,
-    and every finger's diffusion hangs from the same top edge. Where a finger
-    is wider than its neighbour, its diffusion stops at the shared column's
-    licon edge, to keep poly.4 from the narrower finger's end cap, and that
-    column takes licons only within the narrower finger.
+    x_columns holds the run's columns left to right, diffusion and gate in
+    turn, so finger k has its gate at x_columns[2k + 1]. Every finger's
+    diffusion hangs from the same top edge. Where a finger is wider than its
+    neighbour, its diffusion stops at the shared column's licon edge, to keep
+    poly.4 from the narrower finger's end cap, and that column takes licons
+    only within the narrower finger.
     """
-    if not x_gates or len(x_gates) != len(widths) or len(x_gates) != len(poly_spans):
-        raise ValueError("a FET needs one width and one poly span for every finger")
+    count = len(widths)
+    if (not widths or len(x_columns) != 2 * count + 1 or len(lengths) != count
+            or len(poly_spans) != count):
+        raise ValueError("a FET needs one width, length and poly span for every finger, "
+                         "and a diffusion column on each side")
     half_licon = drawn("licon.1") / 2
     full = half_licon + drawn("licon.5a")
-    for index, (x, width) in enumerate(zip(x_gates, widths)):
-        left, right = x - pitch, x + pitch
+    for index, (width, length) in enumerate(zip(widths, lengths)):
+        left, x, right = x_columns[2 * index:2 * index + 3]
+        least = gate_pitch(length)
+        if min(x - left, right - x) < least - 1e-9:
+            raise ValueError(f"finger at x = {x:.3f} with L = {length} needs {least:.3f} um to "
+                             f"its diffusion columns, has {min(x - left, right - x):.3f} um")
         narrower_left = index > 0 and widths[index - 1] < width
-        narrower_right = index < len(widths) - 1 and widths[index + 1] < width
+        narrower_right = index < count - 1 and widths[index + 1] < width
         shapes.add("diff",
                    left - (half_licon if narrower_left else full), top - width,
                    right + (half_licon if narrower_right else full), top)

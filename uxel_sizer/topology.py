@@ -174,13 +174,20 @@ class Device:
         return self.model == NFET
 
 
+@dataclass(frozen=True)
+class Tree:
+    w: float               # unit width; a device in a stack of depth k is k * w
+    l: float = MIN_LENGTH
+
+
 @dataclass
 class Sizes:
-    wn: float              # tree unit width
+    true: Tree             # pulls X_N low
+    complement: Tree       # pulls X low
     wp: float              # load width
     wn_out: float          # output inverter NMOS
     wp_out: float          # output inverter PMOS
-    l: float = MIN_LENGTH
+    l: float = MIN_LENGTH  # load and output inverters
 
 
 @dataclass
@@ -253,24 +260,30 @@ def build(cell, function, sizes, inputs=None):
     inputs = list(inputs) if inputs is not None else found
     if sorted(found) != sorted(inputs):
         raise ExpressionError(f"{cell}: function uses {found}, the catalogue lists {inputs}")
-    for width in (sizes.wn, sizes.wp, sizes.wn_out, sizes.wp_out):
+    widths = [("true tree", sizes.true.w), ("complement tree", sizes.complement.w),
+              ("load", sizes.wp), ("output NMOS", sizes.wn_out), ("output PMOS", sizes.wp_out)]
+    lengths = [("true tree", sizes.true.l), ("complement tree", sizes.complement.l),
+               ("load and output", sizes.l)]
+    for what, width in widths:
         if width < MIN_WIDTH - 1e-9:
-            raise ValueError(f"{cell}: width {width} um is under {MIN_WIDTH} um")
-    if sizes.l < MIN_LENGTH - 1e-9:
-        raise ValueError(f"{cell}: length {sizes.l} um is under {MIN_LENGTH} um")
+            raise ValueError(f"{cell}: {what} width {width} um is under {MIN_WIDTH} um")
+    for what, length in lengths:
+        if length < MIN_LENGTH - 1e-9:
+            raise ValueError(f"{cell}: {what} length {length} um is under {MIN_LENGTH} um")
 
     ports = [net for name in inputs for net in (name, name + "_N")] + ["Y", "Y_N", "VDD", "VSS"]
     topology = Topology(cell, function, inputs, ports)
     counter = [0]
 
-    for label, root, top in (("t", tree, "X_N"), ("c", complement(tree), "X")):
+    for label, root, top, size, role in (("t", tree, "X_N", sizes.true, "true"),
+                                         ("c", complement(tree), "X", sizes.complement, "complement")):
         edges = []
         _network(root, top, "VSS", label, counter, edges)
         for index, ((gate, upper, lower), depth) in enumerate(
                 zip(edges, _stack_depths(edges, top, "VSS")), start=1):
             topology.devices.append(Device(
                 f"mn{label}{index}", NFET, upper, gate, lower, "VSS",
-                round(sizes.wn * depth, 3), sizes.l, "true" if label == "t" else "complement"))
+                round(size.w * depth, 3), size.l, role))
 
     devices = topology.devices
     devices.append(Device("mp1", PFET, "X_N", "X", "VDD", "VDD", sizes.wp, sizes.l, "load"))
