@@ -8,7 +8,9 @@ PY      := $(VENV)/bin/python
 BUILD   := build
 CONFIG  := signoff/uxel5v.toml
 
-.PHONY: library cell views test signoff check pareto clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: library cell views test signoff check pareto clean reference reference-check FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -33,6 +35,7 @@ library: $(VENV)/.installed
 	$(PY) -m uxel_sizer characterise --out $(BUILD)
 	$(PY) -m uxel_sizer liberty --out $(BUILD)
 	$(PY) -m uxel_sizer verilog --out $(BUILD)
+	$(PY) -m uxel_sizer benches --out $(BUILD)
 
 cell: $(VENV)/.installed
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
@@ -45,6 +48,42 @@ pareto:
 	@echo "the sizing loop is not built yet (signoff/pending: release:sizing:loop)"; exit 2
 
 # ----------------------------------------------------------------------------
+# Reference extraction
+# ----------------------------------------------------------------------------
+
+# Every logic cell, or CELL=NAME, is extracted by Magic between two taps into
+# build/magic/CELL.spice. Each cell has its own work folder, so make -j runs
+# the cells side by side.
+
+reference: $(VENV)/.installed
+	@cells="$$($(PY) -m uxel_sizer reference --list $(CELL))" || exit 2; \
+	test -n "$$cells" || { echo "reference: no logic cells in the catalogue"; exit 2; }; \
+	targets=$$(for cell in $$cells; do printf '$(BUILD)/magic/%s.spice ' $$cell; done); \
+	rm -f $$targets; $(MAKE) --no-print-directory $$targets
+
+# Old netlists are removed before Magic starts, so a failed run can never
+# leave a stale one for reference-check to pass on.
+$(BUILD)/magic/%.spice: FORCE
+	@rm -f $@
+	@command -v magic >/dev/null || { echo "reference: magic is not on PATH"; exit 2; }
+	@test -f $(MAGICRC) || { echo "reference: no magicrc at $(MAGICRC) (set PDK_ROOT)"; exit 2; }
+	@mkdir -p $(BUILD)/magic/$*
+	@start=$$(date +%s%N); \
+	CELL=$* BUILD=$(BUILD) OUT=$(BUILD)/magic magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    magic/extract.tcl </dev/null >$(BUILD)/magic/$*/magic.log 2>&1; status=$$?; \
+	elapsed=$$(( ($$(date +%s%N) - start) / 1000000 )); \
+	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
+	    tail -n 20 $(BUILD)/magic/$*/magic.log; \
+	    echo "reference: $* failed (Magic exit $$status, log $(BUILD)/magic/$*/magic.log)"; exit 1; \
+	fi; \
+	echo "reference: $@ in $$elapsed ms"
+
+reference-check: $(VENV)/.installed
+	$(PY) -m uxel_sizer reference --out $(BUILD) $(CELL)
+
+FORCE:
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
@@ -54,7 +93,7 @@ test: $(VENV)/.installed
 signoff: library
 	signoff run $(CONFIG)
 
-check: library test signoff
+check: library reference reference-check test signoff
 
 clean:
 	rm -rf $(BUILD)

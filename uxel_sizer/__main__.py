@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
-"""python -m uxel_sizer build | characterise | liberty | verilog | views | list"""
+"""python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | list"""
 
 import argparse
 import shutil
@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import catalogue, characterise, implants, layout, lef, liberty, schematic, spice, template, verilog
+from . import (benches, catalogue, characterise, implants, layout, lef, liberty, reference, schematic, spice,
+               template, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -89,8 +90,23 @@ def write_verilog(out):
         print(path)
 
 
+def write_benches(out):
+    for name, text in (("dc.sp", benches.dc_deck()), ("flip.sp", benches.flip_deck())):
+        path = out / "benches" / name
+        _write(path, text)
+        print(path)
+
+
+def run_reference_dc(out):
+    corner = spice.corner("tt_025C_5v00")
+    figures = benches.reference_dc(None, out / "magic", out / "reference_dc", corner)
+    print(f"reference dc sweep on the Magic netlists at {corner.name}")
+    for name, value in figures.items():
+        print(f"{name:<24} {value:8.3f}")
+
+
 VIEWS = [("cells", "*.cdl", "cells"), ("lef", "*.lef", "lef"), ("verilog", "*.v", "verilog"),
-         ("lib", "*.lib", "lib")]
+         ("lib", "*.lib", "lib"), ("benches", "*.sp", "benches")]
 
 
 def views(out, root):
@@ -101,6 +117,20 @@ def views(out, root):
         for source in sources:
             shutil.copyfile(source, root / target / source.name)
             print(f"{target}/{source.name}")
+
+
+def check_reference(names, out):
+    failed = 0
+    for cell in reference.logic_cells(names):
+        try:
+            ports = reference.check(cell, out)
+        except reference.ReferenceError as error:
+            failed += 1
+            print(f"{cell:<18} FAIL")
+            print(f"error: {error}", file=sys.stderr)
+        else:
+            print(f"{cell:<18} ok    {' '.join(ports)}")
+    return 2 if failed else 0
 
 
 def main(argv=None):
@@ -116,8 +146,14 @@ def main(argv=None):
     char_parser.add_argument("--force", action="store_true", help="rerun results that are current")
     for name, text in (("liberty", "write Liberty from the characterisation results"),
                        ("verilog", "write Verilog models with specify delays"),
+                       ("benches", "write the dc and flip bench decks"),
+                       ("reference-dc", "run the dc bench on the Magic netlists at tt"),
                        ("views", "refresh committed views from build/")):
         sub.add_parser(name, help=text).add_argument("--out", default="build")
+    reference_parser = sub.add_parser("reference", help="check Magic netlist ports against the CDL")
+    reference_parser.add_argument("cells", nargs="*")
+    reference_parser.add_argument("--out", default="build")
+    reference_parser.add_argument("--list", action="store_true", help="print the logic cells only")
     sub.add_parser("list", help="list the catalogue")
     args = parser.parse_args(argv)
 
@@ -130,8 +166,16 @@ def main(argv=None):
             write_liberty(Path(args.out))
         elif args.command == "verilog":
             write_verilog(Path(args.out))
+        elif args.command == "benches":
+            write_benches(Path(args.out))
+        elif args.command == "reference-dc":
+            run_reference_dc(Path(args.out))
         elif args.command == "views":
             views(Path(args.out), Path("."))
+        elif args.command == "reference" and args.list:
+            print("\n".join(reference.logic_cells(args.cells)))
+        elif args.command == "reference":
+            return check_reference(args.cells, Path(args.out))
         else:
             for entry in catalogue.CELLS:
                 print(entry.name)
