@@ -20,8 +20,9 @@ L = 0.5 um, and the supply is 5.0 V.
 Every input arrives as a true and a complement pin, which must be driven with
 opposite levels (the logic check of the sign-off runs with that condition).
 The true tree conducts when the function f is 1 and the complement tree, its
-series-parallel dual on the complement pins, when f is 0. A device in a series
-stack of depth k is drawn k times the tree unit width Wn.
+series-parallel dual on the complement pins, when f is 0. Each tree has its own
+unit width Wn and length in the catalogue, and a device in a series stack of
+depth k is drawn k times Wn.
 
 2 Row template
 ==============
@@ -192,7 +193,7 @@ violation.
 -------------
 
 The first release holds the cells below. Areas and wiring capacitance are those
-that signoff measured in the run named in section 6 (figures CELL.area_um2 and
+that signoff measured in the run named in section 7 (figures CELL.area_um2 and
 CELL.wiring_fF). The budget is the locked area goal, in sites.
 
 .. list-table::
@@ -236,30 +237,37 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - none
 
 The sizes below are the starting sizes of the first release. The sizing loop
-will replace them with points chosen from its Pareto tables.
+will replace them with points chosen from its Pareto tables. Every device of
+the shipped cells has L = 0.5 um.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 26
 
    * - Cell
-     - Wn
+     - Wn true / complement
      - Wp (load)
      - Output N
      - Output P
      - Tree widths
    * - uxel5v__dbuf_1
-     - 0.68
+     - 0.68 / 0.68
      - 0.48
      - 0.68
      - 0.85
      - A, A_N: 0.68
    * - uxel5v__and2_1
-     - 0.42
+     - 0.42 / 0.42
      - 0.48
      - 0.68
      - 0.85
      - A, B: 0.84 (stack of 2), A_N, B_N: 0.42
+
+Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
+diffusion columns out to L/2 + 0.195 um, rounded up to 5 nm, so that the
+shared licon keeps licon.11 from the gate and the wider of two neighbouring
+fingers still reaches poly.7 past it. The cell then grows to the next whole
+site.
 
 A node whose diffusion is narrower than 0.68 um holds one licon, and every gate
 pad holds one. The build lists each such node in build/gds/CELL.contacts.txt.
@@ -343,7 +351,7 @@ kit's combined models (sky130.lib.spice). The Liberty corners are given below.
      - lib/uxel5v__ff_n40C_5v50.lib
 
 The corners sf_025C_4v50 and fs_025C_4v50 carry no Liberty. They serve the
-write margin, whose bench is not built yet.
+write margin of section 6.
 
 A true input and its complement pin switch together, driven by straight ramps
 of equal length that cross 50 percent at the same instant. The ramp runs from
@@ -484,7 +492,194 @@ The pin capacitance and mean leakage of the same run are given below.
      - 61.3
      - 1834
 
-6 Sign-off status
+6 Benches and reference flow
+============================
+
+6.1 dc bench
+------------
+
+The dc bench (benches/dc.sp) is a signoff bench, run at all five corners on
+the netlists that signoff extracts. It is written from the catalogue by
+uxel_sizer.benches, and benches/dc.py reads the sweeps that it leaves in the
+run folder. For every input of every logic cell, and for every state of the
+other inputs under which that input controls the outputs, the true pin is
+swept from 0 to VDD and back in 10 mV steps with its complement pin at VDD
+minus the input. Y and Y_N each carry a 1 MOhm pull-up to VDD, as in the
+reference document's testbench.
+
+VOL and VOH of a rail are read at the two ends of the sweep, each where the
+function puts the rail low or high, so a rail that switches the wrong way gives
+a negative swing. VIL and VIH are the lowest and highest inputs at which the
+magnitude of the slope is 1, interpolated between the midpoints of neighbouring
+steps. The figures below are reported for each cell as the least over its
+inputs, side states, rails and both sweep directions. Because the latch holds
+its state, the two directions give different curves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - NAME_swing_pct
+     - (VOH - VOL) / VDD x 100
+   * - NAME_nm_pct
+     - min(VIL - VOL, VOH - VIH) / VDD x 100
+
+6.2 flip bench
+--------------
+
+The flip bench (benches/flip.sp, read by benches/flip.py) measures the write
+margin of every pull-down path. Each input is switched up and down under each
+of its controlling side states, so both trees of every cell are written, each
+from the opposite latched state. At 1 ns the pin that rises goes from 0 to the
+level under test in 0.1 ns and its partner pin falls from VDD to VDD minus that
+level. The path flips when both outputs stand on their new side of VDD/2 at
+11 ns, 10 ns after the step.
+
+Every path is first run with the level at VDD. A path that does not flip there
+gives a margin of -100. The search then halves the interval from 0 to VDD ten
+times, with all paths of all cells in the same transient, each under its own
+level parameter. The level reported is the lowest seen to flip, within VDD/1024
+(4.4 to 5.4 mV) of the highest seen not to flip. The margin is
+(VDD - level) / VDD x 100, least over the paths of the cell. The search reads
+end values only and uses no measure that can fail, so the bench lists nothing
+in may_fail. tests/test_benches.py repeats the search at fs_025C_4v50 with the
+project's own ngspice runner and confirms every path with two plain
+transients, 10 mV above its level (flips) and 10 mV below (holds).
+
+6.3 Results
+-----------
+
+The table below gives every row of dbuf_1 and and2_1 at every corner, from
+``signoff run signoff/uxel5v.toml`` at commit c3b0bed (build/signoff/uxel5v/spec/values.csv).
+The limits are 95, 25 and 20 percent, and every value meets its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 18 18 18
+
+   * - Cell
+     - Corner
+     - Swing (%)
+     - Noise margin (%)
+     - Write margin (%)
+   * - uxel5v__dbuf_1
+     - tt_025C_5v00
+     - 99.742
+     - 45.042
+     - 48.438
+   * - uxel5v__dbuf_1
+     - ss_125C_4v50
+     - 99.607
+     - 45.620
+     - 49.316
+   * - uxel5v__dbuf_1
+     - ff_n40C_5v50
+     - 99.805
+     - 44.763
+     - 47.754
+   * - uxel5v__dbuf_1
+     - sf_025C_4v50
+     - 99.738
+     - 42.032
+     - 45.410
+   * - uxel5v__dbuf_1
+     - fs_025C_4v50
+     - 99.719
+     - 47.222
+     - 47.266
+   * - uxel5v__and2_1
+     - tt_025C_5v00
+     - 99.742
+     - 39.642
+     - 39.844
+   * - uxel5v__and2_1
+     - ss_125C_4v50
+     - 99.607
+     - 38.163
+     - 38.477
+   * - uxel5v__and2_1
+     - ff_n40C_5v50
+     - 99.805
+     - 39.714
+     - 39.941
+   * - uxel5v__and2_1
+     - sf_025C_4v50
+     - 99.738
+     - 38.124
+     - 40.723
+   * - uxel5v__and2_1
+     - fs_025C_4v50
+     - 99.719
+     - 36.942
+     - 37.305
+
+The worst write path of and2_1 at every corner is B falling with A at 1, where
+the complement tree writes X through one 0.42 um device. Its true tree, a
+two-high stack of 0.84 um devices, flips with 46.9 percent margin at
+fs_025C_4v50 (A rising with B at 1).
+
+6.4 Reference flow
+------------------
+
+magic/extract.tcl reproduces the extraction of the reference document in Magic
+batch mode with the kit's magicrc. It loads the cell's own GDS cell, places
+uxel5v__tap_1 at x = -0.96 um and at the cell width, and flattens each tap into
+the cell with ``flatten -doinplace``, so the cell keeps its name and its labels
+stay ports. It then sets every port's index in the CDL's order with
+``port NAME index N``. Magic reports a port that is not found only with a
+message, so the script asks for each port first and stops with an error when
+one is missing. After ``extract all`` the netlist is written by ext2spice in
+ngspice format with hierarchy and subcircuit on, scale off and no cthresh or
+rthresh, to build/magic/CELL.spice.
+
+``make reference`` runs the script for every logic cell (``CELL=NAME`` for
+one), and ``make reference-check`` requires the subcircuit's port list to equal
+the CDL's, or fails with the words "port order", the cell and both lists. Both
+run in ``make check``. In this Magic version a cell extracted without taps does
+not gain its N-well and substrate as ports. The device bodies then land on an
+internal well net and VSUBS instead, so the taps are kept for correct bodies,
+and the script refuses a run in which they were not flattened.
+
+The reference DC sweep runs the dc bench on the Magic netlists, instantiated
+by position, at tt_025C_5v00 with the project's own runner
+(``python -m uxel_sizer reference-dc``). It is the second simulation of the dc
+figures. At commit c3b0bed it gave the same values as signoff's dc bench to
+the third decimal (dbuf_1 99.742 and 45.042 percent, and2_1 99.742 and
+39.642 percent), and tests/test_benches.py requires agreement within one
+percentage point.
+
+6.5 Planted faults
+------------------
+
+Two faults are planted by signoff in a copy of the project, and both were
+caught in the run named in section 6.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Fault
+     - Patch
+     - Build
+     - Caught by
+   * - port_order
+     - magic/extract.tcl gives A and A_N of and2_1 each other's index
+     - make reference CELL=uxel5v__and2_1
+     - make reference-check, "port order"
+   * - pulldown_shrunk
+     - the true tree of and2_1 at L = 2.5 um, unit width 0.42 um
+     - make cell CELL=uxel5v__and2_1
+     - spec:and2_1_flip, 8.0 to 18.8 percent over the five corners
+
+The length of pulldown_shrunk was chosen on the extracted cell at
+fs_025C_4v50. L = 1.5 um gave a margin of 26.7 percent and L = 2.0 um
+22.4 percent, both within the limit, and L = 2.5 um gave 13.8 percent.
+tests/test_reference.py runs the port_order build and command on an
+unpatched copy, where the check passes.
+
+7 Sign-off status
 =================
 
 The figures in this datasheet come from the run below.
@@ -498,11 +693,13 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - f69d92b
+     - c3b0bed
    * - Verdict
      - SIGNOFF OPEN
 
-The checks below passed on the four cells in that run.
+The table below gives each check's result on the four cells in that run.
+The checks routed, spec and goals are open, each only on items that
+signoff/pending lists, and every other check passed.
 
 .. list-table::
    :header-rows: 1
@@ -531,9 +728,13 @@ The checks below passed on the four cells in that run.
    * - arcs
      - delays and slews within 5 percent or 2 ps of fresh ngspice runs, capacitance, energy and leakage within a factor of 1.35, at tt, ss and ff
    * - rebuilt
-     - committed CDL, LEF, Verilog and Liberty equal the rebuilt ones
+     - committed CDL, LEF, Verilog, Liberty and bench decks equal the rebuilt ones
+   * - spec
+     - every row of dbuf_1 and and2_1 met at all five corners (section 6.3)
    * - goals
      - the four cells meet their area goals
+   * - faults
+     - port_order and pulldown_shrunk caught (section 6.5)
 
-The items still open (the dc and flip benches, the routed block and the cells
-not drawn yet) stand in signoff/pending with their reasons.
+The items still open (the routed block, and the rows, goals and faults of the
+cells not drawn yet) stand in signoff/pending with their reasons.

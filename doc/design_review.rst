@@ -14,10 +14,10 @@ open until that cover runs in CI.
 
 The first cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1`` and
 ``uxel5v__and2_1``) are built through layout, LEF, CDL, characterisation,
-Liberty at tt, ss and ff, and Verilog with specify delays. In CI,
-``signoff run signoff/uxel5v.toml`` runs the checks lock, drc, abutment, lvs,
-pex, lef, original, logic, liberty, arcs, rebuilt and goals on these four
-cells.
+Liberty at tt, ss and ff, Verilog with specify delays, the Magic reference
+netlist and the dc and flip benches. In CI, ``signoff run signoff/uxel5v.toml``
+runs the checks lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
+arcs, spec, rebuilt, goals and faults on these four cells.
 Lengths are in um.
 
 
@@ -66,8 +66,11 @@ after the first cells.
      - fs_025C_4v50 joins the locked corners and the flip rows apply at every
        corner. sf stays because the specification names it, and the sizing
        loop screens the margin at fs.
-     - With the benches. The NAME_flip rows at fs_025C_4v50 and the
-       pulldown_shrunk fault tuned at fs.
+     - Exists now for dbuf_1 and and2_1. signoff spec judges their flip
+       rows at all five corners in CI (37.3 percent for and2_1 at
+       fs_025C_4v50, its worst corner), and the pulldown_shrunk fault was
+       calibrated at fs. The sizing loop's screen at fs comes with the
+       sizing loop.
    * - R4
      - Reference extraction of a cell without taps. The floating N-well and
        the substrate become two more ports (10 against the CDL's 8 for
@@ -76,8 +79,12 @@ after the first cells.
      - high
      - ``magic/extract.tcl`` places the cell between two taps and extracts
        it flattened under the cell's own name.
-     - With the reference flow. The port check on every clean cell and the
-       port_order fault.
+     - Exists now. ``make reference`` extracts both logic cells between two
+       taps and ``make reference-check`` passes on both in CI, and signoff
+       faults catches port_order. Note that the Magic on this machine adds
+       no ports to a cell extracted without taps. The bodies then fall on an
+       internal well net and VSUBS, so the taps stay, and the script stops
+       when they were not flattened (see R15).
    * - R5
      - The pulldown_shrunk fault on and2_1. At the narrowest legal tree (0.42)
        the latch still flipped with 27 to 50 percent margin at sf, and a
@@ -88,8 +95,11 @@ after the first cells.
        measures in may_fail. The patch keeps W at 0.42 or more and lengthens
        L instead, at fs, and if no legal size fails the row the miss is
        listed.
-     - With the benches. The flip bench and the pulldown_shrunk fault, run
-       in CI.
+     - Exists now. The flip bench prints -100 for a path that does not
+       flip at vdd (``tests/test_margins.py``). Its search reads end values
+       and has no measure that can fail, so may_fail lists none. The patch
+       keeps the unit width at 0.42 and draws L = 2.5, and signoff faults
+       catches it in CI at all five corners (8.0 to 18.8 percent).
    * - R6
      - The benches named their figures with the library prefix
        (uxel5v__and2_1_swing_pct) while the locked rows read
@@ -97,7 +107,8 @@ after the first cells.
      - medium
      - Benches print the cell name without the library prefix, as the locked
        rows spell it.
-     - With the benches. Every spec row finds its figure at every corner.
+     - Exists now. Every row of dbuf_1 and and2_1 finds its figure at all
+       five corners in signoff spec.
    * - R7
      - The routed block needed the fill and a tie that arrived one release
        step too late. A one-site gap in the N-well, hvi and hvntm bands breaks
@@ -137,8 +148,10 @@ after the first cells.
      - high
      - ``make cell CELL=NAME`` builds the CDL, GDS and LEF of one cell and is
        the build of every fault.
-     - ``make cell`` exists now. The pulldown_shrunk and port_order faults
-       that use it come with the benches and the reference flow.
+     - Exists now. pulldown_shrunk rebuilds with
+       ``make cell CELL=uxel5v__and2_1`` and port_order with
+       ``make reference CELL=uxel5v__and2_1``, and signoff faults runs both
+       in CI in about 25 s.
    * - R11
      - With every side state, characterisation runs 22 arc states, 2 edges
        and 49 points, about 2,156 transients or 13 core-minutes a corner
@@ -232,3 +245,73 @@ The table below gives the two cases in the same columns as section 1.
        rules (``uxel_sizer.implants``).
      - Exists now. ``tests/test_template.py`` and ``tests/test_implants.py``,
        and the generator check on every build.
+
+
+3 Review of release steps 2 to 4
+================================
+
+The work items for characterisation, the reference flow and benches, and the
+remaining central cells were read against the first cells as built. Each case
+below keeps the test or run that covers it. R17 and R18 concern cells of the
+next release step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ``magic/extract.tcl``. A plain ``flatten`` of a loaded cell does
+       nothing, flattening tap, cell and tap into a new cell turns labels
+       into instance paths, and ``port A index 1`` on a missing port only
+       prints a message, so ext2spice writes a subcircuit with no ports.
+     - high
+     - The script loads the cell itself, places a tap at x = -0.96 and at
+       the cell width, flattens each with ``flatten -doinplace``, and asks
+       for every port before setting its index in CDL order, stopping with an
+       error on a missing one.
+     - Exists now. ``make reference`` and ``make reference-check`` on both
+       logic cells in CI, and ``tests/test_reference.py``, whose Magic runs
+       give the CDL order and stop on a port missing from the layout.
+   * - R16
+     - pulldown_shrunk needs a long gate, but the catalogue had one Wn for
+       both trees and one L, and the layout drew every finger at the first
+       device's L on a 0.48 pitch.
+     - high
+     - Each tree has its own W and L in the catalogue, used by the schematic
+       and the layout. Every device is drawn at its own L, and its diffusion
+       columns move out to L/2 + 0.195 where that is more than 0.48.
+     - Exists now. ``tests/test_layout.py`` draws the and2_1 true tree at
+       L = 1.5, with each channel at its CDL size, licon.11, poly.7 and the
+       implant check held, and refuses a pitch 5 nm too small. The
+       pulldown_shrunk build at L = 2.5 passed signoff's drc, lvs,
+       abutment and lef in a scratch copy.
+   * - R17
+     - ao21_inputs_swapped. A placement string with A1 and B1 exchanged is
+       refused by the generator's match, so no GDS is written and the
+       stopped build is no catch.
+     - high
+     - The patch goes in after the match, on the nets routed to the two
+       gates, so a GDS is written and lvs fails. A unit test keeps the
+       refusal of a swapped placement string.
+     - Comes with ao21_1. The refusal of a placement whose device the
+       schematic lacks is tested now (``tests/test_layout.py``).
+   * - R18
+     - d2s_1 with a full dummy inverter on X needs 12 sites against its
+       goal of 10.
+     - medium
+     - X and X_N are balanced by sizing or a gate load that fits 10 sites,
+       or the skew is stated. The goal stays.
+     - Comes with d2s_1, through signoff goals.
+   * - R19
+     - port_order patched ``magic/extract.tcl`` but nothing reran Magic in
+       the copy, so the check read the clean netlists.
+     - medium
+     - The fault's build reruns ``make reference CELL=NAME``.
+     - Exists now. signoff faults catches port_order in CI, and
+       ``tests/test_reference.py`` runs the same build and command on an
+       unpatched copy, where the check passes.

@@ -19,20 +19,24 @@ The library is built with
 
 which installs the Python dependencies into .venv, writes every cell's GDS,
 CDL and LEF into build/, extracts the cells with `signoff extract`,
-characterises them with ngspice at tt, ss and ff, and writes the Liberty files
-and the Verilog models with their specify delays. It prints a summary table of
+characterises them with ngspice at tt, ss and ff, and writes the Liberty files,
+the Verilog models with their specify delays and the dc and flip bench decks. It prints a summary table of
 the cells and the core-minutes that each corner took (`JOBS=N` sets the number
 of ngspice workers; the default is one for each core). The tests pass with
 
     make check
 
-which builds the library, runs the pytest suite and then runs the sign-off,
-`signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
+which builds the library, extracts every logic cell with Magic and checks the
+port order of those netlists (`make reference`, `make reference-check`), runs
+the pytest suite and then runs the sign-off, `signoff run signoff/uxel5v.toml`,
+whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
 Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
-`make views` refreshes the committed views in cells/, lef/, lib/ and verilog/
-from build/.
+`make reference CELL=NAME` extracts one cell with Magic, and `make views`
+refreshes the committed views in cells/, lef/, lib/, verilog/ and benches/
+from build/. `python -m uxel_sizer reference-dc` runs the dc bench on the
+Magic netlists at tt.
 
 ## Sign-off
 
@@ -50,9 +54,10 @@ The tools below are used where they are installed.
 | Tool          | Used for                                                |
 |---------------|---------------------------------------------------------|
 | signoff       | DRC, LVS, extraction, LEF, logic, Liberty, arcs and goals of the cells |
-| Magic, Netgen | called by signoff                                       |
+| Magic         | the reference extraction (magic/extract.tcl), and called by signoff |
+| Netgen        | called by signoff                                       |
 | KLayout       | called by signoff                                       |
-| ngspice       | characterisation, and called by signoff                 |
+| ngspice       | characterisation, the bench tests, and called by signoff |
 | OpenSTA (sta) | the complement-rail timing test                         |
 | Python 3.11   | the generator, with gdstk and numpy (pinned in pyproject.toml) |
 
@@ -64,8 +69,10 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, implants, spice, measure, characterise, liberty, verilog |
+| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference |
+| magic/                    | extract.tcl, the reference extraction script   |
+| benches/                  | dc and flip bench decks and their post scripts |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
-| tests/                    | pytest suite; tests/cases/ holds the project's own inputs |
+| tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/faults/ the planted fault patches |
 | doc/                      | datasheet.rst, design_review.rst               |
