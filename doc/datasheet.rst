@@ -500,7 +500,7 @@ The pin capacitance and mean leakage of the same run are given below.
 
 The dc bench (benches/dc.sp) is a signoff bench, run at all five corners on
 the netlists that signoff extracts. It is written from the catalogue by
-uxel_sizer.benches, and benches/dc.py reads the sweeps that it leaves in the
+uxel_sizer.benches, and benches/post.py reads the sweeps that it leaves in the
 run folder. For every input of every logic cell, and for every state of the
 other inputs under which that input controls the outputs, the true pin is
 swept from 0 to VDD and back in 10 mV steps with its complement pin at VDD
@@ -529,7 +529,7 @@ its state, the two directions give different curves.
 6.2 flip bench
 --------------
 
-The flip bench (benches/flip.sp, read by benches/flip.py) measures the write
+The flip bench (benches/flip.sp, read by benches/post.py) measures the write
 margin of every pull-down path. Each input is switched up and down under each
 of its controlling side states, so both trees of every cell are written, each
 from the opposite latched state. At 1 ns the pin that rises goes from 0 to the

@@ -6,9 +6,9 @@
 signoff supplies models, temperature, .param vdd and the extracted cells, so a
 deck holds sources, instances and a .control block only. The dc bench sweeps
 each switching input pair with a 1 MOhm pull-up on both output rails and
-writes every sweep for benches/dc.py. The flip bench searches, for every
+writes every sweep for benches/post.py. The flip bench searches, for every
 written path, the lowest high level of the rising input pin that flips the
-latch within 10 ns, and writes the levels for benches/flip.py.
+latch within 10 ns, and writes the levels for the same script.
 """
 
 from dataclasses import dataclass

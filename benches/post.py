@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# flip.py    Write margin from the flip bench search
+# post.py    Figures of the dc and flip benches
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,10 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from uxel_sizer import benches, margins  # noqa: E402
 
+FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures}
 
-def main():
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        print(f"usage: post.py {' | '.join(FIGURES)}", file=sys.stderr)
+        return 2
     try:
-        figures, details = benches.flip_figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+        figures, details = FIGURES[argv[0]](os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     except KeyError as error:
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 2
@@ -26,4 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
