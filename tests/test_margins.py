@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -268,3 +272,30 @@ def test_garbled_flip_file_fails(tmp_path, line):
 def test_missing_flip_file_fails(tmp_path):
     with pytest.raises(BenchError, match="no flip search output"):
         margins.read_flip_levels(tmp_path / benches.FLIP_FILE, flip_keys())
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+def post(arguments, environment):
+    script = Path(__file__).resolve().parent.parent / "benches" / "post.py"
+    return subprocess.run([sys.executable, str(script), *arguments], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_post_script_needs_a_known_bench(tmp_path):
+    done = post(["ac"], dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="5.0"))
+    assert done.returncode == 2 and "usage" in done.stderr
+
+
+def test_post_script_needs_the_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = post(["dc"], dict(environment, SIGNOFF_VDD="5.0"))
+    assert done.returncode == 2 and "SIGNOFF_DIR" in done.stderr
+
+
+def test_post_script_fails_on_an_empty_run_folder(tmp_path):
+    done = post(["flip"], dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="4.5"))
+    assert done.returncode == 2 and "no flip search output" in done.stderr
+    assert "margin_pct" not in done.stdout
