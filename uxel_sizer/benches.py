@@ -78,6 +78,10 @@ def flip_cases(entry):
     return cases
 
 
+def output_net(case, port):
+    return f"{case.key}_{port.lower().replace('_', '')}"
+
+
 def sweep_files(case):
     return {"up": f"dc_{case.key}_up.txt", "down": f"dc_{case.key}_down.txt"}
 
@@ -92,7 +96,7 @@ def _instance(view, case, pin_nets):
         elif port in ("VDD", "VSS"):
             nets.append(port.lower())
         elif port in ("Y", "Y_N"):
-            nets.append(f"{case.key}_{port.lower().replace('_', '')}")
+            nets.append(output_net(case, port))
         else:
             name, inverted = view.driven_by(port)
             high = levels[name] != inverted
@@ -119,7 +123,7 @@ def dc_deck(entries=None):
                       f"v{case.key} {sweep} 0 0",
                       f"e{case.key} {complement} 0 vdd {sweep} 1",
                       _instance(view, case, {case.pin: sweep, case.pin + "_N": complement})]
-            outputs = [f"{case.key}_{port.lower().replace('_', '')}" for port in view.outputs]
+            outputs = [output_net(case, port) for port in view.outputs]
             lines += [f"r{net} vdd {net} {PULL_UP}" for net in outputs]
             probes = " ".join(f"v({net})" for net in outputs)
             files = sweep_files(case)
@@ -149,7 +153,7 @@ def _flipped_test(view, case, flag):
     ends = view.output_levels(case.after())
     tests = []
     for port, level in ends.items():
-        node = f"{case.key}_{port.lower().replace('_', '')}"
+        node = output_net(case, port)
         relation = "gt" if level else "lt"
         tests.append(f"(v({node})[length(v({node})) - 1] {relation} half)")
     return [f"set {flag} = 0", f"if {' and '.join(tests)}", f"  set {flag} = 1", "end"]
@@ -253,7 +257,7 @@ def dc_figures(folder, vdd, entries=None):
         swings, margins_found = {}, {}
         for case in dc_cases(entry):
             top = view.output_levels(case.after())
-            nets = [f"{case.key}_{port.lower().replace('_', '')}" for port in view.outputs]
+            nets = [output_net(case, port) for port in view.outputs]
             for direction, name in sweep_files(case).items():
                 inputs, rails = margins.read_sweep(folder / name, nets, vdd, STEP_V, direction == "up")
                 for port, net in zip(view.outputs, nets):
