@@ -59,7 +59,7 @@ reference: $(VENV)/.installed
 	@cells="$$($(PY) -m uxel_sizer reference --list $(CELL))" || exit 2; \
 	test -n "$$cells" || { echo "reference: no logic cells in the catalogue"; exit 2; }; \
 	targets=$$(for cell in $$cells; do printf '$(BUILD)/magic/%s.spice ' $$cell; done); \
-	rm -f $$targets; $(MAKE) --no-print-directory $$targets
+	$(MAKE) --no-print-directory $$targets
 
 # Old netlists are removed before Magic starts, so a failed run can never
 # leave a stale one for reference-check to pass on.
