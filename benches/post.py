@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from uxel_sizer import benches, margins  # noqa: E402
 
-FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures}
+FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures, "skew": benches.skew_figures}
 
 
 def main(argv):

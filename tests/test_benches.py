@@ -84,7 +84,7 @@ def test_dc_deck_holds_every_case_of_every_logic_cell():
 
 
 def test_flip_cases_write_both_trees():
-    for entry in benches.logic_entries():
+    for entry in benches.flip_entries():
         view = benches.CellView.of(entry)
         written = {view.value(case.after()) for case in benches.flip_cases(entry)}
         assert written == {0, 1}, entry.name
@@ -94,6 +94,74 @@ def test_dc_side_inputs_sit_at_controlling_levels():
     case = benches.dc_cases(catalogue.get("and2_1"))[0]
     line = next(line for line in benches.dc_deck().splitlines() if line.startswith(f"x{case.key} "))
     assert line.split()[1:5] == [f"{case.key}_in", f"{case.key}_in_n", "vdd", "vss"]
+
+
+# ----------------------------------------------------------------------------
+# Tie, single-ended and single-output decks
+# ----------------------------------------------------------------------------
+
+def deck_block(deck, case):
+    """Lines of one case, from its comment to the next blank line."""
+    lines = deck.splitlines()
+    start = lines.index(f"* {case.describe()}") + 1
+    end = lines.index("", start)
+    return lines[start:end]
+
+
+def test_dc_deck_writes_the_tie_operating_point():
+    tie = catalogue.get("tie_1")
+    control = benches.dc_deck([tie]).split(".control")[1].splitlines()
+    echoes = [line for line in control if line.startswith("echo ")]
+    assert control.count("op") == 1
+    assert len(echoes) == 1 and echoes[0].endswith(f"> {benches.tie_file(tie)}")
+
+
+def test_flip_deck_has_no_tie_case():
+    assert "tie_1" not in benches.flip_deck()
+    assert catalogue.get("tie_1") not in benches.flip_entries()
+
+
+def test_s2d_falling_case_drives_pin_a_alone():
+    entry = catalogue.get("s2d_1")
+    case = next(case for case in benches.flip_cases(entry) if not case.rising)
+    block = deck_block(benches.flip_deck([entry]), case)
+    sources = [line for line in block if line.startswith("v")]
+    fall = f"{case.key}_fall"
+    assert sources == [f"v{fall} {fall} 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n {{vdd-level_{case.key}}})"]
+    instance = next(line for line in block if line.startswith("x")).split()
+    assert instance[1] == fall and len(instance) == 2 + len(entry.topology().ports)
+
+
+def test_s2d_dc_deck_has_no_complement_source():
+    entry = catalogue.get("s2d_1")
+    deck = benches.dc_deck([entry])
+    for case in benches.dc_cases(entry):
+        assert not [line for line in deck_block(deck, case) if line.startswith("e")]
+
+
+def test_d2s_flip_test_checks_y_alone():
+    entry = catalogue.get("d2s_1")
+    view = benches.CellView.of(entry)
+    for case in benches.flip_cases(entry):
+        test = benches._flipped_test(view, case, "flag")[1]
+        assert benches.output_net(case, "Y") in test
+        assert " and " not in test and "_yn" not in test
+
+
+def test_dc_figures_of_the_tie(tmp_path):
+    tie = catalogue.get("tie_1")
+    (tmp_path / benches.tie_file(tie)).write_text("4.9 0.1\n")
+    figures, _ = benches.dc_figures(tmp_path, 5.0, [tie])
+    assert figures == ["tie_1_swing_pct = 96.000"]
+
+
+@pytest.mark.parametrize("text", [None, "4.9 high\n"])
+def test_dc_figures_of_the_tie_need_a_good_file(tmp_path, text):
+    tie = catalogue.get("tie_1")
+    if text is not None:
+        (tmp_path / benches.tie_file(tie)).write_text(text)
+    with pytest.raises(margins.BenchError):
+        benches.dc_figures(tmp_path, 5.0, [tie])
 
 
 # ----------------------------------------------------------------------------
@@ -119,7 +187,8 @@ def test_reference_sweep_agrees_with_the_signoff_bench(tmp_path):
     corner = spice.corner("tt_025C_5v00")
     reference = benches.reference_dc(None, ROOT / "build" / "magic", tmp_path / "reference", corner)
     bench = signoff_dc(corner.name)
-    names = [f"{entry.short}_{figure}_pct" for entry in benches.logic_entries() for figure in ("swing", "nm")]
+    names = [f"{entry.short}_{figure}_pct" for entry in benches.logic_entries()
+             for figure in (("swing", "nm") if entry.inputs else ("swing",))]
     assert sorted(reference) == sorted(names)
     for name in names:
         assert abs(reference[name] - bench[name]) <= AGREE_PCT, (name, reference[name], bench[name])
@@ -128,3 +197,70 @@ def test_reference_sweep_agrees_with_the_signoff_bench(tmp_path):
 def test_reference_sweep_needs_the_magic_netlists(tmp_path):
     with pytest.raises(margins.BenchError, match="make reference"):
         benches.reference_dc(None, tmp_path, tmp_path / "reference", spice.corner("tt_025C_5v00"))
+
+
+# ----------------------------------------------------------------------------
+# Skew bench
+# ----------------------------------------------------------------------------
+
+def skew_waves(x_n_at, x_at, vdd=5.0):
+    """Straight-line waves: the input and both internal nodes, times in ns."""
+    def ramp(points):
+        return [next(v0 + (v1 - v0) * (t - t0) / (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:])
+                     if t0 <= t <= t1) for t in times]
+    times = [k * 0.01 for k in range(2101)]
+    pin = ramp([(0, 0), (1.0, 0), (1.1, vdd), (11.0, vdd), (11.1, 0), (21.0, 0)])
+    node_n = ramp([(0, vdd), (x_n_at - 0.05, vdd), (x_n_at + 0.05, 0), (21.0, 0)])
+    node = ramp([(0, 0), (1.5, 0), (2.0, vdd), (x_at - 0.05, vdd), (x_at + 0.05, 0), (21.0, 0)])
+    return [t * 1e-9 for t in times], pin, node_n, node
+
+
+@pytest.mark.parametrize("x_n_at, x_at", [(1.30, 11.10), (1.10, 11.30)])
+def test_skew_edges_time_each_node_from_its_input_edge(x_n_at, x_at):
+    times, pin, node_n, node = skew_waves(x_n_at, x_at)
+    probes = ["in", "xn", "x"]
+    x_n, x = benches.skew_edges(times, dict(zip(probes, (pin, node_n, node))), 5.0, probes)
+    assert x_n == pytest.approx((x_n_at - 1.05) * 1e-9, abs=1e-13)
+    assert x == pytest.approx((x_at - 11.05) * 1e-9, abs=1e-13)
+
+
+def test_skew_pct_is_the_same_in_either_order():
+    assert benches.skew_pct(50e-12, 40e-12) == pytest.approx(20.0)
+    assert benches.skew_pct(40e-12, 50e-12) == pytest.approx(20.0)
+    with pytest.raises(margins.BenchError):
+        benches.skew_pct(-1e-12, 0.0)
+
+
+def test_skew_edges_refuse_a_node_that_never_falls():
+    times, pin, node_n, _ = skew_waves(1.3, 11.1)
+    probes = ["in", "xn", "x"]
+    with pytest.raises(margins.BenchError, match="never crosses"):
+        benches.skew_edges(times, dict(zip(probes, (pin, node_n, [5.0] * len(times)))), 5.0, probes)
+
+
+@pytest.mark.parametrize("text", [None, "time v(a)\n0 0\n"])
+def test_skew_figures_need_the_wave_file(tmp_path, text):
+    d2s = catalogue.get("d2s_1")
+    if text is not None:
+        (tmp_path / benches.skew_file(d2s)).write_text(text)
+    with pytest.raises(margins.BenchError):
+        benches.skew_figures(tmp_path, 5.0, [d2s])
+
+
+def test_skew_figures_agree_with_ngspice_measures(tmp_path):
+    # second measurement: ngspice's own meas on the same transient
+    corner = spice.corner("tt_025C_5v00")
+    d2s = catalogue.get("d2s_1")
+    deck = benches.with_models(benches.skew_deck([d2s]), corner, extracted_netlists([d2s]))
+    a, x_n, x = benches.skew_probes(d2s)
+    measures = [f"meas tran up when {a}=2.5 rise=1", f"meas tran down when {a}=2.5 fall=1",
+                f"meas tran xnf when {x_n}=2.5 fall=1", f"meas tran xf when {x}=2.5 fall=1",
+                'echo "$&up $&down $&xnf $&xf" > meas.txt']
+    deck = deck.replace("destroy all", "\n".join(measures + ["destroy all"]))
+    job = spice.Job("skew", tmp_path, deck, (benches.skew_file(d2s), "meas.txt"))
+    spice.run(job)
+    up, down, xnf, xf = (float(word) for word in (tmp_path / "meas.txt").read_text().split())
+    figures, _ = benches.skew_figures(tmp_path, corner.vdd, [d2s])
+    found = {name.strip(): float(value) for name, value in (line.split("=") for line in figures)}
+    assert found["d2s_1_xn_fall_ps"] == pytest.approx((xnf - up) * 1e12, abs=0.5)
+    assert found["d2s_1_x_fall_ps"] == pytest.approx((xf - down) * 1e12, abs=0.5)

@@ -37,6 +37,15 @@ def test_bad_placement_is_refused(row, placement, message):
         layout.build(entry)
 
 
+def test_ao21_with_a1_and_b1_exchanged_is_refused():
+    entry = catalogue.get("ao21_1")
+    tokens = entry.nmos.split()
+    first, second = tokens.index("A1"), tokens.index("B1")
+    tokens[first], tokens[second] = tokens[second], tokens[first]
+    with pytest.raises(layout.LayoutError, match=f"{entry.name}: .*schematic lacks"):
+        layout.build(dataclasses.replace(entry, nmos=" ".join(tokens)))
+
+
 def test_unknown_cell_is_a_clear_error(capsys, tmp_path):
     assert command.main(["build", "--out", str(tmp_path), "nokit_1"]) == 2
     assert "nokit_1" in capsys.readouterr().err
@@ -68,6 +77,30 @@ def test_boxed_in_pin_is_a_clear_error():
     routing = router.Router(grid, terminals).route([])
     with pytest.raises(router.RoutingError, match="pin A"):
         routing.grow_pin("A")
+
+
+# ----------------------------------------------------------------------------
+# Gap column
+# ----------------------------------------------------------------------------
+# d2s_1 has no room for a dummy gate, so the load PMOS with gate X reaches its
+# pad through column 5, empty in both rows. Moving the NMOS break to column 3
+# puts mny in column 5 and leaves that gate with nowhere to land.
+
+D2S_NMOS_FILLED = "X A_N VSS . Y X_N VSS A X_N"
+
+
+def test_d2s_load_gate_lands_in_the_gap_column():
+    report = command.contacts_report(layout.build(catalogue.get("d2s_1")))
+    assert any(line.split()[:4] == ["X", "gap", "column", "5"] for line in report.splitlines())
+
+
+def test_d2s_without_an_empty_column_is_refused():
+    entry = entry_with("d2s_1", nmos=D2S_NMOS_FILLED)
+    tokens, _ = layout._parse_row(D2S_NMOS_FILLED, len(entry.pmos.split()), "filled nmos")
+    assert tokens[5] != "." and entry.pmos.split()[5] == "."
+    message = f"{entry.name}: PMOS gate X at column 7 .* no empty column"
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.build(entry)
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,8 @@ from uxel_sizer import catalogue, characterise, liberty, spice, verilog
 from uxel_sizer.liberty import LibertyError
 
 TYPICAL = ROOT / "lib" / "uxel5v__tt_025C_5v00.lib"
-LOGIC = [entry for entry in catalogue.CELLS if entry.kind == "dcvsl"]
+LOGIC = [entry for entry in catalogue.CELLS if entry.is_logic]
+STAGES = [entry for entry in LOGIC if entry.inputs]
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
 
 
@@ -31,22 +32,23 @@ def test_every_corner_has_every_logic_cell(corner):
     assert sorted(cell.args[0] for cell in top.all("cell")) == sorted(entry.name for entry in LOGIC)
 
 
-@pytest.mark.parametrize("entry", LOGIC, ids=lambda entry: entry.short)
-def test_every_input_port_times_both_outputs(typical, entry):
+@pytest.mark.parametrize("entry", STAGES, ids=lambda entry: entry.short)
+def test_every_input_port_times_every_output(typical, entry):
     ports = entry.topology().ports
     inputs = [port for port in ports if port not in ("Y", "Y_N", "VDD", "VSS")]
     cell = typical.one("cell", entry.name)
     for port in inputs:
         assert float(cell.one("pin", port).attributes["capacitance"]) > 0
-    for output in ("Y", "Y_N"):
+    for output in entry.outputs:
         related = sorted(timing.attributes["related_pin"] for timing in cell.one("pin", output).all("timing"))
         assert related == sorted(inputs)
 
 
-@pytest.mark.parametrize("entry", LOGIC, ids=lambda entry: entry.short)
+@pytest.mark.parametrize("entry", [entry for entry in STAGES if not entry.single_ended],
+                         ids=lambda entry: entry.short)
 def test_a_complement_arc_has_the_opposite_sense_of_its_true_arc(typical, entry):
     cell = typical.one("cell", entry.name)
-    for output in ("Y", "Y_N"):
+    for output in entry.outputs:
         senses = {timing.attributes["related_pin"]: timing.attributes["timing_sense"]
                   for timing in cell.one("pin", output).all("timing")}
         for name in entry.inputs:
@@ -78,6 +80,44 @@ def test_specify_delay_is_the_table_interpolated_by_hand(typical):
 def test_a_dcvsl_model_needs_the_typical_liberty():
     with pytest.raises(LibertyError, match="needs"):
         verilog.model(catalogue.get("dbuf_1"), None)
+
+
+# ----------------------------------------------------------------------------
+# Tie and single-output views
+# ----------------------------------------------------------------------------
+
+CHAR = ROOT / "build" / "char"
+
+
+@pytest.fixture(scope="module")
+def tie_cell():
+    if not CHAR.is_dir():
+        pytest.skip(f"no characterisation results in {CHAR}: run characterise first")
+    entry = catalogue.get("tie_1")
+    result = characterise.stored(entry, spice.corner("tt_025C_5v00"), ROOT / "build" / "extracted", CHAR)
+    text = "\n".join(["library (tie) {", *liberty._cell(result, 1.0), "}", ""])
+    return liberty.parse(text).one("cell", entry.name)
+
+
+def test_tie_pins_hold_constants(tie_cell):
+    assert tie_cell.one("pin", "Y").attributes["function"] == "1"
+    assert tie_cell.one("pin", "Y_N").attributes["function"] == "0"
+
+
+def test_tie_has_no_leakage_state_without_a_condition(tie_cell):
+    assert [group for group in tie_cell.all("leakage_power") if not group.attributes.get("when")] == []
+    assert "cell_leakage_power" in tie_cell.attributes
+
+
+def test_tie_model_assigns_constants_without_delays(typical):
+    text = verilog.model(catalogue.get("tie_1"), typical)
+    assert "assign Y   = 1'b1;" in text and "assign Y_N = 1'b0;" in text
+    assert "specify" not in text
+
+
+def test_d2s_model_has_no_complement_output(typical):
+    text = verilog.model(catalogue.get("d2s_1"), typical)
+    assert "output Y" in text and "Y_N" not in text
 
 
 # ----------------------------------------------------------------------------

@@ -212,6 +212,38 @@ def test_dc_figures_fail_on_a_missing_sweep(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Tie levels
+# ----------------------------------------------------------------------------
+
+def test_tie_line_reads(tmp_path):
+    (tmp_path / "tie.txt").write_text("4.9 0.1\n")
+    assert margins.read_tie(tmp_path / "tie.txt") == (4.9, 0.1)
+
+
+def test_missing_tie_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no tie output"):
+        margins.read_tie(tmp_path / "tie.txt")
+
+
+@pytest.mark.parametrize("text", ["4.9 high\n", "4.9\n", "4.9 0.1 0.1\n", "4,9 0.1\n", ""])
+def test_garbled_tie_line_fails(tmp_path, text):
+    (tmp_path / "tie.txt").write_text(text)
+    with pytest.raises(BenchError):
+        margins.read_tie(tmp_path / "tie.txt")
+
+
+def test_two_tie_lines_fail(tmp_path):
+    (tmp_path / "tie.txt").write_text("4.9 0.1\n4.8 0.2\n")
+    with pytest.raises(BenchError, match="found 2 lines"):
+        margins.read_tie(tmp_path / "tie.txt")
+
+
+def test_tie_swing_by_hand():
+    # (4.9 - 0.1) / 5.0 is 96 percent
+    assert margins.tie_swing_pct(4.9, 0.1, 5.0) == pytest.approx(96.0)
+
+
+# ----------------------------------------------------------------------------
 # Flip levels
 # ----------------------------------------------------------------------------
 

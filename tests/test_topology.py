@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from uxel_sizer import catalogue, topology
+from uxel_sizer import catalogue, schematic, topology
 from uxel_sizer.topology import ExpressionError, Sizes, Tree
 
 SIZES = Sizes(true=Tree(0.42), complement=Tree(0.42), wp=0.48, wn_out=0.68, wp_out=0.85)
@@ -20,6 +20,11 @@ def reference(function, levels):
 
 def tree(built, role):
     return [device for device in built.devices if device.role == role]
+
+
+def touching(built, net):
+    """Devices with a drain or source on net."""
+    return [device for device in built.devices if net in (device.drain, device.source)]
 
 
 # ----------------------------------------------------------------------------
@@ -46,6 +51,19 @@ def test_trees_follow_the_function(cell, function):
         expected = reference(function, levels)
         assert topology.conducts(true_tree, "X_N", "VSS", high) == expected, levels
         assert topology.conducts(complement_tree, "X", "VSS", high) == (not expected), levels
+
+
+DIFFERENTIAL = [entry for entry in catalogue.CELLS if entry.kind == "dcvsl" and not entry.single_ended]
+
+
+@pytest.mark.parametrize("entry", DIFFERENTIAL, ids=lambda entry: entry.short)
+def test_catalogue_trees_follow_the_function(entry):
+    built = entry.topology()
+    for levels in topology.input_levels(built.inputs):
+        high = topology.on_nets(levels)
+        expected = reference(entry.function, levels)
+        assert topology.conducts(tree(built, "true"), "X_N", "VSS", high) == expected, levels
+        assert topology.conducts(tree(built, "complement"), "X", "VSS", high) == (not expected), levels
 
 
 @pytest.mark.parametrize("cell, function", FUNCTIONS)
@@ -79,14 +97,6 @@ def test_load_and_output_sizes():
 # Ports
 # ----------------------------------------------------------------------------
 
-def test_ports_follow_the_catalogue():
-    for entry in catalogue.CELLS:
-        if entry.kind != "dcvsl":
-            continue
-        expected = [net for name in entry.inputs for net in (name, name + "_N")]
-        assert entry.topology().ports == expected + ["Y", "Y_N", "VDD", "VSS"]
-
-
 def test_catalogue_order_wins_over_expression_order():
     built = topology.build("and2", "B & A", SIZES, inputs=("A", "B"))
     assert built.ports == ["A", "A_N", "B", "B_N", "Y", "Y_N", "VDD", "VSS"]
@@ -101,9 +111,16 @@ def test_inputs_must_match_the_catalogue():
 # Garbled input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("text", ["A &", "A && B", "(A | B", "A # B", "", "A_N & B", "VDD"])
+@pytest.mark.parametrize("text", ["A &", "A && B", "(A | B", "A # B", "", "A_N & B", "VDD",
+                                  "A & | B", "(A", "A1 & 2"])
 def test_garbled_expression_raises(text):
     with pytest.raises(ExpressionError):
+        topology.build("nokit", text, SIZES)
+
+
+@pytest.mark.parametrize("text", ["Y & A", "X_N | A", "VDD", "n1 & A", "B_N", "y | A", "vss", "A & a"])
+def test_clashing_input_name_raises(text):
+    with pytest.raises(ExpressionError, match="input"):
         topology.build("nokit", text, SIZES)
 
 
@@ -135,3 +152,88 @@ def test_each_tree_takes_its_own_size():
     assert {(device.w, device.l) for device in tree(built, "true")} == {(1.0, 1.5)}
     assert {(device.w, device.l) for device in tree(built, "complement")} == {(0.45, 0.8)}
     assert {device.l for device in built.devices if device.role in ("load", "output")} == {0.5}
+
+
+# ----------------------------------------------------------------------------
+# Single-ended input
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def s2d():
+    return catalogue.get("s2d_1").topology()
+
+
+def test_s2d_makes_its_own_complement(s2d):
+    inverter = {device.name: device for device in tree(s2d, "input")}
+    assert sorted(inverter) == ["mni", "mpi"]
+    assert {(device.gate, device.drain) for device in inverter.values()} == {("A", "A_N")}
+    assert (inverter["mni"].is_nmos, inverter["mni"].source) == (True, "VSS")
+    assert (inverter["mpi"].is_nmos, inverter["mpi"].source) == (False, "VDD")
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_s2d_trees_follow_the_input(s2d, level):
+    high = {"A"} if level else set()
+    if not topology.conducts(tree(s2d, "input"), "A_N", "VSS", high):
+        high.add("A_N")
+    assert ("A_N" in high) == (level == 0)
+    assert topology.conducts(tree(s2d, "true"), "X_N", "VSS", high) == bool(level)
+    assert topology.conducts(tree(s2d, "complement"), "X", "VSS", high) == (not level)
+
+
+def test_s2d_has_no_complement_pin(s2d):
+    assert s2d.ports == ["A", "Y", "Y_N", "VDD", "VSS"]
+    assert {device.gate for device in tree(s2d, "complement")} == {"A_N"}
+
+
+# ----------------------------------------------------------------------------
+# Single output
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def d2s():
+    return catalogue.get("d2s_1").topology()
+
+
+def test_d2s_drives_y_alone(d2s):
+    assert d2s.ports == ["A", "A_N", "Y", "VDD", "VSS"]
+    drivers = {device.name: device for device in touching(d2s, "Y")}
+    assert sorted(drivers) == ["mny", "mpy"]
+    assert {device.gate for device in drivers.values()} == {"X_N"}
+    assert {(device.is_nmos, device.source) for device in drivers.values()} == {(True, "VSS"), (False, "VDD")}
+    assert "Y_N" not in d2s.nets()
+
+
+def test_d2s_true_tree_outweighs_the_complement(d2s):
+    true_widths = [device.w for device in tree(d2s, "true")]
+    complement_widths = [device.w for device in tree(d2s, "complement")]
+    assert true_widths and complement_widths
+    assert min(true_widths) > max(complement_widths)
+
+
+# ----------------------------------------------------------------------------
+# Tie
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tie():
+    return catalogue.get("tie_1").topology()
+
+
+def test_tie_holds_each_output_with_one_device(tie):
+    (high,) = touching(tie, "Y")
+    (low,) = touching(tie, "Y_N")
+    assert (high.is_nmos, high.source, high.gate) == (False, "VDD", "Y_N")
+    assert (low.is_nmos, low.source, low.gate) == (True, "VSS", "Y")
+
+
+def test_tie_ports_are_drains_not_rails(tie):
+    drains = {device.drain for device in tie.devices}
+    for port in tie.ports:
+        if port not in ("VDD", "VSS"):
+            assert port in drains, port
+
+
+def test_tie_schematic_holds_two_devices():
+    lines = schematic.cdl(catalogue.get("tie_1")).splitlines()
+    assert len([line for line in lines if line.startswith("X")]) == 2

@@ -45,7 +45,7 @@ def build(names, out):
         layout.to_gds(built, out / "gds" / f"{entry.name}.gds")
         _write(out / "gds" / f"{entry.name}.contacts.txt", contacts_report(built))
         _write(out / "cells" / f"{entry.name}.cdl", schematic.cdl(entry))
-        _write(out / "lef" / f"{entry.name}.lef", lef.macro(built))
+        _write(out / "lef" / f"{entry.name}.lef", lef.macro(built, entry.kind))
         sites = round(built.width / template.TEMPLATE.site_width)
         rows.append((entry.name, sites, entry.budget_sites, built.area, len(built.single_contacts)))
     _write(out / "lef" / f"{template.TEMPLATE.site_name}_site.lef", lef.site())
@@ -57,7 +57,7 @@ def build(names, out):
 
 def _logic_cells(names):
     entries = [catalogue.get(name) for name in names] if names else catalogue.CELLS
-    return [entry for entry in entries if entry.kind == "dcvsl"]
+    return [entry for entry in entries if entry.is_logic]
 
 
 def _corners(text):
@@ -86,12 +86,13 @@ def write_verilog(out):
     typical = liberty.read(out / "lib" / f"{catalogue.LIBRARY}__{verilog.SPECIFY_CORNER}.lib")
     for entry in catalogue.CELLS:
         path = out / "verilog" / f"{entry.name}.v"
-        _write(path, verilog.model(entry, typical if entry.kind == "dcvsl" else None))
+        _write(path, verilog.model(entry, typical if entry.is_logic else None))
         print(path)
 
 
 def write_benches(out):
-    for name, text in (("dc.sp", benches.dc_deck()), ("flip.sp", benches.flip_deck())):
+    for name, text in (("dc.sp", benches.dc_deck()), ("flip.sp", benches.flip_deck()),
+                       ("skew.sp", benches.skew_deck())):
         path = out / "benches" / name
         _write(path, text)
         print(path)

@@ -12,15 +12,18 @@ starts on an even column.
 from dataclasses import dataclass
 
 from . import topology
-from .topology import Sizes, Tree
+from .topology import Sizes, TieSizes, Tree
 
 LIBRARY = "uxel5v"
+
+
+LOGIC_KINDS = ("dcvsl", "tie")
 
 
 @dataclass
 class Entry:
     name: str
-    kind: str                 # dcvsl, tap or fill
+    kind: str                 # dcvsl, tie, tap or fill
     budget_sites: int
     group: str
     function: str = ""
@@ -28,15 +31,25 @@ class Entry:
     sizes: Sizes = None
     nmos: str = ""
     pmos: str = ""
+    single_ended: bool = False
+    outputs: tuple = topology.OUTPUTS
 
     @property
     def short(self):
         return self.name.split("__", 1)[1]
 
+    @property
+    def is_logic(self):
+        """Cells with transistors: characterised, benched and extracted."""
+        return self.kind in LOGIC_KINDS
+
     def topology(self):
+        if self.kind == "tie":
+            return topology.tie(self.name, self.sizes)
         if self.kind != "dcvsl":
-            raise ValueError(f"{self.name} has no DCVSL topology")
-        return topology.build(self.name, self.function, self.sizes, self.inputs)
+            raise ValueError(f"{self.name} has no transistors")
+        return topology.build(self.name, self.function, self.sizes, self.inputs,
+                              self.single_ended, self.outputs)
 
 
 # ----------------------------------------------------------------------------
@@ -62,22 +75,39 @@ CELLS = [
         nmos="Y_N X VSS A_N X   B_N VSS B n1 A X_N . VSS X_N Y",
         pmos="Y_N X VDD X   X_N .   .   . .  . X   X_N VDD X_N Y",
     ),
+    Entry(
+        "uxel5v__ao21_1", "dcvsl", 20, "central",
+        function="(A1 & A2) | B1", inputs=("A1", "A2", "B1"),
+        sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
+                    wp=0.48, wn_out=0.68, wp_out=0.85),
+        nmos="Y_N X VSS B1_N n2 A1_N X A2_N n2 . VSS B1 X_N A1 n1 A2 VSS X_N Y",
+        pmos="Y_N X VDD X    X_N .  .    . .  . .   .  .   .  X  X_N VDD X_N Y",
+    ),
+    Entry(
+        "uxel5v__s2d_1", "dcvsl", 16, "central",
+        function="A", inputs=("A",), single_ended=True,
+        sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
+                    wp=0.48, wn_out=0.68, wp_out=0.85, wn_in=0.42, wp_in=0.85),
+        nmos="Y_N X VSS A_N X   . X_N A VSS X_N Y . A_N A VSS",
+        pmos="Y_N X VDD X   X_N . X   X_N VDD X_N Y . A_N A VDD",
+    ),
+    Entry(
+        "uxel5v__d2s_1", "dcvsl", 10, "central",
+        function="A", inputs=("A",), outputs=("Y",),
+        sizes=Sizes(true=Tree(0.85), complement=Tree(0.52),
+                    wp=0.48, wn_out=0.68, wp_out=0.85),
+        nmos="Y X_N VSS A   X_N . X   A_N VSS",
+        pmos="Y X_N VDD X_N X   . X_N X   VDD",
+    ),
+    Entry(
+        "uxel5v__tie_1", "tie", 10, "central",
+        function="1", sizes=TieSizes(wn=0.42, wp=0.48),
+        nmos="VSS Y   Y_N . .",
+        pmos=".   .   VDD Y_N Y",
+    ),
 ]
 
 BY_NAME = {entry.name: entry for entry in CELLS}
-
-# Cells, benches and faults of the plan that are not built yet, with the
-# pending key each one stands under.
-NOT_BUILT = [
-    ("uxel5v__ao21_1", "cell"),
-    ("uxel5v__s2d_1", "cell"),
-    ("uxel5v__d2s_1", "cell"),
-    ("uxel5v__tie_1", "cell"),
-    ("uxel5v__or2_1", "cell"),
-    ("uxel5v__xor2_1", "cell"),
-    ("uxel5v__mux2_1", "cell"),
-]
-
 
 def get(name):
     if name in BY_NAME:

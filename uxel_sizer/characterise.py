@@ -81,10 +81,16 @@ class CellView:
         return cls(entry.name, entry.function, list(built.inputs), list(built.ports), outputs)
 
     @property
+    def constant(self):
+        return self.function in ("0", "1")
+
+    @property
     def tree(self):
         return topology.parse(self.function)
 
     def value(self, levels):
+        if self.constant:
+            return int(self.function)
         return int(topology.evaluate(self.tree, levels))
 
     def output_levels(self, levels):
@@ -177,7 +183,7 @@ def deck(view, corner, netlist, runs):
     lines = [f"* {view.name} at {corner.name}, characterisation", *spice.model_lines(corner),
              f".include {Path(netlist).resolve()}",
              f".param t1={START_NS}n ramp=1n half=10n cl=1f",
-             " ".join([".param"] + [f"s_{name.lower()}=0 e_{name.lower()}=0" for name in view.inputs]),
+             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in view.inputs],
              "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     for port in view.input_ports():
         name, inverted = view.driven_by(port)

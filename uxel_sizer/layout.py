@@ -182,10 +182,10 @@ def column_positions(fingers, count, t=TEMPLATE):
 
 
 # ----------------------------------------------------------------------------
-# DCVSL cell
+# Logic cell
 # ----------------------------------------------------------------------------
 
-def dcvsl_cell(entry):
+def logic_cell(entry):
     t = TEMPLATE
     topology = entry.topology()
     columns = len(entry.nmos.split())
@@ -272,8 +272,16 @@ def dcvsl_cell(entry):
             strapped.append(pfinger)
 
     for finger in strapped:
-        partner = _strap_partner(finger, gates, rows["p"][0], entry.name)
-        ends = sorted([(xs[finger.column], finger.device.l), (xs[partner.column], partner.device.l)])
+        partner = _strap_partner(finger, gates, rows)
+        if partner is not None:
+            far = (xs[partner.column], partner.device.l)
+        else:
+            column = _gap_column(finger, gates, rows, xs, entry.name)
+            far = (xs[column], drawn("poly.1a"))
+            _gap_pad(shapes, xs[column], finger.gate, t)
+            terminals.setdefault(finger.gate, []).append({(grid_router.LI1, column, pad_row)})
+            single.append((finger.gate, f"gap column {column}", PAD_REASON))
+        ends = sorted([(xs[finger.column], finger.device.l), far])
         shapes.add("poly", ends[0][0] - ends[0][1] / 2, t.pmos_strap_y[0],
                    ends[1][0] + ends[1][1] / 2, t.pmos_strap_y[1])
 
@@ -285,10 +293,13 @@ def dcvsl_cell(entry):
     routable = [net for net, groups in terminals.items() if len(groups) > 1]
     order = sorted(routable, key=lambda net: (net not in ("VSS", "VDD"), -len(terminals[net]), net))
     reserved = _pin_access(topology.ports, terminals, pad_row, grid)
-    routing = grid_router.Router(grid, terminals, reserved=reserved).route(order)
-    for port in topology.ports:
-        if port not in ("VDD", "VSS"):
-            routing.grow_pin(port)
+    try:
+        routing = grid_router.Router(grid, terminals, reserved=reserved).route(order)
+        for port in topology.ports:
+            if port not in ("VDD", "VSS"):
+                routing.grow_pin(port)
+    except grid_router.RoutingError as error:
+        raise LayoutError(f"{entry.name}: {error}") from None
 
     _draw_routing(shapes, routing, grid, xs, t)
     _label_ports(shapes, routing, topology.ports, xs)
@@ -351,7 +362,9 @@ def _pad(shapes, x, net, t):
     shapes.add("npc", x - half - enclosure, y0 - enclosure, x + half + enclosure, y1 + enclosure)
 
 
-def _strap_partner(finger, gates, tokens, cell):
+def _strap_partner(finger, gates, rows):
+    """Neighbouring PMOS gate of the same net that has a pad, or None."""
+    tokens = rows["p"][0]
     for step in (-2, 2):
         column = finger.column + step
         partner = gates.get(("p", column))
@@ -363,8 +376,41 @@ def _strap_partner(finger, gates, tokens, cell):
         nfinger = gates.get(("n", column))
         if nfinger is None or nfinger.gate == partner.gate:
             return partner
-    raise LayoutError(f"{cell}: PMOS gate {finger.gate} at column {finger.column} has no pad "
-                      "and no neighbouring gate of its net to strap to")
+    return None
+
+
+def _gap_column(finger, gates, rows, xs, cell):
+    """Empty column beside a PMOS gate, where a poly stub can reach a pad.
+
+    The stub runs down between the ends of two PMOS runs, so it is drawn at
+    the least poly width to keep poly.4 from both diffusions.
+    """
+    reach = drawn("licon.1") / 2 + drawn("licon.5a")
+    clearance = drawn("poly.1a") / 2 + drawn("poly.4") + reach
+    for step in (-2, 2):
+        column = finger.column + step
+        if not 0 <= column < len(xs):
+            continue
+        if rows["n"][0][column] != "." or rows["p"][0][column] != ".":
+            continue
+        if any(key in gates for key in (("n", column), ("p", column))):
+            continue
+        neighbours = [c for c in (column - 1, column + 1) if rows["p"][0][c] != "."]
+        if all(abs(xs[c] - xs[column]) >= clearance - 1e-9 for c in neighbours):
+            return column
+    raise LayoutError(f"{cell}: PMOS gate {finger.gate} at column {finger.column} has no pad, "
+                      "no neighbouring gate of its net to strap to and no empty column beside it")
+
+
+def _gap_pad(shapes, x, net, t):
+    """Pad in an empty column, fed by a stub from the PMOS strap."""
+    stub = drawn("poly.1a") / 2
+    half = drawn("licon.1") / 2 + drawn("licon.8a")
+    low = t.pad_licon_y[0] - drawn("licon.8")
+    high = t.pad_licon_y[1] + drawn("licon.8")
+    shapes.add("poly", x - half, low, x + half, high)
+    shapes.add("poly", x - stub, high, x + stub, t.pmos_strap_y[1])
+    _pad(shapes, x, net, t)
 
 
 # ----------------------------------------------------------------------------
@@ -459,4 +505,4 @@ def build(entry):
         return tap_cell(entry.name, entry.budget_sites)
     if entry.kind == "fill":
         return fill_cell(entry.name, entry.budget_sites)
-    return dcvsl_cell(entry)
+    return logic_cell(entry)

@@ -106,7 +106,7 @@ def _cell(result, area):
     mean = sum(state["watts"] for state in states) / len(states)
     lines = [f"  cell ({result['cell']}) {{", f"    area : {area:g};",
              f"    cell_leakage_power : {mean * 1e12:.6g};"]
-    for state in states:
+    for state in states if inputs else []:
         lines += ["    leakage_power () {", f'      when : "{_when(state["levels"], inputs)}";',
                   f"      value : {state['watts'] * 1e12:.6g};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
@@ -121,7 +121,10 @@ def _cell(result, area):
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
     for output in result["outputs"]:
         expression = function(result["function"])
-        text = expression if output == "Y" else f"!({expression})"
+        if expression in ("0", "1"):
+            text = expression if output == "Y" else str(1 - int(expression))
+        else:
+            text = expression if output == "Y" else f"!({expression})"
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{text}";',
                   f"      max_capacitance : {MAX_CAPACITANCE_PF:g};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]

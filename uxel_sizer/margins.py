@@ -141,6 +141,29 @@ def least(figures):
 
 
 # ----------------------------------------------------------------------------
+# Tie levels
+# ----------------------------------------------------------------------------
+
+def read_tie(path):
+    """(V(Y), V(Y_N)) from the one line that the tie's operating point writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no tie output {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1 or len(lines[0].split()) != 2:
+        raise BenchError(f"{path}: expected one line V(Y) V(Y_N), found {len(lines)} lines")
+    try:
+        high, low = (float(word) for word in lines[0].split())
+    except ValueError:
+        raise BenchError(f"{path}: {lines[0]!r} holds a level that is not a number") from None
+    return high, low
+
+
+def tie_swing_pct(high, low, vdd):
+    return 100 * (high - low) / vdd
+
+
+# ----------------------------------------------------------------------------
 # Flip levels
 # ----------------------------------------------------------------------------
 

@@ -73,11 +73,11 @@ def compare(cell, spice, cdl):
 
 def logic_cells(names=()):
     if not names:
-        return [entry.name for entry in catalogue.CELLS if entry.kind == "dcvsl"]
+        return [entry.name for entry in catalogue.CELLS if entry.is_logic]
     cells = []
     for name in names:
         entry = catalogue.get(name)
-        if entry.kind != "dcvsl":
+        if not entry.is_logic:
             raise ReferenceError(f"{entry.name} is a {entry.kind} cell, not a logic cell")
         cells.append(entry.name)
     return cells

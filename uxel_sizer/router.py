@@ -13,7 +13,9 @@ column (ct.2 with margin).
 
 Nets are routed one at a time with Dijkstra from the growing tree to the
 nearest terminal. When a net fails, the net order is rotated and the cell is
-routed again, up to MAX_ORDERS orders.
+routed again, up to MAX_ORDERS orders. When no order completes, every order is
+tried again with METAL_COST, which makes met1 the cheaper layer for long runs,
+so that two nets that must cross can do so over an empty device row.
 """
 
 import heapq
@@ -32,14 +34,24 @@ COST = {
     "rail": 0.5,
 }
 
+METAL_COST = {
+    ("li1", "h"): 1.6,
+    ("li1", "v"): 1.0,
+    ("met1", "h"): 0.8,
+    ("met1", "v"): 1.6,
+    "via": 2.5,
+    "rail": 0.5,
+}
+
 
 class RoutingError(RuntimeError):
     pass
 
 
 class Grid:
-    def __init__(self, columns, li1_rows, met1_rows):
+    def __init__(self, columns, li1_rows, met1_rows, costs=COST):
         self.columns = columns
+        self.costs = costs
         self.li1_rows = list(li1_rows)
         self.met1_rows = list(met1_rows)
         self.via_pairs = {}
@@ -62,27 +74,27 @@ class Grid:
         if layer in (VSS_RAIL, VDD_RAIL):
             row = 0 if layer == VSS_RAIL else len(self.li1_rows) - 1
             for c in range(self.columns):
-                yield (LI1, c, row), COST["rail"], "rail"
+                yield (LI1, c, row), self.costs["rail"], "rail"
             return
         _, c, r = node
         rows = self.li1_rows if layer == LI1 else self.met1_rows
         if c > 0:
-            yield (layer, c - 1, r), COST[(layer, "h")], "h"
+            yield (layer, c - 1, r), self.costs[(layer, "h")], "h"
         if c < self.columns - 1:
-            yield (layer, c + 1, r), COST[(layer, "h")], "h"
+            yield (layer, c + 1, r), self.costs[(layer, "h")], "h"
         if r > 0:
-            yield (layer, c, r - 1), COST[(layer, "v")], "v"
+            yield (layer, c, r - 1), self.costs[(layer, "v")], "v"
         if r < len(rows) - 1:
-            yield (layer, c, r + 1), COST[(layer, "v")], "v"
+            yield (layer, c, r + 1), self.costs[(layer, "v")], "v"
         if layer == LI1:
             if r in self.via_pairs:
-                yield (MET1, c, self.via_pairs[r]), COST["via"], "via"
+                yield (MET1, c, self.via_pairs[r]), self.costs["via"], "via"
             if r == 0:
-                yield (VSS_RAIL,), COST["rail"], "rail"
+                yield (VSS_RAIL,), self.costs["rail"], "rail"
             if r == len(self.li1_rows) - 1:
-                yield (VDD_RAIL,), COST["rail"], "rail"
+                yield (VDD_RAIL,), self.costs["rail"], "rail"
         elif r in self.via_rows_met1:
-            yield (LI1, c, self.via_rows_met1[r]), COST["via"], "via"
+            yield (LI1, c, self.via_rows_met1[r]), self.costs["via"], "via"
 
 
 class Router:
@@ -247,20 +259,27 @@ class Router:
             self._reset()
             return self
         failures = []
-        for attempt, permutation in enumerate(_orders(order)):
-            if attempt >= MAX_ORDERS:
-                break
-            self._reset()
-            failed = None
-            for net in permutation:
-                if not self._route_net(net):
-                    failed = net
+        first = self.grid.costs
+        for costs in (first, METAL_COST):
+            self.grid.costs = costs
+            for attempt, permutation in enumerate(_orders(order)):
+                if attempt >= MAX_ORDERS:
                     break
-            if failed is None:
-                return self
-            failures.append(failed)
+                self._reset()
+                failed = None
+                for net in permutation:
+                    if not self._route_net(net):
+                        failed = net
+                        break
+                if failed is None:
+                    return self
+                failures.append(failed)
+            if costs is METAL_COST:
+                break
+        self.grid.costs = first
         worst = max(sorted(set(failures)), key=failures.count)
-        raise RoutingError(f"net {worst} cannot be routed in {MAX_ORDERS} net orders")
+        raise RoutingError(f"net {worst} cannot be routed in {MAX_ORDERS} net orders "
+                           "under either cost table")
 
     # ------------------------------------------------------------------
     # pin access

@@ -7,6 +7,11 @@ The true tree conducts when f is 1 and pulls X_N low. The complement tree is
 its series-parallel dual on the complement inputs and pulls X low when f is 0.
 P1 (drain X_N, gate X) and P2 (drain X, gate X_N) form the load. Y is the
 inverter of X_N and Y_N the inverter of X.
+
+A single-ended stage (s2d) makes the complement of its one input with an
+inverter of its own; a single-output stage (d2s) drops the Y_N inverter. The
+tie holds Y at VDD through a PMOS whose gate is Y_N, and Y_N at VSS through
+an NMOS whose gate is Y.
 """
 
 import itertools
@@ -187,7 +192,19 @@ class Sizes:
     wp: float              # load width
     wn_out: float          # output inverter NMOS
     wp_out: float          # output inverter PMOS
-    l: float = MIN_LENGTH  # load and output inverters
+    l: float = MIN_LENGTH  # load, output and input inverters
+    wn_in: float = None    # input inverter NMOS, single-ended stages only
+    wp_in: float = None    # input inverter PMOS, single-ended stages only
+
+
+@dataclass
+class TieSizes:
+    wn: float              # holds Y_N at VSS
+    wp: float              # holds Y at VDD
+    l: float = MIN_LENGTH
+
+
+OUTPUTS = ("Y", "Y_N")
 
 
 @dataclass
@@ -253,17 +270,26 @@ def _stack_depths(edges, top, bottom):
     return [from_top[upper] + 1 + to_bottom[lower] for _, upper, lower in edges]
 
 
-def build(cell, function, sizes, inputs=None):
-    """Topology of a DCVSL stage: trees, load and output inverters."""
-    tree = parse(function)
-    found = inputs_of(tree)
-    inputs = list(inputs) if inputs is not None else found
-    if sorted(found) != sorted(inputs):
-        raise ExpressionError(f"{cell}: function uses {found}, the catalogue lists {inputs}")
-    widths = [("true tree", sizes.true.w), ("complement tree", sizes.complement.w),
-              ("load", sizes.wp), ("output NMOS", sizes.wn_out), ("output PMOS", sizes.wp_out)]
-    lengths = [("true tree", sizes.true.l), ("complement tree", sizes.complement.l),
-               ("load and output", sizes.l)]
+RESERVED_NETS = ("VDD", "VSS", "X", "X_N", "Y", "Y_N")
+
+
+def check_names(cell, inputs):
+    """Input names must not meet a port, a complement or an internal net.
+
+    SPICE and Magic fold case, so names are compared in lower case.
+    """
+    seen = set()
+    for name in inputs:
+        folded = name.lower()
+        if (folded in (net.lower() for net in RESERVED_NETS) or folded.endswith("_n")
+                or re.fullmatch(r"n[0-9]+", folded)):
+            raise ExpressionError(f"{cell}: input {name!r} clashes with a port or internal net")
+        if folded in seen:
+            raise ExpressionError(f"{cell}: input {name!r} is listed twice (names fold case)")
+        seen.add(folded)
+
+
+def _check_sizes(cell, widths, lengths):
     for what, width in widths:
         if width < MIN_WIDTH - 1e-9:
             raise ValueError(f"{cell}: {what} width {width} um is under {MIN_WIDTH} um")
@@ -271,9 +297,45 @@ def build(cell, function, sizes, inputs=None):
         if length < MIN_LENGTH - 1e-9:
             raise ValueError(f"{cell}: {what} length {length} um is under {MIN_LENGTH} um")
 
-    ports = [net for name in inputs for net in (name, name + "_N")] + ["Y", "Y_N", "VDD", "VSS"]
+
+def build(cell, function, sizes, inputs=None, single_ended=False, outputs=OUTPUTS):
+    """Topology of a DCVSL stage: trees, load and output inverters."""
+    tree = parse(function)
+    found = inputs_of(tree)
+    inputs = list(inputs) if inputs is not None else found
+    if sorted(found) != sorted(inputs):
+        raise ExpressionError(f"{cell}: function uses {found}, the catalogue lists {inputs}")
+    check_names(cell, inputs)
+    outputs = tuple(outputs)
+    if not outputs or outputs[0] != "Y" or any(port not in OUTPUTS for port in outputs) \
+            or len(set(outputs)) != len(outputs):
+        raise ValueError(f"{cell}: outputs {list(outputs)} must be Y, or Y and Y_N")
+    if single_ended and len(inputs) != 1:
+        raise ValueError(f"{cell}: a single-ended stage takes one input, not {len(inputs)}")
+
+    widths = [("true tree", sizes.true.w), ("complement tree", sizes.complement.w),
+              ("load", sizes.wp), ("output NMOS", sizes.wn_out), ("output PMOS", sizes.wp_out)]
+    if single_ended:
+        if sizes.wn_in is None or sizes.wp_in is None:
+            raise ValueError(f"{cell}: a single-ended stage needs input inverter sizes")
+        widths += [("input NMOS", sizes.wn_in), ("input PMOS", sizes.wp_in)]
+    lengths = [("true tree", sizes.true.l), ("complement tree", sizes.complement.l),
+               ("load and inverter", sizes.l)]
+    _check_sizes(cell, widths, lengths)
+
+    if single_ended:
+        ports = list(inputs)
+    else:
+        ports = [net for name in inputs for net in (name, name + "_N")]
+    ports += list(outputs) + ["VDD", "VSS"]
     topology = Topology(cell, function, inputs, ports)
+    devices = topology.devices
     counter = [0]
+
+    if single_ended:
+        name = inputs[0]
+        devices.append(Device("mni", NFET, name + "_N", name, "VSS", "VSS", sizes.wn_in, sizes.l, "input"))
+        devices.append(Device("mpi", PFET, name + "_N", name, "VDD", "VDD", sizes.wp_in, sizes.l, "input"))
 
     for label, root, top, size, role in (("t", tree, "X_N", sizes.true, "true"),
                                          ("c", complement(tree), "X", sizes.complement, "complement")):
@@ -281,17 +343,26 @@ def build(cell, function, sizes, inputs=None):
         _network(root, top, "VSS", label, counter, edges)
         for index, ((gate, upper, lower), depth) in enumerate(
                 zip(edges, _stack_depths(edges, top, "VSS")), start=1):
-            topology.devices.append(Device(
+            devices.append(Device(
                 f"mn{label}{index}", NFET, upper, gate, lower, "VSS",
                 round(size.w * depth, 3), size.l, role))
 
-    devices = topology.devices
     devices.append(Device("mp1", PFET, "X_N", "X", "VDD", "VDD", sizes.wp, sizes.l, "load"))
     devices.append(Device("mp2", PFET, "X", "X_N", "VDD", "VDD", sizes.wp, sizes.l, "load"))
     devices.append(Device("mny", NFET, "Y", "X_N", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
     devices.append(Device("mpy", PFET, "Y", "X_N", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
-    devices.append(Device("mnyn", NFET, "Y_N", "X", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
-    devices.append(Device("mpyn", PFET, "Y_N", "X", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+    if "Y_N" in outputs:
+        devices.append(Device("mnyn", NFET, "Y_N", "X", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
+        devices.append(Device("mpyn", PFET, "Y_N", "X", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+    return topology
+
+
+def tie(cell, sizes):
+    """Tie cell: Y at VDD and Y_N at VSS, each through one device."""
+    _check_sizes(cell, [("NMOS", sizes.wn), ("PMOS", sizes.wp)], [("tie", sizes.l)])
+    topology = Topology(cell, "1", [], ["Y", "Y_N", "VDD", "VSS"])
+    topology.devices.append(Device("mn", NFET, "Y_N", "Y", "VSS", "VSS", sizes.wn, sizes.l, "tie"))
+    topology.devices.append(Device("mp", PFET, "Y", "Y_N", "VDD", "VDD", sizes.wp, sizes.l, "tie"))
     return topology
 
 

@@ -40,19 +40,24 @@ def model(entry, top=None):
     if top is None:
         raise liberty.LibertyError(f"{entry.name}: the Verilog model needs the {SPECIFY_CORNER} Liberty")
     topology = entry.topology()
-    signals = topology.ports[:-2]
-    inputs = [port for port in signals if port not in ("Y", "Y_N")]
+    outputs = [port for port in topology.ports if port in ("Y", "Y_N")]
+    inputs = [port for port in topology.ports if port not in outputs + ["VDD", "VSS"]]
+    signals = [f"input  {port}" for port in inputs] + [f"output {port}" for port in outputs]
     lines.append(f"module {entry.name} (")
-    for port in inputs:
-        lines.append(f"    input  {port},")
-    lines.append("    output Y,")
-    lines += ["`ifdef USE_POWER_PINS", "    output Y_N,", "    inout  VDD,", "    inout  VSS",
-              "`else", "    output Y_N", "`endif", ");", ""]
+    lines += [f"    {signal}," for signal in signals[:-1]]
+    lines += ["`ifdef USE_POWER_PINS", f"    {signals[-1]},", "    inout  VDD,", "    inout  VSS",
+              "`else", f"    {signals[-1]}", "`endif", ");", ""]
+    if entry.function in ("0", "1"):
+        lines.append(f"    assign Y   = 1'b{entry.function};")
+        lines.append(f"    assign Y_N = 1'b{1 - int(entry.function)};")
+        lines += ["", "endmodule", ""]
+        return "\n".join(lines)
     lines.append(f"    assign Y   = {expression(entry.function)};")
-    lines.append("    assign Y_N = ~Y;")
+    if "Y_N" in outputs:
+        lines.append("    assign Y_N = ~Y;")
     lines += ["", f"    // {SPECIFY_CORNER} delays at {SPECIFY_SLEW_NS:g} ns and {SPECIFY_LOAD_FF:g} fF",
               "    specify"]
-    for output in ("Y", "Y_N"):
+    for output in outputs:
         for port in inputs:
             rise, fall = specify_delays(top, entry.name, output, port)
             lines.append(f"        ({port} => {output}) = ({rise:.3f}, {fall:.3f});")
