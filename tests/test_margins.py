@@ -331,3 +331,13 @@ def test_post_script_fails_on_an_empty_run_folder(tmp_path):
     done = post(["flip"], dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="4.5"))
     assert done.returncode == 2 and "no flip search output" in done.stderr
     assert "margin_pct" not in done.stdout
+
+
+def test_s2d_complement_margin_is_the_pin_level_over_vdd(tmp_path):
+    # A falls from 4.5 V to 4.5 - 2.7 = 1.8 V before the latch flips: 1.8 / 4.5 = 40 %
+    s2d = catalogue.get("s2d_1")
+    cases = benches.flip_cases(s2d)
+    write_levels(tmp_path / benches.FLIP_FILE, [(case.key, 1, 2.0 if case.rising else 2.7, 1.99) for case in cases])
+    figures, details = benches.flip_figures(tmp_path, 4.5, [s2d])
+    assert figures == ["s2d_1_margin_pct = 40.000"]
+    assert any("A falls" in line and "A down to 1.8000 V" in line for line in details)

@@ -393,7 +393,10 @@ def flip_figures(folder, vdd, entries=None):
             if case.cell != entry.short:
                 continue
             found[case.describe()] = level.margin_pct(vdd)
-            if level.flipped:
+            if level.flipped and entry.single_ended and not case.rising:
+                details.append(f"# {case.describe()}: flips with {case.pin} down to {vdd - level.level:.4f} V, "
+                               f"not at {vdd - level.below:.4f} V")
+            elif level.flipped:
                 details.append(f"# {case.describe()}: flips at {level.level:.4f} V, not at {level.below:.4f} V")
             else:
                 details.append(f"# {case.describe()}: no flip with the rising pin at vdd")
