@@ -24,6 +24,14 @@ series-parallel dual on the complement pins, when f is 0. Each tree has its own
 unit width Wn and length in the catalogue, and a device in a series stack of
 depth k is drawn k times Wn.
 
+Two converters join the library to single-ended logic. uxel5v__s2d_1 takes one
+single-ended input, makes its complement with an inverter inside the cell and
+feeds one DCVSL stage, so Y and Y_N leave one latch. uxel5v__d2s_1 is a DCVSL
+stage without the Y_N inverter, whose X_N node drives the single output Y. The
+tie cell uxel5v__tie_1 holds Y at VDD through a PMOS whose gate is Y_N, and Y_N
+at VSS through an NMOS whose gate is Y, so no gate that it feeds sits on a rail
+directly.
+
 2 Row template
 ==============
 
@@ -221,6 +229,34 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 31.2576
      - 7.82
      - 7 diffusion, 7 pads
+   * - uxel5v__ao21_1
+     - (A1 & A2) | B1
+     - 20
+     - 20
+     - 39.0720
+     - 10.09
+     - 6 diffusion, 8 pads
+   * - uxel5v__s2d_1
+     - A (single-ended)
+     - 16
+     - 16
+     - 31.2576
+     - 9.69
+     - 6 diffusion, 5 pads
+   * - uxel5v__d2s_1
+     - A (no Y_N)
+     - 10
+     - 10
+     - 19.5360
+     - 5.42
+     - 6 diffusion, 4 pads
+   * - uxel5v__tie_1
+     - 1 (Y_N is 0)
+     - 6
+     - 10
+     - 11.7216
+     - 2.53
+     - 4 diffusion, 2 pads
    * - uxel5v__tap_1
      - well taps
      - 2
@@ -262,6 +298,38 @@ the shipped cells has L = 0.5 um.
      - 0.68
      - 0.85
      - A, B: 0.84 (stack of 2), A_N, B_N: 0.42
+   * - uxel5v__ao21_1
+     - 0.42 / 0.42
+     - 0.48
+     - 0.68
+     - 0.85
+     - A1, A2: 0.84 (stack of 2), B1: 0.42, A1_N, A2_N, B1_N: 0.84 (stack of 2)
+   * - uxel5v__s2d_1
+     - 0.68 / 0.68
+     - 0.48
+     - 0.68
+     - 0.85
+     - A, internal A_N: 0.68, input inverter N 0.42, P 0.85
+   * - uxel5v__d2s_1
+     - 0.85 / 0.52
+     - 0.48
+     - 0.68
+     - 0.85
+     - A: 0.85, A_N: 0.52, no Y_N inverter
+
+The tie has one NMOS of 0.42 um (Y_N to VSS, gate Y) and one PMOS of 0.48 um
+(Y to VDD, gate Y_N). Both conduct in the only state the pair can hold, and no
+channel joins VDD to VSS, so its leakage is that of its junctions alone.
+
+X_N of d2s_1 carries the output inverter, which X does not. A full dummy
+inverter on X would need 11 device columns a row and 12 sites, against the
+goal of 10, so the two nodes are balanced by sizing instead. The true tree is
+drawn at the widest device that the NMOS band holds (0.85 um) and the
+complement tree at 0.52 um, which gives X and X_N falling edges within
+6.4 percent of each other at every corner (section 6.3). A working-tree build
+before commit 8200817 with the complement tree at 0.68 um gave 19 to 24 percent
+in the same bench. The price is a slower falling output, which waits for X to
+fall before P1 restores X_N.
 
 Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
 diffusion columns out to L/2 + 0.195 um, rounded up to 5 nm, so that the
@@ -270,14 +338,16 @@ fingers still reaches poly.7 past it. The cell then grows to the next whole
 site.
 
 A node whose diffusion is narrower than 0.68 um holds one licon, and every gate
-pad holds one. The build lists each such node in build/gds/CELL.contacts.txt.
+pad holds one. The build lists each such node in build/gds/CELL.contacts.txt,
+for every cell of the table above.
 
 4.2 Ports
 ---------
 
-Every DCVSL cell has its ports in one order in the CDL, the Verilog and the LEF:
-the inputs in catalogue order, each true pin before its complement, then Y,
-Y_N, VDD and VSS. Signal pins are on li1 and the rails on met1.
+Every logic cell has its ports in one order in the CDL, the Verilog, the LEF and
+the Magic netlist: the inputs in catalogue order, each true pin before its
+complement, then Y, Y_N, VDD and VSS. Signal pins are on li1 and the rails on
+met1. The pins of every cell are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -287,14 +357,14 @@ Y_N, VDD and VSS. Signal pins are on li1 and the rails on met1.
      - Direction
      - Layer
      - Function
-   * - A, B
+   * - A, B, A1, A2, B1
      - input
      - li1
      - true inputs
-   * - A_N, B_N
+   * - A_N, B_N, A1_N, A2_N, B1_N
      - input
      - li1
-     - complement inputs, driven opposite to A, B
+     - complement inputs, driven opposite to their true pins
    * - Y
      - output
      - li1
@@ -313,7 +383,68 @@ Y_N, VDD and VSS. Signal pins are on li1 and the rails on met1.
      - ground, substrate through the tap cell
 
 Every signal pin covers at least two crossings of an li1 track with a met1 track
-that is free in the cell.
+that is free in the cell. The port lists of the cells are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Ports
+   * - uxel5v__dbuf_1
+     - A A_N Y Y_N VDD VSS
+   * - uxel5v__and2_1
+     - A A_N B B_N Y Y_N VDD VSS
+   * - uxel5v__ao21_1
+     - A1 A1_N A2 A2_N B1 B1_N Y Y_N VDD VSS
+   * - uxel5v__s2d_1
+     - A Y Y_N VDD VSS (A is single-ended)
+   * - uxel5v__d2s_1
+     - A A_N Y VDD VSS
+   * - uxel5v__tie_1
+     - Y Y_N VDD VSS
+   * - uxel5v__tap_1, uxel5v__fill_1
+     - VDD VSS
+
+Each LEF abstract gives its cell's drawn geometry to the router. The tap is a
+CLASS CORE WELLTAP macro and the fill a CLASS CORE SPACER macro, so a placer
+treats them as well taps and fillers, and every logic cell is CLASS CORE.
+Every input pin carries ANTENNAGATEAREA, the drawn poly over diffusion of the
+gates that it reaches, and every output pin ANTENNADIFFAREA, the drawn
+diffusion of its source and drain islands (uxel_sizer.antenna). An output that
+also drives a gate, as both tie pins do, carries both. The values of dbuf_1
+are 0.3400 um2 on A and A_N and 0.5891 um2 on Y and Y_N, and
+tests/test_lef.py compares the Y figure with the same area written out as
+arithmetic on the template and rule values.
+
+4.3 Placement and routing
+-------------------------
+
+Each cell is placed from two strings in the catalogue, one token for each
+device column of the NMOS and the PMOS row, and the generator stops when the
+devices they name differ from the schematic's. A PMOS gate whose column holds
+an NMOS gate of another net is strapped above the PMOS row to a neighbouring
+gate of its own net that has a pad. The cells of this release add two rules
+to the generator, and the earlier cells are drawn as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Rule
+     - Use
+   * - Gap-column pad
+     - A PMOS gate with no strap partner is strapped to an empty column beside
+       it, where both rows are empty. A poly stub of 0.18 um (poly.1a plus
+       margin) runs down between the two PMOS runs to a pad of its own, 0.235 um
+       from each diffusion. d2s_1 reaches the gate of P1 (net X) this way at
+       column 5.
+   * - met1 cost table
+     - When no net order completes with li1 as the cheaper layer, the router
+       tries every order again with met1 cheaper for long horizontal runs, so
+       two nets that must cross do so over an empty device row. ao21_1 is
+       routed this way: X runs on met1 at y = 3.145 um from column 6 to
+       column 14, over the empty middle of its PMOS row and across X_N.
 
 5 Characterisation
 ==================
@@ -377,12 +508,15 @@ index load. The measurement conditions are listed below.
      - every state of the other inputs under which the switching pair controls
        the outputs, each over the whole grid, the slowest delay and slew tabled
    * - Output limit
-     - max_capacitance 0.2 pF on Y and Y_N, max_transition 5 ns on inputs
+     - max_capacitance 0.2 pF on every output, max_transition 5 ns on inputs
    * - Transient
      - gear integration, reltol 1e-4, a step of at most 1/200 of each half period
 
-Every complement pin has timing arcs of its own to both outputs, with the
-tables of its true pin and the opposite timing sense. A pin with capacitance
+Every complement pin has timing arcs of its own to every output, with the
+tables of its true pin and the opposite timing sense. s2d_1 has a single-ended
+input, so A alone has arcs, to Y and to Y_N. The tie has no arc and is
+characterised for leakage alone; its Liberty functions are 1 on Y and 0 on
+Y_N. A pin with capacitance
 only would let OpenSTA time an edge from the true rail alone, and a heavily
 loaded complement net would give a path too short by the difference between
 the two rails. tests/test_sta.py times uxel5v__dbuf_1 driving
@@ -394,8 +528,8 @@ net.
 
 Internal energy is the energy from the supplies over one input edge, less
 leakage over the same time and less CV2 of every output that the edge charges.
-It is split equally between Y and Y_N, so an OpenSTA power report counts it
-once. The rise_power and fall_power tables of an output give its share for the
+It is split equally between the outputs of the cell, so an OpenSTA power
+report counts it once. The rise_power and fall_power tables of an output give its share for the
 output edge, from either pin of the pair. Pin capacitance is charge over swing
 at 0.05 ns and 1 fF, with the outputs switching. Leakage is the power from all
 sources at the DC operating point of each legal input state, solved at gmin and
@@ -410,8 +544,10 @@ core-minutes of each corner, for a budget of 15 core-minutes a corner.
 
 The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
 input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
-complement pin of each input has the same figures. They come from
-``make library`` at commit f69d92b. Each Verilog model in verilog/ carries one
+complement pin of each input has the same figures. The rows of dbuf_1 and
+and2_1 come from ``make library`` at commit f69d92b, and those of ao21_1, s2d_1
+and d2s_1 from ``make library`` at commit 8200817, which left the first two
+cells' tables unchanged. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
 
@@ -468,10 +604,77 @@ rounded to 1 ps.
      - 377
      - 180
      - 114
+   * - uxel5v__ao21_1
+     - A1
+     - Y
+     - 341
+     - 447
+     - 183
+     - 117
+   * - uxel5v__ao21_1
+     - A1
+     - Y_N
+     - 343
+     - 449
+     - 184
+     - 118
+   * - uxel5v__ao21_1
+     - A2
+     - Y
+     - 288
+     - 487
+     - 186
+     - 126
+   * - uxel5v__ao21_1
+     - A2
+     - Y_N
+     - 345
+     - 413
+     - 187
+     - 119
+   * - uxel5v__ao21_1
+     - B1
+     - Y
+     - 477
+     - 445
+     - 187
+     - 126
+   * - uxel5v__ao21_1
+     - B1
+     - Y_N
+     - 299
+     - 616
+     - 188
+     - 137
+   * - uxel5v__s2d_1
+     - A
+     - Y
+     - 296
+     - 483
+     - 174
+     - 119
+   * - uxel5v__s2d_1
+     - A
+     - Y_N
+     - 368
+     - 385
+     - 166
+     - 113
+   * - uxel5v__d2s_1
+     - A
+     - Y
+     - 226
+     - 408
+     - 166
+     - 114
 
 The output that rises follows the internal node that a pull-down tree
 discharges. The output that falls waits for the cross-coupled PMOS to restore
-the other internal node, so its delay is the longer of the two in dbuf_1.
+the other internal node, so its delay is the longer of the two in dbuf_1. The
+B1 arcs of ao21_1 are tabled at the slowest of the three states of A1 and A2
+that let B1 control the output (A1 A2 = 00, 01, 10). In s2d_1 the Y_N path
+runs through the input inverter, which adds its delay to the rising edge of
+Y_N.
 
 The pin capacitance and mean leakage of the same run are given below.
 
@@ -491,6 +694,22 @@ The pin capacitance and mean leakage of the same run are given below.
      - A 1.98, A_N 1.29, B 1.94, B_N 1.30
      - 61.3
      - 1834
+   * - uxel5v__ao21_1
+     - A1 2.09, A1_N 2.15, A2 2.02, A2_N 2.08, B1 1.20, B1_N 2.07
+     - 67.5
+     - 2101
+   * - uxel5v__s2d_1
+     - A 5.77
+     - 77.2
+     - 2232
+   * - uxel5v__d2s_1
+     - A 2.08, A_N 1.37
+     - 46.5
+     - 1401
+   * - uxel5v__tie_1
+     - none
+     - below 0.001
+     - below 0.001
 
 6 Benches and reference flow
 ============================
@@ -505,7 +724,10 @@ run folder. For every input of every logic cell, and for every state of the
 other inputs under which that input controls the outputs, the true pin is
 swept from 0 to VDD and back in 10 mV steps with its complement pin at VDD
 minus the input. Y and Y_N each carry a 1 MOhm pull-up to VDD, as in the
-reference document's testbench.
+reference document's testbench. The single-ended input of s2d_1 is swept
+alone, and d2s_1 has Y alone to measure. The tie has no input, so its row is
+an operating point with the same pull-ups, and its swing is V(Y) minus V(Y_N)
+over VDD, since the swing of one rail that never moves would be zero.
 
 VOL and VOH of a rail are read at the two ends of the sweep, each where the
 function puts the rail low or high, so a rail that switches the wrong way gives
@@ -523,6 +745,8 @@ its state, the two directions give different curves.
      - Definition
    * - NAME_swing_pct
      - (VOH - VOL) / VDD x 100
+   * - tie_1_swing_pct
+     - (V(Y) - V(Y_N)) / VDD x 100
    * - NAME_nm_pct
      - min(VIL - VOL, VOH - VIH) / VDD x 100
 
@@ -544,16 +768,70 @@ level parameter. The level reported is the lowest seen to flip, within VDD/1024
 (4.4 to 5.4 mV) of the highest seen not to flip. The margin is
 (VDD - level) / VDD x 100, least over the paths of the cell. The search reads
 end values only and uses no measure that can fail, so the bench lists nothing
-in may_fail. tests/test_benches.py repeats the search at fs_025C_4v50 with the
+in may_fail.
+
+The complement tree of s2d_1 has no input pin of its own. Its path is written
+by moving A from VDD down to VDD minus the level under test, so that the
+cell's own inverter raises the complement gate, and the margin of that path is
+the lowest level of A that still flips the latch, over VDD. In the notation
+above it is the same (VDD - level) / VDD x 100 with the level counted down
+from VDD, and the bench's detail lines give the voltage that A reached. d2s_1
+flips when Y alone stands on its new side of VDD/2. tests/test_benches.py repeats the search at fs_025C_4v50 with the
 project's own ngspice runner and confirms every path with two plain
 transients, 10 mV above its level (flips) and 10 mV below (holds).
 
-6.3 Results
+6.3 skew bench
+--------------
+
+The skew bench (benches/skew.sp) times the two internal falling edges of
+d2s_1, whose X_N alone carries the output inverter. A and A_N switch in 0.1 ns
+at 1 ns and back at 11 ns, Y carries 10 fF, and benches/post.py reads the
+input and both internal nodes from the run folder. X_N falls after the input
+rises and X after it falls, each delay taken between crossings of VDD/2. The
+skew is the difference of the two over the slower one. The own row d2s_1_skew
+in signoff/uxel5v.toml prints it at every corner against the project's aim of
+10 percent, and gates nothing. The figures below come from the run named in
+section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - X_N fall (ps)
+     - X fall (ps)
+     - Skew (%)
+   * - tt_025C_5v00
+     - 49.5
+     - 47.8
+     - 3.3
+   * - ss_125C_4v50
+     - 61.9
+     - 59.4
+     - 4.0
+   * - ff_n40C_5v50
+     - 42.6
+     - 41.9
+     - 1.5
+   * - sf_025C_4v50
+     - 47.0
+     - 44.0
+     - 6.4
+   * - fs_025C_4v50
+     - 55.8
+     - 54.2
+     - 2.7
+
+tests/test_benches.py times the same transient at tt with ngspice's own
+measure statements and requires both delays within 0.5 ps of the bench's.
+
+6.4 Results
 -----------
 
-The table below gives every row of dbuf_1 and and2_1 at every corner, from
-``signoff run signoff/uxel5v.toml`` at commit c3b0bed (build/signoff/uxel5v/spec/values.csv).
-The limits are 95, 25 and 20 percent, and every value meets its limit.
+The table below gives every row of the five logic stages at every corner, from
+``signoff run signoff/uxel5v.toml`` at commit bfb6c1c
+(build/signoff/uxel5v/spec/values.csv). The limits are 95, 25 and
+20 percent, and every value meets its limit.
 
 .. list-table::
    :header-rows: 1
@@ -614,13 +892,111 @@ The limits are 95, 25 and 20 percent, and every value meets its limit.
      - 99.719
      - 36.942
      - 37.305
+   * - uxel5v__ao21_1
+     - tt_025C_5v00
+     - 99.742
+     - 39.100
+     - 39.062
+   * - uxel5v__ao21_1
+     - ss_125C_4v50
+     - 99.607
+     - 37.889
+     - 37.793
+   * - uxel5v__ao21_1
+     - ff_n40C_5v50
+     - 99.805
+     - 39.000
+     - 39.063
+   * - uxel5v__ao21_1
+     - sf_025C_4v50
+     - 99.738
+     - 38.101
+     - 40.332
+   * - uxel5v__ao21_1
+     - fs_025C_4v50
+     - 99.719
+     - 37.223
+     - 37.012
+   * - uxel5v__s2d_1
+     - tt_025C_5v00
+     - 99.742
+     - 45.086
+     - 46.777
+   * - uxel5v__s2d_1
+     - ss_125C_4v50
+     - 99.607
+     - 45.784
+     - 48.047
+   * - uxel5v__s2d_1
+     - ff_n40C_5v50
+     - 99.805
+     - 44.876
+     - 46.973
+   * - uxel5v__s2d_1
+     - sf_025C_4v50
+     - 99.738
+     - 41.910
+     - 43.262
+   * - uxel5v__s2d_1
+     - fs_025C_4v50
+     - 99.719
+     - 48.941
+     - 49.414
+   * - uxel5v__d2s_1
+     - tt_025C_5v00
+     - 99.742
+     - 39.899
+     - 42.969
+   * - uxel5v__d2s_1
+     - ss_125C_4v50
+     - 99.607
+     - 40.516
+     - 42.285
+   * - uxel5v__d2s_1
+     - ff_n40C_5v50
+     - 99.805
+     - 39.433
+     - 42.090
+   * - uxel5v__d2s_1
+     - sf_025C_4v50
+     - 99.738
+     - 37.547
+     - 40.527
+   * - uxel5v__d2s_1
+     - fs_025C_4v50
+     - 99.719
+     - 40.497
+     - 40.918
 
 The worst write path of and2_1 at every corner is B falling with A at 1, where
 the complement tree writes X through one 0.42 um device. Its true tree, a
 two-high stack of 0.84 um devices, flips with 46.9 percent margin at
-fs_025C_4v50 (A rising with B at 1).
+fs_025C_4v50 (A rising with B at 1). In ao21_1 the worst path is B1 rising with
+A1 and A2 at 0, where the true tree writes X_N through the single 0.42 um B1
+device. In s2d_1 and d2s_1 the complement path is the worse one at sf_025C_4v50
+(A falling), and in s2d_1 at fs_025C_4v50 both paths flip at the same level.
 
-6.4 Reference flow
+The tie row, V(Y) minus V(Y_N) over VDD with the pull-ups, is given below
+against its limit of 95 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Corner
+     - tie_1 swing (%)
+   * - tt_025C_5v00
+     - 99.594
+   * - ss_125C_4v50
+     - 99.383
+   * - ff_n40C_5v50
+     - 99.690
+   * - sf_025C_4v50
+     - 99.589
+   * - fs_025C_4v50
+     - 99.556
+
+6.5 Reference flow
 ------------------
 
 magic/extract.tcl reproduces the extraction of the reference document in Magic
@@ -645,16 +1021,19 @@ and the script refuses a run in which they were not flattened.
 The reference DC sweep runs the dc bench on the Magic netlists, instantiated
 by position, at tt_025C_5v00 with the project's own runner
 (``python -m uxel_sizer reference-dc``). It is the second simulation of the dc
-figures. At commit c3b0bed it gave the same values as signoff's dc bench to
-the third decimal (dbuf_1 99.742 and 45.042 percent, and2_1 99.742 and
-39.642 percent), and tests/test_benches.py requires agreement within one
-percentage point.
+figures. At commit bfb6c1c it gave the same values as signoff's dc bench at
+tt_025C_5v00 to the third decimal for all six logic cells (the swing rows
+99.742 percent, the tie 99.594 percent, and the noise margins 45.042 for
+dbuf_1, 39.642 for and2_1, 39.100 for ao21_1, 45.086 for s2d_1 and 39.899
+percent for d2s_1), and tests/test_benches.py requires agreement within one
+percentage point. Magic's netlists of s2d_1, d2s_1 and tie_1 carry the same
+ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
 
-6.5 Planted faults
+6.6 Planted faults
 ------------------
 
-Two faults are planted by signoff in a copy of the project, and both were
-caught in the run named in section 6.3.
+Three faults are planted by signoff in a copy of the project, and all three
+were caught in the run named in section 6.4.
 
 .. list-table::
    :header-rows: 1
@@ -672,12 +1051,24 @@ caught in the run named in section 6.3.
      - the true tree of and2_1 at L = 2.5 um, unit width 0.42 um
      - make cell CELL=uxel5v__and2_1
      - spec:and2_1_flip, 8.0 to 18.8 percent over the five corners
+   * - ao21_inputs_swapped
+     - the gate nets of the A1 and B1 fingers of ao21_1 exchanged in the layout
+       after the placement match
+     - make cell CELL=uxel5v__ao21_1
+     - lvs, the A1 and B1 devices wired differently
 
 The length of pulldown_shrunk was chosen on the extracted cell at
 fs_025C_4v50. L = 1.5 um gave a margin of 26.7 percent and L = 2.0 um
 22.4 percent, both within the limit, and L = 2.5 um gave 13.8 percent.
 tests/test_reference.py runs the port_order build and command on an
 unpatched copy, where the check passes.
+
+A placement string with A1 and B1 exchanged cannot pass the generator's match
+with the schematic, so the build would stop without a GDS and the fault would
+count as not caught. The patch of ao21_inputs_swapped therefore exchanges the
+two gate nets after the match, so the router wires pin A1 to the gate of the
+B1 device and B1 to the gate of A1, the GDS is written and lvs fails.
+tests/test_layout.py keeps the refusal of the exchanged placement string.
 
 7 Sign-off status
 =================
@@ -693,11 +1084,11 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - c3b0bed
+     - bfb6c1c
    * - Verdict
      - SIGNOFF OPEN
 
-The table below gives each check's result on the four cells in that run.
+The table below gives each check's result on the eight cells in that run.
 The checks routed, spec and goals are open, each only on items that
 signoff/pending lists, and every other check passed.
 
@@ -722,7 +1113,7 @@ signoff/pending lists, and every other check passed.
    * - original
      - no cell equals a kit cell
    * - logic
-     - extracted netlists of dbuf_1 and and2_1 follow the Verilog at every corner, with complementary inputs
+     - extracted netlists of the six logic cells follow the Verilog at every corner, with complementary inputs where a cell has them, and the tie holds 1 and 0
    * - liberty
      - OpenSTA and Yosys read the three Liberty files, pins, area and senses agree, every specify delay lies in its tables
    * - arcs
@@ -730,11 +1121,12 @@ signoff/pending lists, and every other check passed.
    * - rebuilt
      - committed CDL, LEF, Verilog, Liberty and bench decks equal the rebuilt ones
    * - spec
-     - every row of dbuf_1 and and2_1 met at all five corners (section 6.3)
+     - every row of dbuf_1, and2_1, ao21_1, s2d_1, d2s_1 and tie_1 met at all five corners (section 6.4), the stretch row d2s_1_skew at most 6.4 percent
    * - goals
-     - the four cells meet their area goals
+     - the eight cells meet their area goals
    * - faults
-     - port_order and pulldown_shrunk caught (section 6.5)
+     - port_order, pulldown_shrunk and ao21_inputs_swapped caught (section 6.6)
 
-The items still open (the routed block, and the rows, goals and faults of the
-cells not drawn yet) stand in signoff/pending with their reasons.
+The items still open (the routed block, and the rows and goals of or2_1,
+xor2_1 and mux2_1, which are not drawn yet) stand in signoff/pending with their
+reasons.

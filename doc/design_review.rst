@@ -117,9 +117,10 @@ after the first cells.
      - medium
      - fill_1 moves to release step 1 and tie_1 to step 4. The flip-flop
        comes before or2, xor2 and mux2.
-     - Half exists now, since ``uxel5v__fill_1`` is built and checked by
-       signoff drc and abutment. tie_1 comes with a later part and signoff
-       routed with the routed block.
+     - Both cells exist now. ``uxel5v__fill_1`` and ``uxel5v__tie_1`` are
+       built and pass signoff drc, lvs and abutment, and the fill's LEF is a
+       CLASS CORE SPACER macro. The block's check, signoff routed, comes with
+       the routed block and stands in signoff/pending.
    * - R8
      - The Liberty grid was meant to cover the routed block's slews and
        loads, but the block is built from that Liberty.
@@ -195,8 +196,9 @@ after the first cells.
        output that never changes.
      - low
      - The tie's swing is V(Y) minus V(Y_N).
-     - With the benches. The tie_1_swing row, once tie_1 is built in a later
-       part.
+     - Exists now. The dc bench writes the tie's operating point with the
+       pull-ups, and the tie_1_swing row is met at all five corners (99.383
+       to 99.690 percent).
 
 
 2 Cases from a second review of the plan
@@ -252,8 +254,7 @@ The table below gives the two cases in the same columns as section 1.
 
 The work items for characterisation, the reference flow and benches, and the
 remaining central cells were read against the first cells as built. Each case
-below keeps the test or run that covers it. R17 and R18 concern cells of the
-next release step.
+below keeps the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -298,15 +299,20 @@ next release step.
      - The patch goes in after the match, on the nets routed to the two
        gates, so a GDS is written and lvs fails. A unit test keeps the
        refusal of a swapped placement string.
-     - Comes with ao21_1. The refusal of a placement whose device the
-       schematic lacks is tested now (``tests/test_layout.py``).
+     - Exists now. The patch exchanges the A1 and B1 gate nets after the
+       match, the build writes the GDS, and signoff faults catches it by lvs
+       in CI. ``tests/test_layout.py`` keeps the refusal of the exchanged
+       placement string.
    * - R18
      - d2s_1 with a full dummy inverter on X needs 12 sites against its
        goal of 10.
      - medium
      - X and X_N are balanced by sizing or a gate load that fits 10 sites,
        or the skew is stated. The goal stays.
-     - Comes with d2s_1, through signoff goals.
+     - Exists now. d2s_1 is drawn in 10 sites and meets its goal, with the
+       true tree at 0.85 um and the complement tree at 0.52 um. The skew
+       bench prints the skew of the two falling internal edges at every
+       corner, 1.5 to 6.4 percent of the slower one.
    * - R19
      - port_order patched ``magic/extract.tcl`` but nothing reran Magic in
        the copy, so the check read the clean netlists.

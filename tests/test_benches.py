@@ -227,8 +227,9 @@ def test_skew_edges_time_each_node_from_its_input_edge(x_n_at, x_at):
 def test_skew_pct_is_the_same_in_either_order():
     assert benches.skew_pct(50e-12, 40e-12) == pytest.approx(20.0)
     assert benches.skew_pct(40e-12, 50e-12) == pytest.approx(20.0)
-    with pytest.raises(margins.BenchError):
-        benches.skew_pct(-1e-12, 0.0)
+    for first, second in ((-1e-12, 0.0), (5e-12, -1e-12), (-1e-12, 5e-12)):
+        with pytest.raises(margins.BenchError):
+            benches.skew_pct(first, second)
 
 
 def test_skew_edges_refuse_a_node_that_never_falls():

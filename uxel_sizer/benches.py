@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# benches.py    dc and flip bench decks of the logic cells
+# benches.py    dc, flip and skew bench decks of the logic cells
 # ----------------------------------------------------------------------------
 """Signoff bench decks written from the catalogue.
 
@@ -408,10 +408,9 @@ def flip_figures(folder, vdd, entries=None):
 
 def skew_pct(first, second):
     """Difference of two edge delays over the slower one."""
-    slower = max(first, second)
-    if slower <= 0:
+    if min(first, second) <= 0:
         raise margins.BenchError(f"edge delays {first:.4g} s and {second:.4g} s are not both positive")
-    return 100 * abs(first - second) / slower
+    return 100 * abs(first - second) / max(first, second)
 
 
 def skew_figures(folder, vdd, entries=None):

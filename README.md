@@ -20,7 +20,7 @@ The library is built with
 which installs the Python dependencies into .venv, writes every cell's GDS,
 CDL and LEF into build/, extracts the cells with `signoff extract`,
 characterises them with ngspice at tt, ss and ff, and writes the Liberty files,
-the Verilog models with their specify delays and the dc and flip bench decks. It prints a summary table of
+the Verilog models with their specify delays and the dc, flip and skew bench decks. It prints a summary table of
 the cells and the core-minutes that each corner took (`JOBS=N` sets the number
 of ngspice workers; the default is one for each core). The tests pass with
 
@@ -69,9 +69,9 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference |
+| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference |
 | magic/                    | extract.tcl, the reference extraction script   |
-| benches/                  | dc and flip bench decks and their post scripts |
+| benches/                  | dc, flip and skew bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
 | tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/faults/ the planted fault patches |
