@@ -82,7 +82,7 @@ class CellView:
 
     @property
     def constant(self):
-        return self.function in ("0", "1")
+        return topology.is_constant(self.function)
 
     @property
     def tree(self):

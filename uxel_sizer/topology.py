@@ -116,6 +116,11 @@ def _join(kind, parts):
     return (kind, flat)
 
 
+def is_constant(function):
+    """True for the tie's functions, 1 and 0, which have no tree."""
+    return function in ("0", "1")
+
+
 def parse(text):
     """Series-parallel tree of the true pull-down network of f."""
     return _Parser(text).parse()
