@@ -144,3 +144,42 @@ def test_diagonal_boxes_are_euclidean():
 
 def test_side_by_side_boxes_use_one_axis():
     assert math.isclose(implants.distance((0, 0, 1, 1), (1.5, -3, 2, 3)), 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Shapes that only touch
+# ----------------------------------------------------------------------------
+
+LICON = (0.0, 0.0, 0.17, 0.17)
+NEAR_PSDM = ("psdm", (0.2, 0.2, 1.0, 1.0))
+
+
+@pytest.mark.parametrize("poly", [
+    (0.17, 0.0, 0.67, 0.17),
+    (-0.5, 0.0, 0.0, 0.17),
+    (0.0, 0.17, 0.17, 0.67),
+    (0.0, -0.5, 0.17, 0.0),
+], ids=["right", "left", "above", "below"])
+def test_licon_that_only_touches_poly_is_not_a_poly_licon(poly):
+    rects = [("poly", poly), ("licon", LICON), NEAR_PSDM]
+    assert implants.check(rects) == []
+
+    grown = (poly[0] - 0.005, poly[1] - 0.005, poly[2] + 0.005, poly[3] + 0.005)
+    faults = implants.check([("poly", grown), ("licon", LICON), NEAR_PSDM])
+    assert len(faults) == 1 and "licon.9" in faults[0]
+
+
+def test_tap_that_only_touches_psdm_is_not_pplus():
+    bottom = round(1.0 + HVNTM_TO_PPLUS - 0.005, 3)
+    rects = [
+        ("hvntm", (0.0, 0.0, 2.0, 1.0)),
+        ("tap",   (0.0, bottom, 2.0, bottom + 0.34)),
+        ("psdm",  (0.0, bottom + 0.34, 2.0, bottom + 1.0)),
+    ]
+    assert implants.check(rects) == []
+
+
+@pytest.mark.parametrize("entry", ["psdm", ("psdm",)], ids=["bare string", "tuple of one"])
+def test_garbled_entry_raises(entry):
+    with pytest.raises(ValueError, match="garbled shape"):
+        implants.check(poly_licon(0.2) + [entry])

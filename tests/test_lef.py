@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from uxel_sizer import catalogue, layout, lef
+from uxel_sizer import antenna, catalogue, layout, lef
 from uxel_sizer.primitives import Shapes
 from uxel_sizer.template import TEMPLATE
 
@@ -79,3 +79,30 @@ def test_missing_poly_raises(dbuf):
     rects = [rect for rect in dbuf.shapes.rects if rect[0] != "poly"]
     with pytest.raises(ValueError, match="uxel5v__dbuf_1"):
         lef.macro(with_rects(dbuf, rects), "dcvsl")
+
+
+# ----------------------------------------------------------------------------
+# Licon under li1
+# ----------------------------------------------------------------------------
+
+OUTER = (1.0, 2.0, 1.5, 2.5)
+
+
+def moved(box, side, step):
+    """The box with one edge moved outwards by step."""
+    box = list(box)
+    index = ["left", "bottom", "right", "top"].index(side)
+    box[index] += -step if index < 2 else step
+    return tuple(box)
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_edge_on_the_outer_edge_is_covered(side):
+    assert antenna._covers(OUTER, OUTER)
+    assert antenna._covers(OUTER, moved(OUTER, side, antenna.EPSILON))
+    assert antenna._covers(moved(OUTER, side, 0.001), OUTER)
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_edge_one_nm_outside_is_not_covered(side):
+    assert not antenna._covers(OUTER, moved(OUTER, side, 0.001))

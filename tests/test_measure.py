@@ -66,6 +66,34 @@ def test_garbled_waveforms_fail(times, values):
         measure.crossing(times, values, 0.5, True)
 
 
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [2.0, 3.0]]),
+    ([0.0], [0.0]),
+], ids=["shape mismatch", "two-dimensional", "one sample"])
+def test_each_array_fault_alone_is_named(times, values):
+    with pytest.raises(MeasureError, match="matching time and value arrays"):
+        measure.crossing(times, values, 0.5, True)
+
+
+def test_two_samples_are_enough():
+    assert measure.crossing([0.0, 1.0], [0.0, 5.0], 2.5, True) == pytest.approx(0.5)
+
+
+def test_equal_thresholds_fail():
+    with pytest.raises(MeasureError, match="not below"):
+        measure.transition(TIMES, RAMP, 2.5, 2.5, True)
+
+
+# ngspice can write one time point twice at a breakpoint. The repeated sample is
+# kept, since the waveform does not go backwards there.
+def test_a_repeated_time_stamp_is_accepted():
+    times = [0.0, 1.0, 1.0, 2.0]
+    values = [0.0, 2.0, 2.0, 4.0]
+    assert measure.crossing(times, values, 3.0, True) == pytest.approx(1.5)
+    assert measure.integral(times, values, 0.0, 2.0) == pytest.approx(4.0)
+
+
 # ----------------------------------------------------------------------------
 # Integral and value
 # ----------------------------------------------------------------------------

@@ -89,6 +89,7 @@ def test_no_subckt_line_fails():
     (f".subckt {CELL} A A_N B B_N Y Y_N VDD VSS A",         "more than once"),
     (".subckt uxel5v__dbuf_1 A A_N B B_N Y Y_N VDD VSS",    "is for uxel5v__dbuf_1"),
     (f".subckt {CELL} A A_N B B_N Y Y_N VDD VSS (params)",  "not a net name"),
+    (".subckt",                                             "is for no name"),
 ])
 def test_garbled_port_line_fails(tmp_path, port_line, message):
     spice = with_port_line(MAGIC_NETLIST, tmp_path, port_line)
