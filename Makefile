@@ -10,7 +10,7 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto clean reference reference-check FORCE
+.PHONY: library cell views test signoff check pareto clean reference reference-check block FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -84,16 +84,52 @@ reference-check: $(VENV)/.installed
 FORCE:
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+# OpenROAD places and routes block/commutation.v, KLayout streams the DEF with
+# the cells' GDS, and the grid-range check reads the pin report. Each step
+# stops the target with its name; the flow's log names the step inside it.
+
+BLOCK := $(BUILD)/block
+
+block: library
+	@command -v openroad >/dev/null || { echo "block: openroad is not on PATH"; exit 2; }
+	@command -v klayout >/dev/null || { echo "block: klayout is not on PATH"; exit 2; }
+	@test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "block: no sky130hd platform under FLOW_HOME ($(FLOW_HOME))"; exit 2; }
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK) && date +%s >$(BLOCK)/started
+	@start=$$(date +%s); \
+	openroad -exit -no_init block/flow.tcl >$(BLOCK)/flow.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	    tail -n 15 $(BLOCK)/flow.log; \
+	    step=$$(grep '^=== block: ' $(BLOCK)/flow.log | tail -n 1 | cut -d' ' -f3); \
+	    echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(BLOCK)/flow.log)"; exit 1; \
+	fi; \
+	for file in final.odb final.def pins.rpt timing.rpt summary.rpt; do \
+	    test -s $(BLOCK)/$$file || { echo "block: flow wrote no $(BLOCK)/$$file"; exit 1; }; \
+	done; \
+	echo "block: flow done in $$(( $$(date +%s) - start )) s"
+	@klayout -zz -r block/stream.py -rd build=$(BUILD) >$(BLOCK)/stream.log 2>&1 || \
+	    { cat $(BLOCK)/stream.log; echo "block: stream failed (log $(BLOCK)/stream.log)"; exit 1; }
+	@test -s $(BLOCK)/final.gds || { echo "block: stream wrote no $(BLOCK)/final.gds"; exit 1; }
+	@cat $(BLOCK)/summary.rpt
+	@$(PY) -m uxel_sizer grid-range --report $(BLOCK)/pins.rpt --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
+	    >$(BLOCK)/grid_range.rpt; status=$$?; tail -n 1 $(BLOCK)/grid_range.rpt; \
+	    if [ $$status -ne 0 ]; then grep -E 'OUTSIDE|error' $(BLOCK)/grid_range.rpt; \
+	    echo "block: grid-range check failed (report $(BLOCK)/grid_range.rpt)"; exit 1; fi
+	@echo "=== block done in $$(( $$(date +%s) - $$(cat $(BLOCK)/started) )) s"
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
 test: $(VENV)/.installed
 	$(PY) -m pytest -q tests
 
-signoff: library
+signoff: library block
 	signoff run $(CONFIG)
 
-check: library reference reference-check test signoff
+check: library reference reference-check test block signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
-"""python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | list"""
+"""python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | grid-range | list"""
 
 import argparse
 import shutil
@@ -9,8 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, catalogue, characterise, implants, layout, lef, liberty, reference, schematic, spice,
-               template, verilog)
+from . import (benches, catalogue, characterise, gridrange, implants, layout, lef, liberty, reference, schematic,
+               spice, template, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -134,6 +134,12 @@ def check_reference(names, out):
     return 2 if failed else 0
 
 
+def check_grid_range(report, liberty_path):
+    lines, outside = gridrange.run(report, liberty_path)
+    print("\n".join(lines))
+    return 1 if outside else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uxel_sizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -155,6 +161,9 @@ def main(argv=None):
     reference_parser.add_argument("cells", nargs="*")
     reference_parser.add_argument("--out", default="build")
     reference_parser.add_argument("--list", action="store_true", help="print the logic cells only")
+    grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
+    grid_parser.add_argument("--report", default="build/block/pins.rpt")
+    grid_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
     sub.add_parser("list", help="list the catalogue")
     args = parser.parse_args(argv)
 
@@ -177,6 +186,8 @@ def main(argv=None):
             print("\n".join(reference.logic_cells(args.cells)))
         elif args.command == "reference":
             return check_reference(args.cells, Path(args.out))
+        elif args.command == "grid-range":
+            return check_grid_range(Path(args.report), Path(args.liberty))
         else:
             for entry in catalogue.CELLS:
                 print(entry.name)

@@ -52,7 +52,15 @@ def model(entry, top=None):
         lines.append(f"    assign Y_N = 1'b{1 - int(entry.function)};")
         lines += ["", "endmodule", ""]
         return "\n".join(lines)
-    lines.append(f"    assign Y   = {expression(entry.function)};")
+    pairs = [port for port in inputs if f"{port}_N" in inputs]
+    if pairs:
+        # An input pair at one level is no legal dual-rail state, so the outputs
+        # go to X and a netlist simulation shows a pin wired to the wrong rail.
+        checks = " & ".join(f"({port} ^ {port}_N)" for port in pairs)
+        lines.append(f"    wire   legal = {checks};")
+        lines.append(f"    assign Y   = legal ? ({expression(entry.function)}) : 1'bx;")
+    else:
+        lines.append(f"    assign Y   = {expression(entry.function)};")
     if "Y_N" in outputs:
         lines.append("    assign Y_N = ~Y;")
     lines += ["", f"    // {SPECIFY_CORNER} delays at {SPECIFY_SLEW_NS:g} ns and {SPECIFY_LOAD_FF:g} fF",

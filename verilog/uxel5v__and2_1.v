@@ -16,7 +16,8 @@ module uxel5v__and2_1 (
 `endif
 );
 
-    assign Y   = A & B;
+    wire   legal = (A ^ A_N) & (B ^ B_N);
+    assign Y   = legal ? (A & B) : 1'bx;
     assign Y_N = ~Y;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF

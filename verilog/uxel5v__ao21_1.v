@@ -18,7 +18,8 @@ module uxel5v__ao21_1 (
 `endif
 );
 
-    assign Y   = (A1 & A2) | B1;
+    wire   legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N);
+    assign Y   = legal ? ((A1 & A2) | B1) : 1'bx;
     assign Y_N = ~Y;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF

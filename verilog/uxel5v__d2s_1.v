@@ -13,7 +13,8 @@ module uxel5v__d2s_1 (
 `endif
 );
 
-    assign Y   = A;
+    wire   legal = (A ^ A_N);
+    assign Y   = legal ? (A) : 1'bx;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
     specify

@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# flow.tcl    Place and route of the commutation decoder
+# ----------------------------------------------------------------------------
+# Run from the project root as `openroad -exit -no_init block/flow.tcl`, with
+# FLOW_HOME set and the library built into build/.
+
+set build      build
+set out        $build/block
+set platform   $::env(FLOW_HOME)/platforms/sky130hd
+set corner     tt_025C_5v00
+set seed       42
+set threads    2
+set util       0.55
+
+# Hall inputs switch slowly, and each enable drives one gate-driver input.
+set input_slew_ns 0.5
+set output_load_pf 0.020
+
+proc step {name} {
+    puts "=== block: $name"
+}
+
+proc fail {name message} {
+    puts stderr "block: $name failed: $message"
+    exit 1
+}
+
+proc need {name path} {
+    if {![file exists $path]} {
+        fail $name "missing file $path"
+    }
+}
+
+file mkdir $out
+set_thread_count $threads
+
+# ----------------------------------------------------------------------------
+# 1 Read
+# ----------------------------------------------------------------------------
+
+step read
+set technology $platform/lef/sky130_fd_sc_hd.tlef
+need read $technology
+need read $build/lef/uxelhv_site.lef
+need read $build/lib/uxel5v__$corner.lib
+need read block/commutation.v
+
+read_lef $technology
+read_lef $build/lef/uxelhv_site.lef
+set cell_lefs [lsort [glob -nocomplain $build/lef/uxel5v__*.lef]]
+if {[llength $cell_lefs] == 0} {
+    fail read "no cell LEF in $build/lef"
+}
+foreach lef $cell_lefs {
+    read_lef $lef
+}
+read_liberty $build/lib/uxel5v__$corner.lib
+read_verilog block/commutation.v
+link_design commutation
+
+# ----------------------------------------------------------------------------
+# 2 Floorplan
+# ----------------------------------------------------------------------------
+# The core corner sits on the site grid (0.48 um) and on the met1 track grid
+# (0.37 um, which divides the 4.07 um row), so the cells' pins fall on tracks.
+
+step floorplan
+set block [ord::get_db_block]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / 1e6}]
+}
+set site_width  0.48
+set row_height  4.07
+set side        [expr {sqrt($cell_area / $util)}]
+set rows        [expr {int(ceil($side / $row_height))}]
+set sites       [expr {int(ceil($cell_area / $util / ($rows * $row_height) / $site_width))}]
+set margin_x    [expr {11 * $site_width}]
+set margin_y    [expr {2 * $row_height}]
+set core_x      [expr {$margin_x + $sites * $site_width}]
+set core_y      [expr {$margin_y + $rows * $row_height}]
+initialize_floorplan -site uxelhv \
+    -die_area  [list 0 0 [expr {$core_x + $margin_x}] [expr {$core_y + $margin_y}]] \
+    -core_area [list $margin_x $margin_y $core_x $core_y]
+
+make_tracks li1  -x_offset 0    -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met1 -x_offset 0    -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
+make_tracks met3
+make_tracks met4
+make_tracks met5
+
+# Inner rows get a tap every 2 x distance, so 14 um keeps every cell within
+# the 15 um of LU.2 and LU.3.
+tapcell -distance 14 -tapcell_master uxel5v__tap_1
+
+# ----------------------------------------------------------------------------
+# 3 Power grid
+# ----------------------------------------------------------------------------
+
+step power
+add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins met4
+add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 6.0
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen
+
+# ----------------------------------------------------------------------------
+# 4 Placement
+# ----------------------------------------------------------------------------
+
+step place
+place_pins -hor_layers met3 -ver_layers met2
+global_placement -density [expr {$util + 0.1}]
+detailed_placement
+filler_placement uxel5v__fill_1
+if {[catch {check_placement -verbose} message]} {
+    fail place $message
+}
+
+# ----------------------------------------------------------------------------
+# 5 Routing
+# ----------------------------------------------------------------------------
+
+step route
+set_routing_layers -signal met1-met4
+global_route
+detailed_route -or_seed $seed -output_drc $out/route_drc.rpt -verbose 0
+if {[file exists $out/route_drc.rpt] && [file size $out/route_drc.rpt] > 0} {
+    fail route "routing violations in $out/route_drc.rpt"
+}
+if {![design_is_routed]} {
+    fail route "unrouted nets remain"
+}
+
+# ----------------------------------------------------------------------------
+# 6 Timing
+# ----------------------------------------------------------------------------
+
+step timing
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+write_spef $out/final.spef
+read_spef $out/final.spef
+set_input_transition $input_slew_ns [all_inputs]
+set_load $output_load_pf [all_outputs]
+report_checks -unconstrained -from [all_inputs] -to [all_outputs] -group_path_count 6 \
+    -fields {slew cap} -digits 3 > $out/timing.rpt
+
+# Every instance pin that switches, for the grid-range check.
+set report [open $out/pins.rpt w]
+puts $report "# Written by block/flow.tcl: slews of input pins and loads of output pins after routing"
+puts $report "# parasitics from OpenRCX ([file tail $platform]/rcx_patterns.rules), slew in ns, load in fF"
+puts $report "corner $corner"
+set names {}
+foreach inst [get_cells *] {
+    lappend names [get_full_name $inst]
+}
+foreach inst [lsort $names] {
+    set cell [get_property [get_cells $inst] ref_name]
+    foreach pin [get_pins -quiet $inst/*] {
+        set name [get_full_name $pin]
+        set net [get_nets -quiet -of_objects $pin]
+        if {$net eq ""} {
+            fail timing "$name is not connected"
+        }
+        switch [get_property $pin direction] {
+            input {
+                set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
+                if {[llength $drivers] == 1} {
+                    set driver [get_property [get_cells -of_objects $drivers] ref_name]
+                } elseif {[llength $drivers] == 0 && [llength [get_ports -quiet -of_objects $net]] == 1} {
+                    set driver port
+                } else {
+                    fail timing "$name has [llength $drivers] drivers"
+                }
+                puts $report [format "slew %-16s %-16s %.5f %s" $name $cell \
+                    [get_property $pin slew_max] $driver]
+            }
+            output {
+                set load [expr {[$net capacitance [sta::cmd_scene] max] * 1e15}]
+                puts $report [format "load %-16s %-16s %.4f" $name $cell $load]
+            }
+        }
+    }
+}
+puts $report end
+close $report
+
+# Summary: cells of each kind, area and worst input-to-output delay
+set counts [dict create]
+set placed_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    dict incr counts [$master getName]
+    set placed_area [expr {$placed_area + [$master getWidth] * [$master getHeight] / 1e6}]
+}
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set core_area [expr {[$core dx] * [$core dy] / 1e6}]
+set logic_area [expr {$placed_area}]
+foreach master {uxel5v__fill_1 uxel5v__tap_1} {
+    if {[dict exists $counts $master]} {
+        set master_area [expr {[[[ord::get_db] findMaster $master] getWidth] * $row_height * 1e-3}]
+        set logic_area [expr {$logic_area - [dict get $counts $master] * $master_area}]
+    }
+}
+set worst [lindex [find_timing_paths -unconstrained -from [all_inputs] -to [all_outputs] \
+    -group_path_count 1] 0]
+if {$worst eq ""} {
+    fail timing "no path from an input to an output"
+}
+set arrival [get_property [lindex [get_property $worst points] end] arrival]
+
+set summary [open $out/summary.rpt w]
+puts $summary "# Written by block/flow.tcl: the routed commutation decoder at $corner"
+puts $summary [format "die_um          %.2f x %.2f" [expr {[$die dx] / 1e3}] [expr {[$die dy] / 1e3}]]
+puts $summary [format "core_um2        %.2f" $core_area]
+puts $summary [format "rows            %d" [llength [$block getRows]]]
+puts $summary [format "logic_um2       %.2f" $logic_area]
+puts $summary [format "utilisation_pct %.1f" [expr {100 * $logic_area / $core_area}]]
+puts $summary [format "worst_delay_ns  %.3f %s to %s" $arrival \
+    [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]]
+puts $summary "parasitics      OpenRCX, [file tail $platform]/rcx_patterns.rules"
+dict for {master count} [lsort -stride 2 -index 0 $counts] {
+    puts $summary [format "cells %-18s %d" $master $count]
+}
+close $summary
+
+# ----------------------------------------------------------------------------
+# 7 Write
+# ----------------------------------------------------------------------------
+
+step write
+write_db  $out/final.odb
+write_def $out/final.def
+write_verilog $out/final.v

@@ -1,0 +1,223 @@
+# ----------------------------------------------------------------------------
+# test_block.py    Commutation decoder function and grid-range check
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from uxel_sizer import gridrange
+from uxel_sizer.gridrange import GridError
+
+NETLIST = ROOT / "block" / "commutation.v"
+MODELS = sorted((ROOT / "verilog").glob("uxel5v__*.v"))
+LIBERTY = ROOT / "lib" / "uxel5v__tt_025C_5v00.lib"
+ENABLES = ("AH", "AL", "BH", "BL", "CH", "CL")
+
+# Hall state H1 H2 H3: enables on for DIR = 0, and for DIR = 1
+COMMUTATION = {
+    "101": ({"AH", "BL"}, {"BH", "AL"}),
+    "100": ({"AH", "CL"}, {"CH", "AL"}),
+    "110": ({"BH", "CL"}, {"CH", "BL"}),
+    "010": ({"BH", "AL"}, {"AH", "BL"}),
+    "011": ({"CH", "AL"}, {"AH", "CL"}),
+    "001": ({"CH", "BL"}, {"BH", "CL"}),
+}
+
+TESTBENCH = """\
+`timescale 1ns / 1ps
+module testbench;
+    reg H1, H2, H3, DIR, EN;
+    wire AH, AL, BH, BL, CH, CL;
+    integer code;
+    commutation dut (.H1(H1), .H2(H2), .H3(H3), .DIR(DIR), .EN(EN),
+                     .AH(AH), .AL(AL), .BH(BH), .BL(BL), .CH(CH), .CL(CL));
+    initial begin
+        for (code = 0; code < 32; code = code + 1) begin
+            {EN, DIR, H1, H2, H3} = code;
+            #10 $display("%b%b%b %b %b %b%b%b%b%b%b", H1, H2, H3, DIR, EN, AH, AL, BH, BL, CH, CL);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def expected(hall, direction, enable):
+    if enable == "0" or hall not in COMMUTATION:
+        return set()
+    return COMMUTATION[hall][int(direction)]
+
+
+def simulate(netlist, folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the block's function test")
+    bench = folder / "testbench.v"
+    bench.write_text(TESTBENCH)
+    image = folder / "block.vvp"
+    subprocess.run(["iverilog", "-g2005", "-o", str(image), str(bench), str(netlist)]
+                   + [str(model) for model in MODELS], check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    rows = [line.split() for line in run.stdout.splitlines() if re.fullmatch(r"[01]{3} [01] [01] [01xz]{6}", line)]
+    if len(rows) != 32:
+        pytest.fail(f"the testbench printed {len(rows)} of 32 rows:\n{run.stdout}")
+    return rows
+
+
+def mismatches(rows):
+    wrong = []
+    for hall, direction, enable, outputs in rows:
+        on = expected(hall, direction, enable)
+        want = "".join("1" if name in on else "0" for name in ENABLES)
+        if outputs != want:
+            wrong.append(f"H={hall} DIR={direction} EN={enable}: {outputs}, expected {want}")
+    return wrong
+
+
+def changed_netlist(folder, old, new):
+    text = NETLIST.read_text()
+    assert text.count(old) == 1, old
+    path = folder / "commutation.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Function
+# ----------------------------------------------------------------------------
+
+def test_table_turns_on_one_high_and_one_low_side():
+    for states in COMMUTATION.values():
+        for on in states:
+            assert sorted(name[1] for name in on) == ["H", "L"]
+            assert len({name[0] for name in on}) == 2
+
+
+def test_block_follows_the_commutation_table(tmp_path):
+    assert mismatches(simulate(NETLIST, tmp_path)) == []
+
+
+def test_exchanged_enables_fail(tmp_path):
+    text = NETLIST.read_text()
+    swapped = text.replace(".Y(AH)", ".Y(TEMP)").replace(".Y(AL)", ".Y(AH)").replace(".Y(TEMP)", ".Y(AL)")
+    path = tmp_path / "commutation.v"
+    path.write_text(swapped)
+    assert mismatches(simulate(path, tmp_path))
+
+
+def test_complement_on_the_wrong_rail_fails(tmp_path):
+    path = changed_netlist(tmp_path, ".B_N(hall2), .Y(pa)", ".B_N(hall2_n), .Y(pa)")
+    wrong = mismatches(simulate(path, tmp_path))
+    assert wrong and any("x" in line for line in wrong)
+
+
+def test_net_names_differ_beyond_case():
+    # SPICE folds case, so AH and ah would be one node in the block's LVS.
+    text = NETLIST.read_text()
+    names = set(re.findall(r"\.\w+\((\w+)\)", text)) | set(re.findall(r"^\s*(?:input|output)\s+(\w+)", text, re.M))
+    assert {"H1", "AH", "hall1", "sel_ah"} <= names
+    folded = {}
+    for name in names:
+        folded.setdefault(name.lower(), set()).add(name)
+    assert [group for group in folded.values() if len(group) > 1] == []
+
+
+def test_every_logic_cell_is_used():
+    text = NETLIST.read_text()
+    for cell in ("s2d_1", "d2s_1", "dbuf_1", "and2_1", "ao21_1", "tie_1"):
+        assert f"uxel5v__{cell} " in text
+
+
+# ----------------------------------------------------------------------------
+# Grid range
+# ----------------------------------------------------------------------------
+
+def report(folder, *lines, corner="tt_025C_5v00", end=True):
+    path = folder / "pins.rpt"
+    body = [f"corner {corner}", *lines] + (["end"] if end else [])
+    path.write_text("# test report\n" + "\n".join(body) + "\n")
+    return path
+
+
+def outside(folder, *lines):
+    _, count = gridrange.run(report(folder, *lines), LIBERTY)
+    return count
+
+
+@pytest.mark.parametrize("line", [
+    "slew u1/A uxel5v__dbuf_1 5.001 port",
+    "slew u1/A uxel5v__dbuf_1 0.049 port",
+    "load u1/Y uxel5v__dbuf_1 200.1",
+    "load u1/Y uxel5v__dbuf_1 0.99",
+])
+def test_value_just_past_an_end_fails(tmp_path, line):
+    assert outside(tmp_path, line) == 1
+
+
+@pytest.mark.parametrize("line", [
+    "slew u1/A uxel5v__dbuf_1 5.0 port",
+    "slew u1/A uxel5v__dbuf_1 0.05 port",
+    "load u1/Y uxel5v__dbuf_1 200",
+    "load u1/Y uxel5v__dbuf_1 1.0",
+])
+def test_value_at_an_end_passes(tmp_path, line):
+    assert outside(tmp_path, line) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pin_is_reported_first(tmp_path, order):
+    pins = ["slew u1/A uxel5v__dbuf_1 5.5 port", "load u2/Y uxel5v__and2_1 400"][::order]
+    _, found = gridrange.read_report(report(tmp_path, *pins))
+    findings, _ = gridrange.check(found, gridrange.liberty.read(LIBERTY))
+    assert [finding.pin.pin for finding in findings] == ["u2/Y", "u1/A"]
+    assert findings[0].factor == pytest.approx(2.0)
+
+
+def test_constant_net_is_listed_not_judged(tmp_path):
+    lines, count = gridrange.run(report(tmp_path, "slew u1/B1 uxel5v__ao21_1 0.0001 uxel5v__tie_1",
+                                        "load u2/Y uxel5v__tie_1 2.9",
+                                        "slew u1/A1 uxel5v__ao21_1 0.3 uxel5v__dbuf_1"), LIBERTY)
+    assert count == 0
+    assert sum("constant net, not judged" in line for line in lines) == 2
+    assert lines[-1] == "1 of 1 pins inside the grid, 2 on constant nets not judged"
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(GridError, match="no pin report"):
+        gridrange.run(tmp_path / "pins.rpt", LIBERTY)
+
+
+def test_empty_report_fails(tmp_path):
+    path = tmp_path / "pins.rpt"
+    path.write_text("")
+    with pytest.raises(GridError, match="no corner"):
+        gridrange.run(path, LIBERTY)
+    with pytest.raises(GridError, match="no pins"):
+        gridrange.run(report(tmp_path), LIBERTY)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("slew u1/A uxel5v__dbuf_1 fast port", "not a number"),
+    ("slew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
+    ("load u1/Y uxel5v__dbuf_1 nan", "not a finite number"),
+    ("skew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
+    ("slew u1/A nokit__inv_1 0.3 port", "not in the Liberty"),
+    ("slew u1/A uxel5v__dbuf_1 0.3 nokit__inv_1", "not in the Liberty"),
+    ("slew u1/Y uxel5v__dbuf_1 0.3 port", "no timing arc"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    with pytest.raises(GridError, match=message):
+        gridrange.run(report(tmp_path, line), LIBERTY)
+
+
+def test_cut_short_report_fails(tmp_path):
+    with pytest.raises(GridError, match="no end line"):
+        gridrange.run(report(tmp_path, "slew u1/A uxel5v__dbuf_1 0.3 port", end=False), LIBERTY)
+
+
+def test_report_of_another_corner_fails(tmp_path):
+    with pytest.raises(GridError, match="is for ss_125C_4v50"):
+        gridrange.run(report(tmp_path, "slew u1/A uxel5v__dbuf_1 0.3 port", corner="ss_125C_4v50"), LIBERTY)

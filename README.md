@@ -28,11 +28,16 @@ of ngspice workers; the default is one for each core). The tests pass with
 
 which builds the library, extracts every logic cell with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
-the pytest suite and then runs the sign-off, `signoff run signoff/uxel5v.toml`,
+the pytest suite, places and routes the commutation decoder block
+(`make block`) and then runs the sign-off, `signoff run signoff/uxel5v.toml`,
 whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
-Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
+`make block` runs block/flow.tcl in OpenROAD on block/commutation.v, streams
+the routed DEF with the cells' GDS into build/block/final.gds with KLayout
+(block/stream.py), prints the block's area, utilisation and worst delay, and
+checks the slew and load of every instance pin against the Liberty grid
+(`python -m uxel_sizer grid-range`). Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
 `make reference CELL=NAME` extracts one cell with Magic, and `make views`
 refreshes the committed views in cells/, lef/, lib/, verilog/ and benches/
 from build/. `python -m uxel_sizer reference-dc` runs the dc bench on the
@@ -53,15 +58,19 @@ The tools below are used where they are installed.
 
 | Tool          | Used for                                                |
 |---------------|---------------------------------------------------------|
-| signoff       | DRC, LVS, extraction, LEF, logic, Liberty, arcs and goals of the cells |
+| signoff       | DRC, LVS, extraction, LEF, logic, Liberty, arcs and goals of the cells, DRC and LVS of the routed block |
+| OpenROAD      | floorplan, placement, routing, extraction and timing of the block (block/flow.tcl) |
 | Magic         | the reference extraction (magic/extract.tcl), and called by signoff |
 | Netgen        | called by signoff                                       |
-| KLayout       | called by signoff                                       |
+| KLayout       | the block's DEF to GDS (block/stream.py), and called by signoff |
+| Icarus Verilog | the block's function test over all 32 input states     |
 | ngspice       | characterisation, the bench tests, and called by signoff |
 | OpenSTA (sta) | the complement-rail timing test                         |
 | Python 3.11   | the generator, with gdstk and numpy (pinned in pyproject.toml) |
 
-The PDK is read from $PDK_ROOT (sky130A).
+The PDK is read from $PDK_ROOT (sky130A). The block flow reads the sky130hd
+technology LEF, layer map and extraction rules from the OpenROAD flow
+installation in $FLOW_HOME.
 
 ## Repository
 
@@ -69,8 +78,9 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference |
+| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, gridrange |
 | magic/                    | extract.tcl, the reference extraction script   |
+| block/                    | commutation.v, the block netlist; flow.tcl and stream.py, its flow |
 | benches/                  | dc, flip and skew bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
