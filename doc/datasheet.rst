@@ -201,7 +201,7 @@ violation.
 -------------
 
 The first release holds the cells below. Areas and wiring capacitance are those
-that signoff measured in the run named in section 7 (figures CELL.area_um2 and
+that signoff measured in the run named in section 8 (figures CELL.area_um2 and
 CELL.wiring_fF). The budget is the locked area goal, in sites.
 
 .. list-table::
@@ -551,6 +551,13 @@ cells' tables unchanged. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
 
+A model whose cell has complement pins drives its outputs to X whenever a
+pair is not complementary (A equal to A_N), because no such state exists in a
+working dual-rail netlist. A complement pin wired to the wrong rail therefore
+shows as X in a netlist simulation, where a model that read only the true pins
+would simulate it as correct. signoff's logic check drives only legal pairs
+and is not affected.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 10 10 14 14 15 15
@@ -791,7 +798,7 @@ rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
 10 percent, and gates nothing. The figures below come from the run named in
-section 7.
+section 8.
 
 .. list-table::
    :header-rows: 1
@@ -1070,7 +1077,179 @@ two gate nets after the match, so the router wires pin A1 to the gate of the
 B1 device and B1 to the gate of A1, the GDS is written and lvs fails.
 tests/test_layout.py keeps the refusal of the exchanged placement string.
 
-7 Sign-off status
+7 Routed block
+==============
+
+7.1 Function
+------------
+
+The routed block is a six-step commutation decoder for a three-phase motor
+driver, written as a structural netlist of uxel5v cells in
+block/commutation.v. The Hall inputs H1, H2 and H3, the direction DIR and the
+enable EN enter through one s2d_1 each, and the six gate enables leave through
+one d2s_1 each. The enables follow the table below. DIR = 1 exchanges the high
+and low sides, EN = 0 turns every enable off, and the invalid Hall states 000
+and 111 turn every enable off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - H1 H2 H3
+     - On when DIR = 0
+     - On when DIR = 1
+   * - 101
+     - AH, BL
+     - BH, AL
+   * - 100
+     - AH, CL
+     - CH, AL
+   * - 110
+     - BH, CL
+     - CH, BL
+   * - 010
+     - BH, AL
+     - AH, BL
+   * - 011
+     - CH, AL
+     - AH, CL
+   * - 001
+     - CH, BL
+     - BH, CL
+
+Six and2_1 cells form the high-side terms for DIR = 0 (H1 & !H2, H2 & !H3 and
+H3 & !H1) and the low-side terms (H2 & !H1, H3 & !H2 and H1 & !H3), each from
+the rails of two converters, since inversion in dual rail is an exchange of
+rails. One ao21_1 with B1 held low by tie_1 forms EN & DIR, one and2_1 forms
+EN & !DIR, and each enable is one and2_1 and one ao21_1 that select its term
+for either direction. A dbuf_1 buffers EN ahead of both. Internal nets carry
+names that differ from every port beyond case (hall1, sel_ah), because SPICE
+folds case and an internal net ah would merge with the port AH in the block's
+LVS.
+
+tests/test_block.py simulates the netlist with Icarus Verilog on the models in
+verilog/ over all 32 input states and compares every enable with the table
+above. The same test fails on a copy with AH and AL exchanged and on a copy
+with one complement pin wired to the true rail, where the models give X.
+
+7.2 Flow
+--------
+
+``make block`` runs the steps below. Each step stops the target with its name
+when it fails, and the flow runs with seed 42, two OpenROAD threads and no
+time limit of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 72
+
+   * - No.
+     - Step
+     - Action
+   * - 1
+     - Read
+     - sky130hd technology LEF from $FLOW_HOME/platforms/sky130hd, the site
+       and cell LEFs from build/lef/, the tt Liberty, block/commutation.v
+   * - 2
+     - Floorplan
+     - rows of site uxelhv at 55 percent utilisation, the core corner on the
+       0.48 um site grid and on the 0.37 um met1 grid; li1 and met1 tracks
+       x 0.48 from 0 and y 0.37 from 0.185, met2 x 0.48 from 0.24, met3 to met5
+       from the technology LEF; uxel5v__tap_1 at a distance of 14 um
+   * - 3
+     - Power
+     - met1 follow-pins 0.48 um wide on the rails, met4 straps 1.6 um wide at a
+       27.14 um pitch, VDD and VSS pins on met4
+   * - 4
+     - Place
+     - pins on met2 and met3, global and detailed placement, uxel5v__fill_1 in
+       every gap
+   * - 5
+     - Route
+     - global and detailed routing on met1 to met4; any violation in
+       route_drc.rpt or an unrouted net stops the flow
+   * - 6
+     - Timing
+     - OpenRCX extraction with the platform's rcx_patterns.rules, 0.5 ns input
+       slew and 20 fF on each enable, a path report and the pin report
+   * - 7
+     - Write
+     - final.odb, final.def and final.v; block/stream.py then writes
+       final.gds with KLayout from the DEF and the cells' GDS
+   * - 8
+     - Grid range
+     - ``python -m uxel_sizer grid-range`` on the pin report
+
+The timing figures use parasitics that OpenRCX extracts from the routed wires,
+with the extraction rules of the sky130hd platform. Those rules describe the
+same metal stack above li1 as this library uses, and they are not calibrated
+against a sign-off extractor here. The tie's two outputs drive no arc, so the
+four pins on its nets (u_tie/Y, u_tie/Y_N, u_ed/B1 and u_ed/B1_N) are listed
+as constant and not judged by the grid-range check.
+
+7.3 Figures
+-----------
+
+The figures below are those that ``make block`` printed at commit eee6704
+(build/block/summary.rpt and build/block/grid_range.rpt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Die
+     - 50.88 um by 61.05 um
+   * - Core
+     - 1805.13 um2 in 11 rows of 84 sites
+   * - Logic cells
+     - 988.52 um2, 54.8 percent of the core
+   * - Worst delay at tt_025C_5v00
+     - 2.331 ns, EN to BL
+   * - Grid range
+     - 169 of 169 judged pins inside the Liberty grid, 4 pins on constant nets
+
+The block holds the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell
+     - Count
+     - Use
+   * - uxel5v__s2d_1
+     - 5
+     - input converters
+   * - uxel5v__dbuf_1
+     - 1
+     - EN buffer
+   * - uxel5v__tie_1
+     - 1
+     - constant for u_ed
+   * - uxel5v__and2_1
+     - 13
+     - Hall terms, EN & !DIR, term selection
+   * - uxel5v__ao21_1
+     - 7
+     - EN & DIR, term selection
+   * - uxel5v__d2s_1
+     - 6
+     - output buffers
+   * - uxel5v__tap_1
+     - 13
+     - well taps
+   * - uxel5v__fill_1
+     - 392
+     - filler
+
+signoff's routed check passed on this block in the run named in section 8:
+every row cell is used as now drawn, and Magic's and KLayout's DRC and LVS of
+final.gds found no fault. That check does not judge the block's timing,
+antennas or density.
+
+8 Sign-off status
 =================
 
 The figures in this datasheet come from the run below.
@@ -1084,13 +1263,13 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - bfb6c1c
+     - eee6704
    * - Verdict
      - SIGNOFF OPEN
 
-The table below gives each check's result on the eight cells in that run.
-The checks routed, spec and goals are open, each only on items that
-signoff/pending lists, and every other check passed.
+The table below gives each check's result on the eight cells and the routed
+block in that run. The checks spec and goals are open, each only on items
+that signoff/pending lists, and every other check passed.
 
 .. list-table::
    :header-rows: 1
@@ -1112,6 +1291,8 @@ signoff/pending lists, and every other check passed.
      - size, site, rails, pins and cover true to the layout
    * - original
      - no cell equals a kit cell
+   * - routed
+     - the commutation decoder uses every row cell as now drawn, Magic's and KLayout's DRC and LVS of its GDS are clean (section 7)
    * - logic
      - extracted netlists of the six logic cells follow the Verilog at every corner, with complementary inputs where a cell has them, and the tie holds 1 and 0
    * - liberty
@@ -1127,6 +1308,5 @@ signoff/pending lists, and every other check passed.
    * - faults
      - port_order, pulldown_shrunk and ao21_inputs_swapped caught (section 6.6)
 
-The items still open (the routed block, and the rows and goals of or2_1,
-xor2_1 and mux2_1, which are not drawn yet) stand in signoff/pending with their
-reasons.
+The items still open (the rows and goals of dff_1, or2_1, xor2_1 and mux2_1,
+which are not drawn yet) stand in signoff/pending with their reasons.

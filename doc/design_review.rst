@@ -119,17 +119,19 @@ after the first cells.
        comes before or2, xor2 and mux2.
      - Both cells exist now. ``uxel5v__fill_1`` and ``uxel5v__tie_1`` are
        built and pass signoff drc, lvs and abutment, and the fill's LEF is a
-       CLASS CORE SPACER macro. The block's check, signoff routed, comes with
-       the routed block and stands in signoff/pending.
+       CLASS CORE SPACER macro. signoff routed passes on the commutation
+       decoder in CI, whose rows are filled with ``uxel5v__fill_1`` and which
+       uses ``uxel5v__tie_1`` (datasheet section 7).
    * - R8
      - The Liberty grid was meant to cover the routed block's slews and
        loads, but the block is built from that Liberty.
      - low
      - The grid is fixed at 7 slews from 0.05 to 5 ns and 7 loads from 1 to
        200 fF, and is compared with the block once the block exists.
-     - The grid is built into every Liberty file (``uxel_sizer.characterise``).
-       The check of the block's slews and loads against it comes with the
-       routed block.
+     - Exists now. The grid is built into every Liberty file
+       (``uxel_sizer.characterise``), and ``make block`` checks the slew and
+       load of every switching pin of the routed block against it
+       (``uxel_sizer.gridrange``, ``tests/test_block.py``).
    * - R9
      - Each ngspice start spends about 10 s loading the combined models. A
        sizing candidate cost about 29 s and a CI rebuild of the Pareto tables
@@ -321,3 +323,86 @@ below keeps the test or run that covers it.
      - Exists now. signoff faults catches port_order in CI, and
        ``tests/test_reference.py`` runs the same build and command on an
        unpatched copy, where the check passes.
+
+
+4 Review of release steps 5 to 8
+================================
+
+The plan for the routed block, fingered devices with a placer derived from
+the topology, the sizing loop and the flip-flop was read against the library
+as built, with the generator run over the whole sizing grid and the
+flip-flop's clocking probed in ngspice. The rows below were fixed in the plan
+before the work items were written. A row whose part is not built yet names
+its release step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A 0.42 um load leaves no room for the highest PMOS licon row at
+       y = 3.145, so 25 sizing candidates a cell stop in the generator.
+     - high
+     - The sizing grid starts at Wp = 0.48 um, the narrowest PMOS the
+       template can contact, and a refused candidate keeps its message.
+     - Not built yet (release step 6 and 7).
+   * - R21
+     - Inside the area goals the fixed grid has no candidate for and2_1 and
+       ao21_1, and the topology refused unit widths under 0.42 um even where
+       every drawn device is wider.
+     - high
+     - Each sweep adds the ratios in steps of 0.125 that keep the cell's
+       width, and the minimum width applies to drawn devices.
+     - Not built yet (release step 6 and 7).
+   * - R22
+     - A fingered series stack puts its inner node in several diffusion
+       columns that each need a contact, and 39 of ao21_1's candidates stop
+       as unroutable.
+     - high
+     - A fingered stack is drawn as parallel copies of the whole stack, each
+       with its own inner nodes.
+     - Not built yet (release step 6).
+   * - R23
+     - Column count, inverters at the row ends and aligned gates are not
+       enough for a placer: dbuf_1's loads can take the same gap column, and
+       the tie's PMOS gate can lose its pad.
+     - high
+     - Each load is paired with the output inverter driven by its gate net,
+       a PMOS-only gate sits over an NMOS gap or two columns from a gate of
+       its net, an empty column serves one gate, and a placement that does
+       not route is replaced by the next.
+     - Not built yet (release step 6).
+   * - R24
+     - Removing the placement strings breaks the pulldown_shrunk and
+       ao21_inputs_swapped patches.
+     - medium
+     - A change of the placer or of a cell's sizes re-cuts the patches that
+       it breaks, and no patch's context holds a placement.
+     - Not built yet (release step 6).
+   * - R25
+     - A flip-flop master foot gated by clkn alone conducts together with the
+       slave foot for 163 ps at ff_n40C_5v50 under a slowly falling CLK.
+     - high
+     - Three clock inverters, the master foot clkn and clkd in series and the
+       slave foot clkp, with a falling-edge case in the capture bench.
+     - Not built yet (release step 8).
+   * - R26
+     - Inner-row taps at the block's 14 um distance lie 58 sites apart, so a
+       row cell wider than 56 sites cannot be placed.
+     - high
+     - No row cell is wider than 56 sites, and the flip-flop's goal is locked
+       at 56 sites.
+     - The block flow places taps at 14 um and routes clean in CI (datasheet
+       section 7); the flip-flop's goal stands in signoff/pending until the
+       cell exists (release step 8).
+   * - R27
+     - The pulldown_shrunk fault as built still flips at fs with 13.8
+       percent margin, against the target of no flip.
+     - medium
+     - One target: the flip bench prints -100 at fs_025C_4v50.
+     - Not built yet (release step 7, with the sizing loop).
