@@ -10,7 +10,7 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto clean reference reference-check block FORCE
+.PHONY: library cell views test signoff check pareto clean reference reference-check block variants FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -84,6 +84,20 @@ reference-check: $(VENV)/.installed
 FORCE:
 
 # ----------------------------------------------------------------------------
+# Fingered variants
+# ----------------------------------------------------------------------------
+
+# Cells drawn wider than their bands, built with a signoff configuration of
+# their own, since signoff checks only the cells that a configuration lists.
+
+VARIANTS := $(BUILD)/variants
+
+variants: $(VENV)/.installed
+	@rm -rf $(VARIANTS)
+	$(PY) -m uxel_sizer variants --out $(VARIANTS)
+	signoff run $(VARIANTS)/uxel5v_variants.toml --only drc,lvs,lef,abutment
+
+# ----------------------------------------------------------------------------
 # Routed block
 # ----------------------------------------------------------------------------
 
@@ -129,7 +143,7 @@ test: $(VENV)/.installed
 signoff: library block
 	signoff run $(CONFIG)
 
-check: library reference reference-check test block signoff
+check: library reference reference-check test variants block signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -191,7 +191,7 @@ def test_an_output_that_never_switches_fails():
 
 def test_leakage_power_of_every_source(tmp_path):
     path = tmp_path / "leakage.txt"
-    path.write_text("0 -2e-11 0 1e-12\n1 -3e-11 -1e-12 0\n")
+    path.write_text("0 -2e-11 0 1e-12 1.9e-11\n1 -3e-11 -1e-12 0 3.1e-11\n")
     rows = characterise.read_leakage(path, DBUF, VDD)
     # state 0: A low, A_N at 5 V sinks 1 pA into the cell
     assert rows[0][0] == {"A": 0}
@@ -199,8 +199,21 @@ def test_leakage_power_of_every_source(tmp_path):
     assert rows[1][1] == pytest.approx(5 * 3e-11 + 5 * 1e-12)
 
 
-@pytest.mark.parametrize("text", ["0 -2e-11 0 1e-12\n", "0 -2e-11 0 x\n1 -3e-11 0 0\n",
-                                  "0 -2e-11 0\n1 -3e-11 0 0\n", "0 1 2 3\n7 1 2 3\n"])
+# VDD delivers 1 nA. A VSS return 1.02 percent short breaks the current sum,
+# 0.98 percent short is within it.
+@pytest.mark.parametrize("vss, fails", [(0.9898e-9, True), (0.9902e-9, False), (1.0102e-9, True)])
+def test_leakage_state_must_close_its_current_sum(tmp_path, vss, fails):
+    path = tmp_path / "leakage.txt"
+    path.write_text(f"0 -1e-9 0 0 {vss}\n1 -1e-9 0 0 1e-9\n")
+    if fails:
+        with pytest.raises(spice.SimulationError, match="sum to"):
+            characterise.read_leakage(path, DBUF, VDD)
+    else:
+        assert characterise.read_leakage(path, DBUF, VDD)[0][1] == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("text", ["0 -2e-11 0 1e-12 1.9e-11\n", "0 -2e-11 0 x 2e-11\n1 -3e-11 0 0 3e-11\n",
+                                  "0 -2e-11 0 2e-11\n1 -3e-11 0 0 3e-11\n", "0 1 2 3 -6\n7 1 2 3 -6\n"])
 def test_truncated_or_garbled_leakage_output_fails(tmp_path, text):
     path = tmp_path / "leakage.txt"
     path.write_text(text)

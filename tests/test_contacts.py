@@ -6,6 +6,7 @@ import dataclasses
 
 import pytest
 
+from conftest import hand_placement
 from uxel_sizer import catalogue, layout
 from uxel_sizer.__main__ import contacts_report
 from uxel_sizer.primitives import Shapes, contact_rows_in, fingered_fet
@@ -15,8 +16,14 @@ from uxel_sizer.topology import Tree
 ROWS = (0.925, 1.295)
 
 
+def written(name):
+    """The cell with the first release's hand placement, which these tests measure."""
+    nmos, pmos = hand_placement(name)
+    return dataclasses.replace(catalogue.get(name), nmos=nmos, pmos=pmos)
+
+
 def with_tree_width(name, wn):
-    entry = catalogue.get(name)
+    entry = written(name)
     sizes = dataclasses.replace(entry.sizes, true=Tree(wn), complement=Tree(wn))
     return dataclasses.replace(entry, sizes=sizes)
 
@@ -34,12 +41,12 @@ def places(built):
 
 @pytest.fixture(scope="module")
 def and2():
-    return layout.build(catalogue.get("and2_1"))
+    return layout.build(written("and2_1"))
 
 
 @pytest.fixture(scope="module")
 def and2_mirrored():
-    return layout.build(mirrored(catalogue.get("and2_1")))
+    return layout.build(mirrored(written("and2_1")))
 
 
 # ----------------------------------------------------------------------------
@@ -70,7 +77,7 @@ def test_and2_lists_column_between_narrow_devices(and2):
 
 
 def test_and2_lists_every_gate_pad(and2):
-    entry = catalogue.get("and2_1")
+    entry = written("and2_1")
     gate_columns = set()
     for text in (entry.nmos, entry.pmos):
         tokens = text.split()
@@ -133,7 +140,7 @@ def test_wide_left_of_narrow_limits_the_column(and2_mirrored):
 
 
 def test_mirrored_placement_lists_the_same_nodes(and2, and2_mirrored):
-    last = len(catalogue.get("and2_1").nmos.split()) - 1
+    last = len(written("and2_1").nmos.split()) - 1
     flipped = set()
     for net, place, _ in and2.single_contacts:
         words = place.split()

@@ -7,6 +7,7 @@ import dataclasses
 import gdstk
 import pytest
 
+from conftest import hand_placement
 from uxel_sizer import __main__ as command, catalogue, implants, layout, router
 from uxel_sizer.primitives import Shapes, fingered_fet, gate_pitch
 from uxel_sizer.rules import drawn
@@ -16,6 +17,12 @@ from uxel_sizer.topology import Tree
 
 def entry_with(name, **changes):
     return dataclasses.replace(catalogue.get(name), **changes)
+
+
+def written(name, **rows):
+    """The cell with the first release's hand placement, one row replaced if given."""
+    nmos, pmos = hand_placement(name)
+    return entry_with(name, nmos=rows.get("nmos", nmos), pmos=rows.get("pmos", pmos))
 
 
 # ----------------------------------------------------------------------------
@@ -32,18 +39,25 @@ BAD_PLACEMENTS = [
 
 @pytest.mark.parametrize("row, placement, message", BAD_PLACEMENTS)
 def test_bad_placement_is_refused(row, placement, message):
-    entry = entry_with("dbuf_1", **{row: placement})
+    entry = written("dbuf_1", **{row: placement})
     with pytest.raises(layout.LayoutError, match=message):
         layout.build(entry)
 
 
+def test_written_placement_needs_both_rows():
+    nmos, _ = hand_placement("dbuf_1")
+    with pytest.raises(layout.LayoutError, match="needs both rows"):
+        layout.build(entry_with("dbuf_1", nmos=nmos))
+
+
 def test_ao21_with_a1_and_b1_exchanged_is_refused():
-    entry = catalogue.get("ao21_1")
-    tokens = entry.nmos.split()
+    built = layout.build(catalogue.get("ao21_1"))
+    tokens = built.nmos.split()
     first, second = tokens.index("A1"), tokens.index("B1")
     tokens[first], tokens[second] = tokens[second], tokens[first]
+    entry = entry_with("ao21_1", nmos=" ".join(tokens), pmos=built.pmos)
     with pytest.raises(layout.LayoutError, match=f"{entry.name}: .*schematic lacks"):
-        layout.build(dataclasses.replace(entry, nmos=" ".join(tokens)))
+        layout.build(entry)
 
 
 def test_unknown_cell_is_a_clear_error(capsys, tmp_path):
@@ -90,12 +104,12 @@ D2S_NMOS_FILLED = "X A_N VSS . Y X_N VSS A X_N"
 
 
 def test_d2s_load_gate_lands_in_the_gap_column():
-    report = command.contacts_report(layout.build(catalogue.get("d2s_1")))
+    report = command.contacts_report(layout.build(written("d2s_1")))
     assert any(line.split()[:4] == ["X", "gap", "column", "5"] for line in report.splitlines())
 
 
 def test_d2s_without_an_empty_column_is_refused():
-    entry = entry_with("d2s_1", nmos=D2S_NMOS_FILLED)
+    entry = written("d2s_1", nmos=D2S_NMOS_FILLED)
     tokens, _ = layout._parse_row(D2S_NMOS_FILLED, len(entry.pmos.split()), "filled nmos")
     assert tokens[5] != "." and entry.pmos.split()[5] == "."
     message = f"{entry.name}: PMOS gate X at column 7 .* no empty column"
@@ -131,7 +145,7 @@ def test_unroutable_net_is_a_clear_error():
 # reaches poly.7 beyond each gate.
 
 def and2_true_tree_at(length):
-    entry = catalogue.get("and2_1")
+    entry = written("and2_1")
     return dataclasses.replace(entry, sizes=dataclasses.replace(entry.sizes, true=Tree(0.42, length)))
 
 
@@ -193,7 +207,7 @@ def test_long_tree_widens_only_its_own_columns(long_and2):
     assert long_pitch == pytest.approx(0.945)
     assert sorted(set(gaps)) == [TEMPLATE.column_pitch, long_pitch]
     assert gaps.count(long_pitch) == 4
-    assert built.area > layout.build(catalogue.get("and2_1")).area
+    assert built.area > layout.build(written("and2_1")).area
 
 
 @pytest.mark.parametrize("short", [0.005, 0.0])

@@ -124,8 +124,10 @@ def test_clashing_input_name_raises(text):
         topology.build("nokit", text, SIZES)
 
 
-NARROW = [{"true": Tree(0.415)}, {"complement": Tree(0.415)}, {"wp": 0.415}, {"wn_out": 0.415},
-          {"wp_out": 0.415}]
+# The true tree of A & B is a two-high stack, so its devices are drawn at twice
+# the unit width: 0.205 um gives 0.41 um, under the minimum.
+NARROW = [{"true": Tree(0.205)}, {"complement": Tree(0.415)}, {"wp": 0.475}, {"wn_out": 0.415},
+          {"wp_out": 0.475}]
 SHORT = [{"true": Tree(0.42, 0.495)}, {"complement": Tree(0.42, 0.495)}, {"l": 0.495}]
 
 
@@ -142,14 +144,81 @@ def test_short_device_raises(change):
 
 
 def test_minimum_device_builds():
-    sizes = Sizes(true=Tree(0.42), complement=Tree(0.42), wp=0.42, wn_out=0.42, wp_out=0.42, l=0.5)
-    assert topology.build("and2", "A & B", sizes).devices
+    sizes = Sizes(true=Tree(0.21), complement=Tree(0.42), wp=0.48, wn_out=0.42, wp_out=0.48, l=0.5)
+    built = topology.build("and2", "A & B", sizes)
+    assert min(device.w for device in built.devices) == 0.42
+
+
+def test_stacked_tree_under_the_minimum_unit_width_builds():
+    sizes = dataclasses.replace(SIZES, true=Tree(0.36))
+    assert {device.w for device in tree(topology.build("and2", "A & B", sizes), "true")} == {0.72}
+
+
+@pytest.mark.parametrize("change", [{"wp": 0.475}, {"wp_out": 0.475}])
+def test_narrow_pmos_is_refused_with_the_reason(change):
+    with pytest.raises(ValueError, match=r"PMOS .* 0.475 um is under 0.48 um: the highest PMOS licon row"):
+        topology.build("and2", "A & B", dataclasses.replace(SIZES, **change))
+
+
+# ----------------------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------------------
+
+def test_device_at_the_band_is_one_finger():
+    assert topology.fingers(0.85, topology.NMOS_BAND) == (1, 0.85)
+    assert topology.fingers(1.14, topology.PMOS_BAND) == (1, 1.14)
+
+
+def test_device_5nm_over_the_band_is_two_fingers():
+    assert topology.fingers(0.855, topology.NMOS_BAND) == (2, 0.43)
+    assert topology.fingers(1.145, topology.PMOS_BAND) == (2, 0.57)
+
+
+@pytest.mark.parametrize("width", [1.715, 2.0, 2.555, 3.333])
+def test_rounded_fingers_stay_within_one_percent(width):
+    count, finger = topology.fingers(width, topology.NMOS_BAND)
+    assert finger <= topology.NMOS_BAND
+    assert round(finger / topology.GRID, 6) == round(finger / topology.GRID)
+    assert abs(count * finger - width) <= 0.01 * width
+
+
+def test_fingers_of_a_bad_width_raise():
+    with pytest.raises(ValueError, match="not positive"):
+        topology.fingers(0.0, topology.NMOS_BAND)
+
+
+def test_wide_single_device_becomes_parallel_fingers():
+    sizes = dataclasses.replace(SIZES, complement=Tree(1.7), wp=1.5)
+    built = topology.build("and2", "A & B", sizes)
+    complement = tree(built, "complement")
+    assert sorted((d.name, d.drain, d.gate, d.source, d.w) for d in complement) == [
+        ("mnc1_0", "X", "A_N", "VSS", 0.85), ("mnc1_1", "X", "A_N", "VSS", 0.85),
+        ("mnc2_0", "X", "B_N", "VSS", 0.85), ("mnc2_1", "X", "B_N", "VSS", 0.85)]
+    loads = sorted((d.name, d.w) for d in built.devices if d.role == "load")
+    assert loads == [("mp1_0", 0.75), ("mp1_1", 0.75), ("mp2_0", 0.75), ("mp2_1", 0.75)]
+
+
+def test_fingered_stack_is_copied_with_its_own_inner_nodes():
+    sizes = dataclasses.replace(SIZES, true=Tree(0.85))
+    devices = tree(topology.build("and2", "A & B", sizes), "true")
+    assert sorted((d.drain, d.gate, d.source, d.w) for d in devices) == [
+        ("X_N", "A", "n1_0", 0.85), ("X_N", "A", "n1_1", 0.85),
+        ("n1_0", "B", "VSS", 0.85), ("n1_1", "B", "VSS", 0.85)]
+
+
+def test_mixed_tree_fingers_each_branch_on_its_own():
+    # (A1 & A2) | B1 at 0.6 um: the stack is 1.2 um a device, two copies; B1 is 0.6 um, one
+    sizes = dataclasses.replace(SIZES, true=Tree(0.6))
+    devices = tree(topology.build("ao21", "(A1 & A2) | B1", sizes), "true")
+    assert sorted((d.drain, d.gate, d.source, d.w) for d in devices) == [
+        ("X_N", "A1", "n1_0", 0.6), ("X_N", "A1", "n1_1", 0.6), ("X_N", "B1", "VSS", 0.6),
+        ("n1_0", "A2", "VSS", 0.6), ("n1_1", "A2", "VSS", 0.6)]
 
 
 def test_each_tree_takes_its_own_size():
-    sizes = dataclasses.replace(SIZES, true=Tree(0.5, 1.5), complement=Tree(0.45, 0.8))
+    sizes = dataclasses.replace(SIZES, true=Tree(0.4, 1.5), complement=Tree(0.45, 0.8))
     built = topology.build("and2", "A & B", sizes)
-    assert {(device.w, device.l) for device in tree(built, "true")} == {(1.0, 1.5)}
+    assert {(device.w, device.l) for device in tree(built, "true")} == {(0.8, 1.5)}
     assert {(device.w, device.l) for device in tree(built, "complement")} == {(0.45, 0.8)}
     assert {device.l for device in built.devices if device.role in ("load", "output")} == {0.5}
 

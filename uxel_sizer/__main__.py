@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
-"""python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | grid-range | list"""
+"""python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | variants |
+grid-range | list"""
 
 import argparse
 import shutil
@@ -10,7 +11,7 @@ import time
 from pathlib import Path
 
 from . import (benches, catalogue, characterise, gridrange, implants, layout, lef, liberty, reference, schematic,
-               spice, template, verilog)
+               spice, template, variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -134,6 +135,15 @@ def check_reference(names, out):
     return 2 if failed else 0
 
 
+def build_variants(out):
+    rows = variants.build(out)
+    print(f"{'variant':<26} {'sites':>5} {'tree and load fingers (um)':<28} nmos / pmos")
+    for name, sites, widths, nmos, pmos in rows:
+        print(f"{name:<26} {sites:>5} {' '.join(f'{w:g}' for w in widths):<28} {nmos}")
+        print(f"{'':<61} {pmos}")
+    print(out / variants.CONFIG)
+
+
 def check_grid_range(report, liberty_path):
     lines, outside = gridrange.run(report, liberty_path)
     print("\n".join(lines))
@@ -161,6 +171,8 @@ def main(argv=None):
     reference_parser.add_argument("cells", nargs="*")
     reference_parser.add_argument("--out", default="build")
     reference_parser.add_argument("--list", action="store_true", help="print the logic cells only")
+    variant_parser = sub.add_parser("variants", help="build the fingered variants and their signoff configuration")
+    variant_parser.add_argument("--out", default="build/variants")
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
     grid_parser.add_argument("--report", default="build/block/pins.rpt")
     grid_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
@@ -186,6 +198,8 @@ def main(argv=None):
             print("\n".join(reference.logic_cells(args.cells)))
         elif args.command == "reference":
             return check_reference(args.cells, Path(args.out))
+        elif args.command == "variants":
+            build_variants(Path(args.out))
         elif args.command == "grid-range":
             return check_grid_range(Path(args.report), Path(args.liberty))
         else:

@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
 # catalogue.py    Cells of the uxel5v library
 # ----------------------------------------------------------------------------
-"""Function, sizes, budget and device placement of every cell.
+"""Function, sizes and budget of every cell.
 
-A placement gives one token for each device column of a row, left to right.
-Columns alternate diffusion and gate within a run of devices; a token names
-the diffusion net or the gate net, and "." leaves the column empty. Every run
-starts on an even column.
+uxel_sizer.placement derives each cell's device columns from its topology.
+An entry may carry a written placement (nmos and pmos) only where the
+placer's is wider. A placement gives one token for each device column of a
+row, left to right. Columns alternate diffusion and gate within a run of
+devices, a token names the diffusion net or the gate net, and "." leaves the
+column empty. Every run starts on an even column.
 """
 
 from dataclasses import dataclass
@@ -64,46 +66,34 @@ CELLS = [
         function="A", inputs=("A",),
         sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
-        nmos="Y_N X   VSS A_N X  . X_N A    VSS X_N Y",
-        pmos="Y_N X   VDD X   X_N . X  X_N  VDD X_N Y",
     ),
     Entry(
         "uxel5v__and2_1", "dcvsl", 16, "central",
         function="A & B", inputs=("A", "B"),
         sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
-        nmos="Y_N X VSS A_N X   B_N VSS B n1 A X_N . VSS X_N Y",
-        pmos="Y_N X VDD X   X_N .   .   . .  . X   X_N VDD X_N Y",
     ),
     Entry(
         "uxel5v__ao21_1", "dcvsl", 20, "central",
         function="(A1 & A2) | B1", inputs=("A1", "A2", "B1"),
         sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
-        nmos="Y_N X VSS B1_N n2 A1_N X A2_N n2 . VSS B1 X_N A1 n1 A2 VSS X_N Y",
-        pmos="Y_N X VDD X    X_N .  .    . .  . .   .  .   .  X  X_N VDD X_N Y",
     ),
     Entry(
         "uxel5v__s2d_1", "dcvsl", 16, "central",
         function="A", inputs=("A",), single_ended=True,
         sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
                     wp=0.48, wn_out=0.68, wp_out=0.85, wn_in=0.42, wp_in=0.85),
-        nmos="Y_N X VSS A_N X   . X_N A VSS X_N Y . A_N A VSS",
-        pmos="Y_N X VDD X   X_N . X   X_N VDD X_N Y . A_N A VDD",
     ),
     Entry(
         "uxel5v__d2s_1", "dcvsl", 10, "central",
         function="A", inputs=("A",), outputs=("Y",),
         sizes=Sizes(true=Tree(0.85), complement=Tree(0.52),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
-        nmos="Y X_N VSS A   X_N . X   A_N VSS",
-        pmos="Y X_N VDD X_N X   . X_N X   VDD",
     ),
     Entry(
         "uxel5v__tie_1", "tie", 10, "central",
         function="1", sizes=TieSizes(wn=0.42, wp=0.48),
-        nmos="VSS Y   Y_N . .",
-        pmos=".   .   VDD Y_N Y",
     ),
 ]
 

@@ -37,8 +37,12 @@ START_NS = 0.1
 SETTLE_NS = 5.0
 SETTLE_NS_PER_FF = 0.15
 POINTS_PER_HALF = 200
-OPTIONS = "noinit klu method=gear reltol=1e-4 chgtol=1e-16"
+# KLU is left out: at ss_125C_4v50 its operating point of one ao21_1 state
+# broke Kirchhoff's current law by 7 nA, where the default solver balances.
+OPTIONS = "noinit method=gear reltol=1e-4 chgtol=1e-16"
 LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15"
+KCL_SHARE = 0.01        # source currents of a leakage state must sum to this share
+KCL_FLOOR_A = 1e-14     # of the largest, or to this current
 
 VERSION = 1
 BUDGET_CORE_MINUTES = 15
@@ -216,7 +220,7 @@ def deck(view, corner, netlist, runs):
         lines += [f"* leakage state {index}: {levels}"]
         lines += [f"alterparam {key}_{name.lower()}={levels[name]}" for name in view.inputs for key in "se"]
         lines += ["reset", f"option {LEAKAGE_OPTIONS}", "op"]
-        sources = ["VDD"] + view.input_ports()
+        sources = ["VDD"] + view.input_ports() + ["VSS"]
         lines += [f"let p{k} = i({_source(port)})" for k, port in enumerate(sources)]
         values = " ".join(f"$&p{k}" for k in range(len(sources)))
         lines += [f'echo "{index} {values}" >> leakage.txt', "destroy all"]
@@ -229,9 +233,13 @@ def deck(view, corner, netlist, runs):
 # ----------------------------------------------------------------------------
 
 def read_leakage(path, view, vdd):
-    """Total power delivered by every source, for each static state."""
+    """Total power delivered by every source, for each static state.
+
+    The last column is the current of the VSS source, which delivers no power
+    but must close the sum of the currents.
+    """
     states = static_states(view)
-    sources = ["VDD"] + view.input_ports()
+    sources = ["VDD"] + view.input_ports() + ["VSS"]
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"no leakage output {path}")
@@ -247,8 +255,13 @@ def read_leakage(path, view, vdd):
         except ValueError:
             raise spice.SimulationError(f"{path}:{number}: unexpected line {line!r}") from None
         levels = states[int(words[0])]
+        if abs(sum(amps)) > KCL_SHARE * max(abs(current) for current in amps) + KCL_FLOOR_A:
+            raise spice.SimulationError(f"{path}:{number}: the source currents of leakage state "
+                                        f"{words[0]} sum to {sum(amps):.3g} A, not to zero")
         watts = 0.0
         for port, current in zip(sources, amps):
+            if port == "VSS":
+                continue
             if port == "VDD":
                 volts = vdd
             else:

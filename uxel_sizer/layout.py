@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import primitives, router as grid_router
+from . import placement, primitives, router as grid_router
 from .primitives import LAYERS, Shapes, contact_row, contact_rows_in, fingered_fet, gate_pitch
 from .rules import LI1_MIN_AREA, MET1_MIN_AREA, drawn
 from .template import TEMPLATE
@@ -33,6 +33,8 @@ class CellLayout:
     single_contacts: list = field(default_factory=list)
     routed: object = None
     columns: list = field(default_factory=list)   # x of each device column
+    nmos: str = ""
+    pmos: str = ""
 
     @property
     def height(self):
@@ -186,12 +188,32 @@ def column_positions(fingers, count, t=TEMPLATE):
 # ----------------------------------------------------------------------------
 
 def logic_cell(entry):
-    t = TEMPLATE
+    """The cell drawn from its written placement, or from the placer's first that routes."""
     topology = entry.topology()
-    columns = len(entry.nmos.split())
+    if entry.nmos or entry.pmos:
+        if not (entry.nmos and entry.pmos):
+            raise LayoutError(f"{entry.name}: a written placement needs both rows")
+        return _draw(entry, topology, entry.nmos, entry.pmos)
+    try:
+        offered = placement.candidates(topology)
+    except placement.PlacementError as error:
+        raise LayoutError(str(error)) from None
+    failures = []
+    for number, choice in enumerate(offered, start=1):
+        try:
+            return _draw(entry, topology, choice.nmos, choice.pmos)
+        except LayoutError as error:
+            failures.append(f"placement {number}: {error}")
+    raise LayoutError(f"{entry.name}: none of {len(offered)} placements can be drawn\n  "
+                      + "\n  ".join(failures))
+
+
+def _draw(entry, topology, nmos, pmos):
+    t = TEMPLATE
+    columns = len(nmos.split())
 
     rows = {}
-    for row, text in (("n", entry.nmos), ("p", entry.pmos)):
+    for row, text in (("n", nmos), ("p", pmos)):
         rows[row] = _parse_row(text, columns, f"{entry.name} {row}mos")
 
     fingers = []
@@ -303,7 +325,7 @@ def logic_cell(entry):
 
     _draw_routing(shapes, routing, grid, xs, t)
     _label_ports(shapes, routing, topology.ports, xs)
-    layout = CellLayout(entry.name, width, shapes, topology.ports, single, routing, xs)
+    layout = CellLayout(entry.name, width, shapes, topology.ports, single, routing, xs, nmos, pmos)
     _check_areas(layout)
     return layout
 
@@ -363,20 +385,30 @@ def _pad(shapes, x, net, t):
 
 
 def _strap_partner(finger, gates, rows):
-    """Neighbouring PMOS gate of the same net that has a pad, or None."""
+    """Neighbouring PMOS gate of the same net on the way to a pad, or None.
+
+    The walk goes along the PMOS run over gates of the finger's net, two
+    columns a step, until one has a pad; the strap runs to the first of them,
+    which is strapped on in the same direction. The nearer pad wins.
+    """
     tokens = rows["p"][0]
+    best = None
     for step in (-2, 2):
-        column = finger.column + step
-        partner = gates.get(("p", column))
-        if partner is None or partner.gate != finger.gate:
-            continue
-        between = tokens[min(column, finger.column) + 1]
-        if between == ".":
-            continue
-        nfinger = gates.get(("n", column))
-        if nfinger is None or nfinger.gate == partner.gate:
-            return partner
-    return None
+        column, hops = finger.column, 0
+        while True:
+            column += step
+            hops += 1
+            partner = gates.get(("p", column))
+            if partner is None or partner.gate != finger.gate:
+                break
+            if tokens[min(column, column - step) + 1] == ".":
+                break
+            nfinger = gates.get(("n", column))
+            if nfinger is None or nfinger.gate == partner.gate:
+                if best is None or hops < best[0]:
+                    best = (hops, gates[("p", finger.column + step)])
+                break
+    return best[1] if best else None
 
 
 def _gap_column(finger, gates, rows, xs, cell):

@@ -18,10 +18,20 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from .template import TEMPLATE
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIN_LENGTH = 0.5
 MIN_WIDTH = 0.42
+GRID = 0.005
+NMOS_BAND = round(TEMPLATE.nmos_band[1] - TEMPLATE.nmos_band[0], 3)
+PMOS_BAND = round(TEMPLATE.pmos_band[1] - TEMPLATE.pmos_band[0], 3)
+
+# The highest PMOS licon row lies at y = 3.145, and its enclosure needs PMOS
+# diffusion down to 2.99, so a narrower PMOS cannot be contacted.
+MIN_PMOS_WIDTH = 0.48
+PMOS_REASON = "the highest PMOS licon row (y = 3.145) needs 0.48 um of diffusion"
 
 
 class ExpressionError(ValueError):
@@ -294,13 +304,42 @@ def check_names(cell, inputs):
         seen.add(folded)
 
 
-def _check_sizes(cell, widths, lengths):
-    for what, width in widths:
-        if width < MIN_WIDTH - 1e-9:
-            raise ValueError(f"{cell}: {what} width {width} um is under {MIN_WIDTH} um")
+def _check_lengths(cell, lengths):
     for what, length in lengths:
         if length < MIN_LENGTH - 1e-9:
             raise ValueError(f"{cell}: {what} length {length} um is under {MIN_LENGTH} um")
+
+
+def _check_devices(cell, devices):
+    """Every drawn device at least 0.42 um wide, every PMOS at least 0.48 um."""
+    for device in devices:
+        if device.w < MIN_WIDTH - 1e-9:
+            raise ValueError(f"{cell}: {device.name} ({device.role}) width {device.w} um "
+                             f"is under {MIN_WIDTH} um")
+        if device.model == PFET and device.w < MIN_PMOS_WIDTH - 1e-9:
+            raise ValueError(f"{cell}: PMOS {device.name} ({device.role}) width {device.w} um "
+                             f"is under {MIN_PMOS_WIDTH} um: {PMOS_REASON}")
+
+
+def fingers(width, band):
+    """(count, finger width): the fewest equal fingers of at most band, on the 5 nm grid."""
+    if width <= 0:
+        raise ValueError(f"width {width} um is not positive")
+    count = max(1, -int(-round(width / band, 9) // 1))
+    finger = round(round(width / count / GRID) * GRID, 3)
+    while finger > band + 1e-9:
+        count += 1
+        finger = round(round(width / count / GRID) * GRID, 3)
+    return count, finger
+
+
+def _split(device, band):
+    """A device over its band as parallel fingers of the same nets."""
+    count, width = fingers(device.w, band)
+    if count == 1:
+        return [device]
+    return [Device(f"{device.name}_{index}", device.model, device.drain, device.gate, device.source,
+                   device.body, width, device.l, device.role) for index in range(count)]
 
 
 def build(cell, function, sizes, inputs=None, single_ended=False, outputs=OUTPUTS):
@@ -318,15 +357,13 @@ def build(cell, function, sizes, inputs=None, single_ended=False, outputs=OUTPUT
     if single_ended and len(inputs) != 1:
         raise ValueError(f"{cell}: a single-ended stage takes one input, not {len(inputs)}")
 
-    widths = [("true tree", sizes.true.w), ("complement tree", sizes.complement.w),
-              ("load", sizes.wp), ("output NMOS", sizes.wn_out), ("output PMOS", sizes.wp_out)]
-    if single_ended:
-        if sizes.wn_in is None or sizes.wp_in is None:
-            raise ValueError(f"{cell}: a single-ended stage needs input inverter sizes")
-        widths += [("input NMOS", sizes.wn_in), ("input PMOS", sizes.wp_in)]
-    lengths = [("true tree", sizes.true.l), ("complement tree", sizes.complement.l),
-               ("load and inverter", sizes.l)]
-    _check_sizes(cell, widths, lengths)
+    if single_ended and (sizes.wn_in is None or sizes.wp_in is None):
+        raise ValueError(f"{cell}: a single-ended stage needs input inverter sizes")
+    for what, width in (("true tree", sizes.true.w), ("complement tree", sizes.complement.w)):
+        if width <= 0:
+            raise ValueError(f"{cell}: {what} unit width {width} um is not positive")
+    _check_lengths(cell, [("true tree", sizes.true.l), ("complement tree", sizes.complement.l),
+                          ("load and inverter", sizes.l)])
 
     if single_ended:
         ports = list(inputs)
@@ -339,35 +376,70 @@ def build(cell, function, sizes, inputs=None, single_ended=False, outputs=OUTPUT
 
     if single_ended:
         name = inputs[0]
-        devices.append(Device("mni", NFET, name + "_N", name, "VSS", "VSS", sizes.wn_in, sizes.l, "input"))
-        devices.append(Device("mpi", PFET, name + "_N", name, "VDD", "VDD", sizes.wp_in, sizes.l, "input"))
+        devices += _split(Device("mni", NFET, name + "_N", name, "VSS", "VSS", sizes.wn_in, sizes.l,
+                                 "input"), NMOS_BAND)
+        devices += _split(Device("mpi", PFET, name + "_N", name, "VDD", "VDD", sizes.wp_in, sizes.l,
+                                 "input"), PMOS_BAND)
 
     for label, root, top, size, role in (("t", tree, "X_N", sizes.true, "true"),
                                          ("c", complement(tree), "X", sizes.complement, "complement")):
-        edges = []
-        _network(root, top, "VSS", label, counter, edges)
-        for index, ((gate, upper, lower), depth) in enumerate(
-                zip(edges, _stack_depths(edges, top, "VSS")), start=1):
-            devices.append(Device(
-                f"mn{label}{index}", NFET, upper, gate, lower, "VSS",
-                round(size.w * depth, 3), size.l, role))
+        devices += _tree_devices(label, root, top, size, role, counter)
 
-    devices.append(Device("mp1", PFET, "X_N", "X", "VDD", "VDD", sizes.wp, sizes.l, "load"))
-    devices.append(Device("mp2", PFET, "X", "X_N", "VDD", "VDD", sizes.wp, sizes.l, "load"))
-    devices.append(Device("mny", NFET, "Y", "X_N", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
-    devices.append(Device("mpy", PFET, "Y", "X_N", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+    for device in (Device("mp1", PFET, "X_N", "X", "VDD", "VDD", sizes.wp, sizes.l, "load"),
+                   Device("mp2", PFET, "X", "X_N", "VDD", "VDD", sizes.wp, sizes.l, "load")):
+        devices += _split(device, PMOS_BAND)
+    devices += _split(Device("mny", NFET, "Y", "X_N", "VSS", "VSS", sizes.wn_out, sizes.l, "output"),
+                      NMOS_BAND)
+    devices += _split(Device("mpy", PFET, "Y", "X_N", "VDD", "VDD", sizes.wp_out, sizes.l, "output"),
+                      PMOS_BAND)
     if "Y_N" in outputs:
-        devices.append(Device("mnyn", NFET, "Y_N", "X", "VSS", "VSS", sizes.wn_out, sizes.l, "output"))
-        devices.append(Device("mpyn", PFET, "Y_N", "X", "VDD", "VDD", sizes.wp_out, sizes.l, "output"))
+        devices += _split(Device("mnyn", NFET, "Y_N", "X", "VSS", "VSS", sizes.wn_out, sizes.l,
+                                 "output"), NMOS_BAND)
+        devices += _split(Device("mpyn", PFET, "Y_N", "X", "VDD", "VDD", sizes.wp_out, sizes.l,
+                                 "output"), PMOS_BAND)
+    _check_devices(cell, devices)
     return topology
+
+
+def _tree_devices(label, root, top, size, role, counter):
+    """Devices of one pull-down tree, fingered where a device is over the band.
+
+    Each top-level branch is fingered on its own. A single device becomes
+    parallel fingers. A series stack becomes that many copies of the whole
+    stack, each with its own inner nodes (n1_0, n1_1), so that every inner
+    node stays one diffusion column with no contact.
+    """
+    branches = root[1] if root[0] == "par" else [root]
+    devices = []
+    index = 0
+    for branch in branches:
+        edges = []
+        _network(branch, top, "VSS", label, counter, edges)
+        widths = [round(size.w * depth, 3) for depth in _stack_depths(edges, top, "VSS")]
+        copies = max(fingers(width, NMOS_BAND)[0] for width in widths)
+        for (gate, upper, lower), width in zip(edges, widths):
+            index += 1
+            name = f"mn{label}{index}"
+            if copies == 1:
+                devices.append(Device(name, NFET, upper, gate, lower, "VSS", width, size.l, role))
+                continue
+            finger = round(round(width / copies / GRID) * GRID, 3)
+            for copy in range(copies):
+                nets = [net if net in (top, "VSS") else f"{net}_{copy}" for net in (upper, lower)]
+                devices.append(Device(f"{name}_{copy}", NFET, nets[0], gate, nets[1], "VSS",
+                                      finger, size.l, role))
+    return devices
 
 
 def tie(cell, sizes):
     """Tie cell: Y at VDD and Y_N at VSS, each through one device."""
-    _check_sizes(cell, [("NMOS", sizes.wn), ("PMOS", sizes.wp)], [("tie", sizes.l)])
+    _check_lengths(cell, [("tie", sizes.l)])
     topology = Topology(cell, "1", [], ["Y", "Y_N", "VDD", "VSS"])
-    topology.devices.append(Device("mn", NFET, "Y_N", "Y", "VSS", "VSS", sizes.wn, sizes.l, "tie"))
-    topology.devices.append(Device("mp", PFET, "Y", "Y_N", "VDD", "VDD", sizes.wp, sizes.l, "tie"))
+    topology.devices += _split(Device("mn", NFET, "Y_N", "Y", "VSS", "VSS", sizes.wn, sizes.l, "tie"),
+                               NMOS_BAND)
+    topology.devices += _split(Device("mp", PFET, "Y", "Y_N", "VDD", "VDD", sizes.wp, sizes.l, "tie"),
+                               PMOS_BAND)
+    _check_devices(cell, topology.devices)
     return topology
 
 

@@ -18,8 +18,8 @@ module uxel5v__s2d_1 (
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
     specify
-        (A => Y) = (0.296, 0.483);
-        (A => Y_N) = (0.368, 0.385);
+        (A => Y) = (0.287, 0.467);
+        (A => Y_N) = (0.365, 0.382);
     endspecify
 
 endmodule

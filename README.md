@@ -28,9 +28,10 @@ of ngspice workers; the default is one for each core). The tests pass with
 
 which builds the library, extracts every logic cell with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
-the pytest suite, places and routes the commutation decoder block
-(`make block`) and then runs the sign-off, `signoff run signoff/uxel5v.toml`,
-whole. CI runs .ci/run, which installs what
+the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
+lef and abutment on them (`make variants`), places and routes the commutation
+decoder block (`make block`) and then runs the sign-off,
+`signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
 `make block` runs block/flow.tcl in OpenROAD on block/commutation.v, streams
@@ -78,7 +79,7 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, gridrange |
+| uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, gridrange |
 | magic/                    | extract.tcl, the reference extraction script   |
 | block/                    | commutation.v, the block netlist; flow.tcl and stream.py, its flow |
 | benches/                  | dc, flip and skew bench decks and their post script |
