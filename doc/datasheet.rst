@@ -220,29 +220,29 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 12
      - 12
      - 23.4432
-     - 6.29
+     - 6.21
      - 4 diffusion, 4 pads
    * - uxel5v__and2_1
      - A & B
      - 16
      - 16
      - 31.2576
-     - 7.82
+     - 8.04
      - 7 diffusion, 7 pads
    * - uxel5v__ao21_1
      - (A1 & A2) | B1
      - 20
      - 20
      - 39.0720
-     - 10.09
-     - 6 diffusion, 8 pads
+     - 10.13
+     - 6 diffusion, 9 pads
    * - uxel5v__s2d_1
      - A (single-ended)
      - 16
      - 16
      - 31.2576
-     - 9.69
-     - 6 diffusion, 5 pads
+     - 8.65
+     - 6 diffusion, 6 pads
    * - uxel5v__d2s_1
      - A (no Y_N)
      - 10
@@ -255,7 +255,7 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 6
      - 10
      - 11.7216
-     - 2.53
+     - 2.43
      - 4 diffusion, 2 pads
    * - uxel5v__tap_1
      - well taps
@@ -420,12 +420,20 @@ arithmetic on the template and rule values.
 4.3 Placement and routing
 -------------------------
 
-Each cell is placed from two strings in the catalogue, one token for each
-device column of the NMOS and the PMOS row, and the generator stops when the
-devices they name differ from the schematic's. A PMOS gate whose column holds
-an NMOS gate of another net is strapped above the PMOS row to a neighbouring
-gate of its own net that has a pad. The cells of this release add two rules
-to the generator, and the earlier cells are drawn as before.
+The device columns of both rows are derived from the topology by
+uxel_sizer.placement. The fingers of a row are edges between diffusion nets,
+each labelled with its gate net, and the placer covers them with the fewest
+diffusion runs (Euler trails), allowing each row one run more and the shorter
+row two, so that a PMOS gate can sit over an NMOS gap and both ends of the
+shorter row can reach the row ends. Fingers of one gate net follow each other
+in a run, so parallel fingers and copied stacks lie side by side. The rows are
+then spaced to one length, and every pair is held to the rules below. The
+survivors are ranked by column count, by the gate columns that both rows
+share, by the straps they need, by the most signal nets that cross one column
+boundary and by the columns that those nets spread over, with the text of the
+rows as the last tie-break, so a topology always gives the same list. The
+generator draws the first that routes and tries up to six in that order. When
+none routes, the build stops with the cell and each placement's failing net.
 
 .. list-table::
    :header-rows: 1
@@ -433,18 +441,113 @@ to the generator, and the earlier cells are drawn as before.
 
    * - Rule
      - Use
+   * - Row ends
+     - The Y_N inverter starts both rows and the Y inverter ends them, so
+       their gates are shared between the rows (Y starts them where there is
+       no Y_N).
+   * - Load pairing
+     - Each load shares a VDD column with a finger of the output inverter
+       driven by its gate net.
+   * - PMOS strap
+     - A PMOS gate whose column holds an NMOS gate of another net is strapped
+       above the PMOS row to a gate of its own net two columns away in the
+       same run, and on along such gates to one that has a pad.
    * - Gap-column pad
      - A PMOS gate with no strap partner is strapped to an empty column beside
-       it, where both rows are empty. A poly stub of 0.18 um (poly.1a plus
-       margin) runs down between the two PMOS runs to a pad of its own, 0.235 um
-       from each diffusion. d2s_1 reaches the gate of P1 (net X) this way at
-       column 5.
+       it, where both rows are empty, and an empty column serves one gate
+       only. A poly stub of 0.18 um (poly.1a plus margin) runs down between
+       the two PMOS runs to a pad of its own, 0.235 um from each diffusion.
+       d2s_1 reaches the gate of P1 (net X) this way at column 5.
    * - met1 cost table
      - When no net order completes with li1 as the cheaper layer, the router
        tries every order again with met1 cheaper for long horizontal runs, so
        two nets that must cross do so over an empty device row. ao21_1 is
-       routed this way: X runs on met1 at y = 3.145 um from column 6 to
-       column 14, over the empty middle of its PMOS row and across X_N.
+       routed this way.
+
+The table below compares the sites of each cell from the placer with the
+hand placement of the first release (tests/cases/hand_placements.txt). No cell
+keeps a written placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Placer (sites)
+     - Hand (sites)
+     - Goal (sites)
+   * - uxel5v__dbuf_1
+     - 12
+     - 12
+     - 12
+   * - uxel5v__and2_1
+     - 16
+     - 16
+     - 16
+   * - uxel5v__ao21_1
+     - 20
+     - 20
+     - 20
+   * - uxel5v__s2d_1
+     - 16
+     - 16
+     - 16
+   * - uxel5v__d2s_1
+     - 10
+     - 10
+     - 10
+   * - uxel5v__tie_1
+     - 6
+     - 6
+     - 10
+
+4.4 Fingers
+-----------
+
+A device wider than its band (0.85 um NMOS, 1.14 um PMOS) is drawn as the
+fewest equal fingers that fit, each rounded to 0.005 um. A series stack whose
+devices need fingers becomes that many parallel copies of the whole stack,
+each with its own inner nodes (n1_0, n1_1), so that every inner node stays one
+diffusion column with no contact. Each top-level branch of a tree is fingered
+on its own. The schematic writes the same fingers and copies, and signoff's
+lvs merges the parallel devices on both sides. The minimum width of 0.42 um
+applies to every drawn device, so a stacked tree may have a unit width under
+0.42 um. A PMOS under 0.48 um is refused, because the highest PMOS licon row
+lies at y = 3.145 um.
+
+``make variants`` builds the fingered cells below under build/variants/ with a
+signoff configuration of their own, and ``make check`` runs signoff's drc,
+lvs, lef and abutment on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 15 25
+
+   * - Variant
+     - Sizes
+     - Sites
+     - Fingers
+   * - uxel5v__dbuf_1_w170
+     - trees 1.70 um
+     - 14
+     - two a tree device
+   * - uxel5v__and2_1_w085
+     - trees 0.85 um
+     - 18
+     - two stack copies
+   * - uxel5v__ao21_1_w085_p150
+     - trees 0.85 um, loads 1.50 um
+     - 32
+     - two stack copies, two a load
+   * - uxel5v__dbuf_1_w255
+     - trees 2.55 um
+     - 20
+     - three a tree device
+
+ao21_1 with both trees at a unit width of 1.2 um and loads of 1.2 um (three
+copies of each stack) does not route in any of its six placements. It is
+not among the variants, and its refusal is a known limit of the in-cell
+router.
 
 5 Characterisation
 ==================
@@ -544,10 +647,9 @@ core-minutes of each corner, for a budget of 15 core-minutes a corner.
 
 The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
 input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
-complement pin of each input has the same figures. The rows of dbuf_1 and
-and2_1 come from ``make library`` at commit f69d92b, and those of ao21_1, s2d_1
-and d2s_1 from ``make library`` at commit 8200817, which left the first two
-cells' tables unchanged. Each Verilog model in verilog/ carries one
+complement pin of each input has the same figures. They come from
+``make library`` at commit 801d1ec, whose cells are drawn from the placer's
+columns. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
 
@@ -572,100 +674,100 @@ and is not affected.
    * - uxel5v__dbuf_1
      - A
      - Y
-     - 284
-     - 392
+     - 282
+     - 388
      - 173
-     - 113
+     - 112
    * - uxel5v__dbuf_1
      - A
      - Y_N
-     - 281
-     - 390
-     - 173
-     - 112
+     - 278
+     - 386
+     - 172
+     - 111
    * - uxel5v__and2_1
      - A
      - Y
-     - 328
-     - 502
-     - 180
+     - 335
+     - 515
+     - 182
+     - 117
+   * - uxel5v__and2_1
+     - A
+     - Y_N
+     - 428
+     - 424
+     - 178
      - 115
    * - uxel5v__and2_1
-     - A
-     - Y_N
-     - 423
-     - 414
-     - 176
-     - 114
-   * - uxel5v__and2_1
      - B
      - Y
-     - 277
-     - 543
-     - 182
-     - 123
-   * - uxel5v__and2_1
-     - B
-     - Y_N
-     - 427
-     - 377
-     - 180
-     - 114
-   * - uxel5v__ao21_1
-     - A1
-     - Y
-     - 341
-     - 447
-     - 183
-     - 117
-   * - uxel5v__ao21_1
-     - A1
-     - Y_N
-     - 343
-     - 449
+     - 283
+     - 555
      - 184
+     - 125
+   * - uxel5v__and2_1
+     - B
+     - Y_N
+     - 431
+     - 386
+     - 181
+     - 115
+   * - uxel5v__ao21_1
+     - A1
+     - Y
+     - 345
+     - 455
+     - 185
      - 118
    * - uxel5v__ao21_1
+     - A1
+     - Y_N
+     - 347
+     - 458
+     - 185
+     - 120
+   * - uxel5v__ao21_1
      - A2
      - Y
-     - 288
-     - 487
-     - 186
-     - 126
-   * - uxel5v__ao21_1
-     - A2
-     - Y_N
-     - 345
-     - 413
-     - 187
-     - 119
-   * - uxel5v__ao21_1
-     - B1
-     - Y
-     - 477
-     - 445
-     - 187
-     - 126
-   * - uxel5v__ao21_1
-     - B1
-     - Y_N
-     - 299
-     - 616
+     - 291
+     - 495
      - 188
-     - 137
+     - 127
+   * - uxel5v__ao21_1
+     - A2
+     - Y_N
+     - 348
+     - 420
+     - 188
+     - 120
+   * - uxel5v__ao21_1
+     - B1
+     - Y
+     - 482
+     - 454
+     - 188
+     - 127
+   * - uxel5v__ao21_1
+     - B1
+     - Y_N
+     - 303
+     - 626
+     - 189
+     - 138
    * - uxel5v__s2d_1
      - A
      - Y
-     - 296
-     - 483
-     - 174
-     - 119
+     - 287
+     - 467
+     - 172
+     - 114
    * - uxel5v__s2d_1
      - A
      - Y_N
-     - 368
-     - 385
-     - 166
+     - 365
+     - 382
+     - 165
      - 113
    * - uxel5v__d2s_1
      - A
@@ -836,7 +938,7 @@ measure statements and requires both delays within 0.5 ps of the bench's.
 -----------
 
 The table below gives every row of the five logic stages at every corner, from
-``signoff run signoff/uxel5v.toml`` at commit bfb6c1c
+``signoff run signoff/uxel5v.toml`` at commit 801d1ec
 (build/signoff/uxel5v/spec/values.csv). The limits are 95, 25 and
 20 percent, and every value meets its limit.
 
@@ -872,17 +974,17 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__dbuf_1
      - fs_025C_4v50
      - 99.719
-     - 47.222
+     - 46.942
      - 47.266
    * - uxel5v__and2_1
      - tt_025C_5v00
      - 99.742
-     - 39.642
+     - 40.486
      - 39.844
    * - uxel5v__and2_1
      - ss_125C_4v50
      - 99.607
-     - 38.163
+     - 41.369
      - 38.477
    * - uxel5v__and2_1
      - ff_n40C_5v50
@@ -897,12 +999,12 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__and2_1
      - fs_025C_4v50
      - 99.719
-     - 36.942
+     - 41.164
      - 37.305
    * - uxel5v__ao21_1
      - tt_025C_5v00
      - 99.742
-     - 39.100
+     - 39.900
      - 39.062
    * - uxel5v__ao21_1
      - ss_125C_4v50
@@ -912,7 +1014,7 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__ao21_1
      - ff_n40C_5v50
      - 99.805
-     - 39.000
+     - 39.808
      - 39.063
    * - uxel5v__ao21_1
      - sf_025C_4v50
@@ -947,7 +1049,7 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__s2d_1
      - fs_025C_4v50
      - 99.719
-     - 48.941
+     - 49.053
      - 49.414
    * - uxel5v__d2s_1
      - tt_025C_5v00
@@ -1028,10 +1130,10 @@ and the script refuses a run in which they were not flattened.
 The reference DC sweep runs the dc bench on the Magic netlists, instantiated
 by position, at tt_025C_5v00 with the project's own runner
 (``python -m uxel_sizer reference-dc``). It is the second simulation of the dc
-figures. At commit bfb6c1c it gave the same values as signoff's dc bench at
+figures. At commit 801d1ec it gave the same values as signoff's dc bench at
 tt_025C_5v00 to the third decimal for all six logic cells (the swing rows
 99.742 percent, the tie 99.594 percent, and the noise margins 45.042 for
-dbuf_1, 39.642 for and2_1, 39.100 for ao21_1, 45.086 for s2d_1 and 39.899
+dbuf_1, 40.486 for and2_1, 39.900 for ao21_1, 45.086 for s2d_1 and 39.899
 percent for d2s_1), and tests/test_benches.py requires agreement within one
 percentage point. Magic's netlists of s2d_1, d2s_1 and tie_1 carry the same
 ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
@@ -1057,16 +1159,18 @@ were caught in the run named in section 6.4.
    * - pulldown_shrunk
      - the true tree of and2_1 at L = 2.5 um, unit width 0.42 um
      - make cell CELL=uxel5v__and2_1
-     - spec:and2_1_flip, 8.0 to 18.8 percent over the five corners
+     - spec:and2_1_flip, 7.7 to 18.8 percent over the five corners
    * - ao21_inputs_swapped
      - the gate nets of the A1 and B1 fingers of ao21_1 exchanged in the layout
        after the placement match
      - make cell CELL=uxel5v__ao21_1
      - lvs, the A1 and B1 devices wired differently
 
-The length of pulldown_shrunk was chosen on the extracted cell at
-fs_025C_4v50. L = 1.5 um gave a margin of 26.7 percent and L = 2.0 um
-22.4 percent, both within the limit, and L = 2.5 um gave 13.8 percent.
+The length of pulldown_shrunk was chosen on the extracted cell of the first
+release's hand placement at fs_025C_4v50. L = 1.5 um gave a margin of
+26.7 percent and L = 2.0 um 22.4 percent, both within the limit, and
+L = 2.5 um gave 13.8 percent. On the placer's and2_1, L = 2.5 um gives
+13.6 percent at fs_025C_4v50.
 tests/test_reference.py runs the port_order build and command on an
 unpatched copy, where the check passes.
 
@@ -1190,8 +1294,10 @@ as constant and not judged by the grid-range check.
 7.3 Figures
 -----------
 
-The figures below are those that ``make block`` printed at commit eee6704
-(build/block/summary.rpt and build/block/grid_range.rpt).
+The figures below are those that ``make block`` printed at commit 801d1ec
+(build/block/summary.rpt and build/block/grid_range.rpt). At commit eee6704,
+before the cells were drawn from the placer's columns, the worst delay was
+2.331 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1206,7 +1312,7 @@ The figures below are those that ``make block`` printed at commit eee6704
    * - Logic cells
      - 988.52 um2, 54.8 percent of the core
    * - Worst delay at tt_025C_5v00
-     - 2.331 ns, EN to BL
+     - 2.376 ns, EN to BL
    * - Grid range
      - 169 of 169 judged pins inside the Liberty grid, 4 pins on constant nets
 
@@ -1263,12 +1369,14 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - eee6704
+     - 801d1ec
    * - Verdict
      - SIGNOFF OPEN
 
 The table below gives each check's result on the eight cells and the routed
-block in that run. The checks spec and goals are open, each only on items
+block in that run, and ``make variants`` passed signoff's drc, lvs, lef and
+abutment on the four fingered variants of section 4.4 in the same
+``make check``. The checks spec and goals are open, each only on items
 that signoff/pending lists, and every other check passed.
 
 .. list-table::

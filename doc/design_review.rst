@@ -350,7 +350,9 @@ its release step.
      - high
      - The sizing grid starts at Wp = 0.48 um, the narrowest PMOS the
        template can contact, and a refused candidate keeps its message.
-     - Not built yet (release step 6 and 7).
+     - The topology refuses a PMOS under 0.48 um with that reason
+       (``tests/test_topology.py``). The sizing grid is not built yet
+       (release step 7).
    * - R21
      - Inside the area goals the fixed grid has no candidate for and2_1 and
        ao21_1, and the topology refused unit widths under 0.42 um even where
@@ -358,7 +360,9 @@ its release step.
      - high
      - Each sweep adds the ratios in steps of 0.125 that keep the cell's
        width, and the minimum width applies to drawn devices.
-     - Not built yet (release step 6 and 7).
+     - The minimum width is checked on every drawn device, and a stacked tree
+       at a unit width of 0.36 um builds (``tests/test_topology.py``). The
+       band-keeping ratios come with the sizing loop (release step 7).
    * - R22
      - A fingered series stack puts its inner node in several diffusion
        columns that each need a contact, and 39 of ao21_1's candidates stop
@@ -366,7 +370,9 @@ its release step.
      - high
      - A fingered stack is drawn as parallel copies of the whole stack, each
        with its own inner nodes.
-     - Not built yet (release step 6).
+     - Exists now. ``make variants`` builds and2_1 and ao21_1 with two stack
+       copies, and signoff's drc, lvs, lef and abutment pass on them in CI
+       (datasheet section 4.4).
    * - R23
      - Column count, inverters at the row ends and aligned gates are not
        enough for a placer: dbuf_1's loads can take the same gap column, and
@@ -376,14 +382,17 @@ its release step.
        a PMOS-only gate sits over an NMOS gap or two columns from a gate of
        its net, an empty column serves one gate, and a placement that does
        not route is replaced by the next.
-     - Not built yet (release step 6).
+     - Exists now. ``uxel_sizer.placement`` derives every cell's columns, and
+       ``tests/test_placement.py`` holds dbuf_1's failing PMOS row, the
+       tie's narrowest rows and the replacement of an unroutable placement.
    * - R24
      - Removing the placement strings breaks the pulldown_shrunk and
        ao21_inputs_swapped patches.
      - medium
      - A change of the placer or of a cell's sizes re-cuts the patches that
        it breaks, and no patch's context holds a placement.
-     - Not built yet (release step 6).
+     - Exists now. Both patches were re-cut with the placer, and signoff
+       faults catches all three in CI.
    * - R25
      - A flip-flop master foot gated by clkn alone conducts together with the
        slave foot for 163 ps at ff_n40C_5v50 under a slowly falling CLK.
