@@ -10,7 +10,7 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto clean reference reference-check block variants FORCE
+.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block variants FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -44,8 +44,15 @@ cell: $(VENV)/.installed
 views: library
 	$(PY) -m uxel_sizer views --out $(BUILD)
 
-pareto:
-	@echo "the sizing loop is not built yet (signoff/pending: release:sizing:loop)"; exit 2
+pareto: $(VENV)/.installed
+	@test -n "$(CELL)" || { echo "usage: make pareto CELL=NAME"; exit 2; }
+	$(PY) -m uxel_sizer pareto $(CELL) --out $(BUILD)/sizing --tables sizing
+
+# CI sweeps four dbuf_1 candidates and one refused one, re-simulates the chosen
+# point of every swept cell against its committed row, and compares each with
+# the cell's own tt Liberty.
+sizing-check: library
+	$(PY) -m uxel_sizer sizing-check --out $(BUILD)/sizing-check --tables sizing
 
 # ----------------------------------------------------------------------------
 # Reference extraction

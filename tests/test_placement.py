@@ -199,3 +199,23 @@ HAND_SITES = {"dbuf_1": 12, "and2_1": 16, "ao21_1": 20, "s2d_1": 16, "d2s_1": 10
 def test_placer_is_no_wider_than_the_hand_placement(name):
     built = layout.build(catalogue.get(name))
     assert round(built.width / 0.48) <= HAND_SITES[name]
+
+
+# ----------------------------------------------------------------------------
+# Widest cell
+# ----------------------------------------------------------------------------
+# A row of n fingers in one run spans 2n + 1 columns, and the cell is one site
+# wider: 27 parallel NMOS fingers need 56 sites, 28 need 58.
+
+def wide_cell(count):
+    fingers = [device(f"mn{index}", NFET, "Y", "A", "VSS") for index in range(count)]
+    return cell(["A", "Y", "VDD", "VSS"], *fingers, PULL_UP)
+
+
+def test_cell_of_56_sites_is_placed():
+    assert first(wide_cell(27)).columns + 1 == 56
+
+
+def test_cell_over_56_sites_is_refused():
+    with pytest.raises(PlacementError, match="needs at least 58 sites, over the 56"):
+        placement.candidates(wide_cell(28))

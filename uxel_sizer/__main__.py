@@ -2,7 +2,7 @@
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
 """python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | variants |
-grid-range | list"""
+pareto | sizing-check | grid-range | list"""
 
 import argparse
 import shutil
@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from . import (benches, catalogue, characterise, gridrange, implants, layout, lef, liberty, reference, schematic,
-               spice, template, variants, verilog)
+               sizing, spice, template, variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -144,6 +144,27 @@ def build_variants(out):
     print(out / variants.CONFIG)
 
 
+def run_pareto(cell, out, tables):
+    command = f"make pareto CELL={catalogue.get(cell).short}"
+    started = time.monotonic()
+    rows, table, core_seconds = sizing.run_sweep(cell, out, tables, command)
+    wall = time.monotonic() - started
+    drawn = [row for row in rows if not row["message"]]
+    print("\n".join(sizing.pareto_lines(rows)))
+    print(f"{len(rows)} candidates, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
+          f"{sum(row['over_goal'] for row in drawn)} over the area goal")
+    print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
+          f"candidate, {wall:.0f} s on {sizing.workers_from_environment()} workers")
+    print(table)
+    print(table.with_suffix(".png"))
+
+
+def check_sizing(out, tables):
+    lines, misses = sizing.ci_check(out, tables)
+    print("\n".join(lines))
+    return 1 if misses else 0
+
+
 def check_grid_range(report, liberty_path):
     lines, outside = gridrange.run(report, liberty_path)
     print("\n".join(lines))
@@ -171,6 +192,13 @@ def main(argv=None):
     reference_parser.add_argument("cells", nargs="*")
     reference_parser.add_argument("--out", default="build")
     reference_parser.add_argument("--list", action="store_true", help="print the logic cells only")
+    pareto_parser = sub.add_parser("pareto", help="sweep one cell's tree-to-load ratios and write its table")
+    pareto_parser.add_argument("cell")
+    pareto_parser.add_argument("--out", default="build/sizing")
+    pareto_parser.add_argument("--tables", default="sizing")
+    sizing_parser = sub.add_parser("sizing-check", help="CI sweep and re-simulation of the chosen points")
+    sizing_parser.add_argument("--out", default="build/sizing-check")
+    sizing_parser.add_argument("--tables", default="sizing")
     variant_parser = sub.add_parser("variants", help="build the fingered variants and their signoff configuration")
     variant_parser.add_argument("--out", default="build/variants")
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
@@ -198,6 +226,10 @@ def main(argv=None):
             print("\n".join(reference.logic_cells(args.cells)))
         elif args.command == "reference":
             return check_reference(args.cells, Path(args.out))
+        elif args.command == "pareto":
+            run_pareto(args.cell, Path(args.out), Path(args.tables))
+        elif args.command == "sizing-check":
+            return check_sizing(Path(args.out), Path(args.tables))
         elif args.command == "variants":
             build_variants(Path(args.out))
         elif args.command == "grid-range":

@@ -35,6 +35,7 @@ class Entry:
     pmos: str = ""
     single_ended: bool = False
     outputs: tuple = topology.OUTPUTS
+    sized_from: str = ""      # sizing table and row of the chosen point
 
     @property
     def short(self):

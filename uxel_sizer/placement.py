@@ -30,6 +30,7 @@ from dataclasses import dataclass
 from .topology import NFET
 
 PLACEMENTS = 6          # placements offered to the router, in order
+MAX_SITES = 56          # the widest row cell that fits between a routed block's taps
 ARRANGEMENTS = 2000     # row arrangements enumerated at most, per row and run count
 ROW_CHOICES = 60        # placements of each row paired with the other row's
 EXTRA_COLUMNS = 4       # columns tried beyond the shortest row pair
@@ -361,6 +362,11 @@ def candidates(topology, count=PLACEMENTS):
     # both its ends can reach the row ends.
     lengths = {row: 2 * len(devices) + 2 * _needed(_edges(devices)) - 1
                for row, devices in (("n", nmos), ("p", pmos))}
+    # A cell is one site wider than its columns.
+    least = max(lengths.values()) + 1
+    if least > MAX_SITES:
+        raise PlacementError(f"{topology.cell}: needs at least {least} sites, over the {MAX_SITES} "
+                             "sites that fit between a routed block's taps")
     rows = {}
     for row, devices in (("n", nmos), ("p", pmos)):
         other = lengths["p" if row == "n" else "n"]

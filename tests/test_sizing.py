@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py    Sizing grid, Pareto filter, choice and tables
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+import pytest
+
+from uxel_sizer import catalogue, layout, sizing, topology
+from uxel_sizer.sizing import SizingError
+
+
+def row(name, delay, energy, area, feasible=True, over_goal=False):
+    return {"name": name, "delay_ps": delay, "energy_fj": energy, "area_um2": area,
+            "feasible": feasible, "over_goal": over_goal}
+
+
+# ----------------------------------------------------------------------------
+# Pareto filter
+# ----------------------------------------------------------------------------
+
+def test_dominated_point_is_dropped():
+    fast = row("fast", 300, 1500, 30)
+    slow = row("slow", 310, 1500, 30)
+    assert sizing.pareto([fast, slow]) == [fast]
+
+
+def test_equal_points_are_both_kept():
+    first, second = row("a", 300, 1500, 30), row("b", 300, 1500, 30)
+    assert sizing.pareto([first, second]) == [first, second]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_points_give_the_same_set_in_either_order(order):
+    points = [row("quick", 300, 1800, 30), row("frugal", 400, 1400, 30), row("loser", 410, 1900, 31)]
+    found = sizing.pareto(points[::order])
+    assert sorted(point["name"] for point in found) == ["frugal", "quick"]
+
+
+def test_one_point_set():
+    only = row("only", 300, 1500, 30)
+    assert sizing.pareto([only]) == [only]
+
+
+def test_empty_feasible_set_is_a_clear_error():
+    with pytest.raises(SizingError, match="no feasible candidate"):
+        sizing.choose([row("bad", 300, 1500, 30, feasible=False)])
+    with pytest.raises(SizingError, match="no feasible candidate"):
+        sizing.choose([])
+
+
+# ----------------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------------
+
+def test_infeasible_or_over_goal_point_is_never_chosen():
+    best = row("best", 100, 1000, 20, feasible=False)
+    wide = row("wide", 100, 1000, 20, over_goal=True)
+    fair = row("fair", 400, 1500, 30)
+    assert sizing.choose([best, wide, fair])["name"] == "fair"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_goes_to_the_least_energy_in_either_order(order):
+    # 300 ps x 30 um2 and 450 ps x 20 um2 give one product, 9000
+    hungry = row("hungry", 300, 1600, 30)
+    frugal = row("frugal", 450, 1500, 20)
+    assert sizing.choose([hungry, frugal][::order])["name"] == "frugal"
+
+
+def test_least_product_wins():
+    assert sizing.choose([row("big", 300, 1500, 40), row("small", 320, 1500, 30)])["name"] == "small"
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+def dbuf_at(unit, wp=0.48):
+    return sizing.candidate_entry(sizing.Candidate("dbuf_1", "grid", wp, unit / wp, unit / wp, unit, unit))
+
+
+def test_device_of_exactly_042_is_drawable():
+    assert layout.build(dbuf_at(0.42)).width > 0
+
+
+def test_device_5nm_under_042_is_refused():
+    with pytest.raises(ValueError, match="0.415 um is under 0.42 um"):
+        dbuf_at(0.415).topology()
+
+
+def test_device_at_the_band_is_one_finger_and_5nm_over_two():
+    at = [device for device in dbuf_at(0.85).topology().devices if device.role == "true"]
+    over = [device for device in dbuf_at(0.855).topology().devices if device.role == "true"]
+    assert [device.w for device in at] == [0.85]
+    assert [device.w for device in over] == [0.43, 0.43]
+
+
+def test_band_keeping_ratios_of_and2():
+    # true tree: a two-high stack, so 2 x r x 0.48 between 0.42 and 0.85 um
+    assert sizing.band_ratios(2, 2, 0.48) == [0.5, 0.625, 0.75, 0.875]
+    # complement tree: two parallel devices, r x 0.48 between 0.42 and 0.85 um
+    assert sizing.band_ratios(1, 1, 0.48) == [0.875, 1.0, 1.125, 1.25, 1.375, 1.5, 1.625, 1.75]
+    assert sizing.depths(catalogue.get("and2_1")) == {"true": (2, 2), "complement": (1, 1)}
+
+
+def test_band_keeping_point_of_ao21_is_its_unit_width_of_042():
+    assert sizing.depths(catalogue.get("ao21_1"))["true"] == (1, 2)
+    assert sizing.band_ratios(1, 2, 0.48) == [0.875]
+    for wp in sizing.WP_GRID[1:]:
+        ratios = sizing.band_ratios(1, 2, wp)
+        assert len(ratios) == 1 and ratios[0] * wp == pytest.approx(0.42)
+
+
+def test_candidate_names_are_unique_and_the_grid_is_whole():
+    found = sizing.candidates("and2_1")
+    assert len({candidate.name for candidate in found}) == len(found)
+    assert sum(1 for candidate in found if candidate.source == "grid") == 216
+
+
+def test_a_cell_without_trees_is_not_swept():
+    with pytest.raises(SizingError, match="no pull-down trees"):
+        sizing.candidates("tie_1")
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def full_row(name="dbuf_1_p048_t150_c150", **changes):
+    values = {"name": name, "source": "grid", "wp_um": 0.48, "ratio_true": 1.5, "ratio_complement": 1.5,
+              "wn_true_um": 0.72, "wn_complement_um": 0.72, "fingers": "t1 c1 p1", "sites": 12,
+              "area_um2": 23.4432, "delay_ps": 381.5, "energy_fj": 1519.0, "flip_pct": 44.3, "nm_pct": 41.0,
+              "feasible": True, "over_goal": False, "pareto": True, "chosen": True, "message": ""}
+    values.update(changes)
+    return values
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "dbuf_1.csv"
+    refused = full_row("dbuf_1_p048_t075_c100", sites=0, area_um2=None, delay_ps=None, energy_fj=None,
+                       flip_pct=None, nm_pct=None, pareto=False, chosen=False, feasible=False,
+                       message="width 0.36 um is under 0.42 um")
+    sizing.write_table([full_row(), refused], path, "make pareto CELL=dbuf_1", "abc1234")
+    rows = sizing.read_table(path)
+    assert rows[0]["delay_ps"] == pytest.approx(381.5) and rows[0]["chosen"] is True
+    assert rows[1]["message"] and rows[1]["delay_ps"] is None
+    assert path.read_text().startswith("# Written by uxel_sizer.sizing: make pareto CELL=dbuf_1 at commit abc1234")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("# Written by uxel_sizer.sizing", "# table"), "first line"),
+    (lambda text: text.replace("delay_ps", "delay"), "header"),
+    (lambda text: text.replace("381.500", "fast"), "number"),
+    (lambda text: text.replace(",yes,no,yes,yes,", ",yes,maybe,yes,yes,"), "not yes or no"),
+    (lambda text: text.rsplit(",", 3)[0] + "\n", "fields"),
+    (lambda text: text.replace("381.500", ""), "lacks a figure"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "no candidate rows"),
+])
+def test_garbled_or_truncated_table_fails(tmp_path, damage, message):
+    path = tmp_path / "dbuf_1.csv"
+    sizing.write_table([full_row()], path, "make pareto CELL=dbuf_1", "abc1234")
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(SizingError, match=message):
+        sizing.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SizingError, match="no sizing table"):
+        sizing.read_table(tmp_path / "dbuf_1.csv")
+
+
+# ----------------------------------------------------------------------------
+# Re-simulated rows
+# ----------------------------------------------------------------------------
+
+def rerun(**figures):
+    candidate = sizing.Candidate("dbuf_1", "grid", 0.48, 1.5, 1.5, 0.72, 0.72, sites=12)
+    candidate.figures = {"delay_ps": 381.5, "energy_fj": 1519.0, "flip_pct": 44.3, "nm_pct": 41.0, **figures}
+    return candidate
+
+
+def test_rerun_within_two_percent_matches():
+    assert sizing.compare(rerun(delay_ps=381.5 * 1.019), full_row()) == []
+
+
+@pytest.mark.parametrize("key", ["delay_ps", "energy_fj", "flip_pct", "nm_pct"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rerun_just_past_two_percent_misses(key, sign):
+    committed = full_row()
+    misses = sizing.compare(rerun(**{key: committed[key] * (1 + sign * 0.021)}), committed)
+    assert len(misses) == 1 and key in misses[0]
+
+
+def test_refused_rerun_of_a_drawn_row_misses():
+    candidate = rerun()
+    candidate.message = "net A cannot be routed"
+    assert "refused" in sizing.compare(candidate, full_row())[0]
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+def test_limits_come_from_the_locked_specification():
+    flip, noise, goal = sizing.limits("and2_1")
+    assert (flip, noise) == (20, 25)
+    assert goal == pytest.approx(16 * 0.48 * 4.07, abs=1e-3)
+
+
+def test_a_cell_without_limits_fails():
+    with pytest.raises(SizingError, match="nokit_1"):
+        sizing.limits("nokit_1")

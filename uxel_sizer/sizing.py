@@ -1,0 +1,718 @@
+# ----------------------------------------------------------------------------
+# sizing.py    Tree-to-load ratio sweep, Pareto set and choice
+# ----------------------------------------------------------------------------
+"""Sweeps the ratio of each pull-down tree to the cross-coupled load.
+
+Every candidate is a cell of its own name, drawn by the generator, extracted
+by `signoff extract` and measured by the characterisation engine (delay and
+energy at tt) and the bench decks (flip and noise margins at fs and sf).
+Each worker loads the models once per deck and measures all its candidates
+side by side in one circuit.
+"""
+
+import csv
+import dataclasses
+import itertools
+import math
+import os
+import shutil
+import subprocess
+import tomllib
+from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import (benches, catalogue, characterise, layout, lef, measure, schematic, spice, template,
+               topology)
+from .characterise import CellView, Run, side_states
+from .topology import Tree
+
+WP_GRID = (0.48, 0.55, 0.65, 0.80, 1.00, 1.20)
+RATIO_GRID = (0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
+RATIO_STEP = 0.125
+CELLS = ("dbuf_1", "and2_1", "ao21_1", "s2d_1", "d2s_1")
+
+DELAY_CORNER = "tt_025C_5v00"
+MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
+SLEW_NS = 0.5
+LOAD_FF = 10.0
+CANDIDATE_BUDGET_S = 10.0
+MATCH_SHARE = 0.02      # a re-simulated point must match its committed row within this share
+CONFIG = "uxel5v_sizing.toml"
+
+COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
+           "fingers", "sites", "area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct",
+           "feasible", "over_goal", "pareto", "chosen", "message"]
+FIGURES = ("area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct")
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Candidate:
+    cell: str                 # catalogue name without the library prefix
+    source: str               # grid or band
+    wp: float
+    ratio_true: float
+    ratio_complement: float
+    wn_true: float
+    wn_complement: float
+    entry: object = None
+    message: str = ""
+    figures: dict = dataclasses.field(default_factory=dict)
+    fingers: str = ""
+    sites: int = 0
+
+    @property
+    def name(self):
+        return (f"{self.cell}_p{round(self.wp * 100):03d}_t{round(self.ratio_true * 100):03d}"
+                f"_c{round(self.ratio_complement * 100):03d}")
+
+    @property
+    def drawable(self):
+        return not self.message
+
+
+def depths(entry):
+    """(shallowest, deepest) stack depth of the true and the complement tree."""
+    tree = topology.parse(entry.function)
+    found = {}
+    for role, root, top in (("true", tree, "X_N"), ("complement", topology.complement(tree), "X")):
+        edges = []
+        topology._network(root, top, "VSS", role, [0], edges)
+        stack = topology._stack_depths(edges, top, "VSS")
+        found[role] = (min(stack), max(stack))
+    return found
+
+
+def band_ratios(shallow, deep, wp):
+    """Ratios in steps of 0.125 whose devices all lie inside the NMOS band.
+
+    Where no such ratio exists, the narrowest unit width that keeps every
+    device at 0.42 um or more and inside the band is taken instead.
+    """
+    found = []
+    for step in range(1, 10 * round(1 / RATIO_STEP) + 1):
+        ratio = step * RATIO_STEP
+        unit = ratio * wp
+        if shallow * unit >= topology.MIN_WIDTH - 1e-9 and deep * unit <= topology.NMOS_BAND + 1e-9:
+            found.append(ratio)
+    narrowest = topology.MIN_WIDTH / shallow
+    if not found and deep * narrowest <= topology.NMOS_BAND + 1e-9:
+        found.append(narrowest / wp)
+    return found
+
+
+def _unit(ratio, wp):
+    return round(round(ratio * wp / topology.GRID) * topology.GRID, 3)
+
+
+def candidates(cell):
+    """The grid and the band-keeping points of one cell, in a fixed order."""
+    entry = catalogue.get(cell)
+    if entry.kind != "dcvsl":
+        raise SizingError(f"{entry.name} has no pull-down trees to size")
+    tree_depths = depths(entry)
+    found, seen = [], set()
+
+    def add(source, wp, ratio_true, ratio_complement):
+        key = (wp, _unit(ratio_true, wp), _unit(ratio_complement, wp))
+        if key in seen:
+            return
+        seen.add(key)
+        found.append(Candidate(entry.short, source, wp, ratio_true, ratio_complement, key[1], key[2]))
+
+    for wp in WP_GRID:
+        for ratio_true, ratio_complement in itertools.product(RATIO_GRID, RATIO_GRID):
+            add("grid", wp, ratio_true, ratio_complement)
+    for wp in WP_GRID:
+        trues = band_ratios(*tree_depths["true"], wp)
+        complements = band_ratios(*tree_depths["complement"], wp)
+        for ratio_true, ratio_complement in itertools.product(trues, complements):
+            add("band", wp, ratio_true, ratio_complement)
+    names = [candidate.name for candidate in found]
+    if len(set(names)) != len(names):
+        raise SizingError(f"{entry.name}: two candidates share a name")
+    return found
+
+
+def candidate_entry(candidate):
+    entry = catalogue.get(candidate.cell)
+    sizes = dataclasses.replace(entry.sizes, wp=candidate.wp,
+                                true=Tree(candidate.wn_true, entry.sizes.true.l),
+                                complement=Tree(candidate.wn_complement, entry.sizes.complement.l))
+    return dataclasses.replace(entry, name=f"{catalogue.LIBRARY}__{candidate.name}", sizes=sizes,
+                               nmos="", pmos="")
+
+
+# ----------------------------------------------------------------------------
+# Drawing and extraction
+# ----------------------------------------------------------------------------
+
+def _draw(candidate, folder):
+    """(message, fingers, sites) of one candidate; views written where it draws."""
+    entry = candidate_entry(candidate)
+    try:
+        devices = entry.topology().devices
+        built = layout.build(entry)
+    except (ValueError, RuntimeError) as error:
+        return str(error).splitlines()[0], "", 0
+    layout.to_gds(built, folder / "gds" / f"{entry.name}.gds")
+    (folder / "cells" / f"{entry.name}.cdl").write_text(schematic.cdl(entry))
+    (folder / "lef" / f"{entry.name}.lef").write_text(lef.macro(built, entry.kind))
+    counts = defaultdict(int)
+    for device in devices:
+        counts[device.role] += 1
+    fingers = f"t{counts['true']} c{counts['complement']} p{counts['load'] // 2}"
+    return "", fingers, round(built.width / template.TEMPLATE.site_width)
+
+
+def draw(found, folder, workers):
+    folder = Path(folder)
+    for sub in ("gds", "cells", "lef"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_draw, found, itertools.repeat(folder)))
+    for candidate, (message, fingers, sites) in zip(found, results):
+        candidate.message, candidate.fingers, candidate.sites = message, fingers, sites
+        candidate.entry = None if message else candidate_entry(candidate)
+
+
+def extract(found, folder):
+    """signoff extract on the drawable candidates, from the sweep's own folder."""
+    folder = Path(folder)
+    drawable = [candidate for candidate in found if candidate.drawable]
+    if not drawable:
+        return
+    (folder / "lef" / f"{template.TEMPLATE.site_name}_site.lef").write_text(lef.site())
+    cells = [f"{catalogue.LIBRARY}__{candidate.name}" for candidate in drawable]
+    lines = [f"# Generated by uxel_sizer.sizing; the candidates of one sweep",
+             'kind = "cells"', 'kit  = "sky130"', "", "[library]",
+             "cells     = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
+             'layout    = "gds/{cell}.gds"', 'schematic = "cells/{cell}.cdl"',
+             f'lef       = ["lef/{{cell}}.lef", "lef/{template.TEMPLATE.site_name}_site.lef"]', ""]
+    (folder / CONFIG).write_text("\n".join(lines))
+    done = subprocess.run(["signoff", "extract", CONFIG], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / "extract.log").write_text(done.stdout)
+    missing = [cell for cell in cells if not netlist(folder, cell).is_file()]
+    if done.returncode != 0 or missing:
+        raise SizingError(f"signoff extract failed in {folder} (exit {done.returncode}, "
+                          f"{len(missing)} netlists missing; log {folder / 'extract.log'})")
+
+
+def netlist(folder, cell):
+    return Path(folder) / "build" / "extracted" / f"{cell}.spice"
+
+
+# ----------------------------------------------------------------------------
+# Delay and energy
+# ----------------------------------------------------------------------------
+
+def _runs(view):
+    runs = []
+    for pin in view.inputs:
+        for state in side_states(view, pin):
+            runs.append(Run(len(runs), pin, tuple(sorted(state.items())), SLEW_NS, LOAD_FF))
+    return runs
+
+
+def _supply(index):
+    return f"vvdd{index}"
+
+
+def _local(port, index):
+    return f"{port.lower()}_{index}"
+
+
+def delay_deck(views, corner, netlists):
+    """All candidates of one cell in one circuit, on shared input sources.
+
+    Each candidate has its own supply and loads, so its supply current and
+    outputs are its own.
+    """
+    first = views[0]
+    lines = [f"* sizing candidates of {first.function} at {corner.name}", *spice.model_lines(corner),
+             *[f".include {Path(path).resolve()}" for path in netlists],
+             f".param t1={characterise.START_NS}n ramp=1n half=10n cl={LOAD_FF:g}f",
+             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in first.inputs], "vvss vss 0 0"]
+    for port in first.input_ports():
+        name, inverted = first.driven_by(port)
+        start, end = f"s_{name.lower()}", f"e_{name.lower()}"
+        if inverted:
+            start, end = f"(1-{start})", f"(1-{end})"
+        low, high = f"{{{start}*vdd}}", f"{{{end}*vdd}}"
+        lines.append(f"v{port.lower()} {port.lower()} 0 pwl(0 {low} {{t1}} {low} {{t1+ramp}} {high} "
+                     f"{{t1+half}} {high} {{t1+half+ramp}} {low})")
+    for index, view in enumerate(views):
+        nets = []
+        for port in view.ports:
+            if port == "VDD":
+                nets.append(f"vdd_{index}")
+            elif port == "VSS":
+                nets.append("vss")
+            elif port in view.outputs:
+                nets.append(_local(port, index))
+            else:
+                nets.append(port.lower())
+        lines += [f"{_supply(index)} vdd_{index} 0 {{vdd}}", f"x{index} {' '.join(nets)} {view.name}"]
+        lines += [f"c{_local(port, index)} {_local(port, index)} 0 {{cl}}" for port in view.outputs]
+    lines += [f".option {characterise.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    watched = [f"v({port.lower()})" for port in first.input_ports()]
+    for index, view in enumerate(views):
+        watched += [f"v({_local(port, index)})" for port in view.outputs] + [f"i({_supply(index)})"]
+    for run in _runs(first):
+        levels = dict(run.state)
+        params = {"ramp": f"{characterise.ramp_ns(run.slew_ns):.9g}n", "half": f"{run.half_ns:.9g}n"}
+        for name in first.inputs:
+            start, end = (0, 1) if name == run.pin else (levels[name], levels[name])
+            params[f"s_{name.lower()}"], params[f"e_{name.lower()}"] = start, end
+        step = run.half_ns / characterise.POINTS_PER_HALF
+        stop = characterise.START_NS + 2 * run.half_ns
+        lines += [f"alterparam {key}={value}" for key, value in params.items()]
+        lines += ["reset", f"tran {step:.9g}n {stop:.9g}n 0 {step:.9g}n", f"wrdata {run.file} {' '.join(watched)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), watched
+
+
+def delay_energy(view, index, run, columns, vdd):
+    """(worst delay in s, supply energy of the full cycle in J) of one candidate and run."""
+    waves = {"time": columns["time"]}
+    for port in view.input_ports():
+        waves[f"v({port.lower()})"] = columns[f"v({port.lower()})"]
+        waves[f"i(v{port.lower()})"] = np.zeros(len(columns["time"]))
+    for port in view.outputs:
+        waves[f"v({port.lower()})"] = columns[f"v({_local(port, index)})"]
+    waves["i(vvdd)"] = columns[f"i({_supply(index)})"]
+    events = characterise.measure_run(view, run, waves, vdd, defaultdict(float))
+    delay = max(result["delay"] for event in events for result in event["outputs"].values())
+    start = characterise.START_NS * 1e-9
+    stop = min(start + 2 * run.half_ns * 1e-9, columns["time"][-1])
+    energy = -vdd * measure.integral(columns["time"], columns[f"i({_supply(index)})"], start, stop)
+    return delay, energy
+
+
+# ----------------------------------------------------------------------------
+# Measurement of one group
+# ----------------------------------------------------------------------------
+
+def measure_group(group, folder, extracted):
+    """Figures of a group of drawable candidates of one cell, in one worker."""
+    folder = Path(folder)
+    entries = [candidate.entry for candidate in group]
+    views = [CellView.of(entry) for entry in entries]
+    netlists = [netlist(extracted, entry.name) for entry in entries]
+    figures = {entry.short: {} for entry in entries}
+
+    corner = spice.corner(DELAY_CORNER)
+    deck, watched = delay_deck(views, corner, netlists)
+    runs = _runs(views[0])
+    job = spice.run(spice.Job(f"sizing delay {folder.name}", folder / "delay", deck, tuple(run.file for run in runs)))
+    worst = defaultdict(lambda: [0.0, 0.0])
+    for run in runs:
+        columns = spice.read_columns(job.folder / run.file, ["time"] + watched)
+        columns = {key: np.asarray(value) for key, value in columns.items()}
+        for index, (view, entry) in enumerate(zip(views, entries)):
+            delay, energy = delay_energy(view, index, run, columns, corner.vdd)
+            best = worst[entry.short]
+            best[0], best[1] = max(best[0], delay), max(best[1], energy)
+    for entry in entries:
+        figures[entry.short]["delay_ps"] = worst[entry.short][0] * 1e12
+        figures[entry.short]["energy_fj"] = worst[entry.short][1] * 1e15
+
+    for name in MARGIN_CORNERS:
+        corner = spice.corner(name)
+        for bench, make, read in (("dc", benches.dc_deck, benches.dc_figures),
+                                  ("flip", benches.flip_deck, benches.flip_figures)):
+            outputs = (benches.FLIP_FILE,) if bench == "flip" else tuple(
+                file for entry in entries for case in benches.dc_cases(entry)
+                for file in benches.sweep_files(case).values())
+            job = spice.run(spice.Job(f"sizing {bench} {name} {folder.name}", folder / f"{bench}_{name}",
+                                      benches.with_models(make(entries), corner, netlists), outputs))
+            lines, _ = read(job.folder, corner.vdd, entries)
+            for line in lines:
+                key, value = (part.strip() for part in line.split("="))
+                for entry in entries:
+                    for figure, label in (("nm_pct", "_nm_pct"), ("flip_pct", "_margin_pct")):
+                        if key == entry.short + label:
+                            old = figures[entry.short].get(figure)
+                            figures[entry.short][figure] = float(value) if old is None else min(old, float(value))
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Pareto set and choice
+# ----------------------------------------------------------------------------
+
+OBJECTIVES = ("delay_ps", "energy_fj", "area_um2")
+
+
+def dominates(first, second):
+    """True when first is no worse in every objective and better in one."""
+    pairs = [(first[key], second[key]) for key in OBJECTIVES]
+    return all(a <= b for a, b in pairs) and any(a < b for a, b in pairs)
+
+
+def pareto(rows):
+    """Rows that no other row dominates; equal rows are all kept."""
+    return [row for row in rows if not any(dominates(other, row) for other in rows if other is not row)]
+
+
+def choose(rows):
+    """The least area-delay product among feasible rows within the goal, least energy on a tie."""
+    eligible = [row for row in rows if row["feasible"] and not row["over_goal"]]
+    if not eligible:
+        raise SizingError("no feasible candidate within the area goal")
+    front = pareto(eligible)
+    return min(front, key=lambda row: (row["area_um2"] * row["delay_ps"], row["energy_fj"], row["name"]))
+
+
+def limits(cell, path=spice.LIMITS):
+    """(flip limit, noise-margin limit, area goal) of one cell from the locked limits."""
+    table = tomllib.loads(Path(path).read_text())
+    spec = {row["name"]: row for row in table.get("spec", [])}
+    goals = {row["figure"]: row for row in table.get("goal", [])}
+    try:
+        return (float(spec[f"{cell}_flip"]["min"]), float(spec[f"{cell}_nm"]["min"]),
+                float(goals[f"{catalogue.LIBRARY}__{cell}.area_um2"]["max"]))
+    except KeyError as error:
+        raise SizingError(f"{path} has no limit {error} for {cell}") from None
+
+
+def flag(found, cell):
+    """Rows of every candidate with the feasible, over-goal, Pareto and chosen flags."""
+    flip_limit, nm_limit, goal = limits(cell)
+    rows = []
+    for candidate in found:
+        row = {"name": candidate.name, "source": candidate.source, "wp_um": candidate.wp,
+               "ratio_true": round(candidate.ratio_true, 4), "ratio_complement": round(candidate.ratio_complement, 4),
+               "wn_true_um": candidate.wn_true, "wn_complement_um": candidate.wn_complement,
+               "fingers": candidate.fingers, "sites": candidate.sites, "message": candidate.message,
+               "feasible": False, "over_goal": False, "pareto": False, "chosen": False}
+        if candidate.drawable:
+            row.update(candidate.figures)
+            row["area_um2"] = round(candidate.sites * template.TEMPLATE.site_width * template.TEMPLATE.row_height, 4)
+            missing = [key for key in FIGURES if key not in row]
+            if missing:
+                raise SizingError(f"{candidate.name} has no figure {', '.join(missing)}")
+            row["feasible"] = row["flip_pct"] >= flip_limit and row["nm_pct"] >= nm_limit
+            row["over_goal"] = row["area_um2"] > goal + 1e-6
+        rows.append(row)
+    drawn = [row for row in rows if not row["message"]]
+    eligible = [row for row in drawn if row["feasible"] and not row["over_goal"]]
+    for row in pareto(eligible):
+        row["pareto"] = True
+    if eligible:
+        choose(drawn)["chosen"] = True
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def _format(key, value):
+    if isinstance(value, bool):
+        return "yes" if value else "no"
+    if value is None or value == "":
+        return ""
+    if key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct"):
+        return f"{value:.3f}"
+    return str(value)
+
+
+def write_table(rows, path, command, commit):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([_format(key, row.get(key)) for key in COLUMNS])
+
+
+def read_table(path):
+    """Rows of a sizing table with numbers and flags parsed; a garbled table fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sizing table {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Written by uxel_sizer.sizing"):
+        raise SizingError(f"{path}: the first line does not name the run that wrote it")
+    reader = csv.reader(lines[1:])
+    header = next(reader, None)
+    if header != COLUMNS:
+        raise SizingError(f"{path}: the header is not {','.join(COLUMNS)}")
+    rows = []
+    for number, values in enumerate(reader, start=3):
+        if len(values) != len(COLUMNS):
+            raise SizingError(f"{path}:{number}: {len(values)} fields, expected {len(COLUMNS)}")
+        row = dict(zip(COLUMNS, values))
+        try:
+            for key in ("wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um"):
+                row[key] = float(row[key])
+            row["sites"] = int(row["sites"])
+            for key in FIGURES:
+                row[key] = float(row[key]) if row[key] else None
+        except ValueError:
+            raise SizingError(f"{path}:{number}: a number cannot be read") from None
+        for key in ("feasible", "over_goal", "pareto", "chosen"):
+            if row[key] not in ("yes", "no"):
+                raise SizingError(f"{path}:{number}: {key} is {row[key]!r}, not yes or no")
+            row[key] = row[key] == "yes"
+        drawn = not row["message"]
+        if drawn and any(row[key] is None for key in FIGURES):
+            raise SizingError(f"{path}:{number}: {row['name']} is drawn but lacks a figure")
+        rows.append(row)
+    if not rows:
+        raise SizingError(f"{path}: no candidate rows")
+    return rows
+
+
+def plot(rows, path, cell):
+    """Delay against energy, area as marker size, Pareto front and chosen point."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    drawn = [row for row in rows if not row["message"]]
+    figure, axes = pyplot.subplots(figsize=(7, 5), dpi=110)
+    for label, keep, colour in (("infeasible", lambda r: not r["feasible"], "0.75"),
+                                ("over goal", lambda r: r["feasible"] and r["over_goal"], "tab:orange"),
+                                ("feasible", lambda r: r["feasible"] and not r["over_goal"], "tab:blue")):
+        chosen = [row for row in drawn if keep(row)]
+        if chosen:
+            axes.scatter([row["energy_fj"] for row in chosen], [row["delay_ps"] for row in chosen],
+                         s=[row["area_um2"] / 2 for row in chosen], c=colour, alpha=0.6, label=label)
+    front = sorted((row for row in drawn if row["pareto"]), key=lambda row: row["energy_fj"])
+    if front:
+        axes.plot([row["energy_fj"] for row in front], [row["delay_ps"] for row in front], "k-", lw=1,
+                  label="Pareto front")
+    for row in drawn:
+        if row["chosen"]:
+            axes.scatter([row["energy_fj"]], [row["delay_ps"]], marker="*", s=220, c="tab:red",
+                         label=f"chosen {row['name']}")
+    axes.set_xlabel("supply energy of one input cycle (fJ), tt_025C_5v00, 10 fF a rail")
+    axes.set_ylabel("worst delay (ps), 0.5 ns input slew")
+    axes.set_title(f"{catalogue.LIBRARY}__{cell}: marker area follows cell area")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def commit_of(root="."):
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, stdout=subprocess.PIPE,
+                          stderr=subprocess.DEVNULL, text=True)
+    if done.returncode != 0:
+        return "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           stdout=subprocess.PIPE, text=True).stdout.strip()
+    return done.stdout.strip() + ("+changes" if dirty else "")
+
+
+def groups(found, workers):
+    """Drawable candidates dealt into groups of one cell each, about workers in all."""
+    by_cell = {}
+    for candidate in found:
+        if candidate.drawable:
+            by_cell.setdefault(candidate.cell, []).append(candidate)
+    total = sum(len(members) for members in by_cell.values())
+    parts = []
+    for members in by_cell.values():
+        count = max(1, round(workers * len(members) / total)) if total else 1
+        size = math.ceil(len(members) / count)
+        parts += [members[start:start + size] for start in range(0, len(members), size)]
+    return parts
+
+
+def sweep(found, folder, workers, progress=print):
+    """Draws, extracts and measures every candidate; fills their figures."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    draw(found, folder, workers)
+    refused = sum(1 for candidate in found if not candidate.drawable)
+    progress(f"drawn {len(found) - refused} of {len(found)} candidates, refused so far {refused}")
+    extract(found, folder)
+    parts = groups(found, workers)
+    done = 0
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(parts)))) as pool:
+        futures = [pool.submit(measure_group, part, folder / f"group{index}", folder)
+                   for index, part in enumerate(parts)]
+        for part, future in zip(parts, futures):
+            figures = future.result()
+            for candidate in part:
+                candidate.figures = figures[candidate.name]
+            done += len(part)
+            progress(f"measured {done} of {len(found) - refused} drawn candidates, refused {refused}")
+    return found
+
+
+def pareto_lines(rows):
+    header = f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  chosen"
+    lines = [header]
+    for row in sorted((row for row in rows if row["pareto"]), key=lambda row: row["delay_ps"]):
+        lines.append(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
+                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row['chosen'] else ''}")
+    return lines
+
+
+def workers_from_environment():
+    return spice.workers()
+
+
+def run_sweep(cell, out, table_folder, command):
+    """The full sweep of one cell: table, plot and printed Pareto set."""
+    cell = catalogue.get(cell).short
+    if cell not in CELLS:
+        raise SizingError(f"{cell} is not swept (swept cells: {', '.join(CELLS)})")
+    found = candidates(cell)
+    started = os.times()
+    sweep(found, Path(out) / cell, workers_from_environment())
+    finished = os.times()
+    rows = flag(found, cell)
+    commit = commit_of()
+    table = Path(table_folder) / f"{cell}.csv"
+    write_table(rows, table, command, commit)
+    plot(rows, table.with_suffix(".png"), cell)
+    core_seconds = (finished.children_user + finished.children_system + finished.user + finished.system
+                    - started.children_user - started.children_system - started.user - started.system)
+    return rows, table, core_seconds
+
+
+# ----------------------------------------------------------------------------
+# CI check
+# ----------------------------------------------------------------------------
+# CI sweeps four dbuf_1 candidates and one that the generator refuses (its
+# tree unit width of 0.36 um is under 0.42 um), and re-simulates the chosen
+# point of every swept cell. Each must match its committed row.
+
+CI_CANDIDATES = ("dbuf_1_p048_t150_c150", "dbuf_1_p065_t100_c100", "dbuf_1_p100_t175_c175",
+                 "dbuf_1_p080_t125_c125", "dbuf_1_p048_t075_c100")
+
+# Liberty's delay is interpolated between the 8 and 20 fF grid points and
+# tabled from a deck of the cell alone; 5 percent holds that and still catches
+# a factor of 2 or a rise delay read as a fall delay (30 percent apart in
+# dbuf_1). Liberty's energy is the mean over side states where the sweep takes
+# the costliest, so it is held to 10 percent.
+LIBERTY_DELAY_SHARE = 0.05
+LIBERTY_ENERGY_SHARE = 0.10
+
+
+def from_row(cell, row):
+    return Candidate(cell, row["source"], row["wp_um"], row["ratio_true"], row["ratio_complement"],
+                     row["wn_true_um"], row["wn_complement_um"])
+
+
+def compare(candidate, row, share=MATCH_SHARE):
+    """Lines naming every figure of a re-run candidate that misses its committed row."""
+    misses = []
+    if bool(candidate.message) != bool(row["message"]):
+        now = "refused" if candidate.message else "drawn"
+        then = "refused" if row["message"] else "drawn"
+        return [f"{candidate.name}: {now} now, {then} in the committed row"]
+    if not candidate.drawable:
+        return []
+    area = round(candidate.sites * template.TEMPLATE.site_width * template.TEMPLATE.row_height, 4)
+    if abs(area - row["area_um2"]) > 1e-4:
+        misses.append(f"{candidate.name}: area {area} um2 against {row['area_um2']} um2")
+    for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct"):
+        now, then = candidate.figures[key], row[key]
+        if abs(now - then) > share * abs(then):
+            misses.append(f"{candidate.name}: {key} {now:.3f} against {then:.3f}, more than "
+                          f"{100 * share:g} percent apart")
+    return misses
+
+
+def liberty_figures(top, entry, slew_ns=SLEW_NS, load_ff=LOAD_FF, vdd=5.0):
+    """(worst delay in ps, costliest input cycle in fJ) of a cell from its Liberty."""
+    from . import liberty
+
+    cell = top.one("cell", entry.name)
+    view = CellView.of(entry)
+    delay, energies = 0.0, []
+    for pin in view.inputs:
+        energy = 0.0
+        for output in view.outputs:
+            slews, loads, tables = liberty.timing_tables(top, entry.name, output, pin)
+            for kind in ("cell_rise", "cell_fall"):
+                delay = max(delay, measure.interpolate(slews, loads, tables[kind], slew_ns, load_ff / 1000))
+            powers = [group for group in cell.one("pin", output).all("internal_power")
+                      if group.attributes.get("related_pin") == pin]
+            if len(powers) != 1:
+                raise SizingError(f"{entry.name}/{output} has {len(powers)} internal_power groups from {pin}")
+            for kind in ("rise_power", "fall_power"):
+                table = powers[0].one(kind)
+                template_group = top.one("power_lut_template", table.args[0])
+                index = [[float(value) for value in " ".join(template_group.attributes[f"index_{k}"]).replace(
+                    ",", " ").split()] for k in (1, 2)]
+                rows = [[float(value) for value in row.replace(",", " ").split()]
+                        for row in table.attributes["values"]]
+                energy += measure.interpolate(index[0], index[1], rows, slew_ns, load_ff / 1000)
+        energies.append(energy + len(view.outputs) * load_ff * 1e-3 * vdd ** 2)
+    return delay * 1000, max(energies) * 1000
+
+
+def ci_check(out, table_folder, workers=None, progress=print):
+    """Lines of the CI sweep and re-simulation, and the number of misses."""
+    from . import liberty
+
+    workers = workers or workers_from_environment()
+    table_folder = Path(table_folder)
+    tables = {cell: {row["name"]: row for row in read_table(table_folder / f"{cell}.csv")} for cell in CELLS}
+    found, committed = [], {}
+    for name in CI_CANDIDATES:
+        if name not in tables["dbuf_1"]:
+            raise SizingError(f"{name} is not in {table_folder / 'dbuf_1.csv'}")
+        committed[name] = tables["dbuf_1"][name]
+    for cell in CELLS:
+        chosen = [row for row in tables[cell].values() if row["chosen"]]
+        if len(chosen) != 1:
+            raise SizingError(f"{table_folder / (cell + '.csv')} marks {len(chosen)} chosen rows")
+        committed[chosen[0]["name"]] = chosen[0]
+        entry = catalogue.get(cell)
+        if entry.sized_from != f"sizing/{cell}.csv {chosen[0]['name']}":
+            raise SizingError(f"{entry.name} is sized from {entry.sized_from!r}, not the chosen row "
+                              f"{chosen[0]['name']} of sizing/{cell}.csv")
+    for name, row in committed.items():
+        found.append(from_row(name.rsplit("_p", 1)[0], row))
+
+    sweep(found, out, workers, progress)
+    lines, misses = [], []
+    for candidate in found:
+        row = committed[candidate.name]
+        wrong = compare(candidate, row)
+        misses += wrong
+        state = "refused, as committed" if not candidate.drawable else ("matches" if not wrong else "MISSES")
+        lines.append(f"{candidate.name:<24} {state} its row")
+
+    top = liberty.read(Path("build/lib") / f"{catalogue.LIBRARY}__{DELAY_CORNER}.lib")
+    lines.append(f"{'cell':<18} {'delay ps':>9} {'Liberty':>9} {'energy fJ':>10} {'Liberty':>9}")
+    for cell in CELLS:
+        entry = catalogue.get(cell)
+        row = next(row for row in tables[cell].values() if row["chosen"])
+        delay, energy = liberty_figures(top, entry, vdd=spice.corner(DELAY_CORNER).vdd)
+        lines.append(f"{entry.name:<18} {row['delay_ps']:>9.1f} {delay:>9.1f} {row['energy_fj']:>10.1f} {energy:>9.1f}")
+        for what, sweep_value, library_value, share in (("delay", row["delay_ps"], delay, LIBERTY_DELAY_SHARE),
+                                                        ("energy", row["energy_fj"], energy,
+                                                         LIBERTY_ENERGY_SHARE)):
+            if abs(sweep_value - library_value) > share * abs(library_value):
+                misses.append(f"{entry.name}: swept {what} {sweep_value:.1f} against Liberty "
+                              f"{library_value:.1f}, more than {100 * share:g} percent apart")
+    return lines + [f"miss: {line}" for line in misses], len(misses)
