@@ -302,6 +302,68 @@ def delay_energy(view, index, run, columns, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Noise margin
+# ----------------------------------------------------------------------------
+# The dc bench sweeps one case at a time with every instance in the circuit.
+# Candidates of one cell share their cases, so here each case is swept once
+# for all of them, on one shared source, and the cost grows with the count of
+# candidates instead of its square.
+
+def _sweep_net(index):
+    return f"case{index}_in"
+
+
+def dc_deck(entries, corner, netlists):
+    views = [CellView.of(entry) for entry in entries]
+    cases = [benches.dc_cases(entry) for entry in entries]
+    lines = [f"* sizing dc sweeps at {corner.name}", *spice.model_lines(corner),
+             *[f".include {Path(path).resolve()}" for path in netlists],
+             ".csparam supply={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, first in enumerate(cases[0]):
+        sweep = _sweep_net(index)
+        lines += [f"* {first.describe()}", f"vcase{index} {sweep} 0 0",
+                  f"ecase{index} {sweep}_n 0 vdd {sweep} 1"]
+        probes = []
+        for view, own in zip(views, cases):
+            case = own[index]
+            pins = {case.pin: sweep}
+            if case.pin + "_N" in view.ports:
+                pins[case.pin + "_N"] = f"{sweep}_n"
+            lines.append(benches._instance(view, case, pins))
+            outputs = [benches.output_net(case, port) for port in view.outputs]
+            lines += [f"r{net} vdd {net} {benches.PULL_UP}" for net in outputs]
+            probes += [f"v({net})" for net in outputs]
+        control += [f"dc vcase{index} 0 $&supply {benches.STEP_V}", f"wrdata dc_{index}_up.txt {' '.join(probes)}",
+                    f"dc vcase{index} $&supply 0 -{benches.STEP_V}", f"wrdata dc_{index}_down.txt {' '.join(probes)}",
+                    "destroy all"]
+    control += ["quit", ".endc"]
+    outputs = tuple(f"dc_{index}_{direction}.txt" for index in range(len(cases[0])) for direction in ("up", "down"))
+    return "\n".join(lines + [""] + control + [".end", ""]), outputs
+
+
+def noise_margins(folder, entries, vdd):
+    """{short name: least unity-gain noise margin in percent} from the shared sweeps."""
+    from . import margins
+
+    found = {}
+    for entry in entries:
+        view = CellView.of(entry)
+        least = None
+        for index, case in enumerate(benches.dc_cases(entry)):
+            top = view.output_levels(case.after())
+            nets = [benches.output_net(case, port) for port in view.outputs]
+            for direction in ("up", "down"):
+                inputs, rails = margins.read_sweep(Path(folder) / f"dc_{index}_{direction}.txt", nets, vdd,
+                                                   benches.STEP_V, direction == "up")
+                for port, net in zip(view.outputs, nets):
+                    value = margins.transfer(inputs, rails[net], vdd, bool(top[port])).nm_pct
+                    least = value if least is None else min(least, value)
+        found[entry.short] = least
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Measurement of one group
 # ----------------------------------------------------------------------------
 
@@ -331,21 +393,21 @@ def measure_group(group, folder, extracted):
 
     for name in MARGIN_CORNERS:
         corner = spice.corner(name)
-        for bench, make, read in (("dc", benches.dc_deck, benches.dc_figures),
-                                  ("flip", benches.flip_deck, benches.flip_figures)):
-            outputs = (benches.FLIP_FILE,) if bench == "flip" else tuple(
-                file for entry in entries for case in benches.dc_cases(entry)
-                for file in benches.sweep_files(case).values())
-            job = spice.run(spice.Job(f"sizing {bench} {name} {folder.name}", folder / f"{bench}_{name}",
-                                      benches.with_models(make(entries), corner, netlists), outputs))
-            lines, _ = read(job.folder, corner.vdd, entries)
-            for line in lines:
-                key, value = (part.strip() for part in line.split("="))
-                for entry in entries:
-                    for figure, label in (("nm_pct", "_nm_pct"), ("flip_pct", "_margin_pct")):
-                        if key == entry.short + label:
-                            old = figures[entry.short].get(figure)
-                            figures[entry.short][figure] = float(value) if old is None else min(old, float(value))
+        deck, outputs = dc_deck(entries, corner, netlists)
+        job = spice.run(spice.Job(f"sizing dc {name} {folder.name}", folder / f"dc_{name}", deck, outputs))
+        for short, value in noise_margins(job.folder, entries, corner.vdd).items():
+            old = figures[short].get("nm_pct")
+            figures[short]["nm_pct"] = value if old is None else min(old, value)
+
+        job = spice.run(spice.Job(f"sizing flip {name} {folder.name}", folder / f"flip_{name}",
+                                  benches.with_models(benches.flip_deck(entries), corner, netlists),
+                                  (benches.FLIP_FILE,)))
+        lines, _ = benches.flip_figures(job.folder, corner.vdd, entries)
+        for line in lines:
+            key, value = (part.strip() for part in line.split("="))
+            short = key[:-len("_margin_pct")]
+            old = figures[short].get("flip_pct")
+            figures[short]["flip_pct"] = float(value) if old is None else min(old, float(value))
     return figures
 
 
