@@ -19,7 +19,7 @@ import shutil
 import subprocess
 import tomllib
 from collections import defaultdict
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +40,10 @@ SLEW_NS = 0.5
 LOAD_FF = 10.0
 CANDIDATE_BUDGET_S = 10.0
 MATCH_SHARE = 0.02      # a re-simulated point must match its committed row within this share
+# The shared dc sweep of a group costs the square of its size, because every
+# latch in the circuit has its own hard switching point, and each deck loads
+# the models once, which a small group repeats more often.
+GROUP_SIZE = 8
 CONFIG = "uxel5v_sizing.toml"
 
 COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
@@ -346,20 +350,21 @@ def noise_margins(folder, entries, vdd):
     """{short name: least unity-gain noise margin in percent} from the shared sweeps."""
     from . import margins
 
+    views = [CellView.of(entry) for entry in entries]
+    cases = [benches.dc_cases(entry) for entry in entries]
     found = {}
-    for entry in entries:
-        view = CellView.of(entry)
-        least = None
-        for index, case in enumerate(benches.dc_cases(entry)):
-            top = view.output_levels(case.after())
-            nets = [benches.output_net(case, port) for port in view.outputs]
-            for direction in ("up", "down"):
-                inputs, rails = margins.read_sweep(Path(folder) / f"dc_{index}_{direction}.txt", nets, vdd,
-                                                   benches.STEP_V, direction == "up")
-                for port, net in zip(view.outputs, nets):
-                    value = margins.transfer(inputs, rails[net], vdd, bool(top[port])).nm_pct
-                    least = value if least is None else min(least, value)
-        found[entry.short] = least
+    for index in range(len(cases[0])):
+        nets = [benches.output_net(own[index], port) for view, own in zip(views, cases) for port in view.outputs]
+        for direction in ("up", "down"):
+            inputs, rails = margins.read_sweep(Path(folder) / f"dc_{index}_{direction}.txt", nets, vdd,
+                                               benches.STEP_V, direction == "up")
+            for entry, view, own in zip(entries, views, cases):
+                top = view.output_levels(own[index].after())
+                for port in view.outputs:
+                    curve = margins.transfer(inputs, rails[benches.output_net(own[index], port)], vdd,
+                                             bool(top[port]))
+                    least = found.get(entry.short)
+                    found[entry.short] = curve.nm_pct if least is None else min(least, curve.nm_pct)
     return found
 
 
@@ -587,18 +592,17 @@ def commit_of(root="."):
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
-def groups(found, workers):
-    """Drawable candidates dealt into groups of one cell each, about workers in all."""
+def groups(found, size=GROUP_SIZE):
+    """Drawable candidates of one cell each, dealt into groups of at most size."""
     by_cell = {}
     for candidate in found:
         if candidate.drawable:
             by_cell.setdefault(candidate.cell, []).append(candidate)
-    total = sum(len(members) for members in by_cell.values())
     parts = []
     for members in by_cell.values():
-        count = max(1, round(workers * len(members) / total)) if total else 1
-        size = math.ceil(len(members) / count)
-        parts += [members[start:start + size] for start in range(0, len(members), size)]
+        count = math.ceil(len(members) / size)
+        step = math.ceil(len(members) / count)
+        parts += [members[start:start + step] for start in range(0, len(members), step)]
     return parts
 
 
@@ -612,16 +616,16 @@ def sweep(found, folder, workers, progress=print):
     refused = sum(1 for candidate in found if not candidate.drawable)
     progress(f"drawn {len(found) - refused} of {len(found)} candidates, refused so far {refused}")
     extract(found, folder)
-    parts = groups(found, workers)
+    parts = groups(found)
     done = 0
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(parts)))) as pool:
-        futures = [pool.submit(measure_group, part, folder / f"group{index}", folder)
-                   for index, part in enumerate(parts)]
-        for part, future in zip(parts, futures):
+        futures = {pool.submit(measure_group, part, folder / f"group{index}", folder): part
+                   for index, part in enumerate(parts)}
+        for future in as_completed(futures):
             figures = future.result()
-            for candidate in part:
+            for candidate in futures[future]:
                 candidate.figures = figures[candidate.name]
-            done += len(part)
+            done += len(futures[future])
             progress(f"measured {done} of {len(found) - refused} drawn candidates, refused {refused}")
     return found
 
