@@ -38,7 +38,6 @@ DELAY_CORNER = "tt_025C_5v00"
 MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
 SLEW_NS = 0.5
 LOAD_FF = 10.0
-CANDIDATE_BUDGET_S = 10.0
 MATCH_SHARE = 0.02      # a re-simulated point must match its committed row within this share
 # The shared dc sweep of a group costs the square of its size, because every
 # latch in the circuit has its own hard switching point, and each deck loads
@@ -649,11 +648,11 @@ def run_sweep(cell, out, table_folder, command):
     if cell not in CELLS:
         raise SizingError(f"{cell} is not swept (swept cells: {', '.join(CELLS)})")
     found = candidates(cell)
+    commit = commit_of()
     started = os.times()
     sweep(found, Path(out) / cell, workers_from_environment())
     finished = os.times()
     rows = flag(found, cell)
-    commit = commit_of()
     table = Path(table_folder) / f"{cell}.csv"
     write_table(rows, table, command, commit)
     plot(rows, table.with_suffix(".png"), cell)

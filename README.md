@@ -30,10 +30,13 @@ which builds the library, extracts every logic cell with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
 the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
 lef and abutment on them (`make variants`), places and routes the commutation
-decoder block (`make block`) and then runs the sign-off,
+decoder block (`make block`), re-runs the sizing loop on its fixed CI list
+and on every chosen point (`make sizing-check`) and then runs the sign-off,
 `signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
+`make pareto CELL=NAME` sweeps one cell's tree-to-load ratios and writes
+sizing/NAME.csv and sizing/NAME.png (`JOBS=N` sets the workers).
 `make block` runs block/flow.tcl in OpenROAD on block/commutation.v, streams
 the routed DEF with the cells' GDS into build/block/final.gds with KLayout
 (block/stream.py), prints the block's area, utilisation and worst delay, and
@@ -67,7 +70,7 @@ The tools below are used where they are installed.
 | Icarus Verilog | the block's function test over all 32 input states     |
 | ngspice       | characterisation, the bench tests, and called by signoff |
 | OpenSTA (sta) | the complement-rail timing test                         |
-| Python 3.11   | the generator, with gdstk and numpy (pinned in pyproject.toml) |
+| Python 3.11   | the generator, with gdstk, numpy and matplotlib (pinned in pyproject.toml) |
 
 The PDK is read from $PDK_ROOT (sky130A). The block flow reads the sky130hd
 technology LEF, layer map and extraction rules from the OpenROAD flow
@@ -79,11 +82,12 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, gridrange |
+| uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange |
 | magic/                    | extract.tcl, the reference extraction script   |
 | block/                    | commutation.v, the block netlist; flow.tcl and stream.py, its flow |
 | benches/                  | dc, flip and skew bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
+| sizing/                   | Pareto tables and plots of the sizing loop, each naming its command and commit |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
 | tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/faults/ the planted fault patches |
 | doc/                      | datasheet.rst, design_review.rst               |
