@@ -183,12 +183,9 @@ def probes(view):
     return ["time"] + volts + amps
 
 
-def deck(view, corner, netlist, runs):
-    lines = [f"* {view.name} at {corner.name}, characterisation", *spice.model_lines(corner),
-             f".include {Path(netlist).resolve()}",
-             f".param t1={START_NS}n ramp=1n half=10n cl=1f",
-             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in view.inputs],
-             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+def input_sources(view):
+    """A source for each input port: a true pin moves from s_NAME to e_NAME and back, its complement the other way."""
+    lines = []
     for port in view.input_ports():
         name, inverted = view.driven_by(port)
         start, end = f"s_{name.lower()}", f"e_{name.lower()}"
@@ -197,6 +194,16 @@ def deck(view, corner, netlist, runs):
         level_0, level_1 = f"{{{start}*vdd}}", f"{{{end}*vdd}}"
         lines.append(f"{_source(port)} {_node(port)} 0 pwl(0 {level_0} {{t1}} {level_0} {{t1+ramp}} {level_1} "
                      f"{{t1+half}} {level_1} {{t1+half+ramp}} {level_0})")
+    return lines
+
+
+def deck(view, corner, netlist, runs):
+    lines = [f"* {view.name} at {corner.name}, characterisation", *spice.model_lines(corner),
+             f".include {Path(netlist).resolve()}",
+             f".param t1={START_NS}n ramp=1n half=10n cl=1f",
+             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in view.inputs],
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += input_sources(view)
     lines.append(f"xdut {' '.join(_node(port) for port in view.ports)} {view.name}")
     for output in view.outputs:
         lines.append(f"c{_node(output)} {_node(output)} 0 {{cl}}")

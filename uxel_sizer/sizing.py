@@ -247,14 +247,7 @@ def delay_deck(views, corner, netlists):
              *[f".include {Path(path).resolve()}" for path in netlists],
              f".param t1={characterise.START_NS}n ramp=1n half=10n cl={LOAD_FF:g}f",
              *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in first.inputs], "vvss vss 0 0"]
-    for port in first.input_ports():
-        name, inverted = first.driven_by(port)
-        start, end = f"s_{name.lower()}", f"e_{name.lower()}"
-        if inverted:
-            start, end = f"(1-{start})", f"(1-{end})"
-        low, high = f"{{{start}*vdd}}", f"{{{end}*vdd}}"
-        lines.append(f"v{port.lower()} {port.lower()} 0 pwl(0 {low} {{t1}} {low} {{t1+ramp}} {high} "
-                     f"{{t1+half}} {high} {{t1+half+ramp}} {low})")
+    lines += characterise.input_sources(first)
     for index, view in enumerate(views):
         nets = []
         for port in view.ports:
