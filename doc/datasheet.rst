@@ -201,7 +201,7 @@ violation.
 -------------
 
 The first release holds the cells below. Areas and wiring capacitance are those
-that signoff measured in the run named in section 8 (figures CELL.area_um2 and
+that signoff measured in the run named in section 9 (figures CELL.area_um2 and
 CELL.wiring_fF). The budget is the locked area goal, in sites.
 
 .. list-table::
@@ -900,7 +900,7 @@ rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
 10 percent, and gates nothing. The figures below come from the run named in
-section 8.
+section 9.
 
 .. list-table::
    :header-rows: 1
@@ -1350,12 +1350,223 @@ The block holds the cells below.
      - 392
      - filler
 
-signoff's routed check passed on this block in the run named in section 8:
+signoff's routed check passed on this block in the run named in section 9:
 every row cell is used as now drawn, and Magic's and KLayout's DRC and LVS of
 final.gds found no fault. That check does not judge the block's timing,
 antennas or density.
 
-8 Sign-off status
+8 Sizing loop
+=============
+
+8.1 Method
+----------
+
+The sizing loop sizes the two pull-down trees of each DCVSL cell against its
+cross-coupled load. For one cell it sweeps the load width Wp of both load
+PMOS (L = 0.5 um) and, for each tree, the ratio r = Wn / Wp of its unit width
+to the load. A device in a stack of depth k is drawn k times Wn, rounded to
+0.005 um, in fingers where it is over its band. The output inverters and the
+converters' input inverter keep their catalogue sizes, because they set the
+drive strength and not the latch. Each candidate is a cell of its own name
+(and2_1_p048_t150_c100 has Wp = 0.48 um and ratios 1.50 and 1.00), drawn by
+the generator, extracted by ``signoff extract`` from a configuration written
+beside it under build/sizing/, and measured after extraction by the
+characterisation engine and the bench decks.
+
+The grid has Wp in 0.48, 0.55, 0.65, 0.80, 1.00 and 1.20 um and r in 0.75,
+1.0, 1.25, 1.5, 1.75 and 2.0 for each tree, 216 candidates a cell. For every
+Wp the sweep adds the ratios in steps of 0.125 that keep every NMOS device
+between 0.42 um and the band, where an extra finger would cost two sites. Where
+no such ratio exists for a tree the narrowest unit width that keeps its devices
+inside the band is taken, which for the true tree of ao21_1 is 0.42 um (its
+devices sit at depths one and two). A candidate with a device under 0.42 um,
+or one that the generator refuses, stays in the table with the message and no
+figures. The placer refuses a cell wider than 56 sites, the widest that fits
+between the taps of a routed block.
+
+The figures of each candidate are defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Figure
+     - Condition
+     - Definition
+   * - delay
+     - tt_025C_5v00, 0.5 ns input slew, 10 fF on each output
+     - the worst delay over every input, both edges and every side state
+   * - energy
+     - same
+     - supply energy of one full input cycle, the loads' charge included, for the costliest input and side state
+   * - area
+     -
+     - the cell outline
+   * - flip margin
+     - fs_025C_4v50 and sf_025C_4v50
+     - as the flip bench, worst path and corner
+   * - noise margin
+     - fs_025C_4v50 and sf_025C_4v50
+     - as the dc bench, worst rail, direction and corner
+
+A candidate is feasible when both margins meet the specification's limits
+(20 and 25 percent). One over the cell's area goal is kept and flagged. The
+Pareto set holds the feasible candidates within the goal that no other such
+candidate beats in delay, energy and area at once, and the chosen point is
+the one with the least product of area and delay, the least energy breaking a
+tie. Each worker measures up to eight candidates of one cell side by side in
+one circuit, loading the models once a deck. The dc sweep of the noise margin
+drives all of them from one source a case, because the bench's own deck sweeps
+one instance at a time and its cost grows with the square of the count.
+
+8.2 Results
+-----------
+
+Each table below names the run behind it. The first gives the candidates of
+each sweep and the count that passed each filter, from the tables in sizing/
+(the first line of each names the command and commit that wrote it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 10 12 12 12
+
+   * - Cell
+     - Commit
+     - Candidates
+     - Drawn
+     - Feasible
+     - Over goal
+     - Pareto set
+   * - dbuf_1
+     - 3e8deec+changes
+     - 336
+     - 314
+     - 311
+     - 164
+     - 8
+   * - and2_1
+     - bb09eec
+     - 291
+     - 279
+     - 277
+     - 197
+     - 6
+   * - s2d_1
+     - 47afa0c
+     - 336
+     - 314
+     - 314
+     - 104
+     - 28
+   * - d2s_1
+     - 20f3982
+     - 336
+     - 314
+     - 311
+     - 164
+     - 10
+
+The fingers column of a table counts the drawn devices of the true tree, the
+complement tree and one load (t2 c2 p1 is and2_1 with no device in fingers).
+The table of dbuf_1 names commit 3e8deec with changes, which were the
+Makefile's check target and two README paragraphs of the next commit, and
+which the sweep does not read.
+
+The chosen point of each table is given below. Its sizes are not yet in the
+catalogue, whose cells keep their present sizes until all five cells have
+their tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 12 12 12 12
+
+   * - Chosen point
+     - Sites
+     - Wn true / complement (um)
+     - Delay (ps)
+     - Energy (fJ)
+     - Flip (%)
+     - Noise (%)
+   * - dbuf_1_p055_t150_c150
+     - 12
+     - 0.825 / 0.825
+     - 365.5
+     - 1588.6
+     - 44.24
+     - 40.83
+   * - and2_1_p048_t088_c150
+     - 16
+     - 0.42 / 0.72
+     - 443.0
+     - 1624.9
+     - 41.99
+     - 38.53
+   * - s2d_1_p080_t100_c175
+     - 16
+     - 0.8 / 1.4
+     - 413.0
+     - 1924.4
+     - 43.75
+     - 43.41
+   * - d2s_1_p048_t125_c175
+     - 10
+     - 0.6 / 0.84
+     - 325.5
+     - 1096.0
+     - 43.95
+     - 44.85
+
+The cost of each sweep, as ``make pareto`` printed it, is given below. The
+core-seconds include the model loads, five decks for each group of up to
+eight candidates at about 10 s a load, which is about 6 s a candidate. The
+budget of 10 s a candidate on one core once the models are loaded is missed
+by dbuf_1, and2_1 and s2d_1, and d2s_1 lies at about its edge. The
+noise-margin sweeps and the flip searches at two corners cost the most, and
+and2_1, whose two inputs double the cases, costs four times dbuf_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Cell
+     - Commit
+     - Core-minutes
+     - Core-seconds a drawn candidate
+     - Wall (s)
+     - Workers
+   * - dbuf_1
+     - 3e8deec+changes
+     - 109.0
+     - 20.8
+     - 923
+     - 8
+   * - and2_1
+     - bb09eec
+     - 392.6
+     - 84.4
+     - 3395
+     - 8
+   * - s2d_1
+     - 47afa0c
+     - 130.6
+     - 24.9
+     - 1144
+     - 8
+   * - d2s_1
+     - 20f3982
+     - 86.0
+     - 16.4
+     - 734
+     - 8
+
+The table of ao21_1 is not there yet. Its sweep was stopped before it ended,
+and with three inputs and five dc cases a candidate it costs more than the
+sweep of and2_1 with two inputs and two cases. The sizes chosen from the tables, their views, the CI sweep
+and re-simulation in ``make check`` and the pulldown_shrunk fault at -100
+percent come with it, and stand in signoff/pending.
+
+
+9 Sign-off status
 =================
 
 The figures in this datasheet come from the run below.

@@ -143,7 +143,12 @@ after the first cells.
        loads the models once per corner.
      - Characterisation loads the models once per cell and corner, and its
        core-minutes per corner are printed in CI by ``make library``. The
-       four-candidate sizing test comes with the sizing loop.
+       sizing tables are committed results that name their run, and a sweep
+       loads the models once a deck for each group of up to eight candidates.
+       The CI sweep (``make sizing-check``) exists but is not yet part of
+       ``make check``, because the chosen points are not all there. The
+       measured cost, 16 to 84 core-seconds a candidate, misses the
+       candidate budget (datasheet section 8.2).
    * - R10
      - The faults patch Python sources, but with no build step the copy keeps
        its old GDS and nothing fails. With ``make library`` as the build,
@@ -351,8 +356,9 @@ its release step.
      - The sizing grid starts at Wp = 0.48 um, the narrowest PMOS the
        template can contact, and a refused candidate keeps its message.
      - The topology refuses a PMOS under 0.48 um with that reason
-       (``tests/test_topology.py``). The sizing grid is not built yet
-       (release step 7).
+       (``tests/test_topology.py``). The sizing grid starts at Wp = 0.48 um,
+       and the tables in sizing/ keep every refused candidate with its
+       message.
    * - R21
      - Inside the area goals the fixed grid has no candidate for and2_1 and
        ao21_1, and the topology refused unit widths under 0.42 um even where
@@ -361,8 +367,9 @@ its release step.
      - Each sweep adds the ratios in steps of 0.125 that keep the cell's
        width, and the minimum width applies to drawn devices.
      - The minimum width is checked on every drawn device, and a stacked tree
-       at a unit width of 0.36 um builds (``tests/test_topology.py``). The
-       band-keeping ratios come with the sizing loop (release step 7).
+       at a unit width of 0.36 um builds (``tests/test_topology.py``). Each
+       sweep adds the band-keeping ratios, whose values for and2_1 and ao21_1
+       ``tests/test_sizing.py`` holds.
    * - R22
      - A fingered series stack puts its inner node in several diffusion
        columns that each need a contact, and 39 of ao21_1's candidates stop

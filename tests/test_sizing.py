@@ -211,3 +211,41 @@ def test_limits_come_from_the_locked_specification():
 def test_a_cell_without_limits_fails():
     with pytest.raises(SizingError, match="nokit_1"):
         sizing.limits("nokit_1")
+
+
+# ----------------------------------------------------------------------------
+# Liberty figures
+# ----------------------------------------------------------------------------
+# dbuf_1 at 0.5 ns and 10 fF: the worst of its four delays, and for its one
+# input the internal energy of both edges on both rails plus the charge of the
+# two 10 fF loads, 2 x 10 fF x (5 V)^2 = 0.5 pJ.
+
+def test_liberty_figures_of_dbuf_by_hand():
+    from conftest import ROOT
+    from uxel_sizer import liberty, measure
+
+    top = liberty.read(ROOT / "lib" / "uxel5v__tt_025C_5v00.lib")
+    entry = catalogue.get("dbuf_1")
+    delays, internal = [], 0.0
+    for output in ("Y", "Y_N"):
+        slews, loads, tables = liberty.timing_tables(top, entry.name, output, "A")
+        delays += [measure.interpolate(slews, loads, tables[kind], 0.5, 0.01) for kind in ("cell_rise", "cell_fall")]
+        power = [group for group in top.one("cell", entry.name).one("pin", output).all("internal_power")
+                 if group.attributes.get("related_pin") == "A"][0]
+        for kind in ("rise_power", "fall_power"):
+            rows = [[float(value) for value in row.split(",")] for row in power.one(kind).attributes["values"]]
+            internal += measure.interpolate(slews, loads, rows, 0.5, 0.01)
+    delay_ps, energy_fj = sizing.liberty_figures(top, entry)
+    assert delay_ps == pytest.approx(1000 * max(delays))
+    assert energy_fj == pytest.approx(1000 * internal + 500.0)
+
+
+def test_liberty_without_an_energy_group_fails():
+    from conftest import ROOT
+    from uxel_sizer import liberty
+
+    top = liberty.read(ROOT / "lib" / "uxel5v__tt_025C_5v00.lib")
+    pin = top.one("cell", "uxel5v__dbuf_1").one("pin", "Y")
+    pin.groups = [group for group in pin.groups if group.kind != "internal_power"]
+    with pytest.raises(SizingError, match="0 internal_power groups from A"):
+        sizing.liberty_figures(top, catalogue.get("dbuf_1"))
