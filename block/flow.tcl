@@ -194,22 +194,17 @@ close $report
 
 # Summary: cells of each kind, area and worst input-to-output delay
 set counts [dict create]
-set placed_area 0.0
+set logic_area 0.0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     dict incr counts [$master getName]
-    set placed_area [expr {$placed_area + [$master getWidth] * [$master getHeight] / 1e6}]
+    if {[$master getName] ni {uxel5v__fill_1 uxel5v__tap_1}} {
+        set logic_area [expr {$logic_area + [$master getWidth] * [$master getHeight] / 1e6}]
+    }
 }
 set die [$block getDieArea]
 set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / 1e6}]
-set logic_area [expr {$placed_area}]
-foreach master {uxel5v__fill_1 uxel5v__tap_1} {
-    if {[dict exists $counts $master]} {
-        set master_area [expr {[[[ord::get_db] findMaster $master] getWidth] * $row_height * 1e-3}]
-        set logic_area [expr {$logic_area - [dict get $counts $master] * $master_area}]
-    }
-}
 set worst [lindex [find_timing_paths -unconstrained -from [all_inputs] -to [all_outputs] \
     -group_path_count 1] 0]
 if {$worst eq ""} {

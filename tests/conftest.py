@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def hand_placement(name):
-    """(nmos, pmos) that the first release wrote by hand for one cell."""
+    """(nmos, pmos) of the first release's written placement of one cell."""
     rows = {}
     for line in (CASES / "hand_placements.txt").read_text().splitlines():
         if line.startswith("#") or not line.strip():

@@ -147,24 +147,19 @@ def outside(folder, *lines):
     return count
 
 
-@pytest.mark.parametrize("line", [
-    "slew u1/A uxel5v__dbuf_1 5.001 port",
-    "slew u1/A uxel5v__dbuf_1 0.049 port",
-    "load u1/Y uxel5v__dbuf_1 200.1",
-    "load u1/Y uxel5v__dbuf_1 0.99",
+# A value just past each end of each range fails, a value at each end passes.
+@pytest.mark.parametrize("line, count", [
+    ("slew u1/A uxel5v__dbuf_1 5.001 port", 1),
+    ("slew u1/A uxel5v__dbuf_1 0.049 port", 1),
+    ("load u1/Y uxel5v__dbuf_1 200.1", 1),
+    ("load u1/Y uxel5v__dbuf_1 0.99", 1),
+    ("slew u1/A uxel5v__dbuf_1 5.0 port", 0),
+    ("slew u1/A uxel5v__dbuf_1 0.05 port", 0),
+    ("load u1/Y uxel5v__dbuf_1 200", 0),
+    ("load u1/Y uxel5v__dbuf_1 1.0", 0),
 ])
-def test_value_just_past_an_end_fails(tmp_path, line):
-    assert outside(tmp_path, line) == 1
-
-
-@pytest.mark.parametrize("line", [
-    "slew u1/A uxel5v__dbuf_1 5.0 port",
-    "slew u1/A uxel5v__dbuf_1 0.05 port",
-    "load u1/Y uxel5v__dbuf_1 200",
-    "load u1/Y uxel5v__dbuf_1 1.0",
-])
-def test_value_at_an_end_passes(tmp_path, line):
-    assert outside(tmp_path, line) == 0
+def test_value_against_the_ends_of_its_range(tmp_path, line, count):
+    assert outside(tmp_path, line) == count
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, catalogue, characterise, gridrange, implants, layout, lef, liberty, reference, schematic,
-               sizing, spice, template, variants, verilog)
+from . import (benches, catalogue, characterise, gridrange, layout, lef, liberty, reference, sizing, spice, template,
+               variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -40,13 +40,11 @@ def build(names, out):
     rows = []
     for entry in entries:
         built = layout.build(entry)
-        implant_faults = implants.check(built.shapes.rects, entry.name)
-        if implant_faults:
-            raise SystemExit("implant check failed:\n  " + "\n  ".join(implant_faults))
-        layout.to_gds(built, out / "gds" / f"{entry.name}.gds")
+        try:
+            layout.write_views(entry, built, out)
+        except layout.LayoutError as error:
+            raise SystemExit(str(error)) from None
         _write(out / "gds" / f"{entry.name}.contacts.txt", contacts_report(built))
-        _write(out / "cells" / f"{entry.name}.cdl", schematic.cdl(entry))
-        _write(out / "lef" / f"{entry.name}.lef", lef.macro(built, entry.kind))
         sites = round(built.width / template.TEMPLATE.site_width)
         rows.append((entry.name, sites, entry.budget_sites, built.area, len(built.single_contacts)))
     _write(out / "lef" / f"{template.TEMPLATE.site_name}_site.lef", lef.site())
@@ -154,7 +152,7 @@ def run_pareto(cell, out, tables):
     print(f"{len(rows)} candidates, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
           f"{sum(row['over_goal'] for row in drawn)} over the area goal")
     print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
-          f"candidate, {wall:.0f} s on {sizing.workers_from_environment()} workers")
+          f"candidate, {wall:.0f} s on {spice.workers()} workers")
     print(table)
     print(table.with_suffix(".png"))
 

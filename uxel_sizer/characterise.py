@@ -197,6 +197,20 @@ def input_sources(view):
     return lines
 
 
+def run_lines(view, run, watched):
+    """Control lines of one transient: its parameters, the run and the written waves."""
+    levels = dict(run.state)
+    params = {"ramp": f"{ramp_ns(run.slew_ns):.9g}n", "half": f"{run.half_ns:.9g}n", "cl": f"{run.load_ff:g}f"}
+    for name in view.inputs:
+        start, end = (0, 1) if name == run.pin else (levels[name], levels[name])
+        params[f"s_{name.lower()}"], params[f"e_{name.lower()}"] = start, end
+    step = run.half_ns / POINTS_PER_HALF
+    stop = START_NS + 2 * run.half_ns
+    return [f"* run {run.index}: {run.pin} with {dict(run.state)}, {run.slew_ns} ns, {run.load_ff} fF",
+            *[f"alterparam {key}={value}" for key, value in params.items()],
+            "reset", f"tran {step:.9g}n {stop:.9g}n 0 {step:.9g}n", f"wrdata {run.file} {watched}", "destroy all"]
+
+
 def deck(view, corner, netlist, runs):
     lines = [f"* {view.name} at {corner.name}, characterisation", *spice.model_lines(corner),
              f".include {Path(netlist).resolve()}",
@@ -211,17 +225,7 @@ def deck(view, corner, netlist, runs):
 
     watched = " ".join(probes(view)[1:])
     for run in runs:
-        levels = dict(run.state)
-        params = {"ramp": f"{ramp_ns(run.slew_ns):.9g}n", "half": f"{run.half_ns:.9g}n", "cl": f"{run.load_ff:g}f"}
-        for name in view.inputs:
-            start, end = (0, 1) if name == run.pin else (levels[name], levels[name])
-            params[f"s_{name.lower()}"], params[f"e_{name.lower()}"] = start, end
-        step = run.half_ns / POINTS_PER_HALF
-        stop = START_NS + 2 * run.half_ns
-        lines += [f"* run {run.index}: {run.pin} with {dict(run.state)}, {run.slew_ns} ns, {run.load_ff} fF"]
-        lines += [f"alterparam {key}={value}" for key, value in params.items()]
-        lines += ["reset", f"tran {step:.9g}n {stop:.9g}n 0 {step:.9g}n", f"wrdata {run.file} {watched}",
-                  "destroy all"]
+        lines += run_lines(view, run, watched)
 
     for index, levels in enumerate(static_states(view)):
         lines += [f"* leakage state {index}: {levels}"]

@@ -110,10 +110,10 @@ def _arcs(top, cell):
     return found
 
 
-def ranges(top, cell, kind, pin_name):
-    """(low, high) in ns or fF of one pin, or None where no arc uses it."""
+def ranges(arcs, kind, pin_name):
+    """(low, high) in ns or fF of one pin among its cell's arcs, or None where no arc uses it."""
     values = []
-    for output, related, slews, loads in _arcs(top, cell):
+    for output, related, slews, loads in arcs:
         if kind == "slew" and related == pin_name:
             values += slews
         elif kind == "load" and output == pin_name:
@@ -153,22 +153,24 @@ def check(pins, top):
     """(findings worst first, constant pins) of every pin against its range."""
     constant = _constant_drivers(top)
     cells = {cell.args[0] for cell in top.all("cell")}
-    findings, skipped = [], []
+    findings, on_constant_nets, arcs = [], [], {}
     for pin in pins:
         if pin.cell not in cells:
             raise GridError(f"{pin.pin}: cell {pin.cell} is not in the Liberty")
         if pin.kind == "slew" and pin.driver != "port" and pin.driver not in cells:
             raise GridError(f"{pin.pin}: driver cell {pin.driver} is not in the Liberty")
         if pin.cell in constant or (pin.kind == "slew" and pin.driver in constant):
-            skipped.append(pin)
+            on_constant_nets.append(pin)
             continue
-        bounds = ranges(top, pin.cell, pin.kind, pin.pin.rsplit("/", 1)[-1])
+        if pin.cell not in arcs:
+            arcs[pin.cell] = _arcs(top, pin.cell)
+        bounds = ranges(arcs[pin.cell], pin.kind, pin.pin.rsplit("/", 1)[-1])
         if bounds is None:
             raise GridError(f"{pin.pin}: {pin.cell} has no timing arc that uses this pin")
         low, high = bounds
         findings.append(Finding(pin, low, high, _factor(pin.value, low, high)))
     findings.sort(key=lambda finding: -finding.factor)
-    return findings, skipped
+    return findings, on_constant_nets
 
 
 def run(report, liberty_path):
@@ -177,7 +179,7 @@ def run(report, liberty_path):
     top = liberty.read(liberty_path)
     if top.args and corner not in top.args[0]:
         raise GridError(f"{report} is for {corner}, the Liberty is {top.args[0]}")
-    findings, skipped = check(pins, top)
+    findings, on_constant_nets = check(pins, top)
     outside = [finding for finding in findings if not finding.inside]
     lines = [f"grid range of {report} against {liberty_path}",
              f"{'pin':<16} {'cell':<16} {'kind':<5} {'value':>9} {'low':>8} {'high':>8}  result"]
@@ -186,10 +188,10 @@ def run(report, liberty_path):
         result = "ok" if finding.inside else f"OUTSIDE x{finding.factor:.3g}"
         lines.append(f"{pin.pin:<16} {pin.cell:<16} {pin.kind:<5} {pin.value:>9.4g} "
                      f"{finding.low:>8.4g} {finding.high:>8.4g}  {result}")
-    for pin in skipped:
+    for pin in on_constant_nets:
         lines.append(f"{pin.pin:<16} {pin.cell:<16} {pin.kind:<5} {pin.value:>9.4g} "
                      f"{'':>8} {'':>8}  constant net, not judged")
     judged = len(findings)
     lines.append(f"{judged - len(outside)} of {judged} pins inside the grid, "
-                 f"{len(skipped)} on constant nets not judged")
+                 f"{len(on_constant_nets)} on constant nets not judged")
     return lines, len(outside)

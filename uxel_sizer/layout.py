@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import placement, primitives, router as grid_router
+from . import implants, lef, placement, primitives, router as grid_router, schematic
 from .primitives import LAYERS, Shapes, contact_row, contact_rows_in, fingered_fet, gate_pitch
 from .rules import LI1_MIN_AREA, MET1_MIN_AREA, drawn
 from .template import TEMPLATE
@@ -530,6 +530,19 @@ def to_gds(layout, path):
         cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path), timestamp=_EPOCH)
+
+
+def write_views(entry, built, out):
+    """GDS, CDL and LEF of one cell under out/, after the drawn-implant check."""
+    faults = implants.check(built.shapes.rects, entry.name)
+    if faults:
+        raise LayoutError("implant check failed:\n  " + "\n  ".join(faults))
+    out = Path(out)
+    to_gds(built, out / "gds" / f"{entry.name}.gds")
+    for folder, name, text in (("cells", f"{entry.name}.cdl", schematic.cdl(entry)),
+                               ("lef", f"{entry.name}.lef", lef.macro(built, entry.kind))):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+        (out / folder / name).write_text(text)
 
 
 def build(entry):

@@ -235,10 +235,8 @@ def _paired_loads(runs):
             if run[index] != "VDD":
                 continue
             pair = {run[index - 1], run[index + 1]}
-            for edge in pair:
-                partner = (pair - {edge}) or {edge}
-                if edge in wanted and any(other.role == "output" and other.gate == edge.gate
-                                          for other in partner):
+            for edge in pair & wanted:
+                if any(other.role == "output" and other.gate == edge.gate for other in pair - {edge}):
                     wanted.discard(edge)
     return not wanted
 
@@ -354,7 +352,7 @@ def candidates(topology, count=PLACEMENTS):
             raise PlacementError(f"{topology.cell}: net {net} has no device")
 
     outputs = [port for port in topology.ports if port in ("Y", "Y_N")]
-    inverters = {device.role for device in topology.devices} & {"output"}
+    inverters = any(device.role == "output" for device in topology.devices)
     start, end = _ends(outputs) if inverters else (None, None)
 
     # Each row may take one run more than its fewest, which leaves a gap for a

@@ -321,16 +321,19 @@ def _check_devices(cell, devices):
                              f"is under {MIN_PMOS_WIDTH} um: {PMOS_REASON}")
 
 
+def _share(width, count):
+    """One of count equal fingers of width, on the 5 nm grid."""
+    return round(round(width / count / GRID) * GRID, 3)
+
+
 def fingers(width, band):
     """(count, finger width): the fewest equal fingers of at most band, on the 5 nm grid."""
     if width <= 0:
         raise ValueError(f"width {width} um is not positive")
     count = max(1, -int(-round(width / band, 9) // 1))
-    finger = round(round(width / count / GRID) * GRID, 3)
-    while finger > band + 1e-9:
+    while _share(width, count) > band + 1e-9:
         count += 1
-        finger = round(round(width / count / GRID) * GRID, 3)
-    return count, finger
+    return count, _share(width, count)
 
 
 def _split(device, band):
@@ -423,7 +426,7 @@ def _tree_devices(label, root, top, size, role, counter):
             if copies == 1:
                 devices.append(Device(name, NFET, upper, gate, lower, "VSS", width, size.l, role))
                 continue
-            finger = round(round(width / copies / GRID) * GRID, 3)
+            finger = _share(width, copies)
             for copy in range(copies):
                 nets = [net if net in (top, "VSS") else f"{net}_{copy}" for net in (upper, lower)]
                 devices.append(Device(f"{name}_{copy}", NFET, nets[0], gate, nets[1], "VSS",
