@@ -82,6 +82,41 @@ def test_fingered_stack_copies_keep_each_inner_node_in_one_column():
     assert tokens.count("A") == 2 and tokens.count("B") == 2
 
 
+def dbuf_nmos_edges():
+    topology = catalogue.get("dbuf_1").topology()
+    return placement._edges([device for device in topology.devices if device.model == NFET])
+
+
+def test_search_just_past_its_step_count_stops():
+    edges = dbuf_nmos_edges()
+    low, high = 1, 100000
+    while low < high:
+        middle = (low + high) // 2
+        if placement._runs(edges, steps=middle).stopped:
+            low = middle + 1
+        else:
+            high = middle
+    whole = placement._runs(edges, steps=low)
+    cut = placement._runs(edges, steps=low - 1)
+    assert whole and not whole.stopped
+    assert cut.stopped and len(cut) <= len(whole)
+
+
+def test_row_search_over_its_step_count_is_refused(monkeypatch):
+    monkeypatch.setattr(placement, "SEARCH_STEPS", 3)
+    with pytest.raises(PlacementError, match="no nmos row .* within 3 search steps"):
+        placement.candidates(catalogue.get("and2_1").topology())
+
+
+def test_many_copied_stacks_are_placed_within_the_step_count():
+    # ao21_1 with five copies of its complement stack: its trails grew
+    # factorially and the search ran for over 20 minutes without the count.
+    entry = catalogue.get("ao21_1")
+    sizes = dataclasses.replace(entry.sizes, wp=1.0, true=Tree(0.75), complement=Tree(2.0))
+    found = placement.candidates(dataclasses.replace(entry, sizes=sizes).topology())
+    assert len(found) == placement.PLACEMENTS
+
+
 # ----------------------------------------------------------------------------
 # Fixed order
 # ----------------------------------------------------------------------------

@@ -32,6 +32,7 @@ from .topology import NFET
 PLACEMENTS = 6          # placements offered to the router, in order
 MAX_SITES = 56          # the widest row cell that fits between a routed block's taps
 ARRANGEMENTS = 2000     # row arrangements enumerated at most, per row and run count
+SEARCH_STEPS = 200000   # trail extensions tried at most, per row and run count
 ROW_CHOICES = 60        # placements of each row paired with the other row's
 EXTRA_COLUMNS = 4       # columns tried beyond the shortest row pair
 
@@ -117,7 +118,12 @@ def _needed(edges):
     return total
 
 
-def _runs(edges, start=None, end=None, extra=0, limit=ARRANGEMENTS):
+class Search(list):
+    """Arrangements found, and whether the step limit ended the search."""
+    stopped = False
+
+
+def _runs(edges, start=None, end=None, extra=0, limit=ARRANGEMENTS, steps=None):
     """Ordered lists of runs covering every edge, with at most extra runs
     more than the fewest.
 
@@ -127,11 +133,19 @@ def _runs(edges, start=None, end=None, extra=0, limit=ARRANGEMENTS):
     """
     remaining = Counter(edges)
     least = _needed(remaining) + extra
-    found = []
+    found = Search()
+    taken = [0]
+    steps = SEARCH_STEPS if steps is None else steps
     nets = sorted({net for edge in edges for net in (edge.left, edge.right)})
 
+    # Many parallel fingers make the trails of a row grow factorially, so the
+    # search is bounded by a count of steps as well as of arrangements.
     def extend(runs, run):
         if len(found) >= limit:
+            return
+        taken[0] += 1
+        if taken[0] > steps:
+            found.stopped = True
             return
         here = run[-1]
         # Fingers of one gate follow each other, so that parallel fingers and
@@ -369,13 +383,16 @@ def candidates(topology, count=PLACEMENTS):
     for row, devices in (("n", nmos), ("p", pmos)):
         other = lengths["p" if row == "n" else "n"]
         extra = min(2, max(1, (other - lengths[row]) // 2))
-        runs = []
+        runs, stopped = [], False
         for more in range(extra + 1):
-            runs += _runs(_edges(devices), start, end, more)
+            search = _runs(_edges(devices), start, end, more)
+            runs += search
+            stopped = stopped or search.stopped
         if row == "p":
             runs = [choice for choice in runs if _paired_loads(choice)]
         if not runs:
-            raise PlacementError(f"{topology.cell}: no {row}mos row meets the end and pairing rules")
+            reason = f" within {SEARCH_STEPS} search steps" if stopped else ""
+            raise PlacementError(f"{topology.cell}: no {row}mos row meets the end and pairing rules{reason}")
         unique = {}
         for choice in runs:
             key = tuple(" ".join(_tokens(run)) for run in choice)
