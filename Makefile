@@ -150,7 +150,7 @@ test: $(VENV)/.installed
 signoff: library block
 	signoff run $(CONFIG)
 
-check: library reference reference-check test variants block signoff
+check: library reference reference-check test variants sizing-check block signoff
 
 clean:
 	rm -rf $(BUILD)

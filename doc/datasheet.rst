@@ -272,9 +272,10 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 0.68
      - none
 
-The sizes below are the starting sizes of the first release. The sizing loop
-will replace them with points chosen from its Pareto tables. Every device of
-the shipped cells has L = 0.5 um.
+The trees and loads of the five DCVSL cells carry the sizes chosen by the
+sizing loop (section 8), each from the table row that the catalogue names.
+The output inverters and the input inverter of s2d_1 keep the sizes of the
+first release. Every device of the shipped cells has L = 0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -287,35 +288,31 @@ the shipped cells has L = 0.5 um.
      - Output P
      - Tree widths
    * - uxel5v__dbuf_1
-     - 0.68 / 0.68
-     - 0.48
+     - 0.825 / 0.825
+     - 0.55
      - 0.68
      - 0.85
-     - A, A_N: 0.68
+     - A, A_N: 0.825
    * - uxel5v__and2_1
-     - 0.42 / 0.42
+     - 0.42 / 0.72
      - 0.48
      - 0.68
      - 0.85
-     - A, B: 0.84 (stack of 2), A_N, B_N: 0.42
+     - A, B: 0.84 (stack of 2), A_N, B_N: 0.72
    * - uxel5v__ao21_1
-     - 0.42 / 0.42
-     - 0.48
-     - 0.68
-     - 0.85
-     - A1, A2: 0.84 (stack of 2), B1: 0.42, A1_N, A2_N, B1_N: 0.84 (stack of 2)
+     - AO21_SIZES
    * - uxel5v__s2d_1
-     - 0.68 / 0.68
-     - 0.48
+     - 0.8 / 1.4
+     - 0.80
      - 0.68
      - 0.85
-     - A, internal A_N: 0.68, input inverter N 0.42, P 0.85
+     - A: 0.8, internal A_N: two fingers of 0.7, input inverter N 0.42, P 0.85
    * - uxel5v__d2s_1
-     - 0.85 / 0.52
+     - 0.6 / 0.84
      - 0.48
      - 0.68
      - 0.85
-     - A: 0.85, A_N: 0.52, no Y_N inverter
+     - A: 0.6, A_N: 0.84, no Y_N inverter
 
 The tie has one NMOS of 0.42 um (Y_N to VSS, gate Y) and one PMOS of 0.48 um
 (Y to VDD, gate Y_N). Both conduct in the only state the pair can hold, and no
@@ -323,13 +320,13 @@ channel joins VDD to VSS, so its leakage is that of its junctions alone.
 
 X_N of d2s_1 carries the output inverter, which X does not. A full dummy
 inverter on X would need 11 device columns a row and 12 sites, against the
-goal of 10, so the two nodes are balanced by sizing instead. The true tree is
-drawn at the widest device that the NMOS band holds (0.85 um) and the
-complement tree at 0.52 um, which gives X and X_N falling edges within
-6.4 percent of each other at every corner (section 6.3). A working-tree build
-before commit 8200817 with the complement tree at 0.68 um gave 19 to 24 percent
-in the same bench. The price is a slower falling output, which waits for X to
-fall before P1 restores X_N.
+goal of 10, so the first release balanced the two nodes by sizing, with the
+true tree at 0.85 um and the complement tree at 0.52 um, and their falling
+edges lay within 6.4 percent of each other at every corner. The sizing loop
+weighs the delay of Y and not that balance, and its chosen point puts the
+wider tree on X, which gives Y a shorter delay (section 8.2) and X and X_N
+falling edges SKEWRANGE percent apart (section 6.3). That misses the
+project's aim of 10 percent, which stands in signoff/pending.
 
 Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
 diffusion columns out to L/2 + 0.195 um, rounded up to 5 nm, so that the
@@ -1157,7 +1154,7 @@ were caught in the run named in section 6.4.
      - make reference CELL=uxel5v__and2_1
      - make reference-check, "port order"
    * - pulldown_shrunk
-     - the true tree of and2_1 at L = 2.5 um, unit width 0.42 um
+     - the true tree of and2_1 at L = 3.2 um, unit width 0.42 um
      - make cell CELL=uxel5v__and2_1
      - spec:and2_1_flip, 7.7 to 18.8 percent over the five corners
    * - ao21_inputs_swapped
@@ -1166,11 +1163,44 @@ were caught in the run named in section 6.4.
      - make cell CELL=uxel5v__ao21_1
      - lvs, the A1 and B1 devices wired differently
 
-The length of pulldown_shrunk was chosen on the extracted cell of the first
-release's hand placement at fs_025C_4v50. L = 1.5 um gave a margin of
-26.7 percent and L = 2.0 um 22.4 percent, both within the limit, and
-L = 2.5 um gave 13.8 percent. On the placer's and2_1, L = 2.5 um gives
-13.6 percent at fs_025C_4v50.
+The length of pulldown_shrunk was calibrated on the extracted and2_1 at the
+sizes chosen from its sizing table (true tree 0.42 um, complement tree
+0.72 um, load 0.48 um). The unit width is already the least that is drawable,
+so only the length was raised, in steps of 0.1 um from 3.0 um. A script
+outside the project built each length with the generator, extracted it with
+``signoff extract`` and ran the flip bench deck at fs_025C_4v50 and
+sf_025C_4v50, on the working tree of commit b50cb78 with the chosen sizes in
+the catalogue. The table below gives the write margin that it printed, -100
+where no rising level up to vdd flips the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - True tree L (um)
+     - fs_025C_4v50 (%)
+     - sf_025C_4v50 (%)
+   * - 0.5
+     - 44.43
+     - 41.99
+   * - 2.0
+     - 21.97
+     - 17.97
+   * - 2.5
+     - 12.89
+     - 12.01
+   * - 3.0
+     - 2.64
+     - -100
+   * - 3.1
+     - 0.68
+     - -100
+   * - 3.2
+     - -100
+     - -100
+
+L = 3.2 um is the shortest length of that series at which the flip bench
+prints -100 at fs_025C_4v50, and the patch draws it.
 tests/test_reference.py runs the port_order build and command on an
 unpatched copy, where the check passes.
 

@@ -66,11 +66,10 @@ after the first cells.
      - fs_025C_4v50 joins the locked corners and the flip rows apply at every
        corner. sf stays because the specification names it, and the sizing
        loop screens the margin at fs.
-     - Exists now for dbuf_1 and and2_1. signoff spec judges their flip
-       rows at all five corners in CI (37.3 percent for and2_1 at
-       fs_025C_4v50, its worst corner), and the pulldown_shrunk fault was
-       calibrated at fs. The sizing loop's screen at fs comes with the
-       sizing loop.
+     - Exists now. signoff spec judges every flip row at all five corners
+       in CI, the pulldown_shrunk fault is calibrated at fs, and the sizing
+       loop takes each candidate's flip and noise margins as the worse of fs
+       and sf (datasheet section 8).
    * - R4
      - Reference extraction of a cell without taps. The floating N-well and
        the substrate become two more ports (10 against the CDL's 8 for
@@ -98,8 +97,8 @@ after the first cells.
      - Exists now. The flip bench prints -100 for a path that does not
        flip at vdd (``tests/test_margins.py``). Its search reads end values
        and has no measure that can fail, so may_fail lists none. The patch
-       keeps the unit width at 0.42 and draws L = 2.5, and signoff faults
-       catches it in CI at all five corners (8.0 to 18.8 percent).
+       keeps the unit width at 0.42 and draws L = 3.2, and signoff faults
+       catches it in CI (see R27).
    * - R6
      - The benches named their figures with the library prefix
        (uxel5v__and2_1_swing_pct) while the locked rows read
@@ -144,11 +143,12 @@ after the first cells.
      - Characterisation loads the models once per cell and corner, and its
        core-minutes per corner are printed in CI by ``make library``. The
        sizing tables are committed results that name their run, and a sweep
-       loads the models once a deck for each group of up to eight candidates.
-       The CI sweep (``make sizing-check``) exists but is not yet part of
-       ``make check``, because the chosen points are not all there. The
-       measured cost, 16 to 84 core-seconds a candidate, misses the
-       candidate budget (datasheet section 8.2).
+       loads the models once a deck for each group of up to eight
+       candidates. ``make check`` runs ``make sizing-check``, which sweeps
+       four dbuf_1 candidates and a refused one and re-simulates the chosen
+       point of every cell. The measured cost of a candidate misses its
+       budget of 10 s, and CI misses its 10 minutes on 8 cores (datasheet
+       section 8.2, signoff/pending).
    * - R10
      - The faults patch Python sources, but with no build step the copy keeps
        its old GDS and nothing fails. With ``make library`` as the build,
@@ -316,10 +316,13 @@ below keeps the test or run that covers it.
      - medium
      - X and X_N are balanced by sizing or a gate load that fits 10 sites,
        or the skew is stated. The goal stays.
-     - Exists now. d2s_1 is drawn in 10 sites and meets its goal, with the
-       true tree at 0.85 um and the complement tree at 0.52 um. The skew
-       bench prints the skew of the two falling internal edges at every
-       corner, 1.5 to 6.4 percent of the slower one.
+     - Exists now, with the skew stated. d2s_1 is drawn in 10 sites and
+       meets its goal at the sizes chosen from its sizing table (true tree
+       0.6 um, complement tree 0.84 um), which weighs the delay of Y and not
+       the internal edges. The skew bench prints the skew of the two falling
+       internal edges at every corner, SKEWRANGE percent of the slower one,
+       against the project's aim of 10 percent (datasheet section 6.3,
+       signoff/pending).
    * - R19
      - port_order patched ``magic/extract.tcl`` but nothing reran Magic in
        the copy, so the check read the clean netlists.
@@ -421,4 +424,7 @@ its release step.
        percent margin, against the target of no flip.
      - medium
      - One target: the flip bench prints -100 at fs_025C_4v50.
-     - Not built yet (release step 7, with the sizing loop).
+     - Exists now. On the sized and2_1 the patch draws the true tree at
+       L = 3.2 um, the shortest length in 0.1 um steps at which the flip
+       bench prints -100 at fs_025C_4v50 (0.7 percent at 3.1 um), and signoff
+       faults catches it in CI (datasheet section 6.6).

@@ -14,6 +14,10 @@ CASES = ROOT / "tests" / "cases"
 
 def hand_placement(name):
     """(nmos, pmos) of the first release's written placement of one cell."""
+    return _hand_rows(name)["nmos"], _hand_rows(name)["pmos"]
+
+
+def _hand_rows(name):
     rows = {}
     for line in (CASES / "hand_placements.txt").read_text().splitlines():
         if line.startswith("#") or not line.strip():
@@ -21,4 +25,23 @@ def hand_placement(name):
         cell, row, columns = line.split(None, 2)
         if cell == name:
             rows[row] = columns
-    return rows["nmos"], rows["pmos"]
+    return rows
+
+
+def first_release(name, **rows):
+    """Catalogue entry with the first release's placement and the sizes it was
+    written for, one row replaced if given."""
+    import dataclasses
+
+    from uxel_sizer import catalogue
+    from uxel_sizer.topology import Tree
+
+    written = _hand_rows(name)
+    entry = catalogue.get(name)
+    if "sizes" in written:
+        widths = dict(pair.split("=") for pair in written["sizes"].split())
+        sizes = dataclasses.replace(entry.sizes, wp=float(widths["wp"]),
+                                    true=Tree(float(widths["true"]), entry.sizes.true.l),
+                                    complement=Tree(float(widths["complement"]), entry.sizes.complement.l))
+        entry = dataclasses.replace(entry, sizes=sizes)
+    return dataclasses.replace(entry, nmos=rows.get("nmos", written["nmos"]), pmos=rows.get("pmos", written["pmos"]))

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from conftest import hand_placement
+from conftest import first_release
 from uxel_sizer import catalogue, layout
 from uxel_sizer.__main__ import contacts_report
 from uxel_sizer.primitives import Shapes, contact_rows_in, fingered_fet
@@ -17,9 +17,8 @@ ROWS = (0.925, 1.295)
 
 
 def written(name):
-    """The cell with the first release's hand placement, which these tests measure."""
-    nmos, pmos = hand_placement(name)
-    return dataclasses.replace(catalogue.get(name), nmos=nmos, pmos=pmos)
+    """The cell with the first release's hand placement and sizes, which these tests measure."""
+    return first_release(name)
 
 
 def with_tree_width(name, wn):

@@ -7,7 +7,7 @@ import dataclasses
 import gdstk
 import pytest
 
-from conftest import hand_placement
+from conftest import first_release, hand_placement
 from uxel_sizer import __main__ as command, catalogue, implants, layout, router
 from uxel_sizer.primitives import Shapes, fingered_fet, gate_pitch
 from uxel_sizer.rules import drawn
@@ -20,9 +20,8 @@ def entry_with(name, **changes):
 
 
 def written(name, **rows):
-    """The cell with the first release's hand placement, one row replaced if given."""
-    nmos, pmos = hand_placement(name)
-    return entry_with(name, nmos=rows.get("nmos", nmos), pmos=rows.get("pmos", pmos))
+    """The cell with the first release's hand placement and sizes, one row replaced if given."""
+    return first_release(name, **rows)
 
 
 # ----------------------------------------------------------------------------

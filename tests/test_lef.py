@@ -47,7 +47,7 @@ def test_macro_class(name, kind):
 
 def test_dbuf_figures_by_hand(dbuf):
     text = lef.macro(dbuf, "dcvsl")
-    assert figure(text, "A", "ANTENNAGATEAREA") == pytest.approx(0.68 * 0.5, abs=1e-3)
+    assert figure(text, "A", "ANTENNAGATEAREA") == pytest.approx(0.825 * 0.5, abs=1e-3)  # true tree, one device
 
     pitch = 0.48                # columns 9 and 10, column_pitch over gate_pitch(0.5) = 0.445
     end = 0.085 + 0.07          # licon.1 / 2 plus drawn licon.5a, beyond end column 10

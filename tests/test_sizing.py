@@ -249,3 +249,84 @@ def test_liberty_without_an_energy_group_fails():
     pin.groups = [group for group in pin.groups if group.kind != "internal_power"]
     with pytest.raises(SizingError, match="0 internal_power groups from A"):
         sizing.liberty_figures(top, catalogue.get("dbuf_1"))
+
+
+# ----------------------------------------------------------------------------
+# Catalogue against the chosen rows
+# ----------------------------------------------------------------------------
+
+def dbuf_tables(monkeypatch):
+    from conftest import ROOT
+
+    monkeypatch.setattr(sizing, "CELLS", ("dbuf_1",))
+    return {"dbuf_1": {row["name"]: row for row in sizing.read_table(ROOT / "sizing" / "dbuf_1.csv")}}
+
+
+def resized(monkeypatch, **changes):
+    entry = dataclasses.replace(catalogue.get("dbuf_1"), **changes)
+    monkeypatch.setitem(catalogue.BY_NAME, entry.name, entry)
+    return entry
+
+
+def test_catalogue_carries_the_chosen_row_of_dbuf(monkeypatch):
+    chosen = sizing.chosen_rows(dbuf_tables(monkeypatch))
+    assert catalogue.get("dbuf_1").sized_from == f"sizing/dbuf_1.csv {chosen['dbuf_1']['name']}"
+
+
+def test_catalogue_sized_from_another_row_fails(monkeypatch):
+    tables = dbuf_tables(monkeypatch)
+    resized(monkeypatch, sized_from="sizing/dbuf_1.csv dbuf_1_p048_t150_c150")
+    with pytest.raises(SizingError, match="not the chosen row"):
+        sizing.chosen_rows(tables)
+
+
+@pytest.mark.parametrize("field", ["wp", "true", "complement"])
+def test_catalogue_sizes_5nm_off_the_chosen_row_fail(monkeypatch, field):
+    tables = dbuf_tables(monkeypatch)
+    sizes = catalogue.get("dbuf_1").sizes
+    value = getattr(sizes, field)
+    value = value + 0.005 if field == "wp" else topology.Tree(round(value.w + 0.005, 3), value.l)
+    resized(monkeypatch, sizes=dataclasses.replace(sizes, **{field: value}))
+    with pytest.raises(SizingError, match="but its row"):
+        sizing.chosen_rows(tables)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_a_table_without_exactly_one_chosen_row_fails(monkeypatch, count):
+    tables = dbuf_tables(monkeypatch)
+    rows = tables["dbuf_1"]
+    for row in rows.values():
+        row["chosen"] = False
+    for row in [row for row in rows.values() if row["pareto"]][:count]:
+        row["chosen"] = True
+    with pytest.raises(SizingError, match=f"marks {count} chosen rows"):
+        sizing.chosen_rows(tables)
+
+
+# ----------------------------------------------------------------------------
+# One stated point
+# ----------------------------------------------------------------------------
+
+def test_point_is_named_by_its_ratios():
+    candidate = sizing.point("dbuf_1", 0.48, 0.68, 0.68)
+    assert candidate.name == "dbuf_1_p048_t142_c142"
+    assert (candidate.wn_true, candidate.wn_complement) == (0.68, 0.68)
+
+
+@pytest.mark.parametrize("widths", [(0.0, 0.68, 0.68), (0.48, -0.42, 0.68), (0.48, 0.68, 0.0)])
+def test_point_with_a_width_not_above_zero_fails(widths):
+    with pytest.raises(SizingError, match="must be positive"):
+        sizing.point("dbuf_1", *widths)
+
+
+def test_point_of_a_cell_without_trees_fails():
+    with pytest.raises(SizingError, match="no pull-down trees"):
+        sizing.point("tie_1", 0.48, 0.42, 0.42)
+
+
+def test_point_command_refuses_a_garbled_width(capsys):
+    from uxel_sizer.__main__ import main
+
+    with pytest.raises(SystemExit):
+        main(["measure", "dbuf_1", "--wp", "0.4x8", "--true", "0.68", "--complement", "0.68"])
+    assert "invalid float value" in capsys.readouterr().err

@@ -157,6 +157,19 @@ def run_pareto(cell, out, tables):
     print(table.with_suffix(".png"))
 
 
+def measure_point(cell, wp, wn_true, wn_complement, out):
+    candidate = sizing.point(cell, wp, wn_true, wn_complement)
+    sizing.sweep([candidate], out / candidate.name, 1)
+    row = sizing.flag([candidate], candidate.cell)[0]
+    if row["message"]:
+        print(f"{candidate.name}: refused, {row['message']}")
+        return 1
+    print(f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  feasible")
+    print(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
+          f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row['feasible'] else 'no'}")
+    return 0
+
+
 def check_sizing(out, tables):
     lines, misses = sizing.ci_check(out, tables)
     print("\n".join(lines))
@@ -194,6 +207,12 @@ def main(argv=None):
     pareto_parser.add_argument("cell")
     pareto_parser.add_argument("--out", default="build/sizing")
     pareto_parser.add_argument("--tables", default="sizing")
+    point_parser = sub.add_parser("measure", help="measure one cell at stated widths as the sizing loop does")
+    point_parser.add_argument("cell")
+    point_parser.add_argument("--wp", type=float, required=True, help="load width in um")
+    point_parser.add_argument("--true", type=float, required=True, help="true tree unit width in um")
+    point_parser.add_argument("--complement", type=float, required=True, help="complement tree unit width in um")
+    point_parser.add_argument("--out", default="build/sizing-point")
     sizing_parser = sub.add_parser("sizing-check", help="CI sweep and re-simulation of the chosen points")
     sizing_parser.add_argument("--out", default="build/sizing-check")
     sizing_parser.add_argument("--tables", default="sizing")
@@ -226,6 +245,8 @@ def main(argv=None):
             return check_reference(args.cells, Path(args.out))
         elif args.command == "pareto":
             run_pareto(args.cell, Path(args.out), Path(args.tables))
+        elif args.command == "measure":
+            return measure_point(args.cell, args.wp, args.true, args.complement, Path(args.out))
         elif args.command == "sizing-check":
             return check_sizing(Path(args.out), Path(args.tables))
         elif args.command == "variants":

@@ -65,14 +65,16 @@ CELLS = [
     Entry(
         "uxel5v__dbuf_1", "dcvsl", 12, "central",
         function="A", inputs=("A",),
-        sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
-                    wp=0.48, wn_out=0.68, wp_out=0.85),
+        sizes=Sizes(true=Tree(0.825), complement=Tree(0.825),
+                    wp=0.55, wn_out=0.68, wp_out=0.85),
+        sized_from="sizing/dbuf_1.csv dbuf_1_p055_t150_c150",
     ),
     Entry(
         "uxel5v__and2_1", "dcvsl", 16, "central",
         function="A & B", inputs=("A", "B"),
-        sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
+        sizes=Sizes(true=Tree(0.42), complement=Tree(0.72),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
+        sized_from="sizing/and2_1.csv and2_1_p048_t088_c150",
     ),
     Entry(
         "uxel5v__ao21_1", "dcvsl", 20, "central",
@@ -83,14 +85,16 @@ CELLS = [
     Entry(
         "uxel5v__s2d_1", "dcvsl", 16, "central",
         function="A", inputs=("A",), single_ended=True,
-        sizes=Sizes(true=Tree(0.68), complement=Tree(0.68),
-                    wp=0.48, wn_out=0.68, wp_out=0.85, wn_in=0.42, wp_in=0.85),
+        sizes=Sizes(true=Tree(0.8), complement=Tree(1.4),
+                    wp=0.8, wn_out=0.68, wp_out=0.85, wn_in=0.42, wp_in=0.85),
+        sized_from="sizing/s2d_1.csv s2d_1_p080_t100_c175",
     ),
     Entry(
         "uxel5v__d2s_1", "dcvsl", 10, "central",
         function="A", inputs=("A",), outputs=("Y",),
-        sizes=Sizes(true=Tree(0.85), complement=Tree(0.52),
+        sizes=Sizes(true=Tree(0.6), complement=Tree(0.84),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
+        sized_from="sizing/d2s_1.csv d2s_1_p048_t125_c175",
     ),
     Entry(
         "uxel5v__tie_1", "tie", 10, "central",

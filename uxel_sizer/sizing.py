@@ -146,6 +146,16 @@ def candidates(cell):
     return found
 
 
+def point(cell, wp, wn_true, wn_complement):
+    """One candidate at stated widths, outside the grid."""
+    entry = catalogue.get(cell)
+    if entry.kind != "dcvsl":
+        raise SizingError(f"{entry.name} has no pull-down trees to size")
+    if min(wp, wn_true, wn_complement) <= 0:
+        raise SizingError(f"{entry.name}: widths must be positive (Wp {wp}, Wn {wn_true} and {wn_complement})")
+    return Candidate(entry.short, "point", wp, wn_true / wp, wn_complement / wp, wn_true, wn_complement)
+
+
 def candidate_entry(candidate):
     entry = catalogue.get(candidate.cell)
     sizes = dataclasses.replace(entry.sizes, wp=candidate.wp,
@@ -582,7 +592,11 @@ def groups(found, size=GROUP_SIZE):
     return parts
 
 
-def sweep(found, folder, workers, progress=print):
+def say(line):
+    print(line, flush=True)
+
+
+def sweep(found, folder, workers, progress=say):
     """Draws, extracts and measures every candidate; fills their figures."""
     folder = Path(folder)
     if folder.exists():
@@ -707,7 +721,26 @@ def liberty_figures(top, entry, slew_ns=SLEW_NS, load_ff=LOAD_FF, vdd=5.0):
     return delay * 1000, max(energies) * 1000
 
 
-def ci_check(out, table_folder, workers=None, progress=print):
+def chosen_rows(tables):
+    """{cell: its one chosen row}, whose name and sizes the catalogue must carry."""
+    found = {}
+    for cell in CELLS:
+        chosen = [row for row in tables[cell].values() if row["chosen"]]
+        if len(chosen) != 1:
+            raise SizingError(f"sizing/{cell}.csv marks {len(chosen)} chosen rows")
+        row = chosen[0]
+        entry = catalogue.get(cell)
+        if entry.sized_from != f"sizing/{cell}.csv {row['name']}":
+            raise SizingError(f"{entry.name} is sized from {entry.sized_from!r}, not the chosen row "
+                              f"{row['name']} of sizing/{cell}.csv")
+        wanted = candidate_entry(from_row(cell, row)).sizes
+        if entry.sizes != wanted:
+            raise SizingError(f"{entry.name} carries {entry.sizes}, but its row {row['name']} gives {wanted}")
+        found[cell] = row
+    return found
+
+
+def ci_check(out, table_folder, workers=None, progress=say):
     """Lines of the CI sweep and re-simulation, and the number of misses."""
     from . import liberty
 
@@ -719,15 +752,8 @@ def ci_check(out, table_folder, workers=None, progress=print):
         if name not in tables["dbuf_1"]:
             raise SizingError(f"{name} is not in {table_folder / 'dbuf_1.csv'}")
         committed[name] = tables["dbuf_1"][name]
-    for cell in CELLS:
-        chosen = [row for row in tables[cell].values() if row["chosen"]]
-        if len(chosen) != 1:
-            raise SizingError(f"{table_folder / (cell + '.csv')} marks {len(chosen)} chosen rows")
-        committed[chosen[0]["name"]] = chosen[0]
-        entry = catalogue.get(cell)
-        if entry.sized_from != f"sizing/{cell}.csv {chosen[0]['name']}":
-            raise SizingError(f"{entry.name} is sized from {entry.sized_from!r}, not the chosen row "
-                              f"{chosen[0]['name']} of sizing/{cell}.csv")
+    chosen = chosen_rows(tables)
+    committed.update((row["name"], row) for row in chosen.values())
     for name, row in committed.items():
         found.append(from_row(name.rsplit("_p", 1)[0], row))
 
@@ -742,9 +768,8 @@ def ci_check(out, table_folder, workers=None, progress=print):
 
     top = liberty.read(Path("build/lib") / f"{catalogue.LIBRARY}__{DELAY_CORNER}.lib")
     lines.append(f"{'cell':<18} {'delay ps':>9} {'Liberty':>9} {'energy fJ':>10} {'Liberty':>9}")
-    for cell in CELLS:
+    for cell, row in chosen.items():
         entry = catalogue.get(cell)
-        row = next(row for row in tables[cell].values() if row["chosen"])
         delay, energy = liberty_figures(top, entry, vdd=spice.corner(DELAY_CORNER).vdd)
         lines.append(f"{entry.name:<18} {row['delay_ps']:>9.1f} {delay:>9.1f} {row['energy_fj']:>10.1f} {energy:>9.1f}")
         for what, sweep_value, library_value, share in (("delay", row["delay_ps"], delay, LIBERTY_DELAY_SHARE),

@@ -29,7 +29,8 @@ of ngspice workers; the default is one for each core). The tests pass with
 which builds the library, extracts every logic cell with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
 the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
-lef and abutment on them (`make variants`), places and routes the commutation
+lef and abutment on them (`make variants`), re-runs part of the sizing loop
+(`make sizing-check`), places and routes the commutation
 decoder block (`make block`) and then runs the sign-off,
 `signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
@@ -37,11 +38,9 @@ it needs, calls `make check`, times each stage and prints signoff/pending.
 `make pareto CELL=NAME` sweeps one cell's tree-to-load ratios and writes
 sizing/NAME.csv and sizing/NAME.png (`JOBS=N` sets the workers).
 `make sizing-check` re-runs four dbuf_1 candidates, one refused candidate and
-every cell's chosen point against the committed tables and compares each
-chosen point with its cell's tt Liberty. It needs a table with a chosen row
-for each of the five swept cells and the catalogue's sizes taken from them,
-which are not all there yet (signoff/pending), so `make check` does not run
-it yet.
+every cell's chosen point against the committed tables, checks that the
+catalogue's sizes come from the chosen rows, and compares each chosen point
+with its cell's tt Liberty.
 `make block` runs block/flow.tcl in OpenROAD on block/commutation.v, streams
 the routed DEF with the cells' GDS into build/block/final.gds with KLayout
 (block/stream.py), prints the block's area, utilisation and worst delay, and
