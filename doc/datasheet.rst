@@ -1412,7 +1412,20 @@ inside the band is taken, which for the true tree of ao21_1 is 0.42 um (its
 devices sit at depths one and two). A candidate with a device under 0.42 um,
 or one that the generator refuses, stays in the table with the message and no
 figures. The placer refuses a cell wider than 56 sites, the widest that fits
-between the taps of a routed block.
+between the taps of a routed block. Its search for the device order of a row
+stops after 200000 steps, because with many copies of a stack the number of
+orders grows factorially. Two ao21_1 candidates with five copies of the
+complement stack (ao21_1_p100_t075_c175 and _c200) ran for over 20 minutes
+without that count. Every other candidate of the five cells finishes its
+search within 64000 steps, which a script outside the project measured over
+all 1530 candidates, so the count changes no row of the tables written before
+it.
+
+One point outside the grid is measured by the same engine with::
+
+    python -m uxel_sizer measure CELL --wp WP --true WN --complement WN
+
+which prints the figures of that point and whether it is feasible.
 
 The figures of each candidate are defined below.
 

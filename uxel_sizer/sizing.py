@@ -39,9 +39,11 @@ SLEW_NS = 0.5
 LOAD_FF = 10.0
 MATCH_SHARE = 0.02      # a re-simulated point must match its committed row within this share
 # The shared dc sweep of a group costs the square of its size, because every
-# latch in the circuit has its own hard switching point, and each deck loads
-# the models once, which a small group repeats more often.
-GROUP_SIZE = 8
+# latch in the circuit has its own hard switching point. Groups of eight ao21_1
+# candidates took 31 minutes a corner in that sweep, and one candidate alone
+# about a minute, so each candidate is measured alone and loads the models
+# once a deck.
+GROUP_SIZE = 1
 CONFIG = "uxel5v_sizing.toml"
 
 COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
