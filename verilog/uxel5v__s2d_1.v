@@ -18,8 +18,8 @@ module uxel5v__s2d_1 (
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
     specify
-        (A => Y) = (0.287, 0.467);
-        (A => Y_N) = (0.365, 0.382);
+        (A => Y) = (0.359, 0.412);
+        (A => Y_N) = (0.343, 0.408);
     endspecify
 
 endmodule
