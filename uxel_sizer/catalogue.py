@@ -79,8 +79,9 @@ CELLS = [
     Entry(
         "uxel5v__ao21_1", "dcvsl", 20, "central",
         function="(A1 & A2) | B1", inputs=("A1", "A2", "B1"),
-        sizes=Sizes(true=Tree(0.42), complement=Tree(0.42),
+        sizes=Sizes(true=Tree(0.42), complement=Tree(0.3),
                     wp=0.48, wn_out=0.68, wp_out=0.85),
+        sized_from="sizing/ao21_1.csv ao21_1_p048_t088_c062",
     ),
     Entry(
         "uxel5v__s2d_1", "dcvsl", 16, "central",
