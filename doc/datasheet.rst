@@ -220,36 +220,36 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 12
      - 12
      - 23.4432
-     - 6.21
+     - 6.24
      - 4 diffusion, 4 pads
    * - uxel5v__and2_1
      - A & B
      - 16
      - 16
      - 31.2576
-     - 8.04
-     - 7 diffusion, 7 pads
+     - 8.12
+     - 4 diffusion, 7 pads
    * - uxel5v__ao21_1
      - (A1 & A2) | B1
      - 20
      - 20
      - 39.0720
-     - 10.13
-     - 6 diffusion, 9 pads
+     - 10.04
+     - 10 diffusion, 9 pads
    * - uxel5v__s2d_1
      - A (single-ended)
      - 16
      - 16
      - 31.2576
-     - 8.65
+     - 9.22
      - 6 diffusion, 6 pads
    * - uxel5v__d2s_1
      - A (no Y_N)
      - 10
      - 10
      - 19.5360
-     - 5.42
-     - 6 diffusion, 4 pads
+     - 5.46
+     - 7 diffusion, 3 pads
    * - uxel5v__tie_1
      - 1 (Y_N is 0)
      - 6
@@ -300,7 +300,11 @@ first release. Every device of the shipped cells has L = 0.5 um.
      - 0.85
      - A, B: 0.84 (stack of 2), A_N, B_N: 0.72
    * - uxel5v__ao21_1
-     - AO21_SIZES
+     - 0.42 / 0.3
+     - 0.48
+     - 0.68
+     - 0.85
+     - A1, A2: 0.84 (stack of 2), B1: 0.42, A1_N, A2_N, B1_N: 0.6 (stack of 2)
    * - uxel5v__s2d_1
      - 0.8 / 1.4
      - 0.80
@@ -325,7 +329,7 @@ true tree at 0.85 um and the complement tree at 0.52 um, and their falling
 edges lay within 6.4 percent of each other at every corner. The sizing loop
 weighs the delay of Y and not that balance, and its chosen point puts the
 wider tree on X, which gives Y a shorter delay (section 8.2) and X and X_N
-falling edges SKEWRANGE percent apart (section 6.3). That misses the
+falling edges 48.6 to 53.2 percent apart (section 6.3). That misses the
 project's aim of 10 percent, which stands in signoff/pending.
 
 Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
@@ -645,8 +649,8 @@ core-minutes of each corner, for a budget of 15 core-minutes a corner.
 The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
 input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
 complement pin of each input has the same figures. They come from
-``make library`` at commit 801d1ec, whose cells are drawn from the placer's
-columns. Each Verilog model in verilog/ carries one
+``make library`` at commit 3582720, whose trees and loads carry the sizes
+chosen by the sizing loop. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
 
@@ -671,108 +675,108 @@ and is not affected.
    * - uxel5v__dbuf_1
      - A
      - Y
-     - 282
-     - 388
-     - 173
-     - 112
+     - 257
+     - 365
+     - 171
+     - 110
    * - uxel5v__dbuf_1
      - A
      - Y_N
-     - 278
-     - 386
-     - 172
-     - 111
+     - 253
+     - 363
+     - 171
+     - 109
    * - uxel5v__and2_1
      - A
      - Y
-     - 335
-     - 515
-     - 182
+     - 339
+     - 398
+     - 184
+     - 115
+   * - uxel5v__and2_1
+     - A
+     - Y_N
+     - 276
+     - 442
+     - 173
      - 117
    * - uxel5v__and2_1
-     - A
-     - Y_N
-     - 428
-     - 424
-     - 178
-     - 115
-   * - uxel5v__and2_1
      - B
-     - Y
-     - 283
-     - 555
-     - 184
-     - 125
-   * - uxel5v__and2_1
-     - B
-     - Y_N
-     - 431
-     - 386
-     - 181
-     - 115
-   * - uxel5v__ao21_1
-     - A1
-     - Y
-     - 345
-     - 455
-     - 185
-     - 118
-   * - uxel5v__ao21_1
-     - A1
-     - Y_N
-     - 347
-     - 458
-     - 185
-     - 120
-   * - uxel5v__ao21_1
-     - A2
-     - Y
-     - 291
-     - 495
-     - 188
-     - 127
-   * - uxel5v__ao21_1
-     - A2
-     - Y_N
-     - 348
-     - 420
-     - 188
-     - 120
-   * - uxel5v__ao21_1
-     - B1
-     - Y
-     - 482
-     - 454
-     - 188
-     - 127
-   * - uxel5v__ao21_1
-     - B1
-     - Y_N
-     - 303
-     - 626
-     - 189
-     - 138
-   * - uxel5v__s2d_1
-     - A
      - Y
      - 287
-     - 467
-     - 172
-     - 114
+     - 435
+     - 187
+     - 123
+   * - uxel5v__and2_1
+     - B
+     - Y_N
+     - 276
+     - 408
+     - 175
+     - 117
+   * - uxel5v__ao21_1
+     - A1
+     - Y
+     - 343
+     - 547
+     - 183
+     - 121
+   * - uxel5v__ao21_1
+     - A1
+     - Y_N
+     - 465
+     - 444
+     - 190
+     - 118
+   * - uxel5v__ao21_1
+     - A2
+     - Y
+     - 289
+     - 591
+     - 185
+     - 130
+   * - uxel5v__ao21_1
+     - A2
+     - Y_N
+     - 470
+     - 404
+     - 197
+     - 118
+   * - uxel5v__ao21_1
+     - B1
+     - Y
+     - 479
+     - 535
+     - 186
+     - 130
+   * - uxel5v__ao21_1
+     - B1
+     - Y_N
+     - 407
+     - 601
+     - 200
+     - 131
+   * - uxel5v__s2d_1
+     - A
+     - Y
+     - 359
+     - 412
+     - 168
+     - 104
    * - uxel5v__s2d_1
      - A
      - Y_N
-     - 365
-     - 382
-     - 165
-     - 113
+     - 343
+     - 408
+     - 160
+     - 104
    * - uxel5v__d2s_1
      - A
      - Y
-     - 226
-     - 408
-     - 166
-     - 114
+     - 315
+     - 324
+     - 170
+     - 115
 
 The output that rises follows the internal node that a pull-down tree
 discharges. The output that falls waits for the cross-coupled PMOS to restore
@@ -793,25 +797,25 @@ The pin capacitance and mean leakage of the same run are given below.
      - Leakage, tt (pW)
      - Leakage, ss (pW)
    * - uxel5v__dbuf_1
-     - A 1.77, A_N 1.85
-     - 61.3
-     - 1863
+     - A 1.95, A_N 2.00
+     - 62.7
+     - 1994
    * - uxel5v__and2_1
-     - A 1.98, A_N 1.29, B 1.94, B_N 1.30
-     - 61.3
-     - 1834
+     - A 1.95, A_N 1.89, B 1.91, B_N 1.79
+     - 61.0
+     - 1949
    * - uxel5v__ao21_1
-     - A1 2.09, A1_N 2.15, A2 2.02, A2_N 2.08, B1 1.20, B1_N 2.07
-     - 67.5
-     - 2101
+     - A1 2.04, A1_N 1.66, A2 1.94, A2_N 1.57, B1 1.32, B1_N 1.49
+     - 66.3
+     - 1975
    * - uxel5v__s2d_1
-     - A 5.77
-     - 77.2
-     - 2232
+     - A 5.36
+     - 93.2
+     - 2755
    * - uxel5v__d2s_1
-     - A 2.08, A_N 1.37
-     - 46.5
-     - 1401
+     - A 1.58, A_N 2.05
+     - 46.4
+     - 1429
    * - uxel5v__tie_1
      - none
      - below 0.001
@@ -897,7 +901,9 @@ rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
 10 percent, and gates nothing. The figures below come from the run named in
-section 9.
+section 9. The sizes of the first release gave 1.5 to 6.4 percent, and the
+sizes chosen by the sizing loop miss the aim by a factor of five (section 4.1),
+which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -908,25 +914,25 @@ section 9.
      - X fall (ps)
      - Skew (%)
    * - tt_025C_5v00
-     - 49.5
-     - 47.8
-     - 3.3
+     - 65.6
+     - 32.2
+     - 50.9
    * - ss_125C_4v50
-     - 61.9
-     - 59.4
-     - 4.0
+     - 84.7
+     - 42.2
+     - 50.2
    * - ff_n40C_5v50
-     - 42.6
-     - 41.9
-     - 1.5
+     - 56.9
+     - 26.6
+     - 53.2
    * - sf_025C_4v50
-     - 47.0
-     - 44.0
-     - 6.4
+     - 61.5
+     - 29.8
+     - 51.6
    * - fs_025C_4v50
-     - 55.8
-     - 54.2
-     - 2.7
+     - 75.0
+     - 38.5
+     - 48.6
 
 tests/test_benches.py times the same transient at tt with ngspice's own
 measure statements and requires both delays within 0.5 ps of the bench's.
@@ -935,7 +941,7 @@ measure statements and requires both delays within 0.5 ps of the bench's.
 -----------
 
 The table below gives every row of the five logic stages at every corner, from
-``signoff run signoff/uxel5v.toml`` at commit 801d1ec
+``signoff run signoff/uxel5v.toml`` at commit 3582720
 (build/signoff/uxel5v/spec/values.csv). The limits are 95, 25 and
 20 percent, and every value meets its limit.
 
@@ -951,128 +957,128 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__dbuf_1
      - tt_025C_5v00
      - 99.742
-     - 45.042
-     - 48.438
+     - 43.563
+     - 47.070
    * - uxel5v__dbuf_1
      - ss_125C_4v50
      - 99.607
-     - 45.620
-     - 49.316
+     - 44.190
+     - 48.633
    * - uxel5v__dbuf_1
      - ff_n40C_5v50
      - 99.805
-     - 44.763
-     - 47.754
+     - 43.167
+     - 46.289
    * - uxel5v__dbuf_1
      - sf_025C_4v50
      - 99.738
-     - 42.032
-     - 45.410
+     - 40.829
+     - 44.238
    * - uxel5v__dbuf_1
      - fs_025C_4v50
      - 99.719
-     - 46.942
-     - 47.266
+     - 47.830
+     - 48.242
    * - uxel5v__and2_1
      - tt_025C_5v00
      - 99.742
-     - 40.486
-     - 39.844
+     - 41.064
+     - 44.727
    * - uxel5v__and2_1
      - ss_125C_4v50
      - 99.607
-     - 41.369
-     - 38.477
+     - 42.030
+     - 46.094
    * - uxel5v__and2_1
      - ff_n40C_5v50
      - 99.805
-     - 39.714
-     - 39.941
+     - 40.402
+     - 43.555
    * - uxel5v__and2_1
      - sf_025C_4v50
      - 99.738
-     - 38.124
-     - 40.723
+     - 38.531
+     - 41.992
    * - uxel5v__and2_1
      - fs_025C_4v50
      - 99.719
-     - 41.164
-     - 37.305
+     - 44.334
+     - 44.434
    * - uxel5v__ao21_1
      - tt_025C_5v00
      - 99.742
-     - 39.900
-     - 39.062
+     - 39.242
+     - 39.453
    * - uxel5v__ao21_1
      - ss_125C_4v50
      - 99.607
-     - 37.889
+     - 37.497
      - 37.793
    * - uxel5v__ao21_1
      - ff_n40C_5v50
      - 99.805
-     - 39.808
-     - 39.063
+     - 39.518
+     - 40.039
    * - uxel5v__ao21_1
      - sf_025C_4v50
      - 99.738
-     - 38.101
-     - 40.332
+     - 37.912
+     - 40.039
    * - uxel5v__ao21_1
      - fs_025C_4v50
      - 99.719
-     - 37.223
-     - 37.012
+     - 36.275
+     - 36.719
    * - uxel5v__s2d_1
      - tt_025C_5v00
      - 99.742
-     - 45.086
-     - 46.777
+     - 47.042
+     - 47.363
    * - uxel5v__s2d_1
      - ss_125C_4v50
      - 99.607
-     - 45.784
-     - 48.047
+     - 48.163
+     - 48.633
    * - uxel5v__s2d_1
      - ff_n40C_5v50
      - 99.805
-     - 44.876
-     - 46.973
+     - 47.169
+     - 47.461
    * - uxel5v__s2d_1
      - sf_025C_4v50
      - 99.738
-     - 41.910
-     - 43.262
+     - 43.406
+     - 43.750
    * - uxel5v__s2d_1
      - fs_025C_4v50
      - 99.719
-     - 49.053
-     - 49.414
+     - 49.170
+     - 48.340
    * - uxel5v__d2s_1
      - tt_025C_5v00
      - 99.742
-     - 39.899
-     - 42.969
+     - 45.162
+     - 47.852
    * - uxel5v__d2s_1
      - ss_125C_4v50
      - 99.607
-     - 40.516
-     - 42.285
+     - 45.227
+     - 46.289
    * - uxel5v__d2s_1
      - ff_n40C_5v50
      - 99.805
-     - 39.433
-     - 42.090
+     - 45.266
+     - 48.437
    * - uxel5v__d2s_1
      - sf_025C_4v50
      - 99.738
-     - 37.547
-     - 40.527
+     - 44.854
+     - 48.535
    * - uxel5v__d2s_1
      - fs_025C_4v50
      - 99.719
-     - 40.497
-     - 40.918
+     - 47.889
+     - 43.945
 
 The worst write path of and2_1 at every corner is B falling with A at 1, where
 the complement tree writes X through one 0.42 um device. Its true tree, a
@@ -1127,10 +1133,10 @@ and the script refuses a run in which they were not flattened.
 The reference DC sweep runs the dc bench on the Magic netlists, instantiated
 by position, at tt_025C_5v00 with the project's own runner
 (``python -m uxel_sizer reference-dc``). It is the second simulation of the dc
-figures. At commit 801d1ec it gave the same values as signoff's dc bench at
+figures. At commit 3582720 it gave the same values as signoff's dc bench at
 tt_025C_5v00 to the third decimal for all six logic cells (the swing rows
-99.742 percent, the tie 99.594 percent, and the noise margins 45.042 for
-dbuf_1, 40.486 for and2_1, 39.900 for ao21_1, 45.086 for s2d_1 and 39.899
+99.742 percent, the tie 99.594 percent, and the noise margins 43.563 for
+dbuf_1, 41.064 for and2_1, 39.242 for ao21_1, 47.042 for s2d_1 and 45.162
 percent for d2s_1), and tests/test_benches.py requires agreement within one
 percentage point. Magic's netlists of s2d_1, d2s_1 and tie_1 carry the same
 ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
@@ -1156,7 +1162,7 @@ were caught in the run named in section 6.4.
    * - pulldown_shrunk
      - the true tree of and2_1 at L = 3.2 um, unit width 0.42 um
      - make cell CELL=uxel5v__and2_1
-     - spec:and2_1_flip, 7.7 to 18.8 percent over the five corners
+     - spec:and2_1_flip, -100 to 15.43 percent over the five corners
    * - ao21_inputs_swapped
      - the gate nets of the A1 and B1 fingers of ao21_1 exchanged in the layout
        after the placement match
@@ -1324,10 +1330,11 @@ as constant and not judged by the grid-range check.
 7.3 Figures
 -----------
 
-The figures below are those that ``make block`` printed at commit 801d1ec
-(build/block/summary.rpt and build/block/grid_range.rpt). At commit eee6704,
-before the cells were drawn from the placer's columns, the worst delay was
-2.331 ns.
+The figures below are those that ``make block`` printed at commit 3582720
+(build/block/summary.rpt and build/block/grid_range.rpt). The worst delay was
+2.331 ns at commit eee6704, before the cells were drawn from the placer's
+columns, and 2.376 ns (EN to BL) at commit 801d1ec, before the trees and loads
+took the sizes of the sizing loop.
 
 .. list-table::
    :header-rows: 1
@@ -1342,7 +1349,7 @@ before the cells were drawn from the placer's columns, the worst delay was
    * - Logic cells
      - 988.52 um2, 54.8 percent of the core
    * - Worst delay at tt_025C_5v00
-     - 2.376 ns, EN to BL
+     - 2.269 ns, EN to CH
    * - Grid range
      - 169 of 169 judged pins inside the Liberty grid, 4 pins on constant nets
 
@@ -1457,10 +1464,15 @@ A candidate is feasible when both margins meet the specification's limits
 Pareto set holds the feasible candidates within the goal that no other such
 candidate beats in delay, energy and area at once, and the chosen point is
 the one with the least product of area and delay, the least energy breaking a
-tie. Each worker measures up to eight candidates of one cell side by side in
-one circuit, loading the models once a deck. The dc sweep of the noise margin
-drives all of them from one source a case, because the bench's own deck sweeps
-one instance at a time and its cost grows with the square of the count.
+tie. Each worker measures one candidate at a time, in a delay deck at tt and
+a dc deck and a flip deck at each margin corner, loading the models once a
+deck. The tables of dbuf_1, and2_1, s2d_1 and d2s_1 were measured with up to
+eight candidates of one cell side by side in each deck. Their shared dc sweep
+costs the square of the count, because every latch in the circuit has its own
+hard switching point, and groups of eight ao21_1 candidates took 31 minutes a
+corner in it against about a minute for one candidate alone. The re-run of
+every chosen point in ``make sizing-check``, one candidate a deck, matches the
+rows measured in groups (section 8.2).
 
 8.2 Results
 -----------
@@ -1494,6 +1506,13 @@ each sweep and the count that passed each filter, from the tables in sizing/
      - 277
      - 197
      - 6
+   * - ao21_1
+     - 7be34f5
+     - 231
+     - 116
+     - 115
+     - 101
+     - 1
    * - s2d_1
      - 47afa0c
      - 336
@@ -1513,11 +1532,13 @@ The fingers column of a table counts the drawn devices of the true tree, the
 complement tree and one load (t2 c2 p1 is and2_1 with no device in fingers).
 The table of dbuf_1 names commit 3e8deec with changes, which were the
 Makefile's check target and two README paragraphs of the next commit, and
-which the sweep does not read.
+which the sweep does not read. A candidate of dbuf_1, and2_1, s2d_1 and d2s_1
+is refused only for a device under 0.42 um. Of the 115 refused candidates of
+ao21_1, 12 have a device under 0.42 um, 35 need more than 56
+sites and 68 do not route in any of their six placements.
 
-The chosen point of each table is given below. Its sizes are not yet in the
-catalogue, whose cells keep their present sizes until all five cells have
-their tables.
+The chosen point of each table is given below, and the catalogue carries its
+sizes and names its row.
 
 .. list-table::
    :header-rows: 1
@@ -1544,6 +1565,13 @@ their tables.
      - 1624.9
      - 41.99
      - 38.53
+   * - ao21_1_p048_t088_c062
+     - 20
+     - 0.42 / 0.3
+     - 602.0
+     - 1780.2
+     - 36.72
+     - 36.28
    * - s2d_1_p080_t100_c175
      - 16
      - 0.8 / 1.4
@@ -1559,13 +1587,173 @@ their tables.
      - 43.95
      - 44.85
 
+The sizes that the chosen points replace were measured by the same engine,
+one point a command, with ``python -m uxel_sizer measure CELL --wp 0.48
+--true WN --complement WN`` at commit bc9ace1. The table below sets them
+against the chosen points. Every chosen point keeps its cell's width, and
+each is faster than the size it replaces, by 4 percent (ao21_1) to
+20 percent (and2_1 and d2s_1). The energy of dbuf_1, s2d_1 and d2s_1 rises,
+because their wider trees and loads carry more charge, and that of and2_1 and
+ao21_1 stays within 1 percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 10 14 14 14 14
+
+   * - Cell
+     - Wp, Wn true / complement (um)
+     - Sites
+     - Delay (ps)
+     - Energy (fJ)
+     - Flip (%)
+     - Noise (%)
+   * - dbuf_1
+     - first release 0.48, 0.68 / 0.68
+     - 12
+     - 388.7
+     - 1513.4
+     - 45.41
+     - 42.03
+   * -
+     - chosen 0.55, 0.825 / 0.825
+     - 12
+     - 365.5
+     - 1588.6
+     - 44.24
+     - 40.83
+   * - and2_1
+     - first release 0.48, 0.42 / 0.42
+     - 16
+     - 556.4
+     - 1622.3
+     - 37.30
+     - 38.12
+   * -
+     - chosen 0.48, 0.42 / 0.72
+     - 16
+     - 443.0
+     - 1624.9
+     - 41.99
+     - 38.53
+   * - ao21_1
+     - first release 0.48, 0.42 / 0.42
+     - 20
+     - 627.5
+     - 1787.7
+     - 37.01
+     - 37.22
+   * -
+     - chosen 0.48, 0.42 / 0.3
+     - 20
+     - 602.0
+     - 1780.2
+     - 36.72
+     - 36.28
+   * - s2d_1
+     - first release 0.48, 0.68 / 0.68
+     - 16
+     - 467.8
+     - 1652.7
+     - 43.26
+     - 41.91
+   * -
+     - chosen 0.80, 0.8 / 1.4
+     - 16
+     - 413.0
+     - 1924.4
+     - 43.75
+     - 43.41
+   * - d2s_1
+     - first release 0.48, 0.85 / 0.52
+     - 10
+     - 409.4
+     - 1069.9
+     - 40.53
+     - 37.55
+   * -
+     - chosen 0.48, 0.6 / 0.84
+     - 10
+     - 325.5
+     - 1096.0
+     - 43.95
+     - 44.85
+
+The plots below show delay against energy for every drawn candidate, the
+marker area following the cell area, with the Pareto front drawn and the
+chosen point starred.
+
+.. image:: ../sizing/dbuf_1.png
+   :width: 48%
+.. image:: ../sizing/and2_1.png
+   :width: 48%
+.. image:: ../sizing/ao21_1.png
+   :width: 48%
+.. image:: ../sizing/s2d_1.png
+   :width: 48%
+.. image:: ../sizing/d2s_1.png
+   :width: 48%
+
+``make sizing-check`` compares each chosen point with its cell's own tt
+Liberty at 0.5 ns and 10 fF, the second simulation of the sweep's delay and
+energy. The Liberty delay is the worst of the tabled arcs interpolated at
+that point, and the Liberty energy the internal energy of both edges on every
+output plus the loads' charge of 0.25 pJ a rail. The tolerance is 5 percent
+for delay, as the Liberty tables are interpolated between the 8 and 20 fF
+grid points and tabled from a deck of the cell alone, which still catches a
+factor of 2 or a rise delay read as a fall delay (30 percent apart in dbuf_1).
+The Liberty energy is the mean over side states where the sweep takes the
+costliest, so it is held to 10 percent. The table below is the output of
+``make sizing-check`` at commit 3582720, in which the four dbuf_1
+candidates, the refused one and the five chosen points all matched their
+rows. The energy of ao21_1, whose B1 input has three side states, lies
+3 percent above its Liberty, the widest gap, as the sweep takes the costliest
+side state and the Liberty the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Cell
+     - Delay, sweep (ps)
+     - Delay, Liberty (ps)
+     - Energy, sweep (fJ)
+     - Energy, Liberty (fJ)
+   * - uxel5v__dbuf_1
+     - 365.5
+     - 364.7
+     - 1588.6
+     - 1591.0
+   * - uxel5v__and2_1
+     - 443.0
+     - 442.1
+     - 1624.9
+     - 1627.9
+   * - uxel5v__ao21_1
+     - 602.0
+     - 600.6
+     - 1780.2
+     - 1728.1
+   * - uxel5v__s2d_1
+     - 413.0
+     - 412.3
+     - 1924.4
+     - 1926.0
+   * - uxel5v__d2s_1
+     - 325.5
+     - 324.4
+     - 1096.0
+     - 1097.7
+
 The cost of each sweep, as ``make pareto`` printed it, is given below. The
-core-seconds include the model loads, five decks for each group of up to
-eight candidates at about 10 s a load, which is about 6 s a candidate. The
-budget of 10 s a candidate on one core once the models are loaded is missed
-by dbuf_1, and2_1 and s2d_1, and d2s_1 lies at about its edge. The
-noise-margin sweeps and the flip searches at two corners cost the most, and
-and2_1, whose two inputs double the cases, costs four times dbuf_1.
+core-seconds cover the whole sweep over its drawn candidates, with the drawing
+of the refused ones and the model loads of five decks a group, about 10 s a
+load. For the first four cells a group held up to eight candidates, about 6 s
+of loads a candidate, and for ao21_1 one, about 50 s. Its 68 candidates that
+do not route each try all six placements in the router before they are
+refused. The budget of 10 s a candidate on one core once the models are
+loaded is missed by every cell but d2s_1, which lies at about its edge, and
+stands in signoff/pending. The noise-margin sweeps and the flip searches at
+two corners cost the most.
 
 .. list-table::
    :header-rows: 1
@@ -1589,6 +1777,12 @@ and2_1, whose two inputs double the cases, costs four times dbuf_1.
      - 84.4
      - 3395
      - 8
+   * - ao21_1
+     - 7be34f5
+     - 598.6
+     - 309.6
+     - 5060
+     - 8
    * - s2d_1
      - 47afa0c
      - 130.6
@@ -1602,17 +1796,15 @@ and2_1, whose two inputs double the cases, costs four times dbuf_1.
      - 734
      - 8
 
-The table of ao21_1 is not there yet. Its sweep was stopped before it ended,
-and with three inputs and five dc cases a candidate it costs more than the
-sweep of and2_1 with two inputs and two cases. The sizes chosen from the tables, their views, the CI sweep
-and re-simulation in ``make check`` and the pulldown_shrunk fault at -100
-percent come with it, and stand in signoff/pending.
-
 
 9 Sign-off status
 =================
 
-The figures in this datasheet come from the run below.
+The figures in this datasheet come from the run below, made by .ci/run in a
+fresh clone with an empty HOME, where ``make check`` took 1157 s and the
+whole of .ci/run 19 min 44 s on 8 cores. That misses the CI budget of
+10 minutes on 8 cores, which signoff/pending lists, and the time on 2 cores
+was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -1623,15 +1815,19 @@ The figures in this datasheet come from the run below.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - 801d1ec
+     - 3582720
    * - Verdict
      - SIGNOFF OPEN
 
 The table below gives each check's result on the eight cells and the routed
-block in that run, and ``make variants`` passed signoff's drc, lvs, lef and
-abutment on the four fingered variants of section 4.4 in the same
-``make check``. The checks spec and goals are open, each only on items
-that signoff/pending lists, and every other check passed.
+block in that run. In the same ``make check``, ``make variants`` passed
+signoff's drc, lvs, lef and abutment on the four fingered variants of
+section 4.4, and ``make sizing-check`` matched every re-run candidate to its
+committed row and every chosen point to its cell's Liberty (section 8.2).
+The checks spec and goals are open, each only on items that signoff/pending
+lists. The lock check had nothing to compare in the clone, and
+``signoff lock`` in the working copy found the limits file equal to the
+locked copy. Every other check passed.
 
 .. list-table::
    :header-rows: 1
@@ -1664,7 +1860,7 @@ that signoff/pending lists, and every other check passed.
    * - rebuilt
      - committed CDL, LEF, Verilog, Liberty and bench decks equal the rebuilt ones
    * - spec
-     - every row of dbuf_1, and2_1, ao21_1, s2d_1, d2s_1 and tie_1 met at all five corners (section 6.4), the stretch row d2s_1_skew at most 6.4 percent
+     - every row of dbuf_1, and2_1, ao21_1, s2d_1, d2s_1 and tie_1 met at all five corners (section 6.4), the stretch row d2s_1_skew missed at 48.6 to 53.2 percent (signoff/pending)
    * - goals
      - the eight cells meet their area goals
    * - faults

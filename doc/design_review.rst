@@ -320,7 +320,7 @@ below keeps the test or run that covers it.
        meets its goal at the sizes chosen from its sizing table (true tree
        0.6 um, complement tree 0.84 um), which weighs the delay of Y and not
        the internal edges. The skew bench prints the skew of the two falling
-       internal edges at every corner, SKEWRANGE percent of the slower one,
+       internal edges at every corner, 48.6 to 53.2 percent of the slower one,
        against the project's aim of 10 percent (datasheet section 6.3,
        signoff/pending).
    * - R19
@@ -382,7 +382,10 @@ its release step.
        with its own inner nodes.
      - Exists now. ``make variants`` builds and2_1 and ao21_1 with two stack
        copies, and signoff's drc, lvs, lef and abutment pass on them in CI
-       (datasheet section 4.4).
+       (datasheet section 4.4). The sweep of ao21_1 still refuses 68 of its
+       231 candidates, 66 of them with three or more copies of the
+       complement stack, because none of their six placements routes
+       (datasheet section 8.2).
    * - R23
      - Column count, inverters at the row ends and aligned gates are not
        enough for a placer: dbuf_1's loads can take the same gap column, and
