@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases"
 
 def hand_placement(name):
     """(nmos, pmos) of the first release's written placement of one cell."""
-    return _hand_rows(name)["nmos"], _hand_rows(name)["pmos"]
+    rows = _hand_rows(name)
+    return rows["nmos"], rows["pmos"]
 
 
 def _hand_rows(name):

@@ -164,9 +164,7 @@ def measure_point(cell, wp, wn_true, wn_complement, out):
     if row["message"]:
         print(f"{candidate.name}: refused, {row['message']}")
         return 1
-    print(f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  feasible")
-    print(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
-          f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row['feasible'] else 'no'}")
+    print("\n".join(sizing.figure_lines([row], "feasible", "no")))
     return 0
 
 

@@ -622,13 +622,17 @@ def sweep(found, folder, workers, progress=say):
     return found
 
 
-def pareto_lines(rows):
-    header = f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  chosen"
-    lines = [header]
-    for row in sorted((row for row in rows if row["pareto"]), key=lambda row: row["delay_ps"]):
+def figure_lines(rows, flag="chosen", empty=""):
+    """A header and one line of figures a row, the last column yes where flag is set."""
+    lines = [f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  {flag}"]
+    for row in rows:
         lines.append(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
-                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row['chosen'] else ''}")
+                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row[flag] else empty}")
     return lines
+
+
+def pareto_lines(rows):
+    return figure_lines(sorted((row for row in rows if row["pareto"]), key=lambda row: row["delay_ps"]))
 
 
 def run_sweep(cell, out, table_folder, command):
