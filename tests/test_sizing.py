@@ -170,6 +170,25 @@ def test_missing_table_fails(tmp_path):
         sizing.read_table(tmp_path / "dbuf_1.csv")
 
 
+def test_table_without_the_skew_column_reads_it_empty(tmp_path):
+    path = tmp_path / "dbuf_1.csv"
+    sizing.write_table([full_row()], path, "make pareto CELL=dbuf_1", "abc1234")
+    lines = path.read_text().splitlines()
+    header = lines[1].split(",")
+    at = header.index("skew_pct")
+    cut = [lines[0]] + [",".join(fields[:at] + fields[at + 1:]) for fields in (line.split(",") for line in lines[1:])]
+    path.write_text("\n".join(cut) + "\n")
+    (found,) = sizing.read_table(path)
+    assert found["skew_pct"] is None and found["delay_ps"] == pytest.approx(381.5)
+
+
+def test_skew_column_round_trip(tmp_path):
+    path = tmp_path / "d2s_1.csv"
+    sizing.write_table([full_row("d2s_1_p048_t175_c100", skew_pct=4.25)], path, "make pareto CELL=d2s_1", "abc1234")
+    (found,) = sizing.read_table(path)
+    assert found["skew_pct"] == pytest.approx(4.25)
+
+
 # ----------------------------------------------------------------------------
 # Re-simulated rows
 # ----------------------------------------------------------------------------
@@ -192,6 +211,19 @@ def test_rerun_just_past_two_percent_misses(key, sign):
     assert len(misses) == 1 and key in misses[0]
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rerun_skew_just_past_two_percent_misses(sign):
+    committed = full_row(skew_pct=5.0)
+    assert sizing.compare(rerun(skew_pct=5.0 * (1 + sign * 0.019)), committed) == []
+    misses = sizing.compare(rerun(skew_pct=5.0 * (1 + sign * 0.021)), committed)
+    assert len(misses) == 1 and "skew_pct" in misses[0]
+
+
+def test_rerun_without_the_committed_skew_misses():
+    misses = sizing.compare(rerun(), full_row(skew_pct=5.0))
+    assert len(misses) == 1 and "no skew_pct" in misses[0]
+
+
 def test_refused_rerun_of_a_drawn_row_misses():
     candidate = rerun()
     candidate.message = "net A cannot be routed"
@@ -211,6 +243,53 @@ def test_limits_come_from_the_locked_specification():
 def test_a_cell_without_limits_fails():
     with pytest.raises(SizingError, match="nokit_1"):
         sizing.limits("nokit_1")
+
+
+def test_skew_aim_comes_from_the_own_row_of_d2s():
+    assert sizing.skew_aim("d2s_1") == 10
+    assert sizing.skew_aim("dbuf_1") is None
+
+
+def test_a_doubled_skew_row_fails(tmp_path):
+    path = tmp_path / "uxel5v.toml"
+    row = '[[spec]]\nname = "d2s_1_skew"\nfigure = "skew.d2s_1_skew_pct"\nmax = 10\n'
+    path.write_text(row + "\n" + row)
+    with pytest.raises(SizingError, match="one row"):
+        sizing.skew_aim("d2s_1", path)
+
+
+def d2s_candidate(**figures):
+    candidate = sizing.Candidate("d2s_1", "grid", 0.48, 1.75, 1.25, 0.84, 0.6, sites=10)
+    candidate.figures = {"delay_ps": 385.0, "energy_fj": 1083.0, "flip_pct": 41.0, "nm_pct": 37.9, **figures}
+    return candidate
+
+
+def test_d2s_at_its_skew_aim_is_feasible_and_just_past_it_is_not():
+    at, past = d2s_candidate(skew_pct=10.0), d2s_candidate(skew_pct=10.001)
+    past.ratio_true = 1.875
+    rows = sizing.flag([at, past], "d2s_1")
+    assert [row["feasible"] for row in rows] == [True, False]
+    assert rows[0]["chosen"] and not rows[1]["chosen"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_balanced_d2s_is_chosen_over_a_faster_skewed_one_in_either_order(order):
+    balanced, skewed = d2s_candidate(skew_pct=4.0), d2s_candidate(skew_pct=50.0, delay_ps=320.0)
+    skewed.ratio_true = 1.25
+    rows = sizing.flag([balanced, skewed][::order], "d2s_1")
+    chosen = [row["name"] for row in rows if row["chosen"]]
+    assert chosen == [balanced.name]
+
+
+def test_d2s_without_a_skew_fails():
+    with pytest.raises(SizingError, match="skew_pct"):
+        sizing.flag([d2s_candidate()], "d2s_1")
+
+
+def test_skew_lines_without_a_skew_fail():
+    assert sizing.skews(["d2s_1_skew_ps = 3.10", "d2s_1_skew_pct = 4.25"]) == {"d2s_1": 4.25}
+    with pytest.raises(SizingError, match="no skew"):
+        sizing.skews(["d2s_1_skew_ps = 3.10"])
 
 
 # ----------------------------------------------------------------------------

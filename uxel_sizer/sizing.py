@@ -5,7 +5,8 @@
 
 Every candidate is a cell of its own name, drawn by the generator, extracted
 by `signoff extract` and measured by the characterisation engine (delay and
-energy at tt) and the bench decks (flip and noise margins at fs and sf).
+energy at tt) and the bench decks (flip and noise margins at fs and sf, and
+the skew of the internal edges of a single-output cell at tt).
 Each worker loads the models once per deck and measures all its candidates
 side by side in one circuit.
 """
@@ -45,11 +46,14 @@ MATCH_SHARE = 0.02      # a re-simulated point must match its committed row with
 # once a deck.
 GROUP_SIZE = 1
 CONFIG = "uxel5v_sizing.toml"
+SIGNOFF_CONFIG = Path("signoff/uxel5v.toml")
 
 COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
-           "fingers", "sites", "area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct",
+           "fingers", "sites", "area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct",
            "feasible", "over_goal", "pareto", "chosen", "message"]
 FIGURES = ("area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct")
+# Tables written before the skew column was measured are read with it empty.
+COLUMNS_WITHOUT_SKEW = [key for key in COLUMNS if key != "skew_pct"]
 
 
 class SizingError(ValueError):
@@ -401,7 +405,30 @@ def measure_group(group, folder, extracted):
             short = key[:-len("_margin_pct")]
             old = figures[short].get("flip_pct")
             figures[short]["flip_pct"] = float(value) if old is None else min(old, float(value))
+
+    skewed = benches.skew_entries(entries)
+    if skewed:
+        corner = spice.corner(DELAY_CORNER)
+        deck = benches.with_models(benches.skew_deck(skewed), corner,
+                                   [netlist(extracted, entry.name) for entry in skewed])
+        job = spice.run(spice.Job(f"sizing skew {folder.name}", folder / "skew", deck,
+                                  tuple(benches.skew_file(entry) for entry in skewed)))
+        lines, _ = benches.skew_figures(job.folder, corner.vdd, skewed)
+        for short, value in skews(lines).items():
+            figures[short]["skew_pct"] = value
     return figures
+
+
+def skews(lines):
+    """{short name: skew in percent} from the skew bench's figure lines."""
+    found = {}
+    for line in lines:
+        key, value = (part.strip() for part in line.split("="))
+        if key.endswith("_skew_pct"):
+            found[key[:-len("_skew_pct")]] = float(value)
+    if not found:
+        raise SizingError("the skew bench printed no skew")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -443,9 +470,21 @@ def limits(cell, path=spice.LIMITS):
         raise SizingError(f"{path} has no limit {error} for {cell}") from None
 
 
+def skew_aim(cell, path=SIGNOFF_CONFIG):
+    """The skew aim of a single-output cell from the own rows, or None."""
+    table = tomllib.loads(Path(path).read_text())
+    rows = [row for row in table.get("spec", []) if row.get("name") == f"{cell}_skew"]
+    if not rows:
+        return None
+    if len(rows) > 1 or "max" not in rows[0]:
+        raise SizingError(f"{path}: the row {cell}_skew must be one row with a max")
+    return float(rows[0]["max"])
+
+
 def flag(found, cell):
     """Rows of every candidate with the feasible, over-goal, Pareto and chosen flags."""
     flip_limit, nm_limit, goal = limits(cell)
+    aim = skew_aim(cell)
     rows = []
     for candidate in found:
         row = {"name": candidate.name, "source": candidate.source, "wp_um": candidate.wp,
@@ -456,10 +495,12 @@ def flag(found, cell):
         if candidate.drawable:
             row.update(candidate.figures)
             row["area_um2"] = round(candidate.sites * template.TEMPLATE.site_width * template.TEMPLATE.row_height, 4)
-            missing = [key for key in FIGURES if key not in row]
+            missing = [key for key in FIGURES + (("skew_pct",) if aim is not None else ()) if key not in row]
             if missing:
                 raise SizingError(f"{candidate.name} has no figure {', '.join(missing)}")
             row["feasible"] = row["flip_pct"] >= flip_limit and row["nm_pct"] >= nm_limit
+            if aim is not None:
+                row["feasible"] = row["feasible"] and row["skew_pct"] <= aim
             row["over_goal"] = row["area_um2"] > goal + 1e-6
         rows.append(row)
     drawn = [row for row in rows if not row["message"]]
@@ -480,7 +521,7 @@ def _format(key, value):
         return "yes" if value else "no"
     if value is None or value == "":
         return ""
-    if key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct"):
+    if key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct"):
         return f"{value:.3f}"
     return str(value)
 
@@ -506,18 +547,19 @@ def read_table(path):
         raise SizingError(f"{path}: the first line does not name the run that wrote it")
     reader = csv.reader(lines[1:])
     header = next(reader, None)
-    if header != COLUMNS:
+    if header not in (COLUMNS, COLUMNS_WITHOUT_SKEW):
         raise SizingError(f"{path}: the header is not {','.join(COLUMNS)}")
     rows = []
     for number, values in enumerate(reader, start=3):
-        if len(values) != len(COLUMNS):
-            raise SizingError(f"{path}:{number}: {len(values)} fields, expected {len(COLUMNS)}")
-        row = dict(zip(COLUMNS, values))
+        if len(values) != len(header):
+            raise SizingError(f"{path}:{number}: {len(values)} fields, expected {len(header)}")
+        row = dict(zip(header, values))
+        row.setdefault("skew_pct", "")
         try:
             for key in ("wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um"):
                 row[key] = float(row[key])
             row["sites"] = int(row["sites"])
-            for key in FIGURES:
+            for key in FIGURES + ("skew_pct",):
                 row[key] = float(row[key]) if row[key] else None
         except ValueError:
             raise SizingError(f"{path}:{number}: a number cannot be read") from None
@@ -624,10 +666,12 @@ def sweep(found, folder, workers, progress=say):
 
 def figure_lines(rows, flag="chosen", empty=""):
     """A header and one line of figures a row, the last column yes where flag is set."""
-    lines = [f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6}  {flag}"]
+    lines = [f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6} "
+             f"{'skew %':>7}  {flag}"]
     for row in rows:
+        skew = "-" if row.get("skew_pct") is None else f"{row['skew_pct']:.2f}"
         lines.append(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
-                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f}  {'yes' if row[flag] else empty}")
+                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f} {skew:>7}  {'yes' if row[flag] else empty}")
     return lines
 
 
@@ -690,7 +734,13 @@ def compare(candidate, row, share=MATCH_SHARE):
     area = round(candidate.sites * template.TEMPLATE.site_width * template.TEMPLATE.row_height, 4)
     if abs(area - row["area_um2"]) > 1e-4:
         misses.append(f"{candidate.name}: area {area} um2 against {row['area_um2']} um2")
-    for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct"):
+    keys = ["delay_ps", "energy_fj", "flip_pct", "nm_pct"]
+    if row.get("skew_pct") is not None:
+        keys.append("skew_pct")
+    for key in keys:
+        if key not in candidate.figures:
+            misses.append(f"{candidate.name}: no {key} measured, the committed row has {row[key]:.3f}")
+            continue
         now, then = candidate.figures[key], row[key]
         if abs(now - then) > share * abs(then):
             misses.append(f"{candidate.name}: {key} {now:.3f} against {then:.3f}, more than "
