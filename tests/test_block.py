@@ -162,6 +162,26 @@ def test_value_against_the_ends_of_its_range(tmp_path, line, count):
     assert outside(tmp_path, line) == count
 
 
+# The Liberty's pF loads are scaled to fF, so each end of a range holds within
+# a relative rounding allowance. Half the allowance past an end is inside and
+# twice the allowance is outside.
+@pytest.mark.parametrize("kind, pin", [("slew", "u1/A"), ("load", "u1/Y")])
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("share, count", [(0.5, 0), (2.0, 1)])
+def test_value_against_the_rounding_allowance(tmp_path, kind, pin, end, share, count):
+    arcs = gridrange._arcs(gridrange.liberty.read(LIBERTY), "uxel5v__dbuf_1")
+    low, high = gridrange.ranges(arcs, kind, pin.split("/")[1])
+    value = low * (1 - share * gridrange.ROUNDING) if end == "low" else high * (1 + share * gridrange.ROUNDING)
+    driver = " port" if kind == "slew" else ""
+    assert outside(tmp_path, f"{kind} {pin} uxel5v__dbuf_1 {value!r}{driver}") == count
+
+
+def test_unloaded_output_is_outside_the_grid(tmp_path):
+    lines, count = gridrange.run(report(tmp_path, "load u1/Y uxel5v__dbuf_1 0"), LIBERTY)
+    assert count == 1
+    assert lines[2].startswith("u1/Y") and lines[2].endswith("OUTSIDE xinf")
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_pin_is_reported_first(tmp_path, order):
     pins = ["slew u1/A uxel5v__dbuf_1 5.5 port", "load u2/Y uxel5v__and2_1 400"][::order]

@@ -92,7 +92,7 @@ CHAR = ROOT / "build" / "char"
 @pytest.fixture(scope="module")
 def tie_cell():
     if not CHAR.is_dir():
-        pytest.skip(f"no characterisation results in {CHAR}: run characterise first")
+        pytest.fail(f"no characterisation results in {CHAR}: run make library first")
     entry = catalogue.get("tie_1")
     result = characterise.stored(entry, spice.corner("tt_025C_5v00"), ROOT / "build" / "extracted", CHAR)
     text = "\n".join(["library (tie) {", *liberty._cell(result, 1.0), "}", ""])

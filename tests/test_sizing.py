@@ -3,10 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import itertools
+import subprocess
 
+import numpy as np
 import pytest
 
-from uxel_sizer import catalogue, layout, sizing, topology
+from conftest import ROOT
+from uxel_sizer import catalogue, characterise, layout, lef, sizing, template, topology
+from uxel_sizer.characterise import CellView
 from uxel_sizer.sizing import SizingError
 
 
@@ -112,6 +117,26 @@ def test_band_keeping_point_of_ao21_is_its_unit_width_of_042():
         assert len(ratios) == 1 and ratios[0] * wp == pytest.approx(0.42)
 
 
+# Grid of the plan
+PLAN_WP = (0.48, 0.55, 0.65, 0.80, 1.00, 1.20)
+PLAN_RATIOS = (0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
+
+
+def test_grid_is_the_plans_wp_and_ratio_grid():
+    grid = {(candidate.wp, candidate.ratio_true, candidate.ratio_complement)
+            for candidate in sizing.candidates("and2_1") if candidate.source == "grid"}
+    assert grid == set(itertools.product(PLAN_WP, PLAN_RATIOS, PLAN_RATIOS))
+
+
+def test_band_keeping_points_at_each_end_of_the_band():
+    # shallowest device at 0.42 um, then 5 nm under
+    assert sizing.band_ratios(1, 1, 0.42) == [1.0 + step * 0.125 for step in range(9)]
+    assert sizing.band_ratios(1, 1, 0.415)[0] == 1.125
+    # Ratio 0.5 at Wp 0.85 draws the depth-2 device of a tree like ao21_1's at
+    # 0.85 um, one finger, so it keeps the cell's width.
+    assert sizing.band_ratios(1, 2, 0.85) == [0.5]
+
+
 def test_candidate_names_are_unique_and_the_grid_is_whole():
     found = sizing.candidates("and2_1")
     assert len({candidate.name for candidate in found}) == len(found)
@@ -121,6 +146,92 @@ def test_candidate_names_are_unique_and_the_grid_is_whole():
 def test_a_cell_without_trees_is_not_swept():
     with pytest.raises(SizingError, match="no pull-down trees"):
         sizing.candidates("tie_1")
+
+
+# ----------------------------------------------------------------------------
+# Candidate folders
+# ----------------------------------------------------------------------------
+# signoff extract and ngspice are stood in for, so only the files and job
+# folders that the sweep lays out are checked.
+
+def drawn(name="dbuf_1", wp=0.48, unit=0.72):
+    candidate = sizing.Candidate(name, "grid", wp, unit / wp, unit / wp, unit, unit)
+    candidate.entry = sizing.candidate_entry(candidate)
+    return candidate
+
+
+def test_candidate_folder_is_laid_out_for_extraction(tmp_path, monkeypatch):
+    good, refused = drawn(), drawn(unit=0.36)
+    sizing.draw([good, refused], tmp_path, 1)
+    assert "under 0.42 um" in refused.message and good.drawable
+
+    calls = []
+
+    def extract(command, cwd, **options):
+        calls.append((command, cwd))
+        sizing.netlist(cwd, good.entry.name).parent.mkdir(parents=True, exist_ok=True)
+        sizing.netlist(cwd, good.entry.name).write_text(f"* stand-in for {good.entry.name}\n")
+        return subprocess.CompletedProcess(command, 0, stdout="")
+
+    monkeypatch.setattr(sizing.subprocess, "run", extract)
+    sizing.extract([good, refused], tmp_path)
+    assert calls == [(["signoff", "extract", sizing.CONFIG], tmp_path)]
+    site = tmp_path / "lef" / f"{template.TEMPLATE.site_name}_site.lef"
+    assert site.read_text() == lef.site()
+    config = (tmp_path / sizing.CONFIG).read_text()
+    assert f'"{good.entry.name}"' in config and refused.name not in config
+    for view in (f"gds/{good.entry.name}.gds", f"cells/{good.entry.name}.cdl", f"lef/{good.entry.name}.lef"):
+        assert (tmp_path / view).is_file(), view
+    assert not list(tmp_path.glob(f"*/*{refused.name}*"))
+
+
+def test_measurement_jobs_of_a_group_lie_in_its_folder(tmp_path, monkeypatch):
+    folders = []
+
+    def run(job):
+        folders.append(job.folder)
+        return job
+
+    monkeypatch.setattr(sizing.spice, "run", run)
+    monkeypatch.setattr(sizing.spice, "model_lines", lambda corner: [f"* models of {corner.name}"])
+    monkeypatch.setattr(sizing.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
+    monkeypatch.setattr(sizing, "delay_energy", lambda *arguments: (380e-12, 1.5e-12))
+    monkeypatch.setattr(sizing, "noise_margins", lambda folder, entries, vdd: {entry.short: 41.0 for entry in entries})
+    monkeypatch.setattr(sizing.benches, "flip_figures",
+                        lambda folder, vdd, entries: ([f"{entries[0].short}_margin_pct = 44.0"], []))
+    candidate = drawn()
+    group = tmp_path / "group0"
+    figures = sizing.measure_group([candidate], group, tmp_path)
+    assert folders == [group / "delay", group / "dc_fs_025C_4v50", group / "flip_fs_025C_4v50",
+                       group / "dc_sf_025C_4v50", group / "flip_sf_025C_4v50"]
+    assert figures == {candidate.name: {"delay_ps": pytest.approx(380.0), "energy_fj": pytest.approx(1500.0),
+                                        "nm_pct": 41.0, "flip_pct": 44.0}}
+
+
+# ----------------------------------------------------------------------------
+# Delay and energy
+# ----------------------------------------------------------------------------
+# dbuf_1 candidate 0 on synthetic waves: Y and Y_N swing 0.5 ns after the
+# input reaches 5 V, and the supply gives a steady 1 mA. The waves run two
+# half periods past the cycle, which the energy must leave out.
+
+def test_energy_window_ends_with_the_cycle():
+    view = CellView.of(catalogue.get("dbuf_1"))
+    run = sizing._runs(view)[0]
+    vdd, start, half = 5.0, characterise.START_NS * 1e-9, run.half_ns * 1e-9
+    ramp = characterise.ramp_ns(run.slew_ns) * 1e-9
+    times = np.linspace(0, start + 4 * half, 8001)
+
+    def wave(*points):
+        return np.interp(times, *zip(*points))
+
+    a = wave((start, 0), (start + ramp, vdd), (start + half, vdd), (start + half + ramp, 0))
+    y = wave((start + ramp, 0), (start + ramp + 1e-9, vdd), (start + half + ramp, vdd), (start + half + ramp + 1e-9, 0))
+    columns = {"time": times, "v(a)": a, "v(a_n)": vdd - a, "v(y_0)": y, "v(y_n_0)": vdd - y,
+               "i(vvdd0)": np.full_like(times, -1e-3)}
+    delay, energy = sizing.delay_energy(view, 0, run, columns, vdd)
+    assert delay == pytest.approx(ramp / 2 + 0.5e-9, rel=1e-3)
+    assert energy == pytest.approx(vdd * 1e-3 * 2 * half, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -192,6 +303,16 @@ def test_rerun_just_past_two_percent_misses(key, sign):
     assert len(misses) == 1 and key in misses[0]
 
 
+@pytest.mark.parametrize("key", ["delay_ps", "energy_fj", "flip_pct", "nm_pct"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rerun_exactly_two_percent_off_matches(key, sign):
+    # These figures and their 2 percent are exact in binary, so the re-run lies on the limit itself
+    figures = {"delay_ps": 400.0, "energy_fj": 1250.0, "flip_pct": 50.0, "nm_pct": 25.0}
+    committed = full_row(**figures)
+    figures[key] += sign * figures[key] / 50
+    assert sizing.compare(rerun(**figures), committed) == []
+
+
 def test_refused_rerun_of_a_drawn_row_misses():
     candidate = rerun()
     candidate.message = "net A cannot be routed"
@@ -238,6 +359,23 @@ def test_liberty_figures_of_dbuf_by_hand():
     delay_ps, energy_fj = sizing.liberty_figures(top, entry)
     assert delay_ps == pytest.approx(1000 * max(delays))
     assert energy_fj == pytest.approx(1000 * internal + 500.0)
+
+
+def test_liberty_energy_is_read_from_the_arc_of_its_own_pin():
+    from uxel_sizer import liberty
+
+    top = liberty.read(ROOT / "lib" / "uxel5v__tt_025C_5v00.lib")
+    entry = catalogue.get("dbuf_1")
+    before = sizing.liberty_figures(top, entry)
+    # A and A_N of dbuf_1 carry equal tables, so those of A_N are made ten times larger
+    for output in ("Y", "Y_N"):
+        for group in top.one("cell", entry.name).one("pin", output).all("internal_power"):
+            if group.attributes.get("related_pin") == "A_N":
+                for kind in ("rise_power", "fall_power"):
+                    table = group.one(kind)
+                    table.attributes["values"] = [", ".join(f"{10 * float(value):g}" for value in row.split(","))
+                                                  for row in table.attributes["values"]]
+    assert sizing.liberty_figures(top, entry) == pytest.approx(before)
 
 
 def test_liberty_without_an_energy_group_fails():
@@ -301,6 +439,38 @@ def test_a_table_without_exactly_one_chosen_row_fails(monkeypatch, count):
         row["chosen"] = True
     with pytest.raises(SizingError, match=f"marks {count} chosen rows"):
         sizing.chosen_rows(tables)
+
+
+# ----------------------------------------------------------------------------
+# CI check
+# ----------------------------------------------------------------------------
+# The sweep is stood in for by the committed rows, one figure moved, and the
+# Liberty comparison reads the committed tt Liberty from a build/lib of its own.
+
+def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
+    rows = {}
+    for cell in sizing.CELLS:
+        rows.update((row["name"], row) for row in sizing.read_table(ROOT / "sizing" / f"{cell}.csv"))
+    late = "dbuf_1_p065_t100_c100"
+
+    def sweep(found, out, workers, progress):
+        for candidate in found:
+            row = rows[candidate.name]
+            candidate.message, candidate.sites = row["message"], row["sites"]
+            candidate.figures = {key: row[key] for key in sizing.FIGURES if key != "area_um2"}
+        next(candidate for candidate in found if candidate.name == late).figures["delay_ps"] *= 1.1
+
+    monkeypatch.setattr(sizing, "sweep", sweep)
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    (tmp_path / "build" / "lib" / "uxel5v__tt_025C_5v00.lib").write_bytes(
+        (ROOT / "lib" / "uxel5v__tt_025C_5v00.lib").read_bytes())
+    (tmp_path / "signoff").symlink_to(ROOT / "signoff")
+    monkeypatch.chdir(tmp_path)
+    lines, count = sizing.ci_check(tmp_path / "out", ROOT / "sizing", workers=1, progress=lambda line: None)
+    misses = [line for line in lines if line.startswith("miss: ")]
+    assert count == len(misses) and lines[len(lines) - count:] == misses
+    assert [line for line in misses if late in line][0].startswith(f"miss: {late}: delay_ps")
+    assert f"{late:<24} MISSES its row" in lines
 
 
 # ----------------------------------------------------------------------------
