@@ -150,7 +150,14 @@ test: $(VENV)/.installed
 signoff: library block
 	signoff run $(CONFIG)
 
-check: library reference reference-check test variants sizing-check block signoff
+# The worst path of the block's timing report is run again in ngspice on the
+# extracted cells and must agree with OpenSTA's arrival within 10 percent.
+.PHONY: path-check
+path-check: block
+	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
+	    --out $(BLOCK)/path
+
+check: library reference reference-check test variants sizing-check block path-check signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
 """python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | variants |
-pareto | sizing-check | grid-range | list"""
+pareto | sizing-check | grid-range | path-check | list"""
 
 import argparse
 import shutil
@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, catalogue, characterise, gridrange, layout, lef, liberty, reference, sizing, spice, template,
-               variants, verilog)
+from . import (benches, catalogue, characterise, gridrange, layout, lef, liberty, path, reference, sizing, spice,
+               template, variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -180,6 +180,12 @@ def check_grid_range(report, liberty_path):
     return 1 if outside else 0
 
 
+def check_path(block, liberty_path, flow, out):
+    lines, agrees = path.run(block, liberty_path, EXTRACTED, flow, out)
+    print("\n".join(lines))
+    return 0 if agrees else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uxel_sizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -219,6 +225,11 @@ def main(argv=None):
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
     grid_parser.add_argument("--report", default="build/block/pins.rpt")
     grid_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
+    path_parser = sub.add_parser("path-check", help="simulate the routed block's worst path against OpenSTA")
+    path_parser.add_argument("--block", default="build/block")
+    path_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
+    path_parser.add_argument("--flow", default="block/flow.tcl")
+    path_parser.add_argument("--out", default="build/block/path")
     sub.add_parser("list", help="list the catalogue")
     args = parser.parse_args(argv)
 
@@ -251,6 +262,8 @@ def main(argv=None):
             build_variants(Path(args.out))
         elif args.command == "grid-range":
             return check_grid_range(Path(args.report), Path(args.liberty))
+        elif args.command == "path-check":
+            return check_path(Path(args.block), Path(args.liberty), Path(args.flow), Path(args.out))
         else:
             for entry in catalogue.CELLS:
                 print(entry.name)

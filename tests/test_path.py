@@ -1,0 +1,376 @@
+# ----------------------------------------------------------------------------
+# test_path.py    Worst path of the block simulated against OpenSTA
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from uxel_sizer import characterise, liberty, measure, path, spice
+from uxel_sizer.measure import MeasureError
+from uxel_sizer.path import PathError
+
+TYPICAL = ROOT / "lib" / "uxel5v__tt_025C_5v00.lib"
+FIXTURES = ROOT / "tests" / "fixtures"
+DBUF = "uxel5v__dbuf_1"
+AND2 = "uxel5v__and2_1"
+
+REPORT = """\
+Startpoint: A (input port)
+Endpoint: OUT (output port)
+Path Group: unconstrained
+Path Type: max
+
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+                     0.000    0.000 ^ input external delay
+   {cap_in}    0.500    0.000    0.000 ^ A (in)
+   {cap_out}    0.300    {delay}    {delay} ^ u1/Y (uxel5v__dbuf_1)
+            0.300    0.000    {delay} ^ OUT (out)
+                              {delay}   data arrival time
+---------------------------------------------------------------------------
+(Path is unconstrained)
+"""
+
+# One dbuf_1 between the ports A, AN and OUT. Its Y_N drives the A_N pin of
+# an and2_1 that is not simulated. Capacitances in pF.
+SPEF_HEADER = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "one"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 OUT
+*2 ybar
+*3 u1
+*4 u2
+
+*PORTS
+A I
+AN I
+OUT O
+"""
+
+NETS = {
+    "A": "*D_NET A {a}\n*CONN\n*P A I\n*I *3:A I *D uxel5v__dbuf_1\n*CAP\n1 A {a}\n*RES\n1 A *3:A 10\n*END\n",
+    "AN": "*D_NET AN {a}\n*CONN\n*P AN I\n*I *3:A_N I *D uxel5v__dbuf_1\n*CAP\n1 AN {a}\n*END\n",
+    "OUT": "*D_NET *1 {out}\n*CONN\n*P OUT O\n*I *3:Y O *D uxel5v__dbuf_1\n*CAP\n1 OUT {out}\n*END\n",
+    "ybar": "*D_NET *2 {ybar}\n*CONN\n*I *3:Y_N O *D uxel5v__dbuf_1\n*I *4:A_N I *D uxel5v__and2_1\n"
+            "*CAP\n1 *3:Y_N {ybar}\n*END\n",
+}
+
+
+def spef_text(a=0.001, out=0.01, ybar=0.012, leave_out=()):
+    nets = [text.format(a=a, out=out, ybar=ybar) for name, text in NETS.items() if name not in leave_out]
+    return SPEF_HEADER + "\n" + "\n".join(nets)
+
+
+def report_text(cap_in="0.007", cap_out="0.020", delay="0.350"):
+    return REPORT.format(cap_in=cap_in, cap_out=cap_out, delay=delay)
+
+
+def write(folder, name, text):
+    file = folder / name
+    file.write_text(text)
+    return file
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return liberty.read(TYPICAL)
+
+
+def one_cell(tmp_path, top, report=None, spef=None, load_ff=10.0):
+    timing = path.read_timing(write(tmp_path, "timing.rpt", report or report_text()))
+    parasitics = path.read_spef(write(tmp_path, "final.spef", spef or spef_text()))
+    return path.chain(timing, parasitics, top, load_ff)
+
+
+def fake_models(tmp_path, monkeypatch):
+    models = tmp_path / "pdk" / "sky130A/libs.tech/combined/sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / f"{DBUF}.spice").write_text(f".subckt {DBUF} A A_N Y Y_N VDD VSS\n.ends\n")
+    return extracted
+
+
+# ----------------------------------------------------------------------------
+# One cell
+# ----------------------------------------------------------------------------
+
+def test_one_cell_path_gives_a_deck_with_its_chain_and_loads(tmp_path, monkeypatch, typical):
+    found = one_cell(tmp_path, typical)
+    stage, = found.stages
+    assert (stage.instance, stage.input_pin, stage.output_pin) == ("u1", "A", "Y")
+    assert (stage.input_edge, stage.output_edge) == ("rise", "rise")
+    assert found.sources == {"A": "rise", "AN": "fall"}
+    assert found.edges == {"OUT": "rise", "ybar": "fall"}
+
+    # OUT: its wire and set_load; ybar: its wire and the and2_1 pin, which falls
+    and2_pin = path.cell_pins(typical, AND2).caps_ff["A_N"]["fall"]
+    assert found.loads_ff["OUT"] == pytest.approx(10.0 + 10.0)
+    assert found.loads_ff["ybar"] == pytest.approx(12.0 + and2_pin)
+    path.check_loads(found)
+
+    extracted = fake_models(tmp_path, monkeypatch)
+    text, runs = path.deck(found, spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0), extracted, 0.5, "one cell")
+    lines = text.splitlines()
+    assert runs == 1
+    assert lines[0] == "* one cell"
+    assert "xu1 a an out ybar vdd vss uxel5v__dbuf_1" in lines
+    assert "va a 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd})" in lines
+    assert "van an 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0)" in lines
+    assert f".param t1={characterise.START_NS}n ramp=0.833333333n" in lines
+    assert "cout out 0 20f" in lines
+    assert f"cybar ybar 0 {12.0 + and2_pin:.6g}f" in lines
+    assert sum(line.startswith("c") for line in lines) == 2
+    assert text.count("\ntran ") == 1
+
+
+def test_a_net_that_switches_and_feeds_a_side_input_fails(tmp_path, typical):
+    # an and2_1 in place of the dbuf_1, whose B pair sits on its own outputs
+    report = report_text().replace(DBUF, AND2)
+    spef = spef_text(leave_out=("ybar",)).replace(DBUF, AND2) + (
+        "\n*D_NET *2 0.002\n*CONN\n*I *3:Y_N O *D uxel5v__and2_1\n*I *3:B_N I *D uxel5v__and2_1\n*END\n"
+        "\n*D_NET side 0.002\n*CONN\n*I *3:B I *D uxel5v__and2_1\n*END\n")
+    with pytest.raises(PathError, match="ybar switches along the path and also feeds side input u1/B_N"):
+        one_cell(tmp_path, typical, report=report, spef=spef)
+
+
+@pytest.mark.parametrize("out, fails", [(0.0095, False), (0.0105, False), (0.0094, True), (0.0106, True)])
+def test_loads_must_meet_the_reported_cap_within_its_rounding(tmp_path, typical, out, fails):
+    # the report gives 0.020 pF on OUT, which rounds any load 0.5 fF either way
+    found = one_cell(tmp_path, typical, spef=spef_text(out=out))
+    if fails:
+        with pytest.raises(PathError, match="OpenSTA reports"):
+            path.check_loads(found)
+    else:
+        path.check_loads(found)
+
+
+# ----------------------------------------------------------------------------
+# Broken inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, message", [
+    ("   0.020    0.300    0.350", "   0.020    0.3x0    0.350", "not a number"),
+    ("^ u1/Y (uxel5v__dbuf_1)", "^ u1/Y uxel5v__dbuf_1", "cannot read"),
+    ("Path Type: max\n", "Path Type: max\nCorner: nokit\n", "cannot read"),
+    ("     Cap     Slew", "     Fanout  Slew", "lacks Cap"),
+    ("Path Type: max", "Path Type: min", "not max"),
+])
+def test_a_garbled_report_fails(tmp_path, typical, old, new, message):
+    text = report_text()
+    assert old in text
+    with pytest.raises(PathError, match=message):
+        one_cell(tmp_path, typical, report=text.replace(old, new))
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("                              0.350   data arrival time\n", "no data arrival time"),
+    ("Startpoint: A (input port)\n", "no Startpoint"),
+    ("     Cap     Slew    Delay     Time   Description\n", "no column header"),
+])
+def test_a_missing_report_section_fails(tmp_path, typical, cut, message):
+    text = report_text()
+    assert cut in text
+    with pytest.raises(PathError, match=message):
+        one_cell(tmp_path, typical, report=text.replace(cut, ""))
+
+
+def test_an_empty_or_missing_report_fails(tmp_path):
+    with pytest.raises(PathError, match="no Startpoint"):
+        path.read_timing(write(tmp_path, "empty.rpt", ""))
+    with pytest.raises(PathError, match="no timing report"):
+        path.read_timing(tmp_path / "none.rpt")
+
+
+@pytest.mark.parametrize("leave_out, message", [("ybar", "no SPEF net connects u1/Y_N"),
+                                                ("OUT", "no SPEF net connects u1/Y"),
+                                                ("A", "no SPEF net holds port A")])
+def test_a_missing_spef_net_fails(tmp_path, typical, leave_out, message):
+    with pytest.raises(PathError, match=message):
+        one_cell(tmp_path, typical, spef=spef_text(leave_out=(leave_out,)))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF\n", "", "before the \\*C_UNIT"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 KF", "capacitance unit"),
+    ("1 A *3:A 10\n*END\n", "1 A *3:A 10\n", "has no \\*END"),
+    ("*D_NET *2 0.012", "*D_NET *2 0.0l2", "not a number"),
+    ("*I *4:A_N I", "*I *4A_N I", "names no instance"),
+])
+def test_a_garbled_spef_fails(tmp_path, old, new, message):
+    text = spef_text()
+    assert old in text
+    with pytest.raises(PathError, match=message):
+        path.read_spef(write(tmp_path, "final.spef", text.replace(old, new)))
+
+
+def test_spef_in_femtofarads_gives_the_same_loads(tmp_path, typical):
+    femto = spef_text(a=1, out=10, ybar=12).replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    found = one_cell(tmp_path, typical, spef=femto)
+    assert found.loads_ff["OUT"] == pytest.approx(20.0)
+
+
+# ----------------------------------------------------------------------------
+# Real flow run
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def commutation(typical):
+    timing = path.read_timing(FIXTURES / "commutation_timing.rpt")
+    parasitics = path.read_spef(FIXTURES / "commutation_path.spef")
+    return timing, parasitics, path.chain(timing, parasitics, typical, 20.0)
+
+
+def test_the_worst_path_of_the_flow_run(commutation):
+    timing, _, found = commutation
+    assert (timing.start, timing.end, timing.arrival_ns) == ("EN", "CH", 2.269)
+    rows = [(stage.instance, stage.cell, stage.input_pin, stage.output_pin, stage.input_edge, stage.output_edge)
+            for stage in found.stages]
+    assert rows == [
+        ("u_in_en", "uxel5v__s2d_1", "A", "Y_N", "rise", "fall"),
+        ("u_en_buf", "uxel5v__dbuf_1", "A_N", "Y_N", "fall", "fall"),
+        ("u_edn", "uxel5v__and2_1", "A_N", "Y", "fall", "rise"),
+        ("u_tch", "uxel5v__and2_1", "A", "Y_N", "rise", "fall"),
+        ("u_ch", "uxel5v__ao21_1", "B1_N", "Y_N", "fall", "fall"),
+        ("u_out_ch", "uxel5v__d2s_1", "A_N", "Y", "fall", "rise")]
+    assert sum(stage.sta_delay_ns for stage in found.stages) == pytest.approx(2.269, abs=1e-9)
+    path.check_summary(timing, path.read_summary(FIXTURES / "commutation_summary.rpt"))
+
+
+def test_side_inputs_of_the_flow_run(commutation):
+    _, _, found = commutation
+    assert [stage.states for stage in found.stages] == [
+        [{}], [{}], [{"B": 1}], [{"B": 1}], [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}], [{}]]
+    runs = path.side_runs(found)
+    assert len(runs) == 3
+    for _, levels in runs:
+        assert levels["rev_n"] == 1 and levels["rev"] == 0
+        assert levels["pc"] == 1 and levels["pc_n"] == 0
+        assert levels["ed"] + levels["ed_n"] == 1 and levels["nc"] + levels["nc_n"] == 1
+        assert not (levels["ed"] and levels["nc"])
+
+
+def test_loads_of_the_flow_run(commutation, typical):
+    _, parasitics, found = commutation
+    and2 = path.cell_pins(typical, AND2).caps_ff
+    # edn rises into u_tch, simulated, and the A pins of five and2_1 cells that are not
+    assert parasitics.nets["edn"].total_ff == pytest.approx(18.4574)
+    assert found.loads_ff["edn"] == pytest.approx(18.4574 + 5 * and2["A"]["rise"])
+    assert found.loads_ff["enable_n"] == pytest.approx(2.66462)
+    assert found.loads_ff["CH"] == pytest.approx(7.34335 + 20.0)
+    assert found.sources == {"EN": "rise"}
+    assert len(found.driven) == 11
+
+
+def test_a_summary_naming_another_path_fails(commutation, tmp_path):
+    timing, _, _ = commutation
+    summary = write(tmp_path, "summary.rpt", "worst_delay_ns  2.269 EN to CL\n")
+    with pytest.raises(PathError, match="summary's worst path"):
+        path.check_summary(timing, path.read_summary(summary))
+
+
+# ----------------------------------------------------------------------------
+# Measures and limit
+# ----------------------------------------------------------------------------
+
+def waves(found, vdd=5.0, glitch=False, stuck=False):
+    """Straight edges 0.1 ns long: A at 0.5 ns, OUT at 0.8 ns, ybar at 0.9 ns."""
+    times = np.linspace(0, 10e-9, 2001)
+
+    def edge(at, rising):
+        ramp = np.clip((times - at) / 0.1e-9 + 0.5, 0, 1)
+        return vdd * (ramp if rising else 1 - ramp)
+    out = edge(0.8e-9, True)
+    if glitch:
+        out = np.where((times > 0.4e-9) & (times < 0.45e-9), vdd, out)
+    if stuck:
+        out = np.where(times > 5e-9, 0.8 * vdd, out)
+    return {"time": times, "v(a)": edge(0.5e-9, True), "v(out)": out, "v(an)": edge(0.5e-9, False),
+            "v(ybar)": edge(0.9e-9, False)}
+
+
+def test_measures_of_a_run_by_hand(tmp_path, typical):
+    found = one_cell(tmp_path, typical)
+    measured = path.measure_run(found, 0, waves(found), 5.0, 10.0)
+    assert measured.delays_ns == [pytest.approx(0.3)]
+    assert measured.total_ns == pytest.approx(0.3)
+    assert measured.skews_ns == [pytest.approx(0.1)]
+
+
+@pytest.mark.parametrize("damage, message", [("glitch", "crosses"), ("stuck", "stands at")])
+def test_a_net_that_glitches_or_does_not_settle_fails(tmp_path, typical, damage, message):
+    found = one_cell(tmp_path, typical)
+    with pytest.raises(MeasureError, match=message):
+        path.measure_run(found, 0, waves(found, **{damage: True}), 5.0, 10.0)
+
+
+def test_a_truncated_run_fails(tmp_path, typical):
+    found = one_cell(tmp_path, typical)
+    with pytest.raises(MeasureError, match="ends at"):
+        path.measure_run(found, 0, waves(found), 5.0, 12.0)
+
+
+def test_slowest_run_in_either_order():
+    fast = path.Measured(0, (), [1.0], 1.0, [None])
+    slow = path.Measured(1, (), [1.2], 1.2, [None])
+    assert path.slowest([fast, slow]) is slow
+    assert path.slowest([slow, fast]) is slow
+    with pytest.raises(PathError):
+        path.slowest([])
+
+
+@pytest.mark.parametrize("spice_ns, agrees", [(2.1998, True), (2.2002, False), (1.8002, True), (1.7998, False)])
+def test_limit_just_inside_and_just_past_either_way(spice_ns, agrees):
+    assert path.agrees(2.0, spice_ns) is agrees
+
+
+def test_difference_needs_a_positive_sta_delay():
+    assert path.difference_pct(2.0, 1.5) == pytest.approx(-25.0)
+    with pytest.raises(PathError):
+        path.difference_pct(0.0, 1.0)
+
+
+def test_flow_settings_are_read_from_the_flow(tmp_path):
+    assert path.flow_settings(ROOT / "block" / "flow.tcl") == (0.5, 0.020)
+    with pytest.raises(PathError, match="output_load_pf"):
+        path.flow_settings(write(tmp_path, "flow.tcl", "set input_slew_ns 0.5\n"))
+
+
+# ----------------------------------------------------------------------------
+# Hand check
+# ----------------------------------------------------------------------------
+# One dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output is a
+# point of the characterisation grid, so the ngspice delay must meet the
+# Liberty table closely. The rise and fall delays there differ by more than
+# twice the tolerance, so a swapped edge fails as a factor of 2 would.
+
+HAND_PCT = 2.0
+
+
+def test_one_stage_meets_its_liberty_table(tmp_path):
+    library = ROOT / "build" / "lib" / "uxel5v__tt_025C_5v00.lib"
+    extracted = ROOT / "build" / "extracted"
+    assert library.is_file() and (extracted / f"{DBUF}.spice").is_file(), "run make library first"
+    top = liberty.read(library)
+    slews, loads, tables = liberty.timing_tables(top, DBUF, "Y", "A")
+    rise = measure.interpolate(slews, loads, tables["cell_rise"], 0.5, 0.020)
+    fall = measure.interpolate(slews, loads, tables["cell_fall"], 0.5, 0.020)
+    assert abs(rise - fall) > 2 * HAND_PCT / 100 * max(rise, fall)
+
+    report = report_text(cap_out="0.020", delay=f"{rise:.3f}")
+    found = one_cell(tmp_path, top, report=report, spef=spef_text(out=0.01, ybar=0.02).replace(
+        "*I *4:A_N I *D uxel5v__and2_1\n", ""))
+    assert found.loads_ff == {"OUT": pytest.approx(20.0), "ybar": pytest.approx(20.0)}
+    measured, = path.simulate(found, spice.corner("tt_025C_5v00"), extracted, 0.5, tmp_path / "run")
+    assert measured.total_ns == pytest.approx(rise, rel=HAND_PCT / 100)

@@ -31,7 +31,8 @@ port order of those netlists (`make reference`, `make reference-check`), runs
 the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
 lef and abutment on them (`make variants`), re-runs part of the sizing loop
 (`make sizing-check`), places and routes the commutation
-decoder block (`make block`) and then runs the sign-off,
+decoder block (`make block`), simulates its worst path (`make path-check`) and
+then runs the sign-off,
 `signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
@@ -45,7 +46,11 @@ with its cell's tt Liberty.
 the routed DEF with the cells' GDS into build/block/final.gds with KLayout
 (block/stream.py), prints the block's area, utilisation and worst delay, and
 checks the slew and load of every instance pin against the Liberty grid
-(`python -m uxel_sizer grid-range`). Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
+(`python -m uxel_sizer grid-range`).
+`make path-check` builds the block, chains the extracted cells of the worst
+path in build/block/timing.rpt in one ngspice deck with the net loads of
+final.spef, and fails when the path delay differs from OpenSTA's by more than
+10 percent. Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
 `make reference CELL=NAME` extracts one cell with Magic, and `make views`
 refreshes the committed views in cells/, lef/, lib/, verilog/ and benches/
 from build/. `python -m uxel_sizer reference-dc` runs the dc bench on the
@@ -72,7 +77,7 @@ The tools below are used where they are installed.
 | Netgen        | called by signoff                                       |
 | KLayout       | the block's DEF to GDS (block/stream.py), and called by signoff |
 | Icarus Verilog | the block's function test over all 32 input states     |
-| ngspice       | characterisation, the bench tests, and called by signoff |
+| ngspice       | characterisation, the bench tests, the block's worst path, and called by signoff |
 | OpenSTA (sta) | the complement-rail timing test                         |
 | Python 3.11   | the generator, with gdstk, numpy and matplotlib (pinned in pyproject.toml) |
 
@@ -86,12 +91,12 @@ The folders below hold the sources, the committed views and the checks.
 
 | Path                      | Holds                                          |
 |---------------------------|------------------------------------------------|
-| uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange |
+| uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange, path |
 | magic/                    | extract.tcl, the reference extraction script   |
 | block/                    | commutation.v, the block netlist; flow.tcl and stream.py, its flow |
 | benches/                  | dc, flip and skew bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | sizing/                   | Pareto tables and plots of the sizing loop, each naming its command and commit |
 | signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
-| tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/faults/ the planted fault patches |
+| tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/fixtures/ files taken from flow runs, tests/faults/ the planted fault patches |
 | doc/                      | datasheet.rst, design_review.rst               |
