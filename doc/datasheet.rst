@@ -1392,6 +1392,128 @@ every row cell is used as now drawn, and Magic's and KLayout's DRC and LVS of
 final.gds found no fault. That check does not judge the block's timing,
 antennas or density.
 
+7.4 Worst path in ngspice
+-------------------------
+
+The worst delay above comes from OpenSTA on the tt Liberty and the OpenRCX
+parasitics. ``make path-check`` (``python -m uxel_sizer path-check``) runs the
+first path of build/block/timing.rpt once more in ngspice at tt_025C_5v00 and
+fails when the two path delays differ by more than 10 percent of OpenSTA's.
+The deck chains the extracted netlists of the cells on the path, and each
+cell's output rails drive the input pair of the next cell. The input port is
+driven by the straight ramp of the characterisation, 0.833 ns from 0 to
+100 percent for the flow's 0.5 ns slew. Every other input is held by an ideal
+source at a level under which the arc makes the edges that OpenSTA reports.
+Where several levels qualify, each combination is one transient and the
+slowest is compared. Delays are taken between the 50 percent crossings of the
+nets, as in the Liberty.
+
+Every net that a simulated cell drives is one node with one capacitor to
+ground, whose value is the sum of the items below.
+
+- the ``*D_NET`` total capacitance of final.spef, which holds the wire's
+  capacitance to ground and its coupling to other nets, counted as to ground
+- the rise or fall capacitance in the tt Liberty, for the edge of the net, of
+  every pin on the net whose cell is not simulated
+- the output port's set_load of 20 fF
+
+The pins of the simulated cells are left out because their own devices and
+extracted parasitics load the net. Wire resistance is left out, so OpenSTA's
+wire delays have no counterpart in the deck. The one that timing.rpt shows,
+from u_out_ch/Y to the port CH, is 1 ps.
+
+Before it simulates, the check adds the Liberty capacitance of the simulated
+pins as well and requires the sum to equal the Cap that OpenSTA reports for
+each path pin within that column's rounding of 0.5 fF. This confirms the
+SPEF's units and the net connections.
+
+The path below was run by ``make path-check`` at commit be28b13, whose block
+summary gave 2.269 ns from EN to CH as in section 7.3. The STA delay of a
+stage runs from the arrival on its input net to the arrival on its output net,
+so it holds the wire delay of the input net, and the last stage holds that of
+CH as well. The other rail column gives the
+time by which the second output rail of the stage crosses 50 percent after
+the path's net (negative where it crosses first). u_ch was run with its three
+side states (A1 and A2 not both high), which gave path delays of 1.815 ns,
+1.812 ns and 1.843 ns, and the table shows the slowest (A1 = 1, A2 = 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 16 18 12 14 18
+
+   * - Stage
+     - Instance
+     - Cell
+     - Arc
+     - STA (ns)
+     - ngspice (ns)
+     - Other rail (ns)
+   * - 1
+     - u_in_en
+     - s2d_1
+     - A rise to Y_N fall
+     - 0.372
+     - 0.371
+     - -0.058
+   * - 2
+     - u_en_buf
+     - dbuf_1
+     - A_N fall to Y_N fall
+     - 0.257
+     - 0.210
+     - -0.101
+   * - 3
+     - u_edn
+     - and2_1, B = 1
+     - A_N fall to Y rise
+     - 0.442
+     - 0.353
+     - +0.020
+   * - 4
+     - u_tch
+     - and2_1, B = 1
+     - A rise to Y_N fall
+     - 0.377
+     - 0.363
+     - -0.118
+   * - 5
+     - u_ch
+     - ao21_1
+     - B1_N fall to Y_N fall
+     - 0.435
+     - 0.323
+     - -0.178
+   * - 6
+     - u_out_ch
+     - d2s_1
+     - A_N fall to Y rise
+     - 0.386
+     - 0.224
+     - one output
+   * - Path
+     - EN to CH
+     -
+     -
+     - 2.269
+     - 1.843
+     -
+
+ngspice gives 1.843 ns against OpenSTA's 2.269 ns, 18.8 percent less, which is
+outside the 10 percent limit, so ``make path-check`` fails. The first stage,
+driven by the ideal ramp, agrees within 1 ps. Stages 2, 3, 5 and 6 are shorter
+in ngspice by 0.047 ns to 0.162 ns. Each of these differences lies within
+16 ps of the lead by which the other rail of the stage's input pair crossed
+50 percent before the rail that OpenSTA follows (the other rail column of the
+stage before). The Liberty tables are characterised with both rails of a
+pair switching at the same instant, and OpenSTA times each stage from the
+later rail of its input pair.
+
+The deck builder is also checked by hand in tests/test_path.py. A single
+dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
+the characterisation grid, gave 0.3470 ns against the Liberty's 0.3467 ns for
+A rise to Y rise. The test allows 2 percent, and the fall delay at that point
+(0.4274 ns) lies 23 percent away.
+
 8 Sizing loop
 =============
 
