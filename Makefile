@@ -10,7 +10,7 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block variants FORCE
+.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block multiplier variants FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -108,37 +108,57 @@ variants: $(VENV)/.installed
 # Routed block
 # ----------------------------------------------------------------------------
 
-# OpenROAD places and routes block/commutation.v, KLayout streams the DEF with
-# the cells' GDS, and the grid-range check reads the pin report. Each step
-# stops the target with its name; the flow's log names the step inside it.
+# OpenROAD places and routes NETLIST with its top module TOP, KLayout streams
+# the DEF with the cells' GDS, and the grid-range check reads the pin report.
+# Each step stops the target with its name; the flow's log names the step
+# inside it. The decoder keeps build/block, which signoff/uxel5v.toml reads,
+# and every other TOP gets build/block-TOP.
 
-BLOCK := $(BUILD)/block
+NETLIST ?= block/commutation.v
+TOP     ?= commutation
+BLOCK   := $(if $(filter commutation,$(TOP)),$(BUILD)/block,$(BUILD)/block-$(TOP))
+
+MULTIPLIER        := $(BUILD)/block-multiplier
+MULTIPLIER_CONFIG := signoff/uxel5v_multiplier.toml
+
+# $(call route,NETLIST,TOP,FOLDER)
+define route
+@command -v openroad >/dev/null || { echo "block: openroad is not on PATH"; exit 2; }
+@command -v klayout >/dev/null || { echo "block: klayout is not on PATH"; exit 2; }
+@test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "block: no sky130hd platform under FLOW_HOME ($(FLOW_HOME))"; exit 2; }
+@test -f "$(1)" || { echo "block: no netlist $(1)"; exit 2; }
+@rm -rf $(3) && mkdir -p $(3) && date +%s >$(3)/started
+@echo "block: $(2) from $(1) into $(3)"
+@start=$$(date +%s); \
+NETLIST=$(1) TOP=$(2) BLOCK=$(3) openroad -exit -no_init block/flow.tcl >$(3)/flow.log 2>&1; status=$$?; \
+if [ $$status -ne 0 ]; then \
+    tail -n 15 $(3)/flow.log; \
+    step=$$(grep '^=== block: ' $(3)/flow.log | tail -n 1 | cut -d' ' -f3); \
+    echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(3)/flow.log)"; exit 1; \
+fi; \
+for file in final.odb final.def pins.rpt timing.rpt summary.rpt; do \
+    test -s $(3)/$$file || { echo "block: flow wrote no $(3)/$$file"; exit 1; }; \
+done; \
+echo "block: flow done in $$(( $$(date +%s) - start )) s"
+@klayout -zz -r block/stream.py -rd build=$(BUILD) -rd block=$(3) -rd top=$(2) >$(3)/stream.log 2>&1 || \
+    { cat $(3)/stream.log; echo "block: stream failed (log $(3)/stream.log)"; exit 1; }
+@test -s $(3)/final.gds || { echo "block: stream wrote no $(3)/final.gds"; exit 1; }
+@cat $(3)/summary.rpt
+@$(PY) -m uxel_sizer grid-range --report $(3)/pins.rpt --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
+    >$(3)/grid_range.rpt; status=$$?; tail -n 1 $(3)/grid_range.rpt; \
+    if [ $$status -ne 0 ]; then grep -E 'OUTSIDE|error' $(3)/grid_range.rpt; \
+    echo "block: grid-range check failed (report $(3)/grid_range.rpt)"; exit 1; fi
+@echo "=== block $(2) done in $$(( $$(date +%s) - $$(cat $(3)/started) )) s"
+endef
 
 block: library
-	@command -v openroad >/dev/null || { echo "block: openroad is not on PATH"; exit 2; }
-	@command -v klayout >/dev/null || { echo "block: klayout is not on PATH"; exit 2; }
-	@test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "block: no sky130hd platform under FLOW_HOME ($(FLOW_HOME))"; exit 2; }
-	@rm -rf $(BLOCK) && mkdir -p $(BLOCK) && date +%s >$(BLOCK)/started
-	@start=$$(date +%s); \
-	openroad -exit -no_init block/flow.tcl >$(BLOCK)/flow.log 2>&1; status=$$?; \
-	if [ $$status -ne 0 ]; then \
-	    tail -n 15 $(BLOCK)/flow.log; \
-	    step=$$(grep '^=== block: ' $(BLOCK)/flow.log | tail -n 1 | cut -d' ' -f3); \
-	    echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(BLOCK)/flow.log)"; exit 1; \
-	fi; \
-	for file in final.odb final.def pins.rpt timing.rpt summary.rpt; do \
-	    test -s $(BLOCK)/$$file || { echo "block: flow wrote no $(BLOCK)/$$file"; exit 1; }; \
-	done; \
-	echo "block: flow done in $$(( $$(date +%s) - start )) s"
-	@klayout -zz -r block/stream.py -rd build=$(BUILD) >$(BLOCK)/stream.log 2>&1 || \
-	    { cat $(BLOCK)/stream.log; echo "block: stream failed (log $(BLOCK)/stream.log)"; exit 1; }
-	@test -s $(BLOCK)/final.gds || { echo "block: stream wrote no $(BLOCK)/final.gds"; exit 1; }
-	@cat $(BLOCK)/summary.rpt
-	@$(PY) -m uxel_sizer grid-range --report $(BLOCK)/pins.rpt --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
-	    >$(BLOCK)/grid_range.rpt; status=$$?; tail -n 1 $(BLOCK)/grid_range.rpt; \
-	    if [ $$status -ne 0 ]; then grep -E 'OUTSIDE|error' $(BLOCK)/grid_range.rpt; \
-	    echo "block: grid-range check failed (report $(BLOCK)/grid_range.rpt)"; exit 1; fi
-	@echo "=== block done in $$(( $$(date +%s) - $$(cat $(BLOCK)/started) )) s"
+	$(call route,$(NETLIST),$(TOP),$(BLOCK))
+
+# The 8 by 8 array multiplier of block/multiplier.py, routed by the same flow
+# and judged by signoff's routed check through a configuration of its own.
+multiplier: library
+	$(call route,block/multiplier.v,multiplier,$(MULTIPLIER))
+	signoff run $(MULTIPLIER_CONFIG) --only routed
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -150,7 +170,7 @@ test: $(VENV)/.installed
 signoff: library block
 	signoff run $(CONFIG)
 
-check: library reference reference-check test variants sizing-check block signoff
+check: library reference reference-check test variants sizing-check block multiplier signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,20 +1,10 @@
 # ----------------------------------------------------------------------------
-# flow.tcl    Place and route of the commutation decoder
+# flow.tcl    Place and route of a block of uxel5v cells
 # ----------------------------------------------------------------------------
-# Run from the project root as `openroad -exit -no_init block/flow.tcl`, with
-# FLOW_HOME set and the library built into build/.
-
-set build      build
-set out        $build/block
-set platform   $::env(FLOW_HOME)/platforms/sky130hd
-set corner     tt_025C_5v00
-set seed       42
-set threads    2
-set util       0.55
-
-# Hall inputs switch slowly, and each enable drives one gate-driver input.
-set input_slew_ns 0.5
-set output_load_pf 0.020
+# Run from the project root by make block, or as
+# `NETLIST=block/commutation.v TOP=commutation BLOCK=build/block
+#  openroad -exit -no_init block/flow.tcl`, with FLOW_HOME set and the library
+# built into build/.
 
 proc step {name} {
     puts "=== block: $name"
@@ -24,6 +14,27 @@ proc fail {name message} {
     puts stderr "block: $name failed: $message"
     exit 1
 }
+
+foreach name {NETLIST TOP BLOCK FLOW_HOME} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail start "$name is not set"
+    }
+}
+
+set build      build
+set netlist    $::env(NETLIST)
+set top        $::env(TOP)
+set out        $::env(BLOCK)
+set platform   $::env(FLOW_HOME)/platforms/sky130hd
+set corner     tt_025C_5v00
+set seed       42
+set threads    2
+set util       0.55
+
+# The values suit the decoder, whose Hall inputs switch slowly and whose
+# enables each drive one gate-driver input. Every block is timed with them.
+set input_slew_ns 0.5
+set output_load_pf 0.020
 
 proc need {name path} {
     if {![file exists $path]} {
@@ -43,7 +54,7 @@ set technology $platform/lef/sky130_fd_sc_hd.tlef
 need read $technology
 need read $build/lef/uxelhv_site.lef
 need read $build/lib/uxel5v__$corner.lib
-need read block/commutation.v
+need read $netlist
 
 read_lef $technology
 read_lef $build/lef/uxelhv_site.lef
@@ -55,8 +66,10 @@ foreach lef $cell_lefs {
     read_lef $lef
 }
 read_liberty $build/lib/uxel5v__$corner.lib
-read_verilog block/commutation.v
-link_design commutation
+read_verilog $netlist
+if {[catch {link_design $top} message]} {
+    fail read "cannot link $top from $netlist: $message"
+}
 
 # ----------------------------------------------------------------------------
 # 2 Floorplan
@@ -139,7 +152,18 @@ if {![design_is_routed]} {
 }
 
 # ----------------------------------------------------------------------------
-# 6 Timing
+# 6 Write
+# ----------------------------------------------------------------------------
+# The routed views are written ahead of extract_parasitics, which drops the
+# detailed router's patches.
+
+step write
+write_db  $out/final.odb
+write_def $out/final.def
+write_verilog $out/final.v
+
+# ----------------------------------------------------------------------------
+# 7 Timing
 # ----------------------------------------------------------------------------
 
 step timing
@@ -213,7 +237,7 @@ if {$worst eq ""} {
 set arrival [get_property [lindex [get_property $worst points] end] arrival]
 
 set summary [open $out/summary.rpt w]
-puts $summary "# Written by block/flow.tcl: the routed commutation decoder at $corner"
+puts $summary "# Written by block/flow.tcl: the routed block $top at $corner"
 puts $summary [format "die_um          %.2f x %.2f" [expr {[$die dx] / 1e3}] [expr {[$die dy] / 1e3}]]
 puts $summary [format "core_um2        %.2f" $core_area]
 puts $summary [format "rows            %d" [llength [$block getRows]]]
@@ -226,12 +250,3 @@ dict for {master count} [lsort -stride 2 -index 0 $counts] {
     puts $summary [format "cells %-18s %d" $master $count]
 }
 close $summary
-
-# ----------------------------------------------------------------------------
-# 7 Write
-# ----------------------------------------------------------------------------
-
-step write
-write_db  $out/final.odb
-write_def $out/final.def
-write_verilog $out/final.v

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # stream.py    Routed DEF and cell GDS into one GDS
 # ----------------------------------------------------------------------------
-# Run as `klayout -zz -r block/stream.py -rd build=build` from the project
-# root, with FLOW_HOME set.
+# Run as `klayout -zz -r block/stream.py -rd build=build -rd block=build/block
+# -rd top=commutation` from the project root, with FLOW_HOME set.
 
 import os
 import sys
@@ -17,10 +17,12 @@ def fail(message):
 
 
 build_dir = Path(globals().get("build", "build")).resolve()
+block_dir = Path(globals().get("block", build_dir / "block")).resolve()
+top_name = globals().get("top", "commutation")
 platform = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hd"
 technology_file = platform / "sky130hd.lyt"
-routed = build_dir / "block" / "final.def"
-target = build_dir / "block" / "final.gds"
+routed = block_dir / "final.def"
+target = block_dir / "final.gds"
 
 for path in (technology_file, routed, platform / "lef" / "sky130_fd_sc_hd.tlef",
              build_dir / "lef" / "uxelhv_site.lef"):
@@ -45,16 +47,16 @@ config.macro_resolution_mode = 2
 layout = db.Layout()
 layout.read(str(routed), options)
 top = layout.top_cell()
-if top is None or top.name != "commutation":
-    fail(f"{routed} holds no commutation top cell")
+if top is None or top.name != top_name:
+    fail(f"{routed} holds no {top_name} top cell")
 
 # cell GDS
+# A block need not use every cell, and the GDS of an unplaced one would add a
+# second top cell, so only the placed cells are read.
 placed = {layout.cell(index).name for index in top.called_cells()}
 for path in cell_gds:
-    name = path.stem
-    if name not in placed:
-        fail(f"{name} is not placed in {routed}")
-    layout.read(str(path))
+    if path.stem in placed:
+        layout.read(str(path))
 for name in sorted(placed):
     cell = layout.cell(name)
     if cell.is_empty():

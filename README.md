@@ -31,7 +31,9 @@ port order of those netlists (`make reference`, `make reference-check`), runs
 the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
 lef and abutment on them (`make variants`), re-runs part of the sizing loop
 (`make sizing-check`), places and routes the commutation
-decoder block (`make block`) and then runs the sign-off,
+decoder block (`make block`) and the 8 by 8 multiplier block, whose routed
+layout signoff judges through signoff/uxel5v_multiplier.toml
+(`make multiplier`), and then runs the sign-off,
 `signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
 it needs, calls `make check`, times each stage and prints signoff/pending.
 
@@ -41,11 +43,24 @@ sizing/NAME.csv and sizing/NAME.png (`JOBS=N` sets the workers).
 every cell's chosen point against the committed tables, checks that the
 catalogue's sizes come from the chosen rows, and compares each chosen point
 with its cell's tt Liberty.
-`make block` runs block/flow.tcl in OpenROAD on block/commutation.v, streams
+`make block` runs block/flow.tcl in OpenROAD on block/commutation.v (the default NETLIST), streams
 the routed DEF with the cells' GDS into build/block/final.gds with KLayout
 (block/stream.py), prints the block's area, utilisation and worst delay, and
 checks the slew and load of every instance pin against the Liberty grid
-(`python -m uxel_sizer grid-range`). Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
+(`python -m uxel_sizer grid-range`).
+
+Any structural netlist of uxel5v cells goes through the same flow with
+
+    make block NETLIST=path/to/design.v TOP=design
+
+which writes into build/block-design, so the decoder's build/block, which
+signoff/uxel5v.toml reads, is left alone. `make multiplier` routes
+block/multiplier.v this way into build/block-multiplier and runs
+`signoff run signoff/uxel5v_multiplier.toml --only routed` on it. The
+multiplier netlist is written by `python3 block/multiplier.py`, and the tests
+fail when the committed file differs from the generator's output.
+
+Other targets: `make cell CELL=NAME` builds one cell's CDL, GDS and LEF,
 `make reference CELL=NAME` extracts one cell with Magic, and `make views`
 refreshes the committed views in cells/, lef/, lib/, verilog/ and benches/
 from build/. `python -m uxel_sizer reference-dc` runs the dc bench on the
@@ -71,7 +86,7 @@ The tools below are used where they are installed.
 | Magic         | the reference extraction (magic/extract.tcl), and called by signoff |
 | Netgen        | called by signoff                                       |
 | KLayout       | the block's DEF to GDS (block/stream.py), and called by signoff |
-| Icarus Verilog | the block's function test over all 32 input states     |
+| Icarus Verilog | the function tests of the decoder (all 32 input states) and the multiplier (fixed vectors) |
 | ngspice       | characterisation, the bench tests, and called by signoff |
 | OpenSTA (sta) | the complement-rail timing test                         |
 | Python 3.11   | the generator, with gdstk, numpy and matplotlib (pinned in pyproject.toml) |
@@ -88,10 +103,10 @@ The folders below hold the sources, the committed views and the checks.
 |---------------------------|------------------------------------------------|
 | uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange |
 | magic/                    | extract.tcl, the reference extraction script   |
-| block/                    | commutation.v, the block netlist; flow.tcl and stream.py, its flow |
+| block/                    | commutation.v and multiplier.v, the block netlists; multiplier.py, the multiplier's generator; flow.tcl and stream.py, the flow |
 | benches/                  | dc, flip and skew bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | sizing/                   | Pareto tables and plots of the sizing loop, each naming its command and commit |
-| signoff/                  | uxel5v.toml, the locked uxel5v.limits.toml, pending |
+| signoff/                  | uxel5v.toml, uxel5v_multiplier.toml, the locked uxel5v.limits.toml, pending |
 | tests/                    | pytest suite; tests/cases/ holds the project's own inputs, tests/faults/ the planted fault patches |
 | doc/                      | datasheet.rst, design_review.rst               |
