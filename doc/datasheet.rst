@@ -1217,8 +1217,8 @@ two gate nets after the match, so the router wires pin A1 to the gate of the
 B1 device and B1 to the gate of A1, the GDS is written and lvs fails.
 tests/test_layout.py keeps the refusal of the exchanged placement string.
 
-7 Routed block
-==============
+7 Routed blocks
+===============
 
 7.1 Function
 ------------
@@ -1275,9 +1275,12 @@ with one complement pin wired to the true rail, where the models give X.
 7.2 Flow
 --------
 
-``make block`` runs the steps below. Each step stops the target with its name
-when it fails, and the flow runs with seed 42, two OpenROAD threads and no
-time limit of its own.
+``make block`` runs the steps below on the netlist NETLIST with its top
+module TOP, which are block/commutation.v and commutation unless given on the
+command line. The decoder is written into build/block and every other TOP
+into build/block-TOP. Each step stops the target with its name when it fails,
+and the flow runs with seed 42, two OpenROAD threads and no time limit of its
+own.
 
 .. list-table::
    :header-rows: 1
@@ -1289,7 +1292,7 @@ time limit of its own.
    * - 1
      - Read
      - sky130hd technology LEF from $FLOW_HOME/platforms/sky130hd, the site
-       and cell LEFs from build/lef/, the tt Liberty, block/commutation.v
+       and cell LEFs from build/lef/, the tt Liberty, the netlist
    * - 2
      - Floorplan
      - rows of site uxelhv at 55 percent utilisation, the core corner on the
@@ -1309,16 +1312,24 @@ time limit of its own.
      - global and detailed routing on met1 to met4; any violation in
        route_drc.rpt or an unrouted net stops the flow
    * - 6
+     - Write
+     - final.odb, final.def and final.v, straight after routing
+   * - 7
      - Timing
      - OpenRCX extraction with the platform's rcx_patterns.rules, 0.5 ns input
-       slew and 20 fF on each enable, a path report and the pin report
-   * - 7
-     - Write
-     - final.odb, final.def and final.v; block/stream.py then writes
-       final.gds with KLayout from the DEF and the cells' GDS
+       slew and 20 fF on each output, the SPEF, a path report, the pin report
+       and the summary
    * - 8
+     - Stream
+     - block/stream.py writes final.gds with KLayout from the DEF and the
+       GDS of the placed cells
+   * - 9
      - Grid range
      - ``python -m uxel_sizer grid-range`` on the pin report
+
+The routed views are written before the extraction, because
+extract_parasitics drops the detailed router's patches and a layout written
+after it can hold metal pieces under the minimum area.
 
 The timing figures use parasitics that OpenRCX extracts from the routed wires,
 with the extraction rules of the sky130hd platform. Those rules describe the
@@ -1391,6 +1402,133 @@ signoff's routed check passed on this block in the run named in section 9:
 every row cell is used as now drawn, and Magic's and KLayout's DRC and LVS of
 final.gds found no fault. That check does not judge the block's timing,
 antennas or density.
+
+``make block`` at commit c9dc965, where the routed views are written before
+the extraction, printed the same figures, and
+``signoff run signoff/uxel5v.toml --only routed`` passed its 11 items on that
+layout (315 devices matched in LVS).
+
+7.4 Multiplier
+--------------
+
+The second block is an unsigned 8 by 8 array multiplier, written as a
+structural netlist of uxel5v cells in block/multiplier.v by the generator
+block/multiplier.py. The tests fail when the committed netlist differs from
+the generator's output. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Direction
+     - Function
+   * - A[7:0]
+     - input
+     - multiplicand, single-ended
+   * - B[7:0]
+     - input
+     - multiplier, single-ended
+   * - P[15:0]
+     - output
+     - product A times B, single-ended
+
+Every input bit enters through one s2d_1, which drives the partial products of
+the low four columns (or rows) and one dbuf_1, and the dbuf_1 drives those of
+the high four. The 64 partial products are one and2_1 each. Seven rows of
+adders follow, each a half adder and seven full adders with a ripple carry,
+and the low sum bit of each row leaves as one product bit. An exclusive OR is
+one and2_1 forming a & !b and one ao21_1 forming (!a & b) | (a & !b), since
+inversion in dual rail is an exchange of rails. A full adder is two
+exclusive ORs, one and2_1 for a & b and one ao21_1 for the carry
+(c & (a ^ b)) | (a & b), six cells in all, and a half adder is one exclusive
+OR and one and2_1. The first row has no bit of weight 8, so the zero of
+tie_1 stands in for it and every row has the same chain. Each product bit
+leaves through one d2s_1.
+
+tests/test_multiplier.py simulates the netlist with Icarus Verilog on the
+models in verilog/ and compares P with A times B on 288 fixed vectors: 32
+corner vectors (zero, 255, walking ones against 255, alternating bits) and
+256 drawn by Python's random with seed 20. The same test fails on a copy with
+P[3] and P[4] exchanged, on a copy with the sum and carry of one full adder
+(r3_4) exchanged, and on a copy with one complement pin wired to the true
+rail, where the models give X. A missing iverilog fails the test.
+
+``make multiplier`` routes the netlist with the flow of section 7.2 into
+build/block-multiplier and runs
+``signoff run signoff/uxel5v_multiplier.toml --only routed``, a configuration
+of its own that lists the eight cells and points its routed check at that
+folder. ``make check`` runs it after ``make block``. The figures below are
+those that ``make multiplier`` printed at commit c9dc965 on 2 OpenROAD
+threads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Die
+     - 169.92 um by 179.08 um
+   * - Core
+     - 25943.81 um2 in 40 rows of 332 sites
+   * - Logic cells
+     - 14249.56 um2, 54.9 percent of the core
+   * - Worst delay at tt_025C_5v00
+     - 17.585 ns, A[1] to P[14]
+   * - Grid range
+     - 2736 of 2736 judged pins inside the Liberty grid, 8 pins on constant nets
+   * - Routing violations
+     - none (route_drc.rpt empty)
+   * - Flow time
+     - 117 s in OpenROAD, 123 s with the stream and the grid-range check
+   * - signoff routed check
+     - 11 of 11 items passed in 35 s
+   * - ``make multiplier``
+     - 2 min 46 s, the library step included
+
+The block holds the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell
+     - Count
+     - Use
+   * - uxel5v__s2d_1
+     - 16
+     - input converters
+   * - uxel5v__dbuf_1
+     - 16
+     - input buffers for the high four partial products
+   * - uxel5v__tie_1
+     - 1
+     - zero of weight 8 in the first row
+   * - uxel5v__and2_1
+     - 225
+     - 64 partial products, 105 in exclusive ORs, 49 a & b of the full adders, 7 half-adder carries
+   * - uxel5v__ao21_1
+     - 154
+     - 105 in exclusive ORs, 49 full-adder carries
+   * - uxel5v__d2s_1
+     - 16
+     - output converters
+   * - uxel5v__tap_1
+     - 231
+     - well taps
+   * - uxel5v__fill_1
+     - 5524
+     - filler
+
+The routed check's 11 items are the use of each of the eight cells as now
+drawn, LVS (4500 devices matched), and Magic's and KLayout's DRC, and every
+one passed. The run ends in SIGNOFF PARTIAL, because ``--only`` leaves the
+other checks out, as in ``make variants``. With its routed views written
+after the extraction, as the flow did before, the same multiplier kept 34 of
+the 42 met1 patches in its DEF and still passed all 11 routed items. This
+block therefore does not reproduce the met3.6 failure for which the write
+step was moved.
 
 8 Sizing loop
 =============
