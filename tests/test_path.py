@@ -348,6 +348,46 @@ def test_flow_settings_are_read_from_the_flow(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Pending row
+# ----------------------------------------------------------------------------
+
+def pending(tmp_path, rows):
+    return write(tmp_path, "pending", "# open items\n\n" + "".join(f"{row}\n" for row in rows))
+
+
+def test_pending_reason_of_the_listed_row(tmp_path):
+    listed = pending(tmp_path, ["release:aim:other    another reason",
+                                f"{path.PENDING_KEY}   ngspice 18.8 percent under OpenSTA"])
+    assert path.pending_reason(listed) == "ngspice 18.8 percent under OpenSTA"
+    assert path.pending_reason(pending(tmp_path, ["release:aim:other    another reason"])) is None
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([f"{path.PENDING_KEY}"], "gives no reason"),
+    ([f"{path.PENDING_KEY}  one", f"{path.PENDING_KEY}  two"], "listed twice"),
+])
+def test_garbled_pending_list_fails(tmp_path, rows, message):
+    with pytest.raises(PathError, match=message):
+        path.pending_reason(pending(tmp_path, rows))
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(PathError, match="no pending list"):
+        path.pending_reason(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("agreed, reason, status, word", [
+    (True, None, 0, "passed"),
+    (True, "listed", 1, "must be removed"),
+    (False, None, 1, "is not pending"),
+    (False, "listed", 0, "missed, listed"),
+])
+def test_judge_of_agreement_and_pending_row(agreed, reason, status, word):
+    line, found = path.judge(agreed, reason)
+    assert found == status and word in line
+
+
+# ----------------------------------------------------------------------------
 # Hand check
 # ----------------------------------------------------------------------------
 # One dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output is a

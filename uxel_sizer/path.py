@@ -790,6 +790,43 @@ def table(found, worst, count):
     return lines
 
 
+# A difference over the limit fails unless signoff/pending lists it under
+# PENDING_KEY, and a listed difference that is gone fails too, so the row
+# leaves the list when the two agree.
+PENDING_KEY = "release:aim:worst_path"
+
+
+def pending_reason(path, key=PENDING_KEY):
+    """The reason that the pending list gives for key, or None."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"no pending list {path}")
+    found = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) != 2:
+            raise PathError(f"{path}:{number}: the row {parts[0]!r} gives no reason")
+        if parts[0] == key:
+            if found is not None:
+                raise PathError(f"{path}:{number}: {key} is listed twice")
+            found = parts[1]
+    return found
+
+
+def judge(agreed, reason):
+    """(verdict line, exit status) of the check, given the pending row's reason or None."""
+    if agreed and reason is None:
+        return "path check passed", 0
+    if agreed:
+        return f"path check FAILED: the path agrees, so the pending row {PENDING_KEY} must be removed", 1
+    if reason is None:
+        return f"path check FAILED: more than {LIMIT_PCT:g} percent apart, and {PENDING_KEY} is not pending", 1
+    return f"path check missed, listed in signoff/pending as {PENDING_KEY}: {reason}", 0
+
+
 def run(block, liberty_path, extracted, flow, out):
     """Printed lines and whether ngspice agrees with OpenSTA within the limit."""
     block = Path(block)
