@@ -236,3 +236,19 @@ def test_cut_short_report_fails(tmp_path):
 def test_report_of_another_corner_fails(tmp_path):
     with pytest.raises(GridError, match="is for ss_125C_4v50"):
         gridrange.run(report(tmp_path, "slew u1/A uxel5v__dbuf_1 0.3 port", corner="ss_125C_4v50"), LIBERTY)
+
+
+# ----------------------------------------------------------------------------
+# Flow order
+# ----------------------------------------------------------------------------
+# Neither routed block shows the met3 fault that extract_parasitics leaves
+# when the views are written after it (the multiplier passed the routed check
+# with the old order too), so the order of the flow's commands is held here.
+
+def test_routed_views_are_written_before_extraction():
+    commands = [line.split()[0] for line in (ROOT / "block" / "flow.tcl").read_text().splitlines()
+                if line.strip() and not line.lstrip().startswith("#")]
+    extraction = commands.index("extract_parasitics")
+    for write in ("write_db", "write_def"):
+        assert commands.count(write) == 1 and commands.index(write) < extraction, write
+    assert commands.index("detailed_route") < commands.index("write_db")
