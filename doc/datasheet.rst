@@ -1637,7 +1637,10 @@ side states (A1 and A2 not both high), which gave path delays of 1.815 ns,
      -
 
 ngspice gives 1.843 ns against OpenSTA's 2.269 ns, 18.8 percent less, which is
-outside the 10 percent limit, so ``make path-check`` fails. The first stage,
+outside the 10 percent limit. signoff/pending lists the difference as
+release:aim:worst_path, so ``make path-check`` prints it as a listed miss and
+exits 0. The check fails when the difference stands without that row, and
+also when the row stands while the two agree. The first stage,
 driven by the ideal ramp, agrees within 1 ps. Stages 2, 3, 5 and 6 are shorter
 in ngspice by 0.047 ns to 0.162 ns. Each of these differences lies within
 16 ps of the lead by which the other rail of the stage's input pair crossed
