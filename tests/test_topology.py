@@ -273,10 +273,6 @@ def test_d2s_drives_y_alone(d2s):
     assert "Y_N" not in d2s.nets()
 
 
-# Listed miss: d2s_1 now carries the sizes chosen from sizing/d2s_1.csv, whose
-# choice weighs the delay of Y and not the balance of X against X_N, so its
-# complement tree is the wider one (signoff/pending, release:aim:d2s_1_skew).
-@pytest.mark.xfail(strict=True, reason="listed miss: the chosen sizes of d2s_1 put the wider tree on X")
 def test_d2s_true_tree_outweighs_the_complement(d2s):
     true_widths = [device.w for device in tree(d2s, "true")]
     complement_widths = [device.w for device in tree(d2s, "complement")]
