@@ -312,11 +312,11 @@ first release. Every device of the shipped cells has L = 0.5 um.
      - 0.85
      - A: 0.8, internal A_N: two fingers of 0.7, input inverter N 0.42, P 0.85
    * - uxel5v__d2s_1
-     - 0.6 / 0.84
+     - 0.84 / 0.54
      - 0.48
      - 0.68
      - 0.85
-     - A: 0.6, A_N: 0.84, no Y_N inverter
+     - A: 0.84, A_N: 0.54, no Y_N inverter
 
 The tie has one NMOS of 0.42 um (Y_N to VSS, gate Y) and one PMOS of 0.48 um
 (Y to VDD, gate Y_N). Both conduct in the only state the pair can hold, and no
@@ -327,10 +327,12 @@ inverter on X would need 11 device columns a row and 12 sites, against the
 goal of 10, so the first release balanced the two nodes by sizing, with the
 true tree at 0.85 um and the complement tree at 0.52 um, and their falling
 edges lay within 6.4 percent of each other at every corner. The sizing loop
-weighs the delay of Y and not that balance, and its chosen point puts the
-wider tree on X, which gives Y a shorter delay (section 8.2) and X and X_N
-falling edges 48.6 to 53.2 percent apart (section 6.3). That misses the
-project's aim of 10 percent, which stands in signoff/pending.
+measures that skew at tt_025C_5v00 for every d2s_1 candidate and takes a
+candidate over the project's aim of 10 percent as not feasible, so its chosen
+point again puts the wider tree on X_N (0.84 um against 0.54 um,
+section 8.2). The skew of the two falling edges is 5.8 to 10.1 percent
+(section 6.3), and the 10.06 percent at sf_025C_4v50 misses the aim, which
+stands in signoff/pending.
 
 Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
 diffusion columns out to L/2 + 0.195 um, rounded up to 5 nm, so that the
@@ -649,7 +651,7 @@ core-minutes of each corner, for a budget of 15 core-minutes a corner.
 The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
 input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
 complement pin of each input has the same figures. They come from
-``make library`` at commit 3582720, whose trees and loads carry the sizes
+``make library`` at commit 3ba8867, whose trees and loads carry the sizes
 chosen by the sizing loop. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
@@ -773,10 +775,10 @@ and is not affected.
    * - uxel5v__d2s_1
      - A
      - Y
-     - 315
-     - 324
-     - 170
-     - 115
+     - 229
+     - 401
+     - 167
+     - 114
 
 The output that rises follows the internal node that a pull-down tree
 discharges. The output that falls waits for the cross-coupled PMOS to restore
@@ -813,9 +815,9 @@ The pin capacitance and mean leakage of the same run are given below.
      - 93.2
      - 2755
    * - uxel5v__d2s_1
-     - A 1.58, A_N 2.05
+     - A 2.06, A_N 1.41
      - 46.4
-     - 1429
+     - 1404
    * - uxel5v__tie_1
      - none
      - below 0.001
@@ -901,9 +903,10 @@ rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
 10 percent, and gates nothing. The figures below come from the run named in
-section 9. The sizes of the first release gave 1.5 to 6.4 percent, and the
-sizes chosen by the sizing loop miss the aim by a factor of five (section 4.1),
-which signoff/pending lists.
+section 9. The sizes of the first release gave 1.5 to 6.4 percent. The sizing
+loop measures the skew at tt_025C_5v00 alone, where its chosen sizes give
+7.14 percent, and at sf_025C_4v50 the same sizes give 10.06 percent, over the
+aim, which signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -914,25 +917,25 @@ which signoff/pending lists.
      - X fall (ps)
      - Skew (%)
    * - tt_025C_5v00
-     - 65.6
-     - 32.2
-     - 50.9
+     - 49.9
+     - 46.4
+     - 7.1
    * - ss_125C_4v50
-     - 84.7
-     - 42.2
-     - 50.2
+     - 62.5
+     - 57.6
+     - 7.9
    * - ff_n40C_5v50
-     - 56.9
-     - 26.6
-     - 53.2
+     - 43.0
+     - 40.5
+     - 5.8
    * - sf_025C_4v50
-     - 61.5
-     - 29.8
-     - 51.6
+     - 47.5
+     - 42.7
+     - 10.1
    * - fs_025C_4v50
-     - 75.0
-     - 38.5
-     - 48.6
+     - 56.3
+     - 52.8
+     - 6.2
 
 tests/test_benches.py times the same transient at tt with ngspice's own
 measure statements and requires both delays within 0.5 ps of the bench's.
@@ -941,7 +944,7 @@ measure statements and requires both delays within 0.5 ps of the bench's.
 -----------
 
 The table below gives every row of the five logic stages at every corner, from
-``signoff run signoff/uxel5v.toml`` at commit 3582720
+``signoff run signoff/uxel5v.toml`` at commit 3ba8867
 (build/signoff/uxel5v/spec/values.csv). The limits are 95, 25 and
 20 percent, and every value meets its limit.
 
@@ -1057,36 +1060,38 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__d2s_1
      - tt_025C_5v00
      - 99.742
-     - 45.162
-     - 47.852
+     - 40.181
+     - 43.359
    * - uxel5v__d2s_1
      - ss_125C_4v50
      - 99.607
-     - 45.227
-     - 46.289
+     - 40.807
+     - 43.164
    * - uxel5v__d2s_1
      - ff_n40C_5v50
      - 99.805
-     - 45.266
-     - 48.437
+     - 39.722
+     - 42.383
    * - uxel5v__d2s_1
      - sf_025C_4v50
      - 99.738
-     - 44.854
-     - 48.535
+     - 37.791
+     - 40.820
    * - uxel5v__d2s_1
      - fs_025C_4v50
      - 99.719
-     - 47.889
-     - 43.945
+     - 41.386
+     - 41.699
 
 The worst write path of and2_1 at every corner is B falling with A at 1, where
 the complement tree writes X through one 0.42 um device. Its true tree, a
 two-high stack of 0.84 um devices, flips with 46.9 percent margin at
 fs_025C_4v50 (A rising with B at 1). In ao21_1 the worst path is B1 rising with
 A1 and A2 at 0, where the true tree writes X_N through the single 0.42 um B1
-device. In s2d_1 and d2s_1 the complement path is the worse one at sf_025C_4v50
-(A falling), and in s2d_1 at fs_025C_4v50 both paths flip at the same level.
+device. In s2d_1 the complement path is the worse one at sf_025C_4v50
+(A falling), and at fs_025C_4v50 both paths flip at the same level. In d2s_1
+the complement path, whose tree is the narrower at 0.54 um, is the worse one
+at every corner.
 
 The tie row, V(Y) minus V(Y_N) over VDD with the pull-ups, is given below
 against its limit of 95 percent.
@@ -1133,10 +1138,11 @@ and the script refuses a run in which they were not flattened.
 The reference DC sweep runs the dc bench on the Magic netlists, instantiated
 by position, at tt_025C_5v00 with the project's own runner
 (``python -m uxel_sizer reference-dc``). It is the second simulation of the dc
-figures. At commit 3582720 it gave the same values as signoff's dc bench at
+figures. At commit 3ba8867, run on the Magic netlists of the CI clone, it gave
+the same values as signoff's dc bench at
 tt_025C_5v00 to the third decimal for all six logic cells (the swing rows
 99.742 percent, the tie 99.594 percent, and the noise margins 43.563 for
-dbuf_1, 41.064 for and2_1, 39.242 for ao21_1, 47.042 for s2d_1 and 45.162
+dbuf_1, 41.064 for and2_1, 39.242 for ao21_1, 47.042 for s2d_1 and 40.181
 percent for d2s_1), and tests/test_benches.py requires agreement within one
 percentage point. Magic's netlists of s2d_1, d2s_1 and tie_1 carry the same
 ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
@@ -1341,11 +1347,12 @@ as constant and not judged by the grid-range check.
 7.3 Figures
 -----------
 
-The figures below are those that ``make block`` printed at commit 3582720
+The figures below are those that ``make block`` printed at commit 3ba8867
 (build/block/summary.rpt and build/block/grid_range.rpt). The worst delay was
 2.331 ns at commit eee6704, before the cells were drawn from the placer's
-columns, and 2.376 ns (EN to BL) at commit 801d1ec, before the trees and loads
-took the sizes of the sizing loop.
+columns, 2.376 ns (EN to BL) at commit 801d1ec, before the trees and loads
+took the sizes of the sizing loop, and 2.269 ns (EN to CH) at commit 3582720,
+before d2s_1 was chosen under its skew aim.
 
 .. list-table::
    :header-rows: 1
@@ -1360,7 +1367,7 @@ took the sizes of the sizing loop.
    * - Logic cells
      - 988.52 um2, 54.8 percent of the core
    * - Worst delay at tt_025C_5v00
-     - 2.269 ns, EN to CH
+     - 2.227 ns, EN to CH
    * - Grid range
      - 169 of 169 judged pins inside the Liberty grid, 4 pins on constant nets
 
@@ -1398,15 +1405,11 @@ The block holds the cells below.
      - 392
      - filler
 
-signoff's routed check passed on this block in the run named in section 9:
-every row cell is used as now drawn, and Magic's and KLayout's DRC and LVS of
-final.gds found no fault. That check does not judge the block's timing,
-antennas or density.
-
-``make block`` at commit c9dc965, where the routed views are written before
-the extraction, printed the same figures, and
-``signoff run signoff/uxel5v.toml --only routed`` passed its 11 items on that
-layout (315 devices matched in LVS).
+signoff's routed check passed its 11 items on this block in the run named in
+section 9: every row cell is used as now drawn, LVS matched 315 devices, and
+Magic's and KLayout's DRC of final.gds found no fault. The flow writes the
+routed views before the extraction (section 7.2). That check does not judge
+the block's timing, antennas or density.
 
 7.4 Multiplier
 --------------
@@ -1459,8 +1462,8 @@ build/block-multiplier and runs
 ``signoff run signoff/uxel5v_multiplier.toml --only routed``, a configuration
 of its own that lists the eight cells and points its routed check at that
 folder. ``make check`` runs it after ``make block``. The figures below are
-those that ``make multiplier`` printed at commit c9dc965 on 2 OpenROAD
-threads.
+those that ``make multiplier`` printed in the run named in section 9
+(commit 3ba8867), on the flow's 2 OpenROAD threads.
 
 .. list-table::
    :header-rows: 1
@@ -1475,17 +1478,15 @@ threads.
    * - Logic cells
      - 14249.56 um2, 54.9 percent of the core
    * - Worst delay at tt_025C_5v00
-     - 17.585 ns, A[1] to P[14]
+     - 17.559 ns, A[1] to P[14]
    * - Grid range
      - 2736 of 2736 judged pins inside the Liberty grid, 8 pins on constant nets
    * - Routing violations
      - none (route_drc.rpt empty)
    * - Flow time
-     - 117 s in OpenROAD, 123 s with the stream and the grid-range check
+     - 150 s in OpenROAD, 155 s with the stream and the grid-range check
    * - signoff routed check
-     - 11 of 11 items passed in 35 s
-   * - ``make multiplier``
-     - 2 min 46 s, the library step included
+     - 11 of 11 items passed in 34 s
 
 The block holds the cells below.
 
@@ -1524,11 +1525,12 @@ The block holds the cells below.
 The routed check's 11 items are the use of each of the eight cells as now
 drawn, LVS (4500 devices matched), and Magic's and KLayout's DRC, and every
 one passed. The run ends in SIGNOFF PARTIAL, because ``--only`` leaves the
-other checks out, as in ``make variants``. With its routed views written
-after the extraction, as the flow did before, the same multiplier kept 34 of
-the 42 met1 patches in its DEF and still passed all 11 routed items. This
-block therefore does not reproduce the met3.6 failure for which the write
-step was moved.
+other checks out, as in ``make variants``. At commit c9dc965 a copy of the
+flow outside the project wrote the routed views after the extraction, as the
+flow did before. The same multiplier then kept 34 of the 42 met1 patches in
+its DEF and still passed all 11 routed items, so this block does not
+reproduce the met3.6 failure for which the write step was moved, and
+tests/test_block.py holds the order of the flow's commands instead.
 
 7.5 Worst path in ngspice
 -------------------------
@@ -1565,15 +1567,16 @@ pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The path below was run by ``make path-check`` at commit be28b13, whose block
-summary gave 2.269 ns from EN to CH as in section 7.3. The STA delay of a
-stage runs from the arrival on its input net to the arrival on its output net,
-so it holds the wire delay of the input net, and the last stage holds that of
-CH as well. The other rail column gives the
-time by which the second output rail of the stage crosses 50 percent after
-the path's net (negative where it crosses first). u_ch was run with its three
-side states (A1 and A2 not both high), which gave path delays of 1.815 ns,
-1.812 ns and 1.843 ns, and the table shows the slowest (A1 = 1, A2 = 0).
+The path below was run by ``make path-check`` in the run named in section 9
+(commit 3ba8867), whose block summary gave 2.227 ns from EN to CH as in
+section 7.3. Every stage of it passes a falling edge from the true input to
+the true output. The STA delay of a stage runs from the arrival on its input
+net to the arrival on its output net, so it holds the wire delay of the input
+net, and the last stage holds that of CH as well. The other rail column gives
+the time by which the second output rail of the stage crosses 50 percent
+after the path's net (negative where it crosses first). u_ch was run with its
+three side states (A1 and A2 not both high), and the table shows the slowest
+(A1 = 1, A2 = 0).
 
 .. list-table::
    :header-rows: 1
@@ -1589,65 +1592,65 @@ side states (A1 and A2 not both high), which gave path delays of 1.815 ns,
    * - 1
      - u_in_en
      - s2d_1
-     - A rise to Y_N fall
-     - 0.372
-     - 0.371
-     - -0.058
+     - A fall to Y fall
+     - 0.379
+     - 0.378
+     - -0.089
    * - 2
      - u_en_buf
      - dbuf_1
-     - A_N fall to Y_N fall
-     - 0.257
-     - 0.210
-     - -0.101
+     - A fall to Y fall
+     - 0.259
+     - 0.190
+     - -0.115
    * - 3
      - u_edn
      - and2_1, B = 1
-     - A_N fall to Y rise
+     - A fall to Y fall
      - 0.442
-     - 0.353
-     - +0.020
+     - 0.356
+     - -0.097
    * - 4
      - u_tch
      - and2_1, B = 1
-     - A rise to Y_N fall
-     - 0.377
-     - 0.363
-     - -0.118
+     - A fall to Y fall
+     - 0.296
+     - 0.236
+     - -0.136
    * - 5
      - u_ch
-     - ao21_1
-     - B1_N fall to Y_N fall
-     - 0.435
-     - 0.323
-     - -0.178
+     - ao21_1, A1 = 1, A2 = 0
+     - B1 fall to Y fall
+     - 0.439
+     - 0.301
+     - -0.155
    * - 6
      - u_out_ch
      - d2s_1
-     - A_N fall to Y rise
-     - 0.386
-     - 0.224
+     - A fall to Y fall
+     - 0.412
+     - 0.334
      - one output
    * - Path
      - EN to CH
      -
      -
-     - 2.269
-     - 1.843
+     - 2.227
+     - 1.795
      -
 
-ngspice gives 1.843 ns against OpenSTA's 2.269 ns, 18.8 percent less, which is
+ngspice gives 1.795 ns against OpenSTA's 2.227 ns, 19.4 percent less, which is
 outside the 10 percent limit. signoff/pending lists the difference as
 release:aim:worst_path, so ``make path-check`` prints it as a listed miss and
 exits 0. The check fails when the difference stands without that row, and
-also when the row stands while the two agree. The first stage,
-driven by the ideal ramp, agrees within 1 ps. Stages 2, 3, 5 and 6 are shorter
-in ngspice by 0.047 ns to 0.162 ns. Each of these differences lies within
-16 ps of the lead by which the other rail of the stage's input pair crossed
-50 percent before the rail that OpenSTA follows (the other rail column of the
-stage before). The Liberty tables are characterised with both rails of a
-pair switching at the same instant, and OpenSTA times each stage from the
-later rail of its input pair.
+also when the row stands while the two agree. The first stage, driven by the
+ideal ramp, agrees within 1 ps. Stages 2 to 6 are shorter in ngspice by
+0.060 ns to 0.138 ns, and at each of them the complement rail of the input
+pair rose 0.089 ns to 0.155 ns before the true rail that OpenSTA follows fell
+(the other rail column of the stage before). The Liberty tables are
+characterised with both rails of a pair switching at the same instant, so
+they cannot show a cell that starts to switch on the earlier rail. That
+reading was not simulated separately.
 
 The deck builder is also checked by hand in tests/test_path.py. A single
 dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
@@ -1721,15 +1724,20 @@ The figures of each candidate are defined below.
    * - noise margin
      - fs_025C_4v50 and sf_025C_4v50
      - as the dc bench, worst rail, direction and corner
+   * - skew (d2s_1 only)
+     - tt_025C_5v00
+     - as the skew bench, the two falling internal edges' difference over the slower one
 
 A candidate is feasible when both margins meet the specification's limits
-(20 and 25 percent). One over the cell's area goal is kept and flagged. The
+(20 and 25 percent), and for d2s_1 when its skew also meets the aim of the
+own row d2s_1_skew in signoff/uxel5v.toml (10 percent). One over the cell's
+area goal is kept and flagged. The
 Pareto set holds the feasible candidates within the goal that no other such
 candidate beats in delay, energy and area at once, and the chosen point is
 the one with the least product of area and delay, the least energy breaking a
 tie. Each worker measures one candidate at a time, in a delay deck at tt and
 a dc deck and a flip deck at each margin corner, loading the models once a
-deck. The tables of dbuf_1, and2_1, s2d_1 and d2s_1 were measured with up to
+deck. The tables of dbuf_1, and2_1 and s2d_1 were measured with up to
 eight candidates of one cell side by side in each deck. Their shared dc sweep
 costs the square of the count, because every latch in the circuit has its own
 hard switching point, and groups of eight ao21_1 candidates took 31 minutes a
@@ -1784,18 +1792,20 @@ each sweep and the count that passed each filter, from the tables in sizing/
      - 104
      - 28
    * - d2s_1
-     - 20f3982
+     - 958e06b
      - 336
      - 314
-     - 311
+     - 37
      - 164
-     - 10
+     - 3
 
 The fingers column of a table counts the drawn devices of the true tree, the
 complement tree and one load (t2 c2 p1 is and2_1 with no device in fingers).
 The table of dbuf_1 names commit 3e8deec with changes, which were the
 Makefile's check target and two README paragraphs of the next commit, and
-which the sweep does not read. A candidate of dbuf_1, and2_1, s2d_1 and d2s_1
+which the sweep does not read. The tables written before the skew column
+(all but d2s_1) leave it out, and ``uxel_sizer.sizing`` reads them with the
+column empty. A candidate of dbuf_1, and2_1, s2d_1 and d2s_1
 is refused only for a device under 0.42 um. Of the 115 refused candidates of
 ao21_1, 12 have a device under 0.42 um, 35 need more than 56
 sites and 68 do not route in any of their six placements.
@@ -1842,22 +1852,33 @@ sizes and names its row.
      - 1924.4
      - 43.75
      - 43.41
-   * - d2s_1_p048_t125_c175
+   * - d2s_1_p048_t175_c112
      - 10
-     - 0.6 / 0.84
-     - 325.5
-     - 1096.0
-     - 43.95
-     - 44.85
+     - 0.84 / 0.54
+     - 402.3
+     - 1072.4
+     - 40.82
+     - 37.79
+
+d2s_1 was swept again with its skew column at commit 958e06b, and its skew
+aim leaves 37 of its 314 drawn candidates feasible (17 of them within the
+area goal), 38 meeting the aim and one of those, d2s_1_p120_t038_c038,
+missing the noise margin with 23.18 percent. Its skews run from 0.27 to
+76.95 percent. The point chosen before the column, d2s_1_p048_t125_c175
+(true tree 0.6 um, complement 0.84 um), measured 325.6 ps, 1096.3 fJ and a
+skew of 50.85 percent in this sweep, within 0.1 percent of its earlier row,
+and is no longer feasible. The chosen point d2s_1_p048_t175_c112 has a skew
+of 7.14 percent at tt_025C_5v00. Its true tree is the wider one, as in the
+first release, and it is 24 percent slower than the point it replaces.
 
 The sizes that the chosen points replace were measured by the same engine,
 one point a command, with ``python -m uxel_sizer measure CELL --wp 0.48
 --true WN --complement WN`` at commit bc9ace1. The table below sets them
 against the chosen points. Every chosen point keeps its cell's width, and
-each is faster than the size it replaces, by 4 percent (ao21_1) to
-20 percent (and2_1 and d2s_1). The energy of dbuf_1, s2d_1 and d2s_1 rises,
-because their wider trees and loads carry more charge, and that of and2_1 and
-ao21_1 stays within 1 percent.
+each is faster than the size it replaces, by 2 percent (d2s_1) to
+20 percent (and2_1). The energy of dbuf_1 and s2d_1 rises, because their
+wider trees and loads carry more charge, and that of and2_1, ao21_1 and d2s_1
+stays within 1 percent.
 
 .. list-table::
    :header-rows: 1
@@ -1934,12 +1955,12 @@ ao21_1 stays within 1 percent.
      - 40.53
      - 37.55
    * -
-     - chosen 0.48, 0.6 / 0.84
+     - chosen 0.48, 0.84 / 0.54
      - 10
-     - 325.5
-     - 1096.0
-     - 43.95
-     - 44.85
+     - 402.3
+     - 1072.4
+     - 40.82
+     - 37.79
 
 The plots below show delay against energy for every drawn candidate, the
 marker area following the cell area, with the Pareto front drawn and the
@@ -1966,9 +1987,9 @@ grid points and tabled from a deck of the cell alone, which still catches a
 factor of 2 or a rise delay read as a fall delay (30 percent apart in dbuf_1).
 The Liberty energy is the mean over side states where the sweep takes the
 costliest, so it is held to 10 percent. The table below is the output of
-``make sizing-check`` at commit 3582720, in which the four dbuf_1
-candidates, the refused one and the five chosen points all matched their
-rows. The energy of ao21_1, whose B1 input has three side states, lies
+``make sizing-check`` in the run named in section 9 (commit 3ba8867), in
+which the four dbuf_1 candidates, the refused one and the five chosen points
+all matched their rows, the skew of d2s_1 included. The energy of ao21_1, whose B1 input has three side states, lies
 3 percent above its Liberty, the widest gap, as the sweep takes the costliest
 side state and the Liberty the mean.
 
@@ -2002,20 +2023,20 @@ side state and the Liberty the mean.
      - 1924.4
      - 1926.0
    * - uxel5v__d2s_1
-     - 325.5
-     - 324.4
-     - 1096.0
-     - 1097.7
+     - 402.3
+     - 401.1
+     - 1072.4
+     - 1073.5
 
 The cost of each sweep, as ``make pareto`` printed it, is given below. The
 core-seconds cover the whole sweep over its drawn candidates, with the drawing
 of the refused ones and the model loads of five decks a group, about 10 s a
-load. For the first four cells a group held up to eight candidates, about 6 s
-of loads a candidate, and for ao21_1 one, about 50 s. Its 68 candidates that
-do not route each try all six placements in the router before they are
-refused. The budget of 10 s a candidate on one core once the models are
-loaded is missed by every cell but d2s_1, which lies at about its edge, and
-stands in signoff/pending. The noise-margin sweeps and the flip searches at
+load. For dbuf_1, and2_1 and s2d_1 a group held up to eight candidates, about
+6 s of loads a candidate, and for ao21_1 and d2s_1 one, about 50 s, and 60 s
+for d2s_1 with its skew deck. The 68 candidates of ao21_1 that do not route
+each try all six placements in the router before they are refused. The
+budget of 10 s a candidate on one core once the models are loaded is missed
+by every cell, which signoff/pending lists. The noise-margin sweeps and the flip searches at
 two corners cost the most.
 
 .. list-table::
@@ -2053,21 +2074,22 @@ two corners cost the most.
      - 1144
      - 8
    * - d2s_1
-     - 20f3982
-     - 86.0
-     - 16.4
-     - 734
-     - 8
+     - 958e06b
+     - 326.2
+     - 62.3
+     - 4974
+     - 4
 
 
 9 Sign-off status
 =================
 
 The figures in this datasheet come from the run below, made by .ci/run in a
-fresh clone with an empty HOME, where ``make check`` took 1157 s and the
-whole of .ci/run 19 min 44 s on 8 cores. That misses the CI budget of
+fresh clone with an empty HOME, where ``make check`` took 1557 s and the
+whole of .ci/run 26 min 28 s on 8 cores. That misses the CI budget of
 10 minutes on 8 cores, which signoff/pending lists, and the time on 2 cores
-was not measured.
+was not measured. The multiplier's flow and routed check took 189 s of it
+(section 7.4).
 
 .. list-table::
    :header-rows: 1
@@ -2078,15 +2100,18 @@ was not measured.
    * - Command
      - ``signoff run signoff/uxel5v.toml``
    * - Commit
-     - 3582720
+     - 3ba8867
    * - Verdict
      - SIGNOFF OPEN
 
 The table below gives each check's result on the eight cells and the routed
 block in that run. In the same ``make check``, ``make variants`` passed
 signoff's drc, lvs, lef and abutment on the four fingered variants of
-section 4.4, and ``make sizing-check`` matched every re-run candidate to its
-committed row and every chosen point to its cell's Liberty (section 8.2).
+section 4.4, ``make sizing-check`` matched every re-run candidate to its
+committed row and every chosen point to its cell's Liberty (section 8.2),
+``make multiplier`` passed signoff's routed check on the multiplier
+(section 7.4), and ``make path-check`` printed the worst path's difference as
+the miss that signoff/pending lists (section 7.5).
 The checks spec and goals are open, each only on items that signoff/pending
 lists. The lock check had nothing to compare in the clone, and
 ``signoff lock`` in the working copy found the limits file equal to the
@@ -2123,7 +2148,7 @@ locked copy. Every other check passed.
    * - rebuilt
      - committed CDL, LEF, Verilog, Liberty and bench decks equal the rebuilt ones
    * - spec
-     - every row of dbuf_1, and2_1, ao21_1, s2d_1, d2s_1 and tie_1 met at all five corners (section 6.4), the stretch row d2s_1_skew missed at 48.6 to 53.2 percent (signoff/pending)
+     - every row of dbuf_1, and2_1, ao21_1, s2d_1, d2s_1 and tie_1 met at all five corners (section 6.4), the stretch row d2s_1_skew met at four corners (5.8 to 7.9 percent) and missed at sf_025C_4v50 with 10.06 percent (signoff/pending)
    * - goals
      - the eight cells meet their area goals
    * - faults

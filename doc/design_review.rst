@@ -12,12 +12,14 @@ the rule table, the flow, the benches or the budgets would fail. Each case keeps
 one row below with its fix and the test or run that covers it, and a row stays
 open until that cover runs in CI.
 
-The first cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1`` and
-``uxel5v__and2_1``) are built through layout, LEF, CDL, characterisation,
+The eight cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1``,
+``uxel5v__and2_1``, ``uxel5v__ao21_1``, ``uxel5v__s2d_1``, ``uxel5v__d2s_1``
+and ``uxel5v__tie_1``) are built through layout, LEF, CDL, characterisation,
 Liberty at tt, ss and ff, Verilog with specify delays, the Magic reference
-netlist and the dc and flip benches. In CI, ``signoff run signoff/uxel5v.toml``
-runs the checks lock, drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, spec, rebuilt, goals and faults on these four cells.
+netlist and the dc, flip and skew benches. In CI,
+``signoff run signoff/uxel5v.toml`` runs the checks lock, drc, abutment, lvs,
+pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals and
+faults on them, and the routed check runs once more on the multiplier block.
 Lengths are in um.
 
 
@@ -317,12 +319,12 @@ below keeps the test or run that covers it.
      - X and X_N are balanced by sizing or a gate load that fits 10 sites,
        or the skew is stated. The goal stays.
      - Exists now, with the skew stated. d2s_1 is drawn in 10 sites and
-       meets its goal at the sizes chosen from its sizing table (true tree
-       0.6 um, complement tree 0.84 um), which weighs the delay of Y and not
-       the internal edges. The skew bench prints the skew of the two falling
-       internal edges at every corner, 48.6 to 53.2 percent of the slower one,
-       against the project's aim of 10 percent (datasheet section 6.3,
-       signoff/pending).
+       meets its goal at the sizes chosen from its sizing table under the
+       skew aim at tt_025C_5v00 (true tree 0.84 um, complement tree 0.54 um,
+       R35). The skew bench prints the skew of the two falling internal
+       edges at every corner, 5.8 to 10.1 percent of the slower one, against
+       the project's aim of 10 percent, which sf_025C_4v50 misses (datasheet
+       section 6.3, signoff/pending).
    * - R19
      - port_order patched ``magic/extract.tcl`` but nothing reran Magic in
        the copy, so the check read the clean netlists.
@@ -431,3 +433,152 @@ its release step.
        L = 3.2 um, the shortest length in 0.1 um steps at which the flip
        bench prints -100 at fs_025C_4v50 (0.7 percent at 3.1 um), and signoff
        faults catches it in CI (datasheet section 6.6).
+
+
+5 Review of the flip-flop's work items
+======================================
+
+The two work items of release step 8 were read against the plan and
+signoff's description, with a schematic stand-in of the flip-flop probed in
+ngspice and OpenROAD's floorplan, tapcell and placement run on a 56-site
+stand-in. The rows below were fixed in the plan before the items were filed,
+and none of their parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - A small netlist with one dff_1 gets a square core of 5 rows by 35
+       sites at 55 percent utilisation, narrower than the 56-site
+       flip-flop, and OpenROAD stops at the floorplan.
+     - high
+     - The block flow makes the core at least 60 sites wide and 3 rows
+       high.
+     - Not built yet (release step 8).
+   * - R29
+     - Setup and hold with CLK to Q at most 10 percent longer than settled
+       have no bracket at the 5 ns CLK slew, where the settled CLK to Q at
+       ff_n40C_5v50 and 1 fF is -78 ps.
+     - high
+     - The push-out is a time difference from the settled run, allowed
+       10 percent of the settled delay's magnitude or 20 ps, whichever is
+       larger.
+     - Not built yet (release step 8).
+   * - R30
+     - Output flip-flops sampling a decoder fed by asynchronous inputs can
+       capture AH = AL = 1 for a whole period, and power up in any state.
+     - medium
+     - The five converted inputs are registered too, and each registered
+       enable passes an and2_1 with the converted, unregistered EN.
+     - Not built yet (release step 8).
+   * - R31
+     - Listing dff_1's logic items as pending fails the run, because a
+       pending row under which nothing fails is itself a failure.
+     - medium
+     - Only the dff_1 items that need its Liberty and the routed check stand
+       pending, each removed as soon as nothing fails under it.
+     - Not built yet (release step 8).
+   * - R32
+     - A CLK energy hand check from the extracted capacitors alone cannot
+       catch a factor of 2 (225 fJ by hand against 579 fJ simulated).
+     - medium
+     - The hand value adds the gate and junction capacitance on the clock
+       nets and must agree within 30 percent.
+     - Not built yet (release step 8).
+
+
+6 Review of the routed block, the placer and the sizing loop
+============================================================
+
+The routed block, the placer and the sizing loop were read as built, with a
+364-cell combinational block mapped onto the library and routed by the flow,
+and 30 single-token mutants of uxel_sizer/sizing.py and
+uxel_sizer/gridrange.py drawn with seed 20261222 and run against their
+tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - block/flow.tcl wrote final.odb and final.def after
+       extract_parasitics, which drops the detailed router's patches. The
+       364-cell block left detailed routing clean and then failed met3.6
+       with two met3 pieces of about 0.14 um2.
+     - high
+     - The routed views are written straight after routing, and the SPEF,
+       timing, pin and summary reports after the extraction.
+     - Exists now. Both routed blocks pass signoff's routed check in CI.
+       Neither shows the fault with the old order (the multiplier kept 34
+       of its 42 patches and still passed), so
+       ``tests/test_block.py`` holds the order of the flow's commands.
+   * - R34
+     - The flow read only the commutation decoder, which is too small to
+       show a routing fault of this kind.
+     - medium
+     - NETLIST and TOP are make variables, every other TOP gets a build
+       folder of its own, and a second block of at least 300 logic cells
+       uses every row cell.
+     - Exists now. ``make multiplier`` routes the 8 by 8 multiplier
+       (428 logic cells) in CI and signoff's routed check passes its 11
+       items through signoff/uxel5v_multiplier.toml.
+       ``tests/test_multiplier.py`` checks its function on 288 fixed
+       vectors and fails on three wrong copies (datasheet section 7.4).
+   * - R35
+     - The chosen sizes of d2s_1 put its falling internal edges about
+       50 percent apart against the aim of 10 percent, because the sizing
+       loop weighed the delay of Y only.
+     - medium
+     - The sweep measures the skew of every d2s_1 candidate at tt_025C_5v00
+       as the skew bench does, and a candidate over the aim is not
+       feasible.
+     - Exists now. ``make pareto CELL=d2s_1`` at commit 958e06b left 37 of
+       314 drawn candidates feasible, and the chosen point
+       d2s_1_p048_t175_c112 (true tree 0.84 um, complement 0.54 um) has a
+       skew of 7.14 percent at tt_025C_5v00. The skew bench gives 5.8 to
+       10.1 percent over the five corners, and the 10.06 percent at
+       sf_025C_4v50, a corner the sweep does not measure, stands in
+       signoff/pending. ``tests/test_sizing.py`` holds a candidate at the
+       aim and one just past it, and ``tests/test_topology.py`` the wider
+       true tree.
+   * - R36
+     - The block's worst delay came from OpenSTA alone, which signoff does
+       not simulate again.
+     - medium
+     - ``make path-check`` chains the extracted cells of the worst path in
+       ngspice with the SPEF loads and compares the path delay with
+       OpenSTA's, within 10 percent.
+     - Exists now, with the difference listed. The decoder's worst path
+       (EN to CH) takes 1.795 ns in ngspice against OpenSTA's 2.227 ns,
+       19.4 percent apart, which signoff/pending lists
+       (release:aim:worst_path, datasheet section 7.5). The check fails when
+       the difference stands without that row or the row stands without
+       the difference. ``tests/test_path.py`` holds a one-cell path, garbled
+       and cut-short reports, a missing SPEF net and a dbuf_1 stage against
+       its Liberty table.
+   * - R37
+     - Fifteen of the 30 mutants passed every test.
+     - medium
+     - One short test for each mutant that behaviour can tell apart.
+     - Exists now. Each non-equivalent mutant of the list fails a test in
+       ``tests/test_sizing.py`` or ``tests/test_block.py``. The mutant
+       ``>=`` to ``>`` at the band test of sizing.band_ratios differs only
+       for a device exactly 1e-9 um under 0.42 um, which no candidate
+       width on the 5 nm grid can reach, so it is equivalent.
+   * - R38
+     - ``tests/test_liberty.py`` skipped its two tie tests when build/char
+       was missing, so the suite passed on a fresh clone without them.
+     - low
+     - A test that cannot run fails with the command to run first.
+     - Exists now. No test in the suite skips.
