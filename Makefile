@@ -10,7 +10,8 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block multiplier variants FORCE
+.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block multiplier \
+        path-check variants FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -172,7 +173,6 @@ signoff: library block
 
 # The worst path of the block's timing report is run again in ngspice on the
 # extracted cells and must agree with OpenSTA's arrival within 10 percent.
-.PHONY: path-check
 path-check: block
 	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
 	    --out $(BLOCK)/path

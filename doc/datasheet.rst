@@ -1652,7 +1652,7 @@ characterised with both rails of a pair switching at the same instant, so
 they cannot show a cell that starts to switch on the earlier rail. That
 reading was not simulated separately.
 
-The deck builder is also checked by hand in tests/test_path.py. A single
+tests/test_path.py also compares one deck with the Liberty. A single
 dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
 the characterisation grid, gave 0.3470 ns against the Liberty's 0.3467 ns for
 A rise to Y rise. The test allows 2 percent, and the fall delay at that point

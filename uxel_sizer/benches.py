@@ -453,4 +453,9 @@ def reference_dc(entries, magic, folder, corner):
                     outputs)
     spice.run(job)
     figures, _ = dc_figures(job.folder, corner.vdd, entries)
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in figures)}
+    return figure_values(figures)
+
+
+def figure_values(lines):
+    """{figure name: value} of the lines that the figure functions print."""
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}

@@ -711,11 +711,7 @@ def slowest(measured):
     """The run with the longest path delay; the first of equal ones."""
     if not measured:
         raise PathError("no run to take the slowest of")
-    worst = measured[0]
-    for each in measured[1:]:
-        if each.total_ns > worst.total_ns:
-            worst = each
-    return worst
+    return max(measured, key=lambda each: each.total_ns)
 
 
 def difference_pct(sta_ns, spice_ns):

@@ -7,8 +7,8 @@ Every candidate is a cell of its own name, drawn by the generator, extracted
 by `signoff extract` and measured by the characterisation engine (delay and
 energy at tt) and the bench decks (flip and noise margins at fs and sf, and
 the skew of the internal edges of a single-output cell at tt).
-Each worker loads the models once per deck and measures all its candidates
-side by side in one circuit.
+Each worker measures one candidate at a time and loads the models once per
+deck.
 """
 
 import csv
@@ -400,11 +400,10 @@ def measure_group(group, folder, extracted):
                                   benches.with_models(benches.flip_deck(entries), corner, netlists),
                                   (benches.FLIP_FILE,)))
         lines, _ = benches.flip_figures(job.folder, corner.vdd, entries)
-        for line in lines:
-            key, value = (part.strip() for part in line.split("="))
+        for key, value in benches.figure_values(lines).items():
             short = key[:-len("_margin_pct")]
             old = figures[short].get("flip_pct")
-            figures[short]["flip_pct"] = float(value) if old is None else min(old, float(value))
+            figures[short]["flip_pct"] = value if old is None else min(old, value)
 
     skewed = benches.skew_entries(entries)
     if skewed:
@@ -421,11 +420,8 @@ def measure_group(group, folder, extracted):
 
 def skews(lines):
     """{short name: skew in percent} from the skew bench's figure lines."""
-    found = {}
-    for line in lines:
-        key, value = (part.strip() for part in line.split("="))
-        if key.endswith("_skew_pct"):
-            found[key[:-len("_skew_pct")]] = float(value)
+    found = {key[:-len("_skew_pct")]: value for key, value in benches.figure_values(lines).items()
+             if key.endswith("_skew_pct")}
     if not found:
         raise SizingError("the skew bench printed no skew")
     return found
