@@ -10,7 +10,7 @@ CONFIG  := signoff/uxel5v.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto sizing-check clean reference reference-check block multiplier \
+.PHONY: library cell views test signoff check pareto sizing-check sizing-cost clean reference reference-check block multiplier \
         path-check variants FORCE
 
 # ----------------------------------------------------------------------------
@@ -48,6 +48,11 @@ views: library
 pareto: $(VENV)/.installed
 	@test -n "$(CELL)" || { echo "usage: make pareto CELL=NAME"; exit 2; }
 	$(PY) -m uxel_sizer pareto $(CELL) --out $(BUILD)/sizing --tables sizing
+
+# The parts of one chosen candidate of each swept cell (or CELLS="A B"), timed
+# one after another, into sizing/cost.csv.
+sizing-cost: $(VENV)/.installed
+	$(PY) -m uxel_sizer sizing-cost $(CELLS) --out $(BUILD)/sizing-cost --tables sizing
 
 # CI sweeps four dbuf_1 candidates and one refused one, re-simulates the chosen
 # point of every swept cell against its committed row, and compares each with

@@ -98,8 +98,40 @@ GOOD = "* good\nv1 1 0 1\nr1 1 0 1k\n.control\nop\nwrdata out.txt v(1)\nquit\n.e
 def test_a_job_runs_and_writes_its_output(tmp_path):
     job = spice.run(spice.Job("good", tmp_path / "good", GOOD, ("out.txt",)))
     assert (job.folder / "out.txt").is_file()
-    assert job.seconds > 0
+    assert job.seconds > 0 and job.core_seconds > 0
     assert "num_threads=1" in (job.folder / ".spiceinit").read_text()
+    assert [part for part, _ in job.costs] == ["load", "op"]
+    assert all(seconds >= 0 for _, seconds in job.costs)
+
+
+# ----------------------------------------------------------------------------
+# Timing marks
+# ----------------------------------------------------------------------------
+
+def test_every_analysis_gets_a_timing_mark():
+    deck = "* d\n.control\nrepeat 2\n  tran 1n 2n\nend\ndc v1 0 1 0.1\nwrdata a.txt v(1)\n.endc\n.end\n"
+    lines = spice.timed(deck).splitlines()
+    assert lines[2:4] == ["rusage totalcputime", "rusage cputime"]
+    assert lines[lines.index("  tran 1n 2n") + 1:][:2] == [f'  echo "{spice.MARK} tran"', "  rusage cputime"]
+    assert lines[lines.index("dc v1 0 1 0.1") + 1] == f'echo "{spice.MARK} dc"'
+    assert spice.timed("* no control\nv1 1 0 1\n.end\n") == "* no control\nv1 1 0 1\n.end\n"
+
+
+def test_timing_marks_are_read_in_order():
+    log = ("Total elapsed time (seconds) = 6.25 \n"
+           f"{spice.MARK} tran\n\nelapsed time since last call (seconds) = 0.5 \n"
+           f"{spice.MARK} dc\nelapsed time since last call (seconds) = 1.75 \n")
+    assert spice.costs(log) == [("load", 6.25), ("tran", 0.5), ("dc", 1.75)]
+
+
+@pytest.mark.parametrize("log, words", [
+    (f"{spice.MARK} tran\nelapsed time since last call (seconds) = 0.5\n", "model load"),
+    ("Total elapsed time (seconds) = 6.25\n" f"{spice.MARK} tran\nNo. of Data Rows : 3\n", "no time after"),
+    ("Total elapsed time (seconds) = 6.25\n" f"{spice.MARK} dc\n", "no time after"),
+])
+def test_a_missing_timing_mark_fails(log, words):
+    with pytest.raises(SimulationError, match=words):
+        spice.costs(log)
 
 
 @pytest.mark.parametrize("deck, words", [

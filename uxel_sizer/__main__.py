@@ -2,7 +2,7 @@
 # __main__.py    Library build command line
 # ----------------------------------------------------------------------------
 """python -m uxel_sizer build | characterise | liberty | verilog | benches | views | reference | variants |
-pareto | sizing-check | grid-range | path-check | list"""
+pareto | measure | sizing-check | sizing-cost | grid-range | path-check | list"""
 
 import argparse
 import shutil
@@ -168,6 +168,14 @@ def measure_point(cell, wp, wn_true, wn_complement, out):
     return 0
 
 
+def run_cost(cells, out, tables):
+    cells = cells or list(sizing.CELLS)
+    command = "make sizing-cost" + (f" CELLS=\"{' '.join(cells)}\"" if cells != list(sizing.CELLS) else "")
+    rows, path = sizing.cost_table(cells, out, tables, command)
+    print("\n".join(sizing.cost_lines(rows)))
+    print(path)
+
+
 def check_sizing(out, tables):
     lines, misses = sizing.ci_check(out, tables)
     print("\n".join(lines))
@@ -222,6 +230,10 @@ def main(argv=None):
     sizing_parser = sub.add_parser("sizing-check", help="CI sweep and re-simulation of the chosen points")
     sizing_parser.add_argument("--out", default="build/sizing-check")
     sizing_parser.add_argument("--tables", default="sizing")
+    cost_parser = sub.add_parser("sizing-cost", help="time the parts of one chosen candidate of each swept cell")
+    cost_parser.add_argument("cells", nargs="*")
+    cost_parser.add_argument("--out", default="build/sizing-cost")
+    cost_parser.add_argument("--tables", default="sizing")
     variant_parser = sub.add_parser("variants", help="build the fingered variants and their signoff configuration")
     variant_parser.add_argument("--out", default="build/variants")
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
@@ -261,6 +273,8 @@ def main(argv=None):
             return measure_point(args.cell, args.wp, args.true, args.complement, Path(args.out))
         elif args.command == "sizing-check":
             return check_sizing(Path(args.out), Path(args.tables))
+        elif args.command == "sizing-cost":
+            run_cost(args.cells, Path(args.out), Path(args.tables))
         elif args.command == "variants":
             build_variants(Path(args.out))
         elif args.command == "grid-range":

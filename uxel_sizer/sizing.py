@@ -18,6 +18,7 @@ import math
 import os
 import shutil
 import subprocess
+import time
 import tomllib
 from collections import defaultdict
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -364,9 +365,13 @@ def noise_margins(folder, entries, vdd):
 # Measurement of one group
 # ----------------------------------------------------------------------------
 
-def measure_group(group, folder, extracted):
-    """Figures of a group of drawable candidates of one cell, in one worker."""
+def measure_group(group, folder, extracted, jobs=None):
+    """Figures of a group of drawable candidates of one cell, in one worker.
+
+    jobs, where given, receives (corner, bench, job, part labels) of each deck.
+    """
     folder = Path(folder)
+    jobs = [] if jobs is None else jobs
     entries = [candidate.entry for candidate in group]
     views = [CellView.of(entry) for entry in entries]
     netlists = [netlist(extracted, entry.name) for entry in entries]
@@ -376,6 +381,7 @@ def measure_group(group, folder, extracted):
     deck, watched = delay_deck(views, corner, netlists)
     runs = _runs(views[0])
     job = spice.run(spice.Job(f"sizing delay {folder.name}", folder / "delay", deck, tuple(run.file for run in runs)))
+    jobs.append((corner.name, "delay", job, ["load"] + ["delay transient"] * len(runs)))
     worst = defaultdict(lambda: [0.0, 0.0])
     for run in runs:
         columns = spice.read_columns(job.folder / run.file, ["time"] + watched)
@@ -392,6 +398,7 @@ def measure_group(group, folder, extracted):
         corner = spice.corner(name)
         deck, outputs = dc_deck(entries, corner, netlists)
         job = spice.run(spice.Job(f"sizing dc {name} {folder.name}", folder / f"dc_{name}", deck, outputs))
+        jobs.append((name, "dc", job, ["load"] + ["dc sweep"] * len(outputs)))
         for short, value in noise_margins(job.folder, entries, corner.vdd).items():
             old = figures[short].get("nm_pct")
             figures[short]["nm_pct"] = value if old is None else min(old, value)
@@ -399,6 +406,7 @@ def measure_group(group, folder, extracted):
         job = spice.run(spice.Job(f"sizing flip {name} {folder.name}", folder / f"flip_{name}",
                                   benches.with_models(benches.flip_deck(entries), corner, netlists),
                                   (benches.FLIP_FILE,)))
+        jobs.append((name, "flip", job, ["load", "flip full level"] + ["flip search step"] * benches.SEARCH_STEPS))
         lines, _ = benches.flip_figures(job.folder, corner.vdd, entries)
         for key, value in benches.figure_values(lines).items():
             short = key[:-len("_margin_pct")]
@@ -412,6 +420,7 @@ def measure_group(group, folder, extracted):
                                    [netlist(extracted, entry.name) for entry in skewed])
         job = spice.run(spice.Job(f"sizing skew {folder.name}", folder / "skew", deck,
                                   tuple(benches.skew_file(entry) for entry in skewed)))
+        jobs.append((corner.name, "skew", job, ["load"] + ["skew transient"] * len(skewed)))
         lines, _ = benches.skew_figures(job.folder, corner.vdd, skewed)
         for short, value in skews(lines).items():
             figures[short]["skew_pct"] = value
@@ -692,6 +701,96 @@ def run_sweep(cell, out, table_folder, command):
     core_seconds = (finished.children_user + finished.children_system + finished.user + finished.system
                     - started.children_user - started.children_system - started.user - started.system)
     return rows, table, core_seconds
+
+
+# ----------------------------------------------------------------------------
+# Cost of one candidate
+# ----------------------------------------------------------------------------
+# Each part of one candidate runs alone in this process, one after another:
+# the drawing, signoff extract, and every ngspice deck of the measurement.
+# A deck's core time is shared among its model load and its analyses in
+# proportion to the wall times that its timing marks print.
+
+COST_COLUMNS = ["cell", "candidate", "corner", "part", "count", "core_s"]
+
+
+def _core_now():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def deck_costs(corner, job, labels):
+    """[(corner, part, count, core s)] of one deck, its parts in their first order."""
+    if len(job.costs) != len(labels):
+        raise SizingError(f"{job.name}: {len(job.costs)} timing marks where the deck has {len(labels)} parts")
+    wall = sum(seconds for _, seconds in job.costs)
+    if wall <= 0:
+        raise SizingError(f"{job.name}: the timing marks add up to no time")
+    parts = {}
+    for (_, seconds), label in zip(job.costs, labels):
+        count, share = parts.get(label, (0, 0.0))
+        parts[label] = (count + 1, share + seconds / wall * job.core_seconds)
+    return [(corner, label, count, core) for label, (count, core) in parts.items()]
+
+
+def candidate_cost(candidate, folder):
+    """Rows of the cost of one candidate, drawn, extracted and measured alone."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    for sub in ("gds", "cells", "lef"):
+        (folder / sub).mkdir(parents=True)
+    rows = []
+    start = time.process_time()
+    candidate.message, candidate.fingers, candidate.sites = _draw(candidate, folder)
+    rows.append(("-", "draw", 1, time.process_time() - start))
+    if not candidate.drawable:
+        raise SizingError(f"{candidate.name} is refused: {candidate.message}")
+    candidate.entry = candidate_entry(candidate)
+    start = _core_now()
+    extract([candidate], folder)
+    rows.append(("-", "extract", 1, _core_now() - start))
+    jobs = []
+    start = time.process_time()
+    candidate.figures = measure_group([candidate], folder / "group0", folder, jobs)[candidate.name]
+    rows.append(("-", "read and measure", 1, time.process_time() - start))
+    for corner, _, job, labels in jobs:
+        rows += deck_costs(corner, job, labels)
+    return [{"cell": candidate.cell, "candidate": candidate.name, "corner": corner, "part": part, "count": count,
+             "core_s": core} for corner, part, count, core in rows]
+
+
+def cost_table(cells, out, table_folder, command):
+    """Cost rows of the chosen point of each cell, written to table_folder/cost.csv."""
+    commit = commit_of()
+    rows = []
+    for cell in cells:
+        cell = catalogue.get(cell).short
+        chosen = [row for row in read_table(Path(table_folder) / f"{cell}.csv") if row["chosen"]]
+        if len(chosen) != 1:
+            raise SizingError(f"sizing/{cell}.csv marks {len(chosen)} chosen rows")
+        rows += candidate_cost(from_row(cell, chosen[0]), Path(out) / cell)
+    path = Path(table_folder) / "cost.csv"
+    with path.open("w", newline="") as handle:
+        handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COST_COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[key]:.2f}" if key == "core_s" else row[key] for key in COST_COLUMNS])
+    return rows, path
+
+
+def cost_lines(rows):
+    """Each cell's parts and total, in core seconds."""
+    lines = [f"{'candidate':<24} {'corner':<13} {'part':<20} {'count':>5} {'core s':>8}"]
+    for row in rows:
+        lines.append(f"{row['candidate']:<24} {row['corner']:<13} {row['part']:<20} {row['count']:>5} "
+                     f"{row['core_s']:>8.2f}")
+    totals = defaultdict(float)
+    for row in rows:
+        totals[row["candidate"]] += row["core_s"]
+    lines += [f"{name:<24} {'total':<34} {'':>5} {total:>8.2f}" for name, total in totals.items()]
+    return lines
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ import subprocess
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 LIMITS = Path("signoff/uxel5v.limits.toml")
@@ -105,7 +105,9 @@ class Job:
     folder: Path
     deck: str
     outputs: tuple = ()
-    seconds: float = 0.0
+    seconds: float = 0.0      # wall time of the ngspice process
+    core_seconds: float = 0.0  # user and system time of the ngspice process
+    costs: list = field(default_factory=list)  # (part, wall s) from the log's timing marks
 
     @property
     def deck_path(self):
@@ -125,27 +127,89 @@ def run(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     for name in job.outputs:
         (job.folder / name).unlink(missing_ok=True)
-    job.deck_path.write_text(job.deck)
+    job.deck_path.write_text(timed(job.deck))
     (job.folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(job.folder.resolve()))
     started = time.monotonic()
     try:
-        done = subprocess.run(["ngspice", "-b", job.deck_path.name], cwd=job.folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(["ngspice", "-b", job.deck_path.name], cwd=job.folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
+    with process:
+        stdout = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     job.seconds = time.monotonic() - started
-    job.log_path.write_text(done.stdout)
-    problems = fatal_lines(done.stdout)
-    if done.returncode != 0:
-        problems.insert(0, f"ngspice exited with {done.returncode}")
+    job.core_seconds = usage.ru_utime + usage.ru_stime
+    job.log_path.write_text(stdout)
+    problems = fatal_lines(stdout)
+    if process.returncode != 0:
+        problems.insert(0, f"ngspice exited with {process.returncode}")
     missing = [name for name in job.outputs if not (job.folder / name).is_file()]
     if missing:
         problems.append(f"no output {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else ""))
+    if not problems:
+        try:
+            job.costs = costs(stdout)
+        except SimulationError as error:
+            problems.append(str(error))
     if problems:
         raise SimulationError(f"{job.name}: deck {job.deck_path} failed: {'; '.join(problems[:4])} "
                               f"(log {job.log_path})")
     return job
+
+
+# ----------------------------------------------------------------------------
+# Timing marks
+# ----------------------------------------------------------------------------
+# rusage totalcputime at the start of the .control block prints the time since
+# ngspice started, which is the time to read the deck and load the models.
+# After that, rusage cputime prints the wall time since its previous call (the
+# first call prints nothing), so one after each analysis times that analysis.
+
+ANALYSES = ("tran", "dc", "op")
+MARK = "timing mark:"
+_TOTAL = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+_SINCE = re.compile(r"^elapsed time since last call \(seconds\) = ([0-9.eE+-]+)")
+
+
+def timed(deck):
+    """The deck with a timing mark at the start of .control and after every analysis."""
+    lines, inside = [], False
+    for line in deck.splitlines():
+        lines.append(line)
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".control":
+            inside = True
+            lines += ["rusage totalcputime", "rusage cputime"]
+        elif words[0].lower() == ".endc":
+            inside = False
+        elif inside and words[0].lower() in ANALYSES:
+            indent = line[:len(line) - len(line.lstrip())]
+            lines += [f"{indent}echo \"{MARK} {words[0].lower()}\"", f"{indent}rusage cputime"]
+    return "\n".join(lines) + ("\n" if deck.endswith("\n") else "")
+
+
+def costs(log):
+    """[(part, wall seconds)] of a timed deck's log: the model load, then each analysis."""
+    found = _TOTAL.search(log)
+    if not found:
+        raise SimulationError("the log has no timing mark for the model load")
+    parts = [("load", float(found.group(1)))]
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        if not line.startswith(MARK):
+            continue
+        part = line[len(MARK):].strip()
+        following = next((text for text in lines[number + 1:] if text.strip()), "")
+        since = _SINCE.match(following)
+        if not since:
+            raise SimulationError(f"the timing mark of a {part} has no time after it")
+        parts.append((part, float(since.group(1))))
+    return parts
 
 
 def workers(count=None):
