@@ -74,11 +74,14 @@ def test_flip_level_is_confirmed_by_two_transients(fs_search):
 # Deck contents
 # ----------------------------------------------------------------------------
 
-def test_dc_deck_holds_every_case_of_every_logic_cell():
+def test_dc_deck_holds_one_copy_of_each_logic_cell_and_every_case():
     deck = benches.dc_deck()
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert [line.split()[0] for line in instances] == [f"x{entry.short}" for entry in benches.logic_entries()]
     for entry in benches.logic_entries():
+        assert f" {entry.name}\n" in deck
         for case in benches.dc_cases(entry):
-            assert f"x{case.key} " in deck and f"{entry.name}\n" in deck
+            assert f"* {case.describe()}\n" in deck
             for name in benches.sweep_files(case).values():
                 assert f"wrdata {name} " in deck
 
@@ -91,9 +94,14 @@ def test_flip_cases_write_both_trees():
 
 
 def test_dc_side_inputs_sit_at_controlling_levels():
-    case = benches.dc_cases(catalogue.get("and2_1"))[0]
-    line = next(line for line in benches.dc_deck().splitlines() if line.startswith(f"x{case.key} "))
-    assert line.split()[1:5] == [f"{case.key}_in", f"{case.key}_in_n", "vdd", "vss"]
+    entry = catalogue.get("and2_1")
+    lines = benches.dc_deck([entry]).splitlines()
+    instance = next(line for line in lines if line.startswith("xand2_1 ")).split()
+    assert instance[1:5] == ["and2_1_a", "and2_1_a_n", "and2_1_b", "and2_1_b_n"]
+    for case, side in zip(benches.dc_cases(entry), ("b", "a")):
+        start = lines.index(f"* {case.describe()}")
+        assert lines[start + 1:start + 3] == [f"alter vand2_1_{side} dc = $&supply",
+                                              f"dc vand2_1_{case.pin.lower()} 0 $&supply 0.01"]
 
 
 # ----------------------------------------------------------------------------
@@ -134,9 +142,9 @@ def test_s2d_falling_case_drives_pin_a_alone():
 
 def test_s2d_dc_deck_has_no_complement_source():
     entry = catalogue.get("s2d_1")
-    deck = benches.dc_deck([entry])
-    for case in benches.dc_cases(entry):
-        assert not [line for line in deck_block(deck, case) if line.startswith("e")]
+    lines = benches.dc_deck([entry]).splitlines()
+    assert "vs2d_1_a s2d_1_a 0 0" in lines
+    assert not [line for line in lines if line.startswith("e")]
 
 
 def test_d2s_flip_test_checks_y_alone():

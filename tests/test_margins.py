@@ -188,7 +188,7 @@ def write_dbuf_sweeps(folder, worse):
     for direction, name in benches.sweep_files(case).items():
         inputs = up if direction == "up" else up[::-1]
         rails = {}
-        for port, net in (("Y", f"{case.key}_y"), ("Y_N", f"{case.key}_yn")):
+        for port, net in (("Y", "dbuf_1_y"), ("Y_N", "dbuf_1_yn")):
             middle = 3.0 if (port, direction) == worse else 2.5
             curve = [logistic(x, middle=middle) for x in inputs]
             rails[net] = curve if port == "Y" else [VDD - value for value in curve]

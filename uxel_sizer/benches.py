@@ -125,8 +125,52 @@ def _supplies():
 
 
 # ----------------------------------------------------------------------------
+# One copy of a cell
+# ----------------------------------------------------------------------------
+# Each logical input NAME of a copy has the node PREFIX_NAME, driven by its
+# own source, and PREFIX_NAME_n = vdd - PREFIX_NAME where the cell has the
+# complement pin, so a case sets its side inputs with alter instead of
+# holding a copy of the cell of its own.
+
+def copy_node(prefix, name):
+    return f"{prefix}_{name.lower()}"
+
+
+def copy_output(prefix, port):
+    return f"{prefix}_{port.lower().replace('_', '')}"
+
+
+def copy_lines(view, prefix, source):
+    """Input sources and the instance of one copy; source(name) gives each source's value."""
+    lines = []
+    for name in view.inputs:
+        node = copy_node(prefix, name)
+        lines.append(f"v{node} {node} 0 {source(name)}")
+        if name + "_N" in view.ports:
+            lines.append(f"e{node}_n {node}_n 0 vdd {node} 1")
+    nets = []
+    for port in view.ports:
+        if port in ("VDD", "VSS"):
+            nets.append(port.lower())
+        elif port in view.outputs:
+            nets.append(copy_output(prefix, port))
+        else:
+            name, inverted = view.driven_by(port)
+            nets.append(copy_node(prefix, name) + ("_n" if inverted else ""))
+    lines.append(f"x{prefix} {' '.join(nets)} {view.name}")
+    return lines
+
+
+def supply_level(high):
+    """A control-language level: the supply or 0."""
+    return "$&supply" if high else "0"
+
+
+# ----------------------------------------------------------------------------
 # dc bench
 # ----------------------------------------------------------------------------
+# One copy of each logic cell; each case sets its side inputs, sweeps its pin
+# up and down, and writes both output rails.
 
 def dc_deck(entries=None):
     lines = [HEADER.format(version=__version__, what="dc bench of the logic cells"), *_supplies()]
@@ -141,18 +185,19 @@ def dc_deck(entries=None):
             control += ["op", *[f"let {net} = v({net})" for net in nets],
                         f'echo "{" ".join(f"$&{net}" for net in nets)}" > {tie_file(entry)}', "destroy all"]
             continue
+        outputs = [copy_output(entry.short, port) for port in view.outputs]
+        lines += ["", f"* {entry.short}: one copy for its {len(dc_cases(entry))} cases",
+                  *copy_lines(view, entry.short, lambda name: "0"),
+                  *[f"r{net} vdd {net} {PULL_UP}" for net in outputs]]
+        probes = " ".join(f"v({net})" for net in outputs)
         for case in dc_cases(entry):
-            sweep, complement = f"{case.key}_in", f"{case.key}_in_n"
-            lines += ["", f"* {case.describe()}", f"v{case.key} {sweep} 0 0"]
-            if case.pin + "_N" in view.ports:
-                lines.append(f"e{case.key} {complement} 0 vdd {sweep} 1")
-            lines.append(_instance(view, case, {case.pin: sweep, case.pin + "_N": complement}))
-            outputs = [output_net(case, port) for port in view.outputs]
-            lines += [f"r{net} vdd {net} {PULL_UP}" for net in outputs]
-            probes = " ".join(f"v({net})" for net in outputs)
             files = sweep_files(case)
-            control += [f"dc v{case.key} 0 $&supply {STEP_V}", f"wrdata {files['up']} {probes}",
-                        f"dc v{case.key} $&supply 0 -{STEP_V}", f"wrdata {files['down']} {probes}",
+            swept = f"v{copy_node(entry.short, case.pin)}"
+            control += [f"* {case.describe()}",
+                        *[f"alter v{copy_node(entry.short, name)} dc = {supply_level(level)}"
+                          for name, level in case.state],
+                        f"dc {swept} 0 $&supply {STEP_V}", f"wrdata {files['up']} {probes}",
+                        f"dc {swept} $&supply 0 -{STEP_V}", f"wrdata {files['down']} {probes}",
                         "destroy all"]
     control += ["quit", ".endc"]
     return "\n".join(lines + [""] + control + [".end", ""])
@@ -361,9 +406,9 @@ def dc_figures(folder, vdd, entries=None):
             details.append(f"# {entry.short}: V(Y) {high:.4f} V(Y_N) {low:.4f} V")
             continue
         swings, margins_found = {}, {}
+        nets = [copy_output(entry.short, port) for port in view.outputs]
         for case in dc_cases(entry):
             top = view.output_levels(case.after())
-            nets = [output_net(case, port) for port in view.outputs]
             for direction, name in sweep_files(case).items():
                 inputs, rails = margins.read_sweep(folder / name, nets, vdd, STEP_V, direction == "up")
                 for port, net in zip(view.outputs, nets):
