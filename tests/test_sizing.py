@@ -4,14 +4,11 @@
 
 import dataclasses
 import itertools
-import subprocess
 
-import numpy as np
 import pytest
 
 from conftest import ROOT
-from uxel_sizer import catalogue, characterise, layout, lef, sizing, template, topology
-from uxel_sizer.characterise import CellView
+from uxel_sizer import catalogue, layout, sizing, topology
 from uxel_sizer.sizing import SizingError
 
 
@@ -149,92 +146,6 @@ def test_a_cell_without_trees_is_not_swept():
 
 
 # ----------------------------------------------------------------------------
-# Candidate folders
-# ----------------------------------------------------------------------------
-# signoff extract and ngspice are stood in for, so only the files and job
-# folders that the sweep lays out are checked.
-
-def drawn(name="dbuf_1", wp=0.48, unit=0.72):
-    candidate = sizing.Candidate(name, "grid", wp, unit / wp, unit / wp, unit, unit)
-    candidate.entry = sizing.candidate_entry(candidate)
-    return candidate
-
-
-def test_candidate_folder_is_laid_out_for_extraction(tmp_path, monkeypatch):
-    good, refused = drawn(), drawn(unit=0.36)
-    sizing.draw([good, refused], tmp_path, 1)
-    assert "under 0.42 um" in refused.message and good.drawable
-
-    calls = []
-
-    def extract(command, cwd, **options):
-        calls.append((command, cwd))
-        sizing.netlist(cwd, good.entry.name).parent.mkdir(parents=True, exist_ok=True)
-        sizing.netlist(cwd, good.entry.name).write_text(f"* stand-in for {good.entry.name}\n")
-        return subprocess.CompletedProcess(command, 0, stdout="")
-
-    monkeypatch.setattr(sizing.subprocess, "run", extract)
-    sizing.extract([good, refused], tmp_path)
-    assert calls == [(["signoff", "extract", sizing.CONFIG], tmp_path)]
-    site = tmp_path / "lef" / f"{template.TEMPLATE.site_name}_site.lef"
-    assert site.read_text() == lef.site()
-    config = (tmp_path / sizing.CONFIG).read_text()
-    assert f'"{good.entry.name}"' in config and refused.name not in config
-    for view in (f"gds/{good.entry.name}.gds", f"cells/{good.entry.name}.cdl", f"lef/{good.entry.name}.lef"):
-        assert (tmp_path / view).is_file(), view
-    assert not list(tmp_path.glob(f"*/*{refused.name}*"))
-
-
-def test_measurement_jobs_of_a_group_lie_in_its_folder(tmp_path, monkeypatch):
-    folders = []
-
-    def run(job):
-        folders.append(job.folder)
-        return job
-
-    monkeypatch.setattr(sizing.spice, "run", run)
-    monkeypatch.setattr(sizing.spice, "model_lines", lambda corner: [f"* models of {corner.name}"])
-    monkeypatch.setattr(sizing.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
-    monkeypatch.setattr(sizing, "delay_energy", lambda *arguments: (380e-12, 1.5e-12))
-    monkeypatch.setattr(sizing, "noise_margins", lambda folder, entries, vdd: {entry.short: 41.0 for entry in entries})
-    monkeypatch.setattr(sizing.benches, "flip_figures",
-                        lambda folder, vdd, entries: ([f"{entries[0].short}_margin_pct = 44.0"], []))
-    candidate = drawn()
-    group = tmp_path / "group0"
-    figures = sizing.measure_group([candidate], group, tmp_path)
-    assert folders == [group / "delay", group / "dc_fs_025C_4v50", group / "flip_fs_025C_4v50",
-                       group / "dc_sf_025C_4v50", group / "flip_sf_025C_4v50"]
-    assert figures == {candidate.name: {"delay_ps": pytest.approx(380.0), "energy_fj": pytest.approx(1500.0),
-                                        "nm_pct": 41.0, "flip_pct": 44.0}}
-
-
-# ----------------------------------------------------------------------------
-# Delay and energy
-# ----------------------------------------------------------------------------
-# dbuf_1 candidate 0 on synthetic waves: Y and Y_N swing 0.5 ns after the
-# input reaches 5 V, and the supply gives a steady 1 mA. The waves run two
-# half periods past the cycle, which the energy must leave out.
-
-def test_energy_window_ends_with_the_cycle():
-    view = CellView.of(catalogue.get("dbuf_1"))
-    run = sizing._runs(view)[0]
-    vdd, start, half = 5.0, characterise.START_NS * 1e-9, run.half_ns * 1e-9
-    ramp = characterise.ramp_ns(run.slew_ns) * 1e-9
-    times = np.linspace(0, start + 4 * half, 8001)
-
-    def wave(*points):
-        return np.interp(times, *zip(*points))
-
-    a = wave((start, 0), (start + ramp, vdd), (start + half, vdd), (start + half + ramp, 0))
-    y = wave((start + ramp, 0), (start + ramp + 1e-9, vdd), (start + half + ramp, vdd), (start + half + ramp + 1e-9, 0))
-    columns = {"time": times, "v(a)": a, "v(a_n)": vdd - a, "v(y_0)": y, "v(y_n_0)": vdd - y,
-               "i(vvdd0)": np.full_like(times, -1e-3)}
-    delay, energy = sizing.delay_energy(view, 0, run, columns, vdd)
-    assert delay == pytest.approx(ramp / 2 + 0.5e-9, rel=1e-3)
-    assert energy == pytest.approx(vdd * 1e-3 * 2 * half, rel=1e-6)
-
-
-# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 
@@ -345,6 +256,24 @@ def test_rerun_exactly_two_percent_off_matches(key, sign):
     assert sizing.compare(rerun(**figures), committed) == []
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_difference_is_named_in_either_order(order):
+    row = full_row(skew_pct=None)
+    candidate = sizing.from_row("dbuf_1", row)
+    moves = [("delay_ps", 1.01), ("energy_fj", 0.985)][::order]
+    candidate.figures = {key: row[key] for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct")}
+    for key, factor in moves:
+        candidate.figures[key] = row[key] * factor
+    key, share = sizing.largest_difference(candidate, row)
+    assert key == "energy_fj" and share == pytest.approx(1.5)
+
+
+def test_no_figure_gives_no_largest_difference():
+    row = full_row()
+    candidate = sizing.from_row("dbuf_1", row)
+    assert sizing.largest_difference(candidate, row) is None
+
+
 def test_refused_rerun_of_a_drawn_row_misses():
     candidate = rerun()
     candidate.message = "net A cannot be routed"
@@ -405,12 +334,6 @@ def test_the_balanced_d2s_is_chosen_over_a_faster_skewed_one_in_either_order(ord
 def test_d2s_without_a_skew_fails():
     with pytest.raises(SizingError, match="skew_pct"):
         sizing.flag([d2s_candidate()], "d2s_1")
-
-
-def test_skew_lines_without_a_skew_fail():
-    assert sizing.skews(["d2s_1_skew_ps = 3.10", "d2s_1_skew_pct = 4.25"]) == {"d2s_1": 4.25}
-    with pytest.raises(SizingError, match="no skew"):
-        sizing.skews(["d2s_1_skew_ps = 3.10"])
 
 
 # ----------------------------------------------------------------------------
@@ -540,7 +463,7 @@ def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
                                  if key != "area_um2" and row[key] is not None}
         next(candidate for candidate in found if candidate.name == late).figures["delay_ps"] *= 1.1
 
-    monkeypatch.setattr(sizing, "sweep", sweep)
+    monkeypatch.setattr(sizing.engine, "sweep", sweep)
     (tmp_path / "build" / "lib").mkdir(parents=True)
     (tmp_path / "build" / "lib" / "uxel5v__tt_025C_5v00.lib").write_bytes(
         (ROOT / "lib" / "uxel5v__tt_025C_5v00.lib").read_bytes())
@@ -550,7 +473,7 @@ def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
     misses = [line for line in lines if line.startswith("miss: ")]
     assert count == len(misses) and lines[len(lines) - count:] == misses
     assert [line for line in misses if late in line][0].startswith(f"miss: {late}: delay_ps")
-    assert f"{late:<24} MISSES its row" in lines
+    assert f"{late:<24} MISSES its row, largest difference 10.000 percent in delay_ps" in lines
 
 
 # ----------------------------------------------------------------------------

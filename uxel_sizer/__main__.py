@@ -159,7 +159,7 @@ def run_pareto(cell, out, tables):
 
 def measure_point(cell, wp, wn_true, wn_complement, out):
     candidate = sizing.point(cell, wp, wn_true, wn_complement)
-    sizing.sweep([candidate], out / candidate.name, 1)
+    sizing.engine.sweep([candidate], out / candidate.name, 1, sizing.say)
     row = sizing.flag([candidate], candidate.cell)[0]
     if row["message"]:
         print(f"{candidate.name}: refused, {row['message']}")

@@ -3,31 +3,24 @@
 # ----------------------------------------------------------------------------
 """Sweeps the ratio of each pull-down tree to the cross-coupled load.
 
-Every candidate is a cell of its own name, drawn by the generator, extracted
-by `signoff extract` and measured by the characterisation engine (delay and
-energy at tt) and the bench decks (flip and noise margins at fs and sf, and
-the skew of the internal edges of a single-output cell at tt).
-Each worker measures one candidate at a time and loads the models once per
-deck.
+This module holds the grid of candidates, the Pareto set, the choice, the
+tables and the CI check. uxel_sizer.candidate draws, extracts and measures
+each candidate: delay and energy at tt, flip and noise margins at fs and sf,
+and the skew of the internal edges of a single-output cell at tt.
 """
 
 import csv
 import dataclasses
 import itertools
-import math
 import os
-import shutil
 import subprocess
-import time
 import tomllib
 from collections import defaultdict
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-import numpy as np
-
-from . import benches, catalogue, characterise, layout, lef, measure, spice, template, topology, variants
-from .characterise import CellView, Run, side_states
+from . import candidate as engine
+from . import catalogue, measure, spice, template, topology
+from .characterise import CellView
 from .topology import Tree
 
 WP_GRID = (0.48, 0.55, 0.65, 0.80, 1.00, 1.20)
@@ -35,18 +28,10 @@ RATIO_GRID = (0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
 RATIO_STEP = 0.125
 CELLS = ("dbuf_1", "and2_1", "ao21_1", "s2d_1", "d2s_1")
 
-DELAY_CORNER = "tt_025C_5v00"
-MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
-SLEW_NS = 0.5
-LOAD_FF = 10.0
+DELAY_CORNER = engine.DELAY_CORNER
+SLEW_NS = engine.SLEW_NS
+LOAD_FF = engine.LOAD_FF
 MATCH_SHARE = 0.02      # a re-simulated point must match its committed row within this share
-# The shared dc sweep of a group costs the square of its size, because every
-# latch in the circuit has its own hard switching point. Groups of eight ao21_1
-# candidates took 31 minutes a corner in that sweep, and one candidate alone
-# about a minute, so each candidate is measured alone and loads the models
-# once a deck.
-GROUP_SIZE = 1
-CONFIG = "uxel5v_sizing.toml"
 SIGNOFF_CONFIG = Path("signoff/uxel5v.toml")
 
 COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
@@ -88,6 +73,10 @@ class Candidate:
     @property
     def drawable(self):
         return not self.message
+
+    def sized(self):
+        """The catalogue entry of this candidate's cell at its widths."""
+        return candidate_entry(self)
 
 
 def depths(entry):
@@ -170,270 +159,6 @@ def candidate_entry(candidate):
                                 complement=Tree(candidate.wn_complement, entry.sizes.complement.l))
     return dataclasses.replace(entry, name=f"{catalogue.LIBRARY}__{candidate.name}", sizes=sizes,
                                nmos="", pmos="")
-
-
-# ----------------------------------------------------------------------------
-# Drawing and extraction
-# ----------------------------------------------------------------------------
-
-def _draw(candidate, folder):
-    """(message, fingers, sites) of one candidate; views written where it draws."""
-    entry = candidate_entry(candidate)
-    try:
-        devices = entry.topology().devices
-        built = layout.build(entry)
-        layout.write_views(entry, built, folder)
-    except (ValueError, RuntimeError) as error:
-        return str(error).splitlines()[0], "", 0
-    counts = defaultdict(int)
-    for device in devices:
-        counts[device.role] += 1
-    fingers = f"t{counts['true']} c{counts['complement']} p{counts['load'] // 2}"
-    return "", fingers, round(built.width / template.TEMPLATE.site_width)
-
-
-def draw(found, folder, workers):
-    folder = Path(folder)
-    for sub in ("gds", "cells", "lef"):
-        (folder / sub).mkdir(parents=True, exist_ok=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(_draw, found, itertools.repeat(folder)))
-    for candidate, (message, fingers, sites) in zip(found, results):
-        candidate.message, candidate.fingers, candidate.sites = message, fingers, sites
-        candidate.entry = None if message else candidate_entry(candidate)
-
-
-def extract(found, folder):
-    """signoff extract on the drawable candidates, from the sweep's own folder."""
-    folder = Path(folder)
-    drawable = [candidate for candidate in found if candidate.drawable]
-    if not drawable:
-        return
-    (folder / "lef" / f"{template.TEMPLATE.site_name}_site.lef").write_text(lef.site())
-    cells = [f"{catalogue.LIBRARY}__{candidate.name}" for candidate in drawable]
-    (folder / CONFIG).write_text(variants.config("", cells, writer="uxel_sizer.sizing",
-                                                 source="the candidate grid"))
-    done = subprocess.run(["signoff", "extract", CONFIG], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    (folder / "extract.log").write_text(done.stdout)
-    missing = [cell for cell in cells if not netlist(folder, cell).is_file()]
-    if done.returncode != 0 or missing:
-        raise SizingError(f"signoff extract failed in {folder} (exit {done.returncode}, "
-                          f"{len(missing)} netlists missing; log {folder / 'extract.log'})")
-
-
-def netlist(folder, cell):
-    return Path(folder) / "build" / "extracted" / f"{cell}.spice"
-
-
-# ----------------------------------------------------------------------------
-# Delay and energy
-# ----------------------------------------------------------------------------
-
-def _runs(view):
-    runs = []
-    for pin in view.inputs:
-        for state in side_states(view, pin):
-            runs.append(Run(len(runs), pin, tuple(sorted(state.items())), SLEW_NS, LOAD_FF))
-    return runs
-
-
-def _supply(index):
-    return f"vvdd{index}"
-
-
-def _local(port, index):
-    return f"{port.lower()}_{index}"
-
-
-def delay_deck(views, corner, netlists):
-    """All candidates of one cell in one circuit, on shared input sources.
-
-    Each candidate has its own supply and loads, so its supply current and
-    outputs are its own.
-    """
-    first = views[0]
-    lines = [f"* sizing candidates of {first.function} at {corner.name}", *spice.model_lines(corner),
-             *[f".include {Path(path).resolve()}" for path in netlists],
-             f".param t1={characterise.START_NS}n ramp=1n half=10n cl={LOAD_FF:g}f",
-             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in first.inputs], "vvss vss 0 0"]
-    lines += characterise.input_sources(first)
-    for index, view in enumerate(views):
-        nets = []
-        for port in view.ports:
-            if port == "VDD":
-                nets.append(f"vdd_{index}")
-            elif port == "VSS":
-                nets.append("vss")
-            elif port in view.outputs:
-                nets.append(_local(port, index))
-            else:
-                nets.append(port.lower())
-        lines += [f"{_supply(index)} vdd_{index} 0 {{vdd}}", f"x{index} {' '.join(nets)} {view.name}"]
-        lines += [f"c{_local(port, index)} {_local(port, index)} 0 {{cl}}" for port in view.outputs]
-    lines += [f".option {characterise.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    watched = [f"v({port.lower()})" for port in first.input_ports()]
-    for index, view in enumerate(views):
-        watched += [f"v({_local(port, index)})" for port in view.outputs] + [f"i({_supply(index)})"]
-    for run in _runs(first):
-        lines += characterise.run_lines(first, run, " ".join(watched))
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines), watched
-
-
-def delay_energy(view, index, run, columns, vdd):
-    """(worst delay in s, supply energy of the full cycle in J) of one candidate and run."""
-    waves = {"time": columns["time"]}
-    for port in view.input_ports():
-        waves[f"v({port.lower()})"] = columns[f"v({port.lower()})"]
-        waves[f"i(v{port.lower()})"] = np.zeros(len(columns["time"]))
-    for port in view.outputs:
-        waves[f"v({port.lower()})"] = columns[f"v({_local(port, index)})"]
-    waves["i(vvdd)"] = columns[f"i({_supply(index)})"]
-    events = characterise.measure_run(view, run, waves, vdd, defaultdict(float))
-    delay = max(result["delay"] for event in events for result in event["outputs"].values())
-    start = characterise.START_NS * 1e-9
-    stop = min(start + 2 * run.half_ns * 1e-9, columns["time"][-1])
-    energy = -vdd * measure.integral(columns["time"], columns[f"i({_supply(index)})"], start, stop)
-    return delay, energy
-
-
-# ----------------------------------------------------------------------------
-# Noise margin
-# ----------------------------------------------------------------------------
-# The dc bench sweeps one case at a time with every instance in the circuit.
-# Candidates of one cell share their cases, so here each case is swept once
-# for all of them, on one shared source, and the cost grows with the count of
-# candidates instead of its square.
-
-def _sweep_net(index):
-    return f"case{index}_in"
-
-
-def dc_deck(entries, corner, netlists):
-    views = [CellView.of(entry) for entry in entries]
-    cases = [benches.dc_cases(entry) for entry in entries]
-    lines = [f"* sizing dc sweeps at {corner.name}", *spice.model_lines(corner),
-             *[f".include {Path(path).resolve()}" for path in netlists],
-             ".csparam supply={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, first in enumerate(cases[0]):
-        sweep = _sweep_net(index)
-        lines += [f"* {first.describe()}", f"vcase{index} {sweep} 0 0",
-                  f"ecase{index} {sweep}_n 0 vdd {sweep} 1"]
-        probes = []
-        for view, own in zip(views, cases):
-            case = own[index]
-            pins = {case.pin: sweep}
-            if case.pin + "_N" in view.ports:
-                pins[case.pin + "_N"] = f"{sweep}_n"
-            lines.append(benches._instance(view, case, pins))
-            outputs = [benches.output_net(case, port) for port in view.outputs]
-            lines += [f"r{net} vdd {net} {benches.PULL_UP}" for net in outputs]
-            probes += [f"v({net})" for net in outputs]
-        control += [f"dc vcase{index} 0 $&supply {benches.STEP_V}", f"wrdata dc_{index}_up.txt {' '.join(probes)}",
-                    f"dc vcase{index} $&supply 0 -{benches.STEP_V}", f"wrdata dc_{index}_down.txt {' '.join(probes)}",
-                    "destroy all"]
-    control += ["quit", ".endc"]
-    outputs = tuple(f"dc_{index}_{direction}.txt" for index in range(len(cases[0])) for direction in ("up", "down"))
-    return "\n".join(lines + [""] + control + [".end", ""]), outputs
-
-
-def noise_margins(folder, entries, vdd):
-    """{short name: least unity-gain noise margin in percent} from the shared sweeps."""
-    from . import margins
-
-    views = [CellView.of(entry) for entry in entries]
-    cases = [benches.dc_cases(entry) for entry in entries]
-    found = {}
-    for index in range(len(cases[0])):
-        nets = [benches.output_net(own[index], port) for view, own in zip(views, cases) for port in view.outputs]
-        for direction in ("up", "down"):
-            inputs, rails = margins.read_sweep(Path(folder) / f"dc_{index}_{direction}.txt", nets, vdd,
-                                               benches.STEP_V, direction == "up")
-            for entry, view, own in zip(entries, views, cases):
-                top = view.output_levels(own[index].after())
-                for port in view.outputs:
-                    curve = margins.transfer(inputs, rails[benches.output_net(own[index], port)], vdd,
-                                             bool(top[port]))
-                    least = found.get(entry.short)
-                    found[entry.short] = curve.nm_pct if least is None else min(least, curve.nm_pct)
-    return found
-
-
-# ----------------------------------------------------------------------------
-# Measurement of one group
-# ----------------------------------------------------------------------------
-
-def measure_group(group, folder, extracted, jobs=None):
-    """Figures of a group of drawable candidates of one cell, in one worker.
-
-    jobs, where given, receives (corner, bench, job, part labels) of each deck.
-    """
-    folder = Path(folder)
-    jobs = [] if jobs is None else jobs
-    entries = [candidate.entry for candidate in group]
-    views = [CellView.of(entry) for entry in entries]
-    netlists = [netlist(extracted, entry.name) for entry in entries]
-    figures = {entry.short: {} for entry in entries}
-
-    corner = spice.corner(DELAY_CORNER)
-    deck, watched = delay_deck(views, corner, netlists)
-    runs = _runs(views[0])
-    job = spice.run(spice.Job(f"sizing delay {folder.name}", folder / "delay", deck, tuple(run.file for run in runs)))
-    jobs.append((corner.name, "delay", job, ["load"] + ["delay transient"] * len(runs)))
-    worst = defaultdict(lambda: [0.0, 0.0])
-    for run in runs:
-        columns = spice.read_columns(job.folder / run.file, ["time"] + watched)
-        columns = {key: np.asarray(value) for key, value in columns.items()}
-        for index, (view, entry) in enumerate(zip(views, entries)):
-            delay, energy = delay_energy(view, index, run, columns, corner.vdd)
-            best = worst[entry.short]
-            best[0], best[1] = max(best[0], delay), max(best[1], energy)
-    for entry in entries:
-        figures[entry.short]["delay_ps"] = worst[entry.short][0] * 1e12
-        figures[entry.short]["energy_fj"] = worst[entry.short][1] * 1e15
-
-    for name in MARGIN_CORNERS:
-        corner = spice.corner(name)
-        deck, outputs = dc_deck(entries, corner, netlists)
-        job = spice.run(spice.Job(f"sizing dc {name} {folder.name}", folder / f"dc_{name}", deck, outputs))
-        jobs.append((name, "dc", job, ["load"] + ["dc sweep"] * len(outputs)))
-        for short, value in noise_margins(job.folder, entries, corner.vdd).items():
-            old = figures[short].get("nm_pct")
-            figures[short]["nm_pct"] = value if old is None else min(old, value)
-
-        job = spice.run(spice.Job(f"sizing flip {name} {folder.name}", folder / f"flip_{name}",
-                                  benches.with_models(benches.flip_deck(entries), corner, netlists),
-                                  (benches.FLIP_FILE,)))
-        jobs.append((name, "flip", job, ["load", "flip full level"] + ["flip search step"] * benches.SEARCH_STEPS))
-        lines, _ = benches.flip_figures(job.folder, corner.vdd, entries)
-        for key, value in benches.figure_values(lines).items():
-            short = key[:-len("_margin_pct")]
-            old = figures[short].get("flip_pct")
-            figures[short]["flip_pct"] = value if old is None else min(old, value)
-
-    skewed = benches.skew_entries(entries)
-    if skewed:
-        corner = spice.corner(DELAY_CORNER)
-        deck = benches.with_models(benches.skew_deck(skewed), corner,
-                                   [netlist(extracted, entry.name) for entry in skewed])
-        job = spice.run(spice.Job(f"sizing skew {folder.name}", folder / "skew", deck,
-                                  tuple(benches.skew_file(entry) for entry in skewed)))
-        jobs.append((corner.name, "skew", job, ["load"] + ["skew transient"] * len(skewed)))
-        lines, _ = benches.skew_figures(job.folder, corner.vdd, skewed)
-        for short, value in skews(lines).items():
-            figures[short]["skew_pct"] = value
-    return figures
-
-
-def skews(lines):
-    """{short name: skew in percent} from the skew bench's figure lines."""
-    found = {key[:-len("_skew_pct")]: value for key, value in benches.figure_values(lines).items()
-             if key.endswith("_skew_pct")}
-    if not found:
-        raise SizingError("the skew bench printed no skew")
-    return found
 
 
 # ----------------------------------------------------------------------------
@@ -627,46 +352,8 @@ def commit_of(root="."):
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
-def groups(found, size=GROUP_SIZE):
-    """Drawable candidates of one cell each, dealt into groups of at most size."""
-    by_cell = {}
-    for candidate in found:
-        if candidate.drawable:
-            by_cell.setdefault(candidate.cell, []).append(candidate)
-    parts = []
-    for members in by_cell.values():
-        count = math.ceil(len(members) / size)
-        step = math.ceil(len(members) / count)
-        parts += [members[start:start + step] for start in range(0, len(members), step)]
-    return parts
-
-
 def say(line):
     print(line, flush=True)
-
-
-def sweep(found, folder, workers, progress=say):
-    """Draws, extracts and measures every candidate; fills their figures."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    draw(found, folder, workers)
-    refused = sum(1 for candidate in found if not candidate.drawable)
-    progress(f"drawn {len(found) - refused} of {len(found)} candidates, refused so far {refused}")
-    extract(found, folder)
-    parts = groups(found)
-    done = 0
-    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(parts)))) as pool:
-        futures = {pool.submit(measure_group, part, folder / f"group{index}", folder): part
-                   for index, part in enumerate(parts)}
-        for future in as_completed(futures):
-            figures = future.result()
-            for candidate in futures[future]:
-                candidate.figures = figures[candidate.name]
-            done += len(futures[future])
-            progress(f"measured {done} of {len(found) - refused} drawn candidates, refused {refused}")
-    return found
 
 
 def figure_lines(rows, flag="chosen", empty=""):
@@ -692,7 +379,7 @@ def run_sweep(cell, out, table_folder, command):
     found = candidates(cell)
     commit = commit_of()
     started = os.times()
-    sweep(found, Path(out) / cell, spice.workers())
+    engine.sweep(found, Path(out) / cell, spice.workers(), say)
     finished = os.times()
     rows = flag(found, cell)
     table = Path(table_folder) / f"{cell}.csv"
@@ -704,61 +391,8 @@ def run_sweep(cell, out, table_folder, command):
 
 
 # ----------------------------------------------------------------------------
-# Cost of one candidate
+# Cost table
 # ----------------------------------------------------------------------------
-# Each part of one candidate runs alone in this process, one after another:
-# the drawing, signoff extract, and every ngspice deck of the measurement.
-# A deck's core time is shared among its model load and its analyses in
-# proportion to the wall times that its timing marks print.
-
-COST_COLUMNS = ["cell", "candidate", "corner", "part", "count", "core_s"]
-
-
-def _core_now():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
-
-
-def deck_costs(corner, job, labels):
-    """[(corner, part, count, core s)] of one deck, its parts in their first order."""
-    if len(job.costs) != len(labels):
-        raise SizingError(f"{job.name}: {len(job.costs)} timing marks where the deck has {len(labels)} parts")
-    wall = sum(seconds for _, seconds in job.costs)
-    if wall <= 0:
-        raise SizingError(f"{job.name}: the timing marks add up to no time")
-    parts = {}
-    for (_, seconds), label in zip(job.costs, labels):
-        count, share = parts.get(label, (0, 0.0))
-        parts[label] = (count + 1, share + seconds / wall * job.core_seconds)
-    return [(corner, label, count, core) for label, (count, core) in parts.items()]
-
-
-def candidate_cost(candidate, folder):
-    """Rows of the cost of one candidate, drawn, extracted and measured alone."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    for sub in ("gds", "cells", "lef"):
-        (folder / sub).mkdir(parents=True)
-    rows = []
-    start = time.process_time()
-    candidate.message, candidate.fingers, candidate.sites = _draw(candidate, folder)
-    rows.append(("-", "draw", 1, time.process_time() - start))
-    if not candidate.drawable:
-        raise SizingError(f"{candidate.name} is refused: {candidate.message}")
-    candidate.entry = candidate_entry(candidate)
-    start = _core_now()
-    extract([candidate], folder)
-    rows.append(("-", "extract", 1, _core_now() - start))
-    jobs = []
-    start = time.process_time()
-    candidate.figures = measure_group([candidate], folder / "group0", folder, jobs)[candidate.name]
-    rows.append(("-", "read and measure", 1, time.process_time() - start))
-    for corner, _, job, labels in jobs:
-        rows += deck_costs(corner, job, labels)
-    return [{"cell": candidate.cell, "candidate": candidate.name, "corner": corner, "part": part, "count": count,
-             "core_s": core} for corner, part, count, core in rows]
-
 
 def cost_table(cells, out, table_folder, command):
     """Cost rows of the chosen point of each cell, written to table_folder/cost.csv."""
@@ -769,14 +403,14 @@ def cost_table(cells, out, table_folder, command):
         chosen = [row for row in read_table(Path(table_folder) / f"{cell}.csv") if row["chosen"]]
         if len(chosen) != 1:
             raise SizingError(f"sizing/{cell}.csv marks {len(chosen)} chosen rows")
-        rows += candidate_cost(from_row(cell, chosen[0]), Path(out) / cell)
+        rows += engine.candidate_cost(from_row(cell, chosen[0]), Path(out) / cell)
     path = Path(table_folder) / "cost.csv"
     with path.open("w", newline="") as handle:
         handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
         writer = csv.writer(handle)
-        writer.writerow(COST_COLUMNS)
+        writer.writerow(engine.COST_COLUMNS)
         for row in rows:
-            writer.writerow([f"{row[key]:.2f}" if key == "core_s" else row[key] for key in COST_COLUMNS])
+            writer.writerow([f"{row[key]:.2f}" if key == "core_s" else row[key] for key in engine.COST_COLUMNS])
     return rows, path
 
 
@@ -841,6 +475,18 @@ def compare(candidate, row, share=MATCH_SHARE):
             misses.append(f"{candidate.name}: {key} {now:.3f} against {then:.3f}, more than "
                           f"{100 * share:g} percent apart")
     return misses
+
+
+def largest_difference(candidate, row):
+    """(figure, percent) of the re-run figure furthest from its committed row, or None."""
+    found = None
+    for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct"):
+        if row.get(key) is None or key not in candidate.figures or not row[key]:
+            continue
+        share = 100 * abs(candidate.figures[key] - row[key]) / abs(row[key])
+        if found is None or share > found[1]:
+            found = (key, share)
+    return found
 
 
 def liberty_figures(top, entry, slew_ns=SLEW_NS, load_ff=LOAD_FF, vdd=5.0):
@@ -908,14 +554,16 @@ def ci_check(out, table_folder, workers=None, progress=say):
     for name, row in committed.items():
         found.append(from_row(name.rsplit("_p", 1)[0], row))
 
-    sweep(found, out, workers, progress)
+    engine.sweep(found, out, workers, progress)
     lines, misses = [], []
     for candidate in found:
         row = committed[candidate.name]
         wrong = compare(candidate, row)
         misses += wrong
         state = "refused, as committed" if not candidate.drawable else ("matches" if not wrong else "MISSES")
-        lines.append(f"{candidate.name:<24} {state} its row")
+        largest = largest_difference(candidate, row) if candidate.drawable else None
+        apart = f", largest difference {largest[1]:.3f} percent in {largest[0]}" if largest else ""
+        lines.append(f"{candidate.name:<24} {state} its row{apart}")
 
     top = liberty.read(Path("build/lib") / f"{catalogue.LIBRARY}__{DELAY_CORNER}.lib")
     lines.append(f"{'cell':<18} {'delay ps':>9} {'Liberty':>9} {'energy fJ':>10} {'Liberty':>9}")

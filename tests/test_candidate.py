@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# test_candidate.py    Drawing, extraction, sessions and cost of candidates
+# ----------------------------------------------------------------------------
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from uxel_sizer import benches, catalogue, characterise, lef, sizing, spice, template
+from uxel_sizer import candidate as engine
+from uxel_sizer.characterise import CellView
+
+
+def drawn(name="dbuf_1", wp=0.48, unit=0.72):
+    candidate = sizing.Candidate(name, "grid", wp, unit / wp, unit / wp, unit, unit)
+    candidate.entry = candidate.sized()
+    return candidate
+
+
+def corner(name):
+    return spice.Corner(name, name[:2], 5.0 if name.startswith("tt") else 4.5, 25.0)
+
+
+def control(deck):
+    return deck[deck.index(".control"):].splitlines()
+
+
+@pytest.fixture
+def no_models(monkeypatch):
+    monkeypatch.setattr(engine.spice, "model_lines", lambda corner: [f"* models of {corner.name}"])
+
+
+# ----------------------------------------------------------------------------
+# Candidate folders
+# ----------------------------------------------------------------------------
+# signoff extract and ngspice are stood in for, so only the files and session
+# folders that the sweep lays out are checked.
+
+def test_candidate_folder_is_laid_out_for_extraction(tmp_path, monkeypatch):
+    good, refused = drawn(), drawn(unit=0.36)
+    engine.draw([good, refused], tmp_path, 1)
+    assert "under 0.42 um" in refused.message and good.drawable
+
+    calls = []
+
+    def extract(command, cwd, **options):
+        calls.append((command, cwd))
+        engine.netlist(cwd, good.entry.name).parent.mkdir(parents=True, exist_ok=True)
+        engine.netlist(cwd, good.entry.name).write_text(f"* stand-in for {good.entry.name}\n")
+        return subprocess.CompletedProcess(command, 0, stdout="")
+
+    monkeypatch.setattr(engine.subprocess, "run", extract)
+    engine.extract([good, refused], tmp_path)
+    assert calls == [(["signoff", "extract", engine.CONFIG], tmp_path)]
+    site = tmp_path / "lef" / f"{template.TEMPLATE.site_name}_site.lef"
+    assert site.read_text() == lef.site()
+    config = (tmp_path / engine.CONFIG).read_text()
+    assert f'"{good.entry.name}"' in config and refused.name not in config
+    for view in (f"gds/{good.entry.name}.gds", f"cells/{good.entry.name}.cdl", f"lef/{good.entry.name}.lef"):
+        assert (tmp_path / view).is_file(), view
+    assert not list(tmp_path.glob(f"*/*{refused.name}*"))
+
+
+def test_a_failed_extraction_is_named(tmp_path, monkeypatch):
+    good = drawn()
+    engine.draw([good], tmp_path, 1)
+    monkeypatch.setattr(engine.subprocess, "run",
+                        lambda command, cwd, **options: subprocess.CompletedProcess(command, 0, stdout=""))
+    with pytest.raises(engine.CandidateError, match="1 netlists missing"):
+        engine.extract([good], tmp_path)
+
+
+def test_one_session_a_corner_in_the_candidates_folder(tmp_path, monkeypatch, no_models):
+    folders = []
+
+    def run(job):
+        folders.append(job.folder)
+        return job
+
+    monkeypatch.setattr(engine.spice, "run", run)
+    monkeypatch.setattr(engine.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
+    monkeypatch.setattr(engine, "delay_energy", lambda *arguments: (380e-12, 1.5e-12))
+    margins = iter([(41.0, 44.0), (39.5, 45.0)])
+    monkeypatch.setattr(engine, "margin_figures", lambda folder, entry, vdd: next(margins))
+    candidate = drawn()
+    figures = engine.measure_one(candidate, tmp_path / "m", tmp_path)
+    assert folders == [tmp_path / "m" / name for name in ("tt_025C_5v00", "fs_025C_4v50", "sf_025C_4v50")]
+    assert figures == {"delay_ps": pytest.approx(380.0), "energy_fj": pytest.approx(1500.0),
+                       "nm_pct": 39.5, "flip_pct": 44.0}
+
+
+# ----------------------------------------------------------------------------
+# tt session
+# ----------------------------------------------------------------------------
+
+def test_the_skew_runs_first_with_the_simulators_defaults(tmp_path, no_models):
+    entry = drawn("d2s_1").entry
+    deck, watched, outputs, parts = engine.delay_deck(entry, corner("tt_025C_5v00"), tmp_path / "d2s.spice")
+    lines = control(deck)
+    first_tran = next(number for number, line in enumerate(lines) if line.startswith("tran"))
+    assert lines[first_tran - 1].startswith("alter @vskew_a[pwl] = [ 0 0 1n 0 1.1n $&supply 11n $&supply")
+    assert not any(line.startswith("option") for line in lines[:first_tran])
+    assert ".option" not in deck
+    assert outputs[0] == engine.SKEW_FILE and parts[:2] == ["load", "skew transient"]
+    assert "vskew_a skew_a 0 pwl(0 0 1n 0 1.1n 0 11n 0 11.1n 0)" in deck
+
+
+def test_every_delay_run_sets_the_characterisers_options_after_its_reset(tmp_path, no_models):
+    entry = drawn("ao21_1", unit=0.42).entry
+    deck, _, outputs, parts = engine.delay_deck(entry, corner("tt_025C_5v00"), tmp_path / "ao21.spice")
+    lines = control(deck)
+    resets = [number for number, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == len(engine._runs(CellView.of(entry))) == 5
+    assert all(lines[number + 1] == f"option {characterise.OPTIONS}" for number in resets)
+    assert "xskew" not in deck and engine.SKEW_FILE not in outputs
+    assert parts == ["load"] + ["delay transient"] * 5
+
+
+def test_energy_window_ends_with_the_cycle():
+    view = CellView.of(catalogue.get("dbuf_1"))
+    run = engine._runs(view)[0]
+    vdd, start, half = 5.0, characterise.START_NS * 1e-9, run.half_ns * 1e-9
+    ramp = characterise.ramp_ns(run.slew_ns) * 1e-9
+    times = np.linspace(0, start + 4 * half, 8001)
+
+    def wave(*points):
+        return np.interp(times, *zip(*points))
+
+    a = wave((start, 0), (start + ramp, vdd), (start + half, vdd), (start + half + ramp, 0))
+    y = wave((start + ramp, 0), (start + ramp + 1e-9, vdd), (start + half + ramp, vdd), (start + half + ramp + 1e-9, 0))
+    columns = {"time": times, "v(a)": a, "v(a_n)": vdd - a, "v(y)": y, "v(y_n)": vdd - y,
+               "i(vdut)": np.full_like(times, -1e-3)}
+    delay, energy = engine.delay_energy(view, run, columns, vdd)
+    assert delay == pytest.approx(ramp / 2 + 0.5e-9, rel=1e-3)
+    assert energy == pytest.approx(vdd * 1e-3 * 2 * half, rel=1e-6)
+
+
+# The skew transient by hand: the input crosses 2.5 V at 1.05 ns and at
+# 11.05 ns, X_N falls through 2.5 V 200 ps after the first crossing and X
+# 250 ps after the second, so the skew is 50 ps over 250 ps, 20 percent.
+
+def write_skew(path, x_n_ps=200, x_ps=250):
+    times = np.arange(0, 21.0001, 0.001) * 1e-9
+    half = 2.5
+
+    def fall(at):
+        return np.clip(half - (times - at) / 1e-10 * half, 0, 5.0)
+
+    a = np.interp(times, [0, 1e-9, 1.1e-9, 11e-9, 11.1e-9, 21e-9], [0, 0, 5, 5, 0, 0])
+    x_n = np.where(times < 5e-9, fall(1.05e-9 + x_n_ps * 1e-12), 0.0)
+    x = np.where(times < 11e-9, 5.0, fall(11.05e-9 + x_ps * 1e-12))
+    lines = ["time v(skew_a) v(xskew.x_n) v(xskew.x)"]
+    lines += [f"{t:.6e} {u:.6e} {v:.6e} {w:.6e}" for t, u, v, w in zip(times, a, x_n, x)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_skew_by_hand_in_either_order(tmp_path):
+    write_skew(tmp_path / engine.SKEW_FILE)
+    assert engine.skew(tmp_path, 5.0) == pytest.approx(20.0, abs=0.1)
+    write_skew(tmp_path / engine.SKEW_FILE, x_n_ps=250, x_ps=200)
+    assert engine.skew(tmp_path, 5.0) == pytest.approx(20.0, abs=0.1)
+
+
+def test_a_missing_or_cut_skew_file_fails(tmp_path):
+    with pytest.raises(engine.margins.BenchError, match="no ngspice output"):
+        engine.skew(tmp_path, 5.0)
+    write_skew(tmp_path / engine.SKEW_FILE)
+    text = (tmp_path / engine.SKEW_FILE).read_text().splitlines()
+    (tmp_path / engine.SKEW_FILE).write_text("\n".join(text[:5000]) + "\n")
+    with pytest.raises(engine.margins.BenchError):
+        engine.skew(tmp_path, 5.0)
+
+
+# ----------------------------------------------------------------------------
+# fs and sf sessions
+# ----------------------------------------------------------------------------
+
+def test_one_copy_serves_every_dc_case_and_flip_path(tmp_path, no_models):
+    entry = drawn("ao21_1", unit=0.42).entry
+    deck, outputs, parts = engine.margin_deck(entry, corner("fs_025C_4v50"), tmp_path / "ao21.spice")
+    cases, flips = benches.dc_cases(entry), benches.flip_cases(entry)
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert len(instances) == 1 and instances[0].startswith("xc c_a1 c_a1_n c_a2 c_a2_n c_b1 c_b1_n c_y c_yn vdd vss")
+    lines = control(deck)
+    assert "reset" not in lines
+    assert sum(line.startswith("dc ") for line in lines) == 2 * len(cases) == 10
+    assert sum(line.strip().startswith("tran ") for line in lines) == 2 * len(flips) == 20
+    assert parts == (["load"] + ["dc sweep"] * 10 + ["flip full level"] * 10
+                     + ["flip search step"] * (10 * benches.SEARCH_STEPS))
+    assert outputs[-1] == benches.FLIP_FILE and len(outputs) == 11
+
+
+def test_the_pull_ups_are_off_for_every_flip_run(tmp_path, no_models):
+    entry = drawn().entry
+    deck, _, _ = engine.margin_deck(entry, corner("sf_025C_4v50"), tmp_path / "dbuf.spice")
+    assert "gc_y vdd c_y vdd c_y 1e-06" in deck and "gc_yn vdd c_yn vdd c_yn 1e-06" in deck
+    lines = control(deck)
+    off = lines.index("alter gc_y gain = 0")
+    assert lines[off + 1] == "alter gc_yn gain = 0"
+    assert max(number for number, line in enumerate(lines) if line.startswith("dc ")) < off
+    assert min(number for number, line in enumerate(lines) if line.strip().startswith("tran ")) > off
+
+
+def test_a_dc_case_sets_its_side_inputs_before_its_sweeps(tmp_path, no_models):
+    entry = drawn("ao21_1", unit=0.42).entry
+    deck, _, _ = engine.margin_deck(entry, corner("fs_025C_4v50"), tmp_path / "ao21.spice")
+    lines = control(deck)
+    first = lines.index("* " + benches.dc_cases(entry)[0].describe())
+    assert lines[first + 1:first + 4] == ["alter @vc_a2[pwl] = [ 0 $&supply 1n $&supply 1.1n $&supply ]",
+                                          "alter @vc_b1[pwl] = [ 0 0 1n 0 1.1n 0 ]",
+                                          "dc vc_a1 0 $&supply 0.01"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_noise_margin_and_flip_margin_are_kept_in_either_order(tmp_path, monkeypatch, order):
+    entry = catalogue.get("and2_1")
+    values = [41.0, 38.5, 44.0, 39.0, 40.0, 42.0, 43.0, 45.0][::order]
+    margins = iter(values)
+
+    class Curve:
+        def __init__(self):
+            self.nm_pct = next(margins)
+
+    monkeypatch.setattr(engine.margins, "read_sweep", lambda path, nets, vdd, step, up: ([0.0], {net: [0.0] for net in nets}))
+    monkeypatch.setattr(engine.margins, "transfer", lambda inputs, outputs, vdd, top: Curve())
+    flips = {"and2_1_margin_pct": 30.0 if order == 1 else 35.0}
+    monkeypatch.setattr(engine.benches, "flip_figures", lambda folder, vdd, entries: (
+        [f"{key} = {value}" for key, value in flips.items()], []))
+    assert len(benches.dc_cases(entry)) * 2 * 2 == len(values)
+    assert engine.margin_figures(tmp_path, entry, 4.5) == (38.5, flips["and2_1_margin_pct"])
+
+
+@pytest.mark.parametrize("rising, pin_line, tests", [
+    (True, "alter @vc_a[pwl] = [ 0 0 1n 0 1.1n $&mid_x ]",
+     "if (v(c_y)[length(v(c_y)) - 1] gt half) and (v(c_yn)[length(v(c_yn)) - 1] lt half)"),
+    (False, "alter @vc_a[pwl] = [ 0 $&supply 1n $&supply 1.1n $&fall_dbuf_1_0 ]",
+     "if (v(c_y)[length(v(c_y)) - 1] lt half) and (v(c_yn)[length(v(c_yn)) - 1] gt half)"),
+])
+def test_a_flip_run_steps_its_pin_and_tests_the_new_side(rising, pin_line, tests):
+    entry = catalogue.get("dbuf_1")
+    case = benches.Case("dbuf_1", 0, "A", (), rising)
+    lines = engine._flip_run(CellView.of(entry), case, "mid_x", "ok_x", "tran 0.01n 11n")
+    assert pin_line.replace("$&mid_x", "$&mid_x") in lines
+    assert tests in lines
+    assert lines.index("tran 0.01n 11n") < lines.index(tests)
+
+
+# ----------------------------------------------------------------------------
+# Cost
+# ----------------------------------------------------------------------------
+
+def job(costs, core):
+    found = spice.Job("session", None, "")
+    found.costs, found.core_seconds = costs, core
+    return found
+
+
+def test_core_time_is_shared_by_wall_time_in_the_order_of_the_parts():
+    rows = engine.deck_costs("fs_025C_4v50", job([("load", 6.0), ("dc", 1.0), ("dc", 1.0), ("tran", 2.0)], 20.0),
+                             ["load", "dc sweep", "dc sweep", "flip full level"])
+    assert rows == [("fs_025C_4v50", "load", 1, pytest.approx(12.0)), ("fs_025C_4v50", "dc sweep", 2, pytest.approx(4.0)),
+                    ("fs_025C_4v50", "flip full level", 1, pytest.approx(4.0))]
+
+
+@pytest.mark.parametrize("costs, labels, words", [
+    ([("load", 6.0), ("dc", 1.0)], ["load"], "2 timing marks where the deck has 1"),
+    ([("load", 6.0)], ["load", "dc sweep"], "1 timing marks where the deck has 2"),
+    ([("load", 0.0), ("dc", 0.0)], ["load", "dc sweep"], "no time"),
+])
+def test_marks_that_do_not_fit_the_deck_fail(costs, labels, words):
+    with pytest.raises(engine.CandidateError, match=words):
+        engine.deck_costs("tt_025C_5v00", job(costs, 1.0), labels)

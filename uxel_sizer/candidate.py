@@ -1,0 +1,431 @@
+# ----------------------------------------------------------------------------
+# candidate.py    Drawing, extraction and measurement of sizing candidates
+# ----------------------------------------------------------------------------
+"""Every sizing candidate is a cell of its own name, drawn by the generator,
+extracted by `signoff extract` and measured in one ngspice session a corner:
+
+| Corner        | Benches in the session                                   |
+|---------------|----------------------------------------------------------|
+| tt_025C_5v00  | skew transient (single-output cells), delay transients   |
+| fs_025C_4v50  | dc sweeps, flip searches                                 |
+| sf_025C_4v50  | dc sweeps, flip searches                                 |
+
+A session loads the models once. Its dc sweeps and its flip searches each
+use one copy of the cell whose logical inputs are driven by one source a
+pin (the complement rail follows as vdd minus the true rail), so the sources
+are set anew for each case instead of holding one copy of the cell a case in
+the circuit. The flip search of every path still halves its interval
+SEARCH_STEPS times from a full-level run, as the flip bench does.
+"""
+
+import itertools
+import os
+import shutil
+import subprocess
+import time
+from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import benches, characterise, layout, lef, margins, measure, spice, template, variants
+from .characterise import CellView, Run, side_states
+
+DELAY_CORNER = "tt_025C_5v00"
+MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
+SLEW_NS = 0.5
+LOAD_FF = 10.0
+CONFIG = "uxel5v_sizing.toml"
+PULL_UP_OHM = 1e6         # the dc bench's pull-up, benches.PULL_UP
+
+
+class CandidateError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Drawing and extraction
+# ----------------------------------------------------------------------------
+
+def _draw(candidate, folder):
+    """(message, fingers, sites) of one candidate; views written where it draws."""
+    entry = candidate.sized()
+    try:
+        devices = entry.topology().devices
+        built = layout.build(entry)
+        layout.write_views(entry, built, folder)
+    except (ValueError, RuntimeError) as error:
+        return str(error).splitlines()[0], "", 0
+    counts = defaultdict(int)
+    for device in devices:
+        counts[device.role] += 1
+    fingers = f"t{counts['true']} c{counts['complement']} p{counts['load'] // 2}"
+    return "", fingers, round(built.width / template.TEMPLATE.site_width)
+
+
+def _folders(folder):
+    folder = Path(folder)
+    for sub in ("gds", "cells", "lef"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def draw(found, folder, workers):
+    folder = _folders(folder)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_draw, found, itertools.repeat(folder)))
+    for candidate, (message, fingers, sites) in zip(found, results):
+        candidate.message, candidate.fingers, candidate.sites = message, fingers, sites
+        candidate.entry = None if message else candidate.sized()
+
+
+def extract(found, folder):
+    """signoff extract on the drawable candidates, from the sweep's own folder."""
+    folder = Path(folder)
+    drawable = [candidate for candidate in found if candidate.drawable]
+    if not drawable:
+        return
+    (folder / "lef" / f"{template.TEMPLATE.site_name}_site.lef").write_text(lef.site())
+    cells = [candidate.entry.name for candidate in drawable]
+    (folder / CONFIG).write_text(variants.config("", cells, writer="uxel_sizer.candidate",
+                                                 source="the candidate grid"))
+    done = subprocess.run(["signoff", "extract", CONFIG], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / "extract.log").write_text(done.stdout)
+    missing = [cell for cell in cells if not netlist(folder, cell).is_file()]
+    if done.returncode != 0 or missing:
+        raise CandidateError(f"signoff extract failed in {folder} (exit {done.returncode}, "
+                             f"{len(missing)} netlists missing; log {folder / 'extract.log'})")
+
+
+def netlist(folder, cell):
+    return Path(folder) / "build" / "extracted" / f"{cell}.spice"
+
+
+# ----------------------------------------------------------------------------
+# tt session: skew and delay
+# ----------------------------------------------------------------------------
+
+def _runs(view):
+    runs = []
+    for pin in view.inputs:
+        for state in side_states(view, pin):
+            runs.append(Run(len(runs), pin, tuple(sorted(state.items())), SLEW_NS, LOAD_FF))
+    return runs
+
+
+def delay_deck(entry, corner, path):
+    """Delay and energy transients of one candidate, after the skew transient of a single-output cell.
+
+    The skew copy's input stays at 0 until its own run. The skew transient
+    runs with the simulator's defaults, as the skew bench does; each delay
+    transient sets the characteriser's options after its reset, which gives
+    the same waves as a deck that holds them as .option.
+    Returns (deck, watched vectors, output files, part labels).
+    """
+    view = CellView.of(entry)
+    lines = [f"* sizing benches of {entry.name} at {corner.name}", *spice.model_lines(corner),
+             f".include {Path(path).resolve()}", ".csparam supply={vdd}",
+             f".param t1={characterise.START_NS}n ramp=1n half=10n cl={LOAD_FF:g}f",
+             *[f".param s_{name.lower()}=0 e_{name.lower()}=0" for name in view.inputs],
+             "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vdut dut_vdd 0 {vdd}"]
+    lines += characterise.input_sources(view)
+    nets = [{"VDD": "dut_vdd", "VSS": "vss"}.get(port, characterise._node(port)) for port in view.ports]
+    lines.append(f"xdut {' '.join(nets)} {view.name}")
+    lines += [f"c{characterise._node(port)} {characterise._node(port)} 0 {{cl}}" for port in view.outputs]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs, parts = [], ["load"]
+    if "Y_N" not in view.outputs:
+        lines += _skew_copy(view)
+        control += [f"alter @vskew_a[pwl] = [ {_skew_wave('$&supply')} ]",
+                    f"tran {benches.SKEW_STEP_NS:g}n {benches.STEP_AT_NS + 2 * benches.SKEW_HALF_NS:g}n",
+                    f"wrdata {SKEW_FILE} v(skew_a) v(xskew.x_n) v(xskew.x)", "destroy all"]
+        outputs.append(SKEW_FILE)
+        parts.append("skew transient")
+    watched = [f"v({port.lower()})" for port in view.input_ports()]
+    watched += [f"v({characterise._node(port)})" for port in view.outputs] + ["i(vdut)"]
+    for run in _runs(view):
+        for line in characterise.run_lines(view, run, " ".join(watched)):
+            control.append(line)
+            if line == "reset":
+                control.append(f"option {characterise.OPTIONS}")
+        outputs.append(run.file)
+        parts.append("delay transient")
+    control += ["quit", ".endc"]
+    return "\n".join(lines + control + [".end", ""]), watched, tuple(outputs), parts
+
+
+SKEW_FILE = "skew.txt"
+
+
+def _skew_wave(high):
+    """Points of the skew bench's input: up at STEP_AT_NS, down one half period later."""
+    start, end = f"{benches.STEP_AT_NS:g}n", f"{benches.STEP_AT_NS + benches.EDGE_NS:g}n"
+    back = f"{benches.STEP_AT_NS + benches.SKEW_HALF_NS:g}n"
+    back_end = f"{benches.STEP_AT_NS + benches.SKEW_HALF_NS + benches.EDGE_NS:g}n"
+    return f"0 0 {start} 0 {end} {high} {back} {high} {back_end} 0"
+
+
+def _skew_copy(view):
+    """The skew bench's copy of a single-output cell, its input held at 0 until its run."""
+    name = view.inputs[0]
+    nets = {name: "skew_a", name + "_N": "skew_an", "Y": "skew_y", "VDD": "vdd", "VSS": "vss"}
+    return [f"vskew_a skew_a 0 pwl({_skew_wave(0)})", "eskew_an skew_an 0 vdd skew_a 1",
+            f"xskew {' '.join(nets[port] for port in view.ports)} {view.name}",
+            f"cskew_y skew_y 0 {benches.SKEW_LOAD}"]
+
+
+def delay_energy(view, run, columns, vdd):
+    """(worst delay in s, supply energy of the full cycle in J) of one run."""
+    waves = {"time": columns["time"]}
+    for port in view.input_ports():
+        waves[f"v({port.lower()})"] = columns[f"v({port.lower()})"]
+        waves[f"i(v{port.lower()})"] = np.zeros(len(columns["time"]))
+    for port in view.outputs:
+        waves[f"v({port.lower()})"] = columns[f"v({characterise._node(port)})"]
+    waves["i(vvdd)"] = columns["i(vdut)"]
+    events = characterise.measure_run(view, run, waves, vdd, defaultdict(float))
+    delay = max(result["delay"] for event in events for result in event["outputs"].values())
+    start = characterise.START_NS * 1e-9
+    stop = min(start + 2 * run.half_ns * 1e-9, columns["time"][-1])
+    energy = -vdd * measure.integral(columns["time"], columns["i(vdut)"], start, stop)
+    return delay, energy
+
+
+def skew(folder, vdd):
+    """Skew in percent of the skew transient, as the skew bench measures it."""
+    probes = ["v(skew_a)", "v(xskew.x_n)", "v(xskew.x)"]
+    try:
+        waves = spice.read_columns(Path(folder) / SKEW_FILE, ["time"] + probes)
+    except spice.SimulationError as error:
+        raise margins.BenchError(str(error)) from None
+    x_n, x = benches.skew_edges(waves["time"], waves, vdd, probes)
+    return benches.skew_pct(x_n, x)
+
+
+# ----------------------------------------------------------------------------
+# fs and sf sessions: dc sweeps and flip searches
+# ----------------------------------------------------------------------------
+
+def dc_file(index, direction):
+    return f"dc_{index}_{direction}.txt"
+
+
+def margin_deck(entry, corner, path):
+    """dc sweeps of every case, then the flip search of every path, on one copy of one candidate.
+
+    The sources are set for each case by alter, so the circuit is read once.
+    Each output rail has the dc bench's 1 MOhm pull-up as a conductance that
+    is set to 0 for the flip runs, where the flip bench has none.
+    Returns (deck, output files, part labels).
+    """
+    view = CellView.of(entry)
+    flips = benches.flip_cases(entry)
+    lines = [f"* sizing benches of {entry.name} at {corner.name}", *spice.model_lines(corner),
+             f".include {Path(path).resolve()}", ".csparam supply={vdd}", "vsupply vdd 0 {vdd}",
+             "vground vss 0 0"]
+    lines += benches.copy_lines(view, "c", lambda name: f"pwl({_step(0, 0)})")
+    lines += [f"g{benches.copy_output('c', port)} vdd {benches.copy_output('c', port)} vdd {benches.copy_output('c', port)} {1 / PULL_UP_OHM:g}"
+              for port in view.outputs]
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs, parts = [], ["load"]
+    probes = " ".join(f"v({benches.copy_output('c', port)})" for port in view.outputs)
+    for case in benches.dc_cases(entry):
+        control.append(f"* {case.describe()}")
+        control += [_set(name, benches.supply_level(level), benches.supply_level(level)) for name, level in case.state]
+        for direction, sweep in (("up", f"0 $&supply {benches.STEP_V}"), ("down", f"$&supply 0 -{benches.STEP_V}")):
+            control += [f"dc v{benches.copy_node('c', case.pin)} {sweep}", f"wrdata {dc_file(case.index, direction)} {probes}"]
+            outputs.append(dc_file(case.index, direction))
+            parts.append("dc sweep")
+        control.append("destroy all")
+
+    transient = f"tran {benches.TRAN_STEP_NS:g}n {benches.STEP_AT_NS + benches.FLIP_WINDOW_NS:g}n"
+    control += [f"alter g{benches.copy_output('c', port)} gain = 0" for port in view.outputs]
+    control += ["setplot const", "let half = supply / 2"]
+    control += [f"let lo_{case.key} = 0" for case in flips]
+    control += [f"let hi_{case.key} = supply" for case in flips]
+    for case in flips:
+        control += _flip_run(view, case, "supply", f"full_{case.key}", transient)
+    parts += ["flip full level"] * len(flips)
+    control += [f"repeat {benches.SEARCH_STEPS}"]
+    for case in flips:
+        control += [f"  let mid_{case.key} = (lo_{case.key} + hi_{case.key}) / 2"]
+        control += ["  " + line for line in _flip_run(view, case, f"mid_{case.key}", f"ok_{case.key}", transient)]
+        control += [f"  if $ok_{case.key} eq 1", f"    let hi_{case.key} = mid_{case.key}", "  else",
+                    f"    let lo_{case.key} = mid_{case.key}", "  end"]
+    control += ["end"]
+    parts += ["flip search step"] * (len(flips) * benches.SEARCH_STEPS)
+    for index, case in enumerate(flips):
+        redirect = ">" if index == 0 else ">>"
+        control.append(f'echo "{case.key} $full_{case.key} $&hi_{case.key} $&lo_{case.key}" '
+                       f"{redirect} {benches.FLIP_FILE}")
+    outputs.append(benches.FLIP_FILE)
+    control += ["quit", ".endc"]
+    return "\n".join(lines + [""] + control + [".end", ""]), tuple(outputs), parts
+
+
+def _step(low, high):
+    """Points of a source that holds low and steps to high as the flip bench's pins do."""
+    start, end = f"{benches.STEP_AT_NS:g}n", f"{benches.STEP_AT_NS + benches.EDGE_NS:g}n"
+    return f"0 {low} {start} {low} {end} {high}"
+
+
+def _set(name, low, high):
+    return f"alter @v{benches.copy_node('c', name)}[pwl] = [ {_step(low, high)} ]"
+
+
+def _flip_run(view, case, level, flag, transient):
+    """Control lines of one flip transient of case at the vector level; flag is 1 where both rails moved."""
+    lines = ["setplot const", f"let fall_{case.key} = supply - {level}"]
+    lines += [_set(name, benches.supply_level(side), benches.supply_level(side)) for name, side in case.state]
+    if case.rising:
+        lines.append(_set(case.pin, 0, f"$&{level}"))
+    else:
+        lines.append(_set(case.pin, "$&supply", f"$&fall_{case.key}"))
+    lines.append(transient)
+    tests = []
+    for port, high in view.output_levels(case.after()).items():
+        node = benches.copy_output("c", port)
+        tests.append(f"(v({node})[length(v({node})) - 1] {'gt' if high else 'lt'} half)")
+    return lines + [f"set {flag} = 0", f"if {' and '.join(tests)}", f"  set {flag} = 1", "end",
+                    "setplot const", "destroy all"]
+
+
+def margin_figures(folder, entry, vdd):
+    """(least noise margin in percent, least flip margin in percent) of one margin session."""
+    view = CellView.of(entry)
+    nets = [benches.copy_output("c", port) for port in view.outputs]
+    least = None
+    for case in benches.dc_cases(entry):
+        top = view.output_levels(case.after())
+        for direction in ("up", "down"):
+            inputs, rails = margins.read_sweep(Path(folder) / dc_file(case.index, direction), nets, vdd,
+                                               benches.STEP_V, direction == "up")
+            for port, net in zip(view.outputs, nets):
+                value = margins.transfer(inputs, rails[net], vdd, bool(top[port])).nm_pct
+                least = value if least is None else min(least, value)
+    lines, _ = benches.flip_figures(folder, vdd, [entry])
+    flip = benches.figure_values(lines)[f"{entry.short}_margin_pct"]
+    return least, flip
+
+
+# ----------------------------------------------------------------------------
+# Measurement of one candidate
+# ----------------------------------------------------------------------------
+
+def measure_one(candidate, folder, extracted, jobs=None):
+    """Figures of one drawable candidate; jobs, where given, receives (corner, job, part labels)."""
+    folder = Path(folder)
+    jobs = [] if jobs is None else jobs
+    entry = candidate.entry
+    view = CellView.of(entry)
+    path = netlist(extracted, entry.name)
+    figures = {}
+
+    corner = spice.corner(DELAY_CORNER)
+    deck, watched, outputs, parts = delay_deck(entry, corner, path)
+    job = spice.run(spice.Job(f"sizing {corner.name} {entry.name}", folder / corner.name, deck, outputs))
+    jobs.append((corner.name, job, parts))
+    delay = energy = 0.0
+    for run in _runs(view):
+        columns = spice.read_columns(job.folder / run.file, ["time"] + watched)
+        columns = {key: np.asarray(value) for key, value in columns.items()}
+        run_delay, run_energy = delay_energy(view, run, columns, corner.vdd)
+        delay, energy = max(delay, run_delay), max(energy, run_energy)
+    figures["delay_ps"], figures["energy_fj"] = delay * 1e12, energy * 1e15
+    if SKEW_FILE in outputs:
+        figures["skew_pct"] = skew(job.folder, corner.vdd)
+
+    for name in MARGIN_CORNERS:
+        corner = spice.corner(name)
+        deck, outputs, parts = margin_deck(entry, corner, path)
+        job = spice.run(spice.Job(f"sizing {name} {entry.name}", folder / name, deck, outputs))
+        jobs.append((name, job, parts))
+        nm, flip = margin_figures(job.folder, entry, corner.vdd)
+        figures["nm_pct"] = nm if "nm_pct" not in figures else min(figures["nm_pct"], nm)
+        figures["flip_pct"] = flip if "flip_pct" not in figures else min(figures["flip_pct"], flip)
+    return figures
+
+
+def _measure(candidate, folder, extracted):
+    return measure_one(candidate, folder, extracted)
+
+
+def sweep(found, folder, workers, progress=print):
+    """Draws, extracts and measures every candidate, one a worker; fills their figures."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    draw(found, folder, workers)
+    drawable = [candidate for candidate in found if candidate.drawable]
+    refused = len(found) - len(drawable)
+    progress(f"drawn {len(drawable)} of {len(found)} candidates, refused so far {refused}")
+    extract(found, folder)
+    done = 0
+    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(drawable) or 1))) as pool:
+        futures = {pool.submit(_measure, candidate, folder / "measure" / candidate.name, folder): candidate
+                   for candidate in drawable}
+        for future in as_completed(futures):
+            futures[future].figures = future.result()
+            done += 1
+            progress(f"measured {done} of {len(drawable)} drawn candidates, refused {refused}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Cost of one candidate
+# ----------------------------------------------------------------------------
+# Each part of one candidate runs alone in this process, one after another:
+# the drawing, signoff extract, and the ngspice session of each corner. A
+# session's core time is shared among its model load and its analyses in
+# proportion to the wall times that its timing marks print.
+
+COST_COLUMNS = ["cell", "candidate", "corner", "part", "count", "core_s"]
+
+
+def _core_now():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def deck_costs(corner, job, labels):
+    """[(corner, part, count, core s)] of one session, its parts in their first order."""
+    if len(job.costs) != len(labels):
+        raise CandidateError(f"{job.name}: {len(job.costs)} timing marks where the deck has {len(labels)} parts")
+    wall = sum(seconds for _, seconds in job.costs)
+    if wall <= 0:
+        raise CandidateError(f"{job.name}: the timing marks add up to no time")
+    parts = {}
+    for (_, seconds), label in zip(job.costs, labels):
+        count, share = parts.get(label, (0, 0.0))
+        parts[label] = (count + 1, share + seconds / wall * job.core_seconds)
+    return [(corner, label, count, core) for label, (count, core) in parts.items()]
+
+
+def candidate_cost(candidate, folder):
+    """Rows of the cost of one candidate, drawn, extracted and measured alone."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    _folders(folder)
+    rows = []
+    start = time.process_time()
+    candidate.message, candidate.fingers, candidate.sites = _draw(candidate, folder)
+    rows.append(("-", "draw", 1, time.process_time() - start))
+    if not candidate.drawable:
+        raise CandidateError(f"{candidate.name} is refused: {candidate.message}")
+    candidate.entry = candidate.sized()
+    start = _core_now()
+    extract([candidate], folder)
+    rows.append(("-", "extract", 1, _core_now() - start))
+    jobs = []
+    start = time.process_time()
+    candidate.figures = measure_one(candidate, folder / "measure", folder, jobs)
+    rows.append(("-", "read and measure", 1, time.process_time() - start))
+    for corner, job, labels in jobs:
+        rows += deck_costs(corner, job, labels)
+    return [{"cell": candidate.cell, "candidate": candidate.name, "corner": corner, "part": part, "count": count,
+             "core_s": core} for corner, part, count, core in rows]
