@@ -8,10 +8,19 @@ PY      := $(VENV)/bin/python
 BUILD   := build
 CONFIG  := signoff/uxel5v.toml
 
+# Cores that a target may use: ngspice workers, pytest workers, signoff -j.
+JOBS    ?= $(shell nproc)
+export JOBS
+
+# STAGED=1 drops the library and block prerequisites, for the stages of make
+# check, which build them once before the stages that read them.
+AFTER_LIBRARY := $(if $(STAGED),,library)
+AFTER_BLOCK   := $(if $(STAGED),,block)
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: library cell views test signoff check pareto sizing-check sizing-cost clean reference reference-check block multiplier \
-        path-check variants FORCE
+.PHONY: library cell views test signoff check stages pareto sizing-check sizing-cost clean reference reference-check block \
+        multiplier path-check variants FORCE
 
 # ----------------------------------------------------------------------------
 # Environment
@@ -32,7 +41,7 @@ $(VENV)/.installed: pyproject.toml
 
 library: $(VENV)/.installed
 	$(PY) -m uxel_sizer build --out $(BUILD)
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) -j $(JOBS)
 	$(PY) -m uxel_sizer characterise --out $(BUILD)
 	$(PY) -m uxel_sizer liberty --out $(BUILD)
 	$(PY) -m uxel_sizer verilog --out $(BUILD)
@@ -57,7 +66,7 @@ sizing-cost: $(VENV)/.installed
 # CI sweeps four dbuf_1 candidates and one refused one, re-simulates the chosen
 # point of every swept cell against its committed row, and compares each with
 # the cell's own tt Liberty.
-sizing-check: library
+sizing-check: $(AFTER_LIBRARY)
 	$(PY) -m uxel_sizer sizing-check --out $(BUILD)/sizing-check --tables sizing
 
 # ----------------------------------------------------------------------------
@@ -108,7 +117,7 @@ VARIANTS := $(BUILD)/variants
 variants: $(VENV)/.installed
 	@rm -rf $(VARIANTS)
 	$(PY) -m uxel_sizer variants --out $(VARIANTS)
-	signoff run $(VARIANTS)/uxel5v_variants.toml --only drc,lvs,lef,abutment
+	signoff run $(VARIANTS)/uxel5v_variants.toml --only drc,lvs,lef,abutment -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Routed block
@@ -157,32 +166,113 @@ echo "block: flow done in $$(( $$(date +%s) - start )) s"
 @echo "=== block $(2) done in $$(( $$(date +%s) - $$(cat $(3)/started) )) s"
 endef
 
-block: library
+block: $(AFTER_LIBRARY)
 	$(call route,$(NETLIST),$(TOP),$(BLOCK))
 
 # The 8 by 8 array multiplier of block/multiplier.py, routed by the same flow
 # and judged by signoff's routed check through a configuration of its own.
-multiplier: library
+multiplier: $(AFTER_LIBRARY)
 	$(call route,block/multiplier.v,multiplier,$(MULTIPLIER))
-	signoff run $(MULTIPLIER_CONFIG) --only routed
+	signoff run $(MULTIPLIER_CONFIG) --only routed -j $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: $(VENV)/.installed
-	$(PY) -m pytest -q tests
+# The pytest suite runs on TEST_WORKERS workers (pytest-xdist), each with one
+# ngspice worker.
+TEST_WORKERS ?= $(JOBS)
 
-signoff: library block
-	signoff run $(CONFIG)
+test: $(VENV)/.installed
+	JOBS=1 $(PY) -m pytest -q -n $(TEST_WORKERS) tests
+
+signoff: $(AFTER_LIBRARY) $(AFTER_BLOCK)
+	signoff run $(CONFIG) -j $(JOBS)
 
 # The worst path of the block's timing report is run again in ngspice on the
 # extracted cells and must agree with OpenSTA's arrival within 10 percent.
-path-check: block
+path-check: $(AFTER_BLOCK)
 	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
 	    --out $(BLOCK)/path
 
-check: library reference reference-check test variants sizing-check block multiplier path-check signoff
+# ----------------------------------------------------------------------------
+# make check
+# ----------------------------------------------------------------------------
+# The library and the Magic reference come first, on all JOBS cores. With 8
+# or more cores the stages after them run in three lanes side by side, Q being
+# JOBS / 4:
+#
+# | Lane | Stages, one after another                                  | Cores      |
+# |------|------------------------------------------------------------|------------|
+# | a    | block, signoff                                             | JOBS - 2 Q |
+# | b    | test                                                       | Q          |
+# | c    | sizing-check, multiplier, path-check, variants, reference-check | Q     |
+#
+# Each stage is held to its lane's cores (ngspice workers, pytest workers,
+# signoff -j), so no more than JOBS simulator processes run at once; block and
+# multiplier also route with OpenROAD on 2 threads. With fewer cores the stages
+# run one after another, each on all of them. Every lane runs to its end (-k),
+# each stage prints its output in one piece and its time, and the summary
+# names each stage that failed or did not run.
+
+STAGES     := $(BUILD)/stages
+STAGE_LIST := library reference-check test variants sizing-check block multiplier path-check signoff
+WIDE       := $(shell [ "$(JOBS)" -ge 8 ] 2>/dev/null && echo yes)
+LANES      := $(if $(WIDE),3,1)
+QUARTER    := $(if $(WIDE),$(shell echo $$(( $(JOBS) / 4 ))),$(JOBS))
+REST       := $(if $(WIDE),$(shell echo $$(( $(JOBS) - 2 * ($(JOBS) / 4) ))),$(JOBS))
+SUB        := $(MAKE) --no-print-directory
+
+# $(call stage,NAME,COMMAND)
+define stage
+@mkdir -p $(STAGES); start=$$(date +%s); echo "=== $(1)"; \
+$(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
+echo "$(1) $$status $$seconds" >$(STAGES)/$(1).time; \
+if [ $$status -ne 0 ]; then echo "=== $(1) FAILED (exit $$status) after $$seconds s"; exit 1; fi; \
+echo "=== $(1) done in $$seconds s"
+endef
+
+check: $(VENV)/.installed
+	@test -n "$(JOBS)" && [ "$(JOBS)" -ge 1 ] 2>/dev/null || { echo "check: JOBS=$(JOBS) is not a whole number of cores"; exit 2; }
+	@rm -rf $(STAGES)
+	@echo "check: $(JOBS) cores, $(LANES) lane(s)"
+	@$(SUB) -k --output-sync=target -j$(LANES) stages; status=$$?; \
+	echo "=== stages"; printf '%-16s %8s  %s\n' stage seconds result; \
+	for name in $(STAGE_LIST); do \
+	    if [ -f $(STAGES)/$$name.time ]; then read -r _ code seconds <$(STAGES)/$$name.time; \
+	        if [ "$$code" = 0 ]; then result=passed; else result="FAILED (exit $$code)"; status=1; fi; \
+	    else seconds=-; result="not run"; status=1; fi; \
+	    printf '%-16s %8s  %s\n' $$name $$seconds "$$result"; \
+	done; exit $$status
+
+stages: $(addprefix stage-,$(STAGE_LIST))
+
+stage-library:
+	$(call stage,library,$(SUB) library && $(SUB) reference)
+stage-reference-check: stage-library
+	$(call stage,reference-check,$(SUB) reference-check)
+stage-test: stage-library
+	$(call stage,test,$(SUB) test TEST_WORKERS=$(QUARTER))
+stage-variants: stage-library
+	$(call stage,variants,$(SUB) variants JOBS=$(QUARTER))
+stage-sizing-check: stage-library
+	$(call stage,sizing-check,$(SUB) sizing-check STAGED=1 JOBS=$(QUARTER))
+stage-block: stage-library
+	$(call stage,block,$(SUB) block STAGED=1)
+stage-multiplier: stage-library
+	$(call stage,multiplier,$(SUB) multiplier STAGED=1 JOBS=$(QUARTER))
+stage-path-check: stage-block
+	$(call stage,path-check,$(SUB) path-check STAGED=1 JOBS=1)
+stage-signoff: stage-block
+	$(call stage,signoff,$(SUB) signoff STAGED=1 JOBS=$(REST))
+
+# lanes b and c
+ifeq ($(WIDE),yes)
+stage-multiplier: | stage-sizing-check
+stage-path-check: | stage-multiplier
+stage-variants: | stage-path-check
+stage-reference-check: | stage-variants
+endif
 
 clean:
 	rm -rf $(BUILD)
