@@ -226,7 +226,7 @@ SUB        := $(MAKE) --no-print-directory
 # $(call stage,NAME,COMMAND)
 define stage
 @mkdir -p $(STAGES); start=$$(date +%s); echo "=== $(1)"; \
-$(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
+( $(2) ); status=$$?; seconds=$$(( $$(date +%s) - start )); \
 echo "$(1) $$status $$seconds" >$(STAGES)/$(1).time; \
 if [ $$status -ne 0 ]; then echo "=== $(1) FAILED (exit $$status) after $$seconds s"; exit 1; fi; \
 echo "=== $(1) done in $$seconds s"
