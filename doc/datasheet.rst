@@ -201,7 +201,7 @@ violation.
 -------------
 
 The first release holds the cells below. Areas and wiring capacitance are those
-that signoff measured in the run named in section 9 (figures CELL.area_um2 and
+that signoff measured in the run named in section 9.2 (figures CELL.area_um2 and
 CELL.wiring_fF). The budget is the locked area goal, in sites.
 
 .. list-table::
@@ -841,6 +841,16 @@ alone, and d2s_1 has Y alone to measure. The tie has no input, so its row is
 an operating point with the same pull-ups, and its swing is V(Y) minus V(Y_N)
 over VDD, since the swing of one rail that never moves would be zero.
 
+The deck holds one copy of each logic cell. Each logical input has its own
+source, the complement pin follows as VDD minus the true pin, and each case
+sets its side inputs with ``alter`` before its two sweeps, so a sweep solves
+six cells (the five logic cells and the tie) instead of eleven (a copy for
+each of the ten cases and the tie). Run by the project's own runner at
+fs_025C_4v50 on the same extracted netlists, the deck of commit bd6b3c0 took
+50 core-s and the deck before it 213 core-s, and signoff's spec check of the
+CI run at 56e0032 gave the same 85 values at the five corners, to the third
+decimal, as a run of the earlier deck at ee00301.
+
 VOL and VOH of a rail are read at the two ends of the sweep, each where the
 function puts the rail low or high, so a rail that switches the wrong way gives
 a negative swing. VIL and VIH are the lowest and highest inputs at which the
@@ -903,7 +913,7 @@ rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
 10 percent, and gates nothing. The figures below come from the run named in
-section 9. The sizes of the first release gave 1.5 to 6.4 percent. The sizing
+section 9.2. The sizes of the first release gave 1.5 to 6.4 percent. The sizing
 loop measures the skew at tt_025C_5v00 alone, where its chosen sizes give
 7.14 percent, and at sf_025C_4v50 the same sizes give 10.06 percent, over the
 aim, which signoff/pending lists.
@@ -1406,7 +1416,7 @@ The block holds the cells below.
      - filler
 
 signoff's routed check passed its 11 items on this block in the run named in
-section 9: every row cell is used as now drawn, LVS matched 315 devices, and
+section 9.2: every row cell is used as now drawn, LVS matched 315 devices, and
 Magic's and KLayout's DRC of final.gds found no fault. The flow writes the
 routed views before the extraction (section 7.2). That check does not judge
 the block's timing, antennas or density.
@@ -1462,7 +1472,7 @@ build/block-multiplier and runs
 ``signoff run signoff/uxel5v_multiplier.toml --only routed``, a configuration
 of its own that lists the eight cells and points its routed check at that
 folder. ``make check`` runs it after ``make block``. The figures below are
-those that ``make multiplier`` printed in the run named in section 9
+those that ``make multiplier`` printed in the run named in section 9.2
 (commit 3ba8867), on the flow's 2 OpenROAD threads.
 
 .. list-table::
@@ -1567,7 +1577,7 @@ pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The path below was run by ``make path-check`` in the run named in section 9
+The path below was run by ``make path-check`` in the run named in section 9.2
 (commit 3ba8867), whose block summary gave 2.227 ns from EN to CH as in
 section 7.3. Every stage of it passes a falling edge from the true input to
 the true output. The STA delay of a stage runs from the arrival on its input
@@ -1735,15 +1745,45 @@ area goal is kept and flagged. The
 Pareto set holds the feasible candidates within the goal that no other such
 candidate beats in delay, energy and area at once, and the chosen point is
 the one with the least product of area and delay, the least energy breaking a
-tie. Each worker measures one candidate at a time, in a delay deck at tt and
-a dc deck and a flip deck at each margin corner, loading the models once a
-deck. The tables of dbuf_1, and2_1 and s2d_1 were measured with up to
-eight candidates of one cell side by side in each deck. Their shared dc sweep
-costs the square of the count, because every latch in the circuit has its own
-hard switching point, and groups of eight ao21_1 candidates took 31 minutes a
-corner in it against about a minute for one candidate alone. The re-run of
-every chosen point in ``make sizing-check``, one candidate a deck, matches the
-rows measured in groups (section 8.2).
+tie.
+
+Each worker measures one candidate at a time, in one ngspice session a
+corner, so that a candidate loads the models three times
+(``uxel_sizer.candidate``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Session
+     - Runs
+   * - tt_025C_5v00
+     - the skew transient of a single-output cell, with the simulator's
+       defaults as in the skew bench, then one delay transient for each input
+       and side state, each setting the characteriser's options after its
+       reset
+   * - fs_025C_4v50, sf_025C_4v50
+     - the dc sweeps of every case, up and down, then the flip search of
+       every path: one transient at the full level and ten halvings
+
+The dc sweeps and the flip searches use one copy of the cell. Each logical
+input has its own source, the complement rail follows as vdd minus the true
+rail, and each case sets its side inputs and its stepping pin with ``alter``,
+so the circuit is read once. The dc bench's 1 MOhm pull-ups are conductances
+set to 0 for the flip runs, where the flip bench has none. One copy serves
+every case because a circuit with a copy for each case costs far more than the
+sum of its cases: in ao21_1's dc sweeps at the two margin corners, a copy a
+case took 77.4 core-s and one copy 9.3 core-s for the same 20 sweeps, and one
+transient of its ten flip paths together took 1.64 s on average against 0.12 s
+for one path alone (section 8.2). So each path is searched in transients of
+its own, ten paths times eleven transients a corner for ao21_1, instead of all
+paths bisected together in one transient a step. The earlier engine, up to
+commit 740f948, ran a delay deck, a dc deck and a flip deck at each margin
+corner and a skew deck, each loading the models, and its dc deck held one copy
+for each case. The tables in sizing/ were measured with it, dbuf_1, and2_1 and
+s2d_1 with up to eight candidates side by side in each deck. ``make
+sizing-check`` re-runs every chosen point and four dbuf_1 candidates with the
+present engine against those rows (section 8.2).
 
 8.2 Results
 -----------
@@ -1987,7 +2027,7 @@ grid points and tabled from a deck of the cell alone, which still catches a
 factor of 2 or a rise delay read as a fall delay (30 percent apart in dbuf_1).
 The Liberty energy is the mean over side states where the sweep takes the
 costliest, so it is held to 10 percent. The table below is the output of
-``make sizing-check`` in the run named in section 9 (commit 3ba8867), in
+``make sizing-check`` in the run named in section 9.2 (commit 3ba8867), in
 which the four dbuf_1 candidates, the refused one and the five chosen points
 all matched their rows, the skew of d2s_1 included. The energy of ao21_1, whose B1 input has three side states, lies
 3 percent above its Liberty, the widest gap, as the sweep takes the costliest
@@ -2035,9 +2075,10 @@ load. For dbuf_1, and2_1 and s2d_1 a group held up to eight candidates, about
 6 s of loads a candidate, and for ao21_1 and d2s_1 one, about 50 s, and 60 s
 for d2s_1 with its skew deck. The 68 candidates of ao21_1 that do not route
 each try all six placements in the router before they are refused. The
-budget of 10 s a candidate on one core once the models are loaded is missed
-by every cell, which signoff/pending lists. The noise-margin sweeps and the flip searches at
-two corners cost the most.
+budget of 10 s a candidate on one core once the models are loaded was missed
+by every cell in these sweeps, which ran on the earlier engine, where the
+noise-margin sweeps and the flip searches at two corners cost the most. The
+cost of one candidate on the present engine follows the table.
 
 .. list-table::
    :header-rows: 1
@@ -2081,15 +2122,278 @@ two corners cost the most.
      - 4
 
 
-9 Sign-off status
-=================
+The cost of one candidate is taken apart below by ``make sizing-cost``, which
+draws, extracts and measures the chosen point of each cell alone, one part
+after another, on one core. A session's core time is shared among its model
+load and its analyses in proportion to the wall times that ngspice's
+``rusage`` marks print after each of them, and the bracket gives the count of
+loads or analyses. The first table is the engine before this rework
+(sizing/cost_before.csv, ``make sizing-cost`` at commit e8377f0, measured while
+a CI run used the other cores) and the second the present one
+(sizing/cost.csv, ``make sizing-cost`` at commit 56e0032, measured while a
+CI run used two other cores). The second counts the flip runs of each path
+alone, so its counts are the paths times those of the first.
 
-The figures in this datasheet come from the run below, made by .ci/run in a
-fresh clone with an empty HOME, where ``make check`` took 1557 s and the
-whole of .ci/run 26 min 28 s on 8 cores. That misses the CI budget of
-10 minutes on 8 cores, which signoff/pending lists, and the time on 2 cores
-was not measured. The multiplier's flow and routed check took 189 s of it
-(section 7.4).
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Part
+     - dbuf_1
+     - and2_1
+     - ao21_1
+     - s2d_1
+     - d2s_1
+   * - model loads
+     - 29.4 (5)
+     - 32.1 (5)
+     - 30.5 (5)
+     - 29.7 (5)
+     - 44.4 (6)
+   * - drawing
+     - 0.0 (1)
+     - 0.1 (1)
+     - 0.3 (1)
+     - 0.1 (1)
+     - 0.0 (1)
+   * - extraction (signoff extract)
+     - 2.3 (1)
+     - 2.0 (1)
+     - 2.1 (1)
+     - 2.3 (1)
+     - 2.8 (1)
+   * - delay transients
+     - 0.1 (1)
+     - 0.2 (2)
+     - 0.6 (5)
+     - 0.1 (1)
+     - 0.1 (1)
+   * - skew transient
+     - -
+     - -
+     - -
+     - -
+     - 0.8 (1)
+   * - dc sweeps
+     - 0.3 (4)
+     - 6.1 (8)
+     - 77.4 (20)
+     - 0.5 (4)
+     - 0.6 (4)
+   * - flip runs at the full level
+     - 0.4 (2)
+     - 1.0 (2)
+     - 3.4 (2)
+     - 0.4 (2)
+     - 0.4 (2)
+   * - flip search steps
+     - 4.0 (20)
+     - 8.9 (20)
+     - 32.8 (20)
+     - 4.0 (20)
+     - 3.2 (20)
+   * - reading and measuring (Python)
+     - 0.1 (1)
+     - 0.1 (1)
+     - 0.3 (1)
+     - 0.1 (1)
+     - 0.2 (1)
+   * - total
+     - 36.6
+     - 50.5
+     - 147.4
+     - 37.2
+     - 52.6
+   * - total less the model loads
+     - 7.2
+     - 18.4
+     - 116.9
+     - 7.5
+     - 8.1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Part
+     - dbuf_1
+     - and2_1
+     - ao21_1
+     - s2d_1
+     - d2s_1
+   * - model loads
+     - 17.3 (3)
+     - 19.5 (3)
+     - 18.9 (3)
+     - 24.1 (3)
+     - 19.5 (3)
+   * - drawing
+     - 0.0 (1)
+     - 0.0 (1)
+     - 0.3 (1)
+     - 0.1 (1)
+     - 0.0 (1)
+   * - extraction (signoff extract)
+     - 1.6 (1)
+     - 1.4 (1)
+     - 1.7 (1)
+     - 1.6 (1)
+     - 2.1 (1)
+   * - delay transients
+     - 0.1 (1)
+     - 0.2 (2)
+     - 0.7 (5)
+     - 0.1 (1)
+     - 0.1 (1)
+   * - skew transient
+     - -
+     - -
+     - -
+     - -
+     - 1.7 (1)
+   * - dc sweeps
+     - 0.3 (4)
+     - 2.1 (8)
+     - 9.3 (20)
+     - 0.6 (4)
+     - 0.6 (4)
+   * - flip runs at the full level
+     - 0.3 (4)
+     - 0.8 (8)
+     - 2.3 (20)
+     - 0.5 (4)
+     - 0.2 (4)
+   * - flip search steps
+     - 2.5 (40)
+     - 7.7 (80)
+     - 23.7 (200)
+     - 4.4 (40)
+     - 2.0 (40)
+   * - reading and measuring (Python)
+     - 0.1 (1)
+     - 0.1 (1)
+     - 0.4 (1)
+     - 0.1 (1)
+     - 0.1 (1)
+   * - total
+     - 22.1
+     - 31.7
+     - 57.3
+     - 31.5
+     - 26.2
+   * - total less the model loads
+     - 4.8
+     - 12.2
+     - 38.4
+     - 7.3
+     - 6.8
+
+The model loads took 17 to 24 core-s a candidate in three sessions, against
+29 to 44 core-s in five or six decks, and the largest part before, ao21_1's
+dc sweeps at 77.4 core-s, fell to 9.3 core-s with one copy of the cell for
+its ten cases instead of one copy a case. A drawn ao21_1 candidate now costs
+57.3 core-s against the aim of 60. Less its model loads, a candidate costs
+4.8 (dbuf_1) to 38.4 core-s (ao21_1): dbuf_1, s2d_1 and d2s_1 meet the
+budget of 10 s a candidate once the models are loaded, and and2_1 (12.2 s)
+and ao21_1 (38.4 s) miss it, which signoff/pending lists. ao21_1's flip
+searches at two corners, 200 transients of 10 ns, are now its largest part.
+Each path is searched in transients of its own, because in the deck before,
+one transient of ao21_1's ten paths together took 1.64 s on average
+(32.8 core-s for 20 transients), and now a transient of one path takes
+0.12 s (23.7 core-s for 200), 1.2 s for the ten. The sizing tables in
+sizing/ were not measured again: ``make sizing-check`` re-runs every chosen
+point and four dbuf_1 candidates with the present engine and matches each to
+its committed row within 2 percent. In the 8-core CI run of section 9.1 the
+largest difference of any row was 0.063 percent (the delay of
+dbuf_1_p100_t175_c175), and the refused candidate was refused again.
+
+9 Sign-off status and CI time
+=============================
+
+9.1 CI time
+-----------
+
+.ci/run was run twice on a fresh clone of commit 56e0032 with an empty HOME:
+on 8 cores, where ``make check`` runs its stages in three lanes after the
+library, and on 2 cores (``taskset -c 0,1`` with ``JOBS=2``), where they run
+one after another, each on both cores. The whole of .ci/run took 437 s on
+8 cores, within the aim of 10 minutes, and 1307 s (21 min 47 s) on 2 cores,
+within the aim of 30 minutes and the budget of 60. The run at 3ba8867 before
+the lanes took 26 min 28 s on 8 cores. The table gives the time of each stage
+as ``make check`` printed it; on 8 cores the stages of one lane follow each
+other and the lanes overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 18
+
+   * - Stage
+     - Lane
+     - 8 cores (s)
+     - 2 cores (s)
+   * - install
+     - 
+     - 26
+     - 26
+   * - library and reference
+     - 
+     - 65
+     - 165
+   * - block
+     - a
+     - 20
+     - 24
+   * - signoff
+     - a
+     - 325
+     - 455
+   * - test
+     - b
+     - 195
+     - 229
+   * - sizing-check
+     - c
+     - 155
+     - 198
+   * - multiplier
+     - c
+     - 124
+     - 163
+   * - path-check
+     - c
+     - 19
+     - 24
+   * - variants
+     - c
+     - 20
+     - 23
+   * - reference-check
+     - c
+     - 0
+     - 0
+   * - make check
+     - 
+     - 411
+     - 1281
+   * - .ci/run
+     - 
+     - 437
+     - 1307
+
+On 8 cores lane a, the block and signoff on 4 cores, is the longest at
+345 s, and lane c follows at 318 s. signoff's spec check took 147 s there
+against 247 s in the baseline run of commit ee00301 before the dc bench
+kept one copy a cell, and its faults check 177 s.
+
+9.2 Sign-off
+------------
+
+The figures of sections 4 to 8 that name the run of this section come from
+.ci/run in a fresh clone with an empty HOME at commit 3ba8867, where
+``make check`` took 1557 s on 8 cores with its stages one after another. The
+multiplier's flow and routed check took 189 s of it (section 7.4). The runs
+at 56e0032 of section 9.1 gave the same verdict, with the same items open
+and every other check passing.
 
 .. list-table::
    :header-rows: 1

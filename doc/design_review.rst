@@ -145,11 +145,11 @@ after the first cells.
      - Characterisation loads the models once per cell and corner, and its
        core-minutes per corner are printed in CI by ``make library``. The
        sizing tables are committed results that name their run, and a sweep
-       loads the models once a deck for each group of up to eight
-       candidates. ``make check`` runs ``make sizing-check``, which sweeps
-       four dbuf_1 candidates and a refused one and re-simulates the chosen
-       point of every cell. The measured cost of a candidate misses its
-       budget of 10 s, and CI misses its 10 minutes on 8 cores (datasheet
+       gives each candidate one ngspice session a corner. ``make check``
+       runs ``make sizing-check``, which sweeps four dbuf_1 candidates and a
+       refused one and re-simulates the chosen point of every cell, and runs
+       its stages side by side (R39). The candidates of and2_1 and ao21_1
+       miss the budget of 10 s once the models are loaded (datasheet
        section 8.2, signoff/pending).
    * - R10
      - The faults patch Python sources, but with no build step the copy keeps
@@ -582,3 +582,83 @@ tests.
      - low
      - A test that cannot run fails with the command to run first.
      - Exists now. No test in the suite skips.
+
+7 Review of the CI time and the sizing candidate's cost
+=======================================================
+
+The CI run of section 6 took 26 min 28 s on 8 cores, its stages one after
+another, and a sizing candidate cost 21 to 310 core-s against its budget of
+10 s once the models are loaded. The stages, the bench decks and the sizing
+engine were timed part by part (datasheet sections 8.2 and 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - ``make check`` ran its stages one after another, pytest on one core
+       for about 6 minutes, while most stages read only the library.
+     - high
+     - After the library and the Magic reference, three lanes run side by
+       side with 8 cores or more, each stage held to its lane's share of
+       JOBS (pytest-xdist workers, ngspice workers, signoff -j); with fewer
+       cores the stages run in series. Each stage prints its time, and the
+       summary names each stage that failed or did not run.
+     - Exists now. .ci/run on a fresh clone took 437 s on 8 cores at
+       commit 56e0032 (datasheet section 9). ``tests/test_check.py`` runs
+       the Makefile's stages as stubs: every stage passes and is timed,
+       lane c keeps its order, 7 cores run the stages in series, a failed
+       stage fails the check and its dependents are named as not run, and
+       a garbled core count fails.
+   * - R40
+     - The dc bench held one copy of a cell for each case, and a sweep
+       solves every copy, so the deck at fs_025C_4v50 took 213 core-s and
+       was the longest part of signoff's spec check.
+     - medium
+     - One copy of each cell, its side inputs set by ``alter`` for each
+       case.
+     - Exists now. The deck takes 50 core-s at fs_025C_4v50, and the 85
+       values of signoff's spec check equal those of the earlier deck
+       (datasheet section 6.1). ``tests/test_benches.py`` holds one copy a
+       cell and the side inputs set before each case's sweeps.
+   * - R41
+     - A sizing candidate loaded the models in five or six decks, and its
+       dc deck held a copy of the cell for each case; ao21_1's dc sweeps
+       alone took 77 core-s.
+     - high
+     - One ngspice session a candidate and corner, and one copy of the cell
+       for every dc case and flip path, set by ``alter``
+       (``uxel_sizer.candidate``). Each flip path is searched in
+       transients of its own, as ten paths in one transient cost 1.64 s
+       against 0.12 s for one.
+     - Exists now, with the budget listed. ``make sizing-cost`` gives
+       57.3 core-s for a drawn ao21_1 candidate (aim 60) and 4.8 to
+       38.4 core-s less the model loads, which and2_1 and ao21_1 miss
+       (signoff/pending). ``make sizing-check`` matches the chosen points
+       and four dbuf_1 candidates to their rows within 2 percent and prints
+       each row's largest difference. ``tests/test_candidate.py`` holds the
+       sessions' decks, the skew by hand and the cost shares.
+   * - R42
+     - The characteriser's options, set once from the .control block, are
+       dropped at the next reset, so the delay transients ran with the
+       defaults (424 instead of 545 time points, ao21_1 0.06 percent off its
+       row).
+     - medium
+     - Each delay transient sets the options after its reset, which gives
+       the same waves as a deck that holds them as .option, and the skew
+       transient runs first with the defaults, as the skew bench does.
+     - Exists now. ``tests/test_candidate.py`` requires the options after
+       every reset and none before the skew transient, and
+       ``make sizing-check`` gives ao21_1's committed delay of 602.0 ps.
+   * - R43
+     - The stage helper ran a stage's command in the recipe's own shell, so
+       a command that exits left no status and no line in the summary.
+     - low
+     - The command runs in a subshell.
+     - Exists now. ``tests/test_check.py`` holds a failed library whose
+       stub exits.

@@ -28,18 +28,28 @@ of ngspice workers; the default is one for each core). The tests pass with
 
 which builds the library, extracts every logic cell with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
-the pytest suite, builds the fingered variants and runs signoff's drc, lvs,
-lef and abutment on them (`make variants`), re-runs part of the sizing loop
-(`make sizing-check`), places and routes the commutation
-decoder block (`make block`) and the 8 by 8 multiplier block, whose routed
-layout signoff judges through signoff/uxel5v_multiplier.toml
-(`make multiplier`), simulates the decoder's worst path (`make path-check`)
-and then runs the sign-off,
-`signoff run signoff/uxel5v.toml`, whole. CI runs .ci/run, which installs what
-it needs, calls `make check`, times each stage and prints signoff/pending.
+the pytest suite on pytest-xdist workers (`make test`), builds the fingered
+variants and runs signoff's drc, lvs, lef and abutment on them
+(`make variants`), re-runs part of the sizing loop (`make sizing-check`),
+places and routes the commutation decoder block (`make block`) and the 8 by 8
+multiplier block, whose routed layout signoff judges through
+signoff/uxel5v_multiplier.toml (`make multiplier`), simulates the decoder's
+worst path (`make path-check`) and runs the sign-off,
+`signoff run signoff/uxel5v.toml`, whole. After the library, with 8 cores or
+more, the stages run in three lanes side by side, each held to its share of
+the cores (the Makefile's section "make check" gives the lanes); with fewer,
+one after another. `JOBS=N` sets the cores that make check and every target
+may use (the default is the machine's count). Each stage prints its time, and
+the summary at the end names each stage that failed or did not run. CI runs
+.ci/run, which installs what it needs, calls `make check` and prints
+signoff/pending.
 
 `make pareto CELL=NAME` sweeps one cell's tree-to-load ratios and writes
 sizing/NAME.csv and sizing/NAME.png (`JOBS=N` sets the workers).
+`make sizing-cost` draws, extracts and measures the chosen point of each swept
+cell alone, one part after another, and writes the core time of each part
+(the drawing, the extraction, each corner's model load and each kind of
+analysis) to sizing/cost.csv.
 `make sizing-check` re-runs four dbuf_1 candidates, one refused candidate and
 every cell's chosen point against the committed tables, checks that the
 catalogue's sizes come from the chosen rows, and compares each chosen point
