@@ -140,6 +140,10 @@ def test_s2d_falling_case_drives_pin_a_alone():
     assert instance[1] == fall and len(instance) == 2 + len(entry.topology().ports)
 
 
+def test_the_pull_up_is_one_value_in_both_spellings():
+    assert benches.PULL_UP == "1meg" and benches.PULL_UP_OHM == 1e6
+
+
 def test_s2d_dc_deck_has_no_complement_source():
     entry = catalogue.get("s2d_1")
     lines = benches.dc_deck([entry]).splitlines()

@@ -38,6 +38,7 @@ def no_models(monkeypatch):
 # folders that the sweep lays out are checked.
 
 def test_candidate_folder_is_laid_out_for_extraction(tmp_path, monkeypatch):
+    monkeypatch.setenv("JOBS", "3")
     good, refused = drawn(), drawn(unit=0.36)
     engine.draw([good, refused], tmp_path, 1)
     assert "under 0.42 um" in refused.message and good.drawable
@@ -52,7 +53,7 @@ def test_candidate_folder_is_laid_out_for_extraction(tmp_path, monkeypatch):
 
     monkeypatch.setattr(engine.subprocess, "run", extract)
     engine.extract([good, refused], tmp_path)
-    assert calls == [(["signoff", "extract", engine.CONFIG], tmp_path)]
+    assert calls == [(["signoff", "extract", engine.CONFIG, "-j", "3"], tmp_path)]
     site = tmp_path / "lef" / f"{template.TEMPLATE.site_name}_site.lef"
     assert site.read_text() == lef.site()
     config = (tmp_path / engine.CONFIG).read_text()
@@ -222,7 +223,8 @@ def test_the_least_noise_margin_and_flip_margin_are_kept_in_either_order(tmp_pat
         def __init__(self):
             self.nm_pct = next(margins)
 
-    monkeypatch.setattr(engine.margins, "read_sweep", lambda path, nets, vdd, step, up: ([0.0], {net: [0.0] for net in nets}))
+    monkeypatch.setattr(engine.margins, "read_sweep",
+                        lambda path, nets, vdd, step, up: ([0.0], {net: [0.0] for net in nets}))
     monkeypatch.setattr(engine.margins, "transfer", lambda inputs, outputs, vdd, top: Curve())
     flips = {"and2_1_margin_pct": 30.0 if order == 1 else 35.0}
     monkeypatch.setattr(engine.benches, "flip_figures", lambda folder, vdd, entries: (
@@ -241,7 +243,7 @@ def test_a_flip_run_steps_its_pin_and_tests_the_new_side(rising, pin_line, tests
     entry = catalogue.get("dbuf_1")
     case = benches.Case("dbuf_1", 0, "A", (), rising)
     lines = engine._flip_run(CellView.of(entry), case, "mid_x", "ok_x", "tran 0.01n 11n")
-    assert pin_line.replace("$&mid_x", "$&mid_x") in lines
+    assert pin_line in lines
     assert tests in lines
     assert lines.index("tran 0.01n 11n") < lines.index(tests)
 
@@ -259,7 +261,8 @@ def job(costs, core):
 def test_core_time_is_shared_by_wall_time_in_the_order_of_the_parts():
     rows = engine.deck_costs("fs_025C_4v50", job([("load", 6.0), ("dc", 1.0), ("dc", 1.0), ("tran", 2.0)], 20.0),
                              ["load", "dc sweep", "dc sweep", "flip full level"])
-    assert rows == [("fs_025C_4v50", "load", 1, pytest.approx(12.0)), ("fs_025C_4v50", "dc sweep", 2, pytest.approx(4.0)),
+    assert rows == [("fs_025C_4v50", "load", 1, pytest.approx(12.0)),
+                    ("fs_025C_4v50", "dc sweep", 2, pytest.approx(4.0)),
                     ("fs_025C_4v50", "flip full level", 1, pytest.approx(4.0))]
 
 

@@ -124,6 +124,28 @@ def test_timing_marks_are_read_in_order():
     assert spice.costs(log) == [("load", 6.25), ("tran", 0.5), ("dc", 1.75)]
 
 
+# The core time of a job against the operating system's count of this
+# process's children, and the marks against the job's wall time; the long
+# transient comes second, so swapped marks would put the time on the op.
+
+LONG = ("* long\nv1 1 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 1 2 1k\nc1 2 0 1p\n.control\nop\n"
+        "tran 1p 200n\nquit\n.endc\n.end\n")
+
+
+def test_core_time_and_marks_agree_with_a_second_count(tmp_path):
+    import resource
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    job = spice.run(spice.Job("long", tmp_path / "long", LONG))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    counted = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    assert job.core_seconds == pytest.approx(counted, rel=0.05, abs=0.02)
+    assert [part for part, _ in job.costs] == ["load", "op", "tran"]
+    marked = sum(seconds for _, seconds in job.costs)
+    assert 0.5 * job.seconds <= marked <= job.seconds
+    assert job.costs[2][1] > 5 * job.costs[1][1]
+
+
 @pytest.mark.parametrize("log, words", [
     (f"{spice.MARK} tran\nelapsed time since last call (seconds) = 0.5\n", "model load"),
     ("Total elapsed time (seconds) = 6.25\n" f"{spice.MARK} tran\nNo. of Data Rows : 3\n", "no time after"),

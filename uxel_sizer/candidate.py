@@ -14,8 +14,9 @@ A session loads the models once. Its dc sweeps and its flip searches each
 use one copy of the cell whose logical inputs are driven by one source a
 pin (the complement rail follows as vdd minus the true rail), so the sources
 are set anew for each case instead of holding one copy of the cell a case in
-the circuit. The flip search of every path still halves its interval
-SEARCH_STEPS times from a full-level run, as the flip bench does.
+the circuit. The flip search of every path halves its interval SEARCH_STEPS
+times from a full-level run, as the flip bench does, each path in transients
+of its own.
 """
 
 import itertools
@@ -37,7 +38,6 @@ MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
 SLEW_NS = 0.5
 LOAD_FF = 10.0
 CONFIG = "uxel5v_sizing.toml"
-PULL_UP_OHM = 1e6         # the dc bench's pull-up, benches.PULL_UP
 
 
 class CandidateError(ValueError):
@@ -90,8 +90,8 @@ def extract(found, folder):
     cells = [candidate.entry.name for candidate in drawable]
     (folder / CONFIG).write_text(variants.config("", cells, writer="uxel_sizer.candidate",
                                                  source="the candidate grid"))
-    done = subprocess.run(["signoff", "extract", CONFIG], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
+    done = subprocess.run(["signoff", "extract", CONFIG, "-j", str(spice.workers())], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "extract.log").write_text(done.stdout)
     missing = [cell for cell in cells if not netlist(folder, cell).is_file()]
     if done.returncode != 0 or missing:
@@ -226,23 +226,24 @@ def margin_deck(entry, corner, path):
              f".include {Path(path).resolve()}", ".csparam supply={vdd}", "vsupply vdd 0 {vdd}",
              "vground vss 0 0"]
     lines += benches.copy_lines(view, "c", lambda name: f"pwl({_step(0, 0)})")
-    lines += [f"g{benches.copy_output('c', port)} vdd {benches.copy_output('c', port)} vdd {benches.copy_output('c', port)} {1 / PULL_UP_OHM:g}"
-              for port in view.outputs]
+    rails = [benches.copy_output("c", port) for port in view.outputs]
+    lines += [f"g{rail} vdd {rail} vdd {rail} {1 / benches.PULL_UP_OHM:g}" for rail in rails]
 
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     outputs, parts = [], ["load"]
-    probes = " ".join(f"v({benches.copy_output('c', port)})" for port in view.outputs)
+    probes = " ".join(f"v({rail})" for rail in rails)
     for case in benches.dc_cases(entry):
         control.append(f"* {case.describe()}")
-        control += [_set(name, benches.supply_level(level), benches.supply_level(level)) for name, level in case.state]
+        control += [_set(name, *[benches.supply_level(level)] * 2) for name, level in case.state]
+        swept = f"v{benches.copy_node('c', case.pin)}"
         for direction, sweep in (("up", f"0 $&supply {benches.STEP_V}"), ("down", f"$&supply 0 -{benches.STEP_V}")):
-            control += [f"dc v{benches.copy_node('c', case.pin)} {sweep}", f"wrdata {dc_file(case.index, direction)} {probes}"]
+            control += [f"dc {swept} {sweep}", f"wrdata {dc_file(case.index, direction)} {probes}"]
             outputs.append(dc_file(case.index, direction))
             parts.append("dc sweep")
         control.append("destroy all")
 
     transient = f"tran {benches.TRAN_STEP_NS:g}n {benches.STEP_AT_NS + benches.FLIP_WINDOW_NS:g}n"
-    control += [f"alter g{benches.copy_output('c', port)} gain = 0" for port in view.outputs]
+    control += [f"alter g{rail} gain = 0" for rail in rails]
     control += ["setplot const", "let half = supply / 2"]
     control += [f"let lo_{case.key} = 0" for case in flips]
     control += [f"let hi_{case.key} = supply" for case in flips]
