@@ -586,7 +586,7 @@ tests.
 7 Review of the CI time and the sizing candidate's cost
 =======================================================
 
-The CI run of section 6 took 26 min 28 s on 8 cores, its stages one after
+The CI run at commit 3ba8867 took 26 min 28 s on 8 cores, its stages one after
 another, and a sizing candidate cost 21 to 310 core-s against its budget of
 10 s once the models are loaded. The stages, the bench decks and the sizing
 engine were timed part by part (datasheet sections 8.2 and 9).
@@ -642,7 +642,8 @@ engine were timed part by part (datasheet sections 8.2 and 9).
        (signoff/pending). ``make sizing-check`` matches the chosen points
        and four dbuf_1 candidates to their rows within 2 percent and prints
        each row's largest difference. ``tests/test_candidate.py`` holds the
-       sessions' decks, the skew by hand and the cost shares.
+       sessions' decks, the skew against a hand calculation and the
+       cost shares.
    * - R42
      - The characteriser's options, set once from the .control block, are
        dropped at the next reset, so the delay transients ran with the

@@ -137,7 +137,7 @@ def test_energy_window_ends_with_the_cycle():
     assert energy == pytest.approx(vdd * 1e-3 * 2 * half, rel=1e-6)
 
 
-# The skew transient by hand: the input crosses 2.5 V at 1.05 ns and at
+# Hand calculation of the skew transient: the input crosses 2.5 V at 1.05 ns and at
 # 11.05 ns, X_N falls through 2.5 V 200 ps after the first crossing and X
 # 250 ps after the second, so the skew is 50 ps over 250 ps, 20 percent.
 
