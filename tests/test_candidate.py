@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from uxel_sizer import benches, catalogue, characterise, lef, sizing, spice, template
+from uxel_sizer import margins as margins_module
 from uxel_sizer import candidate as engine
 from uxel_sizer.characterise import CellView
 
@@ -164,12 +165,12 @@ def test_skew_by_hand_in_either_order(tmp_path):
 
 
 def test_a_missing_or_cut_skew_file_fails(tmp_path):
-    with pytest.raises(engine.margins.BenchError, match="no ngspice output"):
+    with pytest.raises(margins_module.BenchError, match="no ngspice output"):
         engine.skew(tmp_path, 5.0)
     write_skew(tmp_path / engine.SKEW_FILE)
     text = (tmp_path / engine.SKEW_FILE).read_text().splitlines()
     (tmp_path / engine.SKEW_FILE).write_text("\n".join(text[:5000]) + "\n")
-    with pytest.raises(engine.margins.BenchError):
+    with pytest.raises(margins_module.BenchError):
         engine.skew(tmp_path, 5.0)
 
 
@@ -182,7 +183,9 @@ def test_one_copy_serves_every_dc_case_and_flip_path(tmp_path, no_models):
     deck, outputs, parts = engine.margin_deck(entry, corner("fs_025C_4v50"), tmp_path / "ao21.spice")
     cases, flips = benches.dc_cases(entry), benches.flip_cases(entry)
     instances = [line for line in deck.splitlines() if line.startswith("x")]
-    assert len(instances) == 1 and instances[0].startswith("xc c_a1 c_a1_n c_a2 c_a2_n c_b1 c_b1_n c_y c_yn vdd vss")
+    c = entry.short
+    assert len(instances) == 1 and instances[0].startswith(
+        f"x{c} {c}_a1 {c}_a1_n {c}_a2 {c}_a2_n {c}_b1 {c}_b1_n {c}_y {c}_yn vdd vss")
     lines = control(deck)
     assert "reset" not in lines
     assert sum(line.startswith("dc ") for line in lines) == 2 * len(cases) == 10
@@ -190,15 +193,17 @@ def test_one_copy_serves_every_dc_case_and_flip_path(tmp_path, no_models):
     assert parts == (["load"] + ["dc sweep"] * 10 + ["flip full level"] * 10
                      + ["flip search step"] * (10 * benches.SEARCH_STEPS))
     assert outputs[-1] == benches.FLIP_FILE and len(outputs) == 11
+    assert outputs[:2] == tuple(benches.sweep_files(cases[0]).values())
 
 
 def test_the_pull_ups_are_off_for_every_flip_run(tmp_path, no_models):
     entry = drawn().entry
     deck, _, _ = engine.margin_deck(entry, corner("sf_025C_4v50"), tmp_path / "dbuf.spice")
-    assert "gc_y vdd c_y vdd c_y 1e-06" in deck and "gc_yn vdd c_yn vdd c_yn 1e-06" in deck
+    c = entry.short
+    assert f"g{c}_y vdd {c}_y vdd {c}_y 1e-06" in deck and f"g{c}_yn vdd {c}_yn vdd {c}_yn 1e-06" in deck
     lines = control(deck)
-    off = lines.index("alter gc_y gain = 0")
-    assert lines[off + 1] == "alter gc_yn gain = 0"
+    off = lines.index(f"alter g{c}_y gain = 0")
+    assert lines[off + 1] == f"alter g{c}_yn gain = 0"
     assert max(number for number, line in enumerate(lines) if line.startswith("dc ")) < off
     assert min(number for number, line in enumerate(lines) if line.strip().startswith("tran ")) > off
 
@@ -208,9 +213,10 @@ def test_a_dc_case_sets_its_side_inputs_before_its_sweeps(tmp_path, no_models):
     deck, _, _ = engine.margin_deck(entry, corner("fs_025C_4v50"), tmp_path / "ao21.spice")
     lines = control(deck)
     first = lines.index("* " + benches.dc_cases(entry)[0].describe())
-    assert lines[first + 1:first + 4] == ["alter @vc_a2[pwl] = [ 0 $&supply 1n $&supply 1.1n $&supply ]",
-                                          "alter @vc_b1[pwl] = [ 0 0 1n 0 1.1n 0 ]",
-                                          "dc vc_a1 0 $&supply 0.01"]
+    c = entry.short
+    assert lines[first + 1:first + 4] == [f"alter @v{c}_a2[pwl] = [ 0 $&supply 1n $&supply 1.1n $&supply ]",
+                                          f"alter @v{c}_b1[pwl] = [ 0 0 1n 0 1.1n 0 ]",
+                                          f"dc v{c}_a1 0 $&supply 0.01"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -220,12 +226,14 @@ def test_the_least_noise_margin_and_flip_margin_are_kept_in_either_order(tmp_pat
     margins = iter(values)
 
     class Curve:
+        vol, voh, vil, vih, swing_pct = 0.0, 4.5, 2.0, 2.5, 99.7
+
         def __init__(self):
             self.nm_pct = next(margins)
 
-    monkeypatch.setattr(engine.margins, "read_sweep",
+    monkeypatch.setattr(margins_module, "read_sweep",
                         lambda path, nets, vdd, step, up: ([0.0], {net: [0.0] for net in nets}))
-    monkeypatch.setattr(engine.margins, "transfer", lambda inputs, outputs, vdd, top: Curve())
+    monkeypatch.setattr(margins_module, "transfer", lambda inputs, outputs, vdd, top: Curve())
     flips = {"and2_1_margin_pct": 30.0 if order == 1 else 35.0}
     monkeypatch.setattr(engine.benches, "flip_figures", lambda folder, vdd, entries: (
         [f"{key} = {value}" for key, value in flips.items()], []))
@@ -242,7 +250,7 @@ def test_the_least_noise_margin_and_flip_margin_are_kept_in_either_order(tmp_pat
 def test_a_flip_run_steps_its_pin_and_tests_the_new_side(rising, pin_line, tests):
     entry = catalogue.get("dbuf_1")
     case = benches.Case("dbuf_1", 0, "A", (), rising)
-    lines = engine._flip_run(CellView.of(entry), case, "mid_x", "ok_x", "tran 0.01n 11n")
+    lines = engine._flip_run(CellView.of(entry), "c", case, "mid_x", "ok_x", "tran 0.01n 11n")
     assert pin_line in lines
     assert tests in lines
     assert lines.index("tran 0.01n 11n") < lines.index(tests)

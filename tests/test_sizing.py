@@ -503,3 +503,50 @@ def test_point_command_refuses_a_garbled_width(capsys):
     with pytest.raises(SystemExit):
         main(["measure", "dbuf_1", "--wp", "0.4x8", "--true", "0.68", "--complement", "0.68"])
     assert "invalid float value" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Cost table
+# ----------------------------------------------------------------------------
+# The candidate's cost is stood in for; the chosen rows come from copies of
+# the committed tables.
+
+def cost_rows(candidate, folder):
+    return [{"cell": candidate.cell, "candidate": candidate.name, "corner": "-", "part": "draw", "count": 1,
+             "core_s": 0.125},
+            {"cell": candidate.cell, "candidate": candidate.name, "corner": "tt_025C_5v00", "part": "load",
+             "count": 1, "core_s": 6.5}]
+
+
+def test_cost_table_names_its_run_and_times_each_chosen_point(tmp_path, monkeypatch):
+    for cell in ("dbuf_1", "and2_1"):
+        (tmp_path / f"{cell}.csv").write_text((ROOT / "sizing" / f"{cell}.csv").read_text())
+    monkeypatch.setattr(sizing.engine, "candidate_cost", cost_rows)
+    monkeypatch.setattr(sizing, "commit_of", lambda: "abc1234")
+    rows, path = sizing.cost_table(["dbuf_1", "uxel5v__and2_1"], tmp_path / "out", tmp_path, "make sizing-cost")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# Written by uxel_sizer.sizing: make sizing-cost at commit abc1234"
+    assert lines[1] == ",".join(sizing.engine.COST_COLUMNS)
+    assert lines[2] == "dbuf_1,dbuf_1_p055_t150_c150,-,draw,1,0.12"
+    assert [row["candidate"] for row in rows[::2]] == ["dbuf_1_p055_t150_c150", "and2_1_p048_t088_c150"]
+    totals = [line for line in sizing.cost_lines(rows) if " total " in line]
+    assert [line.split()[-1] for line in totals] == ["6.62", "6.62"]
+
+
+def test_cost_table_of_a_table_with_two_chosen_rows_fails(tmp_path, monkeypatch):
+    text = (ROOT / "sizing" / "dbuf_1.csv").read_text().splitlines()
+    chosen = text[1].split(",").index("chosen")
+    first = next(number for number, line in enumerate(text[2:], start=2) if line.split(",")[chosen] == "no")
+    fields = text[first].split(",")
+    fields[chosen] = "yes"
+    text[first] = ",".join(fields)
+    (tmp_path / "dbuf_1.csv").write_text("\n".join(text) + "\n")
+    monkeypatch.setattr(sizing.engine, "candidate_cost", cost_rows)
+    with pytest.raises(SizingError, match="marks 2 chosen rows"):
+        sizing.cost_table(["dbuf_1"], tmp_path / "out", tmp_path, "make sizing-cost")
+    assert not (tmp_path / "cost.csv").exists()
+
+
+def test_cost_table_without_a_table_fails(tmp_path):
+    with pytest.raises(SizingError, match="no sizing table"):
+        sizing.cost_table(["dbuf_1"], tmp_path / "out", tmp_path, "make sizing-cost")

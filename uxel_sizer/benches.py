@@ -235,12 +235,15 @@ def _flip_pins(case):
     return case.pin + "_N", case.pin
 
 
-def _flipped_test(view, case, flag):
-    """Control lines that set flag to 1 when both rails ended on their new side."""
+def _flipped_test(view, case, flag, node_of=output_net):
+    """Control lines that set flag to 1 when both rails ended on their new side.
+
+    node_of(case, port) names the output rail's node.
+    """
     ends = view.output_levels(case.after())
     tests = []
     for port, level in ends.items():
-        node = output_net(case, port)
+        node = node_of(case, port)
         relation = "gt" if level else "lt"
         tests.append(f"(v({node})[length(v({node})) - 1] {relation} half)")
     return [f"set {flag} = 0", f"if {' and '.join(tests)}", f"  set {flag} = 1", "end"]
@@ -459,16 +462,20 @@ def skew_pct(first, second):
     return 100 * abs(first - second) / max(first, second)
 
 
+def read_skew(path, probes, vdd):
+    """(X_N fall, X fall) in s from a wave file holding time and the three probes."""
+    try:
+        waves = spice.read_columns(path, ["time"] + probes)
+    except spice.SimulationError as error:
+        raise margins.BenchError(str(error)) from None
+    return skew_edges(waves["time"], waves, vdd, probes)
+
+
 def skew_figures(folder, vdd, entries=None):
     """(figure lines, detail lines) of the skew bench from its wave files."""
     figures, details = [], []
     for entry in skew_entries(entries):
-        probes = skew_probes(entry)
-        try:
-            waves = spice.read_columns(Path(folder) / skew_file(entry), ["time"] + probes)
-        except spice.SimulationError as error:
-            raise margins.BenchError(str(error)) from None
-        x_n, x = skew_edges(waves["time"], waves, vdd, probes)
+        x_n, x = read_skew(Path(folder) / skew_file(entry), skew_probes(entry), vdd)
         details.append(f"# {entry.short}: X_N falls {x_n * 1e12:.1f} ps after the input rises, "
                        f"X falls {x * 1e12:.1f} ps after it falls")
         figures += [f"{entry.short}_xn_fall_ps = {x_n * 1e12:.2f}", f"{entry.short}_x_fall_ps = {x * 1e12:.2f}",

@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, characterise, layout, lef, margins, measure, spice, template, variants
+from . import benches, characterise, layout, lef, measure, spice, template, variants
 from .characterise import CellView, Run, side_states
 
 DELAY_CORNER = "tt_025C_5v00"
@@ -195,12 +195,7 @@ def delay_energy(view, run, columns, vdd):
 
 def skew(folder, vdd):
     """Skew in percent of the skew transient, as the skew bench measures it."""
-    probes = ["v(skew_a)", "v(xskew.x_n)", "v(xskew.x)"]
-    try:
-        waves = spice.read_columns(Path(folder) / SKEW_FILE, ["time"] + probes)
-    except spice.SimulationError as error:
-        raise margins.BenchError(str(error)) from None
-    x_n, x = benches.skew_edges(waves["time"], waves, vdd, probes)
+    x_n, x = benches.read_skew(Path(folder) / SKEW_FILE, ["v(skew_a)", "v(xskew.x_n)", "v(xskew.x)"], vdd)
     return benches.skew_pct(x_n, x)
 
 
@@ -208,25 +203,24 @@ def skew(folder, vdd):
 # fs and sf sessions: dc sweeps and flip searches
 # ----------------------------------------------------------------------------
 
-def dc_file(index, direction):
-    return f"dc_{index}_{direction}.txt"
-
-
 def margin_deck(entry, corner, path):
     """dc sweeps of every case, then the flip search of every path, on one copy of one candidate.
 
     The sources are set for each case by alter, so the circuit is read once.
+    The copy, its nodes and the dc sweep files are named as in the dc bench,
+    so that benches.dc_figures and benches.flip_figures read them.
     Each output rail has the dc bench's 1 MOhm pull-up as a conductance that
     is set to 0 for the flip runs, where the flip bench has none.
     Returns (deck, output files, part labels).
     """
     view = CellView.of(entry)
     flips = benches.flip_cases(entry)
+    prefix = entry.short
     lines = [f"* sizing benches of {entry.name} at {corner.name}", *spice.model_lines(corner),
              f".include {Path(path).resolve()}", ".csparam supply={vdd}", "vsupply vdd 0 {vdd}",
              "vground vss 0 0"]
-    lines += benches.copy_lines(view, "c", lambda name: f"pwl({_step(0, 0)})")
-    rails = [benches.copy_output("c", port) for port in view.outputs]
+    lines += benches.copy_lines(view, prefix, lambda name: f"pwl({_step(0, 0)})")
+    rails = [benches.copy_output(prefix, port) for port in view.outputs]
     lines += [f"g{rail} vdd {rail} vdd {rail} {1 / benches.PULL_UP_OHM:g}" for rail in rails]
 
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -234,11 +228,12 @@ def margin_deck(entry, corner, path):
     probes = " ".join(f"v({rail})" for rail in rails)
     for case in benches.dc_cases(entry):
         control.append(f"* {case.describe()}")
-        control += [_set(name, *[benches.supply_level(level)] * 2) for name, level in case.state]
-        swept = f"v{benches.copy_node('c', case.pin)}"
+        control += [_set(prefix, name, *[benches.supply_level(level)] * 2) for name, level in case.state]
+        swept = f"v{benches.copy_node(prefix, case.pin)}"
+        files = benches.sweep_files(case)
         for direction, sweep in (("up", f"0 $&supply {benches.STEP_V}"), ("down", f"$&supply 0 -{benches.STEP_V}")):
-            control += [f"dc {swept} {sweep}", f"wrdata {dc_file(case.index, direction)} {probes}"]
-            outputs.append(dc_file(case.index, direction))
+            control += [f"dc {swept} {sweep}", f"wrdata {files[direction]} {probes}"]
+            outputs.append(files[direction])
             parts.append("dc sweep")
         control.append("destroy all")
 
@@ -248,12 +243,12 @@ def margin_deck(entry, corner, path):
     control += [f"let lo_{case.key} = 0" for case in flips]
     control += [f"let hi_{case.key} = supply" for case in flips]
     for case in flips:
-        control += _flip_run(view, case, "supply", f"full_{case.key}", transient)
+        control += _flip_run(view, prefix, case, "supply", f"full_{case.key}", transient)
     parts += ["flip full level"] * len(flips)
     control += [f"repeat {benches.SEARCH_STEPS}"]
     for case in flips:
         control += [f"  let mid_{case.key} = (lo_{case.key} + hi_{case.key}) / 2"]
-        control += ["  " + line for line in _flip_run(view, case, f"mid_{case.key}", f"ok_{case.key}", transient)]
+        control += ["  " + line for line in _flip_run(view, prefix, case, f"mid_{case.key}", f"ok_{case.key}", transient)]
         control += [f"  if $ok_{case.key} eq 1", f"    let hi_{case.key} = mid_{case.key}", "  else",
                     f"    let lo_{case.key} = mid_{case.key}", "  end"]
     control += ["end"]
@@ -273,43 +268,29 @@ def _step(low, high):
     return f"0 {low} {start} {low} {end} {high}"
 
 
-def _set(name, low, high):
-    return f"alter @v{benches.copy_node('c', name)}[pwl] = [ {_step(low, high)} ]"
+def _set(prefix, name, low, high):
+    return f"alter @v{benches.copy_node(prefix, name)}[pwl] = [ {_step(low, high)} ]"
 
 
-def _flip_run(view, case, level, flag, transient):
+def _flip_run(view, prefix, case, level, flag, transient):
     """Control lines of one flip transient of case at the vector level; flag is 1 where both rails moved."""
     lines = ["setplot const", f"let fall_{case.key} = supply - {level}"]
-    lines += [_set(name, benches.supply_level(side), benches.supply_level(side)) for name, side in case.state]
+    lines += [_set(prefix, name, *[benches.supply_level(side)] * 2) for name, side in case.state]
     if case.rising:
-        lines.append(_set(case.pin, 0, f"$&{level}"))
+        lines.append(_set(prefix, case.pin, 0, f"$&{level}"))
     else:
-        lines.append(_set(case.pin, "$&supply", f"$&fall_{case.key}"))
+        lines.append(_set(prefix, case.pin, "$&supply", f"$&fall_{case.key}"))
     lines.append(transient)
-    tests = []
-    for port, high in view.output_levels(case.after()).items():
-        node = benches.copy_output("c", port)
-        tests.append(f"(v({node})[length(v({node})) - 1] {'gt' if high else 'lt'} half)")
-    return lines + [f"set {flag} = 0", f"if {' and '.join(tests)}", f"  set {flag} = 1", "end",
-                    "setplot const", "destroy all"]
+    test = benches._flipped_test(view, case, flag, lambda case, port: benches.copy_output(prefix, port))
+    return lines + test + ["setplot const", "destroy all"]
 
 
 def margin_figures(folder, entry, vdd):
     """(least noise margin in percent, least flip margin in percent) of one margin session."""
-    view = CellView.of(entry)
-    nets = [benches.copy_output("c", port) for port in view.outputs]
-    least = None
-    for case in benches.dc_cases(entry):
-        top = view.output_levels(case.after())
-        for direction in ("up", "down"):
-            inputs, rails = margins.read_sweep(Path(folder) / dc_file(case.index, direction), nets, vdd,
-                                               benches.STEP_V, direction == "up")
-            for port, net in zip(view.outputs, nets):
-                value = margins.transfer(inputs, rails[net], vdd, bool(top[port])).nm_pct
-                least = value if least is None else min(least, value)
-    lines, _ = benches.flip_figures(folder, vdd, [entry])
-    flip = benches.figure_values(lines)[f"{entry.short}_margin_pct"]
-    return least, flip
+    lines, _ = benches.dc_figures(folder, vdd, [entry])
+    lines += benches.flip_figures(folder, vdd, [entry])[0]
+    values = benches.figure_values(lines)
+    return values[f"{entry.short}_nm_pct"], values[f"{entry.short}_margin_pct"]
 
 
 # ----------------------------------------------------------------------------

@@ -397,13 +397,11 @@ def run_sweep(cell, out, table_folder, command):
 def cost_table(cells, out, table_folder, command):
     """Cost rows of the chosen point of each cell, written to table_folder/cost.csv."""
     commit = commit_of()
+    cells = [catalogue.get(cell).short for cell in cells]
+    tables = {cell: {row["name"]: row for row in read_table(Path(table_folder) / f"{cell}.csv")} for cell in cells}
     rows = []
-    for cell in cells:
-        cell = catalogue.get(cell).short
-        chosen = [row for row in read_table(Path(table_folder) / f"{cell}.csv") if row["chosen"]]
-        if len(chosen) != 1:
-            raise SizingError(f"sizing/{cell}.csv marks {len(chosen)} chosen rows")
-        rows += engine.candidate_cost(from_row(cell, chosen[0]), Path(out) / cell)
+    for cell, row in chosen_rows(tables, cells).items():
+        rows += engine.candidate_cost(from_row(cell, row), Path(out) / cell)
     path = Path(table_folder) / "cost.csv"
     with path.open("w", newline="") as handle:
         handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
@@ -518,10 +516,10 @@ def liberty_figures(top, entry, slew_ns=SLEW_NS, load_ff=LOAD_FF, vdd=5.0):
     return delay * 1000, max(energies) * 1000
 
 
-def chosen_rows(tables):
-    """{cell: its one chosen row}, whose name and sizes the catalogue must carry."""
+def chosen_rows(tables, cells=None):
+    """{cell: its one chosen row}, of every swept cell unless cells names some; the catalogue must carry each."""
     found = {}
-    for cell in CELLS:
+    for cell in cells or CELLS:
         chosen = [row for row in tables[cell].values() if row["chosen"]]
         if len(chosen) != 1:
             raise SizingError(f"sizing/{cell}.csv marks {len(chosen)} chosen rows")
