@@ -2381,7 +2381,13 @@ other and the lanes overlap.
      - 1307
 
 On 8 cores lane a, the block and signoff on 4 cores, is the longest at
-345 s, and lane c follows at 318 s. signoff's spec check took 147 s there
+345 s, and lane c follows at 318 s. Two later clean-clone runs on 8 cores,
+whose changes touched the sizing engine's decks, the tests and the
+documents but no stage's work, took 448 s (commit 14db28d) and 568 s
+(commit 776d8f8). In the slower one signoff took 445 s, its faults check
+265 s against 177 s, and the multiplier 182 s against 124 s, so the 8-core
+time varies from run to run by about a quarter and stays within the aim
+with little room. signoff's spec check took 147 s there
 against 247 s in the baseline run of commit ee00301 before the dc bench
 kept one copy a cell, and its faults check 177 s.
 
