@@ -2380,16 +2380,18 @@ other and the lanes overlap.
      - 437
      - 1307
 
-On 8 cores lane a, the block and signoff on 4 cores, is the longest at
-345 s, and lane c follows at 318 s. Two later clean-clone runs on 8 cores,
-whose changes touched the sizing engine's decks, the tests and the
-documents but no stage's work, took 448 s (commit 14db28d) and 568 s
-(commit 776d8f8). In the slower one signoff took 445 s, its faults check
-265 s against 177 s, and the multiplier 182 s against 124 s, so the 8-core
-time varies from run to run by about a quarter and stays within the aim
-with little room. signoff's spec check took 147 s there
-against 247 s in the baseline run of commit ee00301 before the dc bench
-kept one copy a cell, and its faults check 177 s.
+On 8 cores lane a, the block and signoff on 4 cores, is the longest at 345 s,
+and lane c follows at 318 s. Three later clean-clone runs on 8 cores, whose
+changes touched the sizing engine's decks, the tests and the documents but no
+stage's work, took 448 s (commit 14db28d), 568 s (commit 776d8f8) and 601 s
+(commit b8f2d83). In the run at 776d8f8 signoff took 445 s, its faults check
+265 s against 177 s, and the multiplier 182 s against 124 s; in the run at
+b8f2d83 the library took 108 s against 65 to 72 s for the same work. The
+8-core time varies from run to run by more than a third, and the last run
+missed the aim of 10 minutes by 1 s, so signoff/pending keeps
+release:budget:ci_time with these four times. In the run at 56e0032 signoff's
+spec check took 147 s against 247 s in the baseline run of commit ee00301
+before the dc bench kept one copy a cell, and its faults check 177 s.
 
 9.2 Sign-off
 ------------

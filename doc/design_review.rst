@@ -609,8 +609,10 @@ engine were timed part by part (datasheet sections 8.2 and 9).
        JOBS (pytest-xdist workers, ngspice workers, signoff -j); with fewer
        cores the stages run in series. Each stage prints its time, and the
        summary names each stage that failed or did not run.
-     - Exists now. .ci/run on a fresh clone took 437 s on 8 cores at
-       commit 56e0032 (datasheet section 9). ``tests/test_check.py`` runs
+     - Exists now, with the time listed. .ci/run on a fresh clone took
+       437 s on 8 cores at commit 56e0032 and 448 to 601 s in three later
+       runs, the last 1 s over the aim of 10 minutes, which
+       signoff/pending lists (datasheet section 9.1). ``tests/test_check.py`` runs
        the Makefile's stages as stubs: every stage passes and is timed,
        lane c keeps its order, 7 cores run the stages in series, a failed
        stage fails the check and its dependents are named as not run, and
