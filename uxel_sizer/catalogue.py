@@ -14,18 +14,19 @@ column empty. Every run starts on an even column.
 from dataclasses import dataclass
 
 from . import topology
-from .topology import Sizes, TieSizes, Tree
+from .topology import FlopSizes, Sizes, TieSizes, Tree
 
 LIBRARY = "uxel5v"
 
 
 LOGIC_KINDS = ("dcvsl", "tie")
+DEVICE_KINDS = ("dcvsl", "tie", "dff")
 
 
 @dataclass
 class Entry:
     name: str
-    kind: str                 # dcvsl, tie, tap or fill
+    kind: str                 # dcvsl, tie, dff, tap or fill
     budget_sites: int
     group: str
     function: str = ""
@@ -43,12 +44,23 @@ class Entry:
 
     @property
     def is_logic(self):
-        """Cells with transistors: characterised, benched and extracted."""
+        """Combinational cells: characterised, benched by dc and flip."""
         return self.kind in LOGIC_KINDS
+
+    @property
+    def has_devices(self):
+        """Cells with transistors: extracted and drawn from a topology."""
+        return self.kind in DEVICE_KINDS
+
+    @property
+    def is_flop(self):
+        return self.kind == "dff"
 
     def topology(self):
         if self.kind == "tie":
             return topology.tie(self.name, self.sizes)
+        if self.kind == "dff":
+            return topology.flop(self.name, self.sizes)
         if self.kind != "dcvsl":
             raise ValueError(f"{self.name} has no transistors")
         return topology.build(self.name, self.function, self.sizes, self.inputs,
@@ -100,6 +112,12 @@ CELLS = [
     Entry(
         "uxel5v__tie_1", "tie", 10, "central",
         function="1", sizes=TieSizes(wn=0.42, wp=0.48),
+    ),
+    Entry(
+        "uxel5v__dff_1", "dff", 56, "sequential",
+        function="D", inputs=("D", "CLK"), outputs=topology.FLOP_OUTPUTS,
+        sizes=FlopSizes(master=Tree(0.28), slave=Tree(0.42), wp_master=0.48, wp_slave=0.48,
+                        wn_keeper=0.42, wn_clock=0.42, wp_clock=0.85, wn_out=0.68, wp_out=0.85),
     ),
 ]
 

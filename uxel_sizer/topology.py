@@ -447,6 +447,96 @@ def tie(cell, sizes):
 
 
 # ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+@dataclass
+class FlopSizes:
+    master: Tree           # D and D_N over the clkn and clkd foot, depth 3
+    slave: Tree            # M and M_N over the clkp foot, depth 2
+    wp_master: float       # master load
+    wp_slave: float        # slave load
+    wn_keeper: float       # NMOS keepers of both latches
+    wn_clock: float        # clock inverters
+    wp_clock: float
+    wn_out: float          # Q and Q_N inverters
+    wp_out: float
+    l: float = MIN_LENGTH  # loads, keepers and inverters
+
+
+FLOP_PORTS = ["D", "D_N", "CLK", "Q", "Q_N", "VDD", "VSS"]
+FLOP_OUTPUTS = ("Q", "Q_N")
+
+
+def _stack(name, edges, unit, role, top_nets):
+    """Devices of one pull-down with a shared foot, as parallel copies where over the band.
+
+    edges: (suffix, drain, gate, source, depth). Nets outside top_nets and
+    VSS are inner nodes, which every copy takes for its own.
+    """
+    widths = [round(unit.w * depth, 3) for *_, depth in edges]
+    copies = max(fingers(width, NMOS_BAND)[0] for width in widths)
+    devices = []
+    for (suffix, drain, gate, source, _), width in zip(edges, widths):
+        if copies == 1:
+            devices.append(Device(f"{name}{suffix}", NFET, drain, gate, source, "VSS", width, unit.l, role))
+            continue
+        finger = _share(width, copies)
+        for copy in range(copies):
+            nets = [net if net in top_nets or net == "VSS" else f"{net}_{copy}" for net in (drain, source)]
+            devices.append(Device(f"{name}{suffix}_{copy}", NFET, nets[0], gate, nets[1], "VSS", finger,
+                                  unit.l, role))
+    return devices
+
+
+def flop(cell, sizes):
+    """Master-slave flip-flop of two clocked DCVSL latches.
+
+    clkn, clkp and clkd are CLK through one, two and three inverters. The
+    master (M, M_N) is written through a foot of clkn and clkd in series, so
+    it is open only while CLK is low; the slave (S, S_N) through a foot of
+    clkp, open while CLK is high. Each latch node has a load PMOS and an NMOS
+    keeper gated by the opposite node. Q is the inverter of S_N, Q_N of S.
+    """
+    for what, width in (("master", sizes.master.w), ("slave", sizes.slave.w)):
+        if width <= 0:
+            raise ValueError(f"{cell}: {what} unit width {width} um is not positive")
+    _check_lengths(cell, [("master", sizes.master.l), ("slave", sizes.slave.l),
+                          ("load and inverter", sizes.l)])
+    topology = Topology(cell, "D", ["D", "CLK"], list(FLOP_PORTS))
+    devices = topology.devices
+    l = sizes.l
+
+    for index, (out, source) in enumerate((("clkn", "CLK"), ("clkp", "clkn"), ("clkd", "clkp")), start=1):
+        devices += _split(Device(f"mnc{index}", NFET, out, source, "VSS", "VSS", sizes.wn_clock, l, "clock"),
+                          NMOS_BAND)
+        devices += _split(Device(f"mpc{index}", PFET, out, source, "VDD", "VDD", sizes.wp_clock, l, "clock"),
+                          PMOS_BAND)
+
+    devices += _stack("mnm", [("1", "M_N", "D", "n1", 3), ("2", "M", "D_N", "n1", 3),
+                              ("3", "n1", "clkn", "n2", 3), ("4", "n2", "clkd", "VSS", 3)],
+                      sizes.master, "master", ("M", "M_N"))
+    devices += _stack("mns", [("1", "S_N", "M", "n3", 2), ("2", "S", "M_N", "n3", 2),
+                              ("3", "n3", "clkp", "VSS", 2)],
+                      sizes.slave, "slave", ("S", "S_N"))
+
+    for index, (node, gate, wp) in enumerate((("M_N", "M", sizes.wp_master), ("M", "M_N", sizes.wp_master),
+                                              ("S_N", "S", sizes.wp_slave), ("S", "S_N", sizes.wp_slave)),
+                                             start=1):
+        devices += _split(Device(f"mnk{index}", NFET, node, gate, "VSS", "VSS", sizes.wn_keeper, l, "keeper"),
+                          NMOS_BAND)
+        devices += _split(Device(f"mpl{index}", PFET, node, gate, "VDD", "VDD", wp, l, "load"), PMOS_BAND)
+
+    for name, out, gate in (("q", "Q", "S_N"), ("qn", "Q_N", "S")):
+        devices += _split(Device(f"mn{name}", NFET, out, gate, "VSS", "VSS", sizes.wn_out, l, "output"),
+                          NMOS_BAND)
+        devices += _split(Device(f"mp{name}", PFET, out, gate, "VDD", "VDD", sizes.wp_out, l, "output"),
+                          PMOS_BAND)
+    _check_devices(cell, devices)
+    return topology
+
+
+# ----------------------------------------------------------------------------
 # Switch-level evaluation
 # ----------------------------------------------------------------------------
 
