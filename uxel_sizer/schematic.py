@@ -19,7 +19,10 @@ def cdl(entry):
         lines.append(".ENDS")
         return "\n".join(lines) + "\n"
     topology = entry.topology()
-    lines.append(f"* Y = {entry.function}")
+    if entry.is_flop:
+        lines.append("* Q = D at the rising edge of CLK, Q_N its complement")
+    else:
+        lines.append(f"* Y = {entry.function}")
     lines.append(f".SUBCKT {entry.name} {' '.join(topology.ports)}")
     for device in topology.devices:
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "

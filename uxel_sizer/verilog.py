@@ -30,6 +30,30 @@ def specify_delays(top, cell, output, related):
                  for kind in ("cell_rise", "cell_fall"))
 
 
+def _ports(signals):
+    lines = [f"    {signal}," for signal in signals[:-1]]
+    return lines + ["`ifdef USE_POWER_PINS", f"    {signals[-1]},", "    inout  VDD,", "    inout  VSS",
+                    "`else", f"    {signals[-1]}", "`endif", ");", ""]
+
+
+def _flop(entry):
+    """Rising-edge flip-flop; an illegal D pair at the edge or an unknown CLK stores X."""
+    ports = entry.topology().ports
+    signals = [f"input  {port}" for port in ports[:3]] + [f"output {port}" for port in ports[3:5]]
+    lines = [f"module {entry.name} ("] + _ports(signals)
+    lines += ["    reg stored;", "    reg previous;", "",
+              "    initial begin", "        stored   = 1'bx;", "        previous = 1'bx;", "    end", "",
+              "    always @(CLK) begin",
+              "        if (CLK === 1'b1 && previous === 1'b0)",
+              "            stored <= (D ^ D_N) ? D : 1'bx;",
+              "        else if (CLK !== 1'b0 && CLK !== 1'b1)",
+              "            stored <= 1'bx;",
+              "        previous = CLK;",
+              "    end", "",
+              "    assign Q   = stored;", "    assign Q_N = ~stored;", "", "endmodule", ""]
+    return lines
+
+
 def model(entry, top=None):
     """Verilog of one cell; top is the parsed typical Liberty for DCVSL cells."""
     lines = [HEADER.format(version=__version__), "`timescale 1ns / 1ps", ""]
@@ -37,6 +61,8 @@ def model(entry, top=None):
         lines += [f"module {entry.name} (", "`ifdef USE_POWER_PINS",
                   "    inout VDD,", "    inout VSS", "`endif", ");", "endmodule", ""]
         return "\n".join(lines)
+    if entry.is_flop:
+        return "\n".join(lines + _flop(entry))
     if top is None:
         raise liberty.LibertyError(f"{entry.name}: the Verilog model needs the {SPECIFY_CORNER} Liberty")
     ports = entry.topology().ports
@@ -44,9 +70,7 @@ def model(entry, top=None):
     inputs = [port for port in ports if port not in outputs + ["VDD", "VSS"]]
     signals = [f"input  {port}" for port in inputs] + [f"output {port}" for port in outputs]
     lines.append(f"module {entry.name} (")
-    lines += [f"    {signal}," for signal in signals[:-1]]
-    lines += ["`ifdef USE_POWER_PINS", f"    {signals[-1]},", "    inout  VDD,", "    inout  VSS",
-              "`else", f"    {signals[-1]}", "`endif", ");", ""]
+    lines += _ports(signals)
     if topology.is_constant(entry.function):
         lines.append(f"    assign Y   = 1'b{entry.function};")
         lines.append(f"    assign Y_N = 1'b{1 - int(entry.function)};")
