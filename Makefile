@@ -73,7 +73,7 @@ sizing-check: $(AFTER_LIBRARY)
 # Reference extraction
 # ----------------------------------------------------------------------------
 
-# Every logic cell, or CELL=NAME, is extracted by Magic between two taps into
+# Every cell with devices, or CELL=NAME, is extracted by Magic between two taps into
 # build/magic/CELL.spice. Each cell has its own work folder, so make -j runs
 # the cells side by side.
 

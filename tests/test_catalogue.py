@@ -36,7 +36,11 @@ def test_logic_ports_run_inputs_outputs_rails(cell):
     assert cell.topology().ports == inputs + list(cell.outputs) + ["VDD", "VSS"]
 
 
-@pytest.mark.parametrize("cell", [cell for cell in catalogue.CELLS if not cell.is_logic],
+def test_flop_ports_run_data_clock_outputs_rails():
+    assert catalogue.get("dff_1").topology().ports == ["D", "D_N", "CLK", "Q", "Q_N", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("cell", [cell for cell in catalogue.CELLS if not cell.has_devices],
                          ids=lambda cell: cell.short)
 def test_tap_and_fill_have_no_transistors(cell):
     with pytest.raises(ValueError, match="no transistors"):

@@ -97,9 +97,9 @@ def test_garbled_port_line_fails(tmp_path, port_line, message):
         reference.compare(CELL, spice, CDL)
 
 
-def test_tap_is_not_a_logic_cell():
-    with pytest.raises(ReferenceError, match="not a logic cell"):
-        reference.logic_cells([TAP])
+def test_tap_has_no_devices():
+    with pytest.raises(ReferenceError, match="has no devices"):
+        reference.device_cells([TAP])
 
 
 # ----------------------------------------------------------------------------

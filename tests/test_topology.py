@@ -306,3 +306,102 @@ def test_tie_ports_are_drains_not_rails(tie):
 def test_tie_schematic_holds_two_devices():
     lines = schematic.cdl(catalogue.get("tie_1")).splitlines()
     assert len([line for line in lines if line.startswith("X")]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+FLOP = catalogue.get("dff_1").sizes
+
+
+@pytest.fixture(scope="module")
+def flop():
+    return catalogue.get("dff_1").topology()
+
+
+def role(built, name):
+    return [device for device in built.devices if device.role == name]
+
+
+def test_flop_counts_sixteen_nmos_and_nine_pmos(flop):
+    assert len([device for device in flop.devices if device.is_nmos]) == 16
+    assert len([device for device in flop.devices if not device.is_nmos]) == 9
+
+
+def test_clock_chain_is_three_inverters(flop):
+    chain = {(device.gate, device.drain) for device in role(flop, "clock")}
+    assert chain == {("CLK", "clkn"), ("clkn", "clkp"), ("clkp", "clkd")}
+    assert len(role(flop, "clock")) == 6
+
+
+@pytest.mark.parametrize("clock, open_master, open_slave", [("CLK_low", True, False), ("CLK_high", False, True)])
+def test_master_and_slave_open_on_opposite_clock_levels(flop, clock, open_master, open_slave):
+    levels = {"CLK_low": {"clkn", "clkd"}, "CLK_high": {"clkp"}}[clock]
+    master, slave = role(flop, "master"), role(flop, "slave")
+    assert topology.conducts(master, "M_N", "VSS", levels | {"D"}) == open_master
+    assert topology.conducts(master, "M", "VSS", levels | {"D_N"}) == open_master
+    assert topology.conducts(slave, "S_N", "VSS", levels | {"M"}) == open_slave
+    assert topology.conducts(slave, "S", "VSS", levels | {"M_N"}) == open_slave
+
+
+@pytest.mark.parametrize("missing", ["clkn", "clkd"])
+def test_master_foot_needs_both_clkn_and_clkd(flop, missing):
+    levels = {"clkn", "clkd", "D"} - {missing}
+    assert not topology.conducts(role(flop, "master"), "M_N", "VSS", levels)
+
+
+def test_data_writes_only_its_own_node(flop):
+    master = role(flop, "master")
+    assert not topology.conducts(master, "M", "VSS", {"clkn", "clkd", "D"})
+    assert not topology.conducts(master, "M_N", "VSS", {"clkn", "clkd", "D_N"})
+
+
+def test_each_latch_node_is_an_inverter_of_the_other(flop):
+    pairs = {(device.drain, device.gate, device.is_nmos) for device in role(flop, "keeper") + role(flop, "load")}
+    for node, other in (("M_N", "M"), ("M", "M_N"), ("S_N", "S"), ("S", "S_N")):
+        assert (node, other, True) in pairs and (node, other, False) in pairs
+
+
+def test_q_follows_s_and_q_n_follows_s_n(flop):
+    gates = {device.drain: device.gate for device in role(flop, "output")}
+    assert gates == {"Q": "S_N", "Q_N": "S"}
+
+
+def test_flop_stacks_are_drawn_at_their_depth(flop):
+    assert {device.w for device in role(flop, "master")} == {round(3 * FLOP.master.w, 3)}
+    assert {device.w for device in role(flop, "slave")} == {round(2 * FLOP.slave.w, 3)}
+
+
+def test_wide_master_is_copied_whole_with_its_own_foot_nodes():
+    built = topology.flop("uxel5v__nokit_1", dataclasses.replace(FLOP, master=Tree(0.40)))
+    master = role(built, "master")
+    assert len(master) == 8
+    assert max(device.w for device in master) <= topology.NMOS_BAND
+    assert {"n1_0", "n1_1", "n2_0", "n2_1"} <= set(built.nets())
+    assert topology.conducts(master, "M_N", "VSS", {"D", "clkn", "clkd"})
+    assert not topology.conducts(master, "M_N", "VSS", {"D", "clkn"})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"master": Tree(0.135)}, "under 0.42"),
+    ({"slave": Tree(0.205)}, "under 0.42"),
+    ({"wp_slave": 0.475}, "under 0.48"),
+    ({"master": Tree(0.0)}, "not positive"),
+    ({"l": 0.495}, "under 0.5"),
+])
+def test_flop_sizes_under_a_limit_are_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        topology.flop("uxel5v__nokit_1", dataclasses.replace(FLOP, **change))
+
+
+@pytest.mark.parametrize("change", [{"master": Tree(0.14)}, {"slave": Tree(0.21)}, {"wp_slave": 0.48}])
+def test_flop_sizes_at_a_limit_are_drawn(change):
+    topology.flop("uxel5v__nokit_1", dataclasses.replace(FLOP, **change))
+
+
+def test_flop_schematic_names_its_function():
+    text = schematic.cdl(catalogue.get("dff_1"))
+    assert "* Q = D at the rising edge of CLK" in text
+    assert ".SUBCKT uxel5v__dff_1 D D_N CLK Q Q_N VDD VSS" in text
+    assert len([line for line in text.splitlines() if line.startswith("X")]) == 25

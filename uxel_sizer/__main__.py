@@ -121,7 +121,7 @@ def views(out, root):
 
 def check_reference(names, out):
     failed = 0
-    for cell in reference.logic_cells(names):
+    for cell in reference.device_cells(names):
         try:
             ports = reference.check(cell, out)
         except reference.ReferenceError as error:
@@ -216,7 +216,7 @@ def main(argv=None):
     reference_parser = sub.add_parser("reference", help="check Magic netlist ports against the CDL")
     reference_parser.add_argument("cells", nargs="*")
     reference_parser.add_argument("--out", default="build")
-    reference_parser.add_argument("--list", action="store_true", help="print the logic cells only")
+    reference_parser.add_argument("--list", action="store_true", help="print the cells with devices only")
     pareto_parser = sub.add_parser("pareto", help="sweep one cell's tree-to-load ratios and write its table")
     pareto_parser.add_argument("cell")
     pareto_parser.add_argument("--out", default="build/sizing")
@@ -264,7 +264,7 @@ def main(argv=None):
         elif args.command == "views":
             views(Path(args.out), Path("."))
         elif args.command == "reference" and args.list:
-            print("\n".join(reference.logic_cells(args.cells)))
+            print("\n".join(reference.device_cells(args.cells)))
         elif args.command == "reference":
             return check_reference(args.cells, Path(args.out))
         elif args.command == "pareto":

@@ -71,14 +71,14 @@ def compare(cell, spice, cdl):
     return extracted
 
 
-def logic_cells(names=()):
+def device_cells(names=()):
     if not names:
-        return [entry.name for entry in catalogue.CELLS if entry.is_logic]
+        return [entry.name for entry in catalogue.CELLS if entry.has_devices]
     cells = []
     for name in names:
         entry = catalogue.get(name)
-        if not entry.is_logic:
-            raise ReferenceError(f"{entry.name} is a {entry.kind} cell, not a logic cell")
+        if not entry.has_devices:
+            raise ReferenceError(f"{entry.name} is a {entry.kind} cell, which has no devices")
         cells.append(entry.name)
     return cells
 
