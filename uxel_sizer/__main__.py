@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, catalogue, characterise, gridrange, layout, lef, liberty, path, reference, sizing, spice,
-               template, variants, verilog)
+from . import (benches, catalogue, characterise, flop_series, gridrange, layout, lef, liberty, path, reference,
+               sizing, spice, template, variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -144,6 +144,8 @@ def build_variants(out):
 
 def run_pareto(cell, out, tables):
     command = f"make pareto CELL={catalogue.get(cell).short}"
+    if catalogue.get(cell).is_flop:
+        return run_series(out, tables, command)
     started = time.monotonic()
     rows, table, core_seconds = sizing.run_sweep(cell, out, tables, command)
     wall = time.monotonic() - started
@@ -153,6 +155,20 @@ def run_pareto(cell, out, tables):
           f"{sum(row['over_goal'] for row in drawn)} over the area goal")
     print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
           f"candidate, {wall:.0f} s on {spice.workers()} workers")
+    print(table)
+    print(table.with_suffix(".png"))
+
+
+def run_series(out, tables, command):
+    started = time.monotonic()
+    rows, table, core_seconds = flop_series.run_series(out, tables, command)
+    wall = time.monotonic() - started
+    drawn = [row for row in rows if not row["message"]]
+    print("\n".join(flop_series.figure_lines(rows)))
+    print(f"{len(rows)} points, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
+          f"{sum(row['over_goal'] for row in drawn)} over the area goal")
+    print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
+          f"point, {wall:.0f} s on {spice.workers()} workers")
     print(table)
     print(table.with_suffix(".png"))
 

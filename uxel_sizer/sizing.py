@@ -306,7 +306,8 @@ def read_table(path):
     return rows
 
 
-def plot(rows, path, cell):
+def plot(rows, path, cell, energy_label="supply energy of one input cycle (fJ), tt_025C_5v00, 10 fF a rail",
+         delay_label="worst delay (ps), 0.5 ns input slew"):
     """Delay against energy, area as marker size, Pareto front and chosen point."""
     import matplotlib
     matplotlib.use("Agg")
@@ -329,8 +330,8 @@ def plot(rows, path, cell):
         if row["chosen"]:
             axes.scatter([row["energy_fj"]], [row["delay_ps"]], marker="*", s=220, c="tab:red",
                          label=f"chosen {row['name']}")
-    axes.set_xlabel("supply energy of one input cycle (fJ), tt_025C_5v00, 10 fF a rail")
-    axes.set_ylabel("worst delay (ps), 0.5 ns input slew")
+    axes.set_xlabel(energy_label)
+    axes.set_ylabel(delay_label)
     axes.set_title(f"{catalogue.LIBRARY}__{cell}: marker area follows cell area")
     axes.legend(fontsize=8)
     figure.tight_layout()
