@@ -117,6 +117,14 @@ def test_a_drawn_point_without_a_margin_fails():
         series.flag([found])
 
 
+def test_a_point_without_a_capture_at_tt_is_kept_and_infeasible():
+    found = point("stuck")
+    found.figures = {"margin_fs_pct": -100.0, "margin_sf_pct": -100.0,
+                     "failure": "no capture at tt_025C_5v00: Q stands at 5.000 V after the first CLK edge"}
+    (row,) = series.flag([found])
+    assert row["message"].startswith("no capture") and not row["feasible"] and row.get("delay_ps") is None
+
+
 def test_no_feasible_point_leaves_no_choice():
     rows = series.flag([point(fs=5.0)])
     assert not any(row["chosen"] or row["pareto"] for row in rows)
@@ -182,6 +190,7 @@ FIRST = "dff_1_m014_s021_pm048_ps048"
     (lambda text: edit_row(text, FIRST, "margin_fs_pct", ""), "lacks a figure"),
     (lambda text: edit_row(text, FIRST, "chosen", "maybe"), "not yes or no"),
     (lambda text: edit_row(text, FIRST, "slave_um", "0.32"), "does not match its widths"),
+    (lambda text: edit_row(text, FIRST, "margin_sf_pct", "19.990"), "do not follow from its figures"),
     (lambda text: text.replace(FIRST + ",grid,", FIRST + ",grid,,"), "fields"),
     (lambda text: text.replace("# Written by uxel_sizer.flop_series", "# table"), "first line"),
     (lambda text: text.replace("margin_fs_pct,margin_sf_pct", "margin_fs,margin_sf"), "header"),

@@ -33,14 +33,15 @@ class SeriesError(ValueError):
 # ----------------------------------------------------------------------------
 # Series
 # ----------------------------------------------------------------------------
-# Master devices are drawn 3 w and slave devices 2 w. Every width below keeps
-# one finger of each device inside the NMOS band (0.85 um), so the grid points
-# share one placement; the wide points put each tree one step over its band.
+# Master devices are drawn 3 w and slave devices 2 w. Every width of the grid
+# keeps one finger of each device inside the NMOS band (0.85 um), so the grid
+# points share one placement. Each wide point draws one latch's stack as two
+# copies, to show what a wider cell buys.
 
 MASTER_GRID = (0.14, 0.21, 0.28)
 SLAVE_GRID = (0.21, 0.32, 0.42)
 LOAD_GRID = (0.48, 0.64)
-WIDE_POINTS = ((0.29, 0.42, 0.48, 0.48), (0.28, 0.43, 0.48, 0.48))
+WIDE_POINTS = ((0.40, 0.42, 0.48, 0.48), (0.28, 0.60, 0.48, 0.48))
 
 
 @dataclasses.dataclass
@@ -249,11 +250,16 @@ def measure_one(point, folder, extracted, jobs=None):
     job = spice.run(spice.Job(f"series {corner.name} {entry.name}", folder / corner.name, deck, outputs))
     jobs.append(job)
     columns = spice.read_columns(job.folder / WAVES, ["time"] + WATCHED)
-    delays, energies = clock_figures({key: np.asarray(value) for key, value in columns.items()}, corner.vdd)
-    worst = max(delays, key=delays.get)
-    figures["delay_ps"] = delays[worst] * 1e12
-    figures["worst_edge"] = describe(*worst)
-    figures["energy_fj"] = max(energies.values()) * 1e15
+    try:
+        delays, energies = clock_figures({key: np.asarray(value) for key, value in columns.items()}, corner.vdd)
+    except measure.MeasureError as error:
+        # A latch that its tree cannot write at tt is a result of the series, not a fault of the run.
+        figures["failure"] = f"no capture at {corner.name}: {error}"
+    else:
+        worst = max(delays, key=delays.get)
+        figures["delay_ps"] = delays[worst] * 1e12
+        figures["worst_edge"] = describe(*worst)
+        figures["energy_fj"] = max(energies.values()) * 1e15
 
     for name in MARGIN_CORNERS:
         corner = spice.corner(name)
@@ -329,13 +335,17 @@ def flag(found, limit_path=spice.LIMITS):
                "message": point.message, "worst_edge": "",
                "feasible": False, "over_goal": False, "pareto": False, "chosen": False}
         if point.drawable:
-            row.update(point.figures)
+            failure = point.figures.get("failure", "")
+            row.update((key, value) for key, value in point.figures.items() if key != "failure")
             row["area_um2"] = area(point.sites)
-            missing = [key for key in FIGURES if row.get(key) is None]
+            row["message"] = failure
+            needed = ("area_um2",) + MARGINS if failure else FIGURES
+            missing = [key for key in needed if row.get(key) is None]
             if missing:
                 raise SeriesError(f"{point.name} has no figure {', '.join(missing)}")
             row["over_goal"] = row["area_um2"] > goal + 1e-6
-            row["feasible"] = all(row[key] >= margin_limit for key in MARGINS) and not row["over_goal"]
+            row["feasible"] = (not failure and all(row[key] >= margin_limit for key in MARGINS)
+                               and not row["over_goal"])
         rows.append(row)
     eligible = [row for row in rows if row["feasible"]]
     for row in sizing.pareto(eligible):
@@ -367,7 +377,7 @@ MEANINGS = [
     ("over_goal", "outline over the area goal"),
     ("pareto, chosen", "Pareto set of the feasible points, and the least area-delay product in it"),
     ("core_s", "core seconds of the point: drawing, its share of signoff extract, its three ngspice sessions"),
-    ("message", "why the generator refused the point"),
+    ("message", "why the generator refused the point, or why the clock bench found no capture"),
 ]
 
 
@@ -406,6 +416,7 @@ def read_table(path):
     reader = csv.reader(line for _, line in body)
     if next(reader, None) != COLUMNS:
         raise SeriesError(f"{path}: the header is not {','.join(COLUMNS)}")
+    margin_limit, goal = limits()
     rows = []
     for (number, _), values in zip(body[1:], reader):
         if len(values) != len(COLUMNS):
@@ -427,6 +438,10 @@ def read_table(path):
             raise SeriesError(f"{path}:{number}: {row['name']} is drawn but lacks a figure")
         if row["name"] != from_row(row).name:
             raise SeriesError(f"{path}:{number}: {row['name']} does not match its widths")
+        feasible = (not row["message"] and all(row[key] >= margin_limit for key in MARGINS)
+                    and row["area_um2"] <= goal + 1e-6)
+        if row["feasible"] != feasible or (row["chosen"] and not row["pareto"]):
+            raise SeriesError(f"{path}:{number}: the flags of {row['name']} do not follow from its figures")
         rows.append(row)
     wanted = [point.name for point in points()]
     found = [row["name"] for row in rows]
@@ -462,7 +477,7 @@ def figure_lines(rows):
              f"{'core s':>7}  flags"]
     for row in rows:
         if row["message"]:
-            lines.append(f"{row['name']:<30} refused: {row['message']}")
+            lines.append(f"{row['name']:<30} {row['message']}")
             continue
         flags = [key for key in ("feasible", "over_goal", "pareto", "chosen") if row[key]]
         lines.append(f"{row['name']:<30} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
