@@ -123,12 +123,12 @@ def stop_ns():
 def _ramp(edges, ramp, start_high=False):
     """PWL points that toggle between 0 and vdd at each edge time, each a straight ramp."""
     high = start_high
-    points = [f"0 {'{vdd}' if high else 0}"]
+    wave = [f"0 {'{vdd}' if high else 0}"]
     for edge in edges:
-        points.append(f"{edge:g}n {'{vdd}' if high else 0}")
+        wave.append(f"{edge:g}n {'{vdd}' if high else 0}")
         high = not high
-        points.append(f"{edge + ramp:.6g}n {'{vdd}' if high else 0}")
-    return " ".join(points)
+        wave.append(f"{edge + ramp:.6g}n {'{vdd}' if high else 0}")
+    return " ".join(wave)
 
 
 def clock_deck(entry, corner, netlist, load_ff=LOAD_FF):
