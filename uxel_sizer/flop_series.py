@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, candidate, catalogue, characterise, layout, measure, sizing, spice, template, topology
+from . import (benches, candidate, catalogue, characterise, layout, margins, measure, sizing, spice, template,
+               topology)
 from .topology import Tree
 
 CELL = "dff_1"
@@ -24,6 +25,7 @@ MARGIN_CORNERS = candidate.MARGIN_CORNERS
 SLEW_NS = candidate.SLEW_NS
 LOAD_FF = candidate.LOAD_FF
 CAPTURE_PREFIX = "ff"
+MARGIN_CASES = ("margin",)
 
 
 class SeriesError(ValueError):
@@ -196,14 +198,15 @@ def describe(captured, port):
 
 def margin_deck(entry, corner, netlist):
     """The capture bench's margin search on one netlist: (deck, output files)."""
-    body, control, outputs = benches.capture_body(entry.name, CAPTURE_PREFIX, cases=("margin",))
+    body, control = benches.capture_body(entry.name, CAPTURE_PREFIX, cases=MARGIN_CASES)
     lines = [f"* capture margin of {entry.name} at {corner.name}", *spice.model_lines(corner),
-             f".include {Path(netlist).resolve()}", *body, *control, ".end", ""]
-    return "\n".join(lines), tuple(outputs)
+             f".include {Path(netlist).resolve()}", ".csparam supply={vdd}", "vsupply vdd 0 {vdd}",
+             "vground vss 0 0", *body, ".control", *control, "quit", ".endc", ".end", ""]
+    return "\n".join(lines), tuple(benches.capture_files(CAPTURE_PREFIX, MARGIN_CASES).values())
 
 
 def margin_figure(folder, vdd):
-    figures, _ = benches.capture_figures(folder, vdd, prefix=CAPTURE_PREFIX)
+    figures, _ = benches.capture_figures(folder, vdd, prefix=CAPTURE_PREFIX, cases=MARGIN_CASES)
     return benches.figure_values(figures)[f"{CAPTURE_PREFIX}_margin_pct"]
 
 
@@ -266,7 +269,11 @@ def measure_one(point, folder, extracted, jobs=None):
         deck, outputs = margin_deck(entry, corner, netlist)
         job = spice.run(spice.Job(f"series {name} {entry.name}", folder / name, deck, outputs))
         jobs.append(job)
-        figures[f"margin_{corner.process}_pct"] = margin_figure(job.folder, corner.vdd)
+        try:
+            figures[f"margin_{corner.process}_pct"] = margin_figure(job.folder, corner.vdd)
+        except margins.BenchError as error:
+            failure = f"no margin at {corner.name}: {error}"
+            figures["failure"] = "; ".join(filter(None, [figures.get("failure"), failure]))
     return figures, sum(job.core_seconds for job in jobs)
 
 
@@ -339,7 +346,7 @@ def flag(found, limit_path=spice.LIMITS):
             row.update((key, value) for key, value in point.figures.items() if key != "failure")
             row["area_um2"] = area(point.sites)
             row["message"] = failure
-            needed = ("area_um2",) + MARGINS if failure else FIGURES
+            needed = ("area_um2",) if failure else FIGURES
             missing = [key for key in needed if row.get(key) is None]
             if missing:
                 raise SeriesError(f"{point.name} has no figure {', '.join(missing)}")
