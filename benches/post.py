@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# post.py    Figures of the dc and flip benches
+# post.py    Figures of the bench decks
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from uxel_sizer import benches, margins  # noqa: E402
 
-FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures, "skew": benches.skew_figures}
+FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures, "skew": benches.skew_figures,
+           "capture": benches.capture_figures}
 
 
 def main(argv):

@@ -91,7 +91,7 @@ def write_verilog(out):
 
 def write_benches(out):
     for name, text in (("dc.sp", benches.dc_deck()), ("flip.sp", benches.flip_deck()),
-                       ("skew.sp", benches.skew_deck())):
+                       ("skew.sp", benches.skew_deck()), ("capture.sp", benches.capture_deck())):
         path = out / "benches" / name
         _write(path, text)
         print(path)
@@ -209,7 +209,7 @@ def main(argv=None):
     char_parser.add_argument("--force", action="store_true", help="rerun results that are current")
     for name, text in (("liberty", "write Liberty from the characterisation results"),
                        ("verilog", "write Verilog models with specify delays"),
-                       ("benches", "write the dc and flip bench decks"),
+                       ("benches", "write the bench decks"),
                        ("reference-dc", "run the dc bench on the Magic netlists at tt"),
                        ("views", "refresh committed views from build/")):
         sub.add_parser(name, help=text).add_argument("--out", default="build")

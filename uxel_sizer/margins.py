@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # margins.py    Swing, noise margin and write margin measures
 # ----------------------------------------------------------------------------
-"""Figures of the dc and flip benches, from the files that their decks write.
+"""Figures of the dc, flip and capture benches, from the files that their decks write.
 
 A transfer curve is read in the order of its sweep and measured in the order
 of rising input. Unity-gain points are found on the slope between neighbouring
@@ -199,6 +199,52 @@ def read_flip_levels(path, keys):
         if words[0] in found:
             raise BenchError(f"{path}:{number}: case {words[0]} is listed twice")
         found[words[0]] = FlipLevel(words[0], words[1] == "1", level, below)
+    missing = [key for key in keys if key not in found]
+    extra = [key for key in found if key not in keys]
+    if missing or extra:
+        raise BenchError(f"{path}: cases missing {missing}, unexpected {extra}")
+    return [found[key] for key in keys]
+
+
+# ----------------------------------------------------------------------------
+# Capture levels
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CaptureLevel:
+    key: str
+    held: bool        # the opposite state held until every capture edge
+    captured: bool    # at the full level
+    level: float      # lowest level seen to be captured
+    below: float      # highest level seen not to be captured
+
+    def margin_pct(self, vdd):
+        if not self.captured:
+            return NO_FIGURE
+        return 100 * (vdd - self.level) / vdd
+
+
+def read_capture_levels(path, keys):
+    """One line a case: KEY HELD CAPTURED LEVEL BELOW, for exactly the keys given."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no capture search output {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 5 or words[1] not in ("0", "1") or words[2] not in ("0", "1"):
+            raise BenchError(f"{path}:{number}: {line!r} is not KEY HELD CAPTURED LEVEL BELOW")
+        try:
+            level, below = float(words[3]), float(words[4])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {line!r} holds a level that is not a number") from None
+        if words[0] in found:
+            raise BenchError(f"{path}:{number}: case {words[0]} is listed twice")
+        found[words[0]] = CaptureLevel(words[0], words[1] == "1", words[2] == "1", level, below)
+    if not found:
+        raise BenchError(f"{path} is empty")
     missing = [key for key in keys if key not in found]
     extra = [key for key in found if key not in keys]
     if missing or extra:
