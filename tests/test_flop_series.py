@@ -207,6 +207,24 @@ def test_missing_table_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Margin session
+# ----------------------------------------------------------------------------
+
+def test_a_margin_session_holds_only_the_capture_benchs_margin_copies(tmp_path, monkeypatch):
+    from uxel_sizer import benches
+
+    monkeypatch.setattr(spice, "model_lines", lambda corner: [f"* models of {corner.name}"])
+    entry = series.Point("grid", 0.21, 0.42, 0.48, 0.48).sized()
+    corner = spice.Corner("fs_025C_4v50", "fs", 4.5, 25.0)
+    deck, outputs = series.margin_deck(entry, corner, tmp_path / "cell.spice")
+    instances = [line.split()[0] for line in deck.splitlines() if line.startswith("x")]
+    assert instances == [f"x{key}" for key in benches.capture_keys(series.CAPTURE_PREFIX)]
+    assert all(line.split()[-1] == entry.name for line in deck.splitlines() if line.startswith("x"))
+    assert outputs == (benches.capture_files(series.CAPTURE_PREFIX, ("margin",))["margin"],)
+    assert deck.index(".csparam supply={vdd}") < deck.index(".control") < deck.index("quit")
+
+
+# ----------------------------------------------------------------------------
 # Clock bench measures
 # ----------------------------------------------------------------------------
 # Hand waves: Q and Q_N cross 2.5 V a stated time after CLK's 50 percent
