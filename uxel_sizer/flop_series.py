@@ -272,7 +272,7 @@ def measure_one(point, folder, extracted, jobs=None):
         try:
             figures[f"margin_{corner.process}_pct"] = margin_figure(job.folder, corner.vdd)
         except margins.BenchError as error:
-            failure = f"no margin at {corner.name}: {error}"
+            failure = f"no margin at {corner.name}: " + str(error).replace(f"{job.folder}/", "")
             figures["failure"] = "; ".join(filter(None, [figures.get("failure"), failure]))
     return figures, sum(job.core_seconds for job in jobs)
 
