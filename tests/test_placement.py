@@ -118,6 +118,71 @@ def test_many_copied_stacks_are_placed_within_the_step_count():
 
 
 # ----------------------------------------------------------------------------
+# Row ends
+# ----------------------------------------------------------------------------
+# The ends come from the devices of role output, so the flip-flop's Q and Q_N
+# inverters take them as Y and Y_N do in a logic cell.
+
+@pytest.fixture(scope="module")
+def flop_placements():
+    return placement.candidates(catalogue.get("dff_1").topology())
+
+
+def test_flop_rows_end_in_its_output_inverters(flop_placements):
+    for chosen in flop_placements:
+        for row in (chosen.nmos, chosen.pmos):
+            tokens = row.split()
+            assert tokens[:2] == ["Q_N", "S"] and tokens[-2:] == ["S_N", "Q"], row
+
+
+def test_flop_placement_fits_its_goal(flop_placements):
+    goal = catalogue.get("dff_1").budget_sites
+    assert goal == 56
+    assert all(chosen.columns + 1 <= goal for chosen in flop_placements)
+
+
+def test_flop_slave_loads_pair_with_the_output_inverters(flop_placements):
+    pmos = flop_placements[0].pmos.split()
+    assert pmos[:5] == ["Q_N", "S", "VDD", "S", "S_N"]
+    assert pmos[-5:] == ["S", "S_N", "VDD", "S_N", "Q"]
+
+
+def inverter_cell(*outputs):
+    """One inverter of role output per (port, gate) pair, fed by a pull-up on the gate net."""
+    devices, ports = [], ["A"]
+    for port, gate in outputs:
+        devices += [device(f"mn{port}", NFET, port, gate, "VSS", "output"),
+                    device(f"mp{port}", PFET, port, gate, "VDD", "output")]
+        if port not in ports:
+            ports.append(port)
+    for gate in sorted({gate for _, gate in outputs}):
+        devices += [device(f"mn{gate}", NFET, gate, "A", "VSS"), device(f"mp{gate}", PFET, gate, "A", "VDD")]
+    return cell(ports + ["VDD", "VSS"], *devices)
+
+
+def test_single_output_takes_the_left_end():
+    chosen = first(inverter_cell(("Z", "W")))
+    assert chosen.nmos.split()[:2] == ["Z", "W"] and chosen.pmos.split()[:2] == ["Z", "W"]
+
+
+def test_output_inverter_on_an_internal_net_is_refused():
+    topology = inverter_cell(("Z", "W"))
+    topology.ports.remove("Z")
+    with pytest.raises(PlacementError, match="mnZ drives Z, which is not a port"):
+        placement.candidates(topology)
+
+
+def test_output_driven_from_two_gates_is_refused():
+    with pytest.raises(PlacementError, match="output Z is driven from gates V and W"):
+        placement.candidates(inverter_cell(("Z", "V"), ("Z", "W")))
+
+
+def test_three_output_inverters_are_refused():
+    with pytest.raises(PlacementError, match="3 output inverters"):
+        placement.candidates(inverter_cell(("Z", "W"), ("Z_N", "V"), ("ZZ", "U")))
+
+
+# ----------------------------------------------------------------------------
 # Fixed order
 # ----------------------------------------------------------------------------
 

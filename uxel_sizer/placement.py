@@ -13,8 +13,9 @@ result is checked against the gate-pad rules that the layout draws:
   gates to one that has a pad, or else to an empty column beside it, and an
   empty column serves one gate only;
 - each load is paired at VDD with the output inverter driven by its gate net;
-- the output inverters sit at the row ends (Y_N at the left and Y at the right,
-  or Y at the left where there is no Y_N).
+- the output inverters (devices of role output) sit at the row ends, the
+  complement output (Y_N, Q_N) at the left and the true output (Y, Q) at the
+  right, or a single output at the left.
 
 The survivors are sorted by column count, then by the number of gate columns
 that both rows share, then by the straps they need, then by the most signal
@@ -346,12 +347,32 @@ def _best(places, keep=ROW_CHOICES):
     return [unique[text] for text in ranked[:keep]]
 
 
-def _ends(outputs):
-    """(start, end) constraints of a row from the output inverters."""
-    if "Y_N" in outputs:
-        return ("Y_N", "X"), ("X_N", "Y")
-    if "Y" in outputs:
-        return ("Y", "X_N"), None
+def _ends(topology):
+    """(start, end) constraints of a row from the output inverters.
+
+    The inverters are the devices of role output, taken in port order of
+    their drains. The complement output (Y_N, Q_N) takes the left end and the
+    true output (Y, Q) the right end; a single output takes the left end.
+    """
+    inverters = {}
+    for device in topology.devices:
+        if device.role != "output":
+            continue
+        if device.drain not in topology.ports:
+            raise PlacementError(f"{topology.cell}: output inverter {device.name} drives "
+                                 f"{device.drain}, which is not a port")
+        if inverters.setdefault(device.drain, device.gate) != device.gate:
+            raise PlacementError(f"{topology.cell}: output {device.drain} is driven from gates "
+                                 f"{inverters[device.drain]} and {device.gate}")
+    outputs = [port for port in topology.ports if port in inverters]
+    if len(outputs) > 2:
+        raise PlacementError(f"{topology.cell}: {len(outputs)} output inverters "
+                             f"({', '.join(outputs)}), a row has two ends")
+    if len(outputs) == 2:
+        true, complement = outputs
+        return (complement, inverters[complement]), (inverters[true], true)
+    if outputs:
+        return (outputs[0], inverters[outputs[0]]), None
     return None, None
 
 
@@ -365,9 +386,7 @@ def candidates(topology, count=PLACEMENTS):
         if not any(net in (device.drain, device.gate, device.source) for device in topology.devices):
             raise PlacementError(f"{topology.cell}: net {net} has no device")
 
-    outputs = [port for port in topology.ports if port in ("Y", "Y_N")]
-    inverters = any(device.role == "output" for device in topology.devices)
-    start, end = _ends(outputs) if inverters else (None, None)
+    start, end = _ends(topology)
 
     # Each row may take one run more than its fewest, which leaves a gap for a
     # PMOS gate's pad, and the shorter row two, which cost it nothing, so that
