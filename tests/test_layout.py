@@ -137,6 +137,17 @@ def test_unroutable_net_is_a_clear_error():
 
 
 # ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+def test_flop_routes_within_its_goal():
+    entry = catalogue.get("dff_1")
+    built = layout.build(entry)
+    assert round(built.width / TEMPLATE.site_width) <= entry.budget_sites
+    assert built.nmos.split()[-1] == "Q" and built.nmos.split()[0] == "Q_N"
+
+
+# ----------------------------------------------------------------------------
 # Long gates
 # ----------------------------------------------------------------------------
 # The true tree of and2_1 at L = 1.5 um: every channel is drawn at its
