@@ -445,9 +445,10 @@ none routes, the build stops with the cell and each placement's failing net.
    * - Rule
      - Use
    * - Row ends
-     - The Y_N inverter starts both rows and the Y inverter ends them, so
-       their gates are shared between the rows (Y starts them where there is
-       no Y_N).
+     - The output inverters are the devices of role output. The complement
+       output's inverter (Y_N, Q_N) starts both rows and the true output's
+       (Y, Q) ends them, so their gates are shared between the rows. A cell
+       with one output starts both rows with it.
    * - Load pairing
      - Each load shares a VDD column with a finger of the output inverter
        driven by its gate net.
