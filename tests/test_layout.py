@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from conftest import first_release, hand_placement
-from uxel_sizer import __main__ as command, catalogue, implants, layout, router
+from uxel_sizer import __main__ as command, catalogue, implants, layout, placement, router
 from uxel_sizer.primitives import Shapes, fingered_fet, gate_pitch
 from uxel_sizer.rules import drawn
 from uxel_sizer.template import TEMPLATE
@@ -140,11 +140,40 @@ def test_unroutable_net_is_a_clear_error():
 # Flip-flop
 # ----------------------------------------------------------------------------
 
-def test_flop_routes_within_its_goal():
+@pytest.fixture(scope="module")
+def flop():
+    return layout.build(catalogue.get("dff_1"))
+
+
+def test_flop_routes_within_its_goal(flop):
+    assert round(flop.width / TEMPLATE.site_width) <= catalogue.get("dff_1").budget_sites
+    assert flop.nmos.split()[-1] == "Q" and flop.nmos.split()[0] == "Q_N"
+
+
+def test_negotiated_routes_keep_the_via_spacing(flop):
+    routing = flop.routed
+    for (_, column, row), net in routing.vias.items():
+        for step in (-1, 1):
+            assert routing.owner.get((router.MET1, column, row + step), net) == net
+        for (_, other_column, other_row), other in routing.vias.items():
+            if other != net:
+                assert abs(other_column - column) > 1 or abs(other_row - row) > 1
+
+
+# The first placement of dff_1 fails in every net order and settles after
+# 112 rounds of negotiation with the router's prices.
+
+@pytest.mark.parametrize("rounds, routes", [(111, False), (112, True)])
+def test_flop_routes_after_its_rounds_of_negotiation(monkeypatch, rounds, routes):
     entry = catalogue.get("dff_1")
-    built = layout.build(entry)
-    assert round(built.width / TEMPLATE.site_width) <= entry.budget_sites
-    assert built.nmos.split()[-1] == "Q" and built.nmos.split()[0] == "Q_N"
+    first = placement.candidates(entry.topology())[0]
+    monkeypatch.setattr(router, "MAX_ORDERS", 1)
+    monkeypatch.setattr(router, "NEGOTIATIONS", rounds)
+    if routes:
+        layout._draw(entry, entry.topology(), first.nmos, first.pmos)
+    else:
+        with pytest.raises(layout.LayoutError, match=f"nor in {rounds} rounds of negotiation"):
+            layout._draw(entry, entry.topology(), first.nmos, first.pmos)
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,8 @@ Nets are routed one at a time with Dijkstra from the growing tree to the
 nearest terminal. When a net fails, the net order is rotated and the cell is
 routed again, up to MAX_ORDERS orders. When no order completes, every order is
 tried again with METAL_COST, which makes met1 the cheaper layer for long runs,
-so that two nets that must cross can do so over an empty device row.
+so that two nets that must cross can do so over an empty device row. When
+that fails too, the nets are negotiated for up to NEGOTIATIONS rounds.
 """
 
 import heapq
@@ -24,6 +25,10 @@ import itertools
 LI1, MET1 = "li1", "met1"
 VSS_RAIL, VDD_RAIL = "VSS", "VDD"
 MAX_ORDERS = 120
+NEGOTIATIONS = 200         # rounds of negotiated congestion after the net orders
+NEGOTIATION_START = 1.0    # price of a shared resource in the first round
+NEGOTIATION_GROWTH = 1.5   # its growth each round
+NEGOTIATION_HISTORY = 2.0  # lasting price added to a resource each round it is shared
 
 COST = {
     ("li1", "h"): 1.0,
@@ -277,9 +282,155 @@ class Router:
             if costs is METAL_COST:
                 break
         self.grid.costs = first
+        if self.negotiate(order):
+            return self
         worst = max(sorted(set(failures)), key=failures.count)
         raise RoutingError(f"net {worst} cannot be routed in {MAX_ORDERS} net orders "
-                           "under either cost table")
+                           f"under either cost table, nor in {NEGOTIATIONS} rounds of negotiation")
+
+    # ------------------------------------------------------------------
+    # negotiated congestion
+    # ------------------------------------------------------------------
+    # Where no net order completes, every net is routed again each round
+    # with the others' wires and vias priced instead of forbidden (PathFinder).
+    # A resource that two nets hold costs more in the next round, and more for
+    # good, so nets settle where they do not meet. A via holds its node, the
+    # met1 nodes above and below it in its column (its landing is too close
+    # to a wire there) and the four squares of the grid around it (no other
+    # net's via may share one).
+
+    def _claims(self, net_nodes, net_vias):
+        claims = {("n", node) for node in net_nodes if node[0] in (LI1, MET1)}
+        for _, c, m in net_vias:
+            claims |= {("z", (MET1, c, m + dm)) for dm in (-1, 1)}
+            claims |= {("s", c + dc, m + dm) for dc in (-1, 0) for dm in (-1, 0)}
+        return claims
+
+    def _step_price(self, net, node, held, history, factor):
+        if node[0] not in (LI1, MET1):
+            return 1.0
+        others = len(held.get(("n", node), set()) - {net})
+        if node[0] == MET1:
+            others += len(held.get(("z", node), set()) - {net})
+        return (1.0 + history.get(("n", node), 0.0)) * (1.0 + factor * others)
+
+    def _via_price(self, net, met1, held, history, factor):
+        _, c, m = met1
+        price = 0.0
+        for dm in (-1, 1):
+            key = ("n", (MET1, c, m + dm))
+            price += len(held.get(key, set()) - {net}) * (1.0 + history.get(key, 0.0))
+        for dc in (-1, 0):
+            for dm in (-1, 0):
+                key = ("s", c + dc, m + dm)
+                price += len(held.get(key, set()) - {net}) * (1.0 + history.get(key, 0.0))
+        return factor * price
+
+    def _priced_net(self, net, held, history, factor):
+        """Nodes, edges and vias of one net routed against priced resources, or None."""
+        groups = [set(group) for group in self.terminals[net]]
+        tree = set(groups.pop(0))
+        edges, vias = [], set()
+        while groups:
+            targets = set().union(*groups)
+            counter = itertools.count()
+            queue = [(0.0, next(counter), node) for node in sorted(tree, key=repr)]
+            heapq.heapify(queue)
+            best = {node: 0.0 for node in tree}
+            previous = {}
+            found = None
+            while queue:
+                cost, _, node = heapq.heappop(queue)
+                if cost > best.get(node, float("inf")):
+                    continue
+                if node in targets and node not in tree:
+                    found = node
+                    break
+                for step, weight, kind in self.grid.neighbours(node):
+                    if not self._open_to(step, net):
+                        continue
+                    extra = 0.0
+                    if kind == "via":
+                        met1 = node if node[0] == MET1 else step
+                        if met1 in self.reserved or any(other in self.reserved
+                                                        for other in self._via_zone(met1[1], met1[2])):
+                            continue
+                        if any((MET1, met1[1], met1[2] + dm) in vias for dm in (-1, 1)):
+                            continue
+                        if self._via_stacked(met1, node, previous):
+                            continue
+                        extra = self._via_price(net, met1, held, history, factor)
+                    new_cost = cost + weight * self._step_price(net, step, held, history, factor) + extra
+                    if new_cost < best.get(step, float("inf")) - 1e-12:
+                        best[step] = new_cost
+                        previous[step] = node
+                        heapq.heappush(queue, (new_cost, next(counter), step))
+            if found is None:
+                return None
+            path = [found]
+            while path[-1] in previous:
+                path.append(previous[path[-1]])
+            path.reverse()
+            for group in groups:
+                if found in group:
+                    tree |= group
+                    groups.remove(group)
+                    break
+            for a, b in zip(path, path[1:]):
+                edges.append((a, b))
+                if {a[0], b[0]} == {LI1, MET1}:
+                    vias.add(a if a[0] == MET1 else b)
+            tree |= set(path)
+        return tree, edges, vias
+
+    def _open_to(self, node, net):
+        """Hard limits that negotiation keeps: blocked and reserved nodes, rails and other nets' terminals."""
+        if node in self.blocked:
+            return False
+        if node in self.reserved and (node[0] == MET1 or self.reserved[node] != net):
+            return False
+        if node[0] in (VSS_RAIL, VDD_RAIL):
+            return node[0] == net
+        return self.fixed.get(node, net) == net
+
+    def negotiate(self, order):
+        """Route every net in rounds of negotiated congestion; True when a round leaves no conflict."""
+        self._reset()
+        self.fixed = dict(self.owner)
+        history = {}
+        factor = NEGOTIATION_START
+        routes = {}
+        for _ in range(NEGOTIATIONS):
+            for net in order:
+                routes.pop(net, None)
+                held = {}
+                for other, (nodes, _, vias) in routes.items():
+                    for claim in self._claims(nodes, vias):
+                        held.setdefault(claim, set()).add(other)
+                routed = self._priced_net(net, held, history, factor)
+                if routed is None:
+                    return False
+                routes[net] = routed
+            held = {}
+            for net, (nodes, _, vias) in routes.items():
+                for claim in self._claims(nodes, vias):
+                    held.setdefault(claim, set()).add(net)
+            conflicts = [claim for claim, nets in held.items() if len(nets) > 1 and claim[0] != "z"]
+            for claim, nets in held.items():
+                wires = held.get(("n", claim[1]), set()) if claim[0] == "z" else set()
+                if wires and len(nets | wires) > 1:
+                    conflicts.append(("n", claim[1]))
+            if not conflicts:
+                self._reset()
+                for net in order:
+                    _, edges, _ = routes[net]
+                    for a, b in edges:
+                        self._commit(net, a, b)
+                return True
+            for claim in conflicts:
+                history[claim] = history.get(claim, 0.0) + NEGOTIATION_HISTORY
+            factor *= NEGOTIATION_GROWTH
+        return False
 
     # ------------------------------------------------------------------
     # pin access
