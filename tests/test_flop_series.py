@@ -44,7 +44,7 @@ def test_grid_points_keep_one_copy_of_each_stack_and_wide_points_two():
         devices = candidate.sized().topology().devices
         copies = {role: sum(device.role == role for device in devices) // count
                   for role, count in (("master", 4), ("slave", 3))}
-        if candidate.source == "grid":
+        if candidate.source in ("grid", "narrow"):
             assert copies == {"master": 1, "slave": 1}, candidate.name
         else:
             assert max(copies.values()) == 2, candidate.name
@@ -137,7 +137,7 @@ def test_no_feasible_point_leaves_no_choice():
 def whole_series():
     found = series.points()
     for number, candidate in enumerate(found):
-        if candidate.source == "wide":
+        if candidate.source != "grid":
             candidate.message = f"{candidate.name} stands in for a refused point"
             continue
         candidate.sites, candidate.fingers, candidate.core_s = 56, "m1 s1 p1", 60.0
@@ -179,7 +179,7 @@ def edit_row(text, name, key, value):
     return "\n".join(lines) + "\n"
 
 
-FIRST = "dff_1_m014_s021_pm048_ps048"
+FIRST = "dff_1_m023_s035_pm048_ps048"
 
 
 @pytest.mark.parametrize("damage, message", [

@@ -37,18 +37,22 @@ class SeriesError(ValueError):
 # ----------------------------------------------------------------------------
 # Master devices are drawn 3 w and slave devices 2 w. Every width of the grid
 # keeps one finger of each device inside the NMOS band (0.85 um), so the grid
-# points share one placement. Each wide point draws one latch's stack as two
-# copies, to show what a wider cell buys.
+# points share one placement. The router completes dff_1 for master widths
+# down to 0.23 um and slave widths down to 0.35 um, with the other latch at
+# its catalogue size, so the grid starts there and two narrow points one step
+# below each record the refusal. Each wide point draws one latch's stack as
+# two copies, to show what a wider cell buys.
 
-MASTER_GRID = (0.14, 0.21, 0.28)
-SLAVE_GRID = (0.21, 0.32, 0.42)
+MASTER_GRID = (0.23, 0.25, 0.28)
+SLAVE_GRID = (0.35, 0.42)
 LOAD_GRID = (0.48, 0.64)
+NARROW_POINTS = ((0.21, 0.42, 0.48, 0.48), (0.28, 0.32, 0.48, 0.48))
 WIDE_POINTS = ((0.40, 0.42, 0.48, 0.48), (0.28, 0.60, 0.48, 0.48))
 
 
 @dataclasses.dataclass
 class Point:
-    source: str               # grid or wide
+    source: str               # grid, narrow or wide
     master: float             # master unit width
     slave: float              # slave unit width
     wp_master: float
@@ -82,6 +86,7 @@ def points():
     """Every point of the series, in a fixed order."""
     found = [Point("grid", master, slave, wp_master, wp_slave) for master, wp_master, slave, wp_slave
              in itertools.product(MASTER_GRID, LOAD_GRID, SLAVE_GRID, LOAD_GRID)]
+    found += [Point("narrow", *widths) for widths in NARROW_POINTS]
     found += [Point("wide", *widths) for widths in WIDE_POINTS]
     names = [point.name for point in found]
     if len(set(names)) != len(names):
