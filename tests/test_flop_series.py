@@ -334,3 +334,23 @@ def test_clk_to_q_agrees_with_ngspice_meas(clock_runs):
     ours = [delays[(1, "Q")], delays[(1, "Q_N")], delays[(0, "Q")], delays[(0, "Q_N")]]
     for mine, theirs in zip(ours, meas[2:]):
         assert mine == pytest.approx(theirs, abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Catalogue against the committed table
+# ----------------------------------------------------------------------------
+
+def test_catalogue_carries_the_chosen_row():
+    row = series.chosen_row(series.read_table(ROOT / "sizing" / "dff_1.csv"))
+    assert catalogue.get("dff_1").sized_from == f"sizing/dff_1.csv {row['name']}"
+
+
+def test_catalogue_sizes_5nm_off_the_chosen_row_fail(monkeypatch):
+    import dataclasses
+
+    rows = series.read_table(ROOT / "sizing" / "dff_1.csv")
+    entry = catalogue.get("dff_1")
+    sizes = dataclasses.replace(entry.sizes, wp_slave=round(entry.sizes.wp_slave + 0.005, 3))
+    monkeypatch.setitem(catalogue.BY_NAME, entry.name, dataclasses.replace(entry, sizes=sizes))
+    with pytest.raises(SeriesError, match="but its row"):
+        series.chosen_row(rows)
