@@ -2308,6 +2308,83 @@ its committed row within 2 percent. In the 8-core CI run of section 9.1 the
 largest difference of any row was 0.063 percent (the delay of
 dbuf_1_p100_t175_c175), and the refused candidate was refused again.
 
+8.3 Flip-flop series
+--------------------
+
+The flip-flop is sized from a series of the master and slave pull-down unit
+widths against their load PMOS. Master devices are drawn 3 w and slave
+devices 2 w, and the keepers, clock inverters and output inverters keep their
+catalogue sizes. Each point is a cell of its own name (dff_1_m025_s042_pm064_ps064
+has master 0.25 um, slave 0.42 um and both loads 0.64 um), drawn by the
+generator, extracted by ``signoff extract`` and measured on the extracted
+netlist in one ngspice session a corner. The clock bench at tt_025C_5v00
+drives CLK with the characteriser's straight ramp for a 0.5 ns slew and loads
+Q and Q_N with 10 fF each. D moves 5 ns ahead of each capturing edge, and the
+delay is the worst clk-to-Q of both outputs while capturing 1 and 0. The
+energy is the VDD supply energy of the costlier of the two CLK periods in
+which D and Q change, the loads' charge included. The margin at fs_025C_4v50
+and sf_025C_4v50 is the capture bench's margin search. A point is feasible
+when both margins are at least 20 percent and the outline is within 56 sites,
+and the chosen point has the least area-delay product, with the least energy
+breaking a tie.
+
+The grid has master widths of 0.23, 0.25 and 0.28 um, slave widths of 0.35
+and 0.42 um and loads of 0.48 and 0.64 um for each latch, 24 points, every
+device inside its band. The router completes the cell down to a master width
+of 0.23 um and a slave width of 0.35 um, so two narrow points one step below
+(master 0.21 um, slave 0.32 um) record its refusal. Two wide points draw one
+latch as two copies of its stack (master 0.40 um, slave 0.60 um). The table
+below gives the chosen point and its neighbours from sizing/dff_1.csv, which
+``make pareto CELL=dff_1`` wrote at commit 58c8853.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 14 13 13
+
+   * - Point
+     - Sites
+     - Delay (ps)
+     - Energy (fJ)
+     - fs (%)
+     - sf (%)
+   * - dff_1_m025_s042_pm064_ps064 (chosen)
+     - 40
+     - 873.1
+     - 2742.6
+     - 21.88
+     - 36.91
+   * - dff_1_m023_s042_pm048_ps064
+     - 40
+     - 873.8
+     - 2560.5
+     - 29.69
+     - 42.58
+   * - dff_1_m028_s042_pm048_ps048 (first sizes)
+     - 40
+     - 886.7
+     - 2387.8
+     - 39.06
+     - 46.78
+
+All 24 grid points were drawn in 40 sites, so the area-delay product follows
+the delay alone. The delay is set by the slave width (871 to 887 ps at
+0.42 um against 942 to 963 ps at 0.35 um), and at every point the worst edge
+is the falling Q output while capturing 0. The master width and both loads
+move the delay by 2.3 percent at most. A 0.64 um master load lowers the fs
+margin by 11 to 13 points and adds 180 to 260 fJ, and the four points with
+master 0.23 um and a 0.64 um master load fall under 20 percent at fs. The chosen point is faster
+than the first sizes by 13.6 ps (1.5 percent) and 0.7 ps ahead of the next
+feasible point, a difference well under the 2 percent to which a re-run is
+held, while it costs 15 percent more energy than the first sizes and keeps
+21.9 percent margin at fs against their 39.1 percent. All four points off the
+grid were refused by the generator.
+
+The series took 42.9 core-minutes on 4 workers (858 s). A drawn point cost
+61 to 86 core-s: 29 to 47 core-s of drawing, mostly the router's
+negotiation, with its share of ``signoff extract``, and 25 to 42 core-s in its
+three ngspice sessions, of which about 25 core-s are model loads. Each
+refused point took about 250 core-s in the router before it was refused.
+
 9 Sign-off status and CI time
 =============================
 
