@@ -349,8 +349,9 @@ for every cell of the table above.
 
 Every logic cell has its ports in one order in the CDL, the Verilog, the LEF and
 the Magic netlist: the inputs in catalogue order, each true pin before its
-complement, then Y, Y_N, VDD and VSS. Signal pins are on li1 and the rails on
-met1. The pins of every cell are listed below.
+complement, then Y, Y_N, VDD and VSS. The flip-flop follows the same order
+with its data pair and clock, then Q and Q_N. Signal pins are on li1 and the
+rails on met1. The pins of every cell are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +377,14 @@ met1. The pins of every cell are listed below.
      - output
      - li1
      - complement of Y
+   * - D, D_N, CLK
+     - input
+     - li1
+     - flip-flop data pair and clock
+   * - Q, Q_N
+     - output
+     - li1
+     - flip-flop outputs
    * - VDD
      - inout
      - met1
@@ -406,6 +415,8 @@ that is free in the cell. The port lists of the cells are given below.
      - A A_N Y VDD VSS
    * - uxel5v__tie_1
      - Y Y_N VDD VSS
+   * - uxel5v__dff_1
+     - D D_N CLK Q Q_N VDD VSS (CLK is single-ended, section 10)
    * - uxel5v__tap_1, uxel5v__fill_1
      - VDD VSS
 
@@ -467,6 +478,14 @@ none routes, the build stops with the cell and each placement's failing net.
        tries every order again with met1 cheaper for long horizontal runs, so
        two nets that must cross do so over an empty device row. ao21_1 is
        routed this way.
+   * - Negotiated routing
+     - When no order completes under either table, every net is routed again
+       in rounds in which the wires and vias of the other nets are priced
+       rather than forbidden. A node, a via landing's column neighbours or a
+       grid square beside a via that two nets hold costs more in the next
+       round and gains a lasting price, so the nets settle apart. The limit
+       is 200 rounds. dff_1 is routed this way, after 112 rounds on its first
+       placement.
 
 The table below compares the sites of each cell from the placer with the
 hand placement of the first release (tests/cases/hand_placements.txt). No cell
@@ -504,6 +523,10 @@ keeps a written placement.
      - 6
      - 6
      - 10
+   * - uxel5v__dff_1
+     - 40
+     - none
+     - 56
 
 4.4 Fingers
 -----------
