@@ -1276,8 +1276,11 @@ A level is captured when Q and Q_N both stand on their new side of VDD/2 at
 halves the interval from 0 to VDD ten times, with both directions in the same
 transient, so the level reported lies within VDD/1024 of the highest level
 seen not to be captured. Every run also requires Q and Q_N to keep the
-written state from the move of D to the capture edge, and a run in which
-either leaves it makes post.py fail instead of printing a figure. As in the
+written state from the move of D to the capture edge, and a direction in which
+either leaves it in any run gives -100 as well. A master that D cannot write
+even at full levels shows that way, since the first edge then writes no
+opposite state (on the schematic with the two D devices at L = 12 um, all
+three rows failed at fs_025C_4v50 and the run itself completed). As in the
 flip bench, the search reads end values only and uses no measure that can
 fail, so the bench lists nothing in may_fail.
 

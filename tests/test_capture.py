@@ -141,11 +141,13 @@ def test_a_direction_that_never_captures_gives_minus_100(tmp_path, never):
     assert any("no capture" in line for line in details)
 
 
-def test_a_state_that_did_not_hold_fails(tmp_path):
+@pytest.mark.parametrize("captured", [0, 1])
+def test_a_state_that_did_not_hold_gives_minus_100(tmp_path, captured):
     q1, q0 = benches.capture_keys(PREFIX)
-    write_levels(tmp_path, [(q1, 0, 1, 2.8, 2.795), (q0, 1, 1, 2.8, 2.795)])
-    with pytest.raises(BenchError, match="left the state"):
-        benches.capture_figures(tmp_path, VDD, cases=("margin",))
+    write_levels(tmp_path, [(q1, 0, captured, 2.8, 2.795), (q0, 1, 1, 2.8, 2.795)])
+    figures, details = benches.capture_figures(tmp_path, VDD, cases=("margin",))
+    assert figures == ["dff_1_margin_pct = -100.000"]
+    assert any("did not keep the state of the first edge" in line for line in details)
 
 
 def test_swing_reads_the_worst_high_and_low_rails(tmp_path):

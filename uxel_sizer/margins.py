@@ -219,7 +219,7 @@ class CaptureLevel:
     below: float      # highest level seen not to be captured
 
     def margin_pct(self, vdd):
-        if not self.captured:
+        if not (self.held and self.captured):
             return NO_FIGURE
         return 100 * (vdd - self.level) / vdd
 
