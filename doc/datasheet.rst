@@ -1294,16 +1294,16 @@ cases for any subcircuit and node prefix (``capture_body``), and
 ``capture_figures`` reads the files that they write, so the flip-flop's
 sizing sessions run the same cases.
 
-The layout of dff_1 is not drawn yet, so the bench has run on the schematic
-only. The table below gives ``signoff sim signoff/uxel5v.toml capture
---corner CORNER --schematic`` at commit 7e9bc0a, with the core time of the
-whole command (ngspice with its model load, and post.py). These figures are
-not sign-off figures. Both capture directions gave the same level, as the
-schematic is symmetric.
+The table below gives ``signoff sim signoff/uxel5v.toml capture --corner
+CORNER`` on the extracted netlist at commit 37aed5b, with the core time of the
+whole command (ngspice with its model load, and post.py). Every value meets
+its row. The level is the lowest D level captured, and where the two
+directions differ the level of the worse one is given with the other in
+parentheses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 20 16 18 15 15 16
 
    * - Corner
      - Swing (%)
@@ -1315,41 +1315,48 @@ schematic is symmetric.
      - 99.742
      - 2.822
      - 43.555
-     - 0.351
-     - 21.3
+     - 0.224
+     - 16.8
    * - ss_125C_4v50
      - 99.607
-     - 2.628
-     - 41.602
-     - 0.435
-     - 17.1
+     - 2.632 (2.628)
+     - 41.504
+     - 0.230
+     - 13.6
    * - ff_n40C_5v50
      - 99.805
      - 3.045
      - 44.629
-     - 0.335
-     - 17.6
+     - 0.204
+     - 15.7
    * - sf_025C_4v50
      - 99.738
-     - 2.391
-     - 46.875
-     - 0.419
-     - 18.5
+     - 2.395
+     - 46.777
+     - 0.240
+     - 13.1
    * - fs_025C_4v50
      - 99.719
      - 2.742
      - 39.062
-     - 0.410
-     - 18.6
+     - 0.224
+     - 15.6
 
-Run by the project's own runner, which loads the full model library, the same
-deck took 28 to 31 core-s a corner, of which the model load took 11 to 12 s,
-the droop transient 8 to 11 s and the eleven margin transients 8 to 11 s. The
-level hardly moved when every clock phase of the margin case lasted 2, 5 or
-20 ns in place of 10 ns (2.747, 2.742 and 2.742 V at fs_025C_4v50).
+The project's own runner, which loads the full model library, gave the same
+values from the same deck in 16 to 21 core-s a corner, of which the model load
+took 5 to 7 s, the droop transient 5 to 8 s and the eleven margin transients
+5 to 6 s. With 10 ps steps in the swing and margin transients and 5 ps in the
+droop transient it gave the same swing and margin, and a droop within
+0.002 percentage points, at tt_025C_5v00, ss_125C_4v50 and fs_025C_4v50. On
+the schematic the swing and margin were within 0.1 percentage point of the
+table and the droop was 0.34 to 0.44 percent. The level hardly moved when
+every clock phase of the margin case lasted 2, 5 or 20 ns in place of 10 ns
+(2.747, 2.742 and 2.742 V on the schematic at fs_025C_4v50).
+
 tests/test_capture.py repeats the search at fs_025C_4v50 on the extracted
 netlist and confirms both directions with two plain transients, at the
-reported level (captured) and one search step below it (not captured).
+reported level (captured) and one search step below it (not captured), which
+held on the netlist of commit 37aed5b.
 
 7 Routed blocks
 ===============
