@@ -7,6 +7,7 @@ import re
 
 import pytest
 
+from conftest import ROOT
 from uxel_sizer import antenna, catalogue, layout, lef
 from uxel_sizer.primitives import Shapes
 from uxel_sizer.template import TEMPLATE
@@ -106,3 +107,21 @@ def test_edge_on_the_outer_edge_is_covered(side):
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
 def test_edge_one_nm_outside_is_not_covered(side):
     assert not antenna._covers(OUTER, moved(OUTER, side, 0.001))
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+# The committed view is read here, since drawing the flip-flop takes minutes.
+
+def test_flop_pins_and_antenna_areas():
+    text = (ROOT / "lef" / "uxel5v__dff_1.lef").read_text()
+    assert "\n  CLASS CORE ;\n" in text
+    devices = catalogue.get("dff_1").topology().devices
+    for pin in ("D", "D_N", "CLK"):
+        assert re.search(rf"^  PIN {pin}\n    DIRECTION INPUT ;", text, re.MULTILINE)
+        expected = sum(device.w * device.l for device in devices if device.gate == pin)
+        assert figure(text, pin, "ANTENNAGATEAREA") == pytest.approx(expected, abs=1e-4)
+    for pin in ("Q", "Q_N"):
+        assert re.search(rf"^  PIN {pin}\n    DIRECTION OUTPUT ;", text, re.MULTILINE)
+        assert figure(text, pin, "ANTENNADIFFAREA") > 0
