@@ -414,7 +414,10 @@ its release step.
      - high
      - Three clock inverters, the master foot clkn and clkd in series and the
        slave foot clkp, with a falling-edge case in the capture bench.
-     - Not built yet (release step 8).
+     - Exists now. dff_1 is built so (datasheet section 10), and the capture
+       bench's droop case lets CLK fall over the slowest grid slew at every
+       corner, with Q and Q_N within 0.3 percent of their rails against the
+       own limit of 10 (datasheet section 6.7).
    * - R26
      - Inner-row taps at the block's 14 um distance lie 58 sites apart, so a
        row cell wider than 56 sites cannot be placed.
@@ -422,8 +425,9 @@ its release step.
      - No row cell is wider than 56 sites, and the flip-flop's goal is locked
        at 56 sites.
      - The block flow places taps at 14 um and routes clean in CI (datasheet
-       section 7); the flip-flop's goal stands in signoff/pending until the
-       cell exists (release step 8).
+       section 7). dff_1 is drawn in 40 sites, and signoff's goals check
+       holds it to 56. The flip-flop in the routed block is not built yet
+       (release step 8, second part).
    * - R27
      - The pulldown_shrunk fault as built still flips at fs with 13.8
        percent margin, against the target of no flip.
@@ -441,8 +445,9 @@ its release step.
 The two work items of release step 8 were read against the plan and
 signoff's description, with a schematic stand-in of the flip-flop probed in
 ngspice and OpenROAD's floorplan, tapcell and placement run on a 56-site
-stand-in. The rows below were fixed in the plan before the items were filed,
-and none of their parts is built yet.
+stand-in. The rows below were fixed in the plan before the items were filed.
+The cell with its layout and capture bench is built, and the sequential
+Liberty, the Verilog checks and the registered block are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +465,7 @@ and none of their parts is built yet.
      - high
      - The block flow makes the core at least 60 sites wide and 3 rows
        high.
-     - Not built yet (release step 8).
+     - Not built yet (release step 8, second part).
    * - R29
      - Setup and hold with CLK to Q at most 10 percent longer than settled
        have no bracket at the 5 ns CLK slew, where the settled CLK to Q at
@@ -469,28 +474,31 @@ and none of their parts is built yet.
      - The push-out is a time difference from the settled run, allowed
        10 percent of the settled delay's magnitude or 20 ps, whichever is
        larger.
-     - Not built yet (release step 8).
+     - Not built yet (release step 8, second part).
    * - R30
      - Output flip-flops sampling a decoder fed by asynchronous inputs can
        capture AH = AL = 1 for a whole period, and power up in any state.
      - medium
      - The five converted inputs are registered too, and each registered
        enable passes an and2_1 with the converted, unregistered EN.
-     - Not built yet (release step 8).
+     - Not built yet (release step 8, second part).
    * - R31
      - Listing dff_1's logic items as pending fails the run, because a
        pending row under which nothing fails is itself a failure.
      - medium
      - Only the dff_1 items that need its Liberty and the routed check stand
        pending, each removed as soon as nothing fails under it.
-     - Not built yet (release step 8).
+     - Exists now. signoff's logic check passes dff_1 against its Verilog
+       model at every corner, and signoff/pending holds only its liberty,
+       arcs and routed items, each with release step 8's second part as the
+       reason.
    * - R32
      - A CLK energy hand check from the extracted capacitors alone cannot
        catch a factor of 2 (225 fJ by hand against 579 fJ simulated).
      - medium
      - The hand value adds the gate and junction capacitance on the clock
        nets and must agree within 30 percent.
-     - Not built yet (release step 8).
+     - Not built yet (release step 8, second part).
 
 
 6 Review of the routed block, the placer and the sizing loop

@@ -112,8 +112,6 @@ def test_edge_one_nm_outside_is_not_covered(side):
 # ----------------------------------------------------------------------------
 # Flip-flop
 # ----------------------------------------------------------------------------
-# The committed view is read here, since drawing the flip-flop takes minutes.
-
 def test_flop_pins_and_antenna_areas():
     text = (ROOT / "lef" / "uxel5v__dff_1.lef").read_text()
     assert "\n  CLASS CORE ;\n" in text
