@@ -19,14 +19,16 @@ The library is built with
 
 which installs the Python dependencies into .venv, writes every cell's GDS,
 CDL and LEF into build/, extracts the cells with `signoff extract`,
-characterises them with ngspice at tt, ss and ff, and writes the Liberty files,
-the Verilog models with their specify delays and the dc, flip and skew bench decks. It prints a summary table of
+characterises the combinational cells with ngspice at tt, ss and ff (the
+flip-flop dff_1 has no Liberty yet), and writes the Liberty files, the Verilog
+models with their specify delays and the dc, flip, skew and capture bench
+decks. It prints a summary table of
 the cells and the core-minutes that each corner took (`JOBS=N` sets the number
 of ngspice workers; the default is one for each core). The tests pass with
 
     make check
 
-which builds the library, extracts every logic cell with Magic and checks the
+which builds the library, extracts every cell with devices with Magic and checks the
 port order of those netlists (`make reference`, `make reference-check`), runs
 the pytest suite on pytest-xdist workers (`make test`), builds the fingered
 variants and runs signoff's drc, lvs, lef and abutment on them
@@ -119,7 +121,7 @@ The folders below hold the sources, the committed views and the checks.
 | uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange, path |
 | magic/                    | extract.tcl, the reference extraction script   |
 | block/                    | commutation.v and multiplier.v, the block netlists; multiplier.py, the multiplier's generator; flow.tcl and stream.py, the flow |
-| benches/                  | dc, flip and skew bench decks and their post script |
+| benches/                  | dc, flip, skew and capture bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | sizing/                   | Pareto tables and plots of the sizing loop, each naming its command and commit |
 | signoff/                  | uxel5v.toml, uxel5v_multiplier.toml, the locked uxel5v.limits.toml, pending |
