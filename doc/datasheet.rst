@@ -1376,6 +1376,29 @@ table and the droop was 0.34 to 0.44 percent. The level hardly moved when
 every clock phase of the margin case lasted 2, 5 or 20 ns in place of 10 ns
 (2.747, 2.742 and 2.742 V on the schematic at fs_025C_4v50).
 
+The table above was measured with the first sizes (master 0.28 um, loads
+0.48 um). With the sizes chosen in section 8.3 the same command at commit
+cc7a07d gave the margins below, with swings of 99.607 to 99.805 percent and
+droops of 0.167 to 0.196 percent. The margin at fs_025C_4v50 and
+sf_025C_4v50 equals the series' row of the chosen point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Sizes
+     - tt (%)
+     - ss (%)
+     - ff (%)
+     - sf (%)
+     - fs (%)
+   * - dff_1_m025_s042_pm064_ps064
+     - 28.223
+     - 24.023
+     - 31.543
+     - 36.914
+     - 21.875
+
 tests/test_capture.py repeats the search at fs_025C_4v50 on the extracted
 netlist and confirms both directions with two plain transients, at the
 reported level (captured) and one search step below it (not captured), which
