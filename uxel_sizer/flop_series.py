@@ -245,10 +245,10 @@ def draw(found, folder, workers):
         point.entry = None if message else point.sized()
 
 
-def measure_one(point, folder, extracted, jobs=None):
+def measure_one(point, folder, extracted):
     """Figures of one drawn point and the core seconds of its sessions."""
     folder = Path(folder)
-    jobs = [] if jobs is None else jobs
+    jobs = []
     entry = point.entry
     netlist = candidate.netlist(extracted, entry.name)
     figures = {}
@@ -282,10 +282,6 @@ def measure_one(point, folder, extracted, jobs=None):
     return figures, sum(job.core_seconds for job in jobs)
 
 
-def _measure(point, folder, extracted):
-    return measure_one(point, folder, extracted)
-
-
 def sweep(found, folder, workers, progress=print):
     """Draws, extracts and measures every point, one a worker; returns the extraction's core seconds."""
     folder = Path(folder)
@@ -300,7 +296,7 @@ def sweep(found, folder, workers, progress=print):
     extract_core = candidate._core_now() - started
     done = 0
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(drawn) or 1))) as pool:
-        futures = {pool.submit(_measure, point, folder / "measure" / point.name, folder): point for point in drawn}
+        futures = {pool.submit(measure_one, point, folder / "measure" / point.name, folder): point for point in drawn}
         for future in as_completed(futures):
             point = futures[future]
             point.figures, core = future.result()
