@@ -98,6 +98,14 @@ def test_least_area_delay_product_is_chosen_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("slow, chosen", [(459.0, "frugal"), (459.05, "fast")])
+def test_products_within_two_percent_count_as_equal_in_either_order(order, slow, chosen):
+    found = [point("frugal", delay=slow, energy=1300.0), point("fast", delay=450.0, energy=1500.0, master=0.21)]
+    rows = by_label(found[::order], series.flag(found[::order]))
+    assert rows[chosen]["chosen"] and sum(row["chosen"] for row in rows.values()) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_equal_products_go_to_the_least_energy_in_either_order(order):
     found = [point("hungry", energy=1500.0), point("frugal", energy=1400.0, master=0.21)]
     rows = by_label(found[::order], series.flag(found[::order]))

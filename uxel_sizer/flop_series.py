@@ -359,8 +359,23 @@ def flag(found, limit_path=spice.LIMITS):
     for row in sizing.pareto(eligible):
         row["pareto"] = True
     if eligible:
-        sizing.choose(eligible)["chosen"] = True
+        choose(eligible)["chosen"] = True
     return rows
+
+
+# Every drawn point has one outline and their clk-to-Q lies within a few
+# percent, so the area-delay product alone would choose by a few picoseconds.
+# A product within EQUAL_PCT of the least counts as equal to it, and the least
+# energy among those is chosen.
+EQUAL_PCT = 2.0
+
+
+def choose(rows):
+    """The least energy of the Pareto points whose area-delay product is within EQUAL_PCT of the least."""
+    front = sizing.pareto(rows)
+    least = min(row["area_um2"] * row["delay_ps"] for row in front)
+    equal = [row for row in front if row["area_um2"] * row["delay_ps"] <= least * (1 + EQUAL_PCT / 100) + 1e-9]
+    return min(equal, key=lambda row: (row["energy_fj"], row["area_um2"] * row["delay_ps"], row["name"]))
 
 
 # ----------------------------------------------------------------------------
@@ -383,7 +398,7 @@ MEANINGS = [
     ("margin_fs_pct, margin_sf_pct", "capture margin of the capture bench at fs_025C_4v50 and sf_025C_4v50"),
     ("feasible", "both margins at least the dff_1_flip limit and the outline within the area goal"),
     ("over_goal", "outline over the area goal"),
-    ("pareto, chosen", "Pareto set of the feasible points, and the least area-delay product in it"),
+    ("pareto, chosen", "Pareto set of the feasible points, and in it the least energy among the area-delay products within 2 percent of the least"),
     ("core_s", "core seconds of the point: drawing, its share of signoff extract, its three ngspice sessions"),
     ("message", "why the generator refused the point, or why the clock bench found no capture"),
 ]
