@@ -365,9 +365,9 @@ def flag(found, limit_path=spice.LIMITS):
 
 # Every drawn point has one outline and their clk-to-Q lies within a few
 # percent, so the area-delay product alone would choose by a few picoseconds.
-# A product within EQUAL_PCT of the least counts as equal to it, and the least
-# energy among those is chosen.
-EQUAL_PCT = 2.0
+# A product within the share to which a re-run must match its row counts as
+# equal to the least, and the least energy among those is chosen.
+EQUAL_PCT = 100 * sizing.MATCH_SHARE
 
 
 def choose(rows):
