@@ -1376,28 +1376,9 @@ table and the droop was 0.34 to 0.44 percent. The level hardly moved when
 every clock phase of the margin case lasted 2, 5 or 20 ns in place of 10 ns
 (2.747, 2.742 and 2.742 V on the schematic at fs_025C_4v50).
 
-The table above was measured with the first sizes (master 0.28 um, loads
-0.48 um). With the sizes chosen in section 8.3 the same command at commit
-cc7a07d gave the margins below, with swings of 99.607 to 99.805 percent and
-droops of 0.167 to 0.196 percent. The margin at fs_025C_4v50 and
-sf_025C_4v50 equals the series' row of the chosen point.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
-
-   * - Sizes
-     - tt (%)
-     - ss (%)
-     - ff (%)
-     - sf (%)
-     - fs (%)
-   * - dff_1_m025_s042_pm064_ps064
-     - 28.223
-     - 24.023
-     - 31.543
-     - 36.914
-     - 21.875
+The table above was measured with the sizes that the series of section 8.3
+chose, which are the first sizes (master 0.28 um, loads 0.48 um), on the same
+layout that the library ships.
 
 tests/test_capture.py repeats the search at fs_025C_4v50 on the extracted
 netlist and confirms both directions with two plain transients, at the
@@ -2484,8 +2465,8 @@ dbuf_1_p100_t175_c175), and the refused candidate was refused again.
 The flip-flop is sized from a series of the master and slave pull-down unit
 widths against their load PMOS. Master devices are drawn 3 w and slave
 devices 2 w, and the keepers, clock inverters and output inverters keep their
-catalogue sizes. Each point is a cell of its own name (dff_1_m025_s042_pm064_ps064
-has master 0.25 um, slave 0.42 um and both loads 0.64 um), drawn by the
+catalogue sizes. Each point is a cell of its own name (dff_1_m028_s042_pm048_ps048
+has master 0.28 um, slave 0.42 um and both loads 0.48 um), drawn by the
 generator, extracted by ``signoff extract`` and measured on the extracted
 netlist in one ngspice session a corner. The clock bench at tt_025C_5v00
 drives CLK with the characteriser's straight ramp for a 0.5 ns slew and loads
@@ -2494,18 +2475,24 @@ delay is the worst clk-to-Q of both outputs while capturing 1 and 0. The
 energy is the VDD supply energy of the costlier of the two CLK periods in
 which D and Q change, the loads' charge included. The margin at fs_025C_4v50
 and sf_025C_4v50 is the capture bench's margin search. A point is feasible
-when both margins are at least 20 percent and the outline is within 56 sites,
-and the chosen point has the least area-delay product, with the least energy
-breaking a tie.
+when both margins are at least 20 percent and the outline is within 56 sites.
+
+Every drawn point has the same outline, so the area-delay product follows the
+delay alone, and the delays of the faster points lie within 1.5 percent of
+each other. The choice therefore counts every Pareto point whose product is
+within 2 percent of the least (the share to which a re-run must match its
+committed row) as equal to it and takes the least energy among them. The
+logic cells keep the plain least product of section 8.1.
 
 The grid has master widths of 0.23, 0.25 and 0.28 um, slave widths of 0.35
 and 0.42 um and loads of 0.48 and 0.64 um for each latch, 24 points, every
 device inside its band. The router completes the cell down to a master width
 of 0.23 um and a slave width of 0.35 um, so two narrow points one step below
 (master 0.21 um, slave 0.32 um) record its refusal. Two wide points draw one
-latch as two copies of its stack (master 0.40 um, slave 0.60 um). The table
-below gives the chosen point and its neighbours from sizing/dff_1.csv, which
-``make pareto CELL=dff_1`` wrote at commit 58c8853.
+latch as two copies of its stack (master 0.40 um, slave 0.60 um), and the
+generator refuses both. The table below gives the chosen point and its
+neighbours from sizing/dff_1.csv, which ``make pareto CELL=dff_1`` wrote at
+commit 9227595.
 
 .. list-table::
    :header-rows: 1
@@ -2517,43 +2504,48 @@ below gives the chosen point and its neighbours from sizing/dff_1.csv, which
      - Energy (fJ)
      - fs (%)
      - sf (%)
-   * - dff_1_m025_s042_pm064_ps064 (chosen)
-     - 40
-     - 873.1
-     - 2742.6
-     - 21.88
-     - 36.91
-   * - dff_1_m023_s042_pm048_ps064
-     - 40
-     - 873.8
-     - 2560.5
-     - 29.69
-     - 42.58
-   * - dff_1_m028_s042_pm048_ps048 (first sizes)
+   * - dff_1_m028_s042_pm048_ps048 (chosen)
      - 40
      - 886.7
      - 2387.8
      - 39.06
      - 46.78
+   * - dff_1_m028_s042_pm048_ps064
+     - 40
+     - 878.4
+     - 2483.8
+     - 39.06
+     - 46.78
+   * - dff_1_m025_s042_pm064_ps064 (least product)
+     - 40
+     - 873.1
+     - 2742.6
+     - 21.88
+     - 36.91
+   * - dff_1_m025_s035_pm048_ps048
+     - 40
+     - 945.9
+     - 2461.4
+     - 33.69
+     - 44.43
 
-All 24 grid points were drawn in 40 sites, so the area-delay product follows
-the delay alone. The delay is set by the slave width (871 to 887 ps at
-0.42 um against 942 to 963 ps at 0.35 um), and at every point the worst edge
-is the falling Q output while capturing 0. The master width and both loads
-move the delay by 2.3 percent at most. A 0.64 um master load lowers the fs
-margin by 11 to 13 points and adds 180 to 260 fJ, and the four points with
-master 0.23 um and a 0.64 um master load fall under 20 percent at fs. The chosen point is faster
-than the first sizes by 13.6 ps (1.5 percent) and 0.7 ps ahead of the next
-feasible point, a difference well under the 2 percent to which a re-run is
-held, while it costs 15 percent more energy than the first sizes and keeps
-21.9 percent margin at fs against their 39.1 percent. All four points off the
-grid were refused by the generator.
+The delay is set by the slave width (871 to 887 ps at 0.42 um against 942 to
+963 ps at 0.35 um), and at every point the worst edge is the falling Q output
+while capturing 0, which waits for the slave load PMOS to raise S_N. The
+master width and both loads move the delay by 2.3 percent at most. A 0.64 um
+master load lowers the fs margin by 11 to 13 points and adds 180 to 260 fJ,
+and the four points with master 0.23 um and a 0.64 um master load fall under
+20 percent at fs. The least product (873.1 ps) is 1.5 percent faster than the
+chosen point, and costs 15 percent more energy with 21.9 percent margin at fs
+against 39.1 percent. The chosen point is the catalogue's first sizes.
 
-The series took 42.9 core-minutes on 4 workers (858 s). A drawn point cost
-61 to 86 core-s: 29 to 47 core-s of drawing, mostly the router's
-negotiation, with its share of ``signoff extract``, and 25 to 42 core-s in its
-three ngspice sessions, of which about 25 core-s are model loads. Each
-refused point took about 250 core-s in the router before it was refused.
+The series took 48.3 core-minutes on 7 workers (747 s). A drawn point cost
+70 to 90 core-s: the drawing, mostly the router's negotiation, with its share
+of ``signoff extract``, and three ngspice sessions of which about 25 core-s
+are model loads. Each refused point took about 250 core-s in the router
+before it was refused. CI does not re-simulate the flip-flop's chosen point,
+because ``make sizing-check`` covers the logic cells only and dff_1 has no
+Liberty to compare with yet.
 
 9 Sign-off status and CI time
 =============================
@@ -2714,5 +2706,334 @@ locked copy. Every other check passed.
    * - faults
      - port_order, pulldown_shrunk and ao21_inputs_swapped caught (section 6.6)
 
-The items still open (the rows and goals of dff_1, or2_1, xor2_1 and mux2_1,
-which are not drawn yet) stand in signoff/pending with their reasons.
+The items still open (the rows and goals of or2_1, xor2_1 and mux2_1, which
+are not drawn yet, and the liberty, arcs and routed items of dff_1, which
+wait for its sequential Liberty and the registered block) stand in
+signoff/pending with their reasons.
+
+10 Flip-flop
+============
+
+10.1 Circuit
+------------
+
+uxel5v__dff_1 is a master-slave flip-flop built from two clocked DCVSL
+latches. It samples the dual-rail input D, D_N at the rising edge of the
+single-ended CLK and drives Q and its complement Q_N. A chain of three
+inverters inside the cell makes clkn (CLK inverted), clkp (clkn inverted)
+and clkd (clkp inverted).
+
+The master latch holds the nodes M and M_N. D pulls M_N low and D_N pulls M
+low, both through one foot of two series devices gated by clkn and clkd, so
+the master is open only while both are high (CLK low). The slave latch holds
+S and S_N. M pulls S_N low and M_N pulls S low through one foot device gated
+by clkp, so the slave is open while CLK is high. Each latch node carries a
+load PMOS and an NMOS keeper whose gates are the opposite node, so each latch
+is a pair of cross-coupled inverters. A write fights only the load PMOS of
+the node that is pulled low, because the keeper on that node is gated by the
+node that is still low. Q is the inverter of S_N and Q_N the inverter of S.
+
+The ports follow the order of section 4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, sampled at the rising edge of CLK
+   * - D_N
+     - input
+     - complement of D, driven with the opposite level
+   * - CLK
+     - input
+     - clock, single ended
+   * - Q
+     - output
+     - D as sampled at the last rising edge
+   * - Q_N
+     - output
+     - complement of Q
+   * - VDD, VSS
+     - inout
+     - supply, on the met1 rails
+
+10.2 Clock edges
+----------------
+
+The three clock inverters put the edges of the two latches in a fixed order
+at both edges of CLK, whatever its slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - CLK edge
+     - First
+     - Then
+   * - rising
+     - clkn falls and the master closes
+     - clkp rises one inverter later and the slave opens
+   * - falling
+     - clkn rises, clkp falls and the slave closes
+     - clkd rises one inverter after clkp and the master opens
+
+The master foot holds clkn and clkd in series, so the master opens only when
+both are high. clkn rises first at a falling CLK edge, but clkd rises only
+after clkp has fallen, so the slave is closed before the master opens. A foot
+of clkn alone would open the master while a slowly falling CLK still holds
+the slave open, and both feet would conduct together. clkp and clkd are
+internal edges, so the order holds for every CLK slew of the Liberty grid.
+The capture bench keeps the falling edge at the slowest grid slew (5 ns) as
+its droop case (section 10.5).
+
+10.3 Devices and sizes
+----------------------
+
+The table below lists the 25 devices of dff_1 as the topology builds them
+(uxel_sizer.topology.flop) and the CDL and the layout draw them. Every device
+has L = 0.5 um. The master devices are drawn at three times the master unit
+width and the slave devices at twice the slave unit width, as series stacks
+of depth three and two. The sizes are the row of sizing/dff_1.csv that the
+catalogue names (section 8.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 14 14 14 14 12
+
+   * - Device
+     - Type
+     - Role
+     - Drain
+     - Gate
+     - Source
+     - W (um)
+   * - mnc1
+     - N
+     - clock
+     - clkn
+     - CLK
+     - VSS
+     - 0.42
+   * - mpc1
+     - P
+     - clock
+     - clkn
+     - CLK
+     - VDD
+     - 0.85
+   * - mnc2
+     - N
+     - clock
+     - clkp
+     - clkn
+     - VSS
+     - 0.42
+   * - mpc2
+     - P
+     - clock
+     - clkp
+     - clkn
+     - VDD
+     - 0.85
+   * - mnc3
+     - N
+     - clock
+     - clkd
+     - clkp
+     - VSS
+     - 0.42
+   * - mpc3
+     - P
+     - clock
+     - clkd
+     - clkp
+     - VDD
+     - 0.85
+   * - mnm1
+     - N
+     - master
+     - M_N
+     - D
+     - n1
+     - 0.84
+   * - mnm2
+     - N
+     - master
+     - M
+     - D_N
+     - n1
+     - 0.84
+   * - mnm3
+     - N
+     - master
+     - n1
+     - clkn
+     - n2
+     - 0.84
+   * - mnm4
+     - N
+     - master
+     - n2
+     - clkd
+     - VSS
+     - 0.84
+   * - mns1
+     - N
+     - slave
+     - S_N
+     - M
+     - n3
+     - 0.84
+   * - mns2
+     - N
+     - slave
+     - S
+     - M_N
+     - n3
+     - 0.84
+   * - mns3
+     - N
+     - slave
+     - n3
+     - clkp
+     - VSS
+     - 0.84
+   * - mnk1
+     - N
+     - keeper
+     - M_N
+     - M
+     - VSS
+     - 0.42
+   * - mpl1
+     - P
+     - load
+     - M_N
+     - M
+     - VDD
+     - 0.48
+   * - mnk2
+     - N
+     - keeper
+     - M
+     - M_N
+     - VSS
+     - 0.42
+   * - mpl2
+     - P
+     - load
+     - M
+     - M_N
+     - VDD
+     - 0.48
+   * - mnk3
+     - N
+     - keeper
+     - S_N
+     - S
+     - VSS
+     - 0.42
+   * - mpl3
+     - P
+     - load
+     - S_N
+     - S
+     - VDD
+     - 0.48
+   * - mnk4
+     - N
+     - keeper
+     - S
+     - S_N
+     - VSS
+     - 0.42
+   * - mpl4
+     - P
+     - load
+     - S
+     - S_N
+     - VDD
+     - 0.48
+   * - mnq
+     - N
+     - output
+     - Q
+     - S_N
+     - VSS
+     - 0.68
+   * - mpq
+     - P
+     - output
+     - Q
+     - S_N
+     - VDD
+     - 0.85
+   * - mnqn
+     - N
+     - output
+     - Q_N
+     - S
+     - VSS
+     - 0.68
+   * - mpqn
+     - P
+     - output
+     - Q_N
+     - S
+     - VDD
+     - 0.85
+
+The NMOS keepers (0.42 um) hold the low node of each latch while its foot is
+off. The clock inverters (N 0.42 um, P 0.85 um) and the output inverters
+(N 0.68 um, P 0.85 um) keep the sizes of the other cells' inverters.
+
+10.4 Layout
+-----------
+
+The placer and router draw dff_1 as every other cell, with no written
+placement. The output inverters end both rows (Q_N at the left, Q at the
+right), the slave loads pair at VDD with the output inverters that share
+their gates, and the two master loads, whose gate nets drive no output,
+share a VDD column with each other. The cell is 40 sites wide (78.144 um2), against its
+area goal of 56 sites (109.4016 um2). The rows are given below as the column
+strings that the layout reads, one token a column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Row
+     - Columns
+   * - NMOS
+     - ``Q_N S VSS S S_N M n3 M_N S S_N VSS CLK clkn . n3 clkp VSS M M_N D n1 D_N M M_N VSS . n1 clkn n2 clkd VSS clkp clkd . clkp clkn VSS S_N Q``
+   * - PMOS
+     - ``Q_N S VDD S S_N . . . . . . . . . M M_N VDD M M_N . . . . . clkn CLK VDD clkn clkp . VDD clkp clkd . S S_N VDD S_N Q``
+
+No order of the 16 nets completes under either cost table of the router, so
+the cell is routed by the negotiated stage of section 4.3. Its extracted
+wiring is 31.99 fF. Thirty-eight nodes hold one licon, listed in
+build/gds/uxel5v__dff_1.contacts.txt: the diffusion columns beside the
+0.42 um keepers and clock NMOS and beside the 0.48 um loads, which are too
+narrow for two licons, and every gate pad, which holds one by the template.
+signoff's drc, lvs, lef, abutment (with every other row cell, in every flip)
+and original checks pass on it, and its logic check passes the extracted
+netlist against the Verilog model at every corner (section 9.2).
+
+The Verilog model (verilog/uxel5v__dff_1.v) is a behavioural rising-edge
+flip-flop. Q and Q_N go to X when D equals D_N at the edge or when CLK is X,
+and the model carries no specify block until the flip-flop has its Liberty.
+tests/test_verilog.py runs it in Icarus Verilog through a capture of each
+level, an edge with D equal to D_N, a CLK at X and the recovery after it.
+
+10.5 Capture figures
+--------------------
+
+A DC sweep through an edge-triggered cell has no transfer curve to read, so
+the capture bench of section 6.7 gives the flip-flop's rows: the output swing
+in both stored states, the capture margin and, as a row of the project's own,
+the droop of Q and Q_N while CLK falls over the slowest slew of the Liberty
+grid. The figures at each corner are in section 6.7.
