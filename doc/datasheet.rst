@@ -3013,7 +3013,7 @@ strings that the layout reads, one token a column.
    * - PMOS
      - ``Q_N S VDD S S_N . . . . . . . . . M M_N VDD M M_N . . . . . clkn CLK VDD clkn clkp . VDD clkp clkd . S S_N VDD S_N Q``
 
-No order of the 16 nets completes under either cost table of the router, so
+No order of its nets completes under either cost table of the router, so
 the cell is routed by the negotiated stage of section 4.3. Its extracted
 wiring is 31.99 fF. Thirty-eight nodes hold one licon, listed in
 build/gds/uxel5v__dff_1.contacts.txt: the diffusion columns beside the
