@@ -404,27 +404,10 @@ MEANINGS = [
 ]
 
 
-def _format(key, value):
-    if isinstance(value, bool):
-        return "yes" if value else "no"
-    if value is None or value == "":
-        return ""
-    if key in ("delay_ps", "energy_fj") + MARGINS:
-        return f"{value:.3f}"
-    return str(value)
-
-
 def write_table(rows, path, command, commit):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(f"{WRITTEN}: {command} at commit {commit}\n")
-        for columns, meaning in MEANINGS:
-            handle.write(f"# {columns}: {meaning}\n")
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([_format(key, row.get(key)) for key in COLUMNS])
+    comments = [f"{WRITTEN[2:]}: {command} at commit {commit}"]
+    comments += [f"{columns}: {meaning}" for columns, meaning in MEANINGS]
+    sizing.write_csv(path, comments, COLUMNS, rows, ("delay_ps", "energy_fj") + MARGINS)
 
 
 def read_table(path):

@@ -246,25 +246,34 @@ def flag(found, cell):
 # Table
 # ----------------------------------------------------------------------------
 
-def _format(key, value):
+FIGURE_KEYS = ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct")
+
+
+def _format(key, value, figures=FIGURE_KEYS):
     if isinstance(value, bool):
         return "yes" if value else "no"
     if value is None or value == "":
         return ""
-    if key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct"):
+    if key in figures:
         return f"{value:.3f}"
     return str(value)
 
 
-def write_table(rows, path, command, commit):
+def write_csv(path, comments, columns, rows, figures=FIGURE_KEYS):
+    """A table under its comment lines; flags print as yes or no and figures to 3 decimals."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
+        for line in comments:
+            handle.write(f"# {line}\n")
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(columns)
         for row in rows:
-            writer.writerow([_format(key, row.get(key)) for key in COLUMNS])
+            writer.writerow([_format(key, row.get(key), figures) for key in columns])
+
+
+def write_table(rows, path, command, commit):
+    write_csv(path, [f"Written by uxel_sizer.sizing: {command} at commit {commit}"], COLUMNS, rows)
 
 
 def read_table(path):
