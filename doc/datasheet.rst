@@ -2629,7 +2629,16 @@ stage's work, took 448 s (commit 14db28d), 568 s (commit 776d8f8) and 601 s
 b8f2d83 the library took 108 s against 65 to 72 s for the same work. The
 8-core time varies from run to run by more than a third, and the last run
 missed the aim of 10 minutes by 1 s, so signoff/pending keeps
-release:budget:ci_time with these four times. In the run at 56e0032 signoff's
+release:budget:ci_time with these four times.
+
+With the flip-flop, a clean-clone run at commit 5c28c6a with an empty HOME
+took 638 s on 8 cores, over the aim, with ``make check`` at 598 s. Its stages
+took 134 s (library and reference, which now draws, extracts and
+Magic-extracts dff_1), 21 and 443 s (block and signoff, lane a), 265 s
+(test, lane b) and 200, 176, 26, 18 and 0 s (sizing-check, multiplier,
+path-check, variants and reference-check, lane c). Within signoff the
+capture bench adds about 15 core-s a corner and the logic check now
+simulates dff_1 at every corner. In the run at 56e0032 signoff's
 spec check took 147 s against 247 s in the baseline run of commit ee00301
 before the dc bench kept one copy a cell, and its faults check 177 s.
 
@@ -2706,6 +2715,11 @@ locked copy. Every other check passed.
    * - faults
      - port_order, pulldown_shrunk and ao21_inputs_swapped caught (section 6.6)
 
+The clean-clone run at commit 5c28c6a of section 9.1, with dff_1 in the
+library, gave SIGNOFF OPEN as well. lock had nothing to compare, and drc,
+abutment, lvs, pex, lef, original, logic, rebuilt and faults passed on all
+nine cells, dff_1 included. spec met the three capture rows of dff_1 at
+every corner (section 6.7), and goals met its area goal of 56 sites with 40.
 The items still open (the rows and goals of or2_1, xor2_1 and mux2_1, which
 are not drawn yet, and the liberty, arcs and routed items of dff_1, which
 wait for its sequential Liberty and the registered block) stand in

@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 
-import pytest
 
 from conftest import ROOT
 from uxel_sizer import liberty, measure
