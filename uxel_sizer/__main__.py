@@ -144,31 +144,20 @@ def build_variants(out):
 
 def run_pareto(cell, out, tables):
     command = f"make pareto CELL={catalogue.get(cell).short}"
+    started = time.monotonic()
     if catalogue.get(cell).is_flop:
-        return run_series(out, tables, command)
-    started = time.monotonic()
-    rows, table, core_seconds = sizing.run_sweep(cell, out, tables, command)
+        rows, table, core_seconds = flop_series.run_series(out, tables, command)
+        lines, noun = flop_series.figure_lines(rows), "point"
+    else:
+        rows, table, core_seconds = sizing.run_sweep(cell, out, tables, command)
+        lines, noun = sizing.pareto_lines(rows), "candidate"
     wall = time.monotonic() - started
     drawn = [row for row in rows if not row["message"]]
-    print("\n".join(sizing.pareto_lines(rows)))
-    print(f"{len(rows)} candidates, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
+    print("\n".join(lines))
+    print(f"{len(rows)} {noun}s, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
           f"{sum(row['over_goal'] for row in drawn)} over the area goal")
     print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
-          f"candidate, {wall:.0f} s on {spice.workers()} workers")
-    print(table)
-    print(table.with_suffix(".png"))
-
-
-def run_series(out, tables, command):
-    started = time.monotonic()
-    rows, table, core_seconds = flop_series.run_series(out, tables, command)
-    wall = time.monotonic() - started
-    drawn = [row for row in rows if not row["message"]]
-    print("\n".join(flop_series.figure_lines(rows)))
-    print(f"{len(rows)} points, {len(drawn)} drawn, {sum(row['feasible'] for row in drawn)} feasible, "
-          f"{sum(row['over_goal'] for row in drawn)} over the area goal")
-    print(f"{core_seconds / 60:.1f} core-minutes, {core_seconds / max(1, len(drawn)):.1f} core-seconds a drawn "
-          f"point, {wall:.0f} s on {spice.workers()} workers")
+          f"{noun}, {wall:.0f} s on {spice.workers()} workers")
     print(table)
     print(table.with_suffix(".png"))
 

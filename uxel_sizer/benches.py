@@ -739,12 +739,17 @@ def skew_pct(first, second):
     return 100 * abs(first - second) / max(first, second)
 
 
-def read_skew(path, probes, vdd):
-    """(X_N fall, X fall) in s from a wave file holding time and the three probes."""
+def read_waves(path, probes):
+    """{time and each probe: values} of a wave file; a missing or garbled file is a bench error."""
     try:
-        waves = spice.read_columns(path, ["time"] + probes)
+        return spice.read_columns(path, ["time"] + probes)
     except spice.SimulationError as error:
         raise margins.BenchError(str(error)) from None
+
+
+def read_skew(path, probes, vdd):
+    """(X_N fall, X fall) in s from a wave file holding time and the three probes."""
+    waves = read_waves(path, probes)
     return skew_edges(waves["time"], waves, vdd, probes)
 
 
@@ -763,14 +768,6 @@ def skew_figures(folder, vdd, entries=None):
     return figures, details
 
 
-def _capture_waves(path, probes):
-    try:
-        waves = spice.read_columns(path, ["time"] + probes)
-    except spice.SimulationError as error:
-        raise margins.BenchError(str(error)) from None
-    return waves
-
-
 def _departure(times, values, rail, start, stop):
     """Largest |V - rail| inside [start, stop] s, the ends interpolated."""
     try:
@@ -783,7 +780,7 @@ def _departure(times, values, rail, start, stop):
 
 def _swing_lines(path, vdd, prefix):
     probes = [f"v({capture_node(prefix, 'swing', port)})" for port in ("Q", "Q_N")]
-    waves = _capture_waves(path, probes)
+    waves = read_waves(path, probes)
     highs, lows, details = {}, {}, []
     for at, stored, phase in swing_times().reads:
         try:
@@ -818,7 +815,7 @@ def _margin_lines(path, vdd, prefix):
 
 def _droop_lines(path, vdd, prefix):
     probes = [f"v({capture_node(prefix, 'droop', port)})" for port in ("CLK", "Q", "Q_N")]
-    waves = _capture_waves(path, probes)
+    waves = read_waves(path, probes)
     found, details = {}, []
     for start, stop, stored in droop_times().windows:
         for port, probe in zip(("Q", "Q_N"), probes[1:]):

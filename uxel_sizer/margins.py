@@ -180,30 +180,43 @@ class FlipLevel:
         return 100 * (vdd - self.level) / vdd
 
 
-def read_flip_levels(path, keys):
-    """One line a case: KEY FLIPPED LEVEL BELOW, for exactly the keys given."""
+def _read_levels(path, keys, flags, what):
+    """(key, flags, level, below) of each key from a search's output, one line a case.
+
+    A line holds the key, one 0 or 1 for each name in flags, and two levels.
+    The file must list exactly the keys given.
+    """
     path = Path(path)
+    layout = " ".join(["KEY", *flags, "LEVEL", "BELOW"])
     if not path.is_file():
-        raise BenchError(f"no flip search output {path}")
+        raise BenchError(f"no {what} search output {path}")
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 4 or words[1] not in ("0", "1"):
-            raise BenchError(f"{path}:{number}: {line!r} is not KEY FLIPPED LEVEL BELOW")
+        if len(words) != len(flags) + 3 or any(word not in ("0", "1") for word in words[1:-2]):
+            raise BenchError(f"{path}:{number}: {line!r} is not {layout}")
         try:
-            level, below = float(words[2]), float(words[3])
+            level, below = float(words[-2]), float(words[-1])
         except ValueError:
             raise BenchError(f"{path}:{number}: {line!r} holds a level that is not a number") from None
         if words[0] in found:
             raise BenchError(f"{path}:{number}: case {words[0]} is listed twice")
-        found[words[0]] = FlipLevel(words[0], words[1] == "1", level, below)
+        found[words[0]] = ([word == "1" for word in words[1:-2]], level, below)
+    if not found:
+        raise BenchError(f"{path} is empty")
     missing = [key for key in keys if key not in found]
     extra = [key for key in found if key not in keys]
     if missing or extra:
         raise BenchError(f"{path}: cases missing {missing}, unexpected {extra}")
-    return [found[key] for key in keys]
+    return [(key, *found[key]) for key in keys]
+
+
+def read_flip_levels(path, keys):
+    """One line a case: KEY FLIPPED LEVEL BELOW, for exactly the keys given."""
+    return [FlipLevel(key, flags[0], level, below)
+            for key, flags, level, below in _read_levels(path, keys, ("FLIPPED",), "flip")]
 
 
 # ----------------------------------------------------------------------------
@@ -226,27 +239,5 @@ class CaptureLevel:
 
 def read_capture_levels(path, keys):
     """One line a case: KEY HELD CAPTURED LEVEL BELOW, for exactly the keys given."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no capture search output {path}")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 5 or words[1] not in ("0", "1") or words[2] not in ("0", "1"):
-            raise BenchError(f"{path}:{number}: {line!r} is not KEY HELD CAPTURED LEVEL BELOW")
-        try:
-            level, below = float(words[3]), float(words[4])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {line!r} holds a level that is not a number") from None
-        if words[0] in found:
-            raise BenchError(f"{path}:{number}: case {words[0]} is listed twice")
-        found[words[0]] = CaptureLevel(words[0], words[1] == "1", words[2] == "1", level, below)
-    if not found:
-        raise BenchError(f"{path} is empty")
-    missing = [key for key in keys if key not in found]
-    extra = [key for key in found if key not in keys]
-    if missing or extra:
-        raise BenchError(f"{path}: cases missing {missing}, unexpected {extra}")
-    return [found[key] for key in keys]
+    return [CaptureLevel(key, *flags, level, below)
+            for key, flags, level, below in _read_levels(path, keys, ("HELD", "CAPTURED"), "capture")]

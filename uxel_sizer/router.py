@@ -179,25 +179,45 @@ class Router:
     # ------------------------------------------------------------------
 
     def _route_net(self, net):
+        def commit(path):
+            for a, b in zip(path, path[1:]):
+                self._commit(net, a, b)
+
+        return self._grow(net, self._plain_step(net), commit) is not None
+
+    def _plain_step(self, net):
+        """Path cost after a grid step for net where other nets' wiring forbids, or None."""
+        def cost(reached, node, step, weight, kind, previous):
+            if not self.usable(step, net):
+                return None
+            if kind == "via":
+                met1 = node if node[0] == MET1 else step
+                if met1 not in self.vias and not self._via_allowed(met1[1], met1[2], net):
+                    return None
+                if self._via_stacked(met1, node, previous):
+                    return None
+            return reached + weight
+        return cost
+
+    def _grow(self, net, step_cost, on_path):
+        """Tree of net joining its terminal groups one path at a time, or None where one cannot be reached."""
         groups = [set(group) for group in self.terminals[net]]
         tree = set(groups.pop(0))
         while groups:
-            path = self._search(net, tree, groups)
+            path = self._search(tree, set().union(*groups), step_cost)
             if path is None:
-                return False
-            reached = path[-1]
+                return None
             for group in groups:
-                if reached in group:
+                if path[-1] in group:
                     tree |= group
                     groups.remove(group)
                     break
-            for a, b in zip(path, path[1:]):
-                self._commit(net, a, b)
+            on_path(path)
             tree |= set(path)
-        return True
+        return tree
 
-    def _search(self, net, tree, groups):
-        targets = set().union(*groups)
+    def _search(self, tree, targets, step_cost):
+        """Cheapest path from the tree to a target; step_cost gives the path cost after each step, or None."""
         counter = itertools.count()
         queue = [(0.0, next(counter), node) for node in sorted(tree, key=repr)]
         heapq.heapify(queue)
@@ -213,15 +233,9 @@ class Router:
                     path.append(previous[path[-1]])
                 return path[::-1]
             for step, weight, kind in self.grid.neighbours(node):
-                if not self.usable(step, net):
+                new_cost = step_cost(cost, node, step, weight, kind, previous)
+                if new_cost is None:
                     continue
-                if kind == "via":
-                    met1 = node if node[0] == MET1 else step
-                    if met1 not in self.vias and not self._via_allowed(met1[1], met1[2], net):
-                        continue
-                    if self._via_stacked(met1, node, previous):
-                        continue
-                new_cost = cost + weight
                 if new_cost < best.get(step, float("inf")) - 1e-12:
                     best[step] = new_cost
                     previous[step] = node
@@ -328,60 +342,32 @@ class Router:
 
     def _priced_net(self, net, held, history, factor):
         """Nodes, edges and vias of one net routed against priced resources, or None."""
-        groups = [set(group) for group in self.terminals[net]]
-        tree = set(groups.pop(0))
         edges, vias = [], set()
-        while groups:
-            targets = set().union(*groups)
-            counter = itertools.count()
-            queue = [(0.0, next(counter), node) for node in sorted(tree, key=repr)]
-            heapq.heapify(queue)
-            best = {node: 0.0 for node in tree}
-            previous = {}
-            found = None
-            while queue:
-                cost, _, node = heapq.heappop(queue)
-                if cost > best.get(node, float("inf")):
-                    continue
-                if node in targets and node not in tree:
-                    found = node
-                    break
-                for step, weight, kind in self.grid.neighbours(node):
-                    if not self._open_to(step, net):
-                        continue
-                    extra = 0.0
-                    if kind == "via":
-                        met1 = node if node[0] == MET1 else step
-                        if met1 in self.reserved or any(other in self.reserved
-                                                        for other in self._via_zone(met1[1], met1[2])):
-                            continue
-                        if any((MET1, met1[1], met1[2] + dm) in vias for dm in (-1, 1)):
-                            continue
-                        if self._via_stacked(met1, node, previous):
-                            continue
-                        extra = self._via_price(net, met1, held, history, factor)
-                    new_cost = cost + weight * self._step_price(net, step, held, history, factor) + extra
-                    if new_cost < best.get(step, float("inf")) - 1e-12:
-                        best[step] = new_cost
-                        previous[step] = node
-                        heapq.heappush(queue, (new_cost, next(counter), step))
-            if found is None:
+
+        def cost(reached, node, step, weight, kind, previous):
+            if not self._open_to(step, net):
                 return None
-            path = [found]
-            while path[-1] in previous:
-                path.append(previous[path[-1]])
-            path.reverse()
-            for group in groups:
-                if found in group:
-                    tree |= group
-                    groups.remove(group)
-                    break
+            extra = 0.0
+            if kind == "via":
+                met1 = node if node[0] == MET1 else step
+                if met1 in self.reserved or any(other in self.reserved
+                                                for other in self._via_zone(met1[1], met1[2])):
+                    return None
+                if any((MET1, met1[1], met1[2] + dm) in vias for dm in (-1, 1)):
+                    return None
+                if self._via_stacked(met1, node, previous):
+                    return None
+                extra = self._via_price(net, met1, held, history, factor)
+            return reached + weight * self._step_price(net, step, held, history, factor) + extra
+
+        def keep(path):
             for a, b in zip(path, path[1:]):
                 edges.append((a, b))
                 if {a[0], b[0]} == {LI1, MET1}:
                     vias.add(a if a[0] == MET1 else b)
-            tree |= set(path)
-        return tree, edges, vias
+
+        tree = self._grow(net, cost, keep)
+        return None if tree is None else (tree, edges, vias)
 
     def _open_to(self, node, net):
         """Hard limits that negotiation keeps: blocked and reserved nodes, rails and other nets' terminals."""

@@ -404,6 +404,27 @@ def build(cell, function, sizes, inputs=None, single_ended=False, outputs=OUTPUT
     return topology
 
 
+def _stack(name, edges, unit, role, top_nets):
+    """Devices of one pull-down stack, as whole parallel copies where a device is over the band.
+
+    edges: (suffix, drain, gate, source, depth). Nets outside top_nets and
+    VSS are inner nodes, which every copy takes for its own.
+    """
+    widths = [round(unit.w * depth, 3) for *_, depth in edges]
+    copies = max(fingers(width, NMOS_BAND)[0] for width in widths)
+    devices = []
+    for (suffix, drain, gate, source, _), width in zip(edges, widths):
+        if copies == 1:
+            devices.append(Device(f"{name}{suffix}", NFET, drain, gate, source, "VSS", width, unit.l, role))
+            continue
+        finger = _share(width, copies)
+        for copy in range(copies):
+            nets = [net if net in top_nets or net == "VSS" else f"{net}_{copy}" for net in (drain, source)]
+            devices.append(Device(f"{name}{suffix}_{copy}", NFET, nets[0], gate, nets[1], "VSS", finger,
+                                  unit.l, role))
+    return devices
+
+
 def _tree_devices(label, root, top, size, role, counter):
     """Devices of one pull-down tree, fingered where a device is over the band.
 
@@ -418,19 +439,11 @@ def _tree_devices(label, root, top, size, role, counter):
     for branch in branches:
         edges = []
         _network(branch, top, "VSS", label, counter, edges)
-        widths = [round(size.w * depth, 3) for depth in _stack_depths(edges, top, "VSS")]
-        copies = max(fingers(width, NMOS_BAND)[0] for width in widths)
-        for (gate, upper, lower), width in zip(edges, widths):
-            index += 1
-            name = f"mn{label}{index}"
-            if copies == 1:
-                devices.append(Device(name, NFET, upper, gate, lower, "VSS", width, size.l, role))
-                continue
-            finger = _share(width, copies)
-            for copy in range(copies):
-                nets = [net if net in (top, "VSS") else f"{net}_{copy}" for net in (upper, lower)]
-                devices.append(Device(f"{name}_{copy}", NFET, nets[0], gate, nets[1], "VSS",
-                                      finger, size.l, role))
+        depths = _stack_depths(edges, top, "VSS")
+        stack = [(str(index + number), upper, gate, lower, depth)
+                 for number, ((gate, upper, lower), depth) in enumerate(zip(edges, depths), start=1)]
+        devices += _stack(f"mn{label}", stack, size, role, (top,))
+        index += len(edges)
     return devices
 
 
@@ -466,27 +479,6 @@ class FlopSizes:
 
 FLOP_PORTS = ["D", "D_N", "CLK", "Q", "Q_N", "VDD", "VSS"]
 FLOP_OUTPUTS = ("Q", "Q_N")
-
-
-def _stack(name, edges, unit, role, top_nets):
-    """Devices of one pull-down with a shared foot, as parallel copies where over the band.
-
-    edges: (suffix, drain, gate, source, depth). Nets outside top_nets and
-    VSS are inner nodes, which every copy takes for its own.
-    """
-    widths = [round(unit.w * depth, 3) for *_, depth in edges]
-    copies = max(fingers(width, NMOS_BAND)[0] for width in widths)
-    devices = []
-    for (suffix, drain, gate, source, _), width in zip(edges, widths):
-        if copies == 1:
-            devices.append(Device(f"{name}{suffix}", NFET, drain, gate, source, "VSS", width, unit.l, role))
-            continue
-        finger = _share(width, copies)
-        for copy in range(copies):
-            nets = [net if net in top_nets or net == "VSS" else f"{net}_{copy}" for net in (drain, source)]
-            devices.append(Device(f"{name}{suffix}_{copy}", NFET, nets[0], gate, nets[1], "VSS", finger,
-                                  unit.l, role))
-    return devices
 
 
 def flop(cell, sizes):
