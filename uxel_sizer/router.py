@@ -164,15 +164,9 @@ class Router:
         return True
 
     def usable(self, node, net):
-        if node in self.blocked:
+        if not self._open_to(node, net, self.owner):
             return False
-        if node in self.reserved and (node[0] == MET1 or self.reserved[node] != net):
-            return False
-        if node[0] in (VSS_RAIL, VDD_RAIL):
-            return node[0] == net
-        if node[0] == LI1:
-            return self.owner.get(node, net) == net
-        return self._met1_free(node, net)
+        return node[0] != MET1 or self._met1_free(node, net)
 
     # ------------------------------------------------------------------
     # one net
@@ -345,7 +339,7 @@ class Router:
         edges, vias = [], set()
 
         def cost(reached, node, step, weight, kind, previous):
-            if not self._open_to(step, net):
+            if not self._open_to(step, net, self.fixed):
                 return None
             extra = 0.0
             if kind == "via":
@@ -369,15 +363,15 @@ class Router:
         tree = self._grow(net, cost, keep)
         return None if tree is None else (tree, edges, vias)
 
-    def _open_to(self, node, net):
-        """Hard limits that negotiation keeps: blocked and reserved nodes, rails and other nets' terminals."""
+    def _open_to(self, node, net, owners):
+        """False for a blocked node, another net's reserved node or rail, and a node that owners give another net."""
         if node in self.blocked:
             return False
         if node in self.reserved and (node[0] == MET1 or self.reserved[node] != net):
             return False
         if node[0] in (VSS_RAIL, VDD_RAIL):
             return node[0] == net
-        return self.fixed.get(node, net) == net
+        return owners.get(node, net) == net
 
     def negotiate(self, order):
         """Route every net in rounds of negotiated congestion; True when a round leaves no conflict."""
