@@ -12,6 +12,7 @@ from uxel_sizer.liberty import LibertyError
 
 TYPICAL = ROOT / "lib" / "uxel5v__tt_025C_5v00.lib"
 LOGIC = [entry for entry in catalogue.CELLS if entry.is_logic]
+CHARACTERISED = [entry for entry in catalogue.CELLS if entry.is_characterised]
 STAGES = [entry for entry in LOGIC if entry.inputs]
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
 
@@ -26,10 +27,40 @@ def typical():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", liberty.CORNERS)
-def test_every_corner_has_every_logic_cell(corner):
+def test_every_corner_has_every_characterised_cell(corner):
     top = liberty.read(ROOT / "lib" / f"uxel5v__{corner}.lib")
     assert top.args == [f"uxel5v__{corner}"]
-    assert sorted(cell.args[0] for cell in top.all("cell")) == sorted(entry.name for entry in LOGIC)
+    assert sorted(cell.args[0] for cell in top.all("cell")) == sorted(entry.name for entry in CHARACTERISED)
+
+
+@pytest.mark.parametrize("corner", liberty.CORNERS)
+def test_flip_flop_groups(corner):
+    path = ROOT / "lib" / f"uxel5v__{corner}.lib"
+    assert "A trial passes when the new value is" in path.read_text().split("library (")[0]
+    cell = liberty.read(path).one("cell", "uxel5v__dff_1")
+    state = cell.one("ff")
+    assert state.args == ["IQ", "IQN"]
+    assert state.attributes["next_state"] == "D" and state.attributes["clocked_on"] == "CLK"
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    assert cell.one("pin", "Q_N").attributes["function"] == "IQN"
+    for pin in ("D", "D_N", "CLK"):
+        assert float(cell.one("pin", pin).attributes["capacitance"]) > 0
+    for pin in ("D", "D_N"):
+        kinds = sorted(timing.attributes["timing_type"] for timing in cell.one("pin", pin).all("timing"))
+        assert kinds == ["hold_rising", "setup_rising"]
+    for output in ("Q", "Q_N"):
+        timing = cell.one("pin", output).one("timing")
+        assert timing.attributes["related_pin"] == "CLK" and timing.attributes["timing_type"] == "rising_edge"
+    assert len(cell.all("leakage_power")) == 8
+
+
+# D_N rises when D falls, so its constraint tables are D's with rise and fall exchanged.
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising"])
+def test_complement_constraints_mirror_the_true_pin(typical, kind):
+    rise, fall = liberty.constraint_tables(typical, "uxel5v__dff_1", "D", kind)[2].values()
+    rise_n, fall_n = liberty.constraint_tables(typical, "uxel5v__dff_1", "D_N", kind)[2].values()
+    assert rise == fall_n and fall == rise_n and rise != fall
 
 
 @pytest.mark.parametrize("entry", STAGES, ids=lambda entry: entry.short)

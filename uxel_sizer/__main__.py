@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from . import (benches, catalogue, characterise, flop_series, gridrange, layout, lef, liberty, path, reference,
-               sizing, spice, template, variants, verilog)
+               sequential, sizing, spice, template, variants, verilog)
 from .rules import check_table
 
 EXTRACTED = Path("build/extracted")
@@ -54,9 +54,9 @@ def build(names, out):
         print(f"{name:<18} {sites:>5} {budget:>6} {area:>9.4f} {single:>13}")
 
 
-def _logic_cells(names):
+def _characterised_cells(names):
     entries = [catalogue.get(name) for name in names] if names else catalogue.CELLS
-    return [entry for entry in entries if entry.is_logic]
+    return [entry for entry in entries if entry.is_characterised]
 
 
 def _corners(text):
@@ -67,12 +67,12 @@ def _corners(text):
 def run_characterise(names, out, corners, force):
     started = time.monotonic()
     chosen = _corners(corners)
-    _, jobs = characterise.characterise(_logic_cells(names), chosen, EXTRACTED, out / "char", force=force)
+    _, jobs = characterise.characterise(_characterised_cells(names), chosen, EXTRACTED, out / "char", force=force)
     print("\n".join(characterise.cost_table(chosen, jobs, time.monotonic() - started)))
 
 
 def write_liberty(out):
-    cells = _logic_cells([])
+    cells = _characterised_cells([])
     areas = {entry.name: liberty.cell_area(out / "lef" / f"{entry.name}.lef") for entry in cells}
     for corner in _corners(""):
         results = {entry.name: characterise.stored(entry, corner, EXTRACTED, out / "char") for entry in cells}
@@ -81,11 +81,19 @@ def write_liberty(out):
         print(path)
 
 
+def print_flop_table(out):
+    for entry in catalogue.CELLS:
+        if entry.is_flop:
+            results = [characterise.stored(entry, corner, EXTRACTED, out / "char") for corner in _corners("")]
+            print(entry.name)
+            print("\n".join(sequential.figure_table(results)))
+
+
 def write_verilog(out):
     typical = liberty.read(out / "lib" / f"{catalogue.LIBRARY}__{verilog.SPECIFY_CORNER}.lib")
     for entry in catalogue.CELLS:
         path = out / "verilog" / f"{entry.name}.v"
-        _write(path, verilog.model(entry, typical if entry.is_logic else None))
+        _write(path, verilog.model(entry, typical if entry.is_characterised else None))
         print(path)
 
 
@@ -216,6 +224,7 @@ def main(argv=None):
                        ("verilog", "write Verilog models with specify delays"),
                        ("benches", "write the bench decks"),
                        ("reference-dc", "run the dc bench on the Magic netlists at tt"),
+                       ("flop-table", "print the flip-flop's timing figures at each Liberty corner"),
                        ("views", "refresh committed views from build/")):
         sub.add_parser(name, help=text).add_argument("--out", default="build")
     reference_parser = sub.add_parser("reference", help="check Magic netlist ports against the CDL")
@@ -266,6 +275,8 @@ def main(argv=None):
             write_benches(Path(args.out))
         elif args.command == "reference-dc":
             run_reference_dc(Path(args.out))
+        elif args.command == "flop-table":
+            print_flop_table(Path(args.out))
         elif args.command == "views":
             views(Path(args.out), Path("."))
         elif args.command == "reference" and args.list:

@@ -56,6 +56,11 @@ class Entry:
     def is_flop(self):
         return self.kind == "dff"
 
+    @property
+    def is_characterised(self):
+        """Cells with Liberty timing: the combinational cells and the flip-flop."""
+        return self.is_logic or self.is_flop
+
     def topology(self):
         if self.kind == "tie":
             return topology.tie(self.name, self.sizes)

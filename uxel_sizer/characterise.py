@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, topology
+from . import measure, sequential, spice, topology
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -405,13 +405,18 @@ def capacitances(view, runs, measured, vdd):
 # Job
 # ----------------------------------------------------------------------------
 
-def digest(netlist, corner):
+def digest(netlist, corner, flop=False):
     """Fingerprint of the netlist, the corner and the conditions behind a result."""
-    conditions = json.dumps([settings(), [corner.name, corner.process, corner.vdd, corner.temp]], sort_keys=True)
+    conditions = json.dumps([sequential.settings() if flop else settings(),
+                             [corner.name, corner.process, corner.vdd, corner.temp]], sort_keys=True)
     return hashlib.sha256(Path(netlist).read_bytes() + conditions.encode()).hexdigest()
 
 
 def job(entry, corner, netlist, folder):
+    if entry.is_flop:
+        driver = sequential.Driver(corner, folder)
+        return spice.Job(f"{corner.name}/{entry.name}", Path(folder), sequential.deck(entry.name, corner, netlist),
+                         ("leakage.txt", "measured.json"), drive=driver.run)
     view = CellView.of(entry)
     runs = plan(view)
     outputs = tuple(run.file for run in runs) + ("leakage.txt",)
@@ -420,6 +425,10 @@ def job(entry, corner, netlist, folder):
 
 def read_job(entry, corner, netlist, folder):
     """Measures the outputs of a finished job and writes result.json."""
+    if entry.is_flop:
+        result = sequential.result(entry.name, corner, folder, digest(netlist, corner, flop=True))
+        (Path(folder) / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        return result
     view = CellView.of(entry)
     runs = plan(view)
     folder = Path(folder)
@@ -449,7 +458,7 @@ def read_job(entry, corner, netlist, folder):
     return result
 
 
-def current(folder, netlist, corner):
+def current(folder, netlist, corner, flop=False):
     """The stored result when it was made from this netlist, corner and conditions."""
     path = Path(folder) / "result.json"
     if not path.is_file():
@@ -458,7 +467,7 @@ def current(folder, netlist, corner):
         stored = json.loads(path.read_text())
     except json.JSONDecodeError:
         return None
-    return stored if stored.get("digest") == digest(netlist, corner) else None
+    return stored if stored.get("digest") == digest(netlist, corner, flop) else None
 
 
 def netlist_of(entry, extracted):
@@ -472,7 +481,7 @@ def stored(entry, corner, extracted, out):
     """The current result of one cell and corner; stops when it is missing or stale."""
     netlist = netlist_of(entry, extracted)
     folder = Path(out) / corner.name / entry.name
-    result = current(folder, netlist, corner)
+    result = current(folder, netlist, corner, entry.is_flop)
     if result is None:
         raise spice.SimulationError(f"{folder}/result.json is missing or older than {netlist}: "
                                     f"run characterise first")
@@ -480,19 +489,23 @@ def stored(entry, corner, extracted, out):
 
 
 def characterise(entries, corners, extracted, out, count=None, force=False):
-    """Runs every cell at every corner; returns {(cell, corner): result}."""
+    """Runs every cell at every corner; returns {(cell, corner): result}.
+
+    The flip-flop's jobs are the longest, so they are started first.
+    """
     jobs, readers, results = [], {}, {}
     for corner in corners:
         for entry in entries:
             netlist = netlist_of(entry, extracted)
             folder = Path(out) / corner.name / entry.name
-            stored = None if force else current(folder, netlist, corner)
+            stored = None if force else current(folder, netlist, corner, entry.is_flop)
             if stored:
                 results[(entry.name, corner.name)] = stored
                 continue
             each = job(entry, corner, netlist, folder)
             jobs.append(each)
             readers[each.name] = (entry, corner, netlist, folder)
+    jobs.sort(key=lambda each: each.drive is None)
     done = spice.run_all(jobs, count, after=lambda each: read_job(*readers[each.name]))
     for name, result in done.items():
         results[(result["cell"], result["corner"])] = result
@@ -504,7 +517,7 @@ def cost_table(corners, jobs, wall_seconds):
     lines = [f"{'corner':<14} {'jobs':>4} {'runs':>5} {'core-min':>8} {'budget':>6}"]
     for corner in corners:
         mine = [job for job in jobs if job.name.startswith(corner.name + "/")]
-        runs = sum(len(job.outputs) - 1 for job in mine)
+        runs = sum(job.runs or len(job.outputs) - 1 for job in mine)
         minutes = sum(job.seconds for job in mine) / 60
         lines.append(f"{corner.name:<14} {len(mine):>4} {runs:>5} {minutes:>8.2f} {BUDGET_CORE_MINUTES:>6g}")
     lines.append(f"characterisation took {wall_seconds:.0f} s on {spice.workers()} workers"

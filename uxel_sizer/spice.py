@@ -108,6 +108,8 @@ class Job:
     seconds: float = 0.0      # wall time of the ngspice process
     core_seconds: float = 0.0  # user and system time of the ngspice process
     costs: list = field(default_factory=list)  # (part, wall s) from the log's timing marks
+    drive: object = None       # drive(session): commands sent to ngspice in pipe mode
+    runs: int = 0              # analyses run, where the outputs do not count them
 
     @property
     def deck_path(self):
@@ -122,14 +124,25 @@ def fatal_lines(text):
     return [match.group(0).strip() for match in _FATAL.finditer(text)]
 
 
-def run(job):
-    """Runs one deck in its own folder; stops on any error, naming the deck."""
+def _prepare(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     for name in job.outputs:
         (job.folder / name).unlink(missing_ok=True)
-    job.deck_path.write_text(timed(job.deck))
     (job.folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(job.folder.resolve()))
+    return dict(os.environ, SPICE_USERINIT_DIR=str(job.folder.resolve()))
+
+
+def _missing(job):
+    missing = [name for name in job.outputs if not (job.folder / name).is_file()]
+    return [f"no output {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else "")] if missing else []
+
+
+def run(job):
+    """Runs one deck in its own folder; stops on any error, naming the deck."""
+    if job.drive is not None:
+        return run_session(job)
+    environment = _prepare(job)
+    job.deck_path.write_text(timed(job.deck))
     started = time.monotonic()
     try:
         process = subprocess.Popen(["ngspice", "-b", job.deck_path.name], cwd=job.folder, env=environment,
@@ -146,9 +159,7 @@ def run(job):
     problems = fatal_lines(stdout)
     if process.returncode != 0:
         problems.insert(0, f"ngspice exited with {process.returncode}")
-    missing = [name for name in job.outputs if not (job.folder / name).is_file()]
-    if missing:
-        problems.append(f"no output {', '.join(missing[:3])}" + (" and more" if len(missing) > 3 else ""))
+    problems += _missing(job)
     if not problems:
         try:
             job.costs = costs(stdout)
@@ -156,6 +167,95 @@ def run(job):
             problems.append(str(error))
     if problems:
         raise SimulationError(f"{job.name}: deck {job.deck_path} failed: {'; '.join(problems[:4])} "
+                              f"(log {job.log_path})")
+    return job
+
+
+# ----------------------------------------------------------------------------
+# Pipe sessions
+# ----------------------------------------------------------------------------
+# A search decides each analysis from the last one, so its job keeps one
+# ngspice process open in pipe mode. The deck holds the circuit alone; every
+# command is followed by an echo of a mark, and its output is read up to that
+# mark before the next command is sent.
+
+class Session:
+    def __init__(self, job, environment):
+        self.job = job
+        self.log = []
+        self.count = 0
+        self.analyses = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", job.deck_path.name], cwd=job.folder,
+                                            env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on PATH") from None
+
+    def command(self, *lines):
+        """Sends lines, waits for them to finish and returns their output."""
+        self.count += 1
+        mark = f"@@done {self.count}"
+        self.analyses += sum(1 for line in lines if line.split()[:1] and line.split()[0] in ANALYSES)
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise self.failure(lines, "ngspice stopped") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise self.failure(lines, "ngspice stopped")
+            if line.strip() == mark:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.append(text)
+        problems = fatal_lines(text)
+        if problems:
+            raise self.failure(lines, "; ".join(problems[:4]))
+        return text
+
+    def failure(self, lines, reason):
+        self.close()
+        return SimulationError(f"{self.job.name}: deck {self.job.deck_path} failed at "
+                               f"{lines[0] if lines else 'start'!r}: {reason} (log {self.job.log_path})")
+
+    def close(self):
+        if self.process.returncode is not None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.log.append(self.process.stdout.read())
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.job.core_seconds = usage.ru_utime + usage.ru_stime
+        self.job.log_path.write_text("".join(self.log))
+
+
+def run_session(job):
+    """Runs job.drive on one ngspice process in pipe mode; stops on any error, naming the deck."""
+    environment = _prepare(job)
+    job.deck_path.write_text(job.deck)
+    started = time.monotonic()
+    session = Session(job, environment)
+    try:
+        loaded = time.monotonic()
+        session.command("echo loaded")
+        job.costs = [("load", time.monotonic() - loaded)]
+        job.drive(session)
+    finally:
+        session.close()
+    job.seconds = time.monotonic() - started
+    job.runs = session.analyses
+    problems = ([f"ngspice exited with {session.process.returncode}"] if session.process.returncode else [])
+    problems += _missing(job)
+    if problems:
+        raise SimulationError(f"{job.name}: deck {job.deck_path} failed: {'; '.join(problems)} "
                               f"(log {job.log_path})")
     return job
 

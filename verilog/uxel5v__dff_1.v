@@ -17,6 +17,7 @@ module uxel5v__dff_1 (
 
     reg stored;
     reg previous;
+    reg notifier;
 
     initial begin
         stored   = 1'bx;
@@ -31,7 +32,25 @@ module uxel5v__dff_1 (
         previous = CLK;
     end
 
+    // A setup violation is flagged at the CLK edge itself, so the X waits one
+    // delta step to land after the captured value.
+    always @(notifier) begin
+        #0 stored <= 1'bx;
+    end
+
     assign Q   = stored;
     assign Q_N = ~stored;
+
+    // tt_025C_5v00 delays at 0.5 ns and 10 fF, checks at 0.5 ns
+    specify
+        (posedge CLK => (Q +: D)) = (0.641, 0.885);
+        (posedge CLK => (Q_N -: D)) = (0.664, 0.875);
+        $setuphold(posedge CLK, posedge D, 0.298, -0.097, notifier);
+        $setuphold(posedge CLK, negedge D, 0.271, -0.135, notifier);
+        $setuphold(posedge CLK, posedge D_N, 0.271, -0.135, notifier);
+        $setuphold(posedge CLK, negedge D_N, 0.298, -0.097, notifier);
+        $width(posedge CLK, 0.334, 0, notifier);
+        $width(negedge CLK, 0.633, 0, notifier);
+    endspecify
 
 endmodule
