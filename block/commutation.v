@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// commutation.v    Six-step commutation decoder of uxel5v cells
+// commutation.v    Registered six-step commutation decoder of uxel5v cells
 // ----------------------------------------------------------------------------
 
 module commutation (
@@ -8,6 +8,7 @@ module commutation (
     input  H3,
     input  DIR,
     input  EN,
+    input  CLK,
     output AH,
     output AL,
     output BH,
@@ -16,7 +17,9 @@ module commutation (
     output CL
 );
 
-    wire hall1, hall1_n, hall2, hall2_n, hall3, hall3_n,
+    wire hall1_in, hall1_in_n, hall2_in, hall2_in_n, hall3_in, hall3_in_n,
+         rev_in, rev_in_n, enable_in, enable_in_n,
+         hall1, hall1_n, hall2, hall2_n, hall3, hall3_n,
          rev, rev_n, enable, enable_n, enable_buf, enable_buf_n,
          one, zero, ed, ed_n, edn, edn_n,
          pa, pa_n, na, na_n, pb, pb_n,
@@ -24,14 +27,28 @@ module commutation (
          tah, tah_n, sel_ah, sel_ah_n, tal, tal_n,
          sel_al, sel_al_n, tbh, tbh_n, sel_bh, sel_bh_n,
          tbl, tbl_n, sel_bl, sel_bl_n, tch, tch_n,
-         sel_ch, sel_ch_n, tcl, tcl_n, sel_cl, sel_cl_n;
+         sel_ch, sel_ch_n, tcl, tcl_n, sel_cl, sel_cl_n,
+         reg_ah, reg_ah_n, reg_al, reg_al_n, reg_bh, reg_bh_n,
+         reg_bl, reg_bl_n, reg_ch, reg_ch_n, reg_cl, reg_cl_n,
+         gate_ah, gate_ah_n, gate_al, gate_al_n, gate_bh, gate_bh_n,
+         gate_bl, gate_bl_n, gate_ch, gate_ch_n, gate_cl, gate_cl_n;
 
     // input converters
-    uxel5v__s2d_1 u_in_h1 (.A(H1), .Y(hall1), .Y_N(hall1_n));
-    uxel5v__s2d_1 u_in_h2 (.A(H2), .Y(hall2), .Y_N(hall2_n));
-    uxel5v__s2d_1 u_in_h3 (.A(H3), .Y(hall3), .Y_N(hall3_n));
-    uxel5v__s2d_1 u_in_dir (.A(DIR), .Y(rev), .Y_N(rev_n));
-    uxel5v__s2d_1 u_in_en (.A(EN), .Y(enable), .Y_N(enable_n));
+    uxel5v__s2d_1 u_in_h1  (.A(H1),  .Y(hall1_in),  .Y_N(hall1_in_n));
+    uxel5v__s2d_1 u_in_h2  (.A(H2),  .Y(hall2_in),  .Y_N(hall2_in_n));
+    uxel5v__s2d_1 u_in_h3  (.A(H3),  .Y(hall3_in),  .Y_N(hall3_in_n));
+    uxel5v__s2d_1 u_in_dir (.A(DIR), .Y(rev_in),    .Y_N(rev_in_n));
+    uxel5v__s2d_1 u_in_en  (.A(EN),  .Y(enable_in), .Y_N(enable_in_n));
+
+    // input registers
+    // H1 to H3, DIR and EN are asynchronous to CLK. Registering them gives the
+    // decoder one legal state for a whole period, so the output registers never
+    // capture a decoder that is half way through a change.
+    uxel5v__dff_1 u_reg_h1 (.D(hall1_in), .D_N(hall1_in_n), .CLK(CLK), .Q(hall1), .Q_N(hall1_n));
+    uxel5v__dff_1 u_reg_h2 (.D(hall2_in), .D_N(hall2_in_n), .CLK(CLK), .Q(hall2), .Q_N(hall2_n));
+    uxel5v__dff_1 u_reg_h3 (.D(hall3_in), .D_N(hall3_in_n), .CLK(CLK), .Q(hall3), .Q_N(hall3_n));
+    uxel5v__dff_1 u_reg_dir (.D(rev_in), .D_N(rev_in_n), .CLK(CLK), .Q(rev), .Q_N(rev_n));
+    uxel5v__dff_1 u_reg_en (.D(enable_in), .D_N(enable_in_n), .CLK(CLK), .Q(enable), .Q_N(enable_n));
 
     // enable buffer and constant
     uxel5v__dbuf_1 u_en_buf (.A(enable), .A_N(enable_n), .Y(enable_buf), .Y_N(enable_buf_n));
@@ -73,12 +90,36 @@ module commutation (
     uxel5v__ao21_1 u_cl (.A1(ed), .A1_N(ed_n), .A2(pc), .A2_N(pc_n),
                          .B1(tcl), .B1_N(tcl_n), .Y(sel_cl), .Y_N(sel_cl_n));
 
+    // output registers
+    uxel5v__dff_1 u_reg_ah (.D(sel_ah), .D_N(sel_ah_n), .CLK(CLK), .Q(reg_ah), .Q_N(reg_ah_n));
+    uxel5v__dff_1 u_reg_al (.D(sel_al), .D_N(sel_al_n), .CLK(CLK), .Q(reg_al), .Q_N(reg_al_n));
+    uxel5v__dff_1 u_reg_bh (.D(sel_bh), .D_N(sel_bh_n), .CLK(CLK), .Q(reg_bh), .Q_N(reg_bh_n));
+    uxel5v__dff_1 u_reg_bl (.D(sel_bl), .D_N(sel_bl_n), .CLK(CLK), .Q(reg_bl), .Q_N(reg_bl_n));
+    uxel5v__dff_1 u_reg_ch (.D(sel_ch), .D_N(sel_ch_n), .CLK(CLK), .Q(reg_ch), .Q_N(reg_ch_n));
+    uxel5v__dff_1 u_reg_cl (.D(sel_cl), .D_N(sel_cl_n), .CLK(CLK), .Q(reg_cl), .Q_N(reg_cl_n));
+
+    // enable gates
+    // EN is taken ahead of its register, so EN low turns every enable off at
+    // once and holds them off while the registers settle after power-up.
+    uxel5v__and2_1 u_gate_ah (.A(reg_ah), .A_N(reg_ah_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_ah), .Y_N(gate_ah_n));
+    uxel5v__and2_1 u_gate_al (.A(reg_al), .A_N(reg_al_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_al), .Y_N(gate_al_n));
+    uxel5v__and2_1 u_gate_bh (.A(reg_bh), .A_N(reg_bh_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_bh), .Y_N(gate_bh_n));
+    uxel5v__and2_1 u_gate_bl (.A(reg_bl), .A_N(reg_bl_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_bl), .Y_N(gate_bl_n));
+    uxel5v__and2_1 u_gate_ch (.A(reg_ch), .A_N(reg_ch_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_ch), .Y_N(gate_ch_n));
+    uxel5v__and2_1 u_gate_cl (.A(reg_cl), .A_N(reg_cl_n), .B(enable_in), .B_N(enable_in_n),
+                              .Y(gate_cl), .Y_N(gate_cl_n));
+
     // output buffers
-    uxel5v__d2s_1 u_out_ah (.A(sel_ah), .A_N(sel_ah_n), .Y(AH));
-    uxel5v__d2s_1 u_out_al (.A(sel_al), .A_N(sel_al_n), .Y(AL));
-    uxel5v__d2s_1 u_out_bh (.A(sel_bh), .A_N(sel_bh_n), .Y(BH));
-    uxel5v__d2s_1 u_out_bl (.A(sel_bl), .A_N(sel_bl_n), .Y(BL));
-    uxel5v__d2s_1 u_out_ch (.A(sel_ch), .A_N(sel_ch_n), .Y(CH));
-    uxel5v__d2s_1 u_out_cl (.A(sel_cl), .A_N(sel_cl_n), .Y(CL));
+    uxel5v__d2s_1 u_out_ah (.A(gate_ah), .A_N(gate_ah_n), .Y(AH));
+    uxel5v__d2s_1 u_out_al (.A(gate_al), .A_N(gate_al_n), .Y(AL));
+    uxel5v__d2s_1 u_out_bh (.A(gate_bh), .A_N(gate_bh_n), .Y(BH));
+    uxel5v__d2s_1 u_out_bl (.A(gate_bl), .A_N(gate_bl_n), .Y(BL));
+    uxel5v__d2s_1 u_out_ch (.A(gate_ch), .A_N(gate_ch_n), .Y(CH));
+    uxel5v__d2s_1 u_out_cl (.A(gate_cl), .A_N(gate_cl_n), .Y(CL));
 
 endmodule

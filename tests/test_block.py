@@ -27,19 +27,46 @@ COMMUTATION = {
     "001": ({"CH", "BL"}, {"BH", "CL"}),
 }
 
+HALLS = ("000", "001", "010", "011", "100", "101", "110", "111")
+
+# Inputs as (H1 H2 H3, DIR, EN), each held for two rising CLK edges. Every
+# state is entered with EN high and then left with EN low, so EN falls from
+# every enabled state. The valid Hall states are then run with EN high and
+# DIR changing, as a motor that reverses.
+SEQUENCE = ([(hall, direction, enable) for direction in "01" for hall in HALLS for enable in "10"]
+            + [(hall, direction, "1") for hall in COMMUTATION for direction in "01"])
+
+# The registers start unknown, so EN is held low for two edges before the
+# first row is printed. Each state is then printed 10 ns after it is applied
+# (phase 0) and 10 ns after each of the next two rising edges (phases 1, 2).
 TESTBENCH = """\
 `timescale 1ns / 1ps
 module testbench;
-    reg H1, H2, H3, DIR, EN;
+    reg H1, H2, H3, DIR, EN, CLK;
     wire AH, AL, BH, BL, CH, CL;
-    integer code;
-    commutation dut (.H1(H1), .H2(H2), .H3(H3), .DIR(DIR), .EN(EN),
+    commutation dut (.H1(H1), .H2(H2), .H3(H3), .DIR(DIR), .EN(EN), .CLK(CLK),
                      .AH(AH), .AL(AL), .BH(BH), .BL(BL), .CH(CH), .CL(CL));
-    initial begin
-        for (code = 0; code < 32; code = code + 1) begin
-            {EN, DIR, H1, H2, H3} = code;
-            #10 $display("%b%b%b %b %b %b%b%b%b%b%b", H1, H2, H3, DIR, EN, AH, AL, BH, BL, CH, CL);
+
+    always #25 CLK = ~CLK;
+
+    task show(input [1:0] phase);
+        $display("%b%b%b %b %b %0d %b%b%b%b%b%b", H1, H2, H3, DIR, EN, phase, AH, AL, BH, BL, CH, CL);
+    endtask
+
+    task apply(input [4:0] state);
+        begin
+            {H1, H2, H3, DIR, EN} = state;
+            #10 show(0);
+            @(posedge CLK) #10 show(1);
+            @(posedge CLK) #10 show(2);
         end
+    endtask
+
+    initial begin
+        CLK = 0;
+        {H1, H2, H3, DIR, EN} = 5'b00000;
+        @(posedge CLK) @(posedge CLK) #10 show(2);
+STEPS
         $finish;
     end
 endmodule
@@ -56,24 +83,33 @@ def simulate(netlist, folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the block's function test")
     bench = folder / "testbench.v"
-    bench.write_text(TESTBENCH)
+    steps = "\n".join(f"        apply(5'b{hall}{direction}{enable});" for hall, direction, enable in SEQUENCE)
+    bench.write_text(TESTBENCH.replace("STEPS", steps))
     image = folder / "block.vvp"
     subprocess.run(["iverilog", "-g2005", "-o", str(image), str(bench), str(netlist)]
                    + [str(model) for model in MODELS], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    rows = [line.split() for line in run.stdout.splitlines() if re.fullmatch(r"[01]{3} [01] [01] [01xz]{6}", line)]
-    if len(rows) != 32:
-        pytest.fail(f"the testbench printed {len(rows)} of 32 rows:\n{run.stdout}")
+    rows = [line.split() for line in run.stdout.splitlines()
+            if re.fullmatch(r"[01]{3} [01] [01] [012] [01xz]{6}", line)]
+    count = 1 + 3 * len(SEQUENCE)
+    if len(rows) != count:
+        pytest.fail(f"the testbench printed {len(rows)} of {count} rows:\n{run.stdout}")
     return rows
 
 
 def mismatches(rows):
-    wrong = []
-    for hall, direction, enable, outputs in rows:
-        on = expected(hall, direction, enable)
+    """Rows whose enables differ from the table two edges after their inputs, gated by EN at once."""
+    wrong, previous = [], ("000", "0", "0")
+    for hall, direction, enable, phase, outputs in rows:
+        if phase == "2":
+            on = expected(hall, direction, enable)
+        else:
+            on = expected(*previous) if enable == "1" else set()
         want = "".join("1" if name in on else "0" for name in ENABLES)
         if outputs != want:
-            wrong.append(f"H={hall} DIR={direction} EN={enable}: {outputs}, expected {want}")
+            wrong.append(f"H={hall} DIR={direction} EN={enable} phase {phase}: {outputs}, expected {want}")
+        if phase == "2":
+            previous = (hall, direction, enable)
     return wrong
 
 
@@ -96,6 +132,14 @@ def test_table_turns_on_one_high_and_one_low_side():
             assert len({name[0] for name in on}) == 2
 
 
+def test_sequence_holds_every_state_and_turns_en_off_from_each():
+    assert {(hall, direction, enable) for hall, direction, enable in SEQUENCE} == {
+        (hall, direction, enable) for hall in HALLS for direction in "01" for enable in "01"}
+    falls = [before for before, after in zip(SEQUENCE, SEQUENCE[1:]) if (before[2], after[2]) == ("1", "0")]
+    assert {(hall, direction) for hall, direction, _ in falls if expected(hall, direction, "1")} == {
+        (hall, direction) for hall in COMMUTATION for direction in "01"}
+
+
 def test_block_follows_the_commutation_table(tmp_path):
     assert mismatches(simulate(NETLIST, tmp_path)) == []
 
@@ -114,11 +158,26 @@ def test_complement_on_the_wrong_rail_fails(tmp_path):
     assert wrong and any("x" in line for line in wrong)
 
 
+def test_enable_gated_by_the_registered_en_fails(tmp_path):
+    # AH then turns off one edge after EN falls, not at once
+    path = changed_netlist(tmp_path, ".A(reg_ah), .A_N(reg_ah_n), .B(enable_in), .B_N(enable_in_n)",
+                           ".A(reg_ah), .A_N(reg_ah_n), .B(enable), .B_N(enable_n)")
+    wrong = mismatches(simulate(path, tmp_path))
+    assert wrong and all("EN=0 phase 0" in line for line in wrong)
+
+
+def test_enable_that_skips_its_register_fails(tmp_path):
+    # AH then follows its inputs one edge early
+    path = changed_netlist(tmp_path, ".A(reg_ah), .A_N(reg_ah_n)", ".A(sel_ah), .A_N(sel_ah_n)")
+    wrong = mismatches(simulate(path, tmp_path))
+    assert wrong and all("phase 1" in line for line in wrong)
+
+
 def test_net_names_differ_beyond_case():
     # SPICE folds case, so AH and ah would be one node in the block's LVS.
     text = NETLIST.read_text()
     names = set(re.findall(r"\.\w+\((\w+)\)", text)) | set(re.findall(r"^\s*(?:input|output)\s+(\w+)", text, re.M))
-    assert {"H1", "AH", "hall1", "sel_ah"} <= names
+    assert {"H1", "AH", "CLK", "hall1", "sel_ah", "reg_ah", "gate_ah"} <= names
     folded = {}
     for name in names:
         folded.setdefault(name.lower(), set()).add(name)
@@ -127,8 +186,16 @@ def test_net_names_differ_beyond_case():
 
 def test_every_logic_cell_is_used():
     text = NETLIST.read_text()
-    for cell in ("s2d_1", "d2s_1", "dbuf_1", "and2_1", "ao21_1", "tie_1"):
+    for cell in ("s2d_1", "d2s_1", "dbuf_1", "and2_1", "ao21_1", "tie_1", "dff_1"):
         assert f"uxel5v__{cell} " in text
+
+
+def test_eleven_flip_flops_share_the_clock_port():
+    text = NETLIST.read_text()
+    flops = re.findall(r"uxel5v__dff_1 (\w+) \(([^;]*)\);", text)
+    assert len(flops) == 11
+    assert all(".CLK(CLK)" in pins for _, pins in flops)
+    assert len(re.findall(r"\.B\(enable_in\), \.B_N\(enable_in_n\)", text)) == 6
 
 
 # ----------------------------------------------------------------------------
@@ -252,3 +319,4 @@ def test_routed_views_are_written_before_extraction():
     for write in ("write_db", "write_def"):
         assert commands.count(write) == 1 and commands.index(write) < extraction, write
     assert commands.index("detailed_route") < commands.index("write_db")
+
