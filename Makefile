@@ -123,56 +123,60 @@ variants: $(VENV)/.installed
 # Routed block
 # ----------------------------------------------------------------------------
 
-# OpenROAD places and routes NETLIST with its top module TOP, KLayout streams
-# the DEF with the cells' GDS, and the grid-range check reads the pin report.
-# Each step stops the target with its name; the flow's log names the step
-# inside it. The decoder keeps build/block, which signoff/uxel5v.toml reads,
-# and every other TOP gets build/block-TOP.
+# OpenROAD places and routes NETLIST with its top module TOP under the
+# constraints in SDC, KLayout streams the DEF with the cells' GDS, and the
+# grid-range check reads the pin report. Each step stops the target with its
+# name; the flow's log names the step inside it. The decoder keeps
+# build/block, which signoff/uxel5v.toml reads, and every other TOP gets
+# build/block-TOP.
 
 NETLIST ?= block/commutation.v
 TOP     ?= commutation
+SDC     ?= block/commutation.sdc
 BLOCK   := $(if $(filter commutation,$(TOP)),$(BUILD)/block,$(BUILD)/block-$(TOP))
 
 MULTIPLIER        := $(BUILD)/block-multiplier
 MULTIPLIER_CONFIG := signoff/uxel5v_multiplier.toml
 
-# $(call route,NETLIST,TOP,FOLDER)
+# $(call route,NETLIST,TOP,SDC,FOLDER)
 define route
 @command -v openroad >/dev/null || { echo "block: openroad is not on PATH"; exit 2; }
 @command -v klayout >/dev/null || { echo "block: klayout is not on PATH"; exit 2; }
 @test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "block: no sky130hd platform under FLOW_HOME ($(FLOW_HOME))"; exit 2; }
 @test -f "$(1)" || { echo "block: no netlist $(1)"; exit 2; }
-@rm -rf $(3) && mkdir -p $(3) && date +%s >$(3)/started
-@echo "block: $(2) from $(1) into $(3)"
+@test -f "$(3)" || { echo "block: no constraints $(3)"; exit 2; }
+@rm -rf $(4) && mkdir -p $(4) && date +%s >$(4)/started
+@echo "block: $(2) from $(1) under $(3) into $(4)"
 @start=$$(date +%s); \
-NETLIST=$(1) TOP=$(2) BLOCK=$(3) openroad -exit -no_init block/flow.tcl >$(3)/flow.log 2>&1; status=$$?; \
+NETLIST=$(1) TOP=$(2) SDC=$(3) BLOCK=$(4) openroad -exit -no_init block/flow.tcl >$(4)/flow.log 2>&1; status=$$?; \
 if [ $$status -ne 0 ]; then \
-    tail -n 15 $(3)/flow.log; \
-    step=$$(grep '^=== block: ' $(3)/flow.log | tail -n 1 | cut -d' ' -f3); \
-    echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(3)/flow.log)"; exit 1; \
+    tail -n 15 $(4)/flow.log; \
+    grep '^block: .* failed: ' $(4)/flow.log | tail -n 1; \
+    step=$$(grep '^=== block: ' $(4)/flow.log | tail -n 1 | cut -d' ' -f3); \
+    echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(4)/flow.log)"; exit 1; \
 fi; \
-for file in final.odb final.def pins.rpt timing.rpt summary.rpt; do \
-    test -s $(3)/$$file || { echo "block: flow wrote no $(3)/$$file"; exit 1; }; \
+for file in final.odb final.def pins.rpt timing.rpt slack.rpt summary.rpt; do \
+    test -s $(4)/$$file || { echo "block: flow wrote no $(4)/$$file"; exit 1; }; \
 done; \
 echo "block: flow done in $$(( $$(date +%s) - start )) s"
-@klayout -zz -r block/stream.py -rd build=$(BUILD) -rd block=$(3) -rd top=$(2) >$(3)/stream.log 2>&1 || \
-    { cat $(3)/stream.log; echo "block: stream failed (log $(3)/stream.log)"; exit 1; }
-@test -s $(3)/final.gds || { echo "block: stream wrote no $(3)/final.gds"; exit 1; }
-@cat $(3)/summary.rpt
-@$(PY) -m uxel_sizer grid-range --report $(3)/pins.rpt --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
-    >$(3)/grid_range.rpt; status=$$?; tail -n 1 $(3)/grid_range.rpt; \
-    if [ $$status -ne 0 ]; then grep -E 'OUTSIDE|error' $(3)/grid_range.rpt; \
-    echo "block: grid-range check failed (report $(3)/grid_range.rpt)"; exit 1; fi
-@echo "=== block $(2) done in $$(( $$(date +%s) - $$(cat $(3)/started) )) s"
+@klayout -zz -r block/stream.py -rd build=$(BUILD) -rd block=$(4) -rd top=$(2) >$(4)/stream.log 2>&1 || \
+    { cat $(4)/stream.log; echo "block: stream failed (log $(4)/stream.log)"; exit 1; }
+@test -s $(4)/final.gds || { echo "block: stream wrote no $(4)/final.gds"; exit 1; }
+@cat $(4)/summary.rpt
+@$(PY) -m uxel_sizer grid-range --report $(4)/pins.rpt --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
+    >$(4)/grid_range.rpt; status=$$?; tail -n 1 $(4)/grid_range.rpt; \
+    if [ $$status -ne 0 ]; then grep -E 'OUTSIDE|error' $(4)/grid_range.rpt; \
+    echo "block: grid-range check failed (report $(4)/grid_range.rpt)"; exit 1; fi
+@echo "=== block $(2) done in $$(( $$(date +%s) - $$(cat $(4)/started) )) s"
 endef
 
 block: $(AFTER_LIBRARY)
-	$(call route,$(NETLIST),$(TOP),$(BLOCK))
+	$(call route,$(NETLIST),$(TOP),$(SDC),$(BLOCK))
 
 # The 8 by 8 array multiplier of block/multiplier.py, routed by the same flow
 # and judged by signoff's routed check through a configuration of its own.
 multiplier: $(AFTER_LIBRARY)
-	$(call route,block/multiplier.v,multiplier,$(MULTIPLIER))
+	$(call route,block/multiplier.v,multiplier,block/multiplier.sdc,$(MULTIPLIER))
 	signoff run $(MULTIPLIER_CONFIG) --only routed -j $(JOBS)
 
 # ----------------------------------------------------------------------------
@@ -193,7 +197,7 @@ signoff: $(AFTER_LIBRARY) $(AFTER_BLOCK)
 # extracted cells and must agree with OpenSTA's arrival within 10 percent.
 path-check: $(AFTER_BLOCK)
 	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
-	    --out $(BLOCK)/path
+	    --sdc $(SDC) --out $(BLOCK)/path
 
 # ----------------------------------------------------------------------------
 # make check

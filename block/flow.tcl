@@ -2,9 +2,9 @@
 # flow.tcl    Place and route of a block of uxel5v cells
 # ----------------------------------------------------------------------------
 # Run from the project root by make block, or as
-# `NETLIST=block/commutation.v TOP=commutation BLOCK=build/block
-#  openroad -exit -no_init block/flow.tcl`, with FLOW_HOME set and the library
-# built into build/.
+# `NETLIST=block/commutation.v TOP=commutation SDC=block/commutation.sdc
+#  BLOCK=build/block openroad -exit -no_init block/flow.tcl`, with FLOW_HOME
+# set and the library built into build/.
 
 proc step {name} {
     puts "=== block: $name"
@@ -15,7 +15,7 @@ proc fail {name message} {
     exit 1
 }
 
-foreach name {NETLIST TOP BLOCK FLOW_HOME} {
+foreach name {NETLIST TOP SDC BLOCK FLOW_HOME} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail start "$name is not set"
     }
@@ -24,17 +24,16 @@ foreach name {NETLIST TOP BLOCK FLOW_HOME} {
 set build      build
 set netlist    $::env(NETLIST)
 set top        $::env(TOP)
+set sdc        $::env(SDC)
 set out        $::env(BLOCK)
 set platform   $::env(FLOW_HOME)/platforms/sky130hd
 set corner     tt_025C_5v00
+set slow       ss_125C_4v50
 set seed       42
 set threads    2
 set util       0.55
-
-# The values suit the decoder, whose Hall inputs switch slowly and whose
-# enables each drive one gate-driver input. Every block is timed with them.
-set input_slew_ns 0.5
-set output_load_pf 0.020
+set min_sites  60
+set min_rows   3
 
 proc need {name path} {
     if {![file exists $path]} {
@@ -54,7 +53,9 @@ set technology $platform/lef/sky130_fd_sc_hd.tlef
 need read $technology
 need read $build/lef/uxelhv_site.lef
 need read $build/lib/uxel5v__$corner.lib
+need read $build/lib/uxel5v__$slow.lib
 need read $netlist
+need read $sdc
 
 read_lef $technology
 read_lef $build/lef/uxelhv_site.lef
@@ -65,10 +66,16 @@ if {[llength $cell_lefs] == 0} {
 foreach lef $cell_lefs {
     read_lef $lef
 }
-read_liberty $build/lib/uxel5v__$corner.lib
+define_corners $corner $slow
+foreach name [list $corner $slow] {
+    read_liberty -corner $name $build/lib/uxel5v__$name.lib
+}
 read_verilog $netlist
 if {[catch {link_design $top} message]} {
     fail read "cannot link $top from $netlist: $message"
+}
+if {[catch {read_sdc $sdc} message]} {
+    fail read "cannot read $sdc: $message"
 }
 
 # ----------------------------------------------------------------------------
@@ -76,6 +83,9 @@ if {[catch {link_design $top} message]} {
 # ----------------------------------------------------------------------------
 # The core corner sits on the site grid (0.48 um) and on the met1 track grid
 # (0.37 um, which divides the 4.07 um row), so the cells' pins fall on tracks.
+# The core is made at least 60 sites wide and 3 rows high, so that a 56-site
+# cell fits on an inner row between taps, which stand 58 sites apart there
+# and 28 on the boundary rows. A smaller core stops the floorplan (IFP-0002).
 
 step floorplan
 set block [ord::get_db_block]
@@ -89,6 +99,11 @@ set row_height  4.07
 set side        [expr {sqrt($cell_area / $util)}]
 set rows        [expr {int(ceil($side / $row_height))}]
 set sites       [expr {int(ceil($cell_area / $util / ($rows * $row_height) / $site_width))}]
+if {$sites < $min_sites} {
+    set sites $min_sites
+    set rows  [expr {int(ceil($cell_area / $util / ($sites * $site_width) / $row_height))}]
+}
+set rows        [expr {max($rows, $min_rows)}]
 set margin_x    [expr {11 * $site_width}]
 set margin_y    [expr {2 * $row_height}]
 set core_x      [expr {$margin_x + $sites * $site_width}]
@@ -140,6 +155,8 @@ if {[catch {check_placement -verbose} message]} {
 # 5 Routing
 # ----------------------------------------------------------------------------
 
+# No clock tree is built. The decoder's eleven flip-flops need none, so CLK
+# is routed as a signal net and timed through its extracted wire.
 step route
 set_routing_layers -signal met1-met4
 global_route
@@ -171,12 +188,13 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 write_spef $out/final.spef
 read_spef $out/final.spef
-set_input_transition $input_slew_ns [all_inputs]
-set_load $output_load_pf [all_outputs]
-report_checks -unconstrained -from [all_inputs] -to [all_outputs] -group_path_count 6 \
-    -fields {slew cap} -digits 3 > $out/timing.rpt
+set_propagated_clock [all_clocks]
 
-# Every instance pin that switches, for the grid-range check.
+# Every instance pin that switches, for the grid-range check
+# Slews and loads are those of the tt scene alone. The pin's slew_max
+# property is the greatest over both scenes, which is the ss slew.
+set scenes [list [sta::find_scene $corner]]
+sta::set_cmd_scene [lindex $scenes 0]
 set report [open $out/pins.rpt w]
 puts $report "# Written by block/flow.tcl: slews of input pins and loads of output pins after routing"
 puts $report "# parasitics from OpenRCX ([file tail $platform]/rcx_patterns.rules), slew in ns, load in fF"
@@ -203,8 +221,10 @@ foreach inst [lsort $names] {
                 } else {
                     fail timing "$name has [llength $drivers] drivers"
                 }
-                puts $report [format "slew %-16s %-16s %.5f %s" $name $cell \
-                    [get_property $pin slew_max] $driver]
+                set vertex [lindex [$pin vertices] 0]
+                set slew [expr {max([$vertex slew_scenes_string rise $scenes max 0 6],
+                                    [$vertex slew_scenes_string fall $scenes max 0 6])}]
+                puts $report [format "slew %-16s %-16s %.5f %s" $name $cell $slew $driver]
             }
             output {
                 set load [expr {[$net capacitance [sta::cmd_scene] max] * 1e15}]
@@ -216,7 +236,50 @@ foreach inst [lsort $names] {
 puts $report end
 close $report
 
-# Summary: cells of each kind, area and worst input-to-output delay
+# Setup and hold at both corners
+set clocks [all_clocks]
+set timed [list $corner $slow]
+set worst_slacks {}
+set report [open $out/slack.rpt w]
+puts $report "# Written by block/flow.tcl: worst setup and hold paths of $top under $sdc"
+if {[llength $clocks] == 0} {
+    if {[llength [all_registers]] > 0} {
+        fail timing "$sdc defines no clock, but $top holds [llength [all_registers]] registers"
+    }
+    puts $report "no clock in $sdc and no register in $top, so no setup or hold check"
+    set timed {}
+}
+close $report
+foreach name $timed {
+    foreach {check delay} {setup max hold min} {
+        set paths [find_timing_paths -scenes $name -path_delay $delay -group_path_count 1 -sort_by_slack]
+        if {[llength $paths] == 0} {
+            fail timing "no $check path at $name under $sdc"
+        }
+        set path [lindex $paths 0]
+        lappend worst_slacks [list $check $name [get_property $path slack] \
+            [get_full_name [get_property $path startpoint]] [get_full_name [get_property $path endpoint]]]
+        set report [open $out/slack.rpt a]
+        puts $report "\n=== $check at $name"
+        close $report
+        report_checks -scenes $name -path_delay $delay -format full_clock -fields {slew cap} \
+            -digits 3 >> $out/slack.rpt
+    }
+}
+
+# Input to output, unconstrained
+# The SDC's input delays are removed first, so the report's arrival is the
+# path's own delay, which make path-check compares with ngspice.
+set inputs [all_inputs -no_clocks]
+unset_input_delay $inputs
+foreach clock $clocks {
+    unset_input_delay -clock $clock $inputs
+    unset_input_delay -clock $clock -clock_fall $inputs
+}
+report_checks -unconstrained -scenes $corner -from $inputs -to [all_outputs] \
+    -group_path_count 6 -fields {slew cap} -digits 3 > $out/timing.rpt
+
+# Summary: cells of each kind, area, worst input-to-output delay and slack
 set counts [dict create]
 set logic_area 0.0
 foreach inst [$block getInsts] {
@@ -229,24 +292,49 @@ foreach inst [$block getInsts] {
 set die [$block getDieArea]
 set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / 1e6}]
-set worst [lindex [find_timing_paths -unconstrained -from [all_inputs] -to [all_outputs] \
+set worst [lindex [find_timing_paths -unconstrained -scenes $corner -from $inputs -to [all_outputs] \
     -group_path_count 1] 0]
-if {$worst eq ""} {
-    fail timing "no path from an input to an output"
-}
-set arrival [get_property [lindex [get_property $worst points] end] arrival]
 
 set summary [open $out/summary.rpt w]
-puts $summary "# Written by block/flow.tcl: the routed block $top at $corner"
+puts $summary "# Written by block/flow.tcl: the routed block $top at $corner, slack also at $slow"
 puts $summary [format "die_um          %.2f x %.2f" [expr {[$die dx] / 1e3}] [expr {[$die dy] / 1e3}]]
 puts $summary [format "core_um2        %.2f" $core_area]
 puts $summary [format "rows            %d" [llength [$block getRows]]]
 puts $summary [format "logic_um2       %.2f" $logic_area]
 puts $summary [format "utilisation_pct %.1f" [expr {100 * $logic_area / $core_area}]]
-puts $summary [format "worst_delay_ns  %.3f %s to %s" $arrival \
-    [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]]
+if {$worst eq ""} {
+    puts $summary "worst_delay_ns  none, no path from an input to an output"
+} else {
+    puts $summary [format "worst_delay_ns  %.3f %s to %s" \
+        [get_property [lindex [get_property $worst points] end] arrival] \
+        [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]]
+}
+if {[llength $clocks] == 0} {
+    puts $summary "slack           none, no clock in $sdc"
+}
+foreach found $worst_slacks {
+    lassign $found check name slack start end
+    puts $summary [format "%-15s %-13s %.3f %s to %s" ${check}_slack_ns $name $slack $start $end]
+}
+puts $summary "constraints     $sdc"
 puts $summary "parasitics      OpenRCX, [file tail $platform]/rcx_patterns.rules"
 dict for {master count} [lsort -stride 2 -index 0 $counts] {
     puts $summary [format "cells %-18s %d" $master $count]
 }
 close $summary
+
+# ----------------------------------------------------------------------------
+# 8 Slack
+# ----------------------------------------------------------------------------
+
+step slack
+set negative {}
+foreach found $worst_slacks {
+    lassign $found check name slack start end
+    if {$slack <= 0} {
+        lappend negative [format "%s slack %.3f ns at %s (%s to %s)" $check $slack $name $start $end]
+    }
+}
+if {[llength $negative] > 0} {
+    fail slack "[join $negative {; }], report $out/slack.rpt"
+}

@@ -163,7 +163,8 @@ def test_loads_must_meet_the_reported_cap_within_its_rounding(tmp_path, typical,
 @pytest.mark.parametrize("old, new, message", [
     ("   0.020    0.300    0.350", "   0.020    0.3x0    0.350", "not a number"),
     ("^ u1/Y (uxel5v__dbuf_1)", "^ u1/Y uxel5v__dbuf_1", "cannot read"),
-    ("Path Type: max\n", "Path Type: max\nCorner: nokit\n", "cannot read"),
+    ("Path Type: max\n", "Path Type: max\nCorner: nokit\n", "timed at nokit"),
+    ("Path Type: max\n", "Path Type: max\nScene: nokit\n", "cannot read"),
     ("     Cap     Slew", "     Fanout  Slew", "lacks Cap"),
     ("Path Type: max", "Path Type: min", "not max"),
 ])
@@ -341,10 +342,41 @@ def test_difference_needs_a_positive_sta_delay():
         path.difference_pct(0.0, 1.0)
 
 
-def test_flow_settings_are_read_from_the_flow(tmp_path):
-    assert path.flow_settings(ROOT / "block" / "flow.tcl") == (0.5, 0.020)
-    with pytest.raises(PathError, match="output_load_pf"):
-        path.flow_settings(write(tmp_path, "flow.tcl", "set input_slew_ns 0.5\n"))
+@pytest.mark.parametrize("corner, fails", [("tt_025C_5v00", False), ("ss_125C_4v50", True)])
+def test_report_of_a_block_timed_at_two_corners_names_its_own(tmp_path, corner, fails):
+    text = report_text().replace("Path Type: max\n", f"Path Type: max\nCorner: {corner}\n")
+    file = write(tmp_path, "timing.rpt", text)
+    if fails:
+        with pytest.raises(PathError, match="timed at ss_125C_4v50, not tt_025C_5v00"):
+            path.read_timing(file)
+    else:
+        assert path.read_timing(file).arrival_ns == pytest.approx(0.35)
+
+
+def test_input_slew_and_output_load_are_read_from_the_sdc(tmp_path):
+    assert path.sdc_settings(ROOT / "block" / "commutation.sdc") == (0.5, 0.020)
+    with pytest.raises(PathError, match="0 set_load lines"):
+        path.sdc_settings(write(tmp_path, "one.sdc", "set_input_transition 0.5 [all_inputs]\n"))
+    with pytest.raises(PathError, match="2 set_input_transition lines"):
+        path.sdc_settings(write(tmp_path, "two.sdc", "set_input_transition 0.5 [get_ports A]\n"
+                                                     "set_input_transition 0.2 [get_ports B]\n"
+                                                     "set_load 0.02 [all_outputs]\n"))
+    with pytest.raises(PathError, match="not a number"):
+        path.sdc_settings(write(tmp_path, "max.sdc", "set_input_transition -max 0.5 [all_inputs]\n"
+                                                     "set_load 0.02 [all_outputs]\n"))
+
+
+def test_a_pin_with_one_capacitance_has_it_for_both_edges():
+    top = liberty.parse("library (one) { capacitive_load_unit (1, pf); cell (flop) {\n"
+                        "pin (D) { direction : input; capacitance : 0.002; }\n"
+                        "pin (E) { direction : input; capacitance : 0.002; rise_capacitance : 0.003; }\n"
+                        "pin (F) { direction : input; } } }")
+    with pytest.raises(PathError, match="flop/F has no readable"):
+        path.cell_pins(top, "flop")
+    top.one("cell", "flop").groups.pop()
+    caps = path.cell_pins(top, "flop").caps_ff
+    assert caps["D"] == {"rise": pytest.approx(2.0), "fall": pytest.approx(2.0)}
+    assert caps["E"] == {"rise": pytest.approx(3.0), "fall": pytest.approx(2.0)}
 
 
 # ----------------------------------------------------------------------------

@@ -193,9 +193,9 @@ def check_grid_range(report, liberty_path):
     return 1 if outside else 0
 
 
-def check_path(block, liberty_path, flow, out, pending):
+def check_path(block, liberty_path, sdc, out, pending):
     reason = path.pending_reason(pending)
-    lines, agrees = path.run(block, liberty_path, EXTRACTED, flow, out)
+    lines, agrees = path.run(block, liberty_path, EXTRACTED, sdc, out)
     verdict, status = path.judge(agrees, reason)
     print("\n".join(lines + [verdict]))
     return status
@@ -247,7 +247,7 @@ def main(argv=None):
     path_parser = sub.add_parser("path-check", help="simulate the routed block's worst path against OpenSTA")
     path_parser.add_argument("--block", default="build/block")
     path_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
-    path_parser.add_argument("--flow", default="block/flow.tcl")
+    path_parser.add_argument("--sdc", default="block/commutation.sdc")
     path_parser.add_argument("--out", default="build/block/path")
     path_parser.add_argument("--pending", default="signoff/pending")
     sub.add_parser("list", help="list the catalogue")
@@ -285,7 +285,7 @@ def main(argv=None):
         elif args.command == "grid-range":
             return check_grid_range(Path(args.report), Path(args.liberty))
         elif args.command == "path-check":
-            return check_path(Path(args.block), Path(args.liberty), Path(args.flow), Path(args.out),
+            return check_path(Path(args.block), Path(args.liberty), Path(args.sdc), Path(args.out),
                               Path(args.pending))
         else:
             for entry in catalogue.CELLS:

@@ -98,7 +98,7 @@ def read_timing(path):
         where = f"{path}:{number}"
         text = line.strip()
         if spans is None:
-            match = re.match(r"(Startpoint|Endpoint|Path Group|Path Type): (\S+)(?: \((.+)\))?$", text)
+            match = re.match(r"(Startpoint|Endpoint|Path Group|Path Type|Corner): (\S+)(?: \((.+)\))?$", text)
             if match:
                 if match[1] in heading:
                     raise PathError(f"{where}: a second {match[1]} line before the path")
@@ -138,6 +138,8 @@ def read_timing(path):
         raise PathError(f"{path}: the first path has no data arrival time line")
     if heading["Path Type"][0] != "max":
         raise PathError(f"{path}: the first path is of type {heading['Path Type'][0]}, not max")
+    if "Corner" in heading and heading["Corner"][0] != CORNER:
+        raise PathError(f"{path}: the first path is timed at {heading['Corner'][0]}, not {CORNER}")
     start, end = heading["Startpoint"][0], heading["Endpoint"][0]
     if len(points) < 3 or points[0].cell != "in" or points[-1].cell != "out":
         raise PathError(f"{path}: the first path does not run from an input port through a cell to an output port")
@@ -324,10 +326,12 @@ def cell_pins(top, name):
         direction = pin.attributes.get("direction")
         if direction == "input":
             inputs.append(pin.args[0])
+            # A pin with one capacitance has it for both edges.
+            plain = pin.attributes.get("capacitance")
             try:
-                caps[pin.args[0]] = {edge: float(pin.attributes[f"{edge}_capacitance"]) * scale
+                caps[pin.args[0]] = {edge: float(pin.attributes.get(f"{edge}_capacitance", plain)) * scale
                                      for edge in ("rise", "fall")}
-            except (KeyError, ValueError):
+            except (TypeError, ValueError):
                 raise PathError(f"{name}/{pin.args[0]} has no readable rise and fall capacitance") from None
         elif direction == "output":
             if "function" not in pin.attributes:
@@ -728,18 +732,18 @@ def agrees(sta_ns, spice_ns):
 # Check
 # ----------------------------------------------------------------------------
 
-def flow_settings(flow):
-    """(input slew ns, output load pF) that the flow script sets."""
-    flow = Path(flow)
-    if not flow.is_file():
-        raise PathError(f"no flow script {flow}")
-    text = flow.read_text()
+def sdc_settings(sdc):
+    """(input slew ns, output load pF) that the block's SDC sets."""
+    sdc = Path(sdc)
+    if not sdc.is_file():
+        raise PathError(f"no SDC {sdc}")
+    text = sdc.read_text()
     values = []
-    for name in ("input_slew_ns", "output_load_pf"):
-        found = re.findall(rf"^\s*set\s+{name}\s+(\S+)\s*$", text, re.MULTILINE)
+    for name in ("set_input_transition", "set_load"):
+        found = re.findall(rf"^\s*{name}\s+(\S+)", text, re.MULTILINE)
         if len(found) != 1:
-            raise PathError(f"{flow}: {len(found)} lines set {name}, where one is expected")
-        values.append(_value(found[0], flow, name))
+            raise PathError(f"{sdc}: {len(found)} {name} lines, where one is expected")
+        values.append(_value(found[0], sdc, name))
     return tuple(values)
 
 
@@ -823,14 +827,14 @@ def judge(agreed, reason):
     return f"path check missed, listed in signoff/pending as {PENDING_KEY}: {reason}", 0
 
 
-def run(block, liberty_path, extracted, flow, out):
+def run(block, liberty_path, extracted, sdc, out):
     """Printed lines and whether ngspice agrees with OpenSTA within the limit."""
     block = Path(block)
     timing = read_timing(block / "timing.rpt")
     check_summary(timing, read_summary(block / "summary.rpt"))
-    slew_ns, load_pf = flow_settings(flow)
+    slew_ns, load_pf = sdc_settings(sdc)
     if abs(timing.points[0].slew_ns - slew_ns) > 5e-4:
-        raise PathError(f"the report's input slew is {timing.points[0].slew_ns} ns, the flow sets {slew_ns} ns")
+        raise PathError(f"the report's input slew is {timing.points[0].slew_ns} ns, {sdc} sets {slew_ns} ns")
     top = liberty.read(liberty_path)
     if not top.args or CORNER not in top.args[0]:
         raise PathError(f"{liberty_path} is not the {CORNER} Liberty")

@@ -56,23 +56,31 @@ analysis) to sizing/cost.csv.
 every cell's chosen point against the committed tables, checks that the
 catalogue's sizes come from the chosen rows, and compares each chosen point
 with its cell's tt Liberty.
-`make block` runs block/flow.tcl in OpenROAD on block/commutation.v (the default NETLIST), streams
+`make block` runs block/flow.tcl in OpenROAD on block/commutation.v under
+block/commutation.sdc (the default NETLIST and SDC), streams
 the routed DEF with the cells' GDS into build/block/final.gds with KLayout
-(block/stream.py), prints the block's area, utilisation and worst delay, and
-checks the slew and load of every instance pin against the Liberty grid
-(`python -m uxel_sizer grid-range`).
+(block/stream.py), prints the block's area, utilisation, worst delay and its
+worst setup and hold slack at tt_025C_5v00 and ss_125C_4v50, fails on a
+negative slack, and checks the slew and load of every instance pin against the
+Liberty grid (`python -m uxel_sizer grid-range`).
 `make path-check` builds the block, chains the extracted cells of the worst
 path in build/block/timing.rpt in one ngspice deck with the net loads of
 final.spef, and fails when the path delay differs from OpenSTA's by more than
 10 percent, unless signoff/pending lists that difference.
 
-Any structural netlist of uxel5v cells goes through the same flow with
+Any structural netlist of uxel5v cells is routed by the same flow
+with
 
-    make block NETLIST=path/to/design.v TOP=design
+    make block NETLIST=path/to/design.v TOP=design SDC=path/to/design.sdc
 
-which writes into build/block-design, so the decoder's build/block, which
-signoff/uxel5v.toml reads, is left alone. `make multiplier` routes
-block/multiplier.v this way into build/block-multiplier and runs
+where TOP names the netlist's top module and SDC its constraints. The SDC
+sets the input transition and output loads, and a design with flip-flops also
+needs its clock (create_clock on the clock port) and input delays against it.
+The clock is routed as a signal net, with no clock tree. The results go into
+build/block-design, so the decoder's build/block, which signoff/uxel5v.toml
+reads, is left alone. `make multiplier` routes
+block/multiplier.v this way, under block/multiplier.sdc, into
+build/block-multiplier and runs
 `signoff run signoff/uxel5v_multiplier.toml --only routed` on it. The
 multiplier netlist is written by `python3 block/multiplier.py`, and the tests
 fail when the committed file differs from the generator's output.
@@ -120,7 +128,7 @@ The folders below hold the sources, the committed views and the checks.
 |---------------------------|------------------------------------------------|
 | uxel_sizer/               | template, rules, primitives, placement, router, topology, catalogue, layout, schematic, lef, antenna, implants, spice, measure, characterise, liberty, verilog, benches, margins, reference, variants, sizing, gridrange, path |
 | magic/                    | extract.tcl, the reference extraction script   |
-| block/                    | commutation.v and multiplier.v, the block netlists; multiplier.py, the multiplier's generator; flow.tcl and stream.py, the flow |
+| block/                    | commutation.v and multiplier.v, the block netlists, with their constraints commutation.sdc and multiplier.sdc; multiplier.py, the multiplier's generator; flow.tcl and stream.py, the flow |
 | benches/                  | dc, flip, skew and capture bench decks and their post script |
 | cells/, lef/, lib/, verilog/ | committed views, refreshed from build/ by make views |
 | sizing/                   | Pareto tables and plots of the sizing loop, each naming its command and commit |
