@@ -306,6 +306,78 @@ def test_report_of_another_corner_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Grid range of the flip-flop
+# ----------------------------------------------------------------------------
+# The case Liberty gives CLK to Q slews of 0.05 to 5 ns and loads of 1 to
+# 200 fF, constrained-pin slews of 0.1 to 4 ns in the setup and hold tables,
+# and related-pin and pulse-width axes with other ends, which must not count.
+
+FLOP_LIBERTY = ROOT / "tests" / "cases" / "dff_1_grid.lib"
+FLOP = "uxel5v__dff_1"
+
+
+def flop_outside(folder, line, liberty_path=FLOP_LIBERTY):
+    _, count = gridrange.run(report(folder, line), liberty_path)
+    return count
+
+
+@pytest.mark.parametrize("line, count", [
+    ("slew u1/CLK uxel5v__dff_1 0.049 port", 1),
+    ("slew u1/CLK uxel5v__dff_1 0.05 port", 0),
+    ("slew u1/CLK uxel5v__dff_1 5.0 port", 0),
+    ("slew u1/CLK uxel5v__dff_1 5.001 port", 1),
+    ("slew u1/D uxel5v__dff_1 0.099 port", 1),
+    ("slew u1/D uxel5v__dff_1 0.1 port", 0),
+    ("slew u1/D uxel5v__dff_1 4.0 port", 0),
+    ("slew u1/D uxel5v__dff_1 4.001 port", 1),
+    ("slew u1/D_N uxel5v__dff_1 0.099 port", 1),
+    ("slew u1/D_N uxel5v__dff_1 0.1 port", 0),
+    ("slew u1/D_N uxel5v__dff_1 4.0 port", 0),
+    ("slew u1/D_N uxel5v__dff_1 4.001 port", 1),
+    ("load u1/Q uxel5v__dff_1 0.99", 1),
+    ("load u1/Q uxel5v__dff_1 1.0", 0),
+    ("load u1/Q uxel5v__dff_1 200", 0),
+    ("load u1/Q uxel5v__dff_1 200.1", 1),
+    ("load u1/Q_N uxel5v__dff_1 0.99", 1),
+    ("load u1/Q_N uxel5v__dff_1 1.0", 0),
+    ("load u1/Q_N uxel5v__dff_1 200", 0),
+    ("load u1/Q_N uxel5v__dff_1 200.1", 1),
+])
+def test_flip_flop_pin_against_the_ends_of_its_axis(tmp_path, line, count):
+    assert flop_outside(tmp_path, line) == count
+
+
+@pytest.mark.parametrize("line, message", [
+    ("slew u1/CLK uxel5v__dff_1 fast port", "not a number"),
+    ("slew u1/CLK uxel5v__dff_1 0.5", "cannot read"),
+    ("load u1/D uxel5v__dff_1 2.0", "no timing arc"),
+    ("slew u1/Q uxel5v__dff_1 0.5 port", "no timing arc"),
+])
+def test_garbled_flip_flop_line_fails(tmp_path, line, message):
+    with pytest.raises(GridError, match=message):
+        flop_outside(tmp_path, line)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : recovery_rising;", "recovery_rising is not known"),
+    ("variable_2 : constrained_pin_transition;", "variable_2 : input_net_transition;",
+     "an axis over input_net_transition is not expected"),
+    ('index_2 ("0.1, 0.5, 4");', 'index_2 ("0.1, fast, 4");', "not a list of numbers"),
+    ("rise_constraint (constraint_3x3)", "rise_constraint (constraint_9x9)", "0 templates named constraint_9x9"),
+    ("rise_constraint (constraint_3x3)", "rise_table (constraint_3x3)", "no rise_constraint or fall_constraint"),
+])
+def test_garbled_flip_flop_liberty_fails(tmp_path, old, new, message):
+    text = FLOP_LIBERTY.read_text()
+    assert old in text
+    changed = tmp_path / "dff_1_grid.lib"
+    # the first D_N group has one table, so a change to it leaves none
+    first = text.index("pin (D_N)") if "rise_constraint" in old else 0
+    changed.write_text(text[:first] + text[first:].replace(old, new, 1))
+    with pytest.raises(GridError, match=message):
+        flop_outside(tmp_path, "slew u1/D_N uxel5v__dff_1 0.5 port", changed)
+
+
+# ----------------------------------------------------------------------------
 # Flow order
 # ----------------------------------------------------------------------------
 # Neither routed block shows the met3 fault that extract_parasitics leaves

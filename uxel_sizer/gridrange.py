@@ -99,25 +99,83 @@ def read_report(path):
 # Liberty ranges
 # ----------------------------------------------------------------------------
 
+# Delay arcs give the related pin's slew axis and the output's load axis. A
+# setup or hold group gives the constrained pin's slew axis. A clock pin is
+# judged by its clock-to-output arcs alone, so the related_pin_transition axis
+# of the constraint tables and the pulse-width groups are not read.
+DELAY_TYPES = {None, "combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge"}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+SKIPPED_TYPES = {"min_pulse_width", "minimum_period"}
+
+
+def _axes(top, table, where):
+    """{variable: values} of one table, its own index ahead of its template's."""
+    name = table.args[0] if table.args else None
+    templates = [each for each in top.all("lu_table_template") if each.args and each.args[0] == name]
+    if len(templates) != 1:
+        raise GridError(f"{where}: {len(templates)} templates named {name}")
+    template = templates[0]
+    axes = {}
+    for number in (1, 2, 3):
+        variable = template.attributes.get(f"variable_{number}")
+        if variable is None:
+            continue
+        values = table.attributes.get(f"index_{number}", template.attributes.get(f"index_{number}"))
+        if values is None:
+            raise GridError(f"{where}: no index_{number} for {variable}")
+        text = " ".join(values) if isinstance(values, list) else values
+        try:
+            axes[variable] = [float(word) for word in text.replace(",", " ").split()]
+        except ValueError:
+            raise GridError(f"{where}: index_{number} {text!r} is not a list of numbers") from None
+        if not axes[variable]:
+            raise GridError(f"{where}: index_{number} is empty")
+    if not axes:
+        raise GridError(f"{where}: template {name} has no variable")
+    return axes
+
+
 def _arcs(top, cell):
-    """(output, related, index_1, index_2) of every timing group of one cell."""
+    """(kind, pin, values) of every grid axis that one cell's timing groups give a pin."""
     found = []
     for pin in top.one("cell", cell).all("pin"):
+        owner = pin.args[0]
         for timing in pin.all("timing"):
             related = timing.attributes.get("related_pin")
-            slews, loads, _ = liberty.timing_tables(top, cell, pin.args[0], related)
-            found.append((pin.args[0], related, slews, loads))
+            kind = timing.attributes.get("timing_type")
+            where = f"{cell}/{owner} timing from {related} ({kind or 'combinational'})"
+            if kind in SKIPPED_TYPES:
+                continue
+            if kind in DELAY_TYPES:
+                names, wanted = DELAY_TABLES, {"input_net_transition": ("slew", related),
+                                               "total_output_net_capacitance": ("load", owner)}
+            elif kind in CONSTRAINT_TYPES:
+                names, wanted = CONSTRAINT_TABLES, {"constrained_pin_transition": ("slew", owner),
+                                                    "related_pin_transition": None}
+            else:
+                raise GridError(f"{where}: timing type {kind} is not known to the grid-range check")
+            tables = [table for name in names for table in timing.all(name)]
+            if not tables:
+                raise GridError(f"{where}: no {' or '.join(names)} table")
+            for table in tables:
+                for variable, values in _axes(top, table, f"{where} {table.kind}").items():
+                    if variable not in wanted:
+                        raise GridError(f"{where} {table.kind}: an axis over {variable} is not expected")
+                    if wanted[variable] is None:
+                        continue
+                    axis_kind, axis_pin = wanted[variable]
+                    if axis_pin is None:
+                        raise GridError(f"{where}: no related_pin")
+                    scale = 1000 if axis_kind == "load" else 1
+                    found.append((axis_kind, axis_pin, [value * scale for value in values]))
     return found
 
 
 def ranges(arcs, kind, pin_name):
-    """(low, high) in ns or fF of one pin among its cell's arcs, or None where no arc uses it."""
-    values = []
-    for output, related, slews, loads in arcs:
-        if kind == "slew" and related == pin_name:
-            values += slews
-        elif kind == "load" and output == pin_name:
-            values += [load * 1000 for load in loads]
+    """(low, high) in ns or fF of one pin among its cell's axes, or None where no axis uses it."""
+    values = [value for axis_kind, pin, axis in arcs if axis_kind == kind and pin == pin_name for value in axis]
     return (min(values), max(values)) if values else None
 
 
