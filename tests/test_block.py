@@ -392,3 +392,60 @@ def test_routed_views_are_written_before_extraction():
         assert commands.count(write) == 1 and commands.index(write) < extraction, write
     assert commands.index("detailed_route") < commands.index("write_db")
 
+
+# ----------------------------------------------------------------------------
+# Routed test block
+# ----------------------------------------------------------------------------
+# A registered AND, five cells and one dff_1, is routed through make block
+# with its own top and SDC. The core floor of 60 sites by 3 rows is what lets
+# the flip-flop be placed in so small a block.
+
+CASE_NETLIST = "tests/cases/registered_and.v"
+CASE_TOP = "registered_and"
+BUILT = ("build/lib/uxel5v__tt_025C_5v00.lib", "build/lib/uxel5v__ss_125C_4v50.lib",
+         "build/lef/uxel5v__dff_1.lef", "build/gds/uxel5v__dff_1.gds")
+
+
+def route_case(sdc, *extra):
+    missing = [name for name in BUILT if not (ROOT / name).is_file()]
+    if missing:
+        pytest.fail(f"the routed test block needs the library built into build/ (make library): "
+                    f"no {', '.join(missing)}")
+    command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={CASE_NETLIST}",
+               f"TOP={CASE_TOP}", f"SDC={sdc}", *extra]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
+
+
+def summary_slacks(path):
+    slacks = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(setup|hold)_slack_ns\s+(\S+)\s+(\S+) (\S+) to (\S+)", line.strip())
+        if match:
+            slacks[match[1], match[2]] = float(match[3])
+    return slacks
+
+
+def test_small_registered_block_routes_with_positive_slack():
+    run = route_case("tests/cases/registered_and.sdc")
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    summary = ROOT / "build" / f"block-{CASE_TOP}" / "summary.rpt"
+    slacks = summary_slacks(summary)
+    assert set(slacks) == {(check, corner) for check in ("setup", "hold")
+                           for corner in ("tt_025C_5v00", "ss_125C_4v50")}, summary.read_text()
+    assert all(slack > 0 for slack in slacks.values()), slacks
+    text = summary.read_text()
+    rows = int(re.search(r"^rows\s+(\d+)$", text, re.M)[1])
+    core = float(re.search(r"^core_um2\s+(\S+)$", text, re.M)[1])
+    assert rows >= 3 and core / (rows * 4.07) / 0.48 >= 60 - 1e-6
+    assert "cells uxel5v__dff_1      1" in text
+
+
+def test_negative_slack_stops_the_flow_naming_check_and_corner():
+    folder = f"build/block-{CASE_TOP}-tight"
+    run = route_case("tests/cases/registered_and_tight.sdc", f"BLOCK={folder}")
+    assert run.returncode != 0
+    output = run.stdout + run.stderr
+    assert "flow failed in step slack" in output, output[-3000:]
+    for check in ("setup", "hold"):
+        for corner in ("tt_025C_5v00", "ss_125C_4v50"):
+            assert re.search(rf"{check} slack -\d+\.\d+ ns at {corner}", output), (check, corner, output[-3000:])
