@@ -1391,13 +1391,36 @@ held on the netlist of commit 37aed5b.
 7.1 Function
 ------------
 
-The routed block is a six-step commutation decoder for a three-phase motor
-driver, written as a structural netlist of uxel5v cells in
-block/commutation.v. The Hall inputs H1, H2 and H3, the direction DIR and the
-enable EN enter through one s2d_1 each, and the six gate enables leave through
-one d2s_1 each. The enables follow the table below. DIR = 1 exchanges the high
-and low sides, EN = 0 turns every enable off, and the invalid Hall states 000
-and 111 turn every enable off.
+The routed block is a registered six-step commutation decoder for a
+three-phase motor driver, written as a structural netlist of uxel5v cells in
+block/commutation.v. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Direction
+     - Function
+   * - H1, H2, H3
+     - input
+     - Hall sensor levels, asynchronous to CLK
+   * - DIR
+     - input
+     - direction of rotation, asynchronous to CLK
+   * - EN
+     - input
+     - enable, asynchronous to CLK, turning every output off at once when low
+   * - CLK
+     - input
+     - clock, rising edge, 50 ns period (20 MHz)
+   * - AH, AL, BH, BL, CH, CL
+     - output
+     - gate enables of the high and low side of phases A, B and C
+
+Two rising CLK edges after the inputs change, the enables follow the table
+below. DIR = 1 exchanges the high and low sides, EN = 0 turns every enable
+off, and the invalid Hall states 000 and 111 turn every enable off.
 
 .. list-table::
    :header-rows: 1
@@ -1425,30 +1448,62 @@ and 111 turn every enable off.
      - CH, BL
      - BH, CL
 
-Six and2_1 cells form the high-side terms for DIR = 0 (H1 & !H2, H2 & !H3 and
-H3 & !H1) and the low-side terms (H2 & !H1, H3 & !H2 and H1 & !H3), each from
-the rails of two converters, since inversion in dual rail is an exchange of
-rails. One ao21_1 with B1 held low by tie_1 forms EN & DIR, one and2_1 forms
-EN & !DIR, and each enable is one and2_1 and one ao21_1 that select its term
-for either direction. A dbuf_1 buffers EN ahead of both. Internal nets carry
-names that differ from every port beyond case (hall1, sel_ah), because SPICE
+Every input enters through one s2d_1, and the five converted inputs pass one
+uxel5v__dff_1 each (u_reg_h1 to u_reg_en). The decoder therefore sees one
+legal state for a whole period, even when an input changes close to a CLK
+edge. Six and2_1 cells form the high-side terms for DIR = 0 (H1 & !H2,
+H2 & !H3 and H3 & !H1) and the low-side terms (H2 & !H1, H3 & !H2 and
+H1 & !H3), each from the rails of two registers, since inversion in dual rail
+is an exchange of rails. One ao21_1 with B1 held low by tie_1 forms EN & DIR,
+one and2_1 forms EN & !DIR, and each enable is one and2_1 and one ao21_1 that
+select its term for either direction. A dbuf_1 buffers the registered EN ahead
+of both.
+
+The six decoded enables pass one dff_1 each (u_reg_ah to u_reg_cl), so they
+change together at the second rising edge after the inputs change. The input
+registers are needed as well, because after a change of DIR the high-side
+enable of a phase falls and its low-side enable rises through different cells,
+and an edge between the two would capture both on for a whole period.
+
+Each registered enable passes an and2_1 (u_gate_ah to u_gate_cl) with the
+converted EN taken ahead of its register, and leaves through one d2s_1. EN = 0
+turns every enable off within the delay of three cells, with no CLK edge. When
+EN rises, the enables come on two edges later, once the registers hold the
+decoded state. The flip-flops have no reset and power up in any state, so EN
+must stay low for two CLK periods after power-up. The EN register and then
+the six enable registers hold known values by then.
+
+The decoder's design clock is 50 ns (20 MHz). Internal nets carry names that
+differ from every port beyond case (hall1, sel_ah, reg_ah), because SPICE
 folds case and an internal net ah would merge with the port AH in the block's
 LVS.
 
 tests/test_block.py simulates the netlist with Icarus Verilog on the models in
-verilog/ over all 32 input states and compares every enable with the table
-above. The same test fails on a copy with AH and AL exchanged and on a copy
-with one complement pin wired to the true rail, where the models give X.
+verilog/ with a 50 ns CLK. EN is held low for the first two edges, and then 44
+input states are applied for two edges each. These are all 32 states, each
+entered with EN high and left with EN low, and the six valid Hall states with
+EN high and DIR changing. Each state is checked 10 ns after it is applied and
+10 ns after each of the next two rising edges. Until the second edge the
+enables must show the row of the state before (all off when EN is low), and
+after it the row of the new state.
+
+The same test fails on four copies of the netlist: AH and AL exchanged, one
+complement pin wired to the true rail (where the models give X), u_gate_ah fed
+by the registered EN (AH then turns off one edge late), and u_gate_ah fed by
+the decoder ahead of u_reg_ah (AH then changes one edge early). The dff_1
+model powers up unknown, and the and2_1 model gives X for an unknown input
+even when the other input is low, so the simulation does not show the enables
+held off before the registers hold known values.
 
 7.2 Flow
 --------
 
 ``make block`` runs the steps below on the netlist NETLIST with its top
-module TOP, which are block/commutation.v and commutation unless given on the
-command line. The decoder is written into build/block and every other TOP
-into build/block-TOP. Each step stops the target with its name when it fails,
-and the flow runs with seed 42, two OpenROAD threads and no time limit of its
-own.
+module TOP under the constraints in SDC, which are block/commutation.v,
+commutation and block/commutation.sdc unless given on the command line. The
+decoder is written into build/block and every other TOP into build/block-TOP.
+Each step stops the target with its name when it fails, and the flow runs
+with seed 42, two OpenROAD threads and no time limit of its own.
 
 .. list-table::
    :header-rows: 1
@@ -1460,13 +1515,15 @@ own.
    * - 1
      - Read
      - sky130hd technology LEF from $FLOW_HOME/platforms/sky130hd, the site
-       and cell LEFs from build/lef/, the tt Liberty, the netlist
+       and cell LEFs from build/lef/, the tt_025C_5v00 and ss_125C_4v50
+       Liberty files as two OpenSTA corners, the netlist, the SDC
    * - 2
      - Floorplan
-     - rows of site uxelhv at 55 percent utilisation, the core corner on the
-       0.48 um site grid and on the 0.37 um met1 grid; li1 and met1 tracks
-       x 0.48 from 0 and y 0.37 from 0.185, met2 x 0.48 from 0.24, met3 to met5
-       from the technology LEF; uxel5v__tap_1 at a distance of 14 um
+     - rows of site uxelhv at 55 percent utilisation and at least 60 sites
+       by 3 rows, the core corner on the 0.48 um site grid and on the
+       0.37 um met1 grid; li1 and met1 tracks x 0.48 from 0 and y 0.37 from
+       0.185, met2 x 0.48 from 0.24, met3 to met5 from the technology LEF;
+       uxel5v__tap_1 at a distance of 14 um
    * - 3
      - Power
      - met1 follow-pins 0.48 um wide on the rails, met4 straps 1.6 um wide at a
@@ -1477,21 +1534,26 @@ own.
        every gap
    * - 5
      - Route
-     - global and detailed routing on met1 to met4; any violation in
-       route_drc.rpt or an unrouted net stops the flow
+     - global and detailed routing of every net, CLK included, on met1 to
+       met4; any violation in route_drc.rpt or an unrouted net stops the flow
    * - 6
      - Write
      - final.odb, final.def and final.v, straight after routing
    * - 7
      - Timing
-     - OpenRCX extraction with the platform's rcx_patterns.rules, 0.5 ns input
-       slew and 20 fF on each output, the SPEF, a path report, the pin report
-       and the summary
+     - OpenRCX extraction with the platform's rcx_patterns.rules and the SPEF,
+       the clock propagated through its extracted wire, the pin report at tt,
+       the worst setup and hold path at each corner (slack.rpt), the
+       input-to-output report (timing.rpt) and the summary
    * - 8
+     - Slack
+     - a setup or hold slack of zero or less at either corner stops the
+       flow, naming the check, the corner and the path
+   * - 9
      - Stream
      - block/stream.py writes final.gds with KLayout from the DEF and the
        GDS of the placed cells
-   * - 9
+   * - 10
      - Grid range
      - ``python -m uxel_sizer grid-range`` on the pin report
 
@@ -1499,22 +1561,81 @@ The routed views are written before the extraction, because
 extract_parasitics drops the detailed router's patches and a layout written
 after it can hold metal pieces under the minimum area.
 
+The core is made at least 60 sites wide and 3 rows high. OpenROAD places the
+inner-row taps 58 sites apart and the boundary-row taps 28 apart, so a small
+block would otherwise get a core with no room for a 56-site cell, and the
+floorplan stops with IFP-0002. tests/test_block.py routes a registered AND of
+five cells with one dff_1 (tests/cases/registered_and.v under its own SDC)
+with ``make block`` and requires positive setup and hold slack at both
+corners, and its core comes out at 3 rows of 60 sites. The same netlist under
+tests/cases/registered_and_tight.sdc, with a 1 ns period and inputs that
+change 2 ns before the edge, must stop the flow at the slack step with setup
+and hold named at both corners.
+
+No clock tree is built. The eleven flip-flops need none, so CLK is routed as a
+signal net, and OpenSTA propagates the clock through its extracted wire, which
+puts the skew between the CLK pins into the slack.
+
+block/commutation.sdc sets the constraints below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - Clock on port CLK
+     - 50 ns period (20 MHz)
+   * - Input delay of H1 to H3, DIR and EN
+     - 10 ns maximum and 0 ns minimum, against the rising edge of CLK
+   * - Input transition
+     - 0.5 ns on every input, CLK included
+   * - Output load
+     - 20 fF on every output
+   * - Output delay
+     - none
+
+The inputs are asynchronous to CLK. Their input delays leave 10 ns of the
+period to the source and check hold for an input that changes with the clock
+edge. No output delay is set, because the gate driver does not sample the
+enables on CLK, and its dead time is far longer than the few nanoseconds from
+the clock edge to the six pins. The 0.5 ns transition suits slowly switching
+Hall inputs, and 20 fF is one gate-driver input. block/multiplier.sdc sets the
+same transition and load and no clock, as the multiplier holds no register,
+so its flow reports no setup or hold check. A netlist with registers under an
+SDC with no clock stops the flow.
+
+timing.rpt is OpenSTA's input-to-output report at tt_025C_5v00, written after
+the SDC's input delays are removed, so that its arrival is the path's own
+delay. In the registered decoder only EN reaches an output with no register
+between, through u_in_en, its gate and its d2s_1, and those six paths make
+up the report.
+
 The timing figures use parasitics that OpenRCX extracts from the routed wires,
 with the extraction rules of the sky130hd platform. Those rules describe the
 same metal stack above li1 as this library uses, and they are not calibrated
-against a sign-off extractor here. The tie's two outputs drive no arc, so the
-four pins on its nets (u_tie/Y, u_tie/Y_N, u_ed/B1 and u_ed/B1_N) are listed
-as constant and not judged by the grid-range check.
+against a sign-off extractor here.
+
+The pin report holds the tt slew of every instance input and the load of every
+instance output. The grid-range check compares each slew with the slew axis of
+the arcs from that pin and each load with the load axis of the arcs to that
+pin. For dff_1, CLK is judged against the CLK to Q and Q_N arcs, D and D_N
+against the constrained_pin_transition axis of their setup and hold tables,
+and Q and Q_N against the load axis of the CLK to Q and Q_N arcs. The tie's
+two outputs drive no arc, so the four pins on its nets (u_tie/Y, u_tie/Y_N,
+u_ed/B1 and u_ed/B1_N) are listed as constant and not judged.
 
 7.3 Figures
 -----------
 
-The figures below are those that ``make block`` printed at commit 3ba8867
-(build/block/summary.rpt and build/block/grid_range.rpt). The worst delay was
-2.331 ns at commit eee6704, before the cells were drawn from the placer's
-columns, 2.376 ns (EN to BL) at commit 801d1ec, before the trees and loads
-took the sizes of the sizing loop, and 2.269 ns (EN to CH) at commit 3582720,
-before d2s_1 was chosen under its skew aim.
+The figures below are those that ``make block`` printed on the working tree
+at commit affdca9 plus the stub Liberty of dff_1 (build/block/summary.rpt and
+build/block/grid_range.rpt). The stub has the structure of the flip-flop's
+Liberty with estimated values in place of measured ones, so the slacks, and
+every figure that depends on dff_1's timing or pin capacitance, are to be
+refreshed from the characterised Liberty. Before the block was registered, the
+worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
+3ba8867.
 
 .. list-table::
    :header-rows: 1
@@ -1523,17 +1644,28 @@ before d2s_1 was chosen under its skew aim.
    * - Figure
      - Value
    * - Die
-     - 50.88 um by 61.05 um
+     - 71.52 um by 77.33 um
    * - Core
-     - 1805.13 um2 in 11 rows of 84 sites
+     - 3721.61 um2 in 15 rows of 127 sites
    * - Logic cells
-     - 988.52 um2, 54.8 percent of the core
-   * - Worst delay at tt_025C_5v00
-     - 2.227 ns, EN to CH
+     - 2035.65 um2, 54.7 percent of the core
+   * - Worst input-to-output delay at tt_025C_5v00
+     - 1.253 ns, EN to AH
+   * - Worst setup slack at tt_025C_5v00
+     - 39.031 ns, EN to u_reg_en/D
+   * - Worst hold slack at tt_025C_5v00
+     - 0.175 ns, H3 to u_reg_h3/D_N
+   * - Worst setup slack at ss_125C_4v50
+     - 38.849 ns, EN to u_reg_en/D
+   * - Worst hold slack at ss_125C_4v50
+     - 0.242 ns, H3 to u_reg_h3/D_N
    * - Grid range
-     - 169 of 169 judged pins inside the Liberty grid, 4 pins on constant nets
+     - 260 of 260 judged pins inside the Liberty grid, 4 pins on constant nets
+   * - Flow time
+     - 38 s in OpenROAD, 42 s with the stream and the grid-range check
 
-The block holds the cells below.
+The block holds the cells below. The eleven flip-flops take 859.58 um2, 42.2
+percent of the logic area.
 
 .. list-table::
    :header-rows: 1
@@ -1545,15 +1677,18 @@ The block holds the cells below.
    * - uxel5v__s2d_1
      - 5
      - input converters
+   * - uxel5v__dff_1
+     - 11
+     - input registers and enable registers
    * - uxel5v__dbuf_1
      - 1
-     - EN buffer
+     - buffer of the registered EN
    * - uxel5v__tie_1
      - 1
      - constant for u_ed
    * - uxel5v__and2_1
-     - 13
-     - Hall terms, EN & !DIR, term selection
+     - 19
+     - Hall terms, EN & !DIR, term selection, enable gates
    * - uxel5v__ao21_1
      - 7
      - EN & DIR, term selection
@@ -1561,17 +1696,18 @@ The block holds the cells below.
      - 6
      - output buffers
    * - uxel5v__tap_1
-     - 13
+     - 34
      - well taps
    * - uxel5v__fill_1
-     - 392
+     - 795
      - filler
 
-signoff's routed check passed its 11 items on this block in the run named in
-section 9.2: every row cell is used as now drawn, LVS matched 315 devices, and
-Magic's and KLayout's DRC of final.gds found no fault. The flow writes the
-routed views before the extraction (section 7.2). That check does not judge
-the block's timing, antennas or density.
+``signoff run signoff/uxel5v.toml --only routed`` on the same build passed 12
+of the routed check's 13 items: every row cell, dff_1 included, is used as now
+drawn, LVS matched 650 devices, and Magic's and KLayout's DRC of final.gds
+found no fault. The item that failed is signoff/pending's row for the use of
+dff_1, under which nothing fails any longer. That check does not judge the
+block's timing, antennas or density.
 
 7.4 Multiplier
 --------------
@@ -1619,13 +1755,16 @@ P[3] and P[4] exchanged, on a copy with the sum and carry of one full adder
 (r3_4) exchanged, and on a copy with one complement pin wired to the true
 rail, where the models give X. A missing iverilog fails the test.
 
-``make multiplier`` routes the netlist with the flow of section 7.2 into
-build/block-multiplier and runs
+``make multiplier`` routes the netlist with the flow of section 7.2 under
+block/multiplier.sdc into build/block-multiplier and runs
 ``signoff run signoff/uxel5v_multiplier.toml --only routed``, a configuration
 of its own that lists the eight cells and points its routed check at that
 folder. ``make check`` runs it after ``make block``. The figures below are
 those that ``make multiplier`` printed in the run named in section 9.2
-(commit 3ba8867), on the flow's 2 OpenROAD threads.
+(commit 3ba8867), on the flow's 2 OpenROAD threads. On the working tree at
+commit affdca9, with the constraints read from block/multiplier.sdc, it printed
+the same die, core, logic area, worst delay, grid range and cell counts in
+134 s of OpenROAD, and the routed check again passed 11 of 11 items.
 
 .. list-table::
    :header-rows: 1
@@ -1701,14 +1840,15 @@ The worst delay above comes from OpenSTA on the tt Liberty and the OpenRCX
 parasitics. ``make path-check`` (``python -m uxel_sizer path-check``) runs the
 first path of build/block/timing.rpt once more in ngspice at tt_025C_5v00 and
 fails when the two path delays differ by more than 10 percent of OpenSTA's.
-The deck chains the extracted netlists of the cells on the path, and each
-cell's output rails drive the input pair of the next cell. The input port is
-driven by the straight ramp of the characterisation, 0.833 ns from 0 to
-100 percent for the flow's 0.5 ns slew. Every other input is held by an ideal
-source at a level under which the arc makes the edges that OpenSTA reports.
-Where several levels qualify, each combination is one transient and the
-slowest is compared. Delays are taken between the 50 percent crossings of the
-nets, as in the Liberty.
+The input slew and the output load are read from the SDC. The deck chains the
+extracted netlists of the cells on the path, and each cell's output rails
+drive the input pair of the next cell. The input port is driven by the
+straight ramp of the characterisation, 0.833 ns from 0 to 100 percent for the
+SDC's 0.5 ns transition. Every other input is held by an ideal source at a
+level under which the arc makes the edges that OpenSTA reports. Where several
+levels qualify, each combination is one transient and the slowest is
+compared. Delays are taken between the 50 percent crossings of the nets, as in
+the Liberty.
 
 Every net that a simulated cell drives is one node with one capacitor to
 ground, whose value is the sum of the items below.
@@ -1716,29 +1856,30 @@ ground, whose value is the sum of the items below.
 - the ``*D_NET`` total capacitance of final.spef, which holds the wire's
   capacitance to ground and its coupling to other nets, counted as to ground
 - the rise or fall capacitance in the tt Liberty, for the edge of the net, of
-  every pin on the net whose cell is not simulated
+  every pin on the net whose cell is not simulated (a pin with a single
+  capacitance has it for both edges)
 - the output port's set_load of 20 fF
 
 The pins of the simulated cells are left out because their own devices and
 extracted parasitics load the net. Wire resistance is left out, so OpenSTA's
 wire delays have no counterpart in the deck. The one that timing.rpt shows,
-from u_out_ch/Y to the port CH, is 1 ps.
+from u_out_ah/Y to the port AH, is 1 ps.
 
 Before it simulates, the check adds the Liberty capacitance of the simulated
 pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The path below was run by ``make path-check`` in the run named in section 9.2
-(commit 3ba8867), whose block summary gave 2.227 ns from EN to CH as in
-section 7.3. Every stage of it passes a falling edge from the true input to
-the true output. The STA delay of a stage runs from the arrival on its input
-net to the arrival on its output net, so it holds the wire delay of the input
-net, and the last stage holds that of CH as well. The other rail column gives
-the time by which the second output rail of the stage crosses 50 percent
-after the path's net (negative where it crosses first). u_ch was run with its
-three side states (A1 and A2 not both high), and the table shows the slowest
-(A1 = 1, A2 = 0).
+The path below was run by ``make path-check`` on the working tree at commit
+affdca9 plus the stub Liberty of dff_1, whose block summary gave 1.253 ns from
+EN to AH as in section 7.3. The stub enters only through the capacitance of
+u_reg_en's D and D_N pins on the outputs of u_in_en. Every stage passes a
+falling edge from the true input to the true output. The STA delay of a stage
+runs from the arrival on its input net to the arrival on its output net, so it
+holds the wire delay of the input net, and the last stage holds that of AH as
+well. The other rail column gives the time by which the second output rail of
+the stage crosses 50 percent after the path's net (negative where it crosses
+first).
 
 .. list-table::
    :header-rows: 1
@@ -1755,64 +1896,45 @@ three side states (A1 and A2 not both high), and the table shows the slowest
      - u_in_en
      - s2d_1
      - A fall to Y fall
-     - 0.379
-     - 0.378
-     - -0.089
+     - 0.508
+     - 0.508
+     - -0.061
    * - 2
-     - u_en_buf
-     - dbuf_1
-     - A fall to Y fall
-     - 0.259
-     - 0.190
-     - -0.115
+     - u_gate_ah
+     - and2_1, A = 1
+     - B fall to Y fall
+     - 0.352
+     - 0.315
+     - -0.192
    * - 3
-     - u_edn
-     - and2_1, B = 1
-     - A fall to Y fall
-     - 0.442
-     - 0.356
-     - -0.097
-   * - 4
-     - u_tch
-     - and2_1, B = 1
-     - A fall to Y fall
-     - 0.296
-     - 0.236
-     - -0.136
-   * - 5
-     - u_ch
-     - ao21_1, A1 = 1, A2 = 0
-     - B1 fall to Y fall
-     - 0.439
-     - 0.301
-     - -0.155
-   * - 6
-     - u_out_ch
+     - u_out_ah
      - d2s_1
      - A fall to Y fall
-     - 0.412
-     - 0.334
+     - 0.393
+     - 0.315
      - one output
    * - Path
-     - EN to CH
+     - EN to AH
      -
      -
-     - 2.227
-     - 1.795
+     - 1.253
+     - 1.138
      -
 
-ngspice gives 1.795 ns against OpenSTA's 2.227 ns, 19.4 percent less, which is
-outside the 10 percent limit. signoff/pending lists the difference as
-release:aim:worst_path, so ``make path-check`` prints it as a listed miss and
-exits 0. The check fails when the difference stands without that row, and
-also when the row stands while the two agree. The first stage, driven by the
-ideal ramp, agrees within 1 ps. Stages 2 to 6 are shorter in ngspice by
-0.060 ns to 0.138 ns, and at each of them the complement rail of the input
-pair rose 0.089 ns to 0.155 ns before the true rail that OpenSTA follows fell
-(the other rail column of the stage before). The Liberty tables are
-characterised with both rails of a pair switching at the same instant, so
-they cannot show a cell that starts to switch on the earlier rail. That
-reading was not simulated separately.
+ngspice gives 1.138 ns against OpenSTA's 1.253 ns, 9.2 percent less, which is
+inside the 10 percent limit. The first stage, driven by the ideal ramp, agrees
+within 1 ps. Stages 2 and 3 are shorter in ngspice by 0.037 ns and 0.078 ns,
+and at each of them the complement rail of the input pair rose 0.061 ns and
+0.192 ns before the true rail that OpenSTA follows fell (the other rail column
+of the stage before). The Liberty tables are characterised with both rails of
+a pair switching at the same instant, so they cannot show a cell that starts
+to switch on the earlier rail. That reading was not simulated separately. At
+commit 3ba8867, before the block was registered, the worst path ran from EN to
+CH through six cells, and ngspice gave 1.795 ns against OpenSTA's 2.227 ns,
+19.4 percent apart. signoff/pending lists that difference as
+release:aim:worst_path, and the check fails while a listed difference is no
+longer found, so ``make path-check`` on this path passes only once the row is
+removed.
 
 tests/test_path.py also compares one deck with the Liberty. A single
 dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
