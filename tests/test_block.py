@@ -2,6 +2,7 @@
 # test_block.py    Commutation decoder function and grid-range check
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import shutil
 import subprocess
@@ -413,7 +414,10 @@ def route_case(sdc, *extra):
                     f"no {', '.join(missing)}")
     command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={CASE_NETLIST}",
                f"TOP={CASE_TOP}", f"SDC={sdc}", *extra]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    # make check runs the tests inside make, whose job-server flags would reach this make
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=1200)
 
 
 def summary_slacks(path):
