@@ -582,9 +582,11 @@ router.
 5.1 Conditions
 --------------
 
-Every logic cell is characterised with ngspice on the netlist that
-``signoff extract signoff/uxel5v.toml`` writes to build/extracted/, with the
-kit's combined models (sky130.lib.spice). The Liberty corners are given below.
+Every logic cell and the flip-flop are characterised with ngspice on the
+netlist that ``signoff extract signoff/uxel5v.toml`` writes to
+build/extracted/, with the kit's combined models (sky130.lib.spice). The
+flip-flop's arcs, searches and power are described in section 10.6. The
+Liberty corners are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1628,12 +1630,9 @@ u_ed/B1 and u_ed/B1_N) are listed as constant and not judged.
 7.3 Figures
 -----------
 
-The figures below are those that ``make block`` printed on the working tree
-at commit affdca9 plus the stub Liberty of dff_1 (build/block/summary.rpt and
-build/block/grid_range.rpt). The stub has the structure of the flip-flop's
-Liberty with estimated values in place of measured ones, so the slacks, and
-every figure that depends on dff_1's timing or pin capacitance, are to be
-refreshed from the characterised Liberty. Before the block was registered, the
+The figures below are those that ``make block STAGED=1`` printed at commit
+77d150b with the characterised Liberty of dff_1 (build/block/summary.rpt and
+build/block/grid_range.rpt). Before the block was registered, the
 worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
 3ba8867.
 
@@ -1650,19 +1649,19 @@ worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
    * - Logic cells
      - 2035.65 um2, 54.7 percent of the core
    * - Worst input-to-output delay at tt_025C_5v00
-     - 1.253 ns, EN to AH
+     - 1.249 ns, EN to AH
    * - Worst setup slack at tt_025C_5v00
-     - 39.031 ns, EN to u_reg_en/D
+     - 39.241 ns, EN to u_reg_en/D
    * - Worst hold slack at tt_025C_5v00
-     - 0.175 ns, H3 to u_reg_h3/D_N
+     - 0.329 ns, H3 to u_reg_h3/D_N
    * - Worst setup slack at ss_125C_4v50
-     - 38.849 ns, EN to u_reg_en/D
+     - 38.930 ns, EN to u_reg_en/D
    * - Worst hold slack at ss_125C_4v50
-     - 0.242 ns, H3 to u_reg_h3/D_N
+     - 0.452 ns, DIR to u_reg_dir/D
    * - Grid range
      - 260 of 260 judged pins inside the Liberty grid, 4 pins on constant nets
    * - Flow time
-     - 38 s in OpenROAD, 42 s with the stream and the grid-range check
+     - 40 s in OpenROAD, 45 s with the stream and the grid-range check
 
 The block holds the cells below. The eleven flip-flops take 859.58 um2, 42.2
 percent of the logic area.
@@ -1870,10 +1869,8 @@ pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The path below was run by ``make path-check`` on the working tree at commit
-affdca9 plus the stub Liberty of dff_1, whose block summary gave 1.253 ns from
-EN to AH as in section 7.3. The stub enters only through the capacitance of
-u_reg_en's D and D_N pins on the outputs of u_in_en. Every stage passes a
+The path below was run by ``make path-check STAGED=1`` at commit 77d150b,
+with the block of section 7.3. Every stage passes a
 falling edge from the true input to the true output. The STA delay of a stage
 runs from the arrival on its input net to the arrival on its output net, so it
 holds the wire delay of the input net, and the last stage holds that of AH as
@@ -1896,16 +1893,16 @@ first).
      - u_in_en
      - s2d_1
      - A fall to Y fall
-     - 0.508
-     - 0.508
-     - -0.061
+     - 0.506
+     - 0.505
+     - -0.057
    * - 2
      - u_gate_ah
      - and2_1, A = 1
      - B fall to Y fall
-     - 0.352
-     - 0.315
-     - -0.192
+     - 0.350
+     - 0.318
+     - -0.191
    * - 3
      - u_out_ah
      - d2s_1
@@ -1917,24 +1914,24 @@ first).
      - EN to AH
      -
      -
-     - 1.253
+     - 1.249
      - 1.138
      -
 
-ngspice gives 1.138 ns against OpenSTA's 1.253 ns, 9.2 percent less, which is
+ngspice gives 1.138 ns against OpenSTA's 1.249 ns, 8.9 percent less, which is
 inside the 10 percent limit. The first stage, driven by the ideal ramp, agrees
-within 1 ps. Stages 2 and 3 are shorter in ngspice by 0.037 ns and 0.078 ns,
-and at each of them the complement rail of the input pair rose 0.061 ns and
-0.192 ns before the true rail that OpenSTA follows fell (the other rail column
+within 1 ps. Stages 2 and 3 are shorter in ngspice by 0.032 ns and 0.078 ns,
+and at each of them the complement rail of the input pair rose 0.057 ns and
+0.191 ns before the true rail that OpenSTA follows fell (the other rail column
 of the stage before). The Liberty tables are characterised with both rails of
 a pair switching at the same instant, so they cannot show a cell that starts
 to switch on the earlier rail. That reading was not simulated separately. At
 commit 3ba8867, before the block was registered, the worst path ran from EN to
 CH through six cells, and ngspice gave 1.795 ns against OpenSTA's 2.227 ns,
 19.4 percent apart. signoff/pending lists that difference as
-release:aim:worst_path, and the check fails while a listed difference is no
-longer found, so ``make path-check`` on this path passes only once the row is
-removed.
+release:aim:worst_path until this path replaced it. The check fails while a
+listed difference is no longer found, so the row was removed with the
+registered block.
 
 tests/test_path.py also compares one deck with the Liberty. A single
 dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
@@ -3173,3 +3170,129 @@ the capture bench of section 6.7 gives the flip-flop's rows: the output swing
 in both stored states, the capture margin and, as a row of the project's own,
 the droop of Q and Q_N while CLK falls over the slowest slew of the Liberty
 grid. The figures at each corner are in section 6.7.
+
+10.6 Timing and power
+---------------------
+
+uxel_sizer/sequential.py characterises dff_1 on its extracted netlist at the
+three Liberty corners, with the thresholds, ramps and transient options of
+section 5.1. D and D_N move together with one straight ramp. One job runs a
+corner in one ngspice process, which is kept open in pipe mode, so that each
+step of a search is decided from the waves of the step before while the
+models are loaded once. Each transient starts from a static state that
+nodesets on the latch nodes pick, and the state before every edge under test
+is checked.
+
+The Liberty cell holds the groups below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Group
+     - Content
+   * - ff (IQ, IQN)
+     - next_state D, clocked_on CLK; Q is IQ and Q_N is IQN
+   * - CLK to Q and Q_N
+     - rising_edge arcs, cell_rise, cell_fall and both transitions over the
+       7 by 7 grid of CLK slew and load, from a transient that captures 1
+       and then 0 with D settled long before each edge
+   * - setup_rising, hold_rising
+     - on D and D_N, rise_constraint and fall_constraint over CLK slew and D
+       slew at 0.05, 0.5 and 5 ns; D_N's tables are D's with rise and fall
+       exchanged, because D_N rises when D falls
+   * - min_pulse_width
+     - on CLK, the least high (rise_constraint) and low (fall_constraint)
+       width over the same three CLK slews, the greater of capturing 1
+       and 0
+   * - internal_power
+     - on Q and Q_N from CLK, split equally as in section 5.1; on CLK with
+       D held at the stored value, the mean of both stored values; on D and
+       D_N with CLK held low (the master follows D) and held high
+   * - leakage_power
+     - the eight states of CLK, D and the stored value, each picked by
+       nodesets at the DC operating point
+
+Setup, hold and pulse widths are searched by bisection on the D edge time or
+the CLK pulse width with 1 fF on each output. A trial passes when the
+flip-flop ends in the new state and the CLK to Q and CLK to Q_N delays each
+grow by no more than 10 percent of the settled delay's magnitude or 20 ps,
+whichever is larger. The settled run is the bracket's safe end (D 0.3 times
+the sum of both ramps plus 1.5 ns early for setup, and so on), and its other
+end must fail. Each search takes the fewest steps that bring the bracket
+under 5 ps, at most 12, and a wider bracket stops the job. The Liberty header
+states the same criterion. A hold of value v starts with D at v and moves D
+away after the edge, so D rising after the edge is the hold search of v = 0.
+
+The figures below are those that ``python -m uxel_sizer flop-table`` printed
+from the results of ``python -m uxel_sizer characterise`` at commit b7817ee.
+Delays and widths are at 0.5 ns and 10 fF, and setup and hold at a CLK and D
+slew of 0.5 ns, the greater of D and D_N and of both D edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_025C_5v00
+     - ss_125C_4v50
+     - ff_n40C_5v50
+   * - CLK to Q (ns), slower of capturing 1 and 0
+     - 0.885
+     - 1.270
+     - 0.692
+   * - CLK to Q_N (ns)
+     - 0.875
+     - 1.255
+     - 0.684
+   * - Setup (ns)
+     - 0.298
+     - 0.427
+     - 0.228
+   * - Hold (ns)
+     - -0.097
+     - -0.144
+     - -0.064
+   * - Least CLK high (ns)
+     - 0.334
+     - 0.506
+     - 0.263
+   * - Least CLK low (ns)
+     - 0.633
+     - 0.895
+     - 0.502
+   * - CLK capacitance (fF)
+     - 5.53
+     - 5.49
+     - 5.59
+   * - D and D_N capacitance (fF)
+     - 1.54 and 2.16
+     - 1.52 and 2.12
+     - 1.56 and 2.20
+   * - CLK energy a cycle from VDD at 0.05 ns (fJ), D held
+     - 593
+     - 478
+     - 734
+   * - Leakage (pW), range of the eight states
+     - 184 to 235
+     - 5208 to 6523
+     - 25 to 27
+
+A negative hold means that D may change that long before CLK's 50 percent
+point without disturbing the capture. With a slow D the ramp crosses the
+NMOS threshold well before its 50 percent point, so the hold at a D slew of
+5 ns is positive (1.10 to 1.50 ns over the three corners' tables) and the
+setup grows to 0.83 to 1.46 ns. The Verilog model's $setuphold and $width values
+are the tt tables at 0.5 ns, and Icarus Verilog warns that it does not run
+timing checks, so the model's notifier path is tested by toggling it from the
+testbench (tests/test_verilog.py).
+
+A corner's job runs 681 analyses: 8 leakage states, 49 clock transients, 28
+pin-power transients and 48 searches of 11 to 14 transients (the settled
+run, the failing end and 9 to 12 steps). In that run the
+jobs took 2.44 (tt), 2.35 (ss) and 2.58 (ff) core-minutes, which with the
+logic cells' 2.4 core-minutes a corner is within the characterisation budget
+of 15. signoff's arcs check passes dff_1 at every corner: at its grid point
+(CLK 50 ps, D 500 ps) the cell works at each setup, hold and pulse width and
+is disturbed 30 percent short of it, and its delays, slews, capacitances,
+energies and leakage agree with its own runs.

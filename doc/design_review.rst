@@ -465,7 +465,10 @@ Liberty, the Verilog checks and the registered block are not built yet.
      - high
      - The block flow makes the core at least 60 sites wide and 3 rows
        high.
-     - Not built yet (release step 8, second part).
+     - Exists now. block/flow.tcl widens a core under 60 sites and raises it
+       to 3 rows, and tests/test_block.py routes tests/cases/registered_and.v
+       (a few cells and one dff_1) through make block with its own NETLIST,
+       TOP and SDC, where the core comes out at 3 rows of 60 sites.
    * - R29
      - Setup and hold with CLK to Q at most 10 percent longer than settled
        have no bracket at the 5 ns CLK slew, where the settled CLK to Q at
@@ -474,14 +477,24 @@ Liberty, the Verilog checks and the registered block are not built yet.
      - The push-out is a time difference from the settled run, allowed
        10 percent of the settled delay's magnitude or 20 ps, whichever is
        larger.
-     - Not built yet (release step 8, second part).
+     - Exists now. uxel_sizer/sequential.py applies that allowance to Q and
+       Q_N; tests/test_sequential.py holds the floor and the share just
+       met and just missed, and runs setup and hold searches at
+       ff_n40C_5v50 with the 5 ns CLK ramp and 1 fF. dff_1 settles there at
+       about 0.49 ns, so the share sets its allowance. signoff's arcs check
+       finds the cell working at each setup, hold and pulse width and
+       disturbed 30 percent short of it, at every Liberty corner.
    * - R30
      - Output flip-flops sampling a decoder fed by asynchronous inputs can
        capture AH = AL = 1 for a whole period, and power up in any state.
      - medium
      - The five converted inputs are registered too, and each registered
        enable passes an and2_1 with the converted, unregistered EN.
-     - Not built yet (release step 8, second part).
+     - Exists now. block/commutation.v holds the eleven dff_1 and six gating
+       and2_1, and tests/test_block.py checks in Icarus Verilog that every
+       enable follows the table two rising edges after its inputs and that
+       EN low turns every enable off with no clock edge. The models give X
+       while the flip-flops hold X, so power-up itself is not simulated.
    * - R31
      - Listing dff_1's logic items as pending fails the run, because a
        pending row under which nothing fails is itself a failure.
@@ -498,7 +511,9 @@ Liberty, the Verilog checks and the registered block are not built yet.
      - medium
      - The hand value adds the gate and junction capacitance on the clock
        nets and must agree within 30 percent.
-     - Not built yet (release step 8, second part).
+     - Exists now. tests/test_flop_checks.py compares the tt Liberty's CLK
+       energy at the fastest slew with that hand value and requires the
+       wiring alone to fall short.
 
 
 6 Review of the routed block, the placer and the sizing loop

@@ -19,8 +19,9 @@ The library is built with
 
 which installs the Python dependencies into .venv, writes every cell's GDS,
 CDL and LEF into build/, extracts the cells with `signoff extract`,
-characterises the combinational cells with ngspice at tt, ss and ff (the
-flip-flop dff_1 has no Liberty yet), and writes the Liberty files, the Verilog
+characterises the combinational cells and the flip-flop dff_1 (its setup,
+hold and least pulse widths by bisection) with ngspice at tt, ss and ff, and
+writes the Liberty files, the Verilog
 models with their specify delays and the dc, flip, skew and capture bench
 decks. It prints a summary table of
 the cells and the core-minutes that each corner took (`JOBS=N` sets the number
