@@ -512,8 +512,10 @@ Liberty, the Verilog checks and the registered block are not built yet.
      - The hand value adds the gate and junction capacitance on the clock
        nets and must agree within 30 percent.
      - Exists now. tests/test_flop_checks.py compares the tt Liberty's CLK
-       energy at the fastest slew with that hand value and requires the
-       wiring alone to fall short.
+       energy at the fastest slew plus the CLK pin's C V2 (593.5 and 138.4
+       fJ) with the hand value from the kit's toxe, overlap and junction
+       parameters (653.1 fJ, 10.8 percent under), and requires the wiring
+       alone (275.0 fJ) to fall more than 30 percent short.
 
 
 6 Review of the routed block, the placer and the sizing loop
