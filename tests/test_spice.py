@@ -195,3 +195,37 @@ def test_the_worker_count_can_be_set(monkeypatch):
     monkeypatch.setenv("JOBS", "3")
     assert spice.workers() == 3
     assert spice.workers(5) == 5
+
+
+# ----------------------------------------------------------------------------
+# Pipe sessions
+# ----------------------------------------------------------------------------
+
+RC = "* rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+
+
+def test_a_session_runs_commands_in_turn(tmp_path):
+    found = []
+
+    def drive(session):
+        session.command("set wr_singlescale", "set wr_vecnames")
+        for farads in ("1p", "2p"):
+            session.command(f"alter c1 = {farads}", "tran 10p 5n", "wrdata out.txt v(b)", "destroy all")
+            found.append(spice.read_columns(tmp_path / "out.txt", ["time", "v(b)"])["v(b)"][-1])
+
+    job = spice.run(spice.Job("rc", tmp_path, RC, ("out.txt",), drive=drive))
+    assert job.runs == 2 and job.core_seconds > 0
+    assert found[0] > found[1] > 0.5
+
+
+def test_a_session_command_that_fails_names_its_deck(tmp_path):
+    def drive(session):
+        session.command("tran 10p 5n", "wrdata out.txt v(nowhere)")
+
+    with pytest.raises(SimulationError, match="deck.sp failed at 'tran 10p 5n'"):
+        spice.run(spice.Job("rc", tmp_path, RC, (), drive=drive))
+
+
+def test_a_session_that_writes_no_output_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no output out.txt"):
+        spice.run(spice.Job("rc", tmp_path, RC, ("out.txt",), drive=lambda session: None))

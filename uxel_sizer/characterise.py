@@ -243,14 +243,12 @@ def deck(view, corner, netlist, runs):
 # Measures
 # ----------------------------------------------------------------------------
 
-def read_leakage(path, view, vdd):
-    """Total power delivered by every source, for each static state.
+def leakage_rows(path, count, width):
+    """(index, values) of each line of a leakage file: a state index and width numbers.
 
-    The last column is the current of the VSS source, which delivers no power
-    but must close the sum of the currents.
+    The source currents, which come first, must sum to zero. Every one of the
+    count states must be there once.
     """
-    states = static_states(view)
-    sources = ["VDD"] + view.input_ports() + ["VSS"]
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"no leakage output {path}")
@@ -259,16 +257,36 @@ def read_leakage(path, view, vdd):
         words = line.split()
         if not words:
             continue
-        if len(words) != 1 + len(sources) or not words[0].isdigit() or int(words[0]) >= len(states):
+        if len(words) != 1 + width or not words[0].isdigit() or int(words[0]) >= count:
             raise spice.SimulationError(f"{path}:{number}: unexpected line {line!r}")
         try:
-            amps = [float(word) for word in words[1:]]
+            values = [float(word) for word in words[1:]]
         except ValueError:
             raise spice.SimulationError(f"{path}:{number}: unexpected line {line!r}") from None
-        levels = states[int(words[0])]
-        if abs(sum(amps)) > KCL_SHARE * max(abs(current) for current in amps) + KCL_FLOOR_A:
-            raise spice.SimulationError(f"{path}:{number}: the source currents of leakage state "
-                                        f"{words[0]} sum to {sum(amps):.3g} A, not to zero")
+        found[int(words[0])] = (number, values)
+    if sorted(found) != list(range(count)):
+        raise spice.SimulationError(f"{path}: {len(found)} of {count} leakage states")
+    return [(index, found[index][0], found[index][1]) for index in range(count)]
+
+
+def check_currents(path, number, amps):
+    if abs(sum(amps)) > KCL_SHARE * max(abs(current) for current in amps) + KCL_FLOOR_A:
+        raise spice.SimulationError(f"{path}:{number}: the source currents of the leakage state sum to "
+                                    f"{sum(amps):.3g} A, not to zero")
+
+
+def read_leakage(path, view, vdd):
+    """Total power delivered by every source, for each static state.
+
+    The last column is the current of the VSS source, which delivers no power
+    but must close the sum of the currents.
+    """
+    states = static_states(view)
+    sources = ["VDD"] + view.input_ports() + ["VSS"]
+    found = []
+    for index, number, amps in leakage_rows(path, len(states), len(sources)):
+        check_currents(path, number, amps)
+        levels = states[index]
         watts = 0.0
         for port, current in zip(sources, amps):
             if port == "VSS":
@@ -279,10 +297,8 @@ def read_leakage(path, view, vdd):
                 name, inverted = view.driven_by(port)
                 volts = vdd * (1 - levels[name] if inverted else levels[name])
             watts += -volts * current
-        found[int(words[0])] = watts
-    if sorted(found) != list(range(len(states))):
-        raise spice.SimulationError(f"{path}: {len(found)} of {len(states)} leakage states")
-    return [(states[index], found[index]) for index in range(len(states))]
+        found.append((levels, watts))
+    return found
 
 
 def _key(levels):

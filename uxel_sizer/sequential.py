@@ -308,34 +308,17 @@ def leakage_commands(vdd):
 
 def read_leakage(path, vdd):
     """Power drawn in each static state, with the stored value checked."""
-    path = Path(path)
     states = leakage_states()
-    if not path.is_file():
-        raise spice.SimulationError(f"no leakage output {path}")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            if len(words) != 7 or not words[0].isdigit() or int(words[0]) >= len(states):
-                raise ValueError
-            amps = [float(word) for word in words[1:6]]
-            q_volts = float(words[6])
-        except ValueError:
-            raise spice.SimulationError(f"{path}:{number}: unexpected line {line!r}") from None
-        state = states[int(words[0])]
+    found = []
+    for index, number, values in characterise.leakage_rows(path, len(states), 6):
+        amps, q_volts = values[:5], values[5]
+        state = states[index]
         if abs(q_volts - vdd * state["Q"]) > vdd * HOLD_PCT / 100:
             raise spice.SimulationError(f"{path}:{number}: Q stands at {q_volts:.3f} V in state {state}")
-        if abs(sum(amps)) > characterise.KCL_SHARE * max(abs(current) for current in amps) + \
-                characterise.KCL_FLOOR_A:
-            raise spice.SimulationError(f"{path}:{number}: the source currents of state {state} sum to "
-                                        f"{sum(amps):.3g} A, not to zero")
+        characterise.check_currents(path, number, amps)
         volts = [vdd, vdd * state["D"], vdd * (1 - state["D"]), vdd * state["CLK"]]
-        found[int(words[0])] = -sum(v * current for v, current in zip(volts, amps[:4]))
-    if sorted(found) != list(range(len(states))):
-        raise spice.SimulationError(f"{path}: {len(found)} of {len(states)} leakage states")
-    return [(states[index], found[index]) for index in range(len(states))]
+        found.append((state, -sum(v * current for v, current in zip(volts, amps[:4]))))
+    return found
 
 
 def _leak(leakage, clk, d, q):
