@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from uxel_sizer import characterise, measure, sequential, spice
+from uxel_sizer import measure, sequential, spice
 from uxel_sizer.sequential import SearchError
 
 VDD = 5.0
