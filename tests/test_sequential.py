@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from uxel_sizer import measure, sequential, spice
+from uxel_sizer import characterise, measure, sequential, spice
 from uxel_sizer.sequential import SearchError
 
 VDD = 5.0
@@ -305,3 +305,39 @@ def test_searches_at_the_fast_corner_with_a_slow_clock(tmp_path):
         assert len(search["trace"]) == sequential.step_count(low, high) + 1
     for value in (1, 0):
         assert found[("setup", value)] + found[("hold", value)] > 0
+
+
+# ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+
+def _result(rise_ns, fall_ns, setup_d, setup_d_n):
+    slews, loads = list(characterise.SLEWS_NS), list(characterise.LOADS_FF)
+
+    def table(value):
+        return [[value * 1e-9] * len(loads) for _ in slews]
+
+    def square(value):
+        return [[value] * 3 for _ in range(3)]
+
+    arcs = [{"output": output, "rise_delay": table(rise_ns), "fall_delay": table(fall_ns)}
+            for output in ("Q", "Q_N")]
+    constraints = [{"pin": "D", "type": "setup_rising", "rise": square(setup_d), "fall": square(0.1)},
+                   {"pin": "D_N", "type": "setup_rising", "rise": square(setup_d_n), "fall": square(0.1)},
+                   {"pin": "D", "type": "hold_rising", "rise": square(-0.1), "fall": square(-0.2)},
+                   {"pin": "D_N", "type": "hold_rising", "rise": square(-0.2), "fall": square(-0.1)}]
+    return {"slews_ns": slews, "loads_ff": loads, "constraint_slews_ns": list(sequential.CONSTRAINT_SLEWS_NS),
+            "arcs": arcs, "constraints": constraints, "pulse_width": {"high": [0.3] * 3, "low": [0.6] * 3},
+            "leakage": [{"watts": 1e-10}, {"watts": 2e-10}],
+            "capacitance": {port: {"rise": 2e-15, "fall": 2e-15} for port in ("CLK", "D", "D_N")}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_slower_capture_and_the_larger_setup(order):
+    delays = (0.62, 0.88)[::order]
+    setups = (0.27, 0.31)[::order]
+    found = sequential.figures(_result(*delays, *setups))
+    assert found["clk_to_q_ns"] == pytest.approx(0.88)
+    assert found["setup_ns"] == pytest.approx(0.31)
+    assert found["hold_ns"] == pytest.approx(-0.1)
+    assert found["leakage_pw"] == pytest.approx([100, 200])
