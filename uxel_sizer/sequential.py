@@ -41,8 +41,8 @@ DATA_RAMP_NS = 0.1         # D edges that only set up the next capture
 GAP_NS = 2.0               # CLK low before the second capture
 SEARCH_SETTLE_NS = 3.0     # window of a search trial after its last edge
 MAX_STEP_NS = 0.05
-TAIL_NS = 0.1             # simulated past the last window
-HOLD_PCT = 10.0            # the old state before an edge, within this share of vdd
+TAIL_NS = 0.1              # simulated past the last window
+STATE_PCT = 10.0            # the old state before an edge, within this share of vdd
 
 OUTPUTS = ("Q", "Q_N")
 INPUT_PORTS = ("D", "D_N", "CLK")
@@ -313,7 +313,7 @@ def read_leakage(path, vdd):
     for index, number, values in characterise.leakage_rows(path, len(states), 6):
         amps, q_volts = values[:5], values[5]
         state = states[index]
-        if abs(q_volts - vdd * state["Q"]) > vdd * HOLD_PCT / 100:
+        if abs(q_volts - vdd * state["Q"]) > vdd * STATE_PCT / 100:
             raise spice.SimulationError(f"{path}:{number}: Q stands at {q_volts:.3f} V in state {state}")
         characterise.check_currents(path, number, amps)
         volts = [vdd, vdd * state["D"], vdd * (1 - state["D"]), vdd * state["CLK"]]
@@ -351,7 +351,7 @@ def edge_outcome(waves, case, edge, vdd):
         old = edge.old if output == "Q" else 1 - edge.old
         new = edge.new if output == "Q" else 1 - edge.new
         before = measure.value_at(t, v, start)
-        if abs(before - vdd * old) > vdd * HOLD_PCT / 100:
+        if abs(before - vdd * old) > vdd * STATE_PCT / 100:
             raise measure.MeasureError(f"{case.name}: {output} stands at {before:.3f} V before the edge, "
                                        f"not at the old value {old}")
         last = measure.value_at(t, v, stop)
