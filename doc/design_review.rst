@@ -12,11 +12,12 @@ the rule table, the flow, the benches or the budgets would fail. Each case keeps
 one row below with its fix and the test or run that covers it, and a row stays
 open until that cover runs in CI.
 
-The eight cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1``,
-``uxel5v__and2_1``, ``uxel5v__ao21_1``, ``uxel5v__s2d_1``, ``uxel5v__d2s_1``
-and ``uxel5v__tie_1``) are built through layout, LEF, CDL, characterisation,
-Liberty at tt, ss and ff, Verilog with specify delays, the Magic reference
-netlist and the dc, flip and skew benches. In CI,
+The nine cells (``uxel5v__tap_1``, ``uxel5v__fill_1``, ``uxel5v__dbuf_1``,
+``uxel5v__and2_1``, ``uxel5v__ao21_1``, ``uxel5v__s2d_1``, ``uxel5v__d2s_1``,
+``uxel5v__tie_1`` and the flip-flop ``uxel5v__dff_1``) are built through
+layout, LEF, CDL, characterisation, Liberty at tt, ss and ff, Verilog with
+specify delays and, for the flip-flop, timing checks, the Magic reference
+netlist and the dc, flip, skew and capture benches. In CI,
 ``signoff run signoff/uxel5v.toml`` runs the checks lock, drc, abutment, lvs,
 pex, lef, original, routed, logic, liberty, arcs, spec, rebuilt, goals and
 faults on them, and the routed check runs once more on the multiplier block.
