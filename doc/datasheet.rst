@@ -2761,6 +2761,16 @@ simulates dff_1 at every corner. In the run at 56e0032 signoff's
 spec check took 147 s against 247 s in the baseline run of commit ee00301
 before the dc bench kept one copy a cell, and its faults check 177 s.
 
+With the flip-flop's sequential characterisation and the registered block, a
+clean-clone run at commit 4740234 with an empty HOME took 746 s on 8 cores,
+over the aim, with ``make check`` at 712 s. The library and reference took
+203 s, of which characterisation took 159 s, most of it the three dff_1 jobs
+that start first (section 10.6). Lane a took 50 s (block) and 459 s
+(signoff), lane b 326 s (test, now with two routed runs of the second
+netlist of section 7.2), and lane c 218, 162, 10, 20 and 1 s (sizing-check,
+multiplier, path-check, variants and reference-check). The characterisation
+of the whole library took 4.41, 4.48 and 4.67 core-minutes at tt, ss and ff.
+
 9.2 Sign-off
 ------------
 
@@ -2843,6 +2853,12 @@ The items still open (the rows and goals of or2_1, xor2_1 and mux2_1, which
 are not drawn yet, and the liberty, arcs and routed items of dff_1, which
 wait for its sequential Liberty and the registered block) stand in
 signoff/pending with their reasons.
+
+The clean-clone run at commit 4740234, with the flip-flop's Liberty and the
+registered block, gave SIGNOFF OPEN. liberty (123 items), arcs (544 items)
+and routed (12 items) now pass with dff_1, and every check that passed
+before still passes. spec and goals are open on the rows and goals of
+or2_1, xor2_1 and mux2_1 alone, which signoff/pending lists.
 
 10 Flip-flop
 ============
