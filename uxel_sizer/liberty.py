@@ -158,10 +158,7 @@ def _flop(result, area):
     lines = [f"  cell ({result['cell']}) {{", f"    area : {area:g};",
              f"    cell_leakage_power : {mean * 1e12:.6g};"]
     for state in states:
-        levels = state["levels"]
-        when = "&".join([("" if levels["CLK"] else "!") + "CLK", ("" if levels["D"] else "!") + "D",
-                         ("!" if levels["D"] else "") + "D_N", ("" if levels["Q"] else "!") + "Q"])
-        lines += ["    leakage_power () {", f'      when : "{when}";',
+        lines += ["    leakage_power () {", f'      when : "{_when(state["levels"], ["CLK", "D", "D_N", "Q"])}";',
                   f"      value : {state['watts'] * 1e12:.6g};", "    }"]
     lines += _supplies()
     lines += ["    ff (IQ, IQN) {", '      next_state : "D";', '      clocked_on : "CLK";', "    }"]
@@ -193,15 +190,24 @@ def _flop(result, area):
                   f"      max_capacitance : {MAX_CAPACITANCE_PF:g};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   "      timing () {", '        related_pin : "CLK";', "        timing_type : rising_edge;"]
-        for kind, key in (("cell_rise", "rise_delay"), ("rise_transition", "rise_transition"),
-                          ("cell_fall", "fall_delay"), ("fall_transition", "fall_transition")):
-            lines += _table(kind, TEMPLATE, arc[key], 1e9, 8)
-        lines += ["      }", "      internal_power () {", '        related_pin : "CLK";']
-        for kind, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-            lines += _table(kind, POWER_TEMPLATE, arc[key], 1e12, 8)
-        lines += ["      }", "    }"]
+        lines += _delay_tables(arc) + ["      }"] + _arc_power(arc) + ["    }"]
     lines.append("  }")
     return lines
+
+
+def _delay_tables(arc):
+    lines = []
+    for kind, key in (("cell_rise", "rise_delay"), ("rise_transition", "rise_transition"),
+                      ("cell_fall", "fall_delay"), ("fall_transition", "fall_transition")):
+        lines += _table(kind, TEMPLATE, arc[key], 1e9, 8)
+    return lines
+
+
+def _arc_power(arc):
+    lines = ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+    for kind, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+        lines += _table(kind, POWER_TEMPLATE, arc[key], 1e12, 8)
+    return lines + ["      }"]
 
 
 def _pin_power(groups):
@@ -225,16 +231,9 @@ def _cell(result, area):
     for state in states if inputs else []:
         lines += ["    leakage_power () {", f'      when : "{_when(state["levels"], inputs)}";',
                   f"      value : {state['watts'] * 1e12:.6g};", "    }"]
-    lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
-              "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    lines += _supplies()
     for port in inputs:
-        capacitance = result["capacitance"][port]
-        lines += [f"    pin ({port}) {{", "      direction : input;",
-                  f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2 * 1e12:.6g};",
-                  f"      rise_capacitance : {capacitance['rise'] * 1e12:.6g};",
-                  f"      fall_capacitance : {capacitance['fall'] * 1e12:.6g};",
-                  f"      max_transition : {MAX_TRANSITION_NS:g};",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
+        lines += _input_pin(port, result["capacitance"][port]) + ["    }"]
     for output in result["outputs"]:
         expression = function(result["function"])
         if topology.is_constant(expression):
@@ -248,15 +247,9 @@ def _cell(result, area):
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            for kind, key in (("cell_rise", "rise_delay"), ("rise_transition", "rise_transition"),
-                              ("cell_fall", "fall_delay"), ("fall_transition", "fall_transition")):
-                lines += _table(kind, TEMPLATE, arc[key], 1e9, 8)
-            lines.append("      }")
+            lines += _delay_tables(arc) + ["      }"]
         for arc in arcs:
-            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            for kind, key in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-                lines += _table(kind, POWER_TEMPLATE, arc[key], 1e12, 8)
-            lines.append("      }")
+            lines += _arc_power(arc)
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -379,63 +372,51 @@ def read(path):
         raise LibertyError(f"{path}: {error}") from None
 
 
+def _group_tables(top, timing, names, where):
+    """(axes, {name: rows}) of tables of one timing group, each checked against its template."""
+    found, axes = {}, None
+    for name in names:
+        table = timing.one(name)
+        template = top.one("lu_table_template", table.args[0])
+        count = 2 if "index_2" in template.attributes else 1
+        index = [_floats(" ".join(template.attributes[f"index_{k}"]), f"{template.args[0]} index_{k}")
+                 for k in range(1, count + 1)]
+        axes = axes or index
+        rows = [_floats(row, f"{where} {name}") for row in table.attributes["values"]]
+        shape = (len(index[0]), len(index[1])) if count == 2 else (1, len(index[0]))
+        if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+            raise LibertyError(f"{where} {name} does not fit its template")
+        found[name] = rows
+    return axes, found
+
+
+def _timing(top, cell, pin, test, what):
+    group = top.one("cell", cell).one("pin", pin)
+    found = [timing for timing in group.all("timing") if test(timing)]
+    if len(found) != 1:
+        raise LibertyError(f"{cell}/{pin} has {len(found)} {what}")
+    return found[0]
+
+
 def timing_tables(top, cell, output, related):
     """(index_1, index_2, {cell_rise: rows, ...}) of one arc, in library units."""
-    group = top.one("cell", cell).one("pin", output)
-    arcs = [timing for timing in group.all("timing") if timing.attributes.get("related_pin") == related]
-    if len(arcs) != 1:
-        raise LibertyError(f"{cell}/{output} has {len(arcs)} timing groups from {related}")
-    found = {}
-    axes = None
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        table = arcs[0].one(kind)
-        template = top.one("lu_table_template", table.args[0])
-        index = [_floats(" ".join(template.attributes[f"index_{k}"]), f"{template.args[0]} index_{k}")
-                 for k in (1, 2)]
-        axes = axes or index
-        rows = [_floats(row, f"{cell}/{output} {kind}") for row in table.attributes["values"]]
-        if len(rows) != len(index[0]) or any(len(row) != len(index[1]) for row in rows):
-            raise LibertyError(f"{cell}/{output} {kind} from {related} does not fit its template")
-        found[kind] = rows
+    timing = _timing(top, cell, output, lambda each: each.attributes.get("related_pin") == related,
+                     f"timing groups from {related}")
+    axes, found = _group_tables(top, timing, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                                f"{cell}/{output} from {related}")
     return axes[0], axes[1], found
-
-
-def _template_axes(top, table, count):
-    template = top.one("lu_table_template", table.args[0])
-    return [_floats(" ".join(template.attributes[f"index_{k}"]), f"{template.args[0]} index_{k}")
-            for k in range(1, count + 1)]
 
 
 def constraint_tables(top, cell, pin, kind):
     """(CLK slews, pin slews, {rise_constraint: rows, fall_constraint: rows}) of a setup or hold group."""
-    group = top.one("cell", cell).one("pin", pin)
-    found = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == kind]
-    if len(found) != 1:
-        raise LibertyError(f"{cell}/{pin} has {len(found)} {kind} groups")
-    tables, axes = {}, None
-    for name in ("rise_constraint", "fall_constraint"):
-        table = found[0].one(name)
-        axes = axes or _template_axes(top, table, 2)
-        rows = [_floats(row, f"{cell}/{pin} {kind} {name}") for row in table.attributes["values"]]
-        if len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
-            raise LibertyError(f"{cell}/{pin} {kind} {name} does not fit its template")
-        tables[name] = rows
-    return axes[0], axes[1], tables
+    timing = _timing(top, cell, pin, lambda each: each.attributes.get("timing_type") == kind, f"{kind} groups")
+    axes, found = _group_tables(top, timing, ("rise_constraint", "fall_constraint"), f"{cell}/{pin} {kind}")
+    return axes[0], axes[1], found
 
 
 def pulse_tables(top, cell):
     """(CLK slews, {rise_constraint: high widths, fall_constraint: low widths}) of the CLK pin."""
-    group = top.one("cell", cell).one("pin", "CLK")
-    found = [timing for timing in group.all("timing") if timing.attributes.get("timing_type") == "min_pulse_width"]
-    if len(found) != 1:
-        raise LibertyError(f"{cell}/CLK has {len(found)} min_pulse_width groups")
-    tables, axis = {}, None
-    for name in ("rise_constraint", "fall_constraint"):
-        table = found[0].one(name)
-        axis = axis or _template_axes(top, table, 1)[0]
-        values = table.attributes["values"]
-        row = _floats(" ".join(values if isinstance(values, list) else [values]), f"{cell}/CLK {name}")
-        if len(row) != len(axis):
-            raise LibertyError(f"{cell}/CLK {name} does not fit its template")
-        tables[name] = row
-    return axis, tables
+    timing = _timing(top, cell, "CLK", lambda each: each.attributes.get("timing_type") == "min_pulse_width",
+                     "min_pulse_width groups")
+    axes, found = _group_tables(top, timing, ("rise_constraint", "fall_constraint"), f"{cell}/CLK")
+    return axes[0], {name: rows[0] for name, rows in found.items()}

@@ -649,21 +649,17 @@ REFERENCE_SLEW_NS = 0.5
 REFERENCE_LOAD_FF = 10.0
 
 
-def _at(table, slews, loads, slew, load):
-    return measure.interpolate(slews, loads, table, slew, load)
-
-
 def figures(result):
     """The datasheet's figures of one corner, at the reference slew and load; times in ns."""
     slews, loads = result["slews_ns"], result["loads_ff"]
     delays = {}
     for arc in result["arcs"]:
-        delays[arc["output"]] = worst(_at(arc[f"{edge}_delay"], slews, loads, REFERENCE_SLEW_NS,
-                                          REFERENCE_LOAD_FF) * 1e9 for edge in ("rise", "fall"))
+        delays[arc["output"]] = worst(measure.interpolate(slews, loads, arc[f"{edge}_delay"], REFERENCE_SLEW_NS,
+                                                          REFERENCE_LOAD_FF) * 1e9 for edge in ("rise", "fall"))
     axis = result["constraint_slews_ns"]
     limits = {}
     for kind in ("setup_rising", "hold_rising"):
-        limits[kind] = worst(_at(group[edge], axis, axis, REFERENCE_SLEW_NS, REFERENCE_SLEW_NS)
+        limits[kind] = worst(measure.interpolate(axis, axis, group[edge], REFERENCE_SLEW_NS, REFERENCE_SLEW_NS)
                              for group in result["constraints"] if group["type"] == kind
                              for edge in ("rise", "fall"))
     pulse = {name: float(np.interp(REFERENCE_SLEW_NS, axis, values))

@@ -65,8 +65,6 @@ def _flop(entry, top):
               "        #0 stored <= 1'bx;",
               "    end", "",
               "    assign Q   = stored;", "    assign Q_N = ~stored;", ""]
-    if top is None:
-        raise liberty.LibertyError(f"{entry.name}: the Verilog model needs the {SPECIFY_CORNER} Liberty")
     lines += [f"    // {SPECIFY_CORNER} delays at {SPECIFY_SLEW_NS:g} ns and {SPECIFY_LOAD_FF:g} fF, "
               f"checks at {SPECIFY_SLEW_NS:g} ns", "    specify"]
     for output, sense in (("Q", "+"), ("Q_N", "-")):
@@ -98,10 +96,10 @@ def model(entry, top=None):
         lines += [f"module {entry.name} (", "`ifdef USE_POWER_PINS",
                   "    inout VDD,", "    inout VSS", "`endif", ");", "endmodule", ""]
         return "\n".join(lines)
-    if entry.is_flop:
-        return "\n".join(lines + _flop(entry, top))
     if top is None:
         raise liberty.LibertyError(f"{entry.name}: the Verilog model needs the {SPECIFY_CORNER} Liberty")
+    if entry.is_flop:
+        return "\n".join(lines + _flop(entry, top))
     ports = entry.topology().ports
     outputs = [port for port in ports if port in ("Y", "Y_N")]
     inputs = [port for port in ports if port not in outputs + ["VDD", "VSS"]]
