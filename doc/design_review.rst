@@ -447,8 +447,9 @@ The two work items of release step 8 were read against the plan and
 signoff's description, with a schematic stand-in of the flip-flop probed in
 ngspice and OpenROAD's floorplan, tapcell and placement run on a 56-site
 stand-in. The rows below were fixed in the plan before the items were filed.
-The cell with its layout and capture bench is built, and the sequential
-Liberty, the Verilog checks and the registered block are not built yet.
+The cell with its layout and capture bench, its sequential Liberty, the
+Verilog checks and the registered block are built, and each row names its
+cover.
 
 .. list-table::
    :header-rows: 1
