@@ -747,6 +747,11 @@ def sdc_settings(sdc):
     return tuple(values)
 
 
+def check_input_slew(report_ns, sdc_ns, sdc):
+    if abs(report_ns - sdc_ns) > 5e-4:
+        raise PathError(f"the report's input slew is {report_ns} ns, {sdc} sets {sdc_ns} ns")
+
+
 def simulate(found, corner, extracted, slew_ns, out):
     """Every run of the path's deck, measured."""
     title = f"{found.path.start} to {found.path.end} at {corner.name}, worst path of the block"
@@ -833,8 +838,7 @@ def run(block, liberty_path, extracted, sdc, out):
     timing = read_timing(block / "timing.rpt")
     check_summary(timing, read_summary(block / "summary.rpt"))
     slew_ns, load_pf = sdc_settings(sdc)
-    if abs(timing.points[0].slew_ns - slew_ns) > 5e-4:
-        raise PathError(f"the report's input slew is {timing.points[0].slew_ns} ns, {sdc} sets {slew_ns} ns")
+    check_input_slew(timing.points[0].slew_ns, slew_ns, sdc)
     top = liberty.read(liberty_path)
     if not top.args or CORNER not in top.args[0]:
         raise PathError(f"{liberty_path} is not the {CORNER} Liberty")
