@@ -133,6 +133,7 @@ def test_one_cell_path_gives_a_deck_with_its_chain_and_loads(tmp_path, monkeypat
     assert f"cybar ybar 0 {12.0 + and2_pin:.6g}f" in lines
     assert sum(line.startswith("c") for line in lines) == 2
     assert text.count("\ntran ") == 1
+    assert f"tran 0.001n {path.stop_ns(found, 0.5):.9g}n 0 0.005n" in lines
 
 
 def test_a_net_that_switches_and_feeds_a_side_input_fails(tmp_path, typical):
@@ -156,12 +157,24 @@ def test_loads_must_meet_the_reported_cap_within_its_rounding(tmp_path, typical,
         path.check_loads(found)
 
 
+def test_a_load_exactly_the_rounding_allowance_from_the_report_passes(tmp_path, typical):
+    # 1 fF reported and no wire, so the load and its difference are exact in binary
+    allowance = path.STA_CAP_ROUNDING_FF * (1 + 1e-6)
+    found = one_cell(tmp_path, typical, report=report_text(cap_out="0.001"), spef=spef_text(out=0),
+                     load_ff=1.0 - allowance)
+    assert found.sta_loads_ff["OUT"] - 1.0 == -allowance
+    path.check_loads(found)
+
+
 # ----------------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new, message", [
     ("   0.020    0.300    0.350", "   0.020    0.3x0    0.350", "not a number"),
+    ("   0.020    0.300    0.350", "   0.020             0.350", "cannot read"),
+    ("0.300    0.350    0.350 ^", "0.300             0.350 ^", "cannot read"),
+    ("0.350    0.350 ^ u1/Y", "0.350          ^ u1/Y", "cannot read"),
     ("^ u1/Y (uxel5v__dbuf_1)", "^ u1/Y uxel5v__dbuf_1", "cannot read"),
     ("Path Type: max\n", "Path Type: max\nCorner: nokit\n", "timed at nokit"),
     ("Path Type: max\n", "Path Type: max\nScene: nokit\n", "cannot read"),
@@ -208,6 +221,10 @@ def test_a_missing_spef_net_fails(tmp_path, typical, leave_out, message):
     ("1 A *3:A 10\n*END\n", "1 A *3:A 10\n", "has no \\*END"),
     ("*D_NET *2 0.012", "*D_NET *2 0.0l2", "not a number"),
     ("*I *4:A_N I", "*I *4A_N I", "names no instance"),
+    ("*I *4:A_N I", "*I *4:A_N X", "cannot read"),
+    ("*I *4:A_N I *D uxel5v__and2_1", "*I *4:A_N", "cannot read"),
+    ("*CAP\n1 *3:Y_N", "*CAP\n*I *4:A I *D uxel5v__and2_1\n1 *3:Y_N", "cannot read"),
+    ("*CAP\n1 OUT", "*CAP\n*P OUT O\n1 OUT", "cannot read"),
 ])
 def test_a_garbled_spef_fails(tmp_path, old, new, message):
     text = spef_text()
@@ -220,6 +237,12 @@ def test_spef_in_femtofarads_gives_the_same_loads(tmp_path, typical):
     femto = spef_text(a=1, out=10, ybar=12).replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     found = one_cell(tmp_path, typical, spef=femto)
     assert found.loads_ff["OUT"] == pytest.approx(20.0)
+
+
+def test_a_spef_with_another_delimiter_is_read(tmp_path):
+    text = spef_text().replace("*DELIMITER :", "*DELIMITER |").replace("*3:", "*3|").replace("*4:", "*4|")
+    parasitics = path.read_spef(write(tmp_path, "final.spef", text))
+    assert parasitics.nets["ybar"].pins == [("u1", "Y_N", "O"), ("u2", "A_N", "I")]
 
 
 # ----------------------------------------------------------------------------
@@ -279,6 +302,17 @@ def test_a_summary_naming_another_path_fails(commutation, tmp_path):
     summary = write(tmp_path, "summary.rpt", "worst_delay_ns  2.269 EN to CL\n")
     with pytest.raises(PathError, match="summary's worst path"):
         path.check_summary(timing, path.read_summary(summary))
+
+
+@pytest.mark.parametrize("delay, fails", [("2.2694", False), ("2.2686", False), ("2.2696", True), ("2.2684", True)])
+def test_summary_delay_against_the_report_either_way(commutation, tmp_path, delay, fails):
+    timing, _, _ = commutation
+    summary = path.read_summary(write(tmp_path, "summary.rpt", f"worst_delay_ns  {delay} EN to CH\n"))
+    if fails:
+        with pytest.raises(PathError, match="summary's worst path"):
+            path.check_summary(timing, summary)
+    else:
+        path.check_summary(timing, summary)
 
 
 # ----------------------------------------------------------------------------
@@ -366,6 +400,19 @@ def test_input_slew_and_output_load_are_read_from_the_sdc(tmp_path):
                                                      "set_load 0.02 [all_outputs]\n"))
 
 
+# 0.5 ps is no binary fraction, so the slews exactly at the limit are 1 ps and 0.5 ps.
+@pytest.mark.parametrize("report_ns, sdc_ns", [(0.001, 0.0005), (0.0005, 0.001)])
+def test_input_slew_exactly_at_the_limit_passes(report_ns, sdc_ns):
+    assert abs(report_ns - sdc_ns) == 5e-4
+    path.check_input_slew(report_ns, sdc_ns, "block.sdc")
+
+
+@pytest.mark.parametrize("report_ns, sdc_ns", [(0.5, 0.5006), (0.5006, 0.5)])
+def test_input_slew_just_past_the_limit_fails(report_ns, sdc_ns):
+    with pytest.raises(PathError, match="the report's input slew is .* block.sdc sets"):
+        path.check_input_slew(report_ns, sdc_ns, "block.sdc")
+
+
 def test_a_pin_with_one_capacitance_has_it_for_both_edges():
     top = liberty.parse("library (one) { capacitive_load_unit (1, pf); cell (flop) {\n"
                         "pin (D) { direction : input; capacitance : 0.002; }\n"
@@ -377,6 +424,14 @@ def test_a_pin_with_one_capacitance_has_it_for_both_edges():
     caps = path.cell_pins(top, "flop").caps_ff
     assert caps["D"] == {"rise": pytest.approx(2.0), "fall": pytest.approx(2.0)}
     assert caps["E"] == {"rise": pytest.approx(3.0), "fall": pytest.approx(2.0)}
+
+
+@pytest.mark.parametrize("unit", ["", "capacitive_load_unit (1);", "capacitive_load_unit (1, nf);"])
+def test_a_liberty_without_a_known_capacitance_unit_fails(unit):
+    top = liberty.parse(f"library (one) {{ {unit} cell (flop) {{\n"
+                        "pin (D) { direction : input; capacitance : 0.002; } } }")
+    with pytest.raises(PathError, match="capacitive_load_unit"):
+        path.cell_pins(top, "flop")
 
 
 # ----------------------------------------------------------------------------
