@@ -134,6 +134,11 @@ def test_band_keeping_points_at_each_end_of_the_band():
     assert sizing.band_ratios(1, 2, 0.85) == [0.5]
 
 
+def test_band_keeping_ratios_run_up_to_ten():
+    # at Wp 0.05 um the band spans ratios 8.4 to 17, so the top of the ratio range is in it
+    assert sizing.band_ratios(1, 1, 0.05) == [8.5 + step * 0.125 for step in range(13)]
+
+
 def test_candidate_names_are_unique_and_the_grid_is_whole():
     found = sizing.candidates("and2_1")
     assert len({candidate.name for candidate in found}) == len(found)
@@ -449,11 +454,10 @@ def test_a_table_without_exactly_one_chosen_row_fails(monkeypatch, count):
 # The sweep is stood in for by the committed rows, one figure moved, and the
 # Liberty comparison reads the committed tt Liberty from a build/lib of its own.
 
-def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
+def stand_in_sweep(tmp_path, monkeypatch, change=None):
     rows = {}
     for cell in sizing.CELLS:
         rows.update((row["name"], row) for row in sizing.read_table(ROOT / "sizing" / f"{cell}.csv"))
-    late = "dbuf_1_p065_t100_c100"
 
     def sweep(found, out, workers, progress):
         for candidate in found:
@@ -461,7 +465,8 @@ def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
             candidate.message, candidate.sites = row["message"], row["sites"]
             candidate.figures = {key: row[key] for key in sizing.FIGURES + ("skew_pct",)
                                  if key != "area_um2" and row[key] is not None}
-        next(candidate for candidate in found if candidate.name == late).figures["delay_ps"] *= 1.1
+        if change:
+            change(found)
 
     monkeypatch.setattr(sizing.engine, "sweep", sweep)
     (tmp_path / "build" / "lib").mkdir(parents=True)
@@ -469,11 +474,39 @@ def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
         (ROOT / "lib" / "uxel5v__tt_025C_5v00.lib").read_bytes())
     (tmp_path / "signoff").symlink_to(ROOT / "signoff")
     monkeypatch.chdir(tmp_path)
+    return rows
+
+
+def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
+    late = "dbuf_1_p065_t100_c100"
+
+    def slow_down(found):
+        next(candidate for candidate in found if candidate.name == late).figures["delay_ps"] *= 1.1
+
+    stand_in_sweep(tmp_path, monkeypatch, slow_down)
     lines, count = sizing.ci_check(tmp_path / "out", ROOT / "sizing", workers=1, progress=lambda line: None)
     misses = [line for line in lines if line.startswith("miss: ")]
     assert count == len(misses) and lines[len(lines) - count:] == misses
     assert [line for line in misses if late in line][0].startswith(f"miss: {late}: delay_ps")
     assert f"{late:<24} MISSES its row, largest difference 10.000 percent in delay_ps" in lines
+
+
+# The Liberty energy of dbuf_1 is stood in for, set so that the chosen row's
+# energy lies the given share of it above or below.
+@pytest.mark.parametrize("share, misses", [(0.09, 0), (-0.09, 0), (0.11, 1), (-0.11, 1)])
+def test_chosen_energy_against_its_liberty_either_way(tmp_path, monkeypatch, share, misses):
+    rows = stand_in_sweep(tmp_path, monkeypatch)
+    swept = next(row for name, row in rows.items() if name.startswith("dbuf_1_") and row["chosen"])["energy_fj"]
+    real = sizing.liberty_figures
+
+    def figures(top, entry, **options):
+        delay, energy = real(top, entry, **options)
+        return delay, swept / (1 + share) if entry.short == "dbuf_1" else energy
+
+    monkeypatch.setattr(sizing, "liberty_figures", figures)
+    lines, count = sizing.ci_check(tmp_path / "out", ROOT / "sizing", workers=1, progress=lambda line: None)
+    assert count == misses
+    assert sum(line.startswith("miss: uxel5v__dbuf_1: swept energy") for line in lines) == misses
 
 
 # ----------------------------------------------------------------------------
