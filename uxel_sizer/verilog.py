@@ -7,7 +7,7 @@ The specify delays are the typical Liberty tables read at SPECIFY_SLEW_NS and
 SPECIFY_LOAD_FF, one path for each arc.
 """
 
-import re
+import itertools
 
 import numpy as np
 
@@ -19,9 +19,62 @@ SPECIFY_SLEW_NS = 0.5
 SPECIFY_LOAD_FF = 10.0
 
 
-def expression(function):
-    """The catalogue expression in Verilog: NAME stays, !NAME becomes ~NAME."""
-    return re.sub(r"!", "~", function)
+# ----------------------------------------------------------------------------
+# Sum of prime implicants
+# ----------------------------------------------------------------------------
+# &, | and ~ on X give X whenever an unknown input reaches a term, so a form
+# in which a variable repeats can be X where every completion of the unknowns
+# agrees (a mux with A0 = A1 = 1 and S at X). The sum of all prime implicants
+# has no such case: it is 1 exactly when one prime holds on the known inputs
+# alone, and 0 exactly when f is 0 for every completion.
+
+def prime_implicants(function, inputs=None):
+    """Every prime implicant of f as {NAME: 0 or 1}, in a fixed order."""
+    tree = topology.parse(function)
+    names = list(inputs) if inputs is not None else topology.inputs_of(tree)
+    ones = {tuple(levels[name] for name in names)
+            for levels in topology.input_levels(names) if topology.evaluate(tree, levels)}
+
+    def implies(cube):
+        choices = [(0, 1) if level is None else (level,) for level in cube]
+        return all(point in ones for point in itertools.product(*choices))
+
+    implicants = {cube for cube in itertools.product((0, 1, None), repeat=len(names)) if implies(cube)}
+    primes = [cube for cube in implicants
+              if not any(cube[:index] + (None,) + cube[index + 1:] in implicants
+                         for index, level in enumerate(cube) if level is not None)]
+    primes.sort(key=lambda cube: [(index, 1 - level) for index, level in enumerate(cube) if level is not None])
+    return [{name: level for name, level in zip(names, cube) if level is not None} for cube in primes]
+
+
+def sum_of_primes(function, inputs, nets):
+    """Verilog of f as the sum of its prime implicants; nets maps each input to its net."""
+    primes = prime_implicants(function, inputs)
+    if not primes:
+        return "1'b0"
+    if primes == [{}]:
+        return "1'b1"
+    products = []
+    for prime in primes:
+        literals = [nets[name] if level else f"~{nets[name]}" for name, level in prime.items()]
+        product = " & ".join(literals)
+        products.append(f"({product})" if len(literals) > 1 and len(primes) > 1 else product)
+    return " | ".join(products)
+
+
+def logic(function, inputs, pairs):
+    """Body lines that give Y from the inputs; pairs lists the inputs with a complement pin."""
+    lines = []
+    nets = {name: name for name in inputs}
+    if pairs:
+        # A pair at one level or with an X or Z rail reads as X. It is no legal
+        # dual-rail state, so a pin on the wrong rail shows X wherever it matters.
+        width = max(len(name) for name in pairs) + len("_value")
+        for name in pairs:
+            nets[name] = f"{name}_value"
+            lines.append(f"    wire   {nets[name]:<{width}} = ({name} ^ {name}_N) ? {name} : 1'bx;")
+    lines.append(f"    assign Y   = {sum_of_primes(function, inputs, nets)};")
+    return lines
 
 
 def specify_delays(top, cell, output, related):
@@ -100,7 +153,8 @@ def model(entry, top=None):
         raise liberty.LibertyError(f"{entry.name}: the Verilog model needs the {SPECIFY_CORNER} Liberty")
     if entry.is_flop:
         return "\n".join(lines + _flop(entry, top))
-    ports = entry.topology().ports
+    stage = entry.topology()
+    ports = stage.ports
     outputs = [port for port in ports if port in ("Y", "Y_N")]
     inputs = [port for port in ports if port not in outputs + ["VDD", "VSS"]]
     signals = [f"input  {port}" for port in inputs] + [f"output {port}" for port in outputs]
@@ -111,15 +165,8 @@ def model(entry, top=None):
         lines.append(f"    assign Y_N = 1'b{1 - int(entry.function)};")
         lines += ["", "endmodule", ""]
         return "\n".join(lines)
-    pairs = [port for port in inputs if f"{port}_N" in inputs]
-    if pairs:
-        # An input pair at one level is no legal dual-rail state, so the outputs
-        # go to X and a netlist simulation shows a pin wired to the wrong rail.
-        checks = " & ".join(f"({port} ^ {port}_N)" for port in pairs)
-        lines.append(f"    wire   legal = {checks};")
-        lines.append(f"    assign Y   = legal ? ({expression(entry.function)}) : 1'bx;")
-    else:
-        lines.append(f"    assign Y   = {expression(entry.function)};")
+    pairs = [name for name in stage.inputs if f"{name}_N" in inputs]
+    lines += logic(entry.function, stage.inputs, pairs)
     if "Y_N" in outputs:
         lines.append("    assign Y_N = ~Y;")
     lines += ["", f"    // {SPECIFY_CORNER} delays at {SPECIFY_SLEW_NS:g} ns and {SPECIFY_LOAD_FF:g} fF",

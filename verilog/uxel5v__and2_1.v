@@ -16,8 +16,9 @@ module uxel5v__and2_1 (
 `endif
 );
 
-    wire   legal = (A ^ A_N) & (B ^ B_N);
-    assign Y   = legal ? (A & B) : 1'bx;
+    wire   A_value = (A ^ A_N) ? A : 1'bx;
+    wire   B_value = (B ^ B_N) ? B : 1'bx;
+    assign Y   = A_value & B_value;
     assign Y_N = ~Y;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF

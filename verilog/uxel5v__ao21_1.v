@@ -18,8 +18,10 @@ module uxel5v__ao21_1 (
 `endif
 );
 
-    wire   legal = (A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N);
-    assign Y   = legal ? ((A1 & A2) | B1) : 1'bx;
+    wire   A1_value = (A1 ^ A1_N) ? A1 : 1'bx;
+    wire   A2_value = (A2 ^ A2_N) ? A2 : 1'bx;
+    wire   B1_value = (B1 ^ B1_N) ? B1 : 1'bx;
+    assign Y   = (A1_value & A2_value) | B1_value;
     assign Y_N = ~Y;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF

@@ -13,8 +13,8 @@ module uxel5v__d2s_1 (
 `endif
 );
 
-    wire   legal = (A ^ A_N);
-    assign Y   = legal ? (A) : 1'bx;
+    wire   A_value = (A ^ A_N) ? A : 1'bx;
+    assign Y   = A_value;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
     specify

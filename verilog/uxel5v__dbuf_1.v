@@ -14,8 +14,8 @@ module uxel5v__dbuf_1 (
 `endif
 );
 
-    wire   legal = (A ^ A_N);
-    assign Y   = legal ? (A) : 1'bx;
+    wire   A_value = (A ^ A_N) ? A : 1'bx;
+    assign Y   = A_value;
     assign Y_N = ~Y;
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
