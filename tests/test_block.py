@@ -17,6 +17,7 @@ NETLIST = ROOT / "block" / "commutation.v"
 MODELS = sorted((ROOT / "verilog").glob("uxel5v__*.v"))
 LIBERTY = ROOT / "lib" / "uxel5v__tt_025C_5v00.lib"
 ENABLES = ("AH", "AL", "BH", "BL", "CH", "CL")
+REGISTERS = ("hall1", "hall2", "hall3", "rev", "enable", "reg_ah", "reg_al", "reg_bh", "reg_bl", "reg_ch", "reg_cl")
 
 # Hall state H1 H2 H3: enables on for DIR = 0, and for DIR = 1
 COMMUTATION = {
@@ -37,9 +38,10 @@ HALLS = ("000", "001", "010", "011", "100", "101", "110", "111")
 SEQUENCE = ([(hall, direction, enable) for direction in "01" for hall in HALLS for enable in "10"]
             + [(hall, direction, "1") for hall in COMMUTATION for direction in "01"])
 
-# The registers start unknown, so EN is held low for two edges before the
-# first row is printed. Each state is then printed 10 ns after it is applied
-# (phase 0) and 10 ns after each of the next two rising edges (phases 1, 2).
+# The registers power up unknown and are cleared by EN held low for the first
+# two edges, which the testbench applies as its first state. Each state is
+# printed 10 ns after it is applied (phase 0) and 10 ns after each of the next
+# two rising edges (phases 1, 2), with the outputs of the 11 registers.
 TESTBENCH = """\
 `timescale 1ns / 1ps
 module testbench;
@@ -51,7 +53,8 @@ module testbench;
     always #25 CLK = ~CLK;
 
     task show(input [1:0] phase);
-        $display("%b%b%b %b %b %0d %b%b%b%b%b%b", H1, H2, H3, DIR, EN, phase, AH, AL, BH, BL, CH, CL);
+        $display("%b%b%b %b %b %0d %b%b%b%b%b%b %b%b%b%b%b%b%b%b%b%b%b", H1, H2, H3, DIR, EN, phase,
+                 AH, AL, BH, BL, CH, CL, REGISTERS);
     endtask
 
     task apply(input [4:0] state);
@@ -65,8 +68,7 @@ module testbench;
 
     initial begin
         CLK = 0;
-        {H1, H2, H3, DIR, EN} = 5'b00000;
-        @(posedge CLK) @(posedge CLK) #10 show(2);
+        apply(5'b00000);
 STEPS
         $finish;
     end
@@ -85,14 +87,15 @@ def simulate(netlist, folder):
         pytest.fail("iverilog and vvp are needed for the block's function test")
     bench = folder / "testbench.v"
     steps = "\n".join(f"        apply(5'b{hall}{direction}{enable});" for hall, direction, enable in SEQUENCE)
-    bench.write_text(TESTBENCH.replace("STEPS", steps))
+    registers = ", ".join(f"dut.{name}" for name in REGISTERS)
+    bench.write_text(TESTBENCH.replace("STEPS", steps).replace("REGISTERS", registers))
     image = folder / "block.vvp"
     subprocess.run(["iverilog", "-g2005", "-o", str(image), str(bench), str(netlist)]
                    + [str(model) for model in MODELS], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     rows = [line.split() for line in run.stdout.splitlines()
-            if re.fullmatch(r"[01]{3} [01] [01] [012] [01xz]{6}", line)]
-    count = 1 + 3 * len(SEQUENCE)
+            if re.fullmatch(r"[01]{3} [01] [01] [012] [01xz]{6} [01xz]{11}", line)]
+    count = 3 * (1 + len(SEQUENCE))
     if len(rows) != count:
         pytest.fail(f"the testbench printed {len(rows)} of {count} rows:\n{run.stdout}")
     return rows
@@ -101,7 +104,7 @@ def simulate(netlist, folder):
 def mismatches(rows):
     """Rows whose enables differ from the table two edges after their inputs, gated by EN at once."""
     wrong, previous = [], ("000", "0", "0")
-    for hall, direction, enable, phase, outputs in rows:
+    for hall, direction, enable, phase, outputs, _ in rows:
         if phase == "2":
             on = expected(hall, direction, enable)
         else:
@@ -141,8 +144,27 @@ def test_sequence_holds_every_state_and_turns_en_off_from_each():
         (hall, direction) for hall in COMMUTATION for direction in "01"}
 
 
-def test_block_follows_the_commutation_table(tmp_path):
-    assert mismatches(simulate(NETLIST, tmp_path)) == []
+@pytest.fixture(scope="module")
+def rows(tmp_path_factory):
+    return simulate(NETLIST, tmp_path_factory.mktemp("commutation"))
+
+
+def test_block_follows_the_commutation_table(rows):
+    assert mismatches(rows) == []
+
+
+# The enables are off from power-up because the gating and2_1 cells see EN low,
+# whatever the registers hold. The first edge clears the input registers and
+# the second the enable registers, which capture the decoder only once the
+# registered EN is known.
+def test_en_low_holds_the_enables_off_and_clears_the_registers(rows):
+    power_up, first_edge, second_edge = rows[:3]
+    assert [row[:4] for row in rows[:3]] == [["000", "0", "0", phase] for phase in "012"]
+    assert [row[4] for row in rows[:3]] == ["000000"] * 3
+    assert power_up[5] == "x" * 11
+    assert first_edge[5] == "00000" + "x" * 6
+    assert second_edge[5] == "0" * 11
+    assert [row for row in rows[2:] if not re.fullmatch(r"[01]{11}", row[5])] == []
 
 
 def test_exchanged_enables_fail(tmp_path):
