@@ -680,14 +680,7 @@ complement pin of each input has the same figures. They come from
 ``make library`` at commit 3ba8867, whose trees and loads carry the sizes
 chosen by the sizing loop. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
-rounded to 1 ps.
-
-A model whose cell has complement pins drives its outputs to X whenever a
-pair is not complementary (A equal to A_N), because no such state exists in a
-working dual-rail netlist. A complement pin wired to the wrong rail therefore
-shows as X in a netlist simulation, where a model that read only the true pins
-would simulate it as correct. signoff's logic check drives only legal pairs
-and is not affected.
+rounded to 1 ps. Their function is described in section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -848,6 +841,65 @@ The pin capacitance and mean leakage of the same run are given below.
      - none
      - below 0.001
      - below 0.001
+
+5.3 Verilog models
+------------------
+
+The model of a logic cell reads each input pair as one value, from the levels
+of its two rails as given below. A pair at one level is no legal dual-rail
+state and is read as X. A complement pin wired to the wrong rail therefore
+shows as X wherever that input can change an output, where a model that read
+only the true pins would simulate it as correct. The single-ended input of
+s2d_1 is read as it is driven (0, 1 or X).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - True pin (A)
+     - Complement pin (A_N)
+     - Value read
+   * - 0
+     - 1
+     - 0
+   * - 1
+     - 0
+     - 1
+   * - 0
+     - 0
+     - X
+   * - 1
+     - 1
+     - X
+   * - X or Z
+     - any
+     - X
+   * - any
+     - X or Z
+     - X
+
+Y is the sum of every prime implicant of the cell's function, and Y_N is the
+complement of Y. Under Verilog's X rules that form is exact. Y is 1 when the
+known inputs alone make the function 1, 0 when they alone make it 0, and X
+only where an unknown input can change it. The circuit behaves the same way.
+With B at 0, the complement tree of and2_1 conducts through B_N whatever A and
+A_N do, and the model gives Y = 0 for A at X. A form in which an input appears
+twice is not exact in general. The mux form (A1 & S) | (A0 & !S) gives X for
+A0 = A1 = 1 with S at X, where the prime implicant A1 & A0 gives 1. signoff's
+logic check drives only legal pairs and is not affected. The flip-flop stores
+X when D equals D_N at the CLK edge (section 10.4).
+
+tests/test_verilog.py simulates the model of every logic cell in Icarus Verilog
+over every combination of six pair states (0, 1, X on both rails, X on the
+complement rail alone, 00 and 11), and of 0, 1 and X on a single-ended input. Y
+and Y_N must equal the function evaluated over every completion of the unknown
+inputs, a known value where all completions agree and X where they differ. The
+same comparison is run on the forms of or2 (A | B), xor2 ((A & !B) | (!A & B))
+and mux2 ((A1 & S) | (A0 & !S)), which are not in the catalogue yet. The
+comparison fails on the models written from two patched copies of
+uxel_sizer/verilog.py. tests/faults/pessimistic_model.patch gives X whenever
+any pair is X or at one level, as the first models did, and
+tests/faults/unchecked_pair.patch reads each pair from its true rail alone.
 
 6 Benches and reference flow
 ============================
@@ -1481,21 +1533,26 @@ folds case and an internal net ah would merge with the port AH in the block's
 LVS.
 
 tests/test_block.py simulates the netlist with Icarus Verilog on the models in
-verilog/ with a 50 ns CLK. EN is held low for the first two edges, and then 44
-input states are applied for two edges each. These are all 32 states, each
-entered with EN high and left with EN low, and the six valid Hall states with
-EN high and DIR changing. Each state is checked 10 ns after it is applied and
-10 ns after each of the next two rising edges. Until the second edge the
-enables must show the row of the state before (all off when EN is low), and
-after it the row of the new state.
+verilog/ with a 50 ns CLK. The flip-flops power up at X, and the first state
+holds every input low, EN included, for two edges. Then 44 input states are
+applied for two edges each. These are all 32 states, each entered with EN
+high and left with EN low, and the six valid Hall states with EN high and DIR
+changing. Each state is checked 10 ns after it is applied and 10 ns after each
+of the next two rising edges. Until the second edge the enables must show the
+row of the state before (all off when EN is low), and after it the row of the
+new state.
 
 The same test fails on four copies of the netlist: AH and AL exchanged, one
 complement pin wired to the true rail (where the models give X), u_gate_ah fed
 by the registered EN (AH then turns off one edge late), and u_gate_ah fed by
-the decoder ahead of u_reg_ah (AH then changes one edge early). The dff_1
-model powers up unknown, and the and2_1 model gives X for an unknown input
-even when the other input is low, so the simulation does not show the enables
-held off before the registers hold known values.
+the decoder ahead of u_reg_ah (AH then changes one edge early).
+
+The power-up state is checked on its own as well. All 11 registers must hold
+X before the first edge, the five input registers must be known after it and
+the six enable registers after the second edge, and every register must stay
+known to the end of the run. The enables must be off (0, not X) from power-up
+on, because each gating and2_1 sees EN low and gives 0 whatever its register
+holds (section 5.3).
 
 7.2 Flow
 --------
