@@ -279,6 +279,48 @@ foreach clock $clocks {
 report_checks -unconstrained -scenes $corner -from $inputs -to [all_outputs] \
     -group_path_count 6 -fields {slew cap} -digits 3 > $out/timing.rpt
 
+# Register paths, unconstrained
+# The worst path from a register's clock pin to a register's data pin, or,
+# where there is none, the worst path into or out of a register. The clock
+# is propagated from its port, and full_clock keeps the port in the report.
+# A path object lasts only until the next search, so its figures are read
+# at once.
+proc worst_path {corner from to} {
+    if {[llength $from] == 0 || [llength $to] == 0} {
+        return {}
+    }
+    set path [lindex [find_timing_paths -unconstrained -scenes $corner -from $from -to $to \
+        -group_path_count 1] 0]
+    if {$path eq ""} {
+        return {}
+    }
+    return [list [get_property [lindex [get_property $path points] end] arrival] \
+        [get_full_name [get_property $path startpoint]] [get_full_name [get_property $path endpoint]]]
+}
+
+set clock_pins [all_registers -clock_pins]
+set data_pins  [all_registers -data_pins]
+set register_ends [list $clock_pins $data_pins]
+set register [worst_path $corner $clock_pins $data_pins]
+if {$register eq ""} {
+    foreach ends [list [list $clock_pins [all_outputs]] [list $inputs $data_pins]] {
+        set found [worst_path $corner {*}$ends]
+        if {$found ne "" && ($register eq "" || [lindex $found 0] > [lindex $register 0])} {
+            set register $found
+            set register_ends $ends
+        }
+    }
+}
+if {$register eq ""} {
+    set report [open $out/register.rpt w]
+    puts $report "# Written by block/flow.tcl: $top has no path to or from a register"
+    puts $report "No paths found."
+    close $report
+} else {
+    report_checks -unconstrained -scenes $corner -from [lindex $register_ends 0] -to [lindex $register_ends 1] \
+        -format full_clock -group_path_count 1 -fields {slew cap} -digits 3 > $out/register.rpt
+}
+
 # Summary: cells of each kind, area, worst input-to-output delay and slack
 set counts [dict create]
 set logic_area 0.0
@@ -308,6 +350,11 @@ if {$worst eq ""} {
     puts $summary [format "worst_delay_ns  %.3f %s to %s" \
         [get_property [lindex [get_property $worst points] end] arrival] \
         [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]]
+}
+if {$register eq ""} {
+    puts $summary "register_ns     none, no path to or from a register"
+} else {
+    puts $summary [format "register_ns     %.3f %s to %s" {*}$register]
 }
 if {[llength $clocks] == 0} {
     puts $summary "slack           none, no clock in $sdc"
