@@ -155,7 +155,7 @@ if [ $$status -ne 0 ]; then \
     step=$$(grep '^=== block: ' $(4)/flow.log | tail -n 1 | cut -d' ' -f3); \
     echo "block: flow failed in step $${step:-start} (OpenROAD exit $$status, log $(4)/flow.log)"; exit 1; \
 fi; \
-for file in final.odb final.def pins.rpt timing.rpt slack.rpt summary.rpt; do \
+for file in final.odb final.def pins.rpt timing.rpt register.rpt slack.rpt summary.rpt; do \
     test -s $(4)/$$file || { echo "block: flow wrote no $(4)/$$file"; exit 1; }; \
 done; \
 echo "block: flow done in $$(( $$(date +%s) - start )) s"
@@ -175,9 +175,13 @@ block: $(AFTER_LIBRARY)
 
 # The 8 by 8 array multiplier of block/multiplier.py, routed by the same flow
 # and judged by signoff's routed check through a configuration of its own.
+# Its worst path, the longest of the blocks, is path-checked and also run
+# stage by stage alone.
 multiplier: $(AFTER_LIBRARY)
 	$(call route,block/multiplier.v,multiplier,block/multiplier.sdc,$(MULTIPLIER))
 	signoff run $(MULTIPLIER_CONFIG) --only routed -j $(JOBS)
+	$(PY) -m uxel_sizer path-check --block $(MULTIPLIER) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
+	    --sdc block/multiplier.sdc --out $(MULTIPLIER)/path --apart
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -193,8 +197,9 @@ test: $(VENV)/.installed
 signoff: $(AFTER_LIBRARY) $(AFTER_BLOCK)
 	signoff run $(CONFIG) -j $(JOBS)
 
-# The worst path of the block's timing report is run again in ngspice on the
-# extracted cells and must agree with OpenSTA's arrival within 10 percent.
+# The worst input-to-output path and the worst register path of the block's
+# reports are run again in ngspice on the extracted cells, and each must
+# agree with OpenSTA's arrival within 10 percent.
 path-check: $(AFTER_BLOCK)
 	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
 	    --sdc $(SDC) --out $(BLOCK)/path

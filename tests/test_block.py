@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from uxel_sizer import gridrange
+from uxel_sizer import gridrange, path
 from uxel_sizer.gridrange import GridError
 
 NETLIST = ROOT / "block" / "commutation.v"
@@ -464,6 +464,13 @@ def test_small_registered_block_routes_with_positive_slack():
     core = float(re.search(r"^core_um2\s+(\S+)$", text, re.M)[1])
     assert rows >= 3 and core / (rows * 4.07) / 0.48 >= 60 - 1e-6
     assert "cells uxel5v__dff_1      1" in text
+
+    # no input reaches Y without passing the flip-flop, so the check takes the register path
+    lines, agreed = path.run(summary.parent, ROOT / BUILT[0], ROOT / "build" / "extracted",
+                             ROOT / "tests" / "cases" / "registered_and.sdc", summary.parent / "path")
+    assert "timing.rpt: no input to output path" in lines
+    assert "worst register to output path u_reg to Y, 1 run of side states" in lines
+    assert agreed, "\n".join(lines)
 
 
 def test_negative_slack_stops_the_flow_naming_check_and_corner():

@@ -201,10 +201,11 @@ def check_grid_range(report, liberty_path):
     return 1 if outside else 0
 
 
-def check_path(block, liberty_path, sdc, out, pending):
-    reason = path.pending_reason(pending)
-    lines, agrees = path.run(block, liberty_path, EXTRACTED, sdc, out)
-    verdict, status = path.judge(agrees, reason)
+def check_path(block, liberty_path, sdc, out, pending, apart):
+    key = path.pending_key(path.read_top(block / "summary.rpt"))
+    reason = path.pending_reason(pending, key)
+    lines, agrees = path.run(block, liberty_path, EXTRACTED, sdc, out, apart)
+    verdict, status = path.judge(agrees, reason, key)
     print("\n".join(lines + [verdict]))
     return status
 
@@ -253,12 +254,13 @@ def main(argv=None):
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
     grid_parser.add_argument("--report", default="build/block/pins.rpt")
     grid_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
-    path_parser = sub.add_parser("path-check", help="simulate the routed block's worst path against OpenSTA")
+    path_parser = sub.add_parser("path-check", help="simulate the routed block's worst paths against OpenSTA")
     path_parser.add_argument("--block", default="build/block")
     path_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
     path_parser.add_argument("--sdc", default="block/commutation.sdc")
     path_parser.add_argument("--out", default="build/block/path")
     path_parser.add_argument("--pending", default="signoff/pending")
+    path_parser.add_argument("--apart", action="store_true", help="also run each stage of the longest path alone")
     sub.add_parser("list", help="list the catalogue")
     args = parser.parse_args(argv)
 
@@ -297,7 +299,7 @@ def main(argv=None):
             return check_grid_range(Path(args.report), Path(args.liberty))
         elif args.command == "path-check":
             return check_path(Path(args.block), Path(args.liberty), Path(args.sdc), Path(args.out),
-                              Path(args.pending))
+                              Path(args.pending), args.apart)
         else:
             for entry in catalogue.CELLS:
                 print(entry.name)

@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
 # path.py    Block's worst path simulated against OpenSTA
 # ----------------------------------------------------------------------------
-"""The worst path of the routed block, run again in ngspice.
+"""The worst paths of the routed block, run again in ngspice.
 
-The cells of the first path in the flow's timing report are chained on their
-extracted netlists. Every net that a chained cell drives is one node, loaded
-by its total capacitance from the SPEF, by the Liberty capacitance of the
-pins on it whose cells are not chained, and by the output port's set_load.
-Wire resistance is left out. Side inputs are held by ideal sources, and when
-more than one side state gives the path's edges, every combination is run
-and the slowest is compared with the arrival that OpenSTA reports.
+The cells of the first path in each of the flow's two path reports (input to
+output, and register to register or, where none, into or out of a register)
+are chained on their extracted netlists. Every net that a chained cell drives
+is one node, loaded by its total capacitance from the SPEF, by the Liberty
+capacitance of the pins on it whose cells are not chained, and by the output
+port's set_load. Wire resistance is left out. A side input on a net of the
+path is driven by that net, as in the block. Every other side input is held
+by an ideal source, and when more than one side state gives the path's edges,
+the slowest is compared with the arrival that OpenSTA reports.
 """
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,6 +25,7 @@ from . import characterise, liberty, measure, spice, topology
 LIMIT_PCT = 10.0
 STEP_NS = 0.005
 MAX_RUNS = 16
+STOP_SHARE = 1.5        # of OpenSTA's arrival, before the last net settles
 STA_CAP_ROUNDING_FF = 0.5       # the report's caps carry 3 digits in pF
 CORNER = "tt_025C_5v00"
 
@@ -51,15 +55,32 @@ class Point:
 
 @dataclass
 class TimingPath:
-    start: str
-    end: str
-    points: list
+    start: str           # input port, or the instance of the launching register
+    end: str             # output port, or the instance of the capturing register
+    points: list         # the input port, each stage's output, the output port or data pin
     arrival_ns: float
+    clock: Point = None  # clock pin of the launching register
+
+    @property
+    def kind(self):
+        launch = "register" if self.clock else "input"
+        capture = "output" if self.points[-1].is_port else "register"
+        return f"{launch} to {capture}"
+
+    @property
+    def end_pin(self):
+        """(instance, pin) of the capturing register's data pin, or None at an output port."""
+        if self.points[-1].is_port:
+            return None
+        instance, _, pin = self.points[-1].name.rpartition("/")
+        return instance, pin
 
 
 COLUMNS = ("Cap", "Slew", "Delay", "Time")
 EDGES = {"^": "rise", "v": "fall"}
 _POINT = re.compile(r"([\^v])\s+(\S+)\s+\(([^()\s]+)\)$")
+_CLOCK_LINES = re.compile(r"[\^v] input external delay|clock \S+ \(rise edge\)|clock source latency")
+NO_PATH = "No paths found."
 
 
 def _value(text, where, column):
@@ -88,11 +109,13 @@ def _spans(header, where):
 
 
 def read_timing(path):
-    """The first path of a report_checks report, which is the worst."""
+    """The first path of a report_checks report, which is the worst, or None where it says no path is found."""
     path = Path(path)
     if not path.is_file():
         raise PathError(f"no timing report {path}")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if [line.strip() for line in lines if line.strip()] == [NO_PATH]:
+        return None
     heading, spans, body, points, arrival = {}, None, None, [], None
     for number, line in enumerate(lines, start=1):
         where = f"{path}:{number}"
@@ -121,7 +144,7 @@ def read_timing(path):
             if arrival is None or any(numbers[column] is not None for column in ("Cap", "Slew", "Delay")):
                 raise PathError(f"{where}: cannot read the arrival line {text!r}")
             break
-        if re.fullmatch(r"[\^v] input external delay", description):
+        if _CLOCK_LINES.fullmatch(description) and not points:
             continue
         match = _POINT.fullmatch(description)
         if not match or numbers["Time"] is None or numbers["Delay"] is None or numbers["Slew"] is None:
@@ -140,34 +163,68 @@ def read_timing(path):
         raise PathError(f"{path}: the first path is of type {heading['Path Type'][0]}, not max")
     if "Corner" in heading and heading["Corner"][0] != CORNER:
         raise PathError(f"{path}: the first path is timed at {heading['Corner'][0]}, not {CORNER}")
-    start, end = heading["Startpoint"][0], heading["Endpoint"][0]
-    if len(points) < 3 or points[0].cell != "in" or points[-1].cell != "out":
-        raise PathError(f"{path}: the first path does not run from an input port through a cell to an output port")
-    if points[0].name != start or points[-1].name != end:
-        raise PathError(f"{path}: the path runs from {points[0].name} to {points[-1].name}, "
-                        f"its heading from {start} to {end}")
+    return _checked_path(path, heading, points, arrival)
+
+
+def _checked_path(path, heading, points, arrival):
+    """The path of the report once its points agree with its heading."""
+    (start, start_kind), (end, end_kind) = heading["Startpoint"], heading["Endpoint"]
+    if len(points) < 3 or points[0].cell != "in":
+        raise PathError(f"{path}: the first path does not start at an input port")
+    clock = None
+    if start_kind != "input port":
+        if any(point.is_port or _owner(point.name) != start for point in points[1:3]):
+            raise PathError(f"{path}: the path starts at register {start}, but no clock pin of it follows "
+                            f"port {points[0].name} (the flow must report with -format full_clock)")
+        clock = points.pop(1)
+        if clock.edge != "rise":
+            raise PathError(f"{path}: register {start} is clocked on a falling edge")
+    elif points[0].name != start:
+        raise PathError(f"{path}: the path runs from {points[0].name}, its heading from {start}")
+    last = points[-1]
+    if end_kind is not None and end_kind.startswith("output port"):
+        if last.cell != "out" or last.name != end:
+            raise PathError(f"{path}: the path runs to {last.name}, its heading to output port {end}")
+    elif last.is_port or last.name.rpartition("/")[0] != end:
+        raise PathError(f"{path}: the path runs to {last.name}, its heading to register {end}")
+    if len(points) < 3:
+        raise PathError(f"{path}: the first path passes no cell")
     if any(point.is_port for point in points[1:-1]):
         raise PathError(f"{path}: a port stands inside the path")
-    if abs(points[-1].time_ns - arrival) > 1e-9:
-        raise PathError(f"{path}: the last point arrives at {points[-1].time_ns} ns, the path at {arrival} ns")
-    return TimingPath(start, end, points, arrival)
+    if abs(last.time_ns - arrival) > 1e-9:
+        raise PathError(f"{path}: the last point arrives at {last.time_ns} ns, the path at {arrival} ns")
+    return TimingPath(start, end, points, arrival, clock)
 
 
-def read_summary(path):
-    """(delay ns, start, end) of the summary's worst_delay_ns line."""
+SUMMARY_KEYS = {"input to output": "worst_delay_ns", "register": "register_ns"}
+
+
+def read_summary(path, key="worst_delay_ns"):
+    """(delay ns, start, end) of the summary's line for key, or None where it names no path."""
     path = Path(path)
     if not path.is_file():
         raise PathError(f"no summary {path}")
-    found = [re.fullmatch(r"worst_delay_ns\s+(\S+)\s+(\S+) to (\S+)", line.strip())
-             for line in path.read_text().splitlines() if line.startswith("worst_delay_ns")]
-    if len(found) != 1 or not found[0]:
-        raise PathError(f"{path}: no single readable worst_delay_ns line")
-    return _value(found[0][1], path, "worst_delay_ns"), found[0][2], found[0][3]
+    lines = [line.strip() for line in path.read_text().splitlines() if line.split()[:1] == [key]]
+    if len(lines) != 1:
+        raise PathError(f"{path}: {len(lines)} {key} lines, where one is expected")
+    if re.fullmatch(rf"{key}\s+none, .+", lines[0]):
+        return None
+    found = re.fullmatch(rf"{key}\s+(\S+)\s+(\S+) to (\S+)", lines[0])
+    if not found:
+        raise PathError(f"{path}: cannot read {lines[0]!r}")
+    return _value(found[1], path, key), found[2], found[3]
+
+
+def _owner(name):
+    """The instance of instance/pin, or the port itself."""
+    return name.rpartition("/")[0] or name
 
 
 def check_summary(timing, summary):
+    if summary is None:
+        raise PathError(f"the summary names no path, the timing report {timing.start} to {timing.end}")
     delay, start, end = summary
-    if (start, end) != (timing.start, timing.end) or abs(delay - timing.arrival_ns) > 5e-4:
+    if (_owner(start), _owner(end)) != (timing.start, timing.end) or abs(delay - timing.arrival_ns) > 5e-4:
         raise PathError(f"the summary's worst path is {start} to {end} at {delay} ns, the timing report's first "
                         f"is {timing.start} to {timing.end} at {timing.arrival_ns} ns")
 
@@ -242,6 +299,8 @@ def read_spef(path):
             if net is None:
                 raise PathError(f"{where}: {keyword} outside a *D_NET")
             section = keyword
+        elif keyword in ("*I", "*P") and section != "*CONN":
+            raise PathError(f"{where}: {keyword} outside a *CONN section")
         elif section == "*CONN" and keyword in ("*I", "*P"):
             if len(words) < 3 or words[2] not in ("I", "O", "B"):
                 raise PathError(f"{where}: cannot read {line!r}")
@@ -287,6 +346,8 @@ class CellPins:
     inputs: list         # every input pin, complements included
     functions: dict      # output pin: expression
     caps_ff: dict        # input pin: {rise, fall}
+    clock: str = None    # clocked_on pin of a flip-flop
+    states: dict = field(default_factory=dict)   # flip-flop state variable: (next_state, inverted)
 
     @property
     def trues(self):
@@ -305,9 +366,15 @@ class CellPins:
         return 1 - levels[name] if inverted else levels[name]
 
     def output(self, pin, levels):
+        """Level of an output; a flip-flop's is the one that it holds after its clock edge."""
         if pin not in self.functions:
             raise PathError(f"{self.name} has no output {pin}")
-        return int(topology.evaluate(topology.parse(self.functions[pin]), levels))
+        function = self.functions[pin]
+        if function in self.states:
+            next_state, inverted = self.states[function]
+            value = int(topology.evaluate(topology.parse(next_state), levels))
+            return 1 - value if inverted else value
+        return int(topology.evaluate(topology.parse(function), levels))
 
 
 CAP_UNITS = {"pf": 1e3, "ff": 1.0}
@@ -337,7 +404,16 @@ def cell_pins(top, name):
             if "function" not in pin.attributes:
                 raise PathError(f"{name}/{pin.args[0]} has no function")
             functions[pin.args[0]] = pin.attributes["function"]
-    return CellPins(name, inputs, functions, caps)
+    clock, states = None, {}
+    for flop in cells[0].all("ff"):
+        if len(flop.args) != 2 or not {"next_state", "clocked_on"} <= set(flop.attributes):
+            raise PathError(f"{name} has an ff group without two states, next_state and clocked_on")
+        clock = flop.attributes["clocked_on"]
+        if clock not in inputs:
+            raise PathError(f"{name} is clocked on {clock}, which is no input pin")
+        states = {flop.args[0]: (flop.attributes["next_state"], False),
+                  flop.args[1]: (flop.attributes["next_state"], True)}
+    return CellPins(name, inputs, functions, caps, clock, states)
 
 
 # ----------------------------------------------------------------------------
@@ -355,8 +431,10 @@ class Stage:
     output_net: str
     sta_delay_ns: float
     sta_cap_pf: float
-    states: list         # side states that give the path's edges, {true input: level}
+    sta_slew_ns: float   # slew at the input pin, as OpenSTA reports it for the net before
     nets: dict           # signal pin: net
+    states: list = field(default_factory=list)   # held true inputs' levels that give the path's edges
+    follows: dict = field(default_factory=dict)  # side input pin: net of the path that drives it
 
 
 @dataclass
@@ -395,17 +473,37 @@ def _port_net(parasitics, port):
     return found[0]
 
 
-def side_states(cell, input_pin, input_edge, output_pin, output_edge):
-    """Levels of the other true inputs under which the arc makes exactly the reported edges."""
+def side_states(cell, input_pin, input_edge, output_pin, output_edge, follows=None):
+    """Levels of the held true inputs under which the arc makes exactly the reported edges.
+
+    follows gives (before, after) of each true input that a net of the path
+    drives. Those switch ahead of the path's input, so the output must stay
+    put until the path's input moves. A flip-flop's stored value is set
+    opposite to the one that its clock edge captures.
+    """
+    follows = follows or {}
     name, inverted = cell.true_of(input_pin)
+    if cell.clock is not None and (name != cell.clock or input_edge != "rise"):
+        raise PathError(f"{cell.name} captures on the rise of {cell.clock}, but the path passes {input_pin} "
+                        f"{input_edge}")
+    if cell.clock is not None and follows:
+        raise PathError(f"a side input of flip-flop {cell.name} is driven by the path")
     rises = (input_edge == "rise") != inverted
-    others = [other for other in cell.trues if other != name]
+    others = [other for other in cell.trues if other != name and other not in follows]
+    ahead = {other: levels[0] for other, levels in follows.items()}
+    behind = {other: levels[1] for other, levels in follows.items()}
     states = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, bits))
-        before = cell.output(output_pin, {**state, name: 0 if rises else 1})
-        after = cell.output(output_pin, {**state, name: 1 if rises else 0})
-        if before != after and after == (output_edge == "rise"):
+        if cell.clock is not None:
+            after = cell.output(output_pin, state)
+            before = moved = 1 - after
+        else:
+            old = {**state, name: 0 if rises else 1}
+            before = cell.output(output_pin, {**old, **ahead})
+            moved = cell.output(output_pin, {**old, **behind})
+            after = cell.output(output_pin, {**state, **behind, name: 1 if rises else 0})
+        if before == moved != after and after == (output_edge == "rise"):
             states.append(state)
     if not states:
         raise PathError(f"no level of the other inputs of {cell.name} makes {input_pin} {input_edge} "
@@ -426,7 +524,8 @@ def _rail_edge(cell, output, path_output, edge):
 
 def _stages(timing, parasitics, cells):
     stages, previous = [], timing.points[0]
-    net_in = _port_net(parasitics, timing.start)
+    net_in = _port_net(parasitics, previous.name)
+    slew_in = (timing.clock or previous).slew_ns
     for point in timing.points[1:-1]:
         instance, sep, output_pin = point.name.rpartition("/")
         if not sep:
@@ -440,16 +539,31 @@ def _stages(timing, parasitics, cells):
             raise PathError(f"net {net_in} reaches {len(on_net)} inputs of {instance}, so the arc to "
                             f"{point.name} is not known")
         nets = {pin: _net_of(parasitics, instance, pin) for pin in [*cell.inputs, *cell.functions]}
-        states = side_states(cell, on_net[0], previous.edge, output_pin, point.edge)
         stages.append(Stage(instance, point.cell, on_net[0], output_pin, previous.edge, point.edge,
-                            nets[output_pin], point.time_ns - previous.time_ns, point.cap_pf, states, nets))
-        previous, net_in = point, nets[output_pin]
-    if _port_net(parasitics, timing.end) != net_in:
-        raise PathError(f"port {timing.end} is not on net {net_in} of {previous.name}")
+                            nets[output_pin], point.time_ns - previous.time_ns, point.cap_pf, slew_in, nets))
+        previous, net_in, slew_in = point, nets[output_pin], point.slew_ns
+
+    if timing.clock is not None and timing.clock.name != f"{stages[0].instance}/{stages[0].input_pin}":
+        raise PathError(f"the report clocks {timing.clock.name}, but the path leaves "
+                        f"{stages[0].instance}/{stages[0].input_pin}")
+    if timing.end_pin is None:
+        if _port_net(parasitics, timing.end) != net_in:
+            raise PathError(f"port {timing.end} is not on net {net_in} of {previous.name}")
+    else:
+        if _net_of(parasitics, *timing.end_pin) != net_in:
+            raise PathError(f"{timing.points[-1].name} is not on net {net_in} of {previous.name}")
+        if any(stage.instance == timing.end_pin[0] for stage in stages):
+            raise PathError(f"the path ends at {timing.points[-1].name}, whose instance it passes")
     stages[-1].sta_delay_ns += timing.points[-1].time_ns - previous.time_ns
     if len({stage.instance for stage in stages}) != len(stages):
         raise PathError("the path passes one instance twice")
     return stages
+
+
+def _levels(edge, inverted):
+    """(before, after) of a true input whose rail makes edge."""
+    levels = (0, 1) if edge == "rise" else (1, 0)
+    return tuple(1 - level for level in levels) if inverted else levels
 
 
 def chain(timing, parasitics, top, output_load_ff):
@@ -474,17 +588,15 @@ def chain(timing, parasitics, top, output_load_ff):
             driven[net] = (index, output)
             edges[net] = _rail_edge(cell, output, stage.output_pin, stage.output_edge)
 
-    # the switching pair of each stage comes from the stage before, every other input is held
-    start = _port_net(parasitics, timing.start)
+    # the switching pair of each stage comes from the stage before
+    start = _port_net(parasitics, timing.points[0].name)
     sources, held = {start: timing.points[0].edge}, {}
     for index, stage in enumerate(stages):
         cell = pins[stage.cell]
         switching, _ = cell.true_of(stage.input_pin)
         for pin in cell.inputs:
             net = stage.nets[pin]
-            name, _ = cell.true_of(pin)
-            if name != switching:
-                held.setdefault(net, []).append((index, pin))
+            if cell.true_of(pin)[0] != switching:
                 continue
             want = stage.input_edge if pin == stage.input_pin else opposite(stage.input_edge)
             if index == 0:
@@ -502,11 +614,33 @@ def chain(timing, parasitics, top, output_load_ff):
             if found != want:
                 raise PathError(f"{stage.instance}/{pin} is on net {net}, which makes a {found} where the "
                                 f"pair needs a {want}")
-    for net, users in held.items():
-        if net in driven or net in sources:
-            index, pin = users[0]
-            raise PathError(f"net {net} switches along the path and also feeds side input "
-                            f"{stages[index].instance}/{pin}, which must be held")
+
+    # side inputs: driven by a net of the path where they sit on one, else held
+    for index, stage in enumerate(stages):
+        cell = pins[stage.cell]
+        switching, _ = cell.true_of(stage.input_pin)
+        follows = {}
+        for pin in cell.inputs:
+            net = stage.nets[pin]
+            name, inverted = cell.true_of(pin)
+            if name == switching:
+                continue
+            if net not in sources and net not in driven:
+                held.setdefault(net, []).append((index, pin))
+                continue
+            if net in driven and driven[net][0] >= index:
+                raise PathError(f"net {net} feeds side input {stage.instance}/{pin} but is driven by "
+                                f"{stages[driven[net][0]].instance}, which is not ahead of it on the path")
+            levels = _levels({**sources, **edges}[net], inverted)
+            if follows.setdefault(name, levels) != levels:
+                raise PathError(f"the pins of {stage.instance}'s input {name} sit on nets of the path that "
+                                f"make no complementary pair")
+            stage.follows[pin] = net
+        for pin in cell.inputs:
+            if cell.true_of(pin)[0] in follows and pin not in stage.follows:
+                raise PathError(f"{stage.instance}/{pin} would be held while its pair follows the path")
+        stage.states = side_states(cell, stage.input_pin, stage.input_edge, stage.output_pin, stage.output_edge,
+                                   follows)
 
     # loads, with the chained cells' own pins left to their transistors
     instances = {stage.instance for stage in stages}
@@ -544,11 +678,23 @@ def check_loads(found):
                             f"from the SPEF, the Liberty and set_load, but OpenSTA reports {theirs:.1f} fF")
 
 
-def side_runs(found):
-    """(side state of each stage, {held net: level}) of every combination."""
-    combinations = list(itertools.product(*[stage.states for stage in found.stages]))
-    if len(combinations) > MAX_RUNS:
-        raise PathError(f"the path has {len(combinations)} side-state combinations, over the {MAX_RUNS} allowed")
+def side_combinations(found):
+    """(combinations of the stages' side states, whether they are all of them).
+
+    Over MAX_RUNS combinations, each stage takes its states in turn instead,
+    in as many runs as the stage with the most states has.
+    """
+    counts = [len(stage.states) for stage in found.stages]
+    if math.prod(counts) <= MAX_RUNS:
+        return list(itertools.product(*[stage.states for stage in found.stages])), True
+    return [tuple(stage.states[turn % len(stage.states)] for stage in found.stages)
+            for turn in range(max(counts))], False
+
+
+def side_runs(found, combinations=None):
+    """(side state of each stage, {held net: level}) of each combination, every one by default."""
+    if combinations is None:
+        combinations, _ = side_combinations(found)
     runs = []
     for combination in combinations:
         levels = {}
@@ -559,6 +705,17 @@ def side_runs(found):
                     raise PathError(f"net {net} must be held at both levels at once")
         runs.append((combination, levels))
     return runs
+
+
+def slowest_states(found, measured):
+    """Each stage's side state in the run where that stage was slowest; the first of equal ones."""
+    if not measured:
+        raise PathError("no run to take the slowest states of")
+    chosen = []
+    for index in range(len(found.stages)):
+        worst = max(measured, key=lambda each: each.delays_ns[index])
+        chosen.append(worst.states[index])
+    return tuple(chosen)
 
 
 # ----------------------------------------------------------------------------
@@ -590,10 +747,33 @@ def subckt_ports(netlist, cell):
     raise PathError(f"{netlist} holds no .subckt {cell}")
 
 
+def _connections(netlist, stage, node_of):
+    """Subcircuit line's nodes in the netlist's port order."""
+    ports = subckt_ports(netlist, stage.cell)
+    if sorted(ports) != sorted([*stage.nets, "VDD", "VSS"]):
+        raise PathError(f"{netlist} has ports {' '.join(ports)}, the Liberty {' '.join(stage.nets)} VDD VSS")
+    return [port.lower() if port in ("VDD", "VSS") else node_of(port) for port in ports]
+
+
+# Latch nodes of the flip-flop's extracted netlist. The slave (s) holds the
+# stored value and the master (m) follows D while CLK is low.
+LATCH_NODES = ("s", "s_n", "m", "m_n")
+
+
+def nodesets(instance, cell, state):
+    """.nodeset line that starts a flip-flop opposite to the value that its clock edge captures."""
+    next_state, _ = next(iter(cell.states.values()))
+    stored = 1 - int(topology.evaluate(topology.parse(next_state), state))
+    levels = (stored, 1 - stored, 1 - stored, stored)
+    return ".nodeset " + " ".join(f"v(x{_node(instance)}.{node})={{{level}*vdd}}"
+                                  for node, level in zip(LATCH_NODES, levels))
+
+
 def stop_ns(found, slew_ns):
-    settle = sum(characterise.SETTLE_NS + characterise.SETTLE_NS_PER_FF * found.loads_ff[stage.output_net]
-                 for stage in found.stages)
-    return round(characterise.START_NS + characterise.ramp_ns(slew_ns) + settle, 3)
+    """The input ramp, OpenSTA's arrival and half as much again, and the settling of the largest load."""
+    settle = characterise.SETTLE_NS + characterise.SETTLE_NS_PER_FF * max(found.loads_ff.values())
+    return round(characterise.START_NS + characterise.ramp_ns(slew_ns) + STOP_SHARE * found.path.arrival_ns
+                 + settle, 3)
 
 
 def watched(found):
@@ -606,10 +786,23 @@ def run_file(index):
     return f"run{index}.txt"
 
 
-def deck(found, corner, extracted, slew_ns, title):
+def _flop_states(found, runs):
+    """(stage, state) of every chained flip-flop, which must be the same in every run."""
+    flops = []
+    for index, stage in enumerate(found.stages):
+        if found.pins[stage.cell].clock is None:
+            continue
+        states = {tuple(sorted(combination[index].items())) for combination, _ in runs}
+        if len(states) != 1:
+            raise PathError(f"flip-flop {stage.instance} takes {len(states)} states over the runs")
+        flops.append((stage, runs[0][0][index]))
+    return flops
+
+
+def deck(found, corner, extracted, slew_ns, title, runs=None):
     """Deck text and the number of runs in it."""
     nodes = node_names(found)
-    runs = side_runs(found)
+    runs = side_runs(found) if runs is None else runs
     cells = sorted({stage.cell for stage in found.stages})
     netlists = {cell: Path(extracted) / f"{cell}.spice" for cell in cells}
     lines = [f"* {title}", *spice.model_lines(corner),
@@ -629,12 +822,13 @@ def deck(found, corner, extracted, slew_ns, title):
 
     lines.append("* path cells")
     for stage in found.stages:
-        ports = subckt_ports(netlists[stage.cell], stage.cell)
-        if sorted(ports) != sorted([*stage.nets, "VDD", "VSS"]):
-            raise PathError(f"{netlists[stage.cell]} has ports {' '.join(ports)}, the Liberty "
-                            f"{' '.join(stage.nets)} VDD VSS")
-        connected = [port.lower() if port in ("VDD", "VSS") else nodes[stage.nets[port]] for port in ports]
+        connected = _connections(netlists[stage.cell], stage, lambda port: nodes[stage.nets[port]])
         lines.append(f"x{_node(stage.instance)} {' '.join(connected)} {stage.cell}")
+    flops = _flop_states(found, runs)
+    if flops:
+        lines.append("* flip-flops start opposite to the value that they capture")
+    for stage, state in flops:
+        lines.append(nodesets(stage.instance, found.pins[stage.cell], state))
 
     lines.append("* loads: SPEF total, pins of cells not simulated, output port load")
     for net in found.driven:
@@ -644,9 +838,7 @@ def deck(found, corner, extracted, slew_ns, title):
     stop = stop_ns(found, slew_ns)
     lines += [f".option {characterise.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (combination, levels) in enumerate(runs):
-        states = "; ".join(f"{stage.instance} {_state(state)}" for stage, state in zip(found.stages, combination)
-                           if state)
-        lines.append(f"* run {index}: {states or 'no side inputs'}")
+        lines.append(f"* run {index}: {_states(found, combination)}")
         lines += [f"alterparam l_{nodes[net]}={level}" for net, level in levels.items()]
         lines += ["reset", f"tran {STEP_NS / 5:.9g}n {stop:.9g}n 0 {STEP_NS:.9g}n",
                   f"wrdata {run_file(index)} {probes}", "destroy all"]
@@ -656,6 +848,18 @@ def deck(found, corner, extracted, slew_ns, title):
 
 def _state(state):
     return " ".join(f"{name}={level}" for name, level in state.items())
+
+
+def _side(stage, state):
+    """Held levels and followed nets of one stage's side inputs."""
+    follows = [f"{pin}<{net}" for pin, net in stage.follows.items() if not pin.endswith("_N")]
+    return " ".join(part for part in (_state(state), *follows) if part)
+
+
+def _states(found, combination):
+    states = "; ".join(f"{stage.instance} {_side(stage, state)}" for stage, state in zip(found.stages, combination)
+                       if _side(stage, state))
+    return states or "no side inputs"
 
 
 # ----------------------------------------------------------------------------
@@ -752,15 +956,15 @@ def check_input_slew(report_ns, sdc_ns, sdc):
         raise PathError(f"the report's input slew is {report_ns} ns, {sdc} sets {sdc_ns} ns")
 
 
-def simulate(found, corner, extracted, slew_ns, out):
+def simulate(found, corner, extracted, slew_ns, out, runs=None):
     """Every run of the path's deck, measured."""
-    title = f"{found.path.start} to {found.path.end} at {corner.name}, worst path of the block"
-    text, count = deck(found, corner, extracted, slew_ns, title)
+    runs = side_runs(found) if runs is None else runs
+    title = f"{found.path.start} to {found.path.end} at {corner.name}, worst {found.path.kind} path of the block"
+    text, count = deck(found, corner, extracted, slew_ns, title, runs)
     job = spice.Job("path", Path(out), text, tuple(run_file(index) for index in range(count)))
     spice.run(job)
     names = ["time"] + [f"v({_node(net)})" for net in watched(found)]
     stop = stop_ns(found, slew_ns)
-    runs = side_runs(found)
     measured = []
     for index in range(count):
         waves = spice.read_columns(job.folder / run_file(index), names)
@@ -773,35 +977,223 @@ def simulate(found, corner, extracted, slew_ns, out):
     return measured
 
 
+def worst_run(found, corner, extracted, slew_ns, out):
+    """(slowest run, runs made). Where the stages took their states in turn, the
+    stages' slowest states are run once more together and that run is the one compared."""
+    combinations, every = side_combinations(found)
+    measured = simulate(found, corner, extracted, slew_ns, out / "runs", side_runs(found, combinations))
+    if every:
+        return slowest(measured), len(measured)
+    final, = simulate(found, corner, extracted, slew_ns, out / "slowest",
+                      side_runs(found, [slowest_states(found, measured)]))
+    return final, len(measured) + 1
+
+
 def table(found, worst, count):
     path = found.path
-    lines = [f"worst path {path.start} to {path.end}, {count} run{'s' if count > 1 else ''} of side states",
-             f"{'stage':<5} {'instance':<10} {'cell':<16} {'arc':<11} {'edges':<10} {'load fF':>7} "
+    lines = [f"worst {path.kind} path {path.start} to {path.end}, {count} run{'s' if count > 1 else ''} "
+             f"of side states",
+             f"{'stage':<5} {'instance':<12} {'cell':<16} {'arc':<11} {'edges':<10} {'load fF':>7} "
              f"{'STA ns':>7} {'ngspice ns':>10} {'rail ns':>7}  side inputs"]
     rows = zip(found.stages, worst.delays_ns, worst.skews_ns, worst.states)
     for number, (stage, delay, skew, state) in enumerate(rows, start=1):
         arc = f"{stage.input_pin} to {stage.output_pin}"
         edges = f"{stage.input_edge} {stage.output_edge}"
         rail = "-" if skew is None else f"{skew:+.3f}"
-        lines.append(f"{number:<5} {stage.instance:<10} {stage.cell:<16} {arc:<11} {edges:<10} "
+        lines.append(f"{number:<5} {stage.instance:<12} {stage.cell:<16} {arc:<11} {edges:<10} "
                      f"{found.loads_ff[stage.output_net]:>7.2f} {stage.sta_delay_ns:>7.3f} {delay:>10.3f} "
-                     f"{rail:>7}  {_state(state) or '-'}")
+                     f"{rail:>7}  {_side(stage, state) or '-'}")
     difference = difference_pct(path.arrival_ns, worst.total_ns)
-    lines.append(f"{'path':<5} {path.start + ' to ' + path.end:<62} {path.arrival_ns:>7.3f} {worst.total_ns:>10.3f}")
-    lines.append("rail ns: the other output rail of the stage crosses 50 percent this long after the path net")
+    lines.append(f"{'path':<5} {path.start + ' to ' + path.end:<64} {path.arrival_ns:>7.3f} {worst.total_ns:>10.3f}")
+    lines.append("rail ns: the other output rail of the stage crosses 50 percent this long after the path net; "
+                 "side inputs: held levels, and PIN<NET where a net of the path drives the pin")
     lines.append(f"ngspice {worst.total_ns:.3f} ns against OpenSTA {path.arrival_ns:.3f} ns: "
                  f"{difference:+.1f} percent, limit {LIMIT_PCT:g} percent, "
                  + ("agrees" if agrees(path.arrival_ns, worst.total_ns) else "DIFFERS"))
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Stages apart
+# ----------------------------------------------------------------------------
+# Each stage is run alone twice, its input pair driven by straight ramps at
+# the slew that OpenSTA reports on the net before it: (a) both rails at once,
+# as the Liberty is characterised, and (b) with the rail that crossed first in
+# the chain leading by the lead measured there. Every output rail carries the
+# net's load as OpenSTA counts it, the next cell's pins included. Side inputs
+# stand at their levels in the slowest run, and one that the path drives
+# stands at its level after the path has passed.
+
+APART_RUNS = ("a", "b")
+
+
+@dataclass
+class Apart:
+    stage: Stage
+    lead_ns: float       # the pair's other rail crossed this long after the path rail in the chain
+    delays_ns: dict      # run: delay
+
+
+def leads(found, worst):
+    """Each stage's lead in the chain: the other rail's crossing after the path rail's, None without one."""
+    found_leads = []
+    for index, stage in enumerate(found.stages):
+        cell = found.pins[stage.cell]
+        name, _ = cell.true_of(stage.input_pin)
+        paired = sum(cell.true_of(pin)[0] == name for pin in cell.inputs) == 2
+        skew = worst.skews_ns[index - 1] if index else None
+        found_leads.append(skew if paired else None)
+    return found_leads
+
+
+def _apart_levels(found, index, state):
+    """{pin: level} of the held and followed side inputs of one stage."""
+    stage = found.stages[index]
+    cell = found.pins[stage.cell]
+    switching, _ = cell.true_of(stage.input_pin)
+    after = {}
+    for pin, net in stage.follows.items():
+        name, inverted = cell.true_of(pin)
+        after[name] = _levels({**found.sources, **found.edges}[net], inverted)[1]
+    levels = {**state, **after}
+    return {pin: cell.level(pin, levels) for pin in cell.inputs if cell.true_of(pin)[0] != switching}
+
+
+def apart_deck(found, worst, corner, extracted, title):
+    """Deck of every stage alone in runs a and b, and the stop time in ns."""
+    cells = sorted({stage.cell for stage in found.stages})
+    netlists = {cell: Path(extracted) / f"{cell}.spice" for cell in cells}
+    lines = [f"* {title}", *spice.model_lines(corner),
+             *[f".include {netlists[cell].resolve()}" for cell in cells],
+             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    stop = 0.0
+    for index, (stage, lead) in enumerate(zip(found.stages, leads(found, worst))):
+        cell = found.pins[stage.cell]
+        ramp = characterise.ramp_ns(stage.sta_slew_ns)
+        side = _apart_levels(found, index, worst.states[index])
+        for run in APART_RUNS:
+            shift = lead if run == "b" and lead is not None else 0.0
+            path_at = characterise.START_NS + max(0.0, -shift)
+            prefix = f"{run}{index}_"
+            lines.append(f"* stage {index + 1} {stage.instance}, run {run}")
+            for pin in cell.inputs:
+                node = f"{prefix}{pin.lower()}"
+                if pin in side:
+                    lines.append(f"v{node} {node} 0 {side[pin] * corner.vdd:g}")
+                    continue
+                edge = stage.input_edge if pin == stage.input_pin else opposite(stage.input_edge)
+                at = path_at if pin == stage.input_pin else path_at + shift
+                low, high = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+                lines.append(f"v{node} {node} 0 pwl(0 {low:g} {at:.6g}n {low:g} {at + ramp:.6g}n {high:g})")
+            connected = _connections(netlists[stage.cell], stage, lambda port: f"{prefix}{port.lower()}")
+            lines.append(f"x{prefix}dut {' '.join(connected)} {stage.cell}")
+            if cell.clock is not None:
+                lines.append(nodesets(f"{prefix}dut", cell, worst.states[index]))
+            for output in cell.functions:
+                lines.append(f"c{prefix}{output.lower()} {prefix}{output.lower()} 0 "
+                             f"{found.sta_loads_ff[stage.nets[output]]:.6g}f")
+            stop = max(stop, path_at + abs(shift) + ramp + characterise.SETTLE_NS
+                       + characterise.SETTLE_NS_PER_FF * found.sta_loads_ff[stage.output_net])
+    stop = round(stop, 3)
+    probes = " ".join(f"v({run}{index}_{pin.lower()})" for index, stage in enumerate(found.stages)
+                      for run in APART_RUNS for pin in (stage.input_pin, stage.output_pin))
+    lines += [f".option {characterise.OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP_NS / 5:.9g}n {stop:.9g}n 0 {STEP_NS:.9g}n", f"wrdata apart.txt {probes}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def measure_apart(found, worst, waves, vdd, stop):
+    """Stage delays of runs a and b between the Liberty's thresholds."""
+    times = waves["time"]
+    if times[-1] < stop * 1e-9 * (1 - 1e-6):
+        raise measure.MeasureError(f"the run ends at {times[-1]:.4g} s, before {stop:.4g} ns")
+    results = []
+    for index, (stage, lead) in enumerate(zip(found.stages, leads(found, worst))):
+        delays = {}
+        for run in APART_RUNS:
+            prefix = f"{run}{index}_"
+            into = _crossing(times, waves[f"v({prefix}{stage.input_pin.lower()})"],
+                             vdd * characterise.INPUT_PCT / 100, stage.input_edge, f"{prefix}{stage.input_pin}")
+            out = _crossing(times, waves[f"v({prefix}{stage.output_pin.lower()})"],
+                            vdd * characterise.OUTPUT_PCT / 100, stage.output_edge, f"{prefix}{stage.output_pin}")
+            delays[run] = (out - into) * 1e9
+        results.append(Apart(stage, lead, delays))
+    return results
+
+
+def simulate_apart(found, worst, corner, extracted, out):
+    title = f"stages of {found.path.start} to {found.path.end} alone at {corner.name}, runs a and b"
+    text, stop = apart_deck(found, worst, corner, extracted, title)
+    job = spice.Job("apart", Path(out), text, ("apart.txt",))
+    spice.run(job)
+    names = ["time"] + [f"v({run}{index}_{pin.lower()})" for index, stage in enumerate(found.stages)
+                        for run in APART_RUNS for pin in (stage.input_pin, stage.output_pin)]
+    waves = spice.read_columns(job.folder / "apart.txt", names)
+    try:
+        return measure_apart(found, worst, waves, corner.vdd, stop)
+    except measure.MeasureError as error:
+        raise PathError(f"{job.deck_path}: {error}") from None
+
+
+def _lead(lead):
+    return "-" if lead is None else f"{lead:+.3f}"
+
+
+def apart_table(found, worst, results):
+    lines = [f"stages of {found.path.start} to {found.path.end} alone: (a) both rails of the input pair "
+             f"together, (b) the chain's lead",
+             f"{'stage':<5} {'instance':<12} {'cell':<16} {'slew ns':>7} {'lead ns':>7} {'STA ns':>7} "
+             f"{'run a':>7} {'run b':>7} {'chain':>7} {'STA-chain':>9}"]
+    total = {"sta": 0.0, "a": 0.0, "b": 0.0, "chain": 0.0}
+    for number, (result, chain_ns) in enumerate(zip(results, worst.delays_ns), start=1):
+        stage = result.stage
+        for key, value in (("sta", stage.sta_delay_ns), ("a", result.delays_ns["a"]),
+                           ("b", result.delays_ns["b"]), ("chain", chain_ns)):
+            total[key] += value
+        lines.append(f"{number:<5} {stage.instance:<12} {stage.cell:<16} {stage.sta_slew_ns:>7.3f} "
+                     f"{_lead(result.lead_ns):>7} {stage.sta_delay_ns:>7.3f} {result.delays_ns['a']:>7.3f} "
+                     f"{result.delays_ns['b']:>7.3f} {chain_ns:>7.3f} {total['sta'] - total['chain']:>9.3f}")
+    lines.append(f"{'sum':<5} {'':<12} {'':<16} {'':>7} {'':>7} {total['sta']:>7.3f} {total['a']:>7.3f} "
+                 f"{total['b']:>7.3f} {total['chain']:>7.3f} {total['sta'] - total['chain']:>9.3f}")
+    lines.append("lead ns: the pair's other rail crossed 50 percent this long after the path rail in the chain; "
+                 "STA-chain: running sum")
+    sta_a = difference_pct(total["sta"], total["a"])
+    chain_b = difference_pct(total["chain"], total["b"])
+    lines.append(f"run a {total['a']:.3f} ns against OpenSTA {total['sta']:.3f} ns: {sta_a:+.1f} percent; "
+                 f"run b {total['b']:.3f} ns against the chain {total['chain']:.3f} ns: {chain_b:+.1f} percent")
+    if abs(sta_a) <= LIMIT_PCT and abs(chain_b) <= LIMIT_PCT:
+        lines.append(f"both within {LIMIT_PCT:g} percent: the difference is the rail lead")
+    else:
+        worst_a = max(results, key=lambda each: abs(each.delays_ns["a"] - each.stage.sta_delay_ns))
+        lines.append(f"not within {LIMIT_PCT:g} percent: the difference is not the rail lead alone; stage "
+                     f"{worst_a.stage.instance} differs most between run a and OpenSTA")
+    return lines
+
+
 # A difference over the limit fails unless signoff/pending lists it under
-# PENDING_KEY, and a listed difference that is gone fails too, so the row
-# leaves the list when the two agree.
+# the block's key, PENDING_KEY:TOP, and a listed difference that is gone
+# fails too, so the row leaves the list when the two agree.
 PENDING_KEY = "release:aim:worst_path"
 
 
-def pending_reason(path, key=PENDING_KEY):
+def pending_key(top):
+    return f"{PENDING_KEY}:{top}"
+
+
+def read_top(summary):
+    """Top module named by the summary's first line."""
+    summary = Path(summary)
+    if not summary.is_file():
+        raise PathError(f"no summary {summary}")
+    lines = summary.read_text().splitlines()
+    found = re.match(r"# Written by block/flow.tcl: the routed block (\S+) at ", lines[0] if lines else "")
+    if not found:
+        raise PathError(f"{summary}: the first line names no routed block")
+    return found[1]
+
+
+def pending_reason(path, key):
     """The reason that the pending list gives for key, or None."""
     path = Path(path)
     if not path.is_file():
@@ -821,32 +1213,61 @@ def pending_reason(path, key=PENDING_KEY):
     return found
 
 
-def judge(agreed, reason):
+def judge(agreed, reason, key):
     """(verdict line, exit status) of the check, given the pending row's reason or None."""
     if agreed and reason is None:
         return "path check passed", 0
     if agreed:
-        return f"path check FAILED: the path agrees, so the pending row {PENDING_KEY} must be removed", 1
+        return f"path check FAILED: every path agrees, so the pending row {key} must be removed", 1
     if reason is None:
-        return f"path check FAILED: more than {LIMIT_PCT:g} percent apart, and {PENDING_KEY} is not pending", 1
-    return f"path check missed, listed in signoff/pending as {PENDING_KEY}: {reason}", 0
+        return f"path check FAILED: more than {LIMIT_PCT:g} percent apart, and {key} is not pending", 1
+    return f"path check missed, listed in signoff/pending as {key}: {reason}", 0
 
 
-def run(block, liberty_path, extracted, sdc, out):
-    """Printed lines and whether ngspice agrees with OpenSTA within the limit."""
+REPORTS = (("input to output", "timing.rpt"), ("register", "register.rpt"))
+
+
+def block_paths(block):
+    """(summary key, path) of each of the block's two reports that holds a path."""
     block = Path(block)
-    timing = read_timing(block / "timing.rpt")
-    check_summary(timing, read_summary(block / "summary.rpt"))
+    found = []
+    for key, name in REPORTS:
+        timing = read_timing(block / name)
+        if timing is not None:
+            check_summary(timing, read_summary(block / "summary.rpt", SUMMARY_KEYS[key]))
+            found.append((key, timing))
+    if not found:
+        raise PathError(f"neither {block / 'timing.rpt'} nor {block / 'register.rpt'} holds a path, "
+                        f"so {block} has no path to check")
+    return found
+
+
+def run(block, liberty_path, extracted, sdc, out, apart=False):
+    """Printed lines and whether ngspice agrees with OpenSTA within the limit on every path.
+
+    With apart, the path of the most stages is also taken apart stage by stage.
+    """
+    block, out = Path(block), Path(out)
+    paths = block_paths(block)
     slew_ns, load_pf = sdc_settings(sdc)
-    check_input_slew(timing.points[0].slew_ns, slew_ns, sdc)
     top = liberty.read(liberty_path)
     if not top.args or CORNER not in top.args[0]:
         raise PathError(f"{liberty_path} is not the {CORNER} Liberty")
-    found = chain(timing, read_spef(block / "final.spef"), top, load_pf * 1e3)
-    check_loads(found)
+    parasitics = read_spef(block / "final.spef")
     corner = spice.corner(CORNER)
-    measured = simulate(found, corner, extracted, slew_ns, out)
-    worst = slowest(measured)
     lines = [f"path check of {block} at {corner.name}: input slew {slew_ns:g} ns, output load {load_pf * 1e3:g} fF"]
-    lines += table(found, worst, len(measured))
-    return lines, agrees(timing.arrival_ns, worst.total_ns)
+    lines += [f"{name}: no {key} path" for key, name in REPORTS if key not in dict(paths)]
+    agreed, chains = [], []
+    for key, timing in paths:
+        check_input_slew(timing.points[0].slew_ns, slew_ns, sdc)
+        found = chain(timing, parasitics, top, load_pf * 1e3)
+        check_loads(found)
+        worst, count = worst_run(found, corner, extracted, slew_ns, out / key.replace(" ", "_"))
+        lines += [""] + table(found, worst, count)
+        agreed.append(agrees(timing.arrival_ns, worst.total_ns))
+        chains.append((found, worst))
+    if apart:
+        found, worst = max(chains, key=lambda each: len(each[0].stages))
+        results = simulate_apart(found, worst, corner, extracted, out / "apart")
+        lines += [""] + apart_table(found, worst, results)
+    return lines, all(agreed)
