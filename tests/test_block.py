@@ -216,15 +216,18 @@ def outside(folder, *lines):
 
 
 # A value just past each end of each range fails, a value at each end passes.
+# The load axis starts at 0 fF, so an output that drives nothing is inside.
 @pytest.mark.parametrize("line, count", [
     ("slew u1/A uxel5v__dbuf_1 5.001 port", 1),
     ("slew u1/A uxel5v__dbuf_1 0.049 port", 1),
     ("load u1/Y uxel5v__dbuf_1 200.1", 1),
-    ("load u1/Y uxel5v__dbuf_1 0.99", 1),
+    ("load u1/Y uxel5v__dbuf_1 -0.0001", 1),
+    ("load u1/Y uxel5v__dbuf_1 -1e-12", 1),
     ("slew u1/A uxel5v__dbuf_1 5.0 port", 0),
     ("slew u1/A uxel5v__dbuf_1 0.05 port", 0),
     ("load u1/Y uxel5v__dbuf_1 200", 0),
-    ("load u1/Y uxel5v__dbuf_1 1.0", 0),
+    ("load u1/Y uxel5v__dbuf_1 0", 0),
+    ("load u1/Y_N uxel5v__dbuf_1 0.0000", 0),
 ])
 def test_value_against_the_ends_of_its_range(tmp_path, line, count):
     assert outside(tmp_path, line) == count
@@ -232,9 +235,10 @@ def test_value_against_the_ends_of_its_range(tmp_path, line, count):
 
 # The Liberty's pF loads are scaled to fF, so each end of a range holds within
 # a relative rounding allowance. Half the allowance past an end is inside and
-# twice the allowance is outside.
-@pytest.mark.parametrize("kind, pin", [("slew", "u1/A"), ("load", "u1/Y")])
-@pytest.mark.parametrize("end", ["low", "high"])
+# twice the allowance is outside. The load axis starts at 0 fF, where a
+# relative allowance is nil, so that end is held by the values above.
+@pytest.mark.parametrize("kind, pin, end", [("slew", "u1/A", "low"), ("slew", "u1/A", "high"),
+                                            ("load", "u1/Y", "high")])
 @pytest.mark.parametrize("share, count", [(0.5, 0), (2.0, 1)])
 def test_value_against_the_rounding_allowance(tmp_path, kind, pin, end, share, count):
     arcs = gridrange._arcs(gridrange.liberty.read(LIBERTY), "uxel5v__dbuf_1")
@@ -244,8 +248,14 @@ def test_value_against_the_rounding_allowance(tmp_path, kind, pin, end, share, c
     assert outside(tmp_path, f"{kind} {pin} uxel5v__dbuf_1 {value!r}{driver}") == count
 
 
-def test_unloaded_output_is_outside_the_grid(tmp_path):
-    lines, count = gridrange.run(report(tmp_path, "load u1/Y uxel5v__dbuf_1 0"), LIBERTY)
+def test_load_axis_starts_at_zero():
+    arcs = gridrange._arcs(gridrange.liberty.read(LIBERTY), "uxel5v__dbuf_1")
+    for pin in ("Y", "Y_N"):
+        assert gridrange.ranges(arcs, "load", pin) == (0.0, pytest.approx(200.0))
+
+
+def test_negative_load_is_outside_the_grid(tmp_path):
+    lines, count = gridrange.run(report(tmp_path, "load u1/Y uxel5v__dbuf_1 -0.0001"), LIBERTY)
     assert count == 1
     assert lines[2].startswith("u1/Y") and lines[2].endswith("OUTSIDE xinf")
 
@@ -286,6 +296,8 @@ def test_empty_report_fails(tmp_path):
     ("slew u1/A uxel5v__dbuf_1 fast port", "not a number"),
     ("slew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
     ("load u1/Y uxel5v__dbuf_1 nan", "not a finite number"),
+    ("load u1/Y uxel5v__dbuf_1 open", "not a number"),
+    ("load u1/Y uxel5v__dbuf_1", "cannot read"),
     ("skew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
     ("slew u1/A nokit__inv_1 0.3 port", "not in the Liberty"),
     ("slew u1/A uxel5v__dbuf_1 0.3 nokit__inv_1", "not in the Liberty"),
@@ -309,7 +321,7 @@ def test_report_of_another_corner_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Grid range of the flip-flop
 # ----------------------------------------------------------------------------
-# The case Liberty gives CLK to Q slews of 0.05 to 5 ns and loads of 1 to
+# The case Liberty gives CLK to Q slews of 0.05 to 5 ns and loads of 0 to
 # 200 fF, constrained-pin slews of 0.1 to 4 ns in the setup and hold tables,
 # and related-pin and pulse-width axes with other ends, which must not count.
 
@@ -335,12 +347,12 @@ def flop_outside(folder, line, liberty_path=FLOP_LIBERTY):
     ("slew u1/D_N uxel5v__dff_1 0.1 port", 0),
     ("slew u1/D_N uxel5v__dff_1 4.0 port", 0),
     ("slew u1/D_N uxel5v__dff_1 4.001 port", 1),
-    ("load u1/Q uxel5v__dff_1 0.99", 1),
-    ("load u1/Q uxel5v__dff_1 1.0", 0),
+    ("load u1/Q uxel5v__dff_1 -0.0001", 1),
+    ("load u1/Q uxel5v__dff_1 0", 0),
     ("load u1/Q uxel5v__dff_1 200", 0),
     ("load u1/Q uxel5v__dff_1 200.1", 1),
-    ("load u1/Q_N uxel5v__dff_1 0.99", 1),
-    ("load u1/Q_N uxel5v__dff_1 1.0", 0),
+    ("load u1/Q_N uxel5v__dff_1 -0.0001", 1),
+    ("load u1/Q_N uxel5v__dff_1 0", 0),
     ("load u1/Q_N uxel5v__dff_1 200", 0),
     ("load u1/Q_N uxel5v__dff_1 200.1", 1),
 ])

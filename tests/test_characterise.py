@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from uxel_sizer import catalogue, characterise, spice
 from uxel_sizer.characterise import CellView, Run
 from uxel_sizer.measure import MeasureError
@@ -238,6 +239,52 @@ def test_the_deck_switches_each_pair_together(tmp_path, monkeypatch):
     assert "xdut a a_n y y_n vdd vss uxel5v__dbuf_1" in text
     assert text.count("\ntran ") == len(runs) == 49
     assert text.count("\nop\n") == 2
+
+
+def test_the_lightest_load_is_no_capacitance(tmp_path, monkeypatch):
+    models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    corner = spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
+    assert characterise.LOADS_FF[0] == 0.0 and len(characterise.LOADS_FF) == 7
+    runs = characterise.plan(DBUF)
+    text = characterise.deck(DBUF, corner, tmp_path / "cell.spice", runs)
+    assert text.count("\nalterparam cl=0f\n") == len(characterise.SLEWS_NS)
+    assert runs[0].half_ns == pytest.approx(characterise.ramp_ns(runs[0].slew_ns) + characterise.SETTLE_NS,
+                                           abs=1e-3)
+
+
+# An output with nothing on it must still settle and give both slews, so
+# dbuf_1's extracted netlist is run at 0 fF with the fastest and slowest
+# input slew, and at 3 fF, the next load of the grid, which must be slower.
+
+EXTRACTED_DBUF = ROOT / "build" / "extracted" / "uxel5v__dbuf_1.spice"
+
+
+def test_runs_at_no_load_settle_on_the_extracted_cell(tmp_path):
+    assert EXTRACTED_DBUF.is_file(), f"no extracted netlist {EXTRACTED_DBUF}: run make library first"
+    corner = spice.corner("tt_025C_5v00", ROOT / "signoff" / "uxel5v.limits.toml")
+    fastest, slowest = characterise.SLEWS_NS[0], characterise.SLEWS_NS[-1]
+    runs = [Run(0, "A", (), fastest, 0.0), Run(1, "A", (), slowest, 0.0), Run(2, "A", (), fastest, 3.0)]
+    deck = characterise.deck(DBUF, corner, EXTRACTED_DBUF, runs)
+    spice.run(spice.Job("tt/dbuf_1", tmp_path, deck, tuple(run.file for run in runs) + ("leakage.txt",)))
+    leakage = {characterise._key(levels): watts
+               for levels, watts in characterise.read_leakage(tmp_path / "leakage.txt", DBUF, corner.vdd)}
+    measured = [characterise.measure_run(DBUF, run, spice.read_columns(tmp_path / run.file,
+                                                                      characterise.probes(DBUF)),
+                                         corner.vdd, leakage) for run in runs]
+    for events in measured:
+        for event in events:
+            for result in event["outputs"].values():
+                assert result["delay"] > 0 and result["transition"] > 0
+    for edge in (0, 1):
+        for output in DBUF.outputs:
+            unloaded, loaded = (measured[index][edge]["outputs"][output] for index in (0, 2))
+            assert unloaded["delay"] < loaded["delay"]
+            assert unloaded["transition"] < loaded["transition"]
+    capacitance = characterise.capacitances(DBUF, runs, dict(enumerate(measured)), corner.vdd)
+    assert all(0 < value["rise"] < 10e-15 and 0 < value["fall"] < 10e-15 for value in capacitance.values())
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ library (uxel5v_case_tt_025C_5v00) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.05, 0.5, 5");
-    index_2 ("0.001, 0.02, 0.2");
+    index_2 ("0, 0.02, 0.2");
   }
   lu_table_template (constraint_3x3) {
     variable_1 : related_pin_transition;
