@@ -419,13 +419,13 @@ BUILT = ("build/lib/uxel5v__tt_025C_5v00.lib", "build/lib/uxel5v__ss_125C_4v50.l
          "build/lef/uxel5v__dff_1.lef", "build/gds/uxel5v__dff_1.gds")
 
 
-def route_case(sdc, *extra):
+def route_case(sdc, *extra, netlist=CASE_NETLIST, top=CASE_TOP):
     missing = [name for name in BUILT if not (ROOT / name).is_file()]
     if missing:
         pytest.fail(f"the routed test block needs the library built into build/ (make library): "
                     f"no {', '.join(missing)}")
-    command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={CASE_NETLIST}",
-               f"TOP={CASE_TOP}", f"SDC={sdc}", *extra]
+    command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={netlist}",
+               f"TOP={top}", f"SDC={sdc}", *extra]
     # make check runs the tests inside make, whose job-server flags would reach this make
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -465,3 +465,40 @@ def test_negative_slack_stops_the_flow_naming_check_and_corner():
     for check in ("setup", "hold"):
         for corner in ("tt_025C_5v00", "ss_125C_4v50"):
             assert re.search(rf"{check} slack -\d+\.\d+ ns at {corner}", output), (check, corner, output[-3000:])
+
+
+# ----------------------------------------------------------------------------
+# Routed block with open rails
+# ----------------------------------------------------------------------------
+# The and2_1 drives the output port from Y alone and a tied-off spare dbuf_1
+# drives nothing, so three output pins sit on nets with no load pin. The block
+# is routed once and its reports are read by the tests below.
+
+OPEN_TOP = "open_rail"
+OPEN_RAILS = ("u_and/Y_N", "u_spare/Y", "u_spare/Y_N")
+
+
+@pytest.fixture(scope="module")
+def open_rail():
+    run = route_case("tests/cases/open_rail.sdc", netlist="tests/cases/open_rail.v", top=OPEN_TOP)
+    return run, ROOT / "build" / f"block-{OPEN_TOP}"
+
+
+def test_block_with_open_rails_routes(open_rail):
+    run, folder = open_rail
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    assert "cells uxel5v__dbuf_1     1" in (folder / "summary.rpt").read_text()
+
+
+def test_open_rails_pass_the_grid_range_at_no_load(open_rail):
+    run, folder = open_rail
+    report = folder / "grid_range.rpt"
+    assert report.is_file(), run.stdout[-3000:] + run.stderr[-3000:]
+    rows = {words[0]: words for words in (line.split() for line in report.read_text().splitlines()) if words}
+    for pin in OPEN_RAILS:
+        assert pin in rows, report.read_text()
+        kind, value, low, result = rows[pin][2], float(rows[pin][3]), float(rows[pin][4]), rows[pin][-1]
+        assert (kind, value, low, result) == ("load", 0.0, 0.0, "ok"), rows[pin]
+    assert re.fullmatch(r"(\d+) of \1 pins inside the grid, 4 on constant nets not judged",
+                        report.read_text().splitlines()[-1]), report.read_text()
+
