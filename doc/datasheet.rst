@@ -620,7 +620,9 @@ A true input and its complement pin switch together, driven by straight ramps
 of equal length that cross 50 percent at the same instant. The ramp runs from
 0 to 100 percent in the table slew divided by 0.6, so the slew between the
 20 and 80 percent thresholds equals the index value. Both outputs carry the
-index load. The measurement conditions are listed below.
+index load. The first load index point is 0 fF, which the deck sets as a
+capacitor of zero value, so an output rail that drives nothing in a block is
+still inside the tables. The measurement conditions are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -631,7 +633,7 @@ index load. The measurement conditions are listed below.
    * - Input slew index
      - 0.05, 0.1, 0.2, 0.5, 1, 2, 5 ns
    * - Load index
-     - 1, 3, 8, 20, 50, 100, 200 fF
+     - 0, 3, 8, 20, 50, 100, 200 fF
    * - Delay threshold
      - 50 percent of VDD at input and output
    * - Slew thresholds
@@ -663,9 +665,10 @@ leakage over the same time and less CV2 of every output that the edge charges.
 It is split equally between the outputs of the cell, so an OpenSTA power
 report counts it once. The rise_power and fall_power tables of an output give its share for the
 output edge, from either pin of the pair. Pin capacitance is charge over swing
-at 0.05 ns and 1 fF, with the outputs switching. Leakage is the power from all
-sources at the DC operating point of each legal input state, solved at gmin and
-abstol of 1e-15, and cell_leakage_power is the mean of the states.
+at the first grid point (0.05 ns and 0 fF), with the outputs switching.
+Leakage is the power from all sources at the DC operating point of each legal
+input state, solved at gmin and abstol of 1e-15, and cell_leakage_power is the
+mean of the states.
 
 One ngspice job runs one cell at one corner and loads the models once. Jobs run
 side by side on every core (JOBS=N sets the count). The build prints the
@@ -814,7 +817,10 @@ that let B1 control the output (A1 A2 = 00, 01, 10). In s2d_1 the Y_N path
 runs through the input inverter, which adds its delay to the rising edge of
 Y_N.
 
-The pin capacitance and mean leakage of the same run are given below.
+The pin capacitance and mean leakage of the same run are given below. That
+run read the pin capacitance at 1 fF. ``PYTHONPATH=$PWD JOBS=3 make library``
+at commit 542198a read it again at 0 fF, and every value agrees with the table
+to the two decimals given.
 
 .. list-table::
    :header-rows: 1
@@ -1627,6 +1633,16 @@ and Q and Q_N against the load axis of the CLK to Q and Q_N arcs. The tie's
 two outputs drive no arc, so the four pins on its nets (u_tie/Y, u_tie/Y_N,
 u_ed/B1 and u_ed/B1_N) are listed as constant and not judged.
 
+An output rail that drives nothing, such as the unused rail of a cell whose
+other polarity alone is read or either rail of a spare cell, is reported at
+0 fF. The load axis starts at 0 fF, so such a pin is inside the grid, and
+only a negative load fails at that end. The rail must still be a net in the
+netlist. A pin left open in the Verilog (``.Y_N()``) has no net, and the flow
+stops in its timing step, because OpenSTA returns NULL as that pin's net.
+tests/test_block.py routes tests/cases/open_rail.v, an and2_1 that drives its
+output port from Y alone beside a tied-off spare dbuf_1, with ``make block``
+and requires its three open rails to pass the grid-range check at 0 fF.
+
 7.3 Figures
 -----------
 
@@ -1634,7 +1650,8 @@ The figures below are those that ``make block STAGED=1`` printed at commit
 77d150b with the characterised Liberty of dff_1 (build/block/summary.rpt and
 build/block/grid_range.rpt). Before the block was registered, the
 worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
-3ba8867.
+3ba8867. With the load index starting at 0 fF, ``make block STAGED=1`` at
+commit 542198a printed the same delay, slacks and grid range.
 
 .. list-table::
    :header-rows: 1

@@ -133,7 +133,9 @@ after the first cells.
      - Exists now. The grid is built into every Liberty file
        (``uxel_sizer.characterise``), and ``make block`` checks the slew and
        load of every switching pin of the routed block against it
-       (``uxel_sizer.gridrange``, ``tests/test_block.py``).
+       (``uxel_sizer.gridrange``, ``tests/test_block.py``). The load axis
+       now starts at 0 fF, so that an output rail that drives nothing is
+       inside the grid.
    * - R9
      - Each ngspice start spends about 10 s loading the combined models. A
        sizing candidate cost about 29 s and a CI rebuild of the Pareto tables
