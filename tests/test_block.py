@@ -238,15 +238,18 @@ def outside(folder, *lines):
 
 
 # A value just past each end of each range fails, a value at each end passes.
+# The load axis starts at 0 fF, so an output that drives nothing is inside.
 @pytest.mark.parametrize("line, count", [
     ("slew u1/A uxel5v__dbuf_1 5.001 port", 1),
     ("slew u1/A uxel5v__dbuf_1 0.049 port", 1),
     ("load u1/Y uxel5v__dbuf_1 200.1", 1),
-    ("load u1/Y uxel5v__dbuf_1 0.99", 1),
+    ("load u1/Y uxel5v__dbuf_1 -0.0001", 1),
+    ("load u1/Y uxel5v__dbuf_1 -1e-12", 1),
     ("slew u1/A uxel5v__dbuf_1 5.0 port", 0),
     ("slew u1/A uxel5v__dbuf_1 0.05 port", 0),
     ("load u1/Y uxel5v__dbuf_1 200", 0),
-    ("load u1/Y uxel5v__dbuf_1 1.0", 0),
+    ("load u1/Y uxel5v__dbuf_1 0", 0),
+    ("load u1/Y_N uxel5v__dbuf_1 0.0000", 0),
 ])
 def test_value_against_the_ends_of_its_range(tmp_path, line, count):
     assert outside(tmp_path, line) == count
@@ -254,9 +257,10 @@ def test_value_against_the_ends_of_its_range(tmp_path, line, count):
 
 # The Liberty's pF loads are scaled to fF, so each end of a range holds within
 # a relative rounding allowance. Half the allowance past an end is inside and
-# twice the allowance is outside.
-@pytest.mark.parametrize("kind, pin", [("slew", "u1/A"), ("load", "u1/Y")])
-@pytest.mark.parametrize("end", ["low", "high"])
+# twice the allowance is outside. The load axis starts at 0 fF, where a
+# relative allowance is nil, so that end is held by the values above.
+@pytest.mark.parametrize("kind, pin, end", [("slew", "u1/A", "low"), ("slew", "u1/A", "high"),
+                                            ("load", "u1/Y", "high")])
 @pytest.mark.parametrize("share, count", [(0.5, 0), (2.0, 1)])
 def test_value_against_the_rounding_allowance(tmp_path, kind, pin, end, share, count):
     arcs = gridrange._arcs(gridrange.liberty.read(LIBERTY), "uxel5v__dbuf_1")
@@ -266,8 +270,14 @@ def test_value_against_the_rounding_allowance(tmp_path, kind, pin, end, share, c
     assert outside(tmp_path, f"{kind} {pin} uxel5v__dbuf_1 {value!r}{driver}") == count
 
 
-def test_unloaded_output_is_outside_the_grid(tmp_path):
-    lines, count = gridrange.run(report(tmp_path, "load u1/Y uxel5v__dbuf_1 0"), LIBERTY)
+def test_load_axis_starts_at_zero():
+    arcs = gridrange._arcs(gridrange.liberty.read(LIBERTY), "uxel5v__dbuf_1")
+    for pin in ("Y", "Y_N"):
+        assert gridrange.ranges(arcs, "load", pin) == (0.0, pytest.approx(200.0))
+
+
+def test_negative_load_is_outside_the_grid(tmp_path):
+    lines, count = gridrange.run(report(tmp_path, "load u1/Y uxel5v__dbuf_1 -0.0001"), LIBERTY)
     assert count == 1
     assert lines[2].startswith("u1/Y") and lines[2].endswith("OUTSIDE xinf")
 
@@ -308,6 +318,8 @@ def test_empty_report_fails(tmp_path):
     ("slew u1/A uxel5v__dbuf_1 fast port", "not a number"),
     ("slew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
     ("load u1/Y uxel5v__dbuf_1 nan", "not a finite number"),
+    ("load u1/Y uxel5v__dbuf_1 open", "not a number"),
+    ("load u1/Y uxel5v__dbuf_1", "cannot read"),
     ("skew u1/A uxel5v__dbuf_1 0.3", "cannot read"),
     ("slew u1/A nokit__inv_1 0.3 port", "not in the Liberty"),
     ("slew u1/A uxel5v__dbuf_1 0.3 nokit__inv_1", "not in the Liberty"),
@@ -331,7 +343,7 @@ def test_report_of_another_corner_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Grid range of the flip-flop
 # ----------------------------------------------------------------------------
-# The case Liberty gives CLK to Q slews of 0.05 to 5 ns and loads of 1 to
+# The case Liberty gives CLK to Q slews of 0.05 to 5 ns and loads of 0 to
 # 200 fF, constrained-pin slews of 0.1 to 4 ns in the setup and hold tables,
 # and related-pin and pulse-width axes with other ends, which must not count.
 
@@ -357,12 +369,12 @@ def flop_outside(folder, line, liberty_path=FLOP_LIBERTY):
     ("slew u1/D_N uxel5v__dff_1 0.1 port", 0),
     ("slew u1/D_N uxel5v__dff_1 4.0 port", 0),
     ("slew u1/D_N uxel5v__dff_1 4.001 port", 1),
-    ("load u1/Q uxel5v__dff_1 0.99", 1),
-    ("load u1/Q uxel5v__dff_1 1.0", 0),
+    ("load u1/Q uxel5v__dff_1 -0.0001", 1),
+    ("load u1/Q uxel5v__dff_1 0", 0),
     ("load u1/Q uxel5v__dff_1 200", 0),
     ("load u1/Q uxel5v__dff_1 200.1", 1),
-    ("load u1/Q_N uxel5v__dff_1 0.99", 1),
-    ("load u1/Q_N uxel5v__dff_1 1.0", 0),
+    ("load u1/Q_N uxel5v__dff_1 -0.0001", 1),
+    ("load u1/Q_N uxel5v__dff_1 0", 0),
     ("load u1/Q_N uxel5v__dff_1 200", 0),
     ("load u1/Q_N uxel5v__dff_1 200.1", 1),
 ])
@@ -429,13 +441,13 @@ BUILT = ("build/lib/uxel5v__tt_025C_5v00.lib", "build/lib/uxel5v__ss_125C_4v50.l
          "build/lef/uxel5v__dff_1.lef", "build/gds/uxel5v__dff_1.gds")
 
 
-def route_case(sdc, *extra):
+def route_case(sdc, *extra, netlist=CASE_NETLIST, top=CASE_TOP):
     missing = [name for name in BUILT if not (ROOT / name).is_file()]
     if missing:
         pytest.fail(f"the routed test block needs the library built into build/ (make library): "
                     f"no {', '.join(missing)}")
-    command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={CASE_NETLIST}",
-               f"TOP={CASE_TOP}", f"SDC={sdc}", *extra]
+    command = ["make", "--no-print-directory", "block", "STAGED=1", f"NETLIST={netlist}",
+               f"TOP={top}", f"SDC={sdc}", *extra]
     # make check runs the tests inside make, whose job-server flags would reach this make
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -482,3 +494,40 @@ def test_negative_slack_stops_the_flow_naming_check_and_corner():
     for check in ("setup", "hold"):
         for corner in ("tt_025C_5v00", "ss_125C_4v50"):
             assert re.search(rf"{check} slack -\d+\.\d+ ns at {corner}", output), (check, corner, output[-3000:])
+
+
+# ----------------------------------------------------------------------------
+# Routed block with open rails
+# ----------------------------------------------------------------------------
+# The and2_1 drives the output port from Y alone and a tied-off spare dbuf_1
+# drives nothing, so three output pins sit on nets with no load pin. The block
+# is routed once and its reports are read by the tests below.
+
+OPEN_TOP = "open_rail"
+OPEN_RAILS = ("u_and/Y_N", "u_spare/Y", "u_spare/Y_N")
+
+
+@pytest.fixture(scope="module")
+def open_rail():
+    run = route_case("tests/cases/open_rail.sdc", netlist="tests/cases/open_rail.v", top=OPEN_TOP)
+    return run, ROOT / "build" / f"block-{OPEN_TOP}"
+
+
+def test_block_with_open_rails_routes(open_rail):
+    run, folder = open_rail
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
+    assert "cells uxel5v__dbuf_1     1" in (folder / "summary.rpt").read_text()
+
+
+def test_open_rails_pass_the_grid_range_at_no_load(open_rail):
+    run, folder = open_rail
+    report = folder / "grid_range.rpt"
+    assert report.is_file(), run.stdout[-3000:] + run.stderr[-3000:]
+    rows = {words[0]: words for words in (line.split() for line in report.read_text().splitlines()) if words}
+    for pin in OPEN_RAILS:
+        assert pin in rows, report.read_text()
+        kind, value, low, result = rows[pin][2], float(rows[pin][3]), float(rows[pin][4]), rows[pin][-1]
+        assert (kind, value, low, result) == ("load", 0.0, 0.0, "ok"), rows[pin]
+    assert re.fullmatch(r"(\d+) of \1 pins inside the grid, 4 on constant nets not judged",
+                        report.read_text().splitlines()[-1]), report.read_text()
+
