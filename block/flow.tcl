@@ -207,12 +207,15 @@ foreach inst [lsort $names] {
     set cell [get_property [get_cells $inst] ref_name]
     foreach pin [get_pins -quiet $inst/*] {
         set name [get_full_name $pin]
+        # A pin without a net (an output left open as .Y_N(), or a supply pin)
+        # is given by the query as NULL. An open output carries no load.
         set net [get_nets -quiet -of_objects $pin]
-        if {$net eq ""} {
-            fail timing "$name is not connected"
-        }
+        set open [expr {$net eq "" || $net eq "NULL"}]
         switch [get_property $pin direction] {
             input {
+                if {$open} {
+                    fail timing "$name is not connected"
+                }
                 set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
                 if {[llength $drivers] == 1} {
                     set driver [get_property [get_cells -of_objects $drivers] ref_name]
@@ -227,7 +230,10 @@ foreach inst [lsort $names] {
                 puts $report [format "slew %-16s %-16s %.5f %s" $name $cell $slew $driver]
             }
             output {
-                set load [expr {[$net capacitance [sta::cmd_scene] max] * 1e15}]
+                set load 0.0
+                if {!$open} {
+                    set load [expr {[$net capacitance [sta::cmd_scene] max] * 1e15}]
+                }
                 puts $report [format "load %-16s %-16s %.4f" $name $cell $load]
             }
         }

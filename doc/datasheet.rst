@@ -1693,12 +1693,13 @@ u_ed/B1 and u_ed/B1_N) are listed as constant and not judged.
 An output rail that drives nothing, such as the unused rail of a cell whose
 other polarity alone is read or either rail of a spare cell, is reported at
 0 fF. The load axis starts at 0 fF, so such a pin is inside the grid, and
-only a negative load fails at that end. The rail must still be a net in the
-netlist. A pin left open in the Verilog (``.Y_N()``) has no net, and the flow
-stops in its timing step, because OpenSTA returns NULL as that pin's net.
-tests/test_block.py routes tests/cases/open_rail.v, an and2_1 that drives its
-output port from Y alone beside a tied-off spare dbuf_1, with ``make block``
-and requires its three open rails to pass the grid-range check at 0 fF.
+only a negative load fails at that end. The rail may be a net that nothing
+reads or a pin left open in the Verilog (``.Y_N()``), which has no net and is
+reported at 0 fF as well. An input pin without a net stops the flow in its
+timing step. tests/test_block.py routes tests/cases/open_rail.v, an and2_1
+that drives its output port from Y alone beside a tied-off spare dbuf_1 whose
+Y_N is left open, with ``make block``, and requires its three open rails to
+pass the grid-range check at 0 fF.
 
 7.3 Figures
 -----------

@@ -500,29 +500,22 @@ def test_negative_slack_stops_the_flow_naming_check_and_corner():
 # Routed block with open rails
 # ----------------------------------------------------------------------------
 # The and2_1 drives the output port from Y alone and a tied-off spare dbuf_1
-# drives nothing, so three output pins sit on nets with no load pin. The block
-# is routed once and its reports are read by the tests below.
+# drives nothing, so two output pins sit on nets with no load pin and one,
+# the spare's Y_N, is left open in the netlist. The block is routed once and
+# its reports are read.
 
 OPEN_TOP = "open_rail"
 OPEN_RAILS = ("u_and/Y_N", "u_spare/Y", "u_spare/Y_N")
 
 
-@pytest.fixture(scope="module")
-def open_rail():
+def test_block_with_open_rails_routes_and_passes_the_grid_range_at_no_load():
+    # one test, so that no two pytest workers route the same folder
     run = route_case("tests/cases/open_rail.sdc", netlist="tests/cases/open_rail.v", top=OPEN_TOP)
-    return run, ROOT / "build" / f"block-{OPEN_TOP}"
-
-
-def test_block_with_open_rails_routes(open_rail):
-    run, folder = open_rail
+    folder = ROOT / "build" / f"block-{OPEN_TOP}"
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
     assert "cells uxel5v__dbuf_1     1" in (folder / "summary.rpt").read_text()
 
-
-def test_open_rails_pass_the_grid_range_at_no_load(open_rail):
-    run, folder = open_rail
     report = folder / "grid_range.rpt"
-    assert report.is_file(), run.stdout[-3000:] + run.stderr[-3000:]
     rows = {words[0]: words for words in (line.split() for line in report.read_text().splitlines()) if words}
     for pin in OPEN_RAILS:
         assert pin in rows, report.read_text()
@@ -531,3 +524,14 @@ def test_open_rails_pass_the_grid_range_at_no_load(open_rail):
     assert re.fullmatch(r"(\d+) of \1 pins inside the grid, 4 on constant nets not judged",
                         report.read_text().splitlines()[-1]), report.read_text()
 
+
+def test_an_open_input_stops_the_flow_naming_the_pin(tmp_path):
+    netlist = tmp_path / "open_input.v"
+    text = (ROOT / "tests" / "cases" / "open_rail.v").read_text()
+    assert ".B_N(b_in_n)" in text
+    netlist.write_text(text.replace(".B_N(b_in_n)", ".B_N()"))
+    run = route_case("tests/cases/open_rail.sdc", f"BLOCK={tmp_path / 'block'}", netlist=str(netlist),
+                     top=OPEN_TOP)
+    assert run.returncode != 0
+    output = run.stdout + run.stderr
+    assert "block: timing failed: u_and/B_N is not connected" in output, output[-3000:]
