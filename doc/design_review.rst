@@ -497,8 +497,11 @@ cover.
      - Exists now. block/commutation.v holds the eleven dff_1 and six gating
        and2_1, and tests/test_block.py checks in Icarus Verilog that every
        enable follows the table two rising edges after its inputs and that
-       EN low turns every enable off with no clock edge. The models give X
-       while the flip-flops hold X, so power-up itself is not simulated.
+       EN low turns every enable off with no clock edge. The logic cells'
+       models give X only where an unknown or illegal input pair can change
+       the output (datasheet section 5.3), so the same test starts from
+       flip-flops at X, requires every enable off while EN is low and every
+       register known after two edges.
    * - R31
      - Listing dff_1's logic items as pending fails the run, because a
        pending row under which nothing fails is itself a failure.
@@ -588,14 +591,22 @@ tests.
      - ``make path-check`` chains the extracted cells of the worst path in
        ngspice with the SPEF loads and compares the path delay with
        OpenSTA's, within 10 percent.
-     - Exists now, with the difference listed. The decoder's worst path
-       (EN to CH) takes 1.795 ns in ngspice against OpenSTA's 2.227 ns,
-       19.4 percent apart, which signoff/pending lists
-       (release:aim:worst_path, datasheet section 7.5). The check fails when
-       the difference stands without that row or the row stands without
-       the difference. ``tests/test_path.py`` holds a one-cell path, garbled
-       and cut-short reports, a missing SPEF net and a dbuf_1 stage against
-       its Liberty table.
+     - Exists now, with the differences listed. The check runs the worst
+       input-to-output path and the worst register path of each report the
+       flow writes, drives a side input that sits on a net of the path from
+       that net, and starts a flip-flop on the path opposite to its capture.
+       ``make path-check`` checks the decoder's two paths and ``make
+       multiplier`` the multiplier's 43-stage path, whose stages are also
+       run alone with their rails together and with the chain's rail lead.
+       Both ways agree with OpenSTA and with the chain within about 2
+       percent, so the chain is faster than OpenSTA by the rail lead alone:
+       the decoder's register path and the multiplier's path stand in
+       signoff/pending under release:aim:worst_path with their block
+       (datasheet section 7.5). ``tests/test_path.py`` holds register
+       reports, held and followed side inputs, side states in turn, the
+       stage runs by hand and a dbuf_1 stage against its Liberty table, and
+       ``tests/test_block.py`` checks the register path of a block with no
+       port-to-port path.
    * - R37
      - Fifteen of the 30 mutants passed every test.
      - medium
@@ -604,7 +615,12 @@ tests.
        ``tests/test_sizing.py`` or ``tests/test_block.py``. The mutant
        ``>=`` to ``>`` at the band test of sizing.band_ratios differs only
        for a device exactly 1e-9 um under 0.42 um, which no candidate
-       width on the 5 nm grid can reach, so it is equivalent.
+       width on the 5 nm grid can reach, so it is equivalent. A second draw,
+       on uxel_sizer/path.py with seed 20261224 and on uxel_sizer/sizing.py
+       with seed 20261222, left twelve mutants alive. Each fails a test in
+       ``tests/test_path.py`` or ``tests/test_sizing.py`` now, and two of
+       them (the first ``or`` of the timing line and the Liberty's pF
+       factor) already failed the tests named when they were rerun.
    * - R38
      - ``tests/test_liberty.py`` skipped its two tie tests when build/char
        was missing, so the suite passed on a fresh clone without them.

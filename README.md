@@ -65,9 +65,12 @@ worst setup and hold slack at tt_025C_5v00 and ss_125C_4v50, fails on a
 negative slack, and checks the slew and load of every instance pin against the
 Liberty grid (`python -m uxel_sizer grid-range`).
 `make path-check` builds the block, chains the extracted cells of the worst
-path in build/block/timing.rpt in one ngspice deck with the net loads of
-final.spef, and fails when the path delay differs from OpenSTA's by more than
-10 percent, unless signoff/pending lists that difference.
+input-to-output path (build/block/timing.rpt) and of the worst register path
+(build/block/register.rpt) in ngspice with the net loads of final.spef, and
+fails when a path delay differs from OpenSTA's by more than 10 percent,
+unless signoff/pending lists that difference for the block. `make multiplier`
+does the same for the multiplier's worst path and also runs each of its
+stages alone (`--apart`).
 
 Any structural netlist of uxel5v cells is routed by the same flow
 with
