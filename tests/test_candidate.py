@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from uxel_sizer import benches, catalogue, characterise, lef, sizing, spice, template
 from uxel_sizer import margins as margins_module
 from uxel_sizer import candidate as engine
@@ -172,6 +173,121 @@ def test_a_missing_or_cut_skew_file_fails(tmp_path):
     (tmp_path / engine.SKEW_FILE).write_text("\n".join(text[:5000]) + "\n")
     with pytest.raises(margins_module.BenchError):
         engine.skew(tmp_path, 5.0)
+
+
+# ----------------------------------------------------------------------------
+# Skew at every corner
+# ----------------------------------------------------------------------------
+
+def test_skew_corners_are_the_corners_of_the_skew_bench():
+    assert engine.SKEW_CORNERS == tuple(each.name for each in spice.corners(ROOT / spice.LIMITS))
+    assert engine.SKEW_CORNERS[0] == engine.DELAY_CORNER
+
+
+def test_a_corner_session_runs_the_skew_benchs_own_deck(tmp_path, no_models):
+    entry = drawn("d2s_1").entry
+    deck = engine.skew_deck(entry, corner("sf_025C_4v50"), tmp_path / "d2s.spice")
+    bench = benches.skew_deck([entry]).splitlines()
+    lines = deck.splitlines()
+    assert lines[:3] == [bench[0], "* models of sf_025C_4v50", f".include {(tmp_path / 'd2s.spice').resolve()}"]
+    assert lines[3:] == bench[1:]
+    assert "tran 0.001n 21n" in lines and f"c{entry.short}_y {entry.short}_y 0 10f" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_corner_is_picked_in_either_order(order):
+    values = [("tt_025C_5v00", 7.14), ("ss_125C_4v50", 7.9), ("ff_n40C_5v50", 5.8), ("sf_025C_4v50", 10.06),
+              ("fs_025C_4v50", 6.2)][::order]
+    assert engine.worst_skew(dict(values)) == (10.06, "sf_025C_4v50")
+    values = [("tt_025C_5v00", 9.0), ("ss_125C_4v50", 9.5), ("ff_n40C_5v50", 1.0), ("sf_025C_4v50", 9.4),
+              ("fs_025C_4v50", 2.0)][::order]
+    assert engine.worst_skew(dict(values)) == (9.5, "ss_125C_4v50")
+
+
+def test_equal_corners_give_the_first_in_corner_order():
+    skews = {name: 4.0 for name in engine.SKEW_CORNERS}
+    skews["fs_025C_4v50"] = skews["sf_025C_4v50"] = 6.0
+    assert engine.worst_skew(skews) == (6.0, "sf_025C_4v50")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda skews: skews.pop("ff_n40C_5v50"), "lack ff_n40C_5v50"),
+    (lambda skews: skews.update(nokit_025C_5v00=1.0), "have nokit_025C_5v00 besides"),
+    (lambda skews: skews.update(sf_025C_4v50="10.06"), "not a number"),
+    (lambda skews: skews.update(sf_025C_4v50=float("nan")), "not a number"),
+    (lambda skews: skews.update(sf_025C_4v50=None), "not a number"),
+])
+def test_a_missing_or_garbled_corner_fails(change, words):
+    skews = {name: 5.0 for name in engine.SKEW_CORNERS}
+    change(skews)
+    with pytest.raises(engine.CandidateError, match=words):
+        engine.worst_skew(skews)
+
+
+def write_corner_skew(folder, entry, x_n_ps=200, x_ps=250):
+    write_skew(folder / benches.skew_file(entry), x_n_ps, x_ps)
+    path = folder / benches.skew_file(entry)
+    probes = " ".join(benches.skew_probes(entry))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([f"time {probes}"] + lines[1:]) + "\n")
+
+
+def test_corner_skew_by_hand_and_a_garbled_file_fails(tmp_path):
+    entry = drawn("d2s_1").entry
+    write_corner_skew(tmp_path, entry, x_n_ps=250, x_ps=200)
+    assert engine.corner_skew(tmp_path, entry, 5.0) == pytest.approx(20.0, abs=0.1)
+    path = tmp_path / benches.skew_file(entry)
+    path.write_text(path.read_text().replace("e-09 ", "e-09 x", 1))
+    with pytest.raises(margins_module.BenchError, match="not a number"):
+        engine.corner_skew(tmp_path, entry, 5.0)
+    path.unlink()
+    with pytest.raises(margins_module.BenchError, match="no ngspice output"):
+        engine.corner_skew(tmp_path, entry, 5.0)
+
+
+def stand_in_sessions(monkeypatch, skews):
+    folders = []
+
+    def run(job):
+        folders.append(job.folder)
+        return job
+
+    monkeypatch.setattr(engine.spice, "run", run)
+    monkeypatch.setattr(engine.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
+    monkeypatch.setattr(engine, "delay_energy", lambda *arguments: (400e-12, 1.1e-12))
+    monkeypatch.setattr(engine, "skew", lambda folder, vdd: skews["tt_025C_5v00"])
+    monkeypatch.setattr(engine, "margin_figures", lambda folder, entry, vdd: (38.0, 41.0))
+    monkeypatch.setattr(engine, "corner_skew", lambda folder, entry, vdd: skews[folder.name.split("_", 1)[1]])
+    return folders
+
+
+def test_a_screened_candidate_has_a_session_at_every_other_corner(tmp_path, monkeypatch, no_models):
+    skews = {"tt_025C_5v00": 7.14, "ss_125C_4v50": 7.9, "ff_n40C_5v50": 5.8, "sf_025C_4v50": 10.06,
+             "fs_025C_4v50": 6.2}
+    folders = stand_in_sessions(monkeypatch, skews)
+    seen = []
+
+    def screen(cell, figures):
+        seen.append((cell, dict(figures)))
+        return True
+
+    jobs = []
+    figures = engine.measure_one(drawn("d2s_1"), tmp_path / "m", tmp_path, jobs, screen)
+    assert [folder.name for folder in folders] == [
+        "tt_025C_5v00", "fs_025C_4v50", "sf_025C_4v50",
+        "skew_ss_125C_4v50", "skew_ff_n40C_5v50", "skew_sf_025C_4v50", "skew_fs_025C_4v50"]
+    assert seen == [("d2s_1", {"delay_ps": pytest.approx(400.0), "energy_fj": pytest.approx(1100.0),
+                               "skew_pct": 7.14, "nm_pct": 38.0, "flip_pct": 41.0})]
+    assert figures["skew_pct"] == 7.14
+    assert (figures["skew_worst_pct"], figures["skew_corner"]) == (10.06, "sf_025C_4v50")
+    assert [(name, labels) for name, _, labels in jobs[3:]] == [
+        (name, ["load", "skew transient"]) for name in engine.SKEW_CORNERS[1:]]
+
+
+def test_a_refused_candidate_has_no_more_sessions(tmp_path, monkeypatch, no_models):
+    folders = stand_in_sessions(monkeypatch, {"tt_025C_5v00": 10.5})
+    figures = engine.measure_one(drawn("d2s_1"), tmp_path / "m", tmp_path, screen=lambda cell, figures: False)
+    assert len(folders) == 3 and "skew_worst_pct" not in figures and figures["skew_pct"] == 10.5
 
 
 # ----------------------------------------------------------------------------

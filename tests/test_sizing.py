@@ -198,17 +198,45 @@ def test_table_without_the_skew_column_reads_it_empty(tmp_path):
     lines = path.read_text().splitlines()
     header = lines[1].split(",")
     at = header.index("skew_pct")
-    cut = [lines[0]] + [",".join(fields[:at] + fields[at + 1:]) for fields in (line.split(",") for line in lines[1:])]
+    cut = [lines[0]] + [",".join(fields[:at] + fields[at + 3:]) for fields in (line.split(",") for line in lines[1:])]
     path.write_text("\n".join(cut) + "\n")
     (found,) = sizing.read_table(path)
     assert found["skew_pct"] is None and found["delay_ps"] == pytest.approx(381.5)
+    assert found["skew_worst_pct"] is None and found["skew_corner"] is None
 
 
 def test_skew_column_round_trip(tmp_path):
     path = tmp_path / "d2s_1.csv"
-    sizing.write_table([full_row("d2s_1_p048_t175_c100", skew_pct=4.25)], path, "make pareto CELL=d2s_1", "abc1234")
+    sizing.write_table([full_row("d2s_1_p048_t175_c100", skew_pct=4.25, skew_worst_pct=6.5,
+                                 skew_corner="ss_125C_4v50")], path, "make pareto CELL=d2s_1", "abc1234")
     (found,) = sizing.read_table(path)
     assert found["skew_pct"] == pytest.approx(4.25)
+    assert (found["skew_worst_pct"], found["skew_corner"]) == (pytest.approx(6.5), "ss_125C_4v50")
+
+
+def test_table_with_the_tt_skew_alone_reads_the_worst_empty(tmp_path):
+    path = tmp_path / "d2s_1.csv"
+    sizing.write_csv(path, ["Written by uxel_sizer.sizing: make pareto CELL=d2s_1 at commit abc1234"],
+                     sizing.COLUMNS_TT_SKEW, [full_row("d2s_1_p048_t175_c100", skew_pct=7.14)])
+    (found,) = sizing.read_table(path)
+    assert found["skew_pct"] == pytest.approx(7.14)
+    assert found["skew_worst_pct"] is None and found["skew_corner"] is None
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("9.500", "high"), "number"),
+    (lambda text: text.replace("sf_025C_4v50", "nokit_025C_5v00"), "not a corner of the skew bench"),
+    (lambda text: text.replace("sf_025C_4v50", ""), "together"),
+    (lambda text: text.replace("9.500", ""), "together"),
+    (lambda text: text.replace("9.500,sf_025C_4v50", ","), "lacks its worst-corner skew"),
+])
+def test_a_missing_or_garbled_worst_skew_in_a_table_fails(tmp_path, damage, message):
+    path = tmp_path / "d2s_1.csv"
+    values = {"skew_pct": 7.14, "skew_worst_pct": 9.5, "skew_corner": "sf_025C_4v50"}
+    sizing.write_table([full_row("d2s_1_p048_t175_c100", **values)], path, "make pareto CELL=d2s_1", "abc1234")
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(SizingError, match=message):
+        sizing.read_table(path)
 
 
 # ----------------------------------------------------------------------------
@@ -244,6 +272,24 @@ def test_rerun_skew_just_past_two_percent_misses(sign):
 def test_rerun_without_the_committed_skew_misses():
     misses = sizing.compare(rerun(), full_row(skew_pct=5.0))
     assert len(misses) == 1 and "no skew_pct" in misses[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rerun_worst_skew_just_past_two_percent_misses(sign):
+    committed = full_row(skew_pct=5.0, skew_worst_pct=8.0, skew_corner="sf_025C_4v50")
+    near = rerun(skew_pct=5.0, skew_worst_pct=8.0 * (1 + sign * 0.019), skew_corner="sf_025C_4v50")
+    assert sizing.compare(near, committed) == []
+    past = rerun(skew_pct=5.0, skew_worst_pct=8.0 * (1 + sign * 0.021), skew_corner="sf_025C_4v50")
+    misses = sizing.compare(past, committed)
+    assert len(misses) == 1 and "skew_worst_pct" in misses[0]
+
+
+def test_rerun_with_another_worst_corner_or_none_misses():
+    committed = full_row(skew_pct=5.0, skew_worst_pct=8.0, skew_corner="sf_025C_4v50")
+    misses = sizing.compare(rerun(skew_pct=5.0, skew_worst_pct=8.0, skew_corner="ss_125C_4v50"), committed)
+    assert misses == ["dbuf_1_p048_t150_c150: worst skew at ss_125C_4v50 against sf_025C_4v50"]
+    misses = sizing.compare(rerun(skew_pct=5.0), committed)
+    assert len(misses) == 2 and "no corner" in misses[0] and "no skew_worst_pct" in misses[1]
 
 
 @pytest.mark.parametrize("key", ["delay_ps", "energy_fj", "flip_pct", "nm_pct"])
@@ -309,8 +355,11 @@ def test_a_doubled_skew_row_fails(tmp_path):
 
 
 def d2s_candidate(**figures):
+    """A d2s_1 candidate whose worst corner is tt unless figures name another."""
     candidate = sizing.Candidate("d2s_1", "grid", 0.48, 1.75, 1.25, 0.84, 0.6, sites=10)
     candidate.figures = {"delay_ps": 385.0, "energy_fj": 1083.0, "flip_pct": 41.0, "nm_pct": 37.9, **figures}
+    if "skew_pct" in figures and "skew_worst_pct" not in figures:
+        candidate.figures.update(skew_worst_pct=figures["skew_pct"], skew_corner="tt_025C_5v00")
     return candidate
 
 
@@ -334,6 +383,47 @@ def test_the_balanced_d2s_is_chosen_over_a_faster_skewed_one_in_either_order(ord
 def test_d2s_without_a_skew_fails():
     with pytest.raises(SizingError, match="skew_pct"):
         sizing.flag([d2s_candidate()], "d2s_1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_d2s_just_over_its_aim_at_one_corner_only_is_not_feasible(order):
+    over = d2s_candidate(skew_pct=7.14, skew_worst_pct=10.001, skew_corner="sf_025C_4v50")
+    at = d2s_candidate(skew_pct=6.0, skew_worst_pct=10.0, skew_corner="ss_125C_4v50", delay_ps=405.0)
+    at.ratio_true = 1.5
+    rows = sizing.flag([over, at][::order], "d2s_1")
+    found = {row["name"]: row for row in rows}
+    assert not found[over.name]["feasible"] and not found[over.name]["chosen"]
+    assert found[at.name]["feasible"] and found[at.name]["chosen"]
+
+
+@pytest.mark.parametrize("figures", [
+    {"skew_pct": 7.14},
+    {"skew_pct": 7.14, "skew_worst_pct": 8.0},
+    {"skew_pct": 7.14, "skew_worst_pct": 8.0, "skew_corner": "nokit_025C_5v00"},
+])
+def test_d2s_feasible_at_tt_without_its_worst_corner_fails(figures):
+    candidate = d2s_candidate(**figures)
+    for key in ("skew_worst_pct", "skew_corner"):
+        if key not in figures:
+            candidate.figures.pop(key, None)
+    with pytest.raises(SizingError, match="no worst-corner skew"):
+        sizing.flag([candidate], "d2s_1")
+
+
+def test_d2s_refused_at_tt_needs_no_other_corner():
+    candidate = d2s_candidate(skew_pct=10.001)
+    del candidate.figures["skew_worst_pct"], candidate.figures["skew_corner"]
+    (found,) = sizing.flag([candidate], "d2s_1")
+    assert not found["feasible"] and found.get("skew_worst_pct") is None
+
+
+def test_the_screen_passes_only_a_d2s_feasible_at_tt():
+    figures = {"flip_pct": 41.0, "nm_pct": 37.9, "skew_pct": 10.0}
+    assert sizing.screen("d2s_1", figures)
+    assert not sizing.screen("d2s_1", {**figures, "skew_pct": 10.001})
+    assert not sizing.screen("d2s_1", {**figures, "nm_pct": 24.999})
+    assert not sizing.screen("d2s_1", {**figures, "flip_pct": 19.999})
+    assert not sizing.screen("dbuf_1", figures)
 
 
 # ----------------------------------------------------------------------------
@@ -455,11 +545,11 @@ def test_sizing_check_lists_every_miss(tmp_path, monkeypatch):
         rows.update((row["name"], row) for row in sizing.read_table(ROOT / "sizing" / f"{cell}.csv"))
     late = "dbuf_1_p065_t100_c100"
 
-    def sweep(found, out, workers, progress):
+    def sweep(found, out, workers, progress, screen):
         for candidate in found:
             row = rows[candidate.name]
             candidate.message, candidate.sites = row["message"], row["sites"]
-            candidate.figures = {key: row[key] for key in sizing.FIGURES + ("skew_pct",)
+            candidate.figures = {key: row[key] for key in sizing.FIGURES + sizing.SKEW_KEYS
                                  if key != "area_um2" and row[key] is not None}
         next(candidate for candidate in found if candidate.name == late).figures["delay_ps"] *= 1.1
 
@@ -511,7 +601,7 @@ def test_point_command_refuses_a_garbled_width(capsys):
 # The candidate's cost is stood in for; the chosen rows come from copies of
 # the committed tables.
 
-def cost_rows(candidate, folder):
+def cost_rows(candidate, folder, screen):
     return [{"cell": candidate.cell, "candidate": candidate.name, "corner": "-", "part": "draw", "count": 1,
              "core_s": 0.125},
             {"cell": candidate.cell, "candidate": candidate.name, "corner": "tt_025C_5v00", "part": "load",

@@ -172,7 +172,7 @@ def run_pareto(cell, out, tables):
 
 def measure_point(cell, wp, wn_true, wn_complement, out):
     candidate = sizing.point(cell, wp, wn_true, wn_complement)
-    sizing.engine.sweep([candidate], out / candidate.name, 1, sizing.say)
+    sizing.engine.sweep([candidate], out / candidate.name, 1, sizing.say, screen=sizing.screen)
     row = sizing.flag([candidate], candidate.cell)[0]
     if row["message"]:
         print(f"{candidate.name}: refused, {row['message']}")

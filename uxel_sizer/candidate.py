@@ -10,13 +10,15 @@ extracted by `signoff extract` and measured in one ngspice session a corner:
 | fs_025C_4v50  | dc sweeps, flip searches                                 |
 | sf_025C_4v50  | dc sweeps, flip searches                                 |
 
-A session loads the models once. Its dc sweeps and its flip searches each
-use one copy of the cell whose logical inputs are driven by one source a
-pin (the complement rail follows as vdd minus the true rail), so the sources
-are set anew for each case instead of holding one copy of the cell a case in
-the circuit. The flip search of every path halves its interval SEARCH_STEPS
-times from a full-level run, as the flip bench does, each path in transients
-of its own.
+A single-output cell that is feasible on these figures then gets one more
+session at each corner of the skew bench but tt, which runs the skew bench's
+own deck. A session loads the models once. Its dc sweeps and its flip
+searches each use one copy of the cell whose logical inputs are driven by one
+source a pin (the complement rail follows as vdd minus the true rail), so the
+sources are set anew for each case instead of holding one copy of the cell a
+case in the circuit. The flip search of every path halves its interval
+SEARCH_STEPS times from a full-level run, as the flip bench does, each path
+in transients of its own.
 """
 
 import itertools
@@ -35,6 +37,7 @@ from .characterise import CellView, Run, side_states
 
 DELAY_CORNER = "tt_025C_5v00"
 MARGIN_CORNERS = ("fs_025C_4v50", "sf_025C_4v50")
+SKEW_CORNERS = ("tt_025C_5v00", "ss_125C_4v50", "ff_n40C_5v50", "sf_025C_4v50", "fs_025C_4v50")
 SLEW_NS = 0.5
 LOAD_FF = 10.0
 CONFIG = "uxel5v_sizing.toml"
@@ -294,11 +297,48 @@ def margin_figures(folder, entry, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Skew sessions at the other corners
+# ----------------------------------------------------------------------------
+
+def skew_deck(entry, corner, path):
+    """The skew bench's deck of one candidate, with the models of one corner."""
+    return benches.with_models(benches.skew_deck([entry]), corner, [path])
+
+
+def corner_skew(folder, entry, vdd):
+    """Skew in percent of one skew session."""
+    x_n, x = benches.read_skew(Path(folder) / benches.skew_file(entry), benches.skew_probes(entry), vdd)
+    return benches.skew_pct(x_n, x)
+
+
+def worst_skew(skews):
+    """(skew in percent, corner) of the worst corner; the first corner in SKEW_CORNERS wins a tie."""
+    missing = [name for name in SKEW_CORNERS if name not in skews]
+    extra = sorted(set(skews) - set(SKEW_CORNERS))
+    if missing or extra:
+        raise CandidateError(f"skew figures lack {', '.join(missing) or 'no corner'} and have "
+                             f"{', '.join(extra) or 'no corner'} besides")
+    worst = None
+    for name in SKEW_CORNERS:
+        value = skews[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise CandidateError(f"the skew at {name} is {value!r}, not a number")
+        if worst is None or value > worst[0]:
+            worst = (float(value), name)
+    return worst
+
+
+# ----------------------------------------------------------------------------
 # Measurement of one candidate
 # ----------------------------------------------------------------------------
 
-def measure_one(candidate, folder, extracted, jobs=None):
-    """Figures of one drawable candidate; jobs, where given, receives (corner, job, part labels)."""
+def measure_one(candidate, folder, extracted, jobs=None, screen=None):
+    """Figures of one drawable candidate; jobs, where given, receives (corner, job, part labels).
+
+    Where screen(cell, figures) holds after the tt and margin sessions, a
+    single-output cell is also measured at every other corner of the skew
+    bench, and its worst skew and that corner are added to the figures.
+    """
     folder = Path(folder)
     jobs = [] if jobs is None else jobs
     entry = candidate.entry
@@ -328,14 +368,27 @@ def measure_one(candidate, folder, extracted, jobs=None):
         nm, flip = margin_figures(job.folder, entry, corner.vdd)
         figures["nm_pct"] = nm if "nm_pct" not in figures else min(figures["nm_pct"], nm)
         figures["flip_pct"] = flip if "flip_pct" not in figures else min(figures["flip_pct"], flip)
+
+    if "skew_pct" not in figures or screen is None or not screen(candidate.cell, figures):
+        return figures
+    skews = {DELAY_CORNER: figures["skew_pct"]}
+    for name in SKEW_CORNERS:
+        if name == DELAY_CORNER:
+            continue
+        corner = spice.corner(name)
+        job = spice.run(spice.Job(f"sizing skew {name} {entry.name}", folder / f"skew_{name}",
+                                  skew_deck(entry, corner, path), (benches.skew_file(entry),)))
+        jobs.append((name, job, ["load", "skew transient"]))
+        skews[name] = corner_skew(job.folder, entry, corner.vdd)
+    figures["skew_worst_pct"], figures["skew_corner"] = worst_skew(skews)
     return figures
 
 
-def _measure(candidate, folder, extracted):
-    return measure_one(candidate, folder, extracted)
+def _measure(candidate, folder, extracted, screen):
+    return measure_one(candidate, folder, extracted, screen=screen)
 
 
-def sweep(found, folder, workers, progress=print):
+def sweep(found, folder, workers, progress=print, screen=None):
     """Draws, extracts and measures every candidate, one a worker; fills their figures."""
     folder = Path(folder)
     if folder.exists():
@@ -348,7 +401,7 @@ def sweep(found, folder, workers, progress=print):
     extract(found, folder)
     done = 0
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(drawable) or 1))) as pool:
-        futures = {pool.submit(_measure, candidate, folder / "measure" / candidate.name, folder): candidate
+        futures = {pool.submit(_measure, candidate, folder / "measure" / candidate.name, folder, screen): candidate
                    for candidate in drawable}
         for future in as_completed(futures):
             futures[future].figures = future.result()
@@ -387,7 +440,7 @@ def deck_costs(corner, job, labels):
     return [(corner, label, count, core) for label, (count, core) in parts.items()]
 
 
-def candidate_cost(candidate, folder):
+def candidate_cost(candidate, folder, screen=None):
     """Rows of the cost of one candidate, drawn, extracted and measured alone."""
     folder = Path(folder)
     if folder.exists():
@@ -405,7 +458,7 @@ def candidate_cost(candidate, folder):
     rows.append(("-", "extract", 1, _core_now() - start))
     jobs = []
     start = time.process_time()
-    candidate.figures = measure_one(candidate, folder / "measure", folder, jobs)
+    candidate.figures = measure_one(candidate, folder / "measure", folder, jobs, screen)
     rows.append(("-", "read and measure", 1, time.process_time() - start))
     for corner, job, labels in jobs:
         rows += deck_costs(corner, job, labels)

@@ -6,7 +6,8 @@
 This module holds the grid of candidates, the Pareto set, the choice, the
 tables and the CI check. uxel_sizer.candidate draws, extracts and measures
 each candidate: delay and energy at tt, flip and noise margins at fs and sf,
-and the skew of the internal edges of a single-output cell at tt.
+and the skew of the internal edges of a single-output cell at tt, and at
+every corner of the skew bench for one that is feasible at tt.
 """
 
 import csv
@@ -36,10 +37,13 @@ SIGNOFF_CONFIG = Path("signoff/uxel5v.toml")
 
 COLUMNS = ["name", "source", "wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um",
            "fingers", "sites", "area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct",
-           "feasible", "over_goal", "pareto", "chosen", "message"]
+           "skew_worst_pct", "skew_corner", "feasible", "over_goal", "pareto", "chosen", "message"]
 FIGURES = ("area_um2", "delay_ps", "energy_fj", "flip_pct", "nm_pct")
-# Tables written before the skew column was measured are read with it empty.
-COLUMNS_WITHOUT_SKEW = [key for key in COLUMNS if key != "skew_pct"]
+SKEW_KEYS = ("skew_pct", "skew_worst_pct", "skew_corner")
+
+# Tables written before the skew columns were measured are read with them empty.
+COLUMNS_TT_SKEW = [key for key in COLUMNS if key not in SKEW_KEYS[1:]]
+COLUMNS_WITHOUT_SKEW = [key for key in COLUMNS if key not in SKEW_KEYS]
 
 
 class SizingError(ValueError):
@@ -211,8 +215,26 @@ def skew_aim(cell, path=SIGNOFF_CONFIG):
     return float(rows[0]["max"])
 
 
+def meets(figures, flip_limit, nm_limit, aim):
+    """True when both margins meet their limits and the tt skew, where there is an aim, meets it."""
+    within = figures["flip_pct"] >= flip_limit and figures["nm_pct"] >= nm_limit
+    return within and (aim is None or figures["skew_pct"] <= aim)
+
+
+def screen(cell, figures):
+    """True for a candidate with a skew aim that is feasible at tt, so that every corner's skew is measured."""
+    flip_limit, nm_limit, _ = limits(cell)
+    aim = skew_aim(cell)
+    return aim is not None and meets(figures, flip_limit, nm_limit, aim)
+
+
 def flag(found, cell):
-    """Rows of every candidate with the feasible, over-goal, Pareto and chosen flags."""
+    """Rows of every candidate with the feasible, over-goal, Pareto and chosen flags.
+
+    A candidate with a skew aim that is feasible at tt must carry its worst
+    skew over the skew bench's corners, and is feasible only where that
+    meets the aim too.
+    """
     flip_limit, nm_limit, goal = limits(cell)
     aim = skew_aim(cell)
     rows = []
@@ -228,9 +250,11 @@ def flag(found, cell):
             missing = [key for key in FIGURES + (("skew_pct",) if aim is not None else ()) if key not in row]
             if missing:
                 raise SizingError(f"{candidate.name} has no figure {', '.join(missing)}")
-            row["feasible"] = row["flip_pct"] >= flip_limit and row["nm_pct"] >= nm_limit
-            if aim is not None:
-                row["feasible"] = row["feasible"] and row["skew_pct"] <= aim
+            row["feasible"] = meets(row, flip_limit, nm_limit, aim)
+            if row["feasible"] and aim is not None:
+                if row.get("skew_worst_pct") is None or row.get("skew_corner") not in engine.SKEW_CORNERS:
+                    raise SizingError(f"{candidate.name} is feasible at tt but has no worst-corner skew")
+                row["feasible"] = row["skew_worst_pct"] <= aim
             row["over_goal"] = row["area_um2"] > goal + 1e-6
         rows.append(row)
     drawn = [row for row in rows if not row["message"]]
@@ -246,7 +270,7 @@ def flag(found, cell):
 # Table
 # ----------------------------------------------------------------------------
 
-FIGURE_KEYS = ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct")
+FIGURE_KEYS = ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct", "skew_worst_pct")
 
 
 def _format(key, value, figures=FIGURE_KEYS):
@@ -286,22 +310,28 @@ def read_table(path):
         raise SizingError(f"{path}: the first line does not name the run that wrote it")
     reader = csv.reader(lines[1:])
     header = next(reader, None)
-    if header not in (COLUMNS, COLUMNS_WITHOUT_SKEW):
+    if header not in (COLUMNS, COLUMNS_TT_SKEW, COLUMNS_WITHOUT_SKEW):
         raise SizingError(f"{path}: the header is not {','.join(COLUMNS)}")
     rows = []
     for number, values in enumerate(reader, start=3):
         if len(values) != len(header):
             raise SizingError(f"{path}:{number}: {len(values)} fields, expected {len(header)}")
         row = dict(zip(header, values))
-        row.setdefault("skew_pct", "")
+        for key in SKEW_KEYS:
+            row.setdefault(key, "")
         try:
             for key in ("wp_um", "ratio_true", "ratio_complement", "wn_true_um", "wn_complement_um"):
                 row[key] = float(row[key])
             row["sites"] = int(row["sites"])
-            for key in FIGURES + ("skew_pct",):
+            for key in FIGURES + SKEW_KEYS[:2]:
                 row[key] = float(row[key]) if row[key] else None
         except ValueError:
             raise SizingError(f"{path}:{number}: a number cannot be read") from None
+        row["skew_corner"] = row["skew_corner"] or None
+        if (row["skew_worst_pct"] is None) != (row["skew_corner"] is None):
+            raise SizingError(f"{path}:{number}: the worst skew and its corner must be given together")
+        if row["skew_corner"] is not None and row["skew_corner"] not in engine.SKEW_CORNERS:
+            raise SizingError(f"{path}:{number}: {row['skew_corner']!r} is not a corner of the skew bench")
         for key in ("feasible", "over_goal", "pareto", "chosen"):
             if row[key] not in ("yes", "no"):
                 raise SizingError(f"{path}:{number}: {key} is {row[key]!r}, not yes or no")
@@ -309,6 +339,8 @@ def read_table(path):
         drawn = not row["message"]
         if drawn and any(row[key] is None for key in FIGURES):
             raise SizingError(f"{path}:{number}: {row['name']} is drawn but lacks a figure")
+        if header == COLUMNS and row["feasible"] and row["skew_pct"] is not None and row["skew_worst_pct"] is None:
+            raise SizingError(f"{path}:{number}: {row['name']} is feasible but lacks its worst-corner skew")
         rows.append(row)
     if not rows:
         raise SizingError(f"{path}: no candidate rows")
@@ -369,11 +401,13 @@ def say(line):
 def figure_lines(rows, flag="chosen", empty=""):
     """A header and one line of figures a row, the last column yes where flag is set."""
     lines = [f"{'candidate':<24} {'sites':>5} {'delay ps':>9} {'energy fJ':>9} {'flip %':>7} {'nm %':>6} "
-             f"{'skew %':>7}  {flag}"]
+             f"{'skew %':>7} {'worst %':>7} {'at':<13}  {flag}"]
     for row in rows:
         skew = "-" if row.get("skew_pct") is None else f"{row['skew_pct']:.2f}"
+        worst = "-" if row.get("skew_worst_pct") is None else f"{row['skew_worst_pct']:.2f}"
         lines.append(f"{row['name']:<24} {row['sites']:>5} {row['delay_ps']:>9.1f} {row['energy_fj']:>9.1f} "
-                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f} {skew:>7}  {'yes' if row[flag] else empty}")
+                     f"{row['flip_pct']:>7.2f} {row['nm_pct']:>6.2f} {skew:>7} {worst:>7} "
+                     f"{row.get('skew_corner') or '-':<13}  {'yes' if row[flag] else empty}")
     return lines
 
 
@@ -389,7 +423,7 @@ def run_sweep(cell, out, table_folder, command):
     found = candidates(cell)
     commit = commit_of()
     started = os.times()
-    engine.sweep(found, Path(out) / cell, spice.workers(), say)
+    engine.sweep(found, Path(out) / cell, spice.workers(), say, screen=screen)
     finished = os.times()
     rows = flag(found, cell)
     table = Path(table_folder) / f"{cell}.csv"
@@ -411,7 +445,7 @@ def cost_table(cells, out, table_folder, command):
     tables = {cell: {row["name"]: row for row in read_table(Path(table_folder) / f"{cell}.csv")} for cell in cells}
     rows = []
     for cell, row in chosen_rows(tables, cells).items():
-        rows += engine.candidate_cost(from_row(cell, row), Path(out) / cell)
+        rows += engine.candidate_cost(from_row(cell, row), Path(out) / cell, screen=screen)
     path = Path(table_folder) / "cost.csv"
     with path.open("w", newline="") as handle:
         handle.write(f"# Written by uxel_sizer.sizing: {command} at commit {commit}\n")
@@ -472,8 +506,10 @@ def compare(candidate, row, share=MATCH_SHARE):
     if abs(area - row["area_um2"]) > 1e-4:
         misses.append(f"{candidate.name}: area {area} um2 against {row['area_um2']} um2")
     keys = ["delay_ps", "energy_fj", "flip_pct", "nm_pct"]
-    if row.get("skew_pct") is not None:
-        keys.append("skew_pct")
+    keys += [key for key in SKEW_KEYS[:2] if row.get(key) is not None]
+    if row.get("skew_corner") is not None and candidate.figures.get("skew_corner") != row["skew_corner"]:
+        misses.append(f"{candidate.name}: worst skew at {candidate.figures.get('skew_corner') or 'no corner'} "
+                      f"against {row['skew_corner']}")
     for key in keys:
         if key not in candidate.figures:
             misses.append(f"{candidate.name}: no {key} measured, the committed row has {row[key]:.3f}")
@@ -488,7 +524,7 @@ def compare(candidate, row, share=MATCH_SHARE):
 def largest_difference(candidate, row):
     """(figure, percent) of the re-run figure furthest from its committed row, or None."""
     found = None
-    for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct", "skew_pct"):
+    for key in ("delay_ps", "energy_fj", "flip_pct", "nm_pct") + SKEW_KEYS[:2]:
         if row.get(key) is None or key not in candidate.figures or not row[key]:
             continue
         share = 100 * abs(candidate.figures[key] - row[key]) / abs(row[key])
@@ -562,7 +598,7 @@ def ci_check(out, table_folder, workers=None, progress=say):
     for name, row in committed.items():
         found.append(from_row(name.rsplit("_p", 1)[0], row))
 
-    engine.sweep(found, out, workers, progress)
+    engine.sweep(found, out, workers, progress, screen=screen)
     lines, misses = [], []
     for candidate in found:
         row = committed[candidate.name]
