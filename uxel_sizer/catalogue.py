@@ -110,9 +110,9 @@ CELLS = [
     Entry(
         "uxel5v__d2s_1", "dcvsl", 10, "central",
         function="A", inputs=("A",), outputs=("Y",),
-        sizes=Sizes(true=Tree(0.84), complement=Tree(0.54),
-                    wp=0.48, wn_out=0.68, wp_out=0.85),
-        sized_from="sizing/d2s_1.csv d2s_1_p048_t175_c112",
+        sizes=Sizes(true=Tree(0.825), complement=Tree(0.55),
+                    wp=0.55, wn_out=0.68, wp_out=0.85),
+        sized_from="sizing/d2s_1.csv d2s_1_p055_t150_c100",
     ),
     Entry(
         "uxel5v__tie_1", "tie", 10, "central",

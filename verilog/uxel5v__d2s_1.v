@@ -18,8 +18,8 @@ module uxel5v__d2s_1 (
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF
     specify
-        (A => Y) = (0.229, 0.401);
-        (A_N => Y) = (0.229, 0.401);
+        (A => Y) = (0.252, 0.404);
+        (A_N => Y) = (0.252, 0.404);
     endspecify
 
 endmodule
