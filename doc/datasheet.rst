@@ -202,7 +202,8 @@ violation.
 
 The first release holds the cells below. Areas and wiring capacitance are those
 that signoff measured in the run named in section 9.2 (figures CELL.area_um2 and
-CELL.wiring_fF). The budget is the locked area goal, in sites.
+CELL.wiring_fF), except the wiring of d2s_1, which comes from the run of
+section 6.3 at its present sizes. The budget is the locked area goal, in sites.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +249,7 @@ CELL.wiring_fF). The budget is the locked area goal, in sites.
      - 10
      - 10
      - 19.5360
-     - 5.46
+     - 5.41
      - 7 diffusion, 3 pads
    * - uxel5v__tie_1
      - 1 (Y_N is 0)
@@ -312,11 +313,11 @@ first release. Every device of the shipped cells has L = 0.5 um.
      - 0.85
      - A: 0.8, internal A_N: two fingers of 0.7, input inverter N 0.42, P 0.85
    * - uxel5v__d2s_1
-     - 0.84 / 0.54
-     - 0.48
+     - 0.825 / 0.55
+     - 0.55
      - 0.68
      - 0.85
-     - A: 0.84, A_N: 0.54, no Y_N inverter
+     - A: 0.825, A_N: 0.55, no Y_N inverter
 
 The tie has one NMOS of 0.42 um (Y_N to VSS, gate Y) and one PMOS of 0.48 um
 (Y to VDD, gate Y_N). Both conduct in the only state the pair can hold, and no
@@ -327,12 +328,12 @@ inverter on X would need 11 device columns a row and 12 sites, against the
 goal of 10, so the first release balanced the two nodes by sizing, with the
 true tree at 0.85 um and the complement tree at 0.52 um, and their falling
 edges lay within 6.4 percent of each other at every corner. The sizing loop
-measures that skew at tt_025C_5v00 for every d2s_1 candidate and takes a
-candidate over the project's aim of 10 percent as not feasible, so its chosen
-point again puts the wider tree on X_N (0.84 um against 0.54 um,
-section 8.2). The skew of the two falling edges is 5.8 to 10.1 percent
-(section 6.3), and the 10.06 percent at sf_025C_4v50 misses the aim, which
-stands in signoff/pending.
+measures that skew for every d2s_1 candidate at tt_025C_5v00, and at every
+corner of the skew bench for a candidate that is feasible at tt. A candidate
+over the project's aim of 10 percent at any corner is not feasible. The
+chosen point again puts the wider tree on X_N (0.825 um against 0.55 um,
+section 8.2), and the skew of the two falling edges is 4.4 to 8.8 percent
+over the five corners (section 6.3).
 
 Device columns sit 0.48 um apart. A gate longer than 0.57 um moves its two
 diffusion columns out to L/2 + 0.195 um, rounded up to 5 nm, so that the
@@ -678,7 +679,8 @@ The delays and slews below are read from lib/uxel5v__tt_025C_5v00.lib at an
 input slew of 0.5 ns and a load of 10 fF, by bilinear interpolation. The
 complement pin of each input has the same figures. They come from
 ``make library`` at commit 3ba8867, whose trees and loads carry the sizes
-chosen by the sizing loop. Each Verilog model in verilog/ carries one
+chosen by the sizing loop, and those of d2s_1 from ``make library`` at commit
+b860f42, after it was sized again. Each Verilog model in verilog/ carries one
 specify path for every arc, with the rise and fall delays of this table
 rounded to 1 ps.
 
@@ -801,10 +803,10 @@ and is not affected.
    * - uxel5v__d2s_1
      - A
      - Y
-     - 229
-     - 401
-     - 167
-     - 114
+     - 252
+     - 404
+     - 166
+     - 110
 
 The output that rises follows the internal node that a pull-down tree
 discharges. The output that falls waits for the cross-coupled PMOS to restore
@@ -841,9 +843,9 @@ The pin capacitance and mean leakage of the same run are given below.
      - 93.2
      - 2755
    * - uxel5v__d2s_1
-     - A 2.06, A_N 1.41
-     - 46.4
-     - 1404
+     - A 2.03, A_N 1.43
+     - 46.3
+     - 1406
    * - uxel5v__tie_1
      - none
      - below 0.001
@@ -938,11 +940,18 @@ input and both internal nodes from the run folder. X_N falls after the input
 rises and X after it falls, each delay taken between crossings of VDD/2. The
 skew is the difference of the two over the slower one. The own row d2s_1_skew
 in signoff/uxel5v.toml prints it at every corner against the project's aim of
-10 percent, and gates nothing. The figures below come from the run named in
-section 9.2. The sizes of the first release gave 1.5 to 6.4 percent. The sizing
-loop measures the skew at tt_025C_5v00 alone, where its chosen sizes give
-7.14 percent, and at sf_025C_4v50 the same sizes give 10.06 percent, over the
-aim, which signoff/pending lists.
+10 percent, and gates nothing.
+
+The sizing loop measures the skew of every d2s_1 candidate at tt_025C_5v00.
+Each candidate that is feasible there is also run through this bench's deck
+at the other four corners, and one over the aim at any corner is not
+feasible (section 8.1). The sizes of the first release gave 1.5 to
+6.4 percent. The sizes chosen while the loop measured tt alone gave
+7.14 percent there and 10.06 percent at sf_025C_4v50, over the aim, and they
+were replaced by the present ones. The table below comes from ``signoff run
+signoff/uxel5v.toml -j 3`` at commit b860f42, after ``make library`` and
+``make block``, in which the row met the aim at every corner with
+8.8 percent at worst (sf_025C_4v50).
 
 .. list-table::
    :header-rows: 1
@@ -953,25 +962,25 @@ aim, which signoff/pending lists.
      - X fall (ps)
      - Skew (%)
    * - tt_025C_5v00
-     - 49.9
-     - 46.4
-     - 7.1
+     - 53.0
+     - 50.0
+     - 5.7
    * - ss_125C_4v50
-     - 62.5
-     - 57.6
-     - 7.9
+     - 66.5
+     - 61.7
+     - 7.2
    * - ff_n40C_5v50
-     - 43.0
-     - 40.5
-     - 5.8
+     - 46.4
+     - 44.3
+     - 4.4
    * - sf_025C_4v50
-     - 47.5
-     - 42.7
-     - 10.1
+     - 50.5
+     - 46.0
+     - 8.8
    * - fs_025C_4v50
-     - 56.3
-     - 52.8
-     - 6.2
+     - 59.8
+     - 56.5
+     - 5.5
 
 tests/test_benches.py times the same transient at tt with ngspice's own
 measure statements and requires both delays within 0.5 ps of the bench's.
@@ -981,8 +990,10 @@ measure statements and requires both delays within 0.5 ps of the bench's.
 
 The table below gives every row of the five logic stages at every corner, from
 ``signoff run signoff/uxel5v.toml`` at commit 3ba8867
-(build/signoff/uxel5v/spec/values.csv). The limits are 95, 25 and
-20 percent, and every value meets its limit.
+(build/signoff/uxel5v/spec/values.csv). The rows of d2s_1 come from the run
+of section 6.3 at commit b860f42, after d2s_1 was sized again, and that run
+gave the same values as the table for the other cells. The limits are 95, 25
+and 20 percent, and every value meets its limit.
 
 .. list-table::
    :header-rows: 1
@@ -1096,28 +1107,28 @@ The table below gives every row of the five logic stages at every corner, from
    * - uxel5v__d2s_1
      - tt_025C_5v00
      - 99.742
-     - 40.181
-     - 43.359
+     - 42.242
+     - 42.676
    * - uxel5v__d2s_1
      - ss_125C_4v50
      - 99.607
-     - 40.807
-     - 43.164
+     - 41.052
+     - 41.602
    * - uxel5v__d2s_1
      - ff_n40C_5v50
      - 99.805
-     - 39.722
-     - 42.383
+     - 42.441
+     - 42.773
    * - uxel5v__d2s_1
      - sf_025C_4v50
      - 99.738
-     - 37.791
-     - 40.820
+     - 40.486
+     - 43.262
    * - uxel5v__d2s_1
      - fs_025C_4v50
      - 99.719
-     - 41.386
-     - 41.699
+     - 39.608
+     - 40.039
 
 The worst write path of and2_1 at every corner is B falling with A at 1, where
 the complement tree writes X through one 0.42 um device. Its true tree, a
@@ -1126,7 +1137,7 @@ fs_025C_4v50 (A rising with B at 1). In ao21_1 the worst path is B1 rising with
 A1 and A2 at 0, where the true tree writes X_N through the single 0.42 um B1
 device. In s2d_1 the complement path is the worse one at sf_025C_4v50
 (A falling), and at fs_025C_4v50 both paths flip at the same level. In d2s_1
-the complement path, whose tree is the narrower at 0.54 um, is the worse one
+the complement path, whose tree is the narrower at 0.55 um, is the worse one
 at every corner.
 
 The tie row, V(Y) minus V(Y_N) over VDD with the pull-ups, is given below
@@ -1180,8 +1191,10 @@ tt_025C_5v00 to the third decimal for all six logic cells (the swing rows
 99.742 percent, the tie 99.594 percent, and the noise margins 43.563 for
 dbuf_1, 41.064 for and2_1, 39.242 for ao21_1, 47.042 for s2d_1 and 40.181
 percent for d2s_1), and tests/test_benches.py requires agreement within one
-percentage point. Magic's netlists of s2d_1, d2s_1 and tie_1 carry the same
-ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
+percentage point. At commit b860f42, with d2s_1 sized again, the reference
+sweep and signoff's dc bench both gave 42.242 percent for d2s_1 and the
+values above for the other cells. Magic's netlists of s2d_1, d2s_1 and tie_1
+carry the same ports as their CDL (A Y Y_N, A A_N Y and Y Y_N, each with VDD and VSS).
 
 6.6 Planted faults
 ------------------
@@ -2008,11 +2021,19 @@ The figures of each candidate are defined below.
    * - skew (d2s_1 only)
      - tt_025C_5v00
      - as the skew bench, the two falling internal edges' difference over the slower one
+   * - worst skew (d2s_1 only)
+     - the five corners of the skew bench, for a candidate feasible at tt_025C_5v00
+     - the greatest of the five skews, and its corner
 
 A candidate is feasible when both margins meet the specification's limits
 (20 and 25 percent), and for d2s_1 when its skew also meets the aim of the
-own row d2s_1_skew in signoff/uxel5v.toml (10 percent). One over the cell's
-area goal is kept and flagged. The
+own row d2s_1_skew in signoff/uxel5v.toml (10 percent) at every corner of
+the skew bench. The skew at tt_025C_5v00 is measured for every d2s_1
+candidate, and the other four corners only for one that the tt skew and
+both margins leave feasible, because a candidate already refused needs no
+more runs. The table keeps the tt figure in its skew_pct column and the
+worst of the five in skew_worst_pct, with its corner in skew_corner. One over
+the cell's area goal is kept and flagged. The
 Pareto set holds the feasible candidates within the goal that no other such
 candidate beats in delay, energy and area at once, and the chosen point is
 the one with the least product of area and delay, the least energy breaking a
@@ -2020,7 +2041,9 @@ tie.
 
 Each worker measures one candidate at a time, in one ngspice session a
 corner, so that a candidate loads the models three times
-(``uxel_sizer.candidate``).
+(``uxel_sizer.candidate``). A d2s_1 candidate that is feasible after those
+sessions then gets one session at each other corner of the skew bench, seven
+model loads in all.
 
 .. list-table::
    :header-rows: 1
@@ -2036,6 +2059,10 @@ corner, so that a candidate loads the models three times
    * - fs_025C_4v50, sf_025C_4v50
      - the dc sweeps of every case, up and down, then the flip search of
        every path: one transient at the full level and ten halvings
+   * - ss_125C_4v50, ff_n40C_5v50, sf_025C_4v50, fs_025C_4v50
+     - for a d2s_1 candidate feasible at tt only, the skew bench's own deck
+       (benches/skew.sp as ``uxel_sizer.benches`` writes it) on the
+       candidate's netlist
 
 The dc sweeps and the flip searches use one copy of the cell. Each logical
 input has its own source, the complement rail follows as vdd minus the true
@@ -2051,10 +2078,10 @@ its own, ten paths times eleven transients a corner for ao21_1, instead of all
 paths bisected together in one transient a step. The earlier engine, up to
 commit 740f948, ran a delay deck, a dc deck and a flip deck at each margin
 corner and a skew deck, each loading the models, and its dc deck held one copy
-for each case. The tables in sizing/ were measured with it, dbuf_1, and2_1 and
-s2d_1 with up to eight candidates side by side in each deck. ``make
-sizing-check`` re-runs every chosen point and four dbuf_1 candidates with the
-present engine against those rows (section 8.2).
+for each case. The tables in sizing/ but that of d2s_1 were measured with it,
+dbuf_1, and2_1 and s2d_1 with up to eight candidates side by side in each
+deck. ``make sizing-check`` re-runs every chosen point and four dbuf_1
+candidates with the present engine against those rows (section 8.2).
 
 8.2 Results
 -----------
@@ -2103,10 +2130,10 @@ each sweep and the count that passed each filter, from the tables in sizing/
      - 104
      - 28
    * - d2s_1
-     - 958e06b
+     - b28dcc4
      - 336
      - 314
-     - 37
+     - 25
      - 164
      - 3
 
@@ -2114,10 +2141,12 @@ The fingers column of a table counts the drawn devices of the true tree, the
 complement tree and one load (t2 c2 p1 is and2_1 with no device in fingers).
 The table of dbuf_1 names commit 3e8deec with changes, which were the
 Makefile's check target and two README paragraphs of the next commit, and
-which the sweep does not read. The tables written before the skew column
-(all but d2s_1) leave it out, and ``uxel_sizer.sizing`` reads them with the
-column empty. A candidate of dbuf_1, and2_1, s2d_1 and d2s_1
-is refused only for a device under 0.42 um. Of the 115 refused candidates of
+which the sweep does not read. The tables written before the skew columns
+(all but d2s_1) leave them out, and ``uxel_sizer.sizing`` reads them with the
+columns empty. A table with the tt skew alone, as that of d2s_1 was written
+at commit 958e06b, is read with the worst skew and its corner empty. A
+candidate of dbuf_1, and2_1, s2d_1 and d2s_1 is refused only for a device
+under 0.42 um. Of the 115 refused candidates of
 ao21_1, 12 have a device under 0.42 um, 35 need more than 56
 sites and 68 do not route in any of their six placements.
 
@@ -2163,32 +2192,43 @@ sizes and names its row.
      - 1924.4
      - 43.75
      - 43.41
-   * - d2s_1_p048_t175_c112
+   * - d2s_1_p055_t150_c100
      - 10
-     - 0.84 / 0.54
-     - 402.3
-     - 1072.4
-     - 40.82
-     - 37.79
+     - 0.825 / 0.55
+     - 405.4
+     - 1118.8
+     - 40.04
+     - 39.61
 
-d2s_1 was swept again with its skew column at commit 958e06b, and its skew
-aim leaves 37 of its 314 drawn candidates feasible (17 of them within the
-area goal), 38 meeting the aim and one of those, d2s_1_p120_t038_c038,
-missing the noise margin with 23.18 percent. Its skews run from 0.27 to
-76.95 percent. The point chosen before the column, d2s_1_p048_t125_c175
-(true tree 0.6 um, complement 0.84 um), measured 325.6 ps, 1096.3 fJ and a
-skew of 50.85 percent in this sweep, within 0.1 percent of its earlier row,
-and is no longer feasible. The chosen point d2s_1_p048_t175_c112 has a skew
-of 7.14 percent at tt_025C_5v00. Its true tree is the wider one, as in the
-first release, and it is 24 percent slower than the point it replaces.
+d2s_1 was swept on the present engine at commit b28dcc4, with its skew at
+every corner of the skew bench. Its skews at tt_025C_5v00 run from 0.266 to
+76.945 percent, and 38 of its 314 drawn candidates meet the aim there. One of
+those, d2s_1_p120_t038_c038, misses the noise margin with 23.18 percent, and
+the other 37 were measured at the four other corners. Their worst skews run
+from 3.02 to 14.36 percent, at sf_025C_4v50 for 15 of them, ff_n40C_5v50 for
+12, ss_125C_4v50 for 7 and fs_025C_4v50 for 3. Twelve are over the aim at one
+corner or more, which leaves 25 feasible, 11 of them within the area goal.
+Every delay and energy of the table lies within 0.07 percent of the row that
+the earlier engine wrote at commit 958e06b, and every margin is the same.
+
+The point chosen at 958e06b, d2s_1_p048_t175_c112 (Wp 0.48 um, true tree
+0.84 um, complement 0.54 um), has 7.14 percent at tt_025C_5v00 and
+10.06 percent at sf_025C_4v50, so it is no longer feasible. The point chosen
+now, d2s_1_p055_t150_c100, has 5.73 percent at tt_025C_5v00 and 8.80 percent
+at worst, at sf_025C_4v50. Its true tree is the wider one, as in the first
+release, and against the point it replaces it is 0.8 percent slower and takes
+4.3 percent more energy, because its load PMOS are wider (0.55 um against
+0.48 um). The point chosen before the skew column, d2s_1_p048_t125_c175 (true
+tree 0.6 um, complement 0.84 um), has a skew of 50.85 percent at
+tt_025C_5v00.
 
 The sizes that the chosen points replace were measured by the same engine,
 one point a command, with ``python -m uxel_sizer measure CELL --wp 0.48
 --true WN --complement WN`` at commit bc9ace1. The table below sets them
 against the chosen points. Every chosen point keeps its cell's width, and
-each is faster than the size it replaces, by 2 percent (d2s_1) to
-20 percent (and2_1). The energy of dbuf_1 and s2d_1 rises, because their
-wider trees and loads carry more charge, and that of and2_1, ao21_1 and d2s_1
+each is faster than the size it replaces, by 1 percent (d2s_1) to
+20 percent (and2_1). The energy of dbuf_1, s2d_1 and d2s_1 rises, because
+their wider trees and loads carry more charge, and that of and2_1 and ao21_1
 stays within 1 percent.
 
 .. list-table::
@@ -2266,12 +2306,12 @@ stays within 1 percent.
      - 40.53
      - 37.55
    * -
-     - chosen 0.48, 0.84 / 0.54
+     - chosen 0.55, 0.825 / 0.55
      - 10
-     - 402.3
-     - 1072.4
-     - 40.82
-     - 37.79
+     - 405.4
+     - 1118.8
+     - 40.04
+     - 39.61
 
 The plots below show delay against energy for every drawn candidate, the
 marker area following the cell area, with the Pareto front drawn and the
@@ -2298,11 +2338,13 @@ grid points and tabled from a deck of the cell alone, which still catches a
 factor of 2 or a rise delay read as a fall delay (30 percent apart in dbuf_1).
 The Liberty energy is the mean over side states where the sweep takes the
 costliest, so it is held to 10 percent. The table below is the output of
-``make sizing-check`` in the run named in section 9.2 (commit 3ba8867), in
-which the four dbuf_1 candidates, the refused one and the five chosen points
-all matched their rows, the skew of d2s_1 included. The energy of ao21_1, whose B1 input has three side states, lies
-3 percent above its Liberty, the widest gap, as the sweep takes the costliest
-side state and the Liberty the mean.
+``make sizing-check STAGED=1 JOBS=3`` at commit b860f42, in which the four
+dbuf_1 candidates, the refused one and the five chosen points all matched
+their rows, the worst skew of d2s_1 and its corner included. The run named in
+section 9.2 (commit 3ba8867) gave the same rows for the other four cells. The
+energy of ao21_1, whose B1 input has three side states, lies 3 percent above
+its Liberty, the widest gap, as the sweep takes the costliest side state and
+the Liberty the mean.
 
 .. list-table::
    :header-rows: 1
@@ -2334,22 +2376,24 @@ side state and the Liberty the mean.
      - 1924.4
      - 1926.0
    * - uxel5v__d2s_1
-     - 402.3
-     - 401.1
-     - 1072.4
-     - 1073.5
+     - 405.4
+     - 404.3
+     - 1118.8
+     - 1119.5
 
 The cost of each sweep, as ``make pareto`` printed it, is given below. The
 core-seconds cover the whole sweep over its drawn candidates, with the drawing
-of the refused ones and the model loads of five decks a group, about 10 s a
+of the refused ones. The sweeps of dbuf_1, and2_1, ao21_1 and s2d_1 ran on
+the earlier engine, with the model loads of five decks a group, about 10 s a
 load. For dbuf_1, and2_1 and s2d_1 a group held up to eight candidates, about
-6 s of loads a candidate, and for ao21_1 and d2s_1 one, about 50 s, and 60 s
-for d2s_1 with its skew deck. The 68 candidates of ao21_1 that do not route
-each try all six placements in the router before they are refused. The
-budget of 10 s a candidate on one core once the models are loaded was missed
-by every cell in these sweeps, which ran on the earlier engine, where the
-noise-margin sweeps and the flip searches at two corners cost the most. The
-cost of one candidate on the present engine follows the table.
+6 s of loads a candidate, and for ao21_1 one, about 50 s. The 68 candidates
+of ao21_1 that do not route each try all six placements in the router before
+they are refused. The budget of 10 s a candidate on one core once the models
+are loaded was missed by each of these four sweeps, where the noise-margin
+sweeps and the flip searches at two corners cost the most. The sweep of
+d2s_1 ran on the present engine, with three sessions a candidate and four
+more for each of the 37 candidates measured at every corner. The cost of one
+candidate on the present engine follows the table.
 
 .. list-table::
    :header-rows: 1
@@ -2386,11 +2430,11 @@ cost of one candidate on the present engine follows the table.
      - 1144
      - 8
    * - d2s_1
-     - 958e06b
-     - 326.2
-     - 62.3
-     - 4974
-     - 4
+     - b28dcc4
+     - 129.1
+     - 24.7
+     - 2601
+     - 3
 
 
 The cost of one candidate is taken apart below by ``make sizing-cost``, which
@@ -2571,12 +2615,15 @@ searches at two corners, 200 transients of 10 ns, are now its largest part.
 Each path is searched in transients of its own, because in the deck before,
 one transient of ao21_1's ten paths together took 1.64 s on average
 (32.8 core-s for 20 transients), and now a transient of one path takes
-0.12 s (23.7 core-s for 200), 1.2 s for the ten. The sizing tables in
-sizing/ were not measured again: ``make sizing-check`` re-runs every chosen
-point and four dbuf_1 candidates with the present engine and matches each to
-its committed row within 2 percent. In the 8-core CI run of section 9.1 the
-largest difference of any row was 0.063 percent (the delay of
-dbuf_1_p100_t175_c175), and the refused candidate was refused again.
+0.12 s (23.7 core-s for 200), 1.2 s for the ten. Both cost tables predate
+the skew sessions at the other corners, which add four model loads and four
+skew transients to a d2s_1 candidate feasible at tt, and they time
+d2s_1_p048_t175_c112, the point chosen before. The sizing tables in sizing/
+but that of d2s_1 were not measured again: ``make sizing-check`` re-runs
+every chosen point and four dbuf_1 candidates with the present engine and
+matches each to its committed row within 2 percent. In the 8-core CI run of
+section 9.1 the largest difference of any row was 0.063 percent (the delay
+of dbuf_1_p100_t175_c175), and the refused candidate was refused again.
 
 8.3 Flip-flop series
 --------------------
