@@ -199,10 +199,11 @@ signoff: $(AFTER_LIBRARY) $(AFTER_BLOCK)
 
 # The worst input-to-output path and the worst register path of the block's
 # reports are run again in ngspice on the extracted cells, and each must
-# agree with OpenSTA's arrival within 10 percent.
+# agree with OpenSTA's arrival within 10 percent. The stages of the longer
+# path are also run alone.
 path-check: $(AFTER_BLOCK)
 	$(PY) -m uxel_sizer path-check --block $(BLOCK) --liberty $(BUILD)/lib/uxel5v__tt_025C_5v00.lib \
-	    --sdc $(SDC) --out $(BLOCK)/path
+	    --sdc $(SDC) --out $(BLOCK)/path --apart
 
 # ----------------------------------------------------------------------------
 # make check

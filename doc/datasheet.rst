@@ -250,7 +250,7 @@ section 6.3 at its present sizes. The budget is the locked area goal, in sites.
      - 10
      - 19.5360
      - 5.41
-     - 7 diffusion, 3 pads
+     - 6 diffusion, 4 pads
    * - uxel5v__tie_1
      - 1 (Y_N is 0)
      - 6
@@ -1722,7 +1722,11 @@ The figures below are those that ``make block STAGED=1`` printed at commit
 build/block/grid_range.rpt). Before the block was registered, the
 worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
 3ba8867. With the load index starting at 0 fF, ``make block STAGED=1`` at
-commit 542198a printed the same delay, slacks and grid range.
+commit 542198a printed the same delay, slacks and grid range. With d2s_1 at
+its sizes of section 8.2 as well, the run at commit 16ede46 printed the same
+die, areas, slacks and grid range, a worst input-to-output delay of 1.243 ns
+and a worst register-to-register delay of 2.312 ns, which the rows below
+give.
 
 .. list-table::
    :header-rows: 1
@@ -1737,7 +1741,9 @@ commit 542198a printed the same delay, slacks and grid range.
    * - Logic cells
      - 2035.65 um2, 54.7 percent of the core
    * - Worst input-to-output delay at tt_025C_5v00
-     - 1.249 ns, EN to AH
+     - 1.243 ns, EN to AH
+   * - Worst register-to-register delay at tt_025C_5v00
+     - 2.312 ns, u_reg_en (CLK) to u_reg_bh (D_N)
    * - Worst setup slack at tt_025C_5v00
      - 39.241 ns, EN to u_reg_en/D
    * - Worst hold slack at tt_025C_5v00
@@ -1846,7 +1852,8 @@ rail, where the models give X. A missing iverilog fails the test.
 block/multiplier.sdc into build/block-multiplier and runs
 ``signoff run signoff/uxel5v_multiplier.toml --only routed``, a configuration
 of its own that lists the eight cells and points its routed check at that
-folder. ``make check`` runs it after ``make block``. The figures below are
+folder, and then the path check of section 7.5 on the multiplier's worst
+path. ``make check`` runs it after ``make block``. The figures below are
 those that ``make multiplier`` printed in the run named in section 9.2
 (commit 3ba8867), on the flow's 2 OpenROAD threads. On the working tree at
 commit affdca9, with the constraints read from block/multiplier.sdc, it printed
@@ -1866,7 +1873,8 @@ the same die, core, logic area, worst delay, grid range and cell counts in
    * - Logic cells
      - 14249.56 um2, 54.9 percent of the core
    * - Worst delay at tt_025C_5v00
-     - 17.559 ns, A[1] to P[14]
+     - 17.559 ns, A[1] to P[14] (17.556 ns at commit 16ede46, with the load
+       index from 0 fF and d2s_1 at its sizes of section 8.2)
    * - Grid range
      - 2736 of 2736 judged pins inside the Liberty grid, 8 pins on constant nets
    * - Routing violations
@@ -1920,22 +1928,62 @@ its DEF and still passed all 11 routed items, so this block does not
 reproduce the met3.6 failure for which the write step was moved, and
 tests/test_block.py holds the order of the flow's commands instead.
 
-7.5 Worst path in ngspice
--------------------------
+7.5 Worst paths in ngspice
+--------------------------
 
-The worst delay above comes from OpenSTA on the tt Liberty and the OpenRCX
+The worst delays above come from OpenSTA on the tt Liberty and the OpenRCX
 parasitics. ``make path-check`` (``python -m uxel_sizer path-check``) runs the
-first path of build/block/timing.rpt once more in ngspice at tt_025C_5v00 and
-fails when the two path delays differ by more than 10 percent of OpenSTA's.
-The input slew and the output load are read from the SDC. The deck chains the
-extracted netlists of the cells on the path, and each cell's output rails
-drive the input pair of the next cell. The input port is driven by the
-straight ramp of the characterisation, 0.833 ns from 0 to 100 percent for the
-SDC's 0.5 ns transition. Every other input is held by an ideal source at a
-level under which the arc makes the edges that OpenSTA reports. Where several
-levels qualify, each combination is one transient and the slowest is
-compared. Delays are taken between the 50 percent crossings of the nets, as in
-the Liberty.
+worst paths of the routed block once more in ngspice at tt_025C_5v00 and
+fails when a path delay differs by more than 10 percent of OpenSTA's, unless
+signoff/pending lists the block under release:aim:worst_path:TOP. A listed
+block whose paths all agree fails as well, so the row leaves the list with
+the difference. The flow writes the two path reports below, and the check
+takes the first path of each report that holds one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Report
+     - Path
+     - Arrival counted from
+   * - timing.rpt
+     - the worst path from an input port to an output port
+     - the input port, with the SDC's input delays removed
+   * - register.rpt
+     - the worst path from a register's CLK to a register's D or D_N, or
+       where there is none, the worst path into or out of a register
+     - the clock port, the clock propagated along its net
+
+A report in which OpenSTA found no path is passed over with a line that says
+so, and a block whose two reports hold no path fails. The decoder has both
+paths. The multiplier has no register, and ``make multiplier`` checks its
+input-to-output path. The registered AND of tests/cases has only a path from
+its register to the output Y, which tests/test_block.py checks.
+
+The deck chains the extracted netlists of the cells on the path, and each
+cell's output rails drive the input pair of the next cell. The input port,
+or the clock port of a register path, is driven by the straight ramp of the
+characterisation, 0.833 ns from 0 to 100 percent for the SDC's 0.5 ns
+transition. Delays are taken between the 50 percent crossings of the nets, as
+in the Liberty. The other inputs of each cell are set as follows.
+
+- A side input on a net that the path drives, or on the path's input port,
+  is connected to that net, as in the block. This is reconvergent fanout,
+  which every adder of the multiplier has, where a carry or sum cell takes a
+  partial product or an earlier result that also lies on the path. Such an
+  input switches before the path reaches the cell, so a level of the held
+  inputs is used only if the output keeps its old value after the side input
+  has moved and changes when the path's own input moves.
+- Every other side input is held by an ideal source at a level under which
+  the arc makes the edges that OpenSTA reports. Where several levels qualify,
+  each combination is one transient and the slowest path is compared. Over
+  16 combinations, each cell takes its levels in turn, in as many transients
+  as the cell with the most levels has, and the levels under which each cell
+  was slowest are then run together once. That transient is the one compared.
+- A flip-flop on the path has D held at the value that its CLK edge
+  captures, and nodesets on its latch nodes start it holding the other value
+  with the master following D.
 
 Every net that a simulated cell drives is one node with one capacitor to
 ground, whose value is the sum of the items below.
@@ -1949,31 +1997,32 @@ ground, whose value is the sum of the items below.
 
 The pins of the simulated cells are left out because their own devices and
 extracted parasitics load the net. Wire resistance is left out, so OpenSTA's
-wire delays have no counterpart in the deck. The one that timing.rpt shows,
-from u_out_ah/Y to the port AH, is 1 ps.
+wire delays have no counterpart in the deck. They are 1 ps or less on every
+path below, and 5 ps from u_out_p14/Y to the port P[14].
 
 Before it simulates, the check adds the Liberty capacitance of the simulated
 pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The path below was run by ``make path-check STAGED=1`` at commit 77d150b,
-with the block of section 7.3. Every stage passes a
-falling edge from the true input to the true output. The STA delay of a stage
-runs from the arrival on its input net to the arrival on its output net, so it
-holds the wire delay of the input net, and the last stage holds that of AH as
-well. The other rail column gives the time by which the second output rail of
-the stage crosses 50 percent after the path's net (negative where it crosses
-first).
+The paths below were run by ``make path-check STAGED=1`` and ``make
+multiplier STAGED=1`` at commit 16ede46, with the blocks of sections 7.3 and
+7.4. The STA delay of a stage runs from the arrival on its input net to the
+arrival on its output net, so it holds the wire delay of the input net, and
+the last stage holds that of the output port or data pin as well. The other
+rail column gives the time by which the second output rail of the stage
+crosses 50 percent after the path's net (negative where it crosses first).
+The decoder's input-to-output path, EN to AH, is given first.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 14 16 18 12 14 18
+   :widths: 7 13 11 20 17 9 10 13
 
    * - Stage
      - Instance
      - Cell
      - Arc
+     - Side inputs
      - STA (ns)
      - ngspice (ns)
      - Other rail (ns)
@@ -1981,13 +2030,15 @@ first).
      - u_in_en
      - s2d_1
      - A fall to Y fall
+     - -
      - 0.506
      - 0.505
      - -0.057
    * - 2
      - u_gate_ah
-     - and2_1, A = 1
+     - and2_1
      - B fall to Y fall
+     - A=1
      - 0.350
      - 0.318
      - -0.191
@@ -1995,37 +2046,220 @@ first).
      - u_out_ah
      - d2s_1
      - A fall to Y fall
-     - 0.393
-     - 0.315
+     - -
+     - 0.387
+     - 0.301
      - one output
-   * - Path
-     - EN to AH
-     -
-     -
-     - 1.249
-     - 1.138
-     -
 
-ngspice gives 1.138 ns against OpenSTA's 1.249 ns, 8.9 percent less, which is
-inside the 10 percent limit. The first stage, driven by the ideal ramp, agrees
-within 1 ps. Stages 2 and 3 are shorter in ngspice by 0.032 ns and 0.078 ns,
-and at each of them the complement rail of the input pair rose 0.057 ns and
-0.191 ns before the true rail that OpenSTA follows fell (the other rail column
-of the stage before). The Liberty tables are characterised with both rails of
-a pair switching at the same instant, so they cannot show a cell that starts
-to switch on the earlier rail. That reading was not simulated separately. At
-commit 3ba8867, before the block was registered, the worst path ran from EN to
-CH through six cells, and ngspice gave 1.795 ns against OpenSTA's 2.227 ns,
-19.4 percent apart. signoff/pending lists that difference as
-release:aim:worst_path until this path replaced it. The check fails while a
-listed difference is no longer found, so the row was removed with the
-registered block.
+ngspice gives 1.124 ns against OpenSTA's 1.243 ns, 9.6 percent less, which is
+inside the 10 percent limit. The decoder's register path runs from the CLK
+port through u_reg_en, whose CLK to Q_N arc is the first stage, to the D_N
+pin of u_reg_bh, and is given below. Its three runs are the levels of u_bh's
+A1 and A2 under which B1_N controls Y_N, and the table shows the slowest.
 
-tests/test_path.py also compares one deck with the Liberty. A single
-dbuf_1 driven on both rails at 0.5 ns with 20 fF on each output, a point of
-the characterisation grid, gave 0.3470 ns against the Liberty's 0.3467 ns for
-A rise to Y rise. The test allows 2 percent, and the fall delay at that point
-(0.4274 ns) lies 23 percent away.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 13 11 20 17 9 10 13
+
+   * - Stage
+     - Instance
+     - Cell
+     - Arc
+     - Side inputs
+     - STA (ns)
+     - ngspice (ns)
+     - Other rail (ns)
+   * - 1
+     - u_reg_en
+     - dff_1
+     - CLK rise to Q_N fall
+     - D=1
+     - 0.812
+     - 0.808
+     - -0.217
+   * - 2
+     - u_en_buf
+     - dbuf_1
+     - A_N fall to Y_N fall
+     - -
+     - 0.258
+     - 0.169
+     - -0.200
+   * - 3
+     - u_edn
+     - and2_1
+     - A_N fall to Y_N fall
+     - B=1
+     - 0.433
+     - 0.314
+     - -0.100
+   * - 4
+     - u_tbh
+     - and2_1
+     - A_N fall to Y_N fall
+     - B=1
+     - 0.360
+     - 0.303
+     - -0.128
+   * - 5
+     - u_bh
+     - ao21_1
+     - B1_N fall to Y_N fall
+     - A1=1 A2=0
+     - 0.449
+     - 0.342
+     - -0.177
+
+ngspice gives 1.937 ns against OpenSTA's 2.312 ns, 16.2 percent less, which
+misses the limit. signoff/pending lists the decoder under
+release:aim:worst_path:commutation. The multiplier's worst path, A[1] to
+P[14] through 43 cells, gives 12.475 ns against OpenSTA's 17.556 ns, 28.9
+percent less, and stands in the list as release:aim:worst_path:multiplier.
+Its stages are given in the last table of this section. Fourteen of its
+cells take a side input from a net of the path, a partial product or an
+earlier sum or carry, and each of its cells has one level of its held side
+inputs that gives the path's edges, so it takes one run.
+
+In all three paths the first stage, driven by the ideal ramp or by CLK,
+agrees with OpenSTA within 4 ps, and every later stage is faster in ngspice.
+At every such stage but the multiplier's second the other rail of its input
+pair crossed 50 percent up to 0.22 ns before the rail that OpenSTA follows
+(the other rail column of the stage before), and at u_pp1_1 it crossed 15 ps
+after it. The Liberty tables are characterised with both rails of a
+pair switching together, so they cannot show a cell that starts to switch on
+the earlier rail.
+
+``--apart`` takes the difference apart on the path of a block with the most
+stages. Each stage is run alone on its extracted netlist, its output rails
+loaded as OpenSTA loads the nets (the pins of the next chained cell
+included), in two runs: (a) both rails of the input pair driven together by
+the characterisation's straight ramp at the slew that OpenSTA reports on the
+net before, and (b) the same ramps with the rail that crossed first in the
+chain leading by the lead measured there. Held side inputs stand at their
+levels in the compared run, and a side input that the path drives stands at
+its level after the path has passed. ``make multiplier`` runs it on the
+multiplier's path, the longest of the three, whose stages are given below.
+The lead column is the other rail's crossing after the path rail's in the
+chain, and the last column the running sum of the STA delay less the chain's.
+
+.. csv-table::
+   :header: Stage, Instance, Cell, Slew (ns), Lead (ns), STA (ns), Run a (ns), Run b (ns), Chain (ns), STA - chain (ns)
+   :widths: 6 12 9 8 8 8 8 8 8 10
+
+   1, u_in_a1, s2d_1, 0.500, -, 0.485, 0.486, 0.486, 0.482, 0.003
+   2, u_pp1_1, and2_1, 0.344, +0.015, 0.413, 0.411, 0.414, 0.403, 0.013
+   3, u_r1_1_pt, and2_1, 0.115, -0.089, 0.302, 0.302, 0.222, 0.232, 0.083
+   4, u_r1_1_p, ao21_1, 0.066, -0.156, 0.488, 0.444, 0.291, 0.290, 0.282
+   5, u_r1_1_c, ao21_1, 0.129, -0.127, 0.485, 0.485, 0.363, 0.382, 0.385
+   6, u_r1_2_c, ao21_1, 0.124, -0.145, 0.450, 0.450, 0.320, 0.339, 0.496
+   7, u_r1_3_st, and2_1, 0.131, -0.096, 0.305, 0.304, 0.222, 0.226, 0.574
+   8, u_r1_3_s, ao21_1, 0.066, -0.139, 0.459, 0.452, 0.313, 0.312, 0.722
+   9, u_r2_2_pt, and2_1, 0.116, -0.149, 0.311, 0.311, 0.202, 0.210, 0.823
+   10, u_r2_2_p, ao21_1, 0.067, -0.156, 0.465, 0.459, 0.310, 0.316, 0.972
+   11, u_r2_2_c, ao21_1, 0.121, -0.174, 0.373, 0.372, 0.243, 0.240, 1.105
+   12, u_r2_3_st, and2_1, 0.128, -0.150, 0.315, 0.315, 0.210, 0.210, 1.210
+   13, u_r2_3_s, ao21_1, 0.075, -0.198, 0.490, 0.446, 0.274, 0.265, 1.436
+   14, u_r3_2_pt, and2_1, 0.131, -0.140, 0.278, 0.277, 0.180, 0.181, 1.533
+   15, u_r3_2_p, ao21_1, 0.070, -0.153, 0.487, 0.490, 0.338, 0.332, 1.688
+   16, u_r3_2_c, ao21_1, 0.128, -0.180, 0.491, 0.492, 0.340, 0.351, 1.828
+   17, u_r3_3_c, ao21_1, 0.131, -0.162, 0.448, 0.447, 0.309, 0.328, 1.947
+   18, u_r3_4_c, ao21_1, 0.128, -0.100, 0.445, 0.444, 0.345, 0.373, 2.019
+   19, u_r3_5_st, and2_1, 0.125, -0.083, 0.300, 0.299, 0.225, 0.229, 2.090
+   20, u_r3_5_s, ao21_1, 0.062, -0.132, 0.468, 0.462, 0.328, 0.327, 2.231
+   21, u_r4_4_pt, and2_1, 0.125, -0.147, 0.307, 0.308, 0.201, 0.209, 2.329
+   22, u_r4_4_p, ao21_1, 0.062, -0.159, 0.459, 0.451, 0.300, 0.294, 2.494
+   23, u_r4_4_st, and2_1, 0.117, -0.143, 0.305, 0.306, 0.199, 0.209, 2.590
+   24, u_r4_4_s, ao21_1, 0.062, -0.145, 0.471, 0.466, 0.323, 0.321, 2.740
+   25, u_r5_3_pt, and2_1, 0.127, -0.169, 0.323, 0.323, 0.211, 0.214, 2.849
+   26, u_r5_3_p, ao21_1, 0.074, -0.176, 0.460, 0.453, 0.294, 0.288, 3.020
+   27, u_r5_3_st, and2_1, 0.116, -0.161, 0.302, 0.303, 0.191, 0.197, 3.125
+   28, u_r5_3_s, ao21_1, 0.060, -0.163, 0.472, 0.466, 0.312, 0.307, 3.290
+   29, u_r6_2_pt, and2_1, 0.128, -0.169, 0.314, 0.314, 0.202, 0.206, 3.398
+   30, u_r6_2_p, ao21_1, 0.068, -0.169, 0.463, 0.457, 0.301, 0.306, 3.556
+   31, u_r6_2_c, ao21_1, 0.120, -0.176, 0.373, 0.373, 0.242, 0.239, 3.689
+   32, u_r6_3_st, and2_1, 0.128, -0.142, 0.316, 0.315, 0.212, 0.215, 3.791
+   33, u_r6_3_s, ao21_1, 0.075, -0.187, 0.487, 0.442, 0.275, 0.266, 4.011
+   34, u_r7_2_pt, and2_1, 0.128, -0.140, 0.269, 0.270, 0.172, 0.173, 4.107
+   35, u_r7_2_p, ao21_1, 0.064, -0.156, 0.484, 0.487, 0.331, 0.324, 4.267
+   36, u_r7_2_c, ao21_1, 0.125, -0.172, 0.485, 0.485, 0.337, 0.351, 4.401
+   37, u_r7_3_c, ao21_1, 0.125, -0.146, 0.446, 0.445, 0.315, 0.339, 4.508
+   38, u_r7_4_c, ao21_1, 0.127, -0.103, 0.441, 0.440, 0.339, 0.365, 4.584
+   39, u_r7_5_c, ao21_1, 0.122, -0.091, 0.439, 0.439, 0.346, 0.375, 4.649
+   40, u_r7_6_c, ao21_1, 0.121, -0.100, 0.453, 0.452, 0.352, 0.375, 4.727
+   41, u_r7_7_st, and2_1, 0.134, -0.084, 0.297, 0.297, 0.223, 0.228, 4.796
+   42, u_r7_7_s, ao21_1, 0.060, -0.132, 0.398, 0.390, 0.256, 0.264, 4.931
+   43, u_out_p14, d2s_1, 0.071, -0.165, 0.534, 0.532, 0.374, 0.384, 5.081
+   Sum, , , , , 17.556, 17.361, 12.242, 12.475, 5.081
+
+Run a sums to 17.361 ns, 1.1 percent under OpenSTA's 17.556 ns, and run b to
+12.242 ns, 1.9 percent under the chain's 12.475 ns. Every stage of run a is
+within 45 ps of OpenSTA's delay and every stage of run b within 29 ps of the
+chain's. The largest differences of run a, about 44 ps, lie at three cells
+whose side input follows the path, where the Liberty takes the slowest side
+level and the run the one that the path leaves. The difference between
+ngspice and OpenSTA is therefore the rail lead, and the deck has no fault.
+The decoder's register path, run the same way by ``make path-check``, gives
+2.311 ns in run a against OpenSTA's 2.312 ns and 1.897 ns in run b against
+the chain's 1.937 ns.
+
+OpenSTA thus over-estimates a dual-rail path on this library by about
+0.12 ns for each stage whose input pair comes from a cell (0.01 to 0.23 ns,
+30 percent of the stage's delay on average over the multiplier's 42 such
+stages), while a stage driven from a port or from CLK gets none. The
+over-estimate grows in step with the number of stages, and its share of the
+path rises towards 30 percent, as the running sum of the multiplier's path
+shows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Stages
+     - OpenSTA (ns)
+     - Chain (ns)
+     - Over-estimate (ns)
+     - Share (percent)
+   * - 1
+     - 0.485
+     - 0.482
+     - 0.003
+     - 0.6
+   * - 5
+     - 2.173
+     - 1.789
+     - 0.384
+     - 17.7
+   * - 10
+     - 4.163
+     - 3.192
+     - 0.971
+     - 23.3
+   * - 20
+     - 8.258
+     - 6.028
+     - 2.230
+     - 27.0
+   * - 30
+     - 12.134
+     - 8.579
+     - 3.555
+     - 29.3
+   * - 43
+     - 17.556
+     - 12.477
+     - 5.079
+     - 28.9
+
+The decoder's register path, five stages from CLK, is over-estimated by
+0.375 ns (16.2 percent). OpenSTA's arrival on this library is an upper bound
+of the path's delay, and its slack a lower bound.
+
+tests/test_path.py also compares one deck with the Liberty. A single dbuf_1
+driven on both rails at 0.5 ns with 20 fF on each output, a point of the
+characterisation grid, must meet the Liberty's A rise to Y rise delay within
+2 percent, in the chain and in run a alone, while the fall delay at that
+point lies 23 percent away. At commit 77d150b the chain gave 0.3470 ns
+against the Liberty's 0.3467 ns.
 
 8 Sizing loop
 =============

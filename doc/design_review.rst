@@ -323,11 +323,11 @@ below keeps the test or run that covers it.
        or the skew is stated. The goal stays.
      - Exists now, with the skew stated. d2s_1 is drawn in 10 sites and
        meets its goal at the sizes chosen from its sizing table under the
-       skew aim at tt_025C_5v00 (true tree 0.84 um, complement tree 0.54 um,
-       R35). The skew bench prints the skew of the two falling internal
-       edges at every corner, 5.8 to 10.1 percent of the slower one, against
-       the project's aim of 10 percent, which sf_025C_4v50 misses (datasheet
-       section 6.3, signoff/pending).
+       skew aim at every corner of the skew bench (Wp 0.55 um, true tree
+       0.825 um, complement tree 0.55 um, R35). The skew bench prints the
+       skew of the two falling internal edges at every corner, 4.4 to 8.8
+       percent of the slower one, against the project's aim of 10 percent
+       (datasheet section 6.3).
    * - R19
      - port_order patched ``magic/extract.tcl`` but nothing reran Magic in
        the copy, so the check read the clean netlists.
@@ -575,15 +575,17 @@ tests.
      - The sweep measures the skew of every d2s_1 candidate at tt_025C_5v00
        as the skew bench does, and a candidate over the aim is not
        feasible.
-     - Exists now. ``make pareto CELL=d2s_1`` at commit 958e06b left 37 of
-       314 drawn candidates feasible, and the chosen point
-       d2s_1_p048_t175_c112 (true tree 0.84 um, complement 0.54 um) has a
-       skew of 7.14 percent at tt_025C_5v00. The skew bench gives 5.8 to
-       10.1 percent over the five corners, and the 10.06 percent at
-       sf_025C_4v50, a corner the sweep does not measure, stands in
-       signoff/pending. ``tests/test_sizing.py`` holds a candidate at the
-       aim and one just past it, and ``tests/test_topology.py`` the wider
-       true tree.
+     - Exists now, at every corner. ``make pareto CELL=d2s_1`` at commit
+       b28dcc4 measures each candidate that is feasible at tt_025C_5v00 at
+       the other four corners of the skew bench, and one over the aim at
+       any corner is not feasible. Of 314 drawn candidates 25 are feasible,
+       and the chosen point d2s_1_p055_t150_c100 (Wp 0.55 um, true tree
+       0.825 um, complement 0.55 um) has a skew of 5.73 percent at
+       tt_025C_5v00 and 8.80 percent at sf_025C_4v50, its worst. The point
+       chosen before, at 10.06 percent on sf_025C_4v50, is no longer
+       feasible. ``tests/test_sizing.py`` and ``tests/test_candidate.py``
+       hold the worst corner in both orders, a candidate just past the aim
+       at one corner only, and a missing or garbled corner figure.
    * - R36
      - The block's worst delay came from OpenSTA alone, which signoff does
        not simulate again.
