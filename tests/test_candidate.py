@@ -75,17 +75,7 @@ def test_a_failed_extraction_is_named(tmp_path, monkeypatch):
 
 
 def test_one_session_a_corner_in_the_candidates_folder(tmp_path, monkeypatch, no_models):
-    folders = []
-
-    def run(job):
-        folders.append(job.folder)
-        return job
-
-    monkeypatch.setattr(engine.spice, "run", run)
-    monkeypatch.setattr(engine.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
-    monkeypatch.setattr(engine, "delay_energy", lambda *arguments: (380e-12, 1.5e-12))
-    margins = iter([(41.0, 44.0), (39.5, 45.0)])
-    monkeypatch.setattr(engine, "margin_figures", lambda folder, entry, vdd: next(margins))
+    folders = stand_in_sessions(monkeypatch, {}, (380e-12, 1.5e-12), [(41.0, 44.0), (39.5, 45.0)])
     candidate = drawn()
     figures = engine.measure_one(candidate, tmp_path / "m", tmp_path)
     assert folders == [tmp_path / "m" / name for name in ("tt_025C_5v00", "fs_025C_4v50", "sf_025C_4v50")]
@@ -245,8 +235,10 @@ def test_corner_skew_by_hand_and_a_garbled_file_fails(tmp_path):
         engine.corner_skew(tmp_path, entry, 5.0)
 
 
-def stand_in_sessions(monkeypatch, skews):
+def stand_in_sessions(monkeypatch, skews, delay_energy=(400e-12, 1.1e-12), margins=((38.0, 41.0), (38.0, 41.0))):
+    """Sessions that record their folders and give the stated figures; margins are fs's, then sf's."""
     folders = []
+    margins = iter(margins)
 
     def run(job):
         folders.append(job.folder)
@@ -254,9 +246,9 @@ def stand_in_sessions(monkeypatch, skews):
 
     monkeypatch.setattr(engine.spice, "run", run)
     monkeypatch.setattr(engine.spice, "read_columns", lambda path, names: {name: [0.0] for name in names})
-    monkeypatch.setattr(engine, "delay_energy", lambda *arguments: (400e-12, 1.1e-12))
+    monkeypatch.setattr(engine, "delay_energy", lambda *arguments: delay_energy)
     monkeypatch.setattr(engine, "skew", lambda folder, vdd: skews["tt_025C_5v00"])
-    monkeypatch.setattr(engine, "margin_figures", lambda folder, entry, vdd: (38.0, 41.0))
+    monkeypatch.setattr(engine, "margin_figures", lambda folder, entry, vdd: next(margins))
     monkeypatch.setattr(engine, "corner_skew", lambda folder, entry, vdd: skews[folder.name.split("_", 1)[1]])
     return folders
 

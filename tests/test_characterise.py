@@ -226,11 +226,15 @@ def test_truncated_or_garbled_leakage_output_fails(tmp_path, text):
 # Deck
 # ----------------------------------------------------------------------------
 
-def test_the_deck_switches_each_pair_together(tmp_path, monkeypatch):
+@pytest.fixture
+def no_models(tmp_path, monkeypatch):
     models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
     models.parent.mkdir(parents=True)
     models.write_text("* models\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_the_deck_switches_each_pair_together(tmp_path, no_models):
     corner = spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
     runs = characterise.plan(DBUF)
     text = characterise.deck(DBUF, corner, tmp_path / "cell.spice", runs)
@@ -241,11 +245,7 @@ def test_the_deck_switches_each_pair_together(tmp_path, monkeypatch):
     assert text.count("\nop\n") == 2
 
 
-def test_the_lightest_load_is_no_capacitance(tmp_path, monkeypatch):
-    models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
-    models.parent.mkdir(parents=True)
-    models.write_text("* models\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+def test_the_lightest_load_is_no_capacitance(tmp_path, no_models):
     corner = spice.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
     assert characterise.LOADS_FF[0] == 0.0 and len(characterise.LOADS_FF) == 7
     runs = characterise.plan(DBUF)
