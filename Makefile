@@ -212,11 +212,11 @@ path-check: $(AFTER_BLOCK)
 # or more cores the stages after them run in three lanes side by side, Q being
 # JOBS / 4:
 #
-# | Lane | Stages, one after another                                  | Cores      |
-# |------|------------------------------------------------------------|------------|
-# | a    | block, signoff                                             | JOBS - 2 Q |
-# | b    | test                                                       | Q          |
-# | c    | sizing-check, multiplier, path-check, variants, reference-check | Q     |
+# | Lane | Stages, one after another                           | Cores      |
+# |------|-----------------------------------------------------|------------|
+# | a    | block, signoff                                      | JOBS - 2 Q |
+# | b    | test, sizing-check                                  | Q          |
+# | c    | multiplier, path-check, variants, reference-check   | Q          |
 #
 # Each stage is held to its lane's cores (ngspice workers, pytest workers,
 # signoff -j), so no more than JOBS simulator processes run at once; block and
@@ -278,7 +278,7 @@ stage-signoff: stage-block
 
 # lanes b and c
 ifeq ($(WIDE),yes)
-stage-multiplier: | stage-sizing-check
+stage-sizing-check: | stage-test
 stage-path-check: | stage-multiplier
 stage-variants: | stage-path-check
 stage-reference-check: | stage-variants

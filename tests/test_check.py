@@ -56,13 +56,13 @@ def test_every_stage_passes_and_is_timed(tmp_path):
     assert sorted(set(order)) == sorted(STAGES)
 
 
-def test_lane_c_runs_in_its_order_after_the_library(tmp_path):
+def test_lanes_b_and_c_run_in_their_order_after_the_library(tmp_path):
     _, order = check(stubbed(tmp_path), 8)
     ends = {name: max(index for index, word in enumerate(order) if word == name) for name in STAGES}
     starts = {name: order.index(name) for name in STAGES}
     assert all(starts[name] > ends["library"] for name in STAGES if name != "library")
-    lane = ["sizing-check", "multiplier", "path-check", "variants", "reference-check"]
-    assert all(starts[later] > ends[earlier] for earlier, later in zip(lane, lane[1:]))
+    for lane in (["test", "sizing-check"], ["multiplier", "path-check", "variants", "reference-check"]):
+        assert all(starts[later] > ends[earlier] for earlier, later in zip(lane, lane[1:]))
     assert starts["signoff"] > ends["block"]
 
 
