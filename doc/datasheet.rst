@@ -3127,6 +3127,67 @@ netlist of section 7.2), and lane c 218, 162, 10, 20 and 1 s (sizing-check,
 multiplier, path-check, variants and reference-check). The characterisation
 of the whole library took 4.41, 4.48 and 4.67 core-minutes at tt, ss and ff.
 
+With the path check on both of the decoder's paths and on the multiplier's,
+the load index from 0 fF and d2s_1 at its new sizes, a clean-clone run at
+commit 8f462cc with an empty HOME took 611 s on 8 cores, with ``make check``
+at 587 s. Lane c was then the longest: library and reference 137 s, then
+sizing-check 156 s, the multiplier 258 s (its route, its routed check and
+the path check of its 43 stages with each stage run alone), path-check 23 s,
+variants 13 s and reference-check 0 s, while lane a took 27 and 303 s (block
+and signoff) and lane b 207 s (test). sizing-check was therefore moved behind
+the test in lane b, and the same run at commit ed29b2f took 487 s, within the
+aim, with ``make check`` at 466 s. The stages took the times below in that
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 20
+
+   * - Stage
+     - Lane
+     - 8 cores (s)
+   * - install
+     -
+     - 21
+   * - library and reference
+     -
+     - 115
+   * - block
+     - a
+     - 22
+   * - signoff
+     - a
+     - 283
+   * - test
+     - b
+     - 216
+   * - sizing-check
+     - b
+     - 135
+   * - multiplier
+     - c
+     - 268
+   * - path-check
+     - c
+     - 23
+   * - variants
+     - c
+     - 9
+   * - reference-check
+     - c
+     - 0
+   * - make check
+     -
+     - 466
+   * - .ci/run
+     -
+     - 487
+
+Lane b is now the longest at 351 s after the library, lane a takes 305 s and
+lane c 300 s. The earlier runs varied by more than a third on the same work,
+and release step 9 will add three cells to every stage, so
+release:budget:ci_time stays in signoff/pending with these times.
+
 9.2 Sign-off
 ------------
 
@@ -3215,6 +3276,13 @@ registered block, gave SIGNOFF OPEN. liberty (123 items), arcs (544 items)
 and routed (12 items) now pass with dff_1, and every check that passed
 before still passes. spec and goals are open on the rows and goals of
 or2_1, xor2_1 and mux2_1 alone, which signoff/pending lists.
+
+The clean-clone run at commit ed29b2f, with the load index from 0 fF and
+d2s_1 at its new sizes, gave SIGNOFF OPEN with the same checks passing and
+the same items open. The stretch row d2s_1_skew is now met at every corner,
+4.44 to 8.8 percent with the largest at sf_025C_4v50 (section 6.3), and
+liberty (123 items), arcs (544 items) and rebuilt (35 items) pass on the
+Liberty files rebuilt with the new load index.
 
 10 Flip-flop
 ============

@@ -600,15 +600,15 @@ tests.
        ``make path-check`` checks the decoder's two paths and ``make
        multiplier`` the multiplier's 43-stage path, whose stages are also
        run alone with their rails together and with the chain's rail lead.
-       Both ways agree with OpenSTA and with the chain within about 2
-       percent, so the chain is faster than OpenSTA by the rail lead alone:
-       the decoder's register path and the multiplier's path stand in
+       Run a agrees with OpenSTA and run b with the chain within about 2
+       percent, so the chain is faster than OpenSTA by the rail lead alone.
+       The decoder's register path and the multiplier's path stand in
        signoff/pending under release:aim:worst_path with their block
        (datasheet section 7.5). ``tests/test_path.py`` holds register
        reports, held and followed side inputs, side states in turn, the
-       stage runs by hand and a dbuf_1 stage against its Liberty table, and
-       ``tests/test_block.py`` checks the register path of a block with no
-       port-to-port path.
+       stage runs measured on drawn waves and a dbuf_1 stage against its
+       Liberty table, and ``tests/test_block.py`` checks the register path
+       of a block with no port-to-port path.
    * - R37
      - Fifteen of the 30 mutants passed every test.
      - medium

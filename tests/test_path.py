@@ -623,7 +623,7 @@ def apart_waves(found, delays, vdd=5.0):
     return waves
 
 
-def test_apart_measures_by_hand_and_its_verdict(register):
+def test_apart_measures_on_drawn_waves_and_its_verdict(register):
     _, found = register
     worst = path.Measured(0, tuple(stage.states[0] for stage in found.stages), [0.8, 0.2, 0.3, 0.3, 0.3], 1.9,
                           [-0.2, -0.2, -0.1, -0.1, -0.1])
