@@ -340,8 +340,7 @@ foreach inst [$block getInsts] {
 set die [$block getDieArea]
 set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / 1e6}]
-set worst [lindex [find_timing_paths -unconstrained -scenes $corner -from $inputs -to [all_outputs] \
-    -group_path_count 1] 0]
+set worst [worst_path $corner $inputs [all_outputs]]
 
 set summary [open $out/summary.rpt w]
 puts $summary "# Written by block/flow.tcl: the routed block $top at $corner, slack also at $slow"
@@ -353,9 +352,7 @@ puts $summary [format "utilisation_pct %.1f" [expr {100 * $logic_area / $core_ar
 if {$worst eq ""} {
     puts $summary "worst_delay_ns  none, no path from an input to an output"
 } else {
-    puts $summary [format "worst_delay_ns  %.3f %s to %s" \
-        [get_property [lindex [get_property $worst points] end] arrival] \
-        [get_full_name [get_property $worst startpoint]] [get_full_name [get_property $worst endpoint]]]
+    puts $summary [format "worst_delay_ns  %.3f %s to %s" {*}$worst]
 }
 if {$register eq ""} {
     puts $summary "register_ns     none, no path to or from a register"

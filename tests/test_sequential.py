@@ -341,3 +341,11 @@ def test_figures_take_the_slower_capture_and_the_larger_setup(order):
     assert found["setup_ns"] == pytest.approx(0.31)
     assert found["hold_ns"] == pytest.approx(-0.1)
     assert found["leakage_pw"] == pytest.approx([100, 200])
+
+
+def test_latch_nodesets_by_parameter_and_by_level():
+    assert sequential.latch_nodesets("xdut", "stored", "master") == (
+        ".nodeset v(xdut.s)={stored*vdd} v(xdut.s_n)={(1-stored)*vdd} "
+        "v(xdut.m)={master*vdd} v(xdut.m_n)={(1-master)*vdd}")
+    assert sequential.latch_nodesets("xu1", 1, 0) == (
+        ".nodeset v(xu1.s)={1*vdd} v(xu1.s_n)={0*vdd} v(xu1.m)={0*vdd} v(xu1.m_n)={1*vdd}")

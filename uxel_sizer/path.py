@@ -20,7 +20,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, liberty, measure, spice, topology
+from . import characterise, liberty, measure, sequential, spice, topology
 
 LIMIT_PCT = 10.0
 STEP_NS = 0.005
@@ -185,7 +185,7 @@ def _checked_path(path, heading, points, arrival):
     if end_kind is not None and end_kind.startswith("output port"):
         if last.cell != "out" or last.name != end:
             raise PathError(f"{path}: the path runs to {last.name}, its heading to output port {end}")
-    elif last.is_port or last.name.rpartition("/")[0] != end:
+    elif last.is_port or _owner(last.name) != end:
         raise PathError(f"{path}: the path runs to {last.name}, its heading to register {end}")
     if len(points) < 3:
         raise PathError(f"{path}: the first path passes no cell")
@@ -365,15 +365,19 @@ class CellPins:
         name, inverted = self.true_of(pin)
         return 1 - levels[name] if inverted else levels[name]
 
+    def captured(self, levels):
+        """Value that a flip-flop stores at its clock edge."""
+        next_state, _ = next(iter(self.states.values()))
+        return int(topology.evaluate(topology.parse(next_state), levels))
+
     def output(self, pin, levels):
         """Level of an output; a flip-flop's is the one that it holds after its clock edge."""
         if pin not in self.functions:
             raise PathError(f"{self.name} has no output {pin}")
         function = self.functions[pin]
         if function in self.states:
-            next_state, inverted = self.states[function]
-            value = int(topology.evaluate(topology.parse(next_state), levels))
-            return 1 - value if inverted else value
+            _, inverted = self.states[function]
+            return 1 - self.captured(levels) if inverted else self.captured(levels)
         return int(topology.evaluate(topology.parse(function), levels))
 
 
@@ -435,6 +439,7 @@ class Stage:
     nets: dict           # signal pin: net
     states: list = field(default_factory=list)   # held true inputs' levels that give the path's edges
     follows: dict = field(default_factory=dict)  # side input pin: net of the path that drives it
+    followed: dict = field(default_factory=dict)  # true side input on the path: (before, after)
 
 
 @dataclass
@@ -639,6 +644,7 @@ def chain(timing, parasitics, top, output_load_ff):
         for pin in cell.inputs:
             if cell.true_of(pin)[0] in follows and pin not in stage.follows:
                 raise PathError(f"{stage.instance}/{pin} would be held while its pair follows the path")
+        stage.followed = follows
         stage.states = side_states(cell, stage.input_pin, stage.input_edge, stage.output_pin, stage.output_edge,
                                    follows)
 
@@ -755,18 +761,10 @@ def _connections(netlist, stage, node_of):
     return [port.lower() if port in ("VDD", "VSS") else node_of(port) for port in ports]
 
 
-# Latch nodes of the flip-flop's extracted netlist. The slave (s) holds the
-# stored value and the master (m) follows D while CLK is low.
-LATCH_NODES = ("s", "s_n", "m", "m_n")
-
-
 def nodesets(instance, cell, state):
     """.nodeset line that starts a flip-flop opposite to the value that its clock edge captures."""
-    next_state, _ = next(iter(cell.states.values()))
-    stored = 1 - int(topology.evaluate(topology.parse(next_state), state))
-    levels = (stored, 1 - stored, 1 - stored, stored)
-    return ".nodeset " + " ".join(f"v(x{_node(instance)}.{node})={{{level}*vdd}}"
-                                  for node, level in zip(LATCH_NODES, levels))
+    stored = 1 - cell.captured(state)
+    return sequential.latch_nodesets(f"x{_node(instance)}", stored, 1 - stored)
 
 
 def stop_ns(found, slew_ns):
@@ -1051,11 +1049,7 @@ def _apart_levels(found, index, state):
     stage = found.stages[index]
     cell = found.pins[stage.cell]
     switching, _ = cell.true_of(stage.input_pin)
-    after = {}
-    for pin, net in stage.follows.items():
-        name, inverted = cell.true_of(pin)
-        after[name] = _levels({**found.sources, **found.edges}[net], inverted)[1]
-    levels = {**state, **after}
+    levels = {**state, **{name: after for name, (_, after) in stage.followed.items()}}
     return {pin: cell.level(pin, levels) for pin in cell.inputs if cell.true_of(pin)[0] != switching}
 
 

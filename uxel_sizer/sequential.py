@@ -257,6 +257,19 @@ def leakage_states():
     return [dict(zip(("CLK", "D", "Q"), bits)) for bits in itertools.product((0, 1), repeat=3)]
 
 
+# Latch nodes of the extracted flip-flop: the slave (s) holds the stored
+# value and the master (m) follows D while CLK is low.
+LATCH_NODES = ("s", "s_n", "m", "m_n")
+
+
+def latch_nodesets(instance, stored, master):
+    """.nodeset line of an instance's latch nodes; stored and master are levels or parameter names."""
+    def rails(value):
+        return (value, 1 - value) if isinstance(value, int) else (value, f"(1-{value})")
+    levels = (*rails(stored), *rails(master))
+    return ".nodeset " + " ".join(f"v({instance}.{node})={{{level}*vdd}}" for node, level in zip(LATCH_NODES, levels))
+
+
 def deck(name, corner, netlist):
     lines = [f"* {name} at {corner.name}, sequential characterisation", *spice.model_lines(corner),
              f".include {Path(netlist).resolve()}",
@@ -266,8 +279,7 @@ def deck(name, corner, netlist):
              f"xdut d d_n clk q q_n vdd vss {name}",
              "cq q 0 1f", "cq_n q_n 0 1f",
              # The latches are bistable, so each static state is picked by nodesets.
-             ".nodeset v(xdut.s)={stored*vdd} v(xdut.s_n)={(1-stored)*vdd} "
-             "v(xdut.m)={master*vdd} v(xdut.m_n)={(1-master)*vdd}",
+             latch_nodesets("xdut", "stored", "master"),
              f".option {characterise.OPTIONS}", ".end", ""]
     return "\n".join(lines)
 
