@@ -1367,6 +1367,16 @@ says otherwise, and every clock phase ahead of a reading or a capture lasts
        Liberty grid). The same follows from 0.
      - dff_1_droop_pct: the largest departure of Q and Q_N from their rails,
        from the start of the fall to 10 ns after its end, over VDD x 100
+   * - late
+     - Q and Q_N each carry 1 fF. The opposite value is captured at 1 ns and
+       D moves to the value under test at 12.2 ns. CLK then rises over
+       0.83 ns (0.5 ns between 20 and 80 percent) at 22.3 ns, and D leaves
+       the value with the same ramp 0.1, 0.2, 0.3, 0.4, 0.5 or 0.6 ns after
+       CLK's 50 percent point, or 3 ns after it in the settled copy. Both
+       values are run.
+     - dff_1_late_push_pct: the largest growth of CLK to Q or CLK to Q_N
+       (50 percent points) over the settled copy's delay, as a share of that
+       delay, and 100 where a copy ends in the old state
 
 A level is captured when Q and Q_N both stand on their new side of VDD/2 at
 10 ns after the capture edge starts. The search runs at VDD first and then

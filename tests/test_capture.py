@@ -11,7 +11,7 @@ import numpy
 import pytest
 
 from conftest import ROOT
-from uxel_sizer import benches, catalogue, characterise, margins, spice
+from uxel_sizer import benches, catalogue, characterise, margins, sequential, spice
 from uxel_sizer.margins import BenchError
 
 VDD = 5.0
@@ -63,6 +63,31 @@ def write_waves(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_late(folder, delays=None, vdd=VDD, captured=True, old_state=True):
+    """Late waves: every copy's Q and Q_N cross halfway delays[(value, offset, port)] s after CLK does.
+
+    Copies not named in delays take 500 ps. Each output ramps over 100 ps.
+    """
+    delays = delays or {}
+    times = benches.late_times()
+    ramp = characterise.ramp_ns(benches.LATE_SLEW_NS) * 1e-9
+    grid = numpy.arange(0.0, (times.stop + benches.CAPTURE_STEP_NS) * 1e-9, 5e-12)
+    middle = times.middle * 1e-9
+    names, columns = [], []
+    for copy in times.copies:
+        names += benches.late_probes(PREFIX, copy)
+        columns.append(numpy.interp(grid, [0, middle - ramp / 2, middle + ramp / 2], [0, 0, vdd]))
+        for port in ("Q", "Q_N"):
+            new = copy.value if port == "Q" else 1 - copy.value
+            old = 1 - new if old_state else new
+            if not captured:
+                new = old
+            crossing = middle + delays.get((copy.value, copy.offset, port), 500e-12)
+            columns.append(numpy.interp(grid, [0, crossing - 50e-12, crossing + 50e-12],
+                                        [old * vdd, old * vdd, new * vdd]))
+    write_waves(folder / benches.capture_files(PREFIX)["late"], names, zip(grid, *columns))
+
+
 def write_levels(folder, rows):
     """rows: (key, held, captured, level, below)."""
     path = folder / benches.capture_files(PREFIX)["margin"]
@@ -74,6 +99,7 @@ def write_all(folder, vdd=VDD):
     write_droop(folder, vdd=vdd)
     q1, q0 = benches.capture_keys(PREFIX)
     write_levels(folder, [(q1, 1, 1, 2.8, 2.795), (q0, 1, 1, 2.8, 2.795)])
+    write_late(folder, vdd=vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -110,6 +136,17 @@ def test_droop_at_its_limit(tmp_path, dip, met):
     assert droop == pytest.approx(100 * dip / VDD, abs=1e-3)
     assert (droop <= limit("dff_1_droop_pct", "max")) == met
     assert details[-1].endswith("1 stored, Q")
+
+
+@pytest.mark.parametrize("delay, met", [(549.9e-12, True), (550.1e-12, False)])
+def test_late_push_at_its_limit(tmp_path, delay, met):
+    # 549.9 ps over a settled 500 ps is 9.98 percent, 550.1 ps is 10.02
+    write_late(tmp_path, {(0, 0.3, "Q_N"): delay})
+    figures, details = benches.capture_figures(tmp_path, VDD, cases=("late",))
+    push = value_of(figures, "dff_1_late_push_pct")
+    assert push == pytest.approx(100 * (delay - 500e-12) / 500e-12, abs=1e-2)
+    assert (push <= limit("dff_1_late_push_pct", "max")) == met
+    assert details[-1].endswith("holds 0, D leaves at +0.3 ns, Q_N")
 
 
 def test_droop_counts_a_rise_above_the_rail():
@@ -150,6 +187,68 @@ def test_a_state_that_did_not_hold_gives_minus_100(tmp_path, captured):
     assert any("did not keep the state of the first edge" in line for line in details)
 
 
+@pytest.mark.parametrize("worse", [0, 1])
+def test_late_push_takes_the_worse_copy_in_either_order(tmp_path, worse):
+    pushed = [(0, 0.2, "Q"), (1, 0.5, "Q_N")]
+    delays = {key: 520e-12 for key in pushed}
+    delays[pushed[worse]] = 560e-12
+    write_late(tmp_path, delays)
+    figures, details = benches.capture_figures(tmp_path, VDD, cases=("late",))
+    assert figures == ["dff_1_late_push_pct = 12.000"]
+    value, offset, port = pushed[worse]
+    assert details[-1].endswith(f"holds {value}, D leaves at +{offset:g} ns, {port}")
+
+
+def test_late_push_is_a_share_of_each_value_own_settled_delay(tmp_path):
+    delays = {(1, offset, "Q"): 400e-12 for offset in (*benches.LATE_OFFSETS_NS, benches.LATE_SETTLED_NS)}
+    delays.update({(1, 0.1, "Q"): 440e-12, (0, 0.1, "Q"): 540e-12})
+    write_late(tmp_path, delays)
+    figures, _ = benches.capture_figures(tmp_path, VDD, cases=("late",))
+    assert figures == ["dff_1_late_push_pct = 10.000"]
+
+
+def test_a_late_copy_that_does_not_capture_counts_as_100(tmp_path):
+    write_late(tmp_path)
+    path = tmp_path / benches.capture_files(PREFIX)["late"]
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index(benches.late_probes(PREFIX, benches.late_times().copies[2])[1])
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{VDD:.9e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    figures, details = benches.capture_figures(tmp_path, VDD, cases=("late",))
+    assert figures == ["dff_1_late_push_pct = 100.000"]
+    assert any("does not capture" in line for line in details)
+
+
+def test_a_late_settled_copy_that_does_not_capture_fails(tmp_path):
+    write_late(tmp_path, captured=False)
+    with pytest.raises(BenchError, match="settled copy"):
+        benches.capture_figures(tmp_path, VDD, cases=("late",))
+
+
+def test_a_late_copy_in_the_wrong_state_before_the_edge_fails(tmp_path):
+    write_late(tmp_path, old_state=False)
+    with pytest.raises(BenchError, match="before the edge"):
+        benches.capture_figures(tmp_path, VDD, cases=("late",))
+
+
+def test_late_data_leaves_at_each_offset_after_the_clock_edge():
+    times = benches.late_times()
+    ramp = characterise.ramp_ns(benches.LATE_SLEW_NS)
+    at, level = zip(*times.clock)
+    assert numpy.interp(times.middle, at, level) == pytest.approx(0.5, abs=1e-3)
+    assert times.middle - times.edge == pytest.approx(ramp / 2, abs=1e-4)
+    assert len(times.copies) == 2 * (len(benches.LATE_OFFSETS_NS) + 1)
+    for copy in times.copies:
+        moments, levels = zip(*copy.data)
+        assert numpy.interp(times.edge, moments, levels) == copy.value
+        assert numpy.interp(times.middle + copy.offset, moments, levels) == pytest.approx(0.5, abs=1e-3)
+        assert levels[-1] == 1 - copy.value
+    assert times.stop > times.middle + benches.LATE_SETTLED_NS + ramp
+
+
 def test_swing_reads_the_worst_high_and_low_rails(tmp_path):
     write_swing(tmp_path, 4.9, 0.05)
     figures, details = benches.capture_figures(tmp_path, VDD, cases=("swing",))
@@ -161,7 +260,8 @@ def test_swing_reads_the_worst_high_and_low_rails(tmp_path):
 # Broken files
 # ----------------------------------------------------------------------------
 
-GARBLED = {"swing": "1.0e-9 4.9 abc", "droop": "1.0e-9 0.0 4.9", "margin": "dff_1_q1 1 1 2,8 2.79"}
+GARBLED = {"swing": "1.0e-9 4.9 abc", "droop": "1.0e-9 0.0 4.9", "margin": "dff_1_q1 1 1 2,8 2.79",
+           "late": "1.0e-9 0.0 4.9"}
 
 
 @pytest.mark.parametrize("case", benches.CAPTURE_CASES)
@@ -193,12 +293,12 @@ def post(folder, vdd):
                           capture_output=True, text=True)
 
 
-def test_post_script_prints_the_three_figures(tmp_path):
+def test_post_script_prints_the_four_figures(tmp_path):
     write_all(tmp_path)
     done = post(tmp_path, VDD)
     assert done.returncode == 0, done.stderr
     names = [line.split("=")[0].strip() for line in done.stdout.splitlines() if not line.startswith("#")]
-    assert names == ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct"]
+    assert names == ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct", "dff_1_late_push_pct"]
 
 
 def test_post_script_fails_on_an_empty_run_folder(tmp_path):
@@ -218,7 +318,7 @@ def test_body_names_everything_from_its_prefix():
             assert line.split()[0][1:].startswith("cand_"), line
             assert line.split()[1].startswith("cand_") or line.split()[1] == "vdd", line
     instances = [line for line in netlist if line.startswith("x")]
-    assert len(instances) == 4 and all(line.endswith(" uxel5v__dff_1_p048") for line in instances)
+    assert len(instances) == 4 + len(benches.late_times().copies) and all(line.endswith(" uxel5v__dff_1_p048") for line in instances)
     assert "dff_1" not in "\n".join(netlist + control).replace("uxel5v__dff_1_p048", "")
     for name in benches.capture_files("cand").values():
         assert name.startswith("capture_cand_") and any(f" {name}" in line for line in control)
@@ -290,3 +390,42 @@ def test_reported_level_is_confirmed_by_two_transients(tmp_path):
     spice.run(trial)
     assert read_trial(trial.folder / files[0], keys) == {key: ("1", "1") for key in keys}
     assert read_trial(trial.folder / files[1], keys) == {key: ("1", "0") for key in keys}
+
+
+# The late case at tt is repeated by the characteriser's own hold trials,
+# which start from nodesets instead of a first capture: D leaving 0 and 1 at
+# +0.3 ns and at the settled 3 ns after the edge.
+
+def test_late_delays_are_confirmed_by_the_characteriser(tmp_path):
+    assert NETLIST.is_file(), f"no extracted netlist {NETLIST}: run make library first"
+    corner = spice.corner("tt_025C_5v00")
+    entry = catalogue.get("dff_1")
+    netlist, control = benches.capture_body(entry.name, PREFIX, ("late",))
+    deck = "\n".join(["* late case", *benches._supplies(), "", *netlist, "", ".control", *control, "quit",
+                      ".endc", ".end", ""])
+    bench = spice.Job("late case", tmp_path / "bench", benches.with_models(deck, corner, [NETLIST]),
+                      tuple(benches.capture_files(PREFIX, ("late",)).values()))
+    spice.run(bench)
+    times = benches.late_times()
+    waves = benches.read_waves(bench.folder / benches.capture_files(PREFIX)["late"],
+                               [probe for copy in times.copies for probe in benches.late_probes(PREFIX, copy)])
+    copies = {(copy.value, copy.offset): copy for copy in times.copies}
+
+    found = {}
+    driver = sequential.Driver(corner, tmp_path / "trials")
+    slew = benches.LATE_SLEW_NS
+
+    def trials(session):
+        session.command("set wr_singlescale", "set wr_vecnames")
+        for value in (0, 1):
+            for offset in (0.3, benches.LATE_SETTLED_NS):
+                case = sequential.hold_case(value, slew, slew, offset, -1.0, benches.LATE_SETTLED_NS)
+                found[(value, offset)] = driver.outcome(session, case)
+
+    spice.run(spice.Job("late trials", tmp_path / "trials", sequential.deck(entry.name, corner, NETLIST),
+                        drive=trials))
+    for key, outcome in found.items():
+        copy = copies[key]
+        delays = benches.late_delays(waves, benches.late_probes(PREFIX, copy), copy, times, corner.vdd)
+        for port in sequential.OUTPUTS:
+            assert delays[port] == pytest.approx(outcome[port]["delay"], abs=3e-12), (key, port)

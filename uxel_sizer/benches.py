@@ -400,7 +400,7 @@ def skew_edges(times, waves, vdd, probes):
 # interval SEARCH_STEPS times after a run at the full level, with both
 # capture directions in the same transient, as the flip bench does.
 
-CAPTURE_CASES    = ("swing", "margin", "droop")
+CAPTURE_CASES    = ("swing", "margin", "droop", "late")
 CAPTURE_PHASE_NS = 10.0
 CAPTURE_STEP_NS  = 0.1
 DATA_AFTER_NS    = 1.0
@@ -411,6 +411,18 @@ DROOP_AFTER_NS   = 10.0
 # of about 0.2 ns on Q while CLK passes 2 V, which 50 ps steps under-read by a
 # quarter on the schematic at tt.
 DROOP_STEP_NS    = 0.01
+
+# The late case moves D away from the captured value after the CLK edge, at
+# the middle slew of the constraint grid with the constraint load. Each copy's
+# CLK to Q and Q_N delays are compared with those of the settled copy, whose D
+# leaves LATE_SETTLED_NS after the edge.
+LATE_SLEW_NS     = 0.5
+LATE_OFFSETS_NS  = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+LATE_SETTLED_NS  = 3.0
+LATE_LOAD        = "1f"
+LATE_AFTER_NS    = 3.0
+LATE_STEP_NS     = 0.01
+LATE_MISSED_PCT  = 100.0
 
 
 def _at(ns):
@@ -491,6 +503,47 @@ def droop_times():
     return DroopTimes(tuple(clock), tuple(data), tuple(windows), now)
 
 
+@dataclass(frozen=True)
+class LateCopy:
+    name: str
+    value: int        # captured at the edge under test
+    offset: float     # ns from CLK's 50 percent point to D's
+    data: tuple
+
+
+@dataclass(frozen=True)
+class LateTimes:
+    clock: tuple
+    edge: float       # the edge under test starts
+    middle: float     # its 50 percent point
+    copies: tuple
+    stop: float
+
+
+def late_times():
+    """The opposite value is captured, D settles at value while CLK is low, and D leaves it after the next edge."""
+    ramp = round(characterise.ramp_ns(LATE_SLEW_NS), 4)
+    fall = _at(STEP_AT_NS + EDGE_NS + CAPTURE_PHASE_NS)
+    move = _at(fall + EDGE_NS + DATA_AFTER_NS)
+    edge = _at(move + EDGE_NS + CAPTURE_PHASE_NS)
+    middle = _at(edge + ramp / 2)
+    clock = ((0, 0), (STEP_AT_NS, 0), (_at(STEP_AT_NS + EDGE_NS), 1), (fall, 1), (_at(fall + EDGE_NS), 0),
+             (edge, 0), (_at(edge + ramp), 1))
+    copies = []
+    for value in (0, 1):
+        for offset in (*LATE_OFFSETS_NS, LATE_SETTLED_NS):
+            leave = _at(middle + offset - ramp / 2)
+            data = ((0, 1 - value), (move, 1 - value), (_at(move + EDGE_NS), value), (leave, value),
+                    (_at(leave + ramp), 1 - value))
+            copies.append(LateCopy(f"late{value}_{round(offset * 1000):04d}", value, offset, data))
+    stop = _at(middle + LATE_SETTLED_NS + ramp + LATE_AFTER_NS)
+    return LateTimes(clock, edge, middle, tuple(copies), stop)
+
+
+def late_probes(prefix, copy):
+    return [f"v({capture_node(prefix, copy.name, port)})" for port in ("CLK", "Q", "Q_N")]
+
+
 def capture_node(prefix, copy, port):
     return f"{prefix}_{copy}_{port.lower().replace('_', '')}"
 
@@ -512,7 +565,7 @@ def _split_key(key):
 def capture_files(prefix, cases=CAPTURE_CASES):
     """{case: file that the case writes in the run folder}."""
     names = {"swing": f"capture_{prefix}_swing.txt", "margin": f"capture_{prefix}_levels.txt",
-             "droop": f"capture_{prefix}_droop.txt"}
+             "droop": f"capture_{prefix}_droop.txt", "late": f"capture_{prefix}_late.txt"}
     return {case: names[case] for case in _checked(cases)}
 
 
@@ -608,6 +661,18 @@ def capture_body(cell, prefix, cases=CAPTURE_CASES):
         probes = [f"v({capture_node(prefix, 'droop', port)})" for port in ("CLK", "Q", "Q_N")]
         control += [f"* {prefix}: droop", f"tran {CAPTURE_STEP_NS:g}n {times.stop:g}n 0 {DROOP_STEP_NS:g}n",
                     f"wrdata {files['droop']} {' '.join(probes)}", "destroy all"]
+
+    if "late" in cases:
+        times = late_times()
+        netlist.append(f"* {prefix}: D leaves the captured value after a {LATE_SLEW_NS:g} ns CLK edge")
+        probes = []
+        for copy in times.copies:
+            netlist += _capture_copy(cell, prefix, copy.name, times.clock, copy.data)
+            netlist += [f"c{node} {node} 0 {LATE_LOAD}" for node in
+                        (capture_node(prefix, copy.name, port) for port in ("Q", "Q_N"))]
+            probes += late_probes(prefix, copy)
+        control += [f"* {prefix}: D late", f"tran {CAPTURE_STEP_NS:g}n {_at(times.stop + CAPTURE_STEP_NS):g}n 0 {LATE_STEP_NS:g}n",
+                    f"wrdata {files['late']} {' '.join(probes)}", "destroy all"]
 
     if "margin" in cases:
         times = margin_times()
@@ -829,10 +894,63 @@ def _droop_lines(path, vdd, prefix):
     return [f"{prefix}_droop_pct = {100 * value / vdd:.3f}"], details
 
 
+def late_delays(waves, probes, copy, times, vdd):
+    """CLK to Q and Q_N delays (s) of one late copy, or None when it ends in the old state."""
+    start, stop = times.edge * 1e-9, times.stop * 1e-9
+    clock, *outputs = probes
+    try:
+        t_clk = measure.crossing(waves["time"], waves[clock], vdd / 2, True, start, stop, which="first")
+        found = {}
+        for port, probe in zip(("Q", "Q_N"), outputs):
+            new = copy.value if port == "Q" else 1 - copy.value
+            before = measure.value_at(waves["time"], waves[probe], start)
+            if abs(before - vdd * (1 - new)) > vdd * characterise.SETTLED_PCT / 100:
+                raise margins.BenchError(f"{copy.name}: {port} stands at {before:.3f} V before the edge, "
+                                         f"not at the old value {1 - new}")
+            last = measure.value_at(waves["time"], waves[probe], stop)
+            if abs(last - vdd * new) > vdd * characterise.SETTLED_PCT / 100:
+                return None
+            found[port] = measure.crossing(waves["time"], waves[probe], vdd * characterise.OUTPUT_PCT / 100,
+                                           bool(new), start, stop) - t_clk
+    except measure.MeasureError as error:
+        raise margins.BenchError(f"{copy.name}: {error}") from None
+    return found
+
+
+def _late_lines(path, vdd, prefix):
+    times = late_times()
+    copies = {(copy.value, copy.offset): copy for copy in times.copies}
+    probes = {copy.name: late_probes(prefix, copy) for copy in times.copies}
+    waves = read_waves(path, [probe for names in probes.values() for probe in names])
+    found, details = {}, []
+    for value in (0, 1):
+        settled_copy = copies[(value, LATE_SETTLED_NS)]
+        settled = late_delays(waves, probes[settled_copy.name], settled_copy, times, vdd)
+        if settled is None:
+            raise margins.BenchError(f"{path}: the settled copy {settled_copy.name} does not capture {value}")
+        details.append(f"# {prefix} late, holds {value}, settled: Q {1e12 * settled['Q']:.1f} ps, "
+                       f"Q_N {1e12 * settled['Q_N']:.1f} ps")
+        for offset in LATE_OFFSETS_NS:
+            copy = copies[(value, offset)]
+            delays = late_delays(waves, probes[copy.name], copy, times, vdd)
+            for port in ("Q", "Q_N"):
+                where = f"holds {value}, D leaves at +{offset:g} ns, {port}"
+                if delays is None:
+                    found[where] = LATE_MISSED_PCT
+                    continue
+                found[where] = 100 * (delays[port] - settled[port]) / abs(settled[port])
+            said = ("does not capture" if delays is None else
+                    f"Q {1e12 * delays['Q']:.1f} ps, Q_N {1e12 * delays['Q_N']:.1f} ps")
+            details.append(f"# {prefix} late, holds {value}, D leaves at +{offset:g} ns: {said}")
+    where, value = max(found.items(), key=lambda item: item[1])
+    details.append(f"# {prefix} late worst at {where}")
+    return [f"{prefix}_late_push_pct = {value:.3f}"], details
+
+
 def capture_figures(folder, vdd, prefix="dff_1", cases=CAPTURE_CASES):
     """(figure lines, detail lines) of the capture bench from the files of capture_files(prefix, cases)."""
     folder = Path(folder)
-    readers = {"swing": _swing_lines, "margin": _margin_lines, "droop": _droop_lines}
+    readers = {"swing": _swing_lines, "margin": _margin_lines, "droop": _droop_lines, "late": _late_lines}
     figures, details = [], []
     for case, name in capture_files(prefix, cases).items():
         found, said = readers[case](folder / name, vdd, prefix)
