@@ -295,10 +295,10 @@ def clock_cycle_energy_fj():
 
 
 # Run on the tt Liberty and the extracted netlist, in fJ at 25 V^2:
-#   wiring 275.0, gate W L Cox 234.3, gate overlap 86.6, junction 57.2,
-#   hand 653.1 against 731.8 simulated (593.5 at the rise and fall plus
-#   138.4 into the CLK pin), 10.8 percent under.
-# The wiring alone is 62 percent under.
+#   wiring 298.9, gate W L Cox 265.6, gate overlap 100.0, junction 57.2,
+#   hand 721.7 against 761.3 simulated (613.7 at the rise and fall plus
+#   147.6 into the CLK pin), 5.2 percent under.
+# The wiring alone is 61 percent under.
 def test_clk_energy_against_a_hand_value():
     devices, capacitors = devices_and_wiring(NETLIST)
     simulated, pin, vdd = clock_cycle_energy_fj()

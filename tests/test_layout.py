@@ -161,9 +161,9 @@ def test_negotiated_routes_keep_the_via_spacing(flop):
 
 
 # The first placement of dff_1 fails in every net order and settles after
-# 112 rounds of negotiation with the router's prices.
+# 114 rounds of negotiation with the router's prices.
 
-@pytest.mark.parametrize("rounds, routes", [(111, False), (112, True)])
+@pytest.mark.parametrize("rounds, routes", [(113, False), (114, True)])
 def test_flop_routes_after_its_rounds_of_negotiation(monkeypatch, rounds, routes):
     entry = catalogue.get("dff_1")
     first = placement.candidates(entry.topology())[0]

@@ -308,6 +308,124 @@ def test_searches_at_the_fast_corner_with_a_slow_clock(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Hold scan
+# ----------------------------------------------------------------------------
+
+def test_scan_offsets_cover_the_bracket_at_the_step():
+    offsets = sequential.scan_offsets(-1.5, 1.5, 0.025)
+    assert len(offsets) == 121
+    assert offsets[0] == -1.5 and offsets[-1] == pytest.approx(1.5)
+    assert max(np.diff(offsets)) <= 0.025 + 1e-12
+    assert len(sequential.scan_offsets(-1.0, 1.01, 0.025)) == 82
+
+
+@pytest.mark.parametrize("low, high, step", [(1.0, 1.0, 0.025), (0.0, 1.0, 0.0)])
+def test_empty_scan_fails(low, high, step):
+    with pytest.raises(SearchError, match="empty"):
+        sequential.scan_offsets(low, high, step)
+
+
+WINDOW = [(-0.2, False), (-0.1, True), (0.0, True), (0.1, False), (0.2, False), (0.3, True), (0.4, True)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_failure_is_after_a_passing_region_in_either_order(order):
+    assert sequential.last_failure(WINDOW[::order]) == 0.2
+    assert sequential.failing_runs(WINDOW[::order]) == 2
+    assert sequential.failing_runs([(0.0, False), (0.1, False), (0.2, True)]) == 1
+
+
+@pytest.mark.parametrize("trace, message", [([], "no trial"), ([(0.0, False), (0.1, True), (0.2, False)], "safe end"),
+                                            ([(0.0, True), (0.1, True)], "no bracket")])
+def test_scan_without_a_bracket_fails(trace, message):
+    with pytest.raises(SearchError, match=message):
+        sequential.last_failure(trace)
+
+
+# 5 percent of 0.2 ns is 10 ps; under 40 ps the 2 ps floor is the larger.
+@pytest.mark.parametrize("table, scanned, agreed", [(-0.1905, -0.2, True), (-0.2105, -0.2, False),
+                                                    (-0.2095, -0.2, True), (-0.0081, -0.010, True),
+                                                    (-0.0121, -0.010, False), (0.0019, 0.0, True),
+                                                    (-0.0021, 0.0, False)])
+def test_agreement_at_the_share_and_the_floor(table, scanned, agreed):
+    assert sequential.agrees(table, scanned) == agreed
+
+
+def _offset(case):
+    """D's 50 percent point less CLK's, in ns, from the case's waves."""
+    clk = np.array(case.clk)
+    d = np.array(case.d)
+    return (d[1, 0] + d[2, 0]) / 2 - (clk[1, 0] + clk[2, 0]) / 2
+
+
+def _fake_outcomes(window, captured_from, settled=(0.80, 0.55)):
+    """Outcome of a hold trial by its offset: slow inside window, no capture before captured_from."""
+    def outcome(session, case):
+        offset = _offset(case)
+        if offset < captured_from:
+            return None
+        if window[0] < offset < window[1]:
+            return _outcome(settled[0] * 1.2, settled[1] * 1.2)
+        return _outcome(*settled)
+    return outcome
+
+
+def test_scan_finds_the_end_of_a_late_window(tmp_path):
+    driver = sequential.Driver(spice.Corner("tt", "tt", 5.0, 25.0), tmp_path)
+    driver.outcome = _fake_outcomes((0.2, 0.41), -0.1)
+    found = driver.scan_hold(None, (0, 0.5, 0.5))
+    assert 0.41 <= found["value"] <= 0.41 + sequential.SCAN_RESOLUTION_NS
+    assert found["runs"] == 2
+    assert found["last_failure"] == pytest.approx(0.4)
+
+
+def test_scan_without_a_window_finds_the_single_boundary(tmp_path):
+    driver = sequential.Driver(spice.Corner("tt", "tt", 5.0, 25.0), tmp_path)
+    driver.outcome = _fake_outcomes((5.0, 5.0), -0.1234)
+    found = driver.scan_hold(None, (1, 0.05, 0.5))
+    assert -0.1234 <= found["value"] <= -0.1234 + sequential.SCAN_RESOLUTION_NS
+    assert found["runs"] == 1
+
+
+def _scans(value_ns, trace=((-0.5, False), (0.5, True))):
+    return {key: {"key": list(key), "value": value_ns, "last_failure": -0.5, "runs": 1, "scan": list(trace)}
+            for key in __import__("itertools").product((1, 0), sequential.CONSTRAINT_SLEWS_NS,
+                                                       sequential.CONSTRAINT_SLEWS_NS)}
+
+
+def test_scan_report_agrees_and_differs():
+    scans = _scans(-0.2)
+    holds = {key: -0.2 for key in scans}
+    lines, good = sequential.scan_report("tt", scans, holds)
+    assert good and len(lines) == 18 and all(line.endswith("agrees") for line in lines)
+    holds[(0, 0.5, 0.5)] = -0.25
+    lines, good = sequential.scan_report("tt", scans, holds)
+    assert not good and sum(line.endswith("DIFFERS") for line in lines) == 1
+
+
+def test_scan_report_differs_where_a_later_offset_fails():
+    scans = _scans(-0.2, trace=((-0.5, False), (-0.2, True), (0.3, False), (0.5, True)))
+    lines, good = sequential.scan_report("tt", scans, {key: -0.2 for key in scans})
+    assert not good and all(line.endswith("DIFFERS") for line in lines)
+
+
+def test_scan_report_needs_every_point():
+    scans = _scans(-0.2)
+    holds = {key: -0.2 for key in scans}
+    del holds[(1, 5.0, 5.0)]
+    with pytest.raises(ValueError, match="no scan or Liberty hold"):
+        sequential.scan_report("tt", scans, holds)
+
+
+@pytest.mark.parametrize("text", [None, "", "{", '{"scan": []}'])
+def test_missing_or_garbled_scan_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "scan.json").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        sequential.read_scan(tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # Datasheet figures
 # ----------------------------------------------------------------------------
 

@@ -324,8 +324,8 @@ def role(built, name):
     return [device for device in built.devices if device.role == name]
 
 
-def test_flop_counts_sixteen_nmos_and_nine_pmos(flop):
-    assert len([device for device in flop.devices if device.is_nmos]) == 16
+def test_flop_counts_seventeen_nmos_and_nine_pmos(flop):
+    assert len([device for device in flop.devices if device.is_nmos]) == 17
     assert len([device for device in flop.devices if not device.is_nmos]) == 9
 
 
@@ -349,6 +349,16 @@ def test_master_and_slave_open_on_opposite_clock_levels(flop, clock, open_master
 def test_master_foot_needs_both_clkn_and_clkd(flop, missing):
     levels = {"clkn", "clkd", "D"} - {missing}
     assert not topology.conducts(role(flop, "master"), "M_N", "VSS", levels)
+
+
+@pytest.mark.parametrize("node, data", [("M_N", "D"), ("M", "D_N")])
+def test_master_node_is_cut_from_its_data_device_by_clkn(flop, node, data):
+    master = role(flop, "master")
+    top = [device for device in master if node in (device.drain, device.source)]
+    assert [device.gate for device in top] == ["clkn"]
+    inner = top[0].source if top[0].drain == node else top[0].drain
+    assert topology.conducts(master, inner, "VSS", {data, "clkd"})
+    assert not topology.conducts(master, node, inner, {data, "clkd"})
 
 
 def test_data_writes_only_its_own_node(flop):
@@ -376,11 +386,12 @@ def test_flop_stacks_are_drawn_at_their_depth(flop):
 def test_wide_master_is_copied_whole_with_its_own_foot_nodes():
     built = topology.flop("uxel5v__nokit_1", dataclasses.replace(FLOP, master=Tree(0.40)))
     master = role(built, "master")
-    assert len(master) == 8
+    assert len(master) == 10
     assert max(device.w for device in master) <= topology.NMOS_BAND
-    assert {"n1_0", "n1_1", "n2_0", "n2_1"} <= set(built.nets())
+    assert {"n1_0", "n1_1", "n2_0", "n2_1", "n4_0", "n4_1"} <= set(built.nets())
     assert topology.conducts(master, "M_N", "VSS", {"D", "clkn", "clkd"})
     assert not topology.conducts(master, "M_N", "VSS", {"D", "clkn"})
+    assert not topology.conducts(master, "M_N", "VSS", {"D", "clkd"})
 
 
 @pytest.mark.parametrize("change, message", [
@@ -404,4 +415,4 @@ def test_flop_schematic_names_its_function():
     text = schematic.cdl(catalogue.get("dff_1"))
     assert "* Q = D at the rising edge of CLK" in text
     assert ".SUBCKT uxel5v__dff_1 D D_N CLK Q Q_N VDD VSS" in text
-    assert len([line for line in text.splitlines() if line.startswith("X")]) == 25
+    assert len([line for line in text.splitlines() if line.startswith("X")]) == 26

@@ -89,6 +89,31 @@ def print_flop_table(out):
             print("\n".join(sequential.figure_table(results)))
 
 
+def check_hold_scan(out, corners):
+    lines, good, jobs = [sequential.SCAN_HEADER], True, []
+    for entry in catalogue.CELLS:
+        if not entry.is_flop:
+            continue
+        netlist = EXTRACTED / f"{entry.name}.spice"
+        if not netlist.is_file():
+            raise ValueError(f"no extracted netlist {netlist}: run make library first")
+        for corner in _corners(corners):
+            folder = out / "hold_scan" / corner.name / entry.name
+            driver = sequential.Driver(corner, folder)
+            jobs.append((entry, corner, spice.Job(f"{corner.name}/{entry.name} hold scan", folder,
+                                                  sequential.deck(entry.name, corner, netlist), ("scan.json",),
+                                                  drive=driver.scan)))
+    spice.run_all([job for *_, job in jobs])
+    for entry, corner, job in jobs:
+        top = liberty.read(out / "lib" / f"{catalogue.LIBRARY}__{corner.name}.lib")
+        found, agreed = sequential.scan_report(corner.name, sequential.read_scan(job.folder),
+                                               liberty.hold_values(top, entry.name))
+        lines += found
+        good = good and agreed
+    print("\n".join(lines))
+    return 0 if good else 1
+
+
 def write_verilog(out):
     typical = liberty.read(out / "lib" / f"{catalogue.LIBRARY}__{verilog.SPECIFY_CORNER}.lib")
     for entry in catalogue.CELLS:
@@ -254,6 +279,9 @@ def main(argv=None):
     grid_parser = sub.add_parser("grid-range", help="check the routed block's slews and loads against Liberty")
     grid_parser.add_argument("--report", default="build/block/pins.rpt")
     grid_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
+    scan_parser = sub.add_parser("hold-scan", help="scan the flip-flop's hold brackets against its Liberty")
+    scan_parser.add_argument("--out", default="build")
+    scan_parser.add_argument("--corners", default="", help="comma-separated corner names")
     path_parser = sub.add_parser("path-check", help="simulate the routed block's worst paths against OpenSTA")
     path_parser.add_argument("--block", default="build/block")
     path_parser.add_argument("--liberty", default="build/lib/uxel5v__tt_025C_5v00.lib")
@@ -297,6 +325,8 @@ def main(argv=None):
             build_variants(Path(args.out))
         elif args.command == "grid-range":
             return check_grid_range(Path(args.report), Path(args.liberty))
+        elif args.command == "hold-scan":
+            return check_hold_scan(Path(args.out), args.corners)
         elif args.command == "path-check":
             return check_path(Path(args.block), Path(args.liberty), Path(args.sdc), Path(args.out),
                               Path(args.pending), args.apart)

@@ -414,6 +414,20 @@ def constraint_tables(top, cell, pin, kind):
     return axes[0], axes[1], found
 
 
+def hold_values(top, cell):
+    """{(held value, CLK slew, D slew): hold in ns} of D's hold_rising group.
+
+    A hold of 0 ends with D rising, so it is the rise_constraint table.
+    """
+    slews_clk, slews_d, tables = constraint_tables(top, cell, "D", "hold_rising")
+    found = {}
+    for value, name in ((0, "rise_constraint"), (1, "fall_constraint")):
+        for row, clk_slew in zip(tables[name], slews_clk):
+            for hold, d_slew in zip(row, slews_d):
+                found[(value, clk_slew, d_slew)] = hold
+    return found
+
+
 def pulse_tables(top, cell):
     """(CLK slews, {rise_constraint: high widths, fall_constraint: low widths}) of the CLK pin."""
     timing = _timing(top, cell, "CLK", lambda each: each.attributes.get("timing_type") == "min_pulse_width",

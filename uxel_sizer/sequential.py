@@ -79,24 +79,24 @@ def worst(values):
 # Search
 # ----------------------------------------------------------------------------
 
-def step_count(low, high):
-    """Bisection steps that bring [low, high] within RESOLUTION_NS."""
+def step_count(low, high, resolution=RESOLUTION_NS):
+    """Bisection steps that bring [low, high] within resolution."""
     width = high - low
     if not width > 0:
         raise SearchError(f"the bracket {low:.4g} to {high:.4g} ns is empty")
-    steps = max(1, math.ceil(math.log2(width / RESOLUTION_NS) - 1e-9))
+    steps = max(1, math.ceil(math.log2(width / resolution) - 1e-9))
     if steps > SEARCH_STEPS:
         raise SearchError(f"the bracket {low:.4g} to {high:.4g} ns needs {steps} steps to reach "
-                          f"{RESOLUTION_NS * 1000:g} ps, more than {SEARCH_STEPS}")
+                          f"{resolution * 1000:g} ps, more than {SEARCH_STEPS}")
     return steps
 
 
-def bisect(passes, low, high):
-    """Least passing value, to RESOLUTION_NS; high is known to pass, and low must fail.
+def bisect(passes, low, high, resolution=RESOLUTION_NS):
+    """Least passing value, to resolution; high is known to pass, and low must fail.
 
     Returns (value, [(trial, passed), ...]).
     """
-    steps = step_count(low, high)
+    steps = step_count(low, high, resolution)
     trace = [(low, passes(low))]
     if trace[0][1]:
         raise SearchError(f"the bracket's failing end {low:.4g} ns passes, so the search has no bracket")
@@ -109,6 +109,52 @@ def bisect(passes, low, high):
         else:
             low = middle
     return high, trace
+
+
+# ----------------------------------------------------------------------------
+# Hold scan
+# ----------------------------------------------------------------------------
+# The hold search assumes one boundary between failing and passing offsets.
+# The scan tries the whole bracket at SCAN_STEP_NS instead, takes the least
+# offset after which every later offset passes, and refines it by bisection
+# to SCAN_RESOLUTION_NS, so that the Liberty's hold can be checked against it.
+
+SCAN_STEP_NS = 0.025
+SCAN_RESOLUTION_NS = 0.001
+AGREE_SHARE = 0.05
+AGREE_FLOOR_NS = 0.002
+
+
+def scan_offsets(low, high, step=SCAN_STEP_NS):
+    """Evenly spaced offsets from low to high, no further apart than step."""
+    if not high > low or not step > 0:
+        raise SearchError(f"the scan {low:.4g} to {high:.4g} ns at {step:.4g} ns is empty")
+    count = math.ceil((high - low) / step - 1e-9)
+    return [low + index * (high - low) / count for index in range(count + 1)]
+
+
+def last_failure(trace):
+    """Greatest failing offset of a scan of (offset, passed); the safe end must pass and one offset fail."""
+    ordered = sorted(trace)
+    if not ordered:
+        raise SearchError("the scan holds no trial")
+    if not ordered[-1][1]:
+        raise SearchError(f"the scan's safe end {ordered[-1][0]:.4g} ns fails")
+    failing = [offset for offset, passed in ordered if not passed]
+    if not failing:
+        raise SearchError(f"no offset from {ordered[0][0]:.4g} ns fails, so the scan has no bracket")
+    return max(failing)
+
+
+def failing_runs(trace):
+    """Number of separate runs of failing offsets in a scan; more than one is a window."""
+    flags = [passed for _, passed in sorted(trace)]
+    return sum(1 for index, passed in enumerate(flags) if not passed and (index == 0 or flags[index - 1]))
+
+
+def agrees(table_ns, scanned_ns):
+    """A tabled hold agrees within AGREE_SHARE of the scanned hold or AGREE_FLOOR_NS, the larger."""
+    return abs(table_ns - scanned_ns) <= max(AGREE_SHARE * abs(scanned_ns), AGREE_FLOOR_NS) + 1e-12
 
 
 # ----------------------------------------------------------------------------
@@ -458,6 +504,37 @@ class Driver:
                       " ".join(f"{x:.5f}:{int(ok)}" for x, ok in trace) + "\n")
         return value
 
+    def scan_hold(self, session, key, step=SCAN_STEP_NS):
+        """The least offset after which every later one passes, over the whole hold bracket of key."""
+        value, clk_slew, d_slew = key
+        low, high = hold_bracket(clk_slew, d_slew)
+
+        def make(offset):
+            return hold_case(value, clk_slew, d_slew, offset, low, high)
+
+        settled = self.outcome(session, make(high))
+        if settled is None:
+            raise SearchError(f"hold {key}: the bracket's safe end {high:.4g} ns does not capture")
+
+        def trial(offset):
+            return passes(self.outcome(session, make(offset)), settled)
+
+        trace = [(offset, trial(offset)) for offset in scan_offsets(low, high, step)]
+        failing = last_failure(trace)
+        upper = min(offset for offset, _ in trace if offset > failing)
+        found, refined = bisect(trial, failing, upper, SCAN_RESOLUTION_NS)
+        return {"key": list(key), "value": found, "last_failure": failing, "runs": failing_runs(trace),
+                "scan": trace, "refine": refined,
+                "settled": {output: settled[output]["delay"] for output in OUTPUTS}}
+
+    def scan(self, session):
+        """scan_hold at every point of the constraint grid, written to scan.json."""
+        session.command("set wr_singlescale", "set wr_vecnames")
+        self.state = None
+        found = [self.scan_hold(session, key)
+                 for key in itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)]
+        (self.folder / "scan.json").write_text(json.dumps({"scans": found, "runs": self.runs}, indent=1) + "\n")
+
     def run(self, session):
         (self.folder / "searches.txt").write_text("")
         (self.folder / "leakage.txt").unlink(missing_ok=True)
@@ -651,6 +728,40 @@ def result(view_name, corner, folder, digest):
         "leakage": [{"levels": state, "watts": watts} for state, watts in leakage],
         "runs": measured["runs"],
     }
+
+
+def read_scan(folder):
+    path = Path(folder) / "scan.json"
+    if not path.is_file():
+        raise spice.SimulationError(f"no hold scan {path}")
+    try:
+        scans = json.loads(path.read_text())["scans"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    return {tuple(scan["key"]): scan for scan in scans}
+
+
+def scan_report(corner, scans, holds):
+    """(lines, every point agrees) of one corner's scans against its Liberty holds {key: ns}."""
+    keys = [(value, clk, d) for value, clk, d in itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)]
+    missing = [key for key in keys if key not in scans or key not in holds]
+    if missing:
+        raise ValueError(f"{corner}: no scan or Liberty hold at {missing[0]} and {len(missing) - 1} more points")
+    lines, good = [], True
+    for key in keys:
+        scan, table = scans[key], holds[key]
+        later = [offset for offset, passed in scan["scan"] if offset >= table and not passed]
+        fine = agrees(table, scan["value"]) and not later
+        good = good and fine
+        value, clk, d = key
+        lines.append(f"{corner:<14} {value:>5} {clk:>6g} {d:>6g} {table:>9.4f} {scan['value']:>9.4f} "
+                     f"{1000 * (table - scan['value']):>8.1f} {scan['last_failure']:>9.4f} {scan['runs']:>5} "
+                     f"{'agrees' if fine else 'DIFFERS'}")
+    return lines, good
+
+
+SCAN_HEADER = (f"{'corner':<14} {'holds':>5} {'CLK':>6} {'D':>6} {'Liberty':>9} {'scan':>9} {'ps':>8} "
+               f"{'last fail':>9} {'runs':>5} verdict")
 
 
 # ----------------------------------------------------------------------------

@@ -465,7 +465,7 @@ def tie(cell, sizes):
 
 @dataclass
 class FlopSizes:
-    master: Tree           # D and D_N over the clkn and clkd foot, depth 3
+    master: Tree           # clkn over D and D_N over the clkd foot, depth 3
     slave: Tree            # M and M_N over the clkp foot, depth 2
     wp_master: float       # master load
     wp_slave: float        # slave load
@@ -484,11 +484,16 @@ FLOP_OUTPUTS = ("Q", "Q_N")
 def flop(cell, sizes):
     """Master-slave flip-flop of two clocked DCVSL latches.
 
-    clkn, clkp and clkd are CLK through one, two and three inverters. The
-    master (M, M_N) is written through a foot of clkn and clkd in series, so
-    it is open only while CLK is low; the slave (S, S_N) through a foot of
-    clkp, open while CLK is high. Each latch node has a load PMOS and an NMOS
-    keeper gated by the opposite node. Q is the inverter of S_N, Q_N of S.
+    clkn, clkp and clkd are CLK through one, two and three inverters. Each
+    master node (M, M_N) is written through a clkn device at the node, its
+    data device and a shared clkd foot, so the master is open only while CLK
+    is low; the slave (S, S_N) through a foot of clkp, open while CLK is high.
+    Each latch node has a load PMOS and an NMOS keeper gated by the opposite
+    node. Q is the inverter of S_N, Q_N of S.
+
+    The clkn devices sit at M and M_N, so that a D edge after clkn falls
+    moves only the inner nodes n1, n2 and n4, and no charge is shared with the
+    master's nodes while the slave evaluates from them.
     """
     for what, width in (("master", sizes.master.w), ("slave", sizes.slave.w)):
         if width <= 0:
@@ -505,8 +510,9 @@ def flop(cell, sizes):
         devices += _split(Device(f"mpc{index}", PFET, out, source, "VDD", "VDD", sizes.wp_clock, l, "clock"),
                           PMOS_BAND)
 
-    devices += _stack("mnm", [("1", "M_N", "D", "n1", 3), ("2", "M", "D_N", "n1", 3),
-                              ("3", "n1", "clkn", "n2", 3), ("4", "n2", "clkd", "VSS", 3)],
+    devices += _stack("mnm", [("1", "M_N", "clkn", "n1", 3), ("2", "M", "clkn", "n2", 3),
+                              ("3", "n1", "D", "n4", 3), ("4", "n2", "D_N", "n4", 3),
+                              ("5", "n4", "clkd", "VSS", 3)],
                       sizes.master, "master", ("M", "M_N"))
     devices += _stack("mns", [("1", "S_N", "M", "n3", 2), ("2", "S", "M_N", "n3", 2),
                               ("3", "n3", "clkp", "VSS", 2)],

@@ -43,14 +43,14 @@ module uxel5v__dff_1 (
 
     // tt_025C_5v00 delays at 0.5 ns and 10 fF, checks at 0.5 ns
     specify
-        (posedge CLK => (Q +: D)) = (0.641, 0.885);
-        (posedge CLK => (Q_N -: D)) = (0.664, 0.875);
-        $setuphold(posedge CLK, posedge D, 0.298, -0.097, notifier);
-        $setuphold(posedge CLK, negedge D, 0.271, -0.135, notifier);
-        $setuphold(posedge CLK, posedge D_N, 0.271, -0.135, notifier);
-        $setuphold(posedge CLK, negedge D_N, 0.298, -0.097, notifier);
-        $width(posedge CLK, 0.334, 0, notifier);
-        $width(negedge CLK, 0.633, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.649, 0.839);
+        (posedge CLK => (Q_N -: D)) = (0.644, 0.837);
+        $setuphold(posedge CLK, posedge D, 0.242, -0.190, notifier);
+        $setuphold(posedge CLK, negedge D, 0.239, -0.188, notifier);
+        $setuphold(posedge CLK, posedge D_N, 0.239, -0.188, notifier);
+        $setuphold(posedge CLK, negedge D_N, 0.242, -0.190, notifier);
+        $width(posedge CLK, 0.345, 0, notifier);
+        $width(negedge CLK, 0.629, 0, notifier);
     endspecify
 
 endmodule
