@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from uxel_sizer import benches, margins  # noqa: E402
 
 FIGURES = {"dc": benches.dc_figures, "flip": benches.flip_figures, "skew": benches.skew_figures,
-           "capture": benches.capture_figures}
+           "capture": lambda folder, vdd: benches.capture_figures(folder, vdd, cases=benches.CAPTURE_DECK),
+           "late": lambda folder, vdd: benches.capture_figures(folder, vdd, cases=benches.LATE_DECK)}
 
 
 def main(argv):

@@ -23,7 +23,7 @@ def limit(figure, bound):
     """A bound of one specification row, from the locked limits or the own rows."""
     for name in ("uxel5v.limits.toml", "uxel5v.toml"):
         for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
-            if row["figure"] == f"capture.{figure}":
+            if row["figure"] in (f"capture.{figure}", f"late.{figure}"):
                 return row[bound]
     raise KeyError(figure)
 
@@ -287,22 +287,25 @@ def test_the_levels_need_both_directions(tmp_path):
         benches.capture_figures(tmp_path, VDD, cases=("margin",))
 
 
-def post(folder, vdd):
+def post(folder, vdd, bench="capture"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "capture"], env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench], env=environment,
                           capture_output=True, text=True)
 
 
-def test_post_script_prints_the_four_figures(tmp_path):
+@pytest.mark.parametrize("bench, figures", [("capture", ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct"]),
+                                            ("late", ["dff_1_late_push_pct"])])
+def test_post_script_prints_the_figures_of_each_deck(tmp_path, bench, figures):
     write_all(tmp_path)
-    done = post(tmp_path, VDD)
+    done = post(tmp_path, VDD, bench)
     assert done.returncode == 0, done.stderr
     names = [line.split("=")[0].strip() for line in done.stdout.splitlines() if not line.startswith("#")]
-    assert names == ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct", "dff_1_late_push_pct"]
+    assert names == figures
 
 
-def test_post_script_fails_on_an_empty_run_folder(tmp_path):
-    done = post(tmp_path, VDD)
+@pytest.mark.parametrize("bench", ["capture", "late"])
+def test_post_script_fails_on_an_empty_run_folder(tmp_path, bench):
+    done = post(tmp_path, VDD, bench)
     assert done.returncode == 2 and "error: no ngspice output" in done.stderr
     assert "_pct" not in done.stdout
 
@@ -322,6 +325,15 @@ def test_body_names_everything_from_its_prefix():
     assert "dff_1" not in "\n".join(netlist + control).replace("uxel5v__dff_1_p048", "")
     for name in benches.capture_files("cand").values():
         assert name.startswith("capture_cand_") and any(f" {name}" in line for line in control)
+
+
+def test_each_deck_holds_its_own_cases():
+    late = benches.late_deck()
+    capture = benches.capture_deck()
+    assert sum(line.startswith("x") for line in late.splitlines()) == len(benches.late_times().copies)
+    assert sum(line.startswith("x") for line in capture.splitlines()) == 4
+    assert benches.capture_files(PREFIX)["late"] in late and benches.capture_files(PREFIX)["late"] not in capture
+    assert sorted(benches.CAPTURE_DECK + benches.LATE_DECK) == sorted(benches.CAPTURE_CASES)
 
 
 def test_body_holds_only_the_cases_asked_for():
@@ -375,7 +387,7 @@ def test_reported_level_is_confirmed_by_two_transients(tmp_path):
     margin_file = benches.capture_files(PREFIX, ("margin",))["margin"]
     search = spice.Job("capture search", tmp_path / "search",
                        benches.with_models(benches.capture_deck(entry), corner, [NETLIST]),
-                       tuple(benches.capture_files(PREFIX).values()))
+                       tuple(benches.capture_files(PREFIX, benches.CAPTURE_DECK).values()))
     spice.run(search)
     levels = margins.read_capture_levels(search.folder / margin_file, keys)
     step = corner.vdd / 2 ** benches.SEARCH_STEPS
@@ -400,11 +412,8 @@ def test_late_delays_are_confirmed_by_the_characteriser(tmp_path):
     assert NETLIST.is_file(), f"no extracted netlist {NETLIST}: run make library first"
     corner = spice.corner("tt_025C_5v00")
     entry = catalogue.get("dff_1")
-    netlist, control = benches.capture_body(entry.name, PREFIX, ("late",))
-    deck = "\n".join(["* late case", *benches._supplies(), "", *netlist, "", ".control", *control, "quit",
-                      ".endc", ".end", ""])
-    bench = spice.Job("late case", tmp_path / "bench", benches.with_models(deck, corner, [NETLIST]),
-                      tuple(benches.capture_files(PREFIX, ("late",)).values()))
+    bench = spice.Job("late bench", tmp_path / "bench", benches.with_models(benches.late_deck(entry), corner, [NETLIST]),
+                      tuple(benches.capture_files(PREFIX, benches.LATE_DECK).values()))
     spice.run(bench)
     times = benches.late_times()
     waves = benches.read_waves(bench.folder / benches.capture_files(PREFIX)["late"],

@@ -124,7 +124,8 @@ def write_verilog(out):
 
 def write_benches(out):
     for name, text in (("dc.sp", benches.dc_deck()), ("flip.sp", benches.flip_deck()),
-                       ("skew.sp", benches.skew_deck()), ("capture.sp", benches.capture_deck())):
+                       ("skew.sp", benches.skew_deck()), ("capture.sp", benches.capture_deck()),
+                       ("late.sp", benches.late_deck())):
         path = out / "benches" / name
         _write(path, text)
         print(path)

@@ -401,6 +401,11 @@ def skew_edges(times, waves, vdd, probes):
 # capture directions in the same transient, as the flip bench does.
 
 CAPTURE_CASES    = ("swing", "margin", "droop", "late")
+
+# Every transient of a deck solves every copy in it, so the late case's
+# fourteen copies run in a deck of their own, the late bench.
+CAPTURE_DECK     = ("swing", "margin", "droop")
+LATE_DECK        = ("late",)
 CAPTURE_PHASE_NS = 10.0
 CAPTURE_STEP_NS  = 0.1
 DATA_AFTER_NS    = 1.0
@@ -703,11 +708,15 @@ def describe_capture(key):
     return f"{_split_key(key)[0]}: captures {value} from {1 - value}, {rising} at the level"
 
 
-def capture_deck(entry=None):
+def capture_deck(entry=None, cases=CAPTURE_DECK, what="capture bench of the flip-flop"):
     entry = entry or catalogue.get("dff_1")
-    netlist, control = capture_body(entry.name, entry.short)
-    lines = [HEADER.format(version=__version__, what="capture bench of the flip-flop"), *_supplies(), "", *netlist]
+    netlist, control = capture_body(entry.name, entry.short, cases)
+    lines = [HEADER.format(version=__version__, what=what), *_supplies(), "", *netlist]
     return "\n".join(lines + ["", ".control", *control, "quit", ".endc", ".end", ""])
+
+
+def late_deck(entry=None):
+    return capture_deck(entry, LATE_DECK, "late bench of the flip-flop")
 
 
 def capture_trial_deck(entry, trials):
