@@ -37,11 +37,9 @@ class SeriesError(ValueError):
 # ----------------------------------------------------------------------------
 # Master devices are drawn 3 w and slave devices 2 w. Every width of the grid
 # keeps one finger of each device inside the NMOS band (0.85 um), so the grid
-# points share one placement. The router completes dff_1 for master widths
-# down to 0.23 um and slave widths down to 0.35 um, with the other latch at
-# its catalogue size, so the grid starts there and two narrow points one step
-# below each record the refusal. Each wide point draws one latch's stack as
-# two copies, to show what a wider cell buys.
+# points share one placement. Two narrow points one step below the grid's
+# least master and slave widths show what narrower devices give. Each wide
+# point draws one latch's stack as two copies, to show what a wider cell buys.
 
 MASTER_GRID = (0.23, 0.25, 0.28)
 SLAVE_GRID = (0.35, 0.42)
