@@ -121,9 +121,9 @@ CELLS = [
     Entry(
         "uxel5v__dff_1", "dff", 56, "sequential",
         function="D", inputs=("D", "CLK"), outputs=topology.FLOP_OUTPUTS,
-        sizes=FlopSizes(master=Tree(0.25), slave=Tree(0.42), wp_master=0.48, wp_slave=0.48,
+        sizes=FlopSizes(master=Tree(0.28), slave=Tree(0.42), wp_master=0.48, wp_slave=0.48,
                         wn_keeper=0.42, wn_clock=0.42, wp_clock=0.85, wn_out=0.68, wp_out=0.85),
-        sized_from="sizing/dff_1.csv dff_1_m025_s042_pm048_ps048",
+        sized_from="sizing/dff_1.csv dff_1_m028_s042_pm048_ps048",
     ),
 ]
 
