@@ -485,7 +485,7 @@ none routes, the build stops with the cell and each placement's failing net.
        rather than forbidden. A node, a via landing's column neighbours or a
        grid square beside a via that two nets hold costs more in the next
        round and gains a lasting price, so the nets settle apart. The limit
-       is 200 rounds. dff_1 is routed this way, after 112 rounds on its first
+       is 200 rounds. dff_1 is routed this way, after 114 rounds on its first
        placement.
 
 The table below compares the sites of each cell from the placer with the
@@ -1334,9 +1334,12 @@ tests/test_layout.py keeps the refusal of the exchanged placement string.
 -----------------
 
 uxel5v__dff_1 has no transfer curve to sweep, so the capture bench
-(benches/capture.sp, read by ``benches/post.py capture``) gives its rows in
-place of the dc and flip benches. Each case drives a copy of the cell of its
-own. D_N follows D as VDD minus D, CLK edges take 0.1 ns except where the table
+(benches/capture.sp, read by ``benches/post.py capture``) and the late bench
+(benches/late.sp, read by ``benches/post.py late``) give its rows in place of
+the dc and flip benches. Each case drives copies of the cell of its own, one
+for each case but the late case, which has fourteen. The late case has a deck
+of its own because every transient of a deck solves every copy in it. D_N
+follows D as VDD minus D, CLK edges take 0.1 ns except where the table
 says otherwise, and every clock phase ahead of a reading or a capture lasts
 10 ns. The cases are listed below.
 
@@ -1386,87 +1389,91 @@ seen not to be captured. Every run also requires Q and Q_N to keep the
 written state from the move of D to the capture edge, and a direction in which
 either leaves it in any run gives -100 as well. A master that D cannot write
 even at full levels shows that way, since the first edge then writes no
-opposite state (on the schematic with the two D devices at L = 12 um, all
-three rows failed at fs_025C_4v50 and the run itself completed). As in the
+opposite state. As in the
 flip bench, the search reads end values only and uses no measure that can
 fail, so the bench lists nothing in may_fail.
 
-The swing and margin transients print every 0.1 ns, and their levels were the
-same as with 10 ps steps at all five corners on the schematic. The droop
-transient is held to 10 ps steps, because its largest departure is a glitch
-of about 0.2 ns on Q while CLK passes 2 V, which 50 ps steps read a quarter
-low. The generator gives the netlist and control lines of any subset of the
-cases for any subcircuit and node prefix (``capture_body``), and
+The swing and margin transients print every 0.1 ns. The droop and late
+transients are held to 10 ps steps, so that a short glitch on Q or Q_N or a
+few picoseconds of delay are not lost between time points. The largest droop
+is a glitch while the falling CLK passes 1.6 to 1.9 V, and on the extracted
+cell at tt_025C_5v00 50 ps steps give 0.120 against 0.119 percent. The
+generator gives the netlist and control lines of any subset of the cases for
+any subcircuit and node prefix (``capture_body``), and
 ``capture_figures`` reads the files that they write, so the flip-flop's
 sizing sessions run the same cases.
 
 The table below gives ``signoff sim signoff/uxel5v.toml capture --corner
-CORNER`` on the extracted netlist at commit 37aed5b, with the core time of the
-whole command (ngspice with its model load, and post.py). Every value meets
-its row. The level is the lowest D level captured, and where the two
-directions differ the level of the worse one is given with the other in
-parentheses.
+CORNER`` and the same command with ``late`` on the extracted netlist at commit
+0a9c9cd, with the core time of each command (ngspice with its model load, and
+post.py). Every value meets its row. The level is the lowest D level
+captured, which was the same in both directions at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 18 15 15 16
+   :widths: 18 12 12 12 12 12 22
 
    * - Corner
      - Swing (%)
      - Level (V)
      - Margin (%)
      - Droop (%)
-     - Core (s)
+     - Late (%)
+     - Core, capture and late (s)
    * - tt_025C_5v00
      - 99.742
-     - 2.822
-     - 43.555
-     - 0.224
-     - 16.8
+     - 2.642
+     - 47.168
+     - 0.119
+     - 0.846
+     - 16.0 and 22.7
    * - ss_125C_4v50
      - 99.607
-     - 2.632 (2.628)
-     - 41.504
-     - 0.230
-     - 13.6
+     - 2.470
+     - 45.117
+     - 0.121
+     - 0.861
+     - 17.0 and 21.7
    * - ff_n40C_5v50
      - 99.805
-     - 3.045
-     - 44.629
-     - 0.204
-     - 15.7
+     - 2.841
+     - 48.340
+     - 0.127
+     - 0.898
+     - 17.4 and 24.5
    * - sf_025C_4v50
      - 99.738
-     - 2.395
-     - 46.777
-     - 0.240
-     - 13.1
+     - 2.263
+     - 49.707
+     - 0.118
+     - 0.798
+     - 16.4 and 21.4
    * - fs_025C_4v50
      - 99.719
-     - 2.742
-     - 39.062
-     - 0.224
-     - 15.6
+     - 2.558
+     - 43.164
+     - 0.118
+     - 0.445
+     - 15.0 and 21.1
 
-The project's own runner, which loads the full model library, gave the same
-values from the same deck in 16 to 21 core-s a corner, of which the model load
-took 5 to 7 s, the droop transient 5 to 8 s and the eleven margin transients
-5 to 6 s. With 10 ps steps in the swing and margin transients and 5 ps in the
-droop transient it gave the same swing and margin, and a droop within
-0.002 percentage points, at tt_025C_5v00, ss_125C_4v50 and fs_025C_4v50. On
-the schematic the swing and margin were within 0.1 percentage point of the
-table and the droop was 0.34 to 0.44 percent. The level hardly moved when
-every clock phase of the margin case lasted 2, 5 or 20 ns in place of 10 ns
-(2.747, 2.742 and 2.742 V on the schematic at fs_025C_4v50).
-
-The table above was measured with the sizes that the series of section 8.3
-chose, which are the first sizes (master 0.28 um, loads 0.48 um), on the same
-layout that the library ships.
+At every corner the late figure is the growth of CLK to Q while D leaves 1
+0.1 ns after CLK's 50 percent point, and no later D edge slows the capture by
+as much. With 10 ps steps in the swing and margin transients and 5 ps in the
+droop transient, the project's own runner gave the same swing and margin at
+tt_025C_5v00, ss_125C_4v50 and fs_025C_4v50 on the same netlist, and a droop
+within 0.001 percentage points.
+The level at fs_025C_4v50 moved little when every clock phase of the margin
+case lasted 2, 5 or 20 ns in place of 10 ns (2.602, 2.566 and 2.558 V against
+2.558 V). The table was measured with the catalogue's sizes (master 0.28 um,
+loads 0.48 um) on the layout that the library ships.
 
 tests/test_capture.py repeats the search at fs_025C_4v50 on the extracted
 netlist and confirms both directions with two plain transients, at the
-reported level (captured) and one search step below it (not captured), which
-held on the netlist of commit 37aed5b.
+reported level (captured) and one search step below it (not captured). It
+also runs the late bench at tt_025C_5v00 and repeats the delays of D leaving
+0 and 1 at 0.3 and 3 ns with the characteriser's own hold trials, which start
+from nodesets instead of a first capture, and requires each delay to agree
+within 3 ps. Both held on the netlist of commit 0a9c9cd.
 
 7 Routed blocks
 ===============
@@ -1728,15 +1735,8 @@ pass the grid-range check at 0 fF.
 -----------
 
 The figures below are those that ``make block STAGED=1`` printed at commit
-77d150b with the characterised Liberty of dff_1 (build/block/summary.rpt and
-build/block/grid_range.rpt). Before the block was registered, the
-worst delay was 2.227 ns from EN to CH through the whole decoder, at commit
-3ba8867. With the load index starting at 0 fF, ``make block STAGED=1`` at
-commit 542198a printed the same delay, slacks and grid range. With d2s_1 at
-its sizes of section 8.2 as well, the run at commit 16ede46 printed the same
-die, areas, slacks and grid range, a worst input-to-output delay of 1.243 ns
-and a worst register-to-register delay of 2.312 ns, which the rows below
-give.
+66307d2, with the flip-flop of section 10 (build/block/summary.rpt and
+build/block/grid_range.rpt).
 
 .. list-table::
    :header-rows: 1
@@ -1745,29 +1745,29 @@ give.
    * - Figure
      - Value
    * - Die
-     - 71.52 um by 77.33 um
+     - 70.08 um by 81.40 um
    * - Core
-     - 3721.61 um2 in 15 rows of 127 sites
+     - 3875.94 um2 in 16 rows of 124 sites
    * - Logic cells
-     - 2035.65 um2, 54.7 percent of the core
+     - 2121.61 um2, 54.7 percent of the core
    * - Worst input-to-output delay at tt_025C_5v00
-     - 1.243 ns, EN to AH
+     - 1.238 ns, EN to AL
    * - Worst register-to-register delay at tt_025C_5v00
-     - 2.312 ns, u_reg_en (CLK) to u_reg_bh (D_N)
+     - 2.329 ns, u_reg_en (CLK) to u_reg_bl (D_N)
    * - Worst setup slack at tt_025C_5v00
-     - 39.241 ns, EN to u_reg_en/D
+     - 39.289 ns, EN to u_reg_en/D_N
    * - Worst hold slack at tt_025C_5v00
-     - 0.329 ns, H3 to u_reg_h3/D_N
+     - 0.427 ns, H2 to u_reg_h2/D_N
    * - Worst setup slack at ss_125C_4v50
-     - 38.930 ns, EN to u_reg_en/D
+     - 38.974 ns, EN to u_reg_en/D_N
    * - Worst hold slack at ss_125C_4v50
-     - 0.452 ns, DIR to u_reg_dir/D
+     - 0.585 ns, H2 to u_reg_h2/D_N
    * - Grid range
      - 260 of 260 judged pins inside the Liberty grid, 4 pins on constant nets
    * - Flow time
-     - 40 s in OpenROAD, 45 s with the stream and the grid-range check
+     - 22 s in OpenROAD, 25 s with the stream and the grid-range check
 
-The block holds the cells below. The eleven flip-flops take 859.58 um2, 42.2
+The block holds the cells below. The eleven flip-flops take 945.54 um2, 44.6
 percent of the logic area.
 
 .. list-table::
@@ -1799,18 +1799,16 @@ percent of the logic area.
      - 6
      - output buffers
    * - uxel5v__tap_1
-     - 34
+     - 36
      - well taps
    * - uxel5v__fill_1
-     - 795
+     - 826
      - filler
 
-``signoff run signoff/uxel5v.toml --only routed`` on the same build passed 12
-of the routed check's 13 items: every row cell, dff_1 included, is used as now
-drawn, LVS matched 650 devices, and Magic's and KLayout's DRC of final.gds
-found no fault. The item that failed is signoff/pending's row for the use of
-dff_1, under which nothing fails any longer. That check does not judge the
-block's timing, antennas or density.
+``signoff run signoff/uxel5v.toml`` on the same build passed all 12 items of
+the routed check: every row cell, dff_1 included, is used as now drawn, LVS
+matched 661 devices, and Magic's and KLayout's DRC of final.gds found no
+fault. That check does not judge the block's timing, antennas or density.
 
 7.4 Multiplier
 --------------
@@ -2015,14 +2013,15 @@ pins as well and requires the sum to equal the Cap that OpenSTA reports for
 each path pin within that column's rounding of 0.5 fF. This confirms the
 SPEF's units and the net connections.
 
-The paths below were run by ``make path-check STAGED=1`` and ``make
-multiplier STAGED=1`` at commit 16ede46, with the blocks of sections 7.3 and
-7.4. The STA delay of a stage runs from the arrival on its input net to the
-arrival on its output net, so it holds the wire delay of the input net, and
-the last stage holds that of the output port or data pin as well. The other
-rail column gives the time by which the second output rail of the stage
-crosses 50 percent after the path's net (negative where it crosses first).
-The decoder's input-to-output path, EN to AH, is given first.
+The decoder's paths below were run by ``make path-check STAGED=1`` at commit
+66307d2 and the multiplier's by ``make multiplier STAGED=1`` at commit
+16ede46, with the blocks of sections 7.3 and 7.4. The STA delay of a stage
+runs from the arrival on its input net to the arrival on its output net, so it
+holds the wire delay of the input net, and the last stage holds that of the
+output port or data pin as well. The other rail column gives the time by which
+the second output rail of the stage crosses 50 percent after the path's net
+(negative where it crosses first). The decoder's input-to-output path, EN to
+AL, is given first.
 
 .. list-table::
    :header-rows: 1
@@ -2039,32 +2038,32 @@ The decoder's input-to-output path, EN to AH, is given first.
    * - 1
      - u_in_en
      - s2d_1
-     - A fall to Y fall
+     - A fall to Y_N rise
      - -
-     - 0.506
-     - 0.505
-     - -0.057
+     - 0.481
+     - 0.479
+     - +0.010
    * - 2
-     - u_gate_ah
+     - u_gate_al
      - and2_1
-     - B fall to Y fall
+     - B_N rise to Y fall
      - A=1
-     - 0.350
-     - 0.318
-     - -0.191
+     - 0.380
+     - 0.373
+     - -0.175
    * - 3
-     - u_out_ah
+     - u_out_al
      - d2s_1
      - A fall to Y fall
      - -
-     - 0.387
-     - 0.301
+     - 0.377
+     - 0.292
      - one output
 
-ngspice gives 1.124 ns against OpenSTA's 1.243 ns, 9.6 percent less, which is
+ngspice gives 1.144 ns against OpenSTA's 1.238 ns, 7.6 percent less, which is
 inside the 10 percent limit. The decoder's register path runs from the CLK
 port through u_reg_en, whose CLK to Q_N arc is the first stage, to the D_N
-pin of u_reg_bh, and is given below. Its three runs are the levels of u_bh's
+pin of u_reg_bl, and is given below. Its three runs are the levels of u_bl's
 A1 and A2 under which B1_N controls Y_N, and the table shows the slowest.
 
 .. list-table::
@@ -2084,43 +2083,43 @@ A1 and A2 under which B1_N controls Y_N, and the table shows the slowest.
      - dff_1
      - CLK rise to Q_N fall
      - D=1
-     - 0.812
-     - 0.808
-     - -0.217
+     - 0.810
+     - 0.811
+     - -0.250
    * - 2
      - u_en_buf
      - dbuf_1
      - A_N fall to Y_N fall
      - -
-     - 0.258
-     - 0.169
-     - -0.200
+     - 0.270
+     - 0.181
+     - -0.263
    * - 3
      - u_edn
      - and2_1
      - A_N fall to Y_N fall
      - B=1
-     - 0.433
-     - 0.314
-     - -0.100
+     - 0.468
+     - 0.343
+     - -0.181
    * - 4
-     - u_tbh
+     - u_tbl
      - and2_1
      - A_N fall to Y_N fall
      - B=1
      - 0.360
-     - 0.303
-     - -0.128
+     - 0.264
+     - -0.185
    * - 5
-     - u_bh
+     - u_bl
      - ao21_1
      - B1_N fall to Y_N fall
      - A1=1 A2=0
-     - 0.449
-     - 0.342
-     - -0.177
+     - 0.421
+     - 0.262
+     - -0.165
 
-ngspice gives 1.937 ns against OpenSTA's 2.312 ns, 16.2 percent less, which
+ngspice gives 1.862 ns against OpenSTA's 2.329 ns, 20.0 percent less, which
 misses the limit. signoff/pending lists the decoder under
 release:aim:worst_path:commutation. The multiplier's worst path, A[1] to
 P[14] through 43 cells, gives 12.475 ns against OpenSTA's 17.556 ns, 28.9
@@ -2130,14 +2129,14 @@ cells take a side input from a net of the path, a partial product or an
 earlier sum or carry, and each of its cells has one level of its held side
 inputs that gives the path's edges, so it takes one run.
 
-In all three paths the first stage, driven by the ideal ramp or by CLK,
-agrees with OpenSTA within 4 ps, and every later stage is faster in ngspice.
-At every such stage but the multiplier's second the other rail of its input
-pair crossed 50 percent up to 0.22 ns before the rail that OpenSTA follows
-(the other rail column of the stage before), and at u_pp1_1 it crossed 15 ps
-after it. The Liberty tables are characterised with both rails of a
-pair switching together, so they cannot show a cell that starts to switch on
-the earlier rail.
+In all three paths the first stage, driven by the ideal ramp or by CLK, agrees
+with OpenSTA within 4 ps, and every later stage is faster in ngspice. At every
+such stage but two the other rail of its input pair crossed 50 percent up to
+0.26 ns before the rail that OpenSTA follows (the other rail column of the
+stage before). At the multiplier's u_pp1_1 and the decoder's u_gate_al it
+crossed 15 and 10 ps after it. The Liberty tables are characterised with both
+rails of a pair switching together, so they cannot show a cell that starts to
+switch on the earlier rail.
 
 ``--apart`` takes the difference apart on the path of a block with the most
 stages. Each stage is run alone on its extracted netlist, its output rails
@@ -2209,8 +2208,8 @@ whose side input follows the path, where the Liberty takes the slowest side
 level and the run the one that the path leaves. The difference between
 ngspice and OpenSTA is therefore the rail lead, and the deck has no fault.
 The decoder's register path, run the same way by ``make path-check``, gives
-2.311 ns in run a against OpenSTA's 2.312 ns and 1.897 ns in run b against
-the chain's 1.937 ns.
+2.331 ns in run a against OpenSTA's 2.329 ns and 1.847 ns in run b against
+the chain's 1.862 ns.
 
 OpenSTA thus over-estimates a dual-rail path on this library by about
 0.12 ns for each stage whose input pair comes from a cell (0.01 to 0.23 ns,
@@ -2261,7 +2260,7 @@ shows below.
      - 28.9
 
 The decoder's register path, five stages from CLK, is over-estimated by
-0.375 ns (16.2 percent). OpenSTA's arrival on this library is an upper bound
+0.467 ns (20.0 percent). OpenSTA's arrival on this library is an upper bound
 of the path's delay, and its slack a lower bound.
 
 tests/test_path.py also compares one deck with the Liberty. A single dbuf_1
@@ -2971,13 +2970,14 @@ logic cells keep the plain least product of section 8.1.
 
 The grid has master widths of 0.23, 0.25 and 0.28 um, slave widths of 0.35
 and 0.42 um and loads of 0.48 and 0.64 um for each latch, 24 points, every
-device inside its band. The router completes the cell down to a master width
-of 0.23 um and a slave width of 0.35 um, so two narrow points one step below
-(master 0.21 um, slave 0.32 um) record its refusal. Two wide points draw one
-latch as two copies of its stack (master 0.40 um, slave 0.60 um), and the
-generator refuses both. The table below gives the chosen point and its
-neighbours from sizing/dff_1.csv, which ``make pareto CELL=dff_1`` wrote at
-commit 9227595.
+device inside its band. Two narrow points one step below the grid (master
+0.21 um, slave 0.32 um) and two wide points that draw one latch as two copies
+of its stack (master 0.40 um, slave 0.60 um) complete the series. The table
+below gives the chosen point and its neighbours from sizing/dff_1.csv, which
+``make pareto CELL=dff_1`` wrote at commit 9227595. The master of that commit
+had its data devices at the latch nodes over a foot of clkn and clkd, every
+drawn point took 40 sites, the router refused both narrow points and the
+generator both wide ones.
 
 .. list-table::
    :header-rows: 1
@@ -3024,13 +3024,28 @@ and the four points with master 0.23 um and a 0.64 um master load fall under
 chosen point, and costs 15 percent more energy with 21.9 percent margin at fs
 against 39.1 percent. The chosen point is the catalogue's first sizes.
 
+On the present master, with the clkn devices at the latch nodes (section
+10.1), ``make pareto CELL=dff_1`` at commit a23d114 drew the 24 grid points
+and both narrow points in 44 sites, all feasible, and the generator refused
+both wide points. It chose dff_1_m025_s042_pm048_ps048 (836.9 ps, 2350.6 fJ,
+40.14 percent at fs and 47.66 at sf). The catalogue's point,
+dff_1_m028_s042_pm048_ps048, gave 840.5 ps, 2325.0 fJ, 43.16 and 49.71
+percent, 2.3 percent over the least delay of 821.4 ps and so just outside the
+2 percent within which points count as equal. The series weighs neither setup
+nor pulse width. Characterised at master 0.25 um (``make library`` at commit
+a23d114), the cell's setup at tt_025C_5v00 is 0.318 ns and its least CLK low
+width 0.678 ns, against 0.242 and 0.629 ns at 0.28 um (section 10.6). The
+catalogue therefore keeps the sizes of the committed table, which is not
+replaced, and signoff/pending lists the series on the present master as
+release:sizing:dff_1_series.
+
 The series took 48.3 core-minutes on 7 workers (747 s). A drawn point cost
 70 to 90 core-s: the drawing, mostly the router's negotiation, with its share
 of ``signoff extract``, and three ngspice sessions of which about 25 core-s
 are model loads. Each refused point took about 250 core-s in the router
 before it was refused. CI does not re-simulate the flip-flop's chosen point,
-because ``make sizing-check`` covers the logic cells only and dff_1 has no
-Liberty to compare with yet.
+because ``make sizing-check`` covers the logic cells only
+(release:sizing:dff_1_check).
 
 9 Sign-off status and CI time
 =============================
@@ -3307,8 +3322,12 @@ inverters inside the cell makes clkn (CLK inverted), clkp (clkn inverted)
 and clkd (clkp inverted).
 
 The master latch holds the nodes M and M_N. D pulls M_N low and D_N pulls M
-low, both through one foot of two series devices gated by clkn and clkd, so
-the master is open only while both are high (CLK low). The slave latch holds
+low. Each node reaches its data device through a device gated by clkn, and
+both data devices share a foot device gated by clkd, so the master is open
+only while clkn and clkd are both high (CLK low). The clkn devices sit at the
+latch nodes, so that once clkn has fallen a D edge moves only the inner nodes
+of the stacks and shares no charge with M or M_N while the slave evaluates
+from them. The slave latch holds
 S and S_N. M pulls S_N low and M_N pulls S low through one foot device gated
 by clkp, so the slave is open while CLK is high. Each latch node carries a
 load PMOS and an NMOS keeper whose gates are the opposite node, so each latch
@@ -3364,19 +3383,19 @@ at both edges of CLK, whatever its slew.
      - clkn rises, clkp falls and the slave closes
      - clkd rises one inverter after clkp and the master opens
 
-The master foot holds clkn and clkd in series, so the master opens only when
-both are high. clkn rises first at a falling CLK edge, but clkd rises only
-after clkp has fallen, so the slave is closed before the master opens. A foot
-of clkn alone would open the master while a slowly falling CLK still holds
-the slave open, and both feet would conduct together. clkp and clkd are
-internal edges, so the order holds for every CLK slew of the Liberty grid.
-The capture bench keeps the falling edge at the slowest grid slew (5 ns) as
-its droop case (section 10.5).
+Every master stack holds a clkn and a clkd device in series, so the master
+opens only when both are high. clkn rises first at a falling CLK edge, but
+clkd rises only after clkp has fallen, so the slave is closed before the
+master opens. A master gated by clkn alone would open while a slowly falling
+CLK still holds the slave open, and both latches would conduct together. clkp
+and clkd are internal edges, so the order holds for every CLK slew of the
+Liberty grid. The capture bench keeps the falling edge at the slowest grid
+slew (5 ns) as its droop case (section 10.5).
 
 10.3 Devices and sizes
 ----------------------
 
-The table below lists the 25 devices of dff_1 as the topology builds them
+The table below lists the 26 devices of dff_1 as the topology builds them
 (uxel_sizer.topology.flop) and the CDL and the layout draw them. Every device
 has L = 0.5 um. The master devices are drawn at three times the master unit
 width and the slave devices at twice the slave unit width, as series stacks
@@ -3440,27 +3459,34 @@ catalogue names (section 8.3).
      - N
      - master
      - M_N
-     - D
+     - clkn
      - n1
      - 0.84
    * - mnm2
      - N
      - master
      - M
-     - D_N
-     - n1
+     - clkn
+     - n2
      - 0.84
    * - mnm3
      - N
      - master
      - n1
-     - clkn
-     - n2
+     - D
+     - n4
      - 0.84
    * - mnm4
      - N
      - master
      - n2
+     - D_N
+     - n4
+     - 0.84
+   * - mnm5
+     - N
+     - master
+     - n4
      - clkd
      - VSS
      - 0.84
@@ -3579,9 +3605,9 @@ off. The clock inverters (N 0.42 um, P 0.85 um) and the output inverters
 
 The placer and router draw dff_1 as every other cell, with no written
 placement. The output inverters end both rows (Q_N at the left, Q at the
-right), the slave loads pair at VDD with the output inverters that share
-their gates, and the two master loads, whose gate nets drive no output,
-share a VDD column with each other. The cell is 40 sites wide (78.144 um2), against its
+right), the slave loads pair at VDD with the output inverters that share their
+gates, and the two master loads, whose gate nets drive no output, share a VDD
+column with each other. The cell is 44 sites wide (85.9584 um2), against its
 area goal of 56 sites (109.4016 um2). The rows are given below as the column
 strings that the layout reads, one token a column.
 
@@ -3592,13 +3618,13 @@ strings that the layout reads, one token a column.
    * - Row
      - Columns
    * - NMOS
-     - ``Q_N S VSS S S_N M n3 M_N S S_N VSS CLK clkn . n3 clkp VSS M M_N D n1 D_N M M_N VSS . n1 clkn n2 clkd VSS clkp clkd . clkp clkn VSS S_N Q``
+     - ``Q_N S VSS S S_N M n3 M_N S S_N VSS CLK clkn . n4 D_N n2 clkn M M_N VSS M M_N clkn n1 D n4 clkd VSS clkp n3 . clkp clkn VSS clkp clkd . . . VSS S_N Q``
    * - PMOS
-     - ``Q_N S VDD S S_N . . . . . . . . . M M_N VDD M M_N . . . . . clkn CLK VDD clkn clkp . VDD clkp clkd . S S_N VDD S_N Q``
+     - ``Q_N S VDD S S_N . . . . . . . . . . . . . M M_N VDD M M_N . . . . . VDD CLK clkn . clkp clkn VDD clkp clkd . S S_N VDD S_N Q``
 
 No order of its nets completes under either cost table of the router, so
 the cell is routed by the negotiated stage of section 4.3. Its extracted
-wiring is 31.99 fF. Thirty-eight nodes hold one licon, listed in
+wiring is 32.19 fF. Thirty-seven nodes hold one licon, listed in
 build/gds/uxel5v__dff_1.contacts.txt: the diffusion columns beside the
 0.42 um keepers and clock NMOS and beside the 0.48 um loads, which are too
 narrow for two licons, and every gate pad, which holds one by the template.
@@ -3608,7 +3634,7 @@ netlist against the Verilog model at every corner (section 9.2).
 
 The Verilog model (verilog/uxel5v__dff_1.v) is a behavioural rising-edge
 flip-flop. Q and Q_N go to X when D equals D_N at the edge or when CLK is X,
-and the model carries no specify block until the flip-flop has its Liberty.
+and its specify block holds the tt Liberty's figures (section 10.6).
 tests/test_verilog.py runs it in Icarus Verilog through a capture of each
 level, an edge with D equal to D_N, a CLK at X and the recovery after it.
 
@@ -3616,10 +3642,11 @@ level, an edge with D equal to D_N, a CLK at X and the recovery after it.
 --------------------
 
 A DC sweep through an edge-triggered cell has no transfer curve to read, so
-the capture bench of section 6.7 gives the flip-flop's rows: the output swing
-in both stored states, the capture margin and, as a row of the project's own,
-the droop of Q and Q_N while CLK falls over the slowest slew of the Liberty
-grid. The figures at each corner are in section 6.7.
+the capture and late benches of section 6.7 give the flip-flop's rows: the
+output swing in both stored states, the capture margin and, as rows of the
+project's own, the droop of Q and Q_N while CLK falls over the slowest slew
+of the Liberty grid and the growth of CLK to Q and Q_N when D leaves the
+captured value after the edge. The figures at each corner are in section 6.7.
 
 10.6 Timing and power
 ---------------------
@@ -3675,7 +3702,7 @@ states the same criterion. A hold of value v starts with D at v and moves D
 away after the edge, so D rising after the edge is the hold search of v = 0.
 
 The figures below are those that ``python -m uxel_sizer flop-table`` printed
-from the results of ``python -m uxel_sizer characterise`` at commit b7817ee.
+from the results of ``python -m uxel_sizer characterise`` at commit 66307d2.
 Delays and widths are at 0.5 ns and 10 fF, and setup and hold at a CLK and D
 slew of 0.5 ns, the greater of D and D_N and of both D edges.
 
@@ -3688,61 +3715,76 @@ slew of 0.5 ns, the greater of D and D_N and of both D edges.
      - ss_125C_4v50
      - ff_n40C_5v50
    * - CLK to Q (ns), slower of capturing 1 and 0
-     - 0.885
-     - 1.270
-     - 0.692
+     - 0.839
+     - 1.192
+     - 0.659
    * - CLK to Q_N (ns)
-     - 0.875
-     - 1.255
-     - 0.684
+     - 0.837
+     - 1.186
+     - 0.659
    * - Setup (ns)
-     - 0.298
-     - 0.427
-     - 0.228
+     - 0.242
+     - 0.386
+     - 0.172
    * - Hold (ns)
-     - -0.097
-     - -0.144
-     - -0.064
+     - -0.188
+     - -0.290
+     - -0.132
    * - Least CLK high (ns)
-     - 0.334
-     - 0.506
-     - 0.263
+     - 0.345
+     - 0.487
+     - 0.285
    * - Least CLK low (ns)
-     - 0.633
-     - 0.895
-     - 0.502
+     - 0.629
+     - 0.869
+     - 0.513
    * - CLK capacitance (fF)
-     - 5.53
-     - 5.49
-     - 5.59
+     - 5.91
+     - 5.86
+     - 5.96
    * - D and D_N capacitance (fF)
-     - 1.54 and 2.16
-     - 1.52 and 2.12
-     - 1.56 and 2.20
+     - 1.85 and 1.90
+     - 1.81 and 1.87
+     - 1.89 and 1.94
    * - CLK energy a cycle from VDD at 0.05 ns (fJ), D held
-     - 593
-     - 478
-     - 734
+     - 614
+     - 493
+     - 760
    * - Leakage (pW), range of the eight states
-     - 184 to 235
-     - 5208 to 6523
-     - 25 to 27
+     - 160 to 227
+     - 4335 to 6341
+     - 24 to 26
 
 A negative hold means that D may change that long before CLK's 50 percent
-point without disturbing the capture. With a slow D the ramp crosses the
-NMOS threshold well before its 50 percent point, so the hold at a D slew of
-5 ns is positive (1.10 to 1.50 ns over the three corners' tables) and the
-setup grows to 0.83 to 1.46 ns. The Verilog model's $setuphold and $width values
-are the tt tables at 0.5 ns, and Icarus Verilog warns that it does not run
-timing checks, so the model's notifier path is tested by toggling it from the
-testbench (tests/test_verilog.py).
+point without disturbing the capture. A D edge can write the master only once
+it passes the master's write level, which lies above VDD/2 (the level of
+section 6.7), so with a slow D the hold at a D slew of 5 ns is -0.48 to -1.21
+ns over the three corners' tables and the setup grows to 0.63 to 1.25 ns. The
+Verilog model's $setuphold and $width values are the tt tables at 0.5 ns, and
+Icarus Verilog warns that it does not run timing checks, so the model's
+notifier path is tested by toggling it from the testbench
+(tests/test_verilog.py).
 
 A corner's job runs 681 analyses: 8 leakage states, 49 clock transients, 28
-pin-power transients and 48 searches of 11 to 14 transients (the settled
-run, the failing end and 9 to 12 steps). In that run the
-jobs took 2.44 (tt), 2.35 (ss) and 2.58 (ff) core-minutes, which with the
-logic cells' 2.4 core-minutes a corner is within the characterisation budget
-of 15. signoff's arcs check passes dff_1 at every corner: at its grid point
-(CLK 50 ps, D 500 ps) the cell works at each setup, hold and pulse width and
-is disturbed 30 percent short of it, and its delays, slews, capacitances,
-energies and leakage agree with its own runs.
+pin-power transients and 48 searches of 11 to 14 transients (the settled run,
+the failing end and 9 to 12 steps). In that run the jobs took 1.88 (tt), 1.79
+(ss) and 1.95 (ff) core-minutes, which with the logic cells' 2.4 core-minutes
+a corner is within the characterisation budget of 15. signoff's arcs check
+passes dff_1 at every corner: at its grid point (CLK 50 ps, D 500 ps) the cell
+works at each setup, hold and pulse width and is disturbed 30 percent short of
+it, and its delays, slews, capacitances, energies and leakage agree with its
+own runs.
+
+The bisection assumes one boundary between failing and passing offsets.
+``python -m uxel_sizer hold-scan`` checks that assumption for the hold tables.
+At each Liberty corner and each of the 18 hold points it runs the hold trial
+at every offset of the bracket, no more than 25 ps apart, takes the least
+offset after which every later offset passes, refines it to 1 ps by bisection
+and compares it with the Liberty's hold, which must lie within 5 percent of it
+or 2 ps, the larger, with no failing offset after the tabled value. At commit
+66307d2 all 54 points agreed. The Liberty's holds lay from 0.6 ps before to
+4.5 ps after the scanned ones, and every scan held a single run of failing
+offsets, so no failing window follows the tabled hold at any grid point. The
+scan took 12.4 minutes on three workers (33.7 core-minutes), so CI does not
+run it. The late bench's row dff_1_late (section 6.7) holds the middle grid
+point at every corner in CI.

@@ -448,7 +448,7 @@ its release step.
 The two work items of release step 8 were read against the plan and
 signoff's description, with a schematic stand-in of the flip-flop probed in
 ngspice and OpenROAD's floorplan, tapcell and placement run on a 56-site
-stand-in. The rows below were fixed in the plan before the items were filed.
+stand-in. Rows R28 to R32 were fixed in the plan before the items were filed.
 The cell with its layout and capture bench, its sequential Liberty, the
 Verilog checks and the registered block are built, and each row names its
 cover.
@@ -519,10 +519,16 @@ cover.
      - The hand value adds the gate and junction capacitance on the clock
        nets and must agree within 30 percent.
      - Exists now. tests/test_flop_checks.py compares the tt Liberty's CLK
-       energy at the fastest slew plus the CLK pin's C V2 (593.5 and 138.4
+       energy at the fastest slew plus the CLK pin's C V2 (613.7 and 147.6
        fJ) with the hand value from the kit's toxe, overlap and junction
-       parameters (653.1 fJ, 10.8 percent under), and requires the wiring
-       alone (275.0 fJ) to fall more than 30 percent short.
+       parameters (721.7 fJ, 5.2 percent under), and requires the wiring
+       alone (298.9 fJ) to fall more than 30 percent short.
+   * - R49
+     - A D edge after clkn fell shared M_N's charge with the floating foot,
+       slowing the slave 13 percent; the hold search missed it.
+     - high
+     - clkn devices at M and M_N.
+     - The late bench's row dff_1_late; the hold scan (datasheet 10.6).
 
 
 6 Review of the routed block, the placer and the sizing loop

@@ -412,9 +412,8 @@ DATA_AFTER_NS    = 1.0
 DROOP_RAMP_NS    = round(characterise.ramp_ns(characterise.SLEWS_NS[-1]), 4)
 DROOP_AFTER_NS   = 10.0
 
-# The droop transient is held to 10 ps steps. Its largest departure is a glitch
-# of about 0.2 ns on Q while CLK passes 2 V, which 50 ps steps under-read by a
-# quarter on the schematic at tt.
+# The droop transient is held to 10 ps steps, so that a short glitch on Q or
+# Q_N while CLK falls is not lost between time points.
 DROOP_STEP_NS    = 0.01
 
 # The late case moves D away from the captured value after the CLK edge, at
