@@ -525,7 +525,7 @@ keeps a written placement.
      - 6
      - 10
    * - uxel5v__dff_1
-     - 40
+     - 44
      - none
      - 56
 

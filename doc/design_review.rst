@@ -428,9 +428,9 @@ its release step.
      - No row cell is wider than 56 sites, and the flip-flop's goal is locked
        at 56 sites.
      - The block flow places taps at 14 um and routes clean in CI (datasheet
-       section 7). dff_1 is drawn in 40 sites, and signoff's goals check
-       holds it to 56. The flip-flop in the routed block is not built yet
-       (release step 8, second part).
+       section 7). dff_1 is drawn in 44 sites, and signoff's goals check
+       holds it to 56. The routed decoder places eleven of them (datasheet
+       section 7.3).
    * - R27
      - The pulldown_shrunk fault as built still flips at fs with 13.8
        percent margin, against the target of no flip.

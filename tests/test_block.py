@@ -474,7 +474,8 @@ def test_small_registered_block_routes_with_positive_slack():
     text = summary.read_text()
     rows = int(re.search(r"^rows\s+(\d+)$", text, re.M)[1])
     core = float(re.search(r"^core_um2\s+(\S+)$", text, re.M)[1])
-    assert rows >= 3 and core / (rows * 4.07) / 0.48 >= 60 - 1e-6
+    # summary.rpt gives the core to 0.01 um2, so the whole number of sites is read by rounding
+    assert rows >= 3 and round(core / (rows * 4.07) / 0.48) >= 60
     assert "cells uxel5v__dff_1      1" in text
 
     # no input reaches Y without passing the flip-flop, so the check takes the register path

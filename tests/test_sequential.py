@@ -389,8 +389,7 @@ def test_scan_without_a_window_finds_the_single_boundary(tmp_path):
 
 def _scans(value_ns, trace=((-0.5, False), (0.5, True))):
     return {key: {"key": list(key), "value": value_ns, "last_failure": -0.5, "runs": 1, "scan": list(trace)}
-            for key in __import__("itertools").product((1, 0), sequential.CONSTRAINT_SLEWS_NS,
-                                                       sequential.CONSTRAINT_SLEWS_NS)}
+            for key in sequential.CONSTRAINT_KEYS}
 
 
 def test_scan_report_agrees_and_differs():
@@ -417,7 +416,7 @@ def test_scan_report_needs_every_point():
         sequential.scan_report("tt", scans, holds)
 
 
-@pytest.mark.parametrize("text", [None, "", "{", '{"scan": []}'])
+@pytest.mark.parametrize("text", [None, "", "{", '{"scan": []}', '{"scans": [{"value": 0.1}]}'])
 def test_missing_or_garbled_scan_fails(tmp_path, text):
     if text is not None:
         (tmp_path / "scan.json").write_text(text)

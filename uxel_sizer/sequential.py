@@ -30,6 +30,8 @@ from . import characterise, measure, spice
 # ----------------------------------------------------------------------------
 
 CONSTRAINT_SLEWS_NS = (0.05, 0.5, 5.0)
+# (value, CLK slew, D slew) of every setup and hold point
+CONSTRAINT_KEYS = tuple(itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS))
 CONSTRAINT_LOAD_FF = 1.0
 PUSH_SHARE = 0.10
 PUSH_FLOOR_NS = 0.020
@@ -531,8 +533,7 @@ class Driver:
         """scan_hold at every point of the constraint grid, written to scan.json."""
         session.command("set wr_singlescale", "set wr_vecnames")
         self.state = None
-        found = [self.scan_hold(session, key)
-                 for key in itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)]
+        found = [self.scan_hold(session, key) for key in CONSTRAINT_KEYS]
         (self.folder / "scan.json").write_text(json.dumps({"scans": found, "runs": self.runs}, indent=1) + "\n")
 
     def run(self, session):
@@ -564,8 +565,8 @@ class Driver:
                                "charges": {port: charge(waves, port, edge.start, edge.stop)
                                            for port in INPUT_PORTS}})
             measured["energy"].append({"pin": pin, "level": level, "slew": slew, "events": events})
-        for value, clk_slew, d_slew in itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS):
-            key = (value, clk_slew, d_slew)
+        for key in CONSTRAINT_KEYS:
+            value, clk_slew, d_slew = key
             low, high = setup_bracket(clk_slew, d_slew)
             self.search(session, "setup", key, lambda x: setup_case(value, clk_slew, d_slew, x, high), low, high)
             low, high = hold_bracket(clk_slew, d_slew)
@@ -735,15 +736,14 @@ def read_scan(folder):
     if not path.is_file():
         raise spice.SimulationError(f"no hold scan {path}")
     try:
-        scans = json.loads(path.read_text())["scans"]
+        return {tuple(scan["key"]): scan for scan in json.loads(path.read_text())["scans"]}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise spice.SimulationError(f"{path}: {error}") from None
-    return {tuple(scan["key"]): scan for scan in scans}
 
 
 def scan_report(corner, scans, holds):
     """(lines, every point agrees) of one corner's scans against its Liberty holds {key: ns}."""
-    keys = [(value, clk, d) for value, clk, d in itertools.product((1, 0), CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)]
+    keys = CONSTRAINT_KEYS
     missing = [key for key in keys if key not in scans or key not in holds]
     if missing:
         raise ValueError(f"{corner}: no scan or Liberty hold at {missing[0]} and {len(missing) - 1} more points")
