@@ -293,8 +293,10 @@ def post(folder, vdd, bench="capture"):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("bench, figures", [("capture", ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct"]),
-                                            ("late", ["dff_1_late_push_pct"])])
+@pytest.mark.parametrize("bench, figures", [
+    ("capture", ["dff_1_swing_pct", "dff_1_margin_pct", "dff_1_droop_pct"]),
+    ("late", ["dff_1_late_push_pct"]),
+])
 def test_post_script_prints_the_figures_of_each_deck(tmp_path, bench, figures):
     write_all(tmp_path)
     done = post(tmp_path, VDD, bench)
@@ -412,7 +414,8 @@ def test_late_delays_are_confirmed_by_the_characteriser(tmp_path):
     assert NETLIST.is_file(), f"no extracted netlist {NETLIST}: run make library first"
     corner = spice.corner("tt_025C_5v00")
     entry = catalogue.get("dff_1")
-    bench = spice.Job("late bench", tmp_path / "bench", benches.with_models(benches.late_deck(entry), corner, [NETLIST]),
+    deck = benches.with_models(benches.late_deck(entry), corner, [NETLIST])
+    bench = spice.Job("late bench", tmp_path / "bench", deck,
                       tuple(benches.capture_files(PREFIX, benches.LATE_DECK).values()))
     spice.run(bench)
     times = benches.late_times()
