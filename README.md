@@ -22,8 +22,8 @@ CDL and LEF into build/, extracts the cells with `signoff extract`,
 characterises the combinational cells and the flip-flop dff_1 (its setup,
 hold and least pulse widths by bisection) with ngspice at tt, ss and ff, and
 writes the Liberty files, the Verilog
-models with their specify delays and the dc, flip, skew and capture bench
-decks. It prints a summary table of
+models with their specify delays and the dc, flip, skew, capture and late
+bench decks. It prints a summary table of
 the cells and the core-minutes that each corner took (`JOBS=N` sets the number
 of ngspice workers; the default is one for each core). The tests pass with
 
@@ -64,6 +64,10 @@ the routed DEF with the cells' GDS into build/block/final.gds with KLayout
 worst setup and hold slack at tt_025C_5v00 and ss_125C_4v50, fails on a
 negative slack, and checks the slew and load of every instance pin against the
 Liberty grid (`python -m uxel_sizer grid-range`).
+`python -m uxel_sizer hold-scan` tries every hold offset of dff_1's
+constraint grid 25 ps apart at the three Liberty corners and compares the
+least offset after which every later one passes with the Liberty's hold; it
+takes about 34 core-minutes and is not part of make check.
 `make path-check` builds the block, chains the extracted cells of the worst
 input-to-output path (build/block/timing.rpt) and of the worst register path
 (build/block/register.rpt) in ngspice with the net loads of final.spef, and
