@@ -3327,13 +3327,13 @@ both data devices share a foot device gated by clkd, so the master is open
 only while clkn and clkd are both high (CLK low). The clkn devices sit at the
 latch nodes, so that once clkn has fallen a D edge moves only the inner nodes
 of the stacks and shares no charge with M or M_N while the slave evaluates
-from them. The slave latch holds
-S and S_N. M pulls S_N low and M_N pulls S low through one foot device gated
-by clkp, so the slave is open while CLK is high. Each latch node carries a
-load PMOS and an NMOS keeper whose gates are the opposite node, so each latch
-is a pair of cross-coupled inverters. A write fights only the load PMOS of
-the node that is pulled low, because the keeper on that node is gated by the
-node that is still low. Q is the inverter of S_N and Q_N the inverter of S.
+from them. The slave latch holds S and S_N. M pulls S_N low and M_N pulls S
+low through one foot device gated by clkp, so the slave is open while CLK is
+high. Each latch node carries a load PMOS and an NMOS keeper whose gates are
+the opposite node, so each latch is a pair of cross-coupled inverters. A write
+fights only the load PMOS of the node that is pulled low, because the keeper
+on that node is gated by the node that is still low. Q is the inverter of S_N
+and Q_N the inverter of S.
 
 The ports follow the order of section 4.2.
 
