@@ -320,8 +320,11 @@ first release. Every device of the shipped cells has L = 0.5 um.
      - A: 0.825, A_N: 0.55, no Y_N inverter
 
 The tie has one NMOS of 0.42 um (Y_N to VSS, gate Y) and one PMOS of 0.48 um
-(Y to VDD, gate Y_N). Both conduct in the only state the pair can hold, and no
-channel joins VDD to VSS, so its leakage is that of its junctions alone.
+(Y to VDD, gate Y_N). Both conduct in the only stable state, Y high and Y_N
+low, where no channel joins VDD to VSS, so the tie's leakage is that of its
+junctions alone. In the other state (Y low, Y_N high) both are off and the
+nodes float until leakage returns them, and while the pair is in that state
+every gate that it feeds takes the opposite constant.
 
 X_N of d2s_1 carries the output inverter, which X does not. A full dummy
 inverter on X would need 11 device columns a row and 12 sites, against the

@@ -336,6 +336,12 @@ below keeps the test or run that covers it.
      - Exists now. signoff faults catches port_order in CI, and
        ``tests/test_reference.py`` runs the same build and command on an
        unpatched copy, where the check passes.
+   * - R50
+     - Datasheet 4.1 said the tie holds one state. From Y low and Y_N high,
+       both are off and the nodes float until leakage returns them.
+     - medium
+     - 4.1 names both states.
+     - None: no committed bench starts the tie there.
 
 
 4 Review of release steps 5 to 8
