@@ -323,7 +323,8 @@ def test_body_names_everything_from_its_prefix():
             assert line.split()[0][1:].startswith("cand_"), line
             assert line.split()[1].startswith("cand_") or line.split()[1] == "vdd", line
     instances = [line for line in netlist if line.startswith("x")]
-    assert len(instances) == 4 + len(benches.late_times().copies) and all(line.endswith(" uxel5v__dff_1_p048") for line in instances)
+    assert len(instances) == 4 + len(benches.late_times().copies)
+    assert all(line.endswith(" uxel5v__dff_1_p048") for line in instances)
     assert "dff_1" not in "\n".join(netlist + control).replace("uxel5v__dff_1_p048", "")
     for name in benches.capture_files("cand").values():
         assert name.startswith("capture_cand_") and any(f" {name}" in line for line in control)

@@ -314,7 +314,7 @@ def test_searches_at_the_fast_corner_with_a_slow_clock(tmp_path):
 def test_scan_offsets_cover_the_bracket_at_the_step():
     offsets = sequential.scan_offsets(-1.5, 1.5, 0.025)
     assert len(offsets) == 121
-    assert offsets[0] == -1.5 and offsets[-1] == pytest.approx(1.5)
+    assert offsets[0] == -1.5 and offsets[-1] == 1.5
     assert max(np.diff(offsets)) <= 0.025 + 1e-12
     assert len(sequential.scan_offsets(-1.0, 1.01, 0.025)) == 82
 
@@ -385,6 +385,21 @@ def test_scan_without_a_window_finds_the_single_boundary(tmp_path):
     found = driver.scan_hold(None, (1, 0.05, 0.5))
     assert -0.1234 <= found["value"] <= -0.1234 + sequential.SCAN_RESOLUTION_NS
     assert found["runs"] == 1
+
+
+def test_scan_simulates_each_offset_once(tmp_path):
+    driver = sequential.Driver(spice.Corner("tt", "tt", 5.0, 25.0), tmp_path)
+    fake = _fake_outcomes((0.2, 0.41), -0.1)
+    offsets = []
+
+    def outcome(session, case):
+        offsets.append(round(_offset(case), 9))
+        return fake(session, case)
+
+    driver.outcome = outcome
+    found = driver.scan_hold(None, (0, 0.5, 0.5))
+    assert len(offsets) == len(set(offsets))
+    assert len(offsets) == len(found["scan"]) + len(found["refine"]) - 1
 
 
 def _scans(value_ns, trace=((-0.5, False), (0.5, True))):

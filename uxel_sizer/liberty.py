@@ -417,7 +417,7 @@ def constraint_tables(top, cell, pin, kind):
 def hold_values(top, cell):
     """{(held value, CLK slew, D slew): hold in ns} of D's hold_rising group.
 
-    A hold of 0 ends with D rising, so it is the rise_constraint table.
+    A hold of held value 0 ends with D rising, so it is the rise_constraint table.
     """
     slews_clk, slews_d, tables = constraint_tables(top, cell, "D", "hold_rising")
     found = {}

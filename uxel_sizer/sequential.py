@@ -128,11 +128,11 @@ AGREE_FLOOR_NS = 0.002
 
 
 def scan_offsets(low, high, step=SCAN_STEP_NS):
-    """Evenly spaced offsets from low to high, no further apart than step."""
+    """Evenly spaced offsets from low to high, no further apart than step; the last is high itself."""
     if not high > low or not step > 0:
         raise SearchError(f"the scan {low:.4g} to {high:.4g} ns at {step:.4g} ns is empty")
     count = math.ceil((high - low) / step - 1e-9)
-    return [low + index * (high - low) / count for index in range(count + 1)]
+    return [low + index * (high - low) / count for index in range(count)] + [high]
 
 
 def last_failure(trace):
@@ -511,15 +511,19 @@ class Driver:
         value, clk_slew, d_slew = key
         low, high = hold_bracket(clk_slew, d_slew)
 
-        def make(offset):
-            return hold_case(value, clk_slew, d_slew, offset, low, high)
+        outcomes = {}
 
-        settled = self.outcome(session, make(high))
+        def outcome(offset):
+            if offset not in outcomes:
+                outcomes[offset] = self.outcome(session, hold_case(value, clk_slew, d_slew, offset, low, high))
+            return outcomes[offset]
+
+        settled = outcome(high)
         if settled is None:
             raise SearchError(f"hold {key}: the bracket's safe end {high:.4g} ns does not capture")
 
         def trial(offset):
-            return passes(self.outcome(session, make(offset)), settled)
+            return passes(outcome(offset), settled)
 
         trace = [(offset, trial(offset)) for offset in scan_offsets(low, high, step)]
         failing = last_failure(trace)
