@@ -3211,9 +3211,13 @@ run.
      -
      - 487
 
-Lane b is now the longest at 351 s after the library, lane a takes 305 s and
-lane c 300 s. The earlier runs varied by more than a third on the same work,
-and release step 9 will add three cells to every stage, so
+In that run lane b was the longest at 351 s after the library, lane a took
+305 s and lane c 300 s. With the late bench and the flip-flop's present
+master, the same clean-clone run took 857 s at commit d955fad and 798 s at
+commit 5381c89, over the aim. At 5381c89 ``make check`` took 763 s: the
+library 218 s, then lane a 512 s (block and signoff), lane b 545 s (test and
+sizing-check) and lane c 460 s. The runs vary by more than a third on the
+same work, and release step 9 will add three cells to every stage, so
 release:budget:ci_time stays in signoff/pending with these times.
 
 9.2 Sign-off

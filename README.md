@@ -67,7 +67,7 @@ Liberty grid (`python -m uxel_sizer grid-range`).
 `python -m uxel_sizer hold-scan` tries every hold offset of dff_1's
 constraint grid 25 ps apart at the three Liberty corners and compares the
 least offset after which every later one passes with the Liberty's hold; it
-takes about 34 core-minutes and is not part of make check.
+took 33.7 core-minutes at 66307d2 (datasheet 10.6) and is not part of make check.
 `make path-check` builds the block, chains the extracted cells of the worst
 input-to-output path (build/block/timing.rpt) and of the worst register path
 (build/block/register.rpt) in ngspice with the net loads of final.spef, and
